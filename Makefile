@@ -5,12 +5,12 @@ PYTHON := build/venv/bin/python
 export PYTHONPATH := $(CURDIR)
 CORNER ?= tt_0p70v_25c
 
-CELLS := tx_pulse tx_hbridge rx_frontend rx_sampler rx_trim rx_srlatch dly_stage dqs_hyst
+CELLS := tx_pulse tx_hbridge rx_frontend rx_sampler rx_trim rx_srlatch dly_stage clk_split dqs_hyst
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv netlist channel channel-check test signoff check lane benches \
-	txcoil sampler delayline hyst clean
+	txcoil sampler delayline hyst sharedtx clean
 
 all: netlist
 
@@ -50,7 +50,7 @@ lane: venv netlist
 	signoff sim signoff/relay.toml lane --corner $(CORNER)
 
 # block benches, outside signoff
-txcoil sampler delayline hyst: venv netlist
+txcoil sampler delayline hyst sharedtx: venv netlist
 	$(PYTHON) benches/$@.py $(CORNER)
 
 clean:

@@ -1,6 +1,7 @@
-"""Delay line over all 64 codes, rising and falling edges, at one corner."""
+"""Delay line at one corner: all 64 codes, and 4 GHz clocks of uneven duty through it and clk_split."""
 import argparse
-import os
+import queue
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -8,153 +9,122 @@ from pathlib import Path
 
 import numpy as np
 
-from sarcoilrelay import corners, kitcells, spice
+from sarcoilrelay import delayline, spice
+from sarcoilrelay.deck import Corner
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = ["BUFx4_ASAP7_75t_L", "INVx4_ASAP7_75t_L"]
-CODES_PER_DECK = 8
-PERIOD = 250e-12
-RAMP = 100e-12
-START = 0.6e-9
-TSTOP = 1.4e-9
-ENERGY_CODE = 32
+LEAF_CELLS = ["dly_stage", "clk_split", "rx_sampler"]
+DUTY_CODES = [0, 16, 48, 63]
+SPACING_CODES = [16, 48, 63]
+DUTIES = [0.4, 0.5, 0.6]
+WORKERS = 2
 
 
-def vdd_of(header):
-    if os.environ.get("SIGNOFF_VDD"):
-        return float(os.environ["SIGNOFF_VDD"])
-    for line in header.splitlines():
-        if line.lower().startswith(".param vdd="):
-            return float(line.split("=", 1)[1])
-    raise SystemExit("corner header sets no vdd")
-
-
-def text_or_file(value):
-    path = Path(value)
-    return path.read_text() if path.is_file() else value
-
-
-def sources(corner):
-    if os.environ.get("SIGNOFF_HEADER"):
-        header = text_or_file(os.environ["SIGNOFF_HEADER"])
-        netlist = text_or_file(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
+def cells(corner):
+    """Include lines for the cells the decks use; signoff's netlist must hold all of them."""
+    if corner.netlist is not None:
+        text = corner.netlist.read_text()
+        lines = [f".include {corner.netlist.resolve()}"]
     else:
-        header = corners.header(corner)
-        netlist = (ROOT / "build/xschem/dly_stage.spice").read_text()
-        folder = ROOT / "build/work/delay" / corner
-
-    # signoff's netlist carries the cells in use, which need not include the bench's drivers
-    missing = [cell for cell in KIT_CELLS if f".subckt {cell.lower()} " not in netlist.lower()]
+        paths = [ROOT / "build/xschem" / f"{cell}.spice" for cell in LEAF_CELLS]
+        text = "".join(path.read_text() for path in paths)
+        lines = [f".include {path}" for path in paths]
+    missing = [cell for cell in LEAF_CELLS
+               if not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I)]
     if missing:
-        netlist += kitcells.netlist(missing)
-    netlist += (ROOT / "spice/dly_line.sp").read_text()
-    return header, netlist, folder
-
-
-def deck(codes, header, netlist):
-    lines = [f"delay line, codes {codes[0]} to {codes[-1]}", header, netlist,
-             f"Vdd vdd 0 pwl(0 0 {RAMP:.4g} {{vdd}})",
-             f"Vclock clock 0 pulse(0 {{vdd}} {START - 10e-12:.4g} 20p 20p {PERIOD / 2 - 20e-12:.4g} {PERIOD:.4g})"]
-    saves = []
-
-    for j, code in enumerate(codes):
-        bits = " ".join("vdd" if code >> b & 1 else "0" for b in reversed(range(6)))
-        lines += [f"Vline{j} line{j} 0 pwl(0 0 {RAMP:.4g} {{vdd}})",
-                  f"Xdriver{j} 0 vdd clock in{j} BUFx4_ASAP7_75t_L",
-                  f"Xline{j} in{j} out{j} {bits} line{j} 0 dly_line",
-                  f"Xeven{j} 0 vdd out{j} even{j} BUFx4_ASAP7_75t_L",
-                  f"Xodd{j} 0 vdd out{j} odd{j} INVx4_ASAP7_75t_L"]
-        saves += [f"v(in{j})", f"v(out{j})", f"i(vline{j})"]
-
-    # The operating point of eight lines with kit drivers fails even with source stepping, so the
-    # supplies ramp up from zero and the transient skips it. The clock starts only once the
-    # power-up glitches have left the slowest line. At the default abstol and vntol the run then
-    # crawls in femtosecond steps; these looser ones gave the same delays within 1 ps.
-    lines += [".options abstol=1e-9 vntol=1e-5",
-              ".save " + " ".join(saves),
-              f".tran 0.5p {TSTOP:.4g} 0 2p uic",
-              ".end"]
+        raise spice.SimulationError(f"the netlist lacks {', '.join(missing)}")
+    lines.append(f".include {ROOT / 'spice/dly_line.sp'}")
     return "\n".join(lines) + "\n"
 
 
-def crossings(time, wave, level, rising):
-    above = wave > level
-    index = np.flatnonzero(above[1:] != above[:-1])
-    index = index[above[index + 1] == rising]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+class Workers:
+    """Two ngspice runs at a time, each in a folder of its own."""
+
+    def __init__(self, base):
+        self.folders = queue.Queue()
+        for k in range(WORKERS):
+            self.folders.put(base / f"worker{k}")
+        self.pool = ThreadPoolExecutor(WORKERS)
+
+    def submit(self, function, *args, **kwargs):
+        def task():
+            folder = self.folders.get()
+            try:
+                return function(*args, folder=folder, **kwargs)
+            finally:
+                self.folders.put(folder)
+        return self.pool.submit(task)
 
 
-def delay(raw, j, vdd, rising, where):
-    time = raw["time"]
-    edges_in = crossings(time, raw[f"v(in{j})"], vdd / 2, rising)
-    edges_out = crossings(time, raw[f"v(out{j})"], vdd / 2, rising)
-    edges_in = edges_in[edges_in > START - 0.2e-9]
-    settled = not np.any((edges_out > START - 0.1e-9) & (edges_out < START + 0.05e-9))
-    edges_out = edges_out[edges_out > START]
-    if not settled or len(edges_in) == 0 or len(edges_out) == 0:
-        raise spice.SimulationError(f"{where}: copy {j} has no clean edge after the clock starts")
-    return edges_out[0] - edges_in[0]
+def pulse(corner, text, codes, known, folder):
+    return delayline.run_pulse(corner, text, folder, codes, known)
 
 
-def energy(raw, j, vdd):
-    # one period at the end, after the first falling edge has left the line
-    time = raw["time"]
-    window = time >= TSTOP - PERIOD
-    charge = -np.trapezoid(raw[f"i(vline{j})"][window], time[window])
-    return charge * vdd / 2
-
-
-def run_batch(batch, header, netlist, folder, vdd):
-    codes = list(range(batch * CODES_PER_DECK, (batch + 1) * CODES_PER_DECK))
-    name = f"codes{codes[0]:02d}"
-    raw = spice.run(deck(codes, header, netlist), folder / f"worker{batch % 2}", name)
-    spice.require_end(raw, TSTOP, name)
-    result = {}
-    for j, code in enumerate(codes):
-        rise = delay(raw, j, vdd, True, name)
-        fall = delay(raw, j, vdd, False, name)
-        joules = energy(raw, j, vdd) if code == ENERGY_CODE else None
-        result[code] = (rise, fall, joules)
-    return result
+def clock(corner, text, codes, duty, known, folder):
+    return delayline.run_clock(corner, text, folder, codes, duty, known)
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("corner", nargs="?", default=os.environ.get("SIGNOFF_CORNER", "ss_0p665v_95c"))
+    parser.add_argument("corner", nargs="?", default="ss_0p665v_95c")
     args = parser.parse_args()
-    header, netlist, folder = sources(args.corner)
-    vdd = vdd_of(header)
+    corner = Corner(args.corner)
+    base = corner.folder / "delayline"
+    base.mkdir(parents=True, exist_ok=True)
 
-    # two ngspice runs at a time, one thread each
-    results = {}
+    workers = Workers(base)
     try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            for part in pool.map(lambda b: run_batch(b, header, netlist, folder, vdd), range(64 // CODES_PER_DECK)):
-                results.update(part)
-    except spice.SimulationError as error:
+        text = cells(corner)
+
+        # The lowest codes first, with a generous stop time; the rest then stop soon after
+        # their last edge.
+        batches = [list(range(start, start + 8)) for start in range(0, 64, 8)]
+        table = workers.submit(pulse, corner, text, batches[0], None).result()
+        known = {code: max(delays) for code, delays in table.items()}
+        pending = [workers.submit(pulse, corner, text, batch, known) for batch in batches[1:]]
+        clocks = {duty: workers.submit(clock, corner, text, SPACING_CODES if duty == 0.5 else DUTY_CODES,
+                                       duty, known) for duty in DUTIES}
+        for future in pending:
+            table.update(future.result())
+        duty = {key: future.result() for key, future in clocks.items()}
+    except (spice.SimulationError, ValueError) as error:
+        workers.pool.shutdown(cancel_futures=True)
         print(f"error = {error}", file=sys.stderr)
         return 1
 
-    rise = np.array([results[c][0] for c in range(64)]) * 1e12
-    fall = np.array([results[c][1] for c in range(64)]) * 1e12
-    steps = np.concatenate([np.diff(rise), np.diff(fall)])
+    ps = 1e12
+    codes = range(64)
+    rise = np.array([table[code].line_rise for code in codes]) * ps
+    fall = np.array([table[code].line_fall for code in codes]) * ps
+    figures = delayline.table_figures(rise, fall)
+    even = delayline.table_figures(np.array([table[code].even_rise for code in codes]) * ps,
+                                   np.array([table[code].odd_rise for code in codes]) * ps)
+    duty_errors = [(duty[d][code]["line_high"] - duty[d][code]["strobe_high"]) * ps
+                   for d in (0.4, 0.6) for code in DUTY_CODES]
+    spacing_errors = [(duty[0.5][code]["spacing"] - duty[0.5][code]["strobe_high"]) * ps
+                      for code in SPACING_CODES]
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    print(f"reversals = {int(np.sum(steps <= 0))}")
-    print(f"max_step_ps = {steps.max():.2f}")
-    print(f"min_step_ps = {steps.min():.2f}")
-    print(f"range_ps = {min(rise[-1] - rise[0], fall[-1] - fall[0]):.1f}")
-    print(f"skew63_ps = {rise[-1] - fall[-1]:.2f}")
-    print(f"energy_pj = {results[ENERGY_CODE][2] * 1e12:.4f}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
-    table = folder / "delay_table.csv"
-    table.write_text("code,rise_ps,fall_ps\n" + "".join(
-        f"{code},{rise[code]:.2f},{fall[code]:.2f}\n" for code in range(64)))
+    print(f"reversals = {figures['reversals']}")
+    print(f"max_step_ps = {figures['max_step']:.2f}")
+    print(f"min_step_ps = {figures['min_step']:.2f}")
+    print(f"range_ps = {figures['range']:.1f}")
+    print(f"skew_ps = {rise[63] - fall[63]:.2f}")
+    print(f"duty_error_ps = {max(abs(e) for e in duty_errors):.2f}")
+    print(f"even_odd_error_ps = {max(abs(e) for e in spacing_errors):.2f}")
+    print(f"clock_reversals = {even['reversals']}")
     print(f"code0_rise_ps = {rise[0]:.1f}")
     print(f"code0_fall_ps = {fall[0]:.1f}")
+    for share, errors in ((40, duty_errors[:len(DUTY_CODES)]), (60, duty_errors[len(DUTY_CODES):])):
+        print(f"duty{share}_errors_ps = " + " ".join(f"{error:+.2f}" for error in errors))
+    print("spacing_errors_ps = " + " ".join(f"{error:+.2f}" for error in spacing_errors))
+    print(f"strobe_high_ps = {duty[0.5][SPACING_CODES[0]]['strobe_high'] * ps:.2f}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+
+    columns = delayline.LineDelay._fields
+    rows = [",".join(["code"] + [f"{name}_ps" for name in columns])]
+    rows += [",".join([str(code)] + [f"{value * ps:.2f}" for value in table[code]]) for code in codes]
+    (base / "delay_table.csv").write_text("\n".join(rows) + "\n")
     return 0
 
 
