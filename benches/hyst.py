@@ -1,233 +1,166 @@
-"""Block bench of the strobe hysteresis comparator."""
+"""Strobe comparator on its own: fire and re-arm levels, offset over mismatch seeds, delays."""
 import argparse
-import resource
-import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
-from queue import Queue
 
 import numpy as np
 
-from sarcoilrelay import corners, kitcells, spice
+from sarcoilrelay import deck, kitcells, lane, measure, spice, strobe
+from sarcoilrelay.spice import ROOT, SimulationError, require_end
+from sarcoilrelay.spice import run_stalled_again as run
 
-ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build/xschem/dqs_hyst.spice"
-WORK = ROOT / "build/work/dqs"
-
-STROBE_PEAK = 0.25
-LOBE = 45e-12
-PULSE_SPACING = 125e-12
-RING = 0.25
-AGGRESSOR = 0.035
-SOURCE_OHMS = 175
-INPUT_CAP = "20f"
-SEEDS = range(20)
-SIGMA_VT = 0.015
+SEEDS = range(1, 21)
+SIGMA = 0.015
 WORKERS = 2
-RAMP_TIME = 10e-9
-PWL_STEP = 2e-12
+CELLS = ["tx_hbridge", "rx_frontend", "dqs_hyst"]
+KIT = ["DFFHQNx1_ASAP7_75t_L"]
+LOADS = 8
+SOURCE_OHMS = 100            # the front end's output, coil and route, at 4 GHz
+START = 400e-12              # supply up and reset released
+RAMP = (0.040, 0.160, 2.4e-9)  # from, to, over: 0.05 mV/ps, then back down
+# strobe-like pulses, each lobe as (height, width): the first, then one of the other sign
+LOBE = (0.150, 60e-12)
+SECOND = (-0.130, 35e-12)
+PULSES = 12
+# re-arm staircase: a first lobe, then a plateau at each level for PLATEAU
+STEP_LEVELS = np.arange(0.060, -0.1201, -0.015)
+FIRST_LOBE = (0.185, 50e-12)
+STEP_SPACING = 250e-12
+PLATEAU = 70e-12
 
 
-def cell_netlist(seed=None):
-    subprocess.run(["make", "-s", "-C", str(ROOT), str(NETLIST.relative_to(ROOT))], check=True)
-    lines = NETLIST.read_text().splitlines()
+def cell_text(corner, folder):
+    if corner.netlist is not None:
+        return f".include {corner.netlist}\n"
+    kit = folder / "kit_cells.sp"
+    kit.write_text(kitcells.netlist(KIT))
+    lines = [f".include {ROOT / 'build/xschem' / cell}.spice" for cell in CELLS]
+    return "\n".join(lines + [f".include {kit}"]) + "\n"
+
+
+def comparator(corner, seed):
+    """dqs_hyst as is, or a copy named hyst_seedN with threshold offsets."""
     if seed is None:
-        return "\n".join(lines) + "\n"
-    rng = np.random.default_rng(seed)
-    out = []
-    for line in lines:
-        if line.startswith("N"):
-            line += f" delvtrand={rng.normal(0.0, SIGMA_VT):.5f}"
-        out.append(line)
-    return "\n".join(out) + "\n"
+        return "", "dqs_hyst"
+    text = corner.netlist.read_text() if corner.netlist is not None else \
+        (ROOT / "build/xschem/dqs_hyst.spice").read_text()
+    name = f"hyst_seed{seed}"
+    return strobe.mismatched(strobe.subcircuit(text, "dqs_hyst"), name, seed, SIGMA), name
 
 
-def kit_loads():
-    return kitcells.netlist(["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "DFFHQNx1_ASAP7_75t_L"])
+def front_end_common(corner, cells, folder):
+    """Operating point of the strobe front end with its coil at DC: the comparator's common mode."""
+    text = (f"front-end common mode, {corner.name}\n{corner.header}{cells}"
+            f"vdd vdd 0 {corner.vdd}\nrcoil cp cn {{8*res_scale}}\n"
+            "xfront cp cn vdd inp inn vdd 0 rx_frontend\n.op\n.end\n")
+    raw = spice.run(text, folder, "common")
+    return float(0.5 * (raw["v(inp)"][0] + raw["v(inn)"][0]))
 
 
-def pwl(times, values):
-    points = " ".join(f"{t:.4e} {v:.5f}" for t, v in zip(times, values))
-    return f"pwl({points})"
+def bench(corner, cells, common, times, values, seed=None, saves=()):
+    """The comparator, driven differentially through SOURCE_OHMS, with the relay bridge and
+    the rebuilt clock's loads; the supply rises from 0 V and reset ends at START."""
+    vdd = corner.vdd
+    block, name = comparator(corner, seed)
+    stop = times[-1] + 100e-12
+    junctions = "asej='2 * 0.92e-15' adej='2 * 0.92e-15' psej='2 * 0.122e-6' pdej='2 * 0.122e-6'"
+    ramp = np.minimum(times / 100e-12, 1.0) * common
+    text = f"strobe comparator, {corner.name}, seed {seed}\n{corner.header}{cells}{block}"
+    text += lane.OPTIONS
+    text += f"vdd vdd 0 pwl(0 0 100p {vdd})\n"
+    text += deck.pwl("vrst", "rst_s", "0", [0, 100e-12, START - 50e-12, START - 35e-12],
+                     [0, vdd, vdd, 0])
+    text += deck.pwl("vsp", "src_p", "0", times, ramp + values / 2)
+    text += deck.pwl("vsn", "src_n", "0", times, ramp - values / 2)
+    text += (f"rrst rst_s rst 1k\nrsp src_p inp {SOURCE_OHMS}\nrsn src_n inn {SOURCE_OHMS}\n"
+             f"xdut inp inn rst pulse clk clkb vdd 0 {name}\n"
+             "xbridge pulse 0 vdd cp cn vdd 0 tx_hbridge\n"
+             "rcp cp cl {2.13*res_scale}\nlc cl cm 2.2n\nrcn cm cn {2.13*res_scale}\n"
+             f"Nload_p load clk vdd vdd pmos_lvt l=20n nfin=2 {junctions} m={LOADS}\n"
+             f"Nload_n load clk 0 0 nmos_lvt l=20n nfin=2 {junctions} m={LOADS}\n"
+             "xdiv 0 vdd clk div div DFFHQNx1_ASAP7_75t_L\n")
+    for net in ("inp", "inn", "pulse", "clk", "clkb", "cp", "cn", "div"):
+        text += f"cw_{net} {net} 0 {{0.15f*wire_scale}}\n"
+    text += f"cw_load load 0 {{0.15f*wire_scale}} m={LOADS}\n"
+    text += ".save " + " ".join(["v(inp)", "v(inn)", "v(pulse)", "v(clk)", *saves]) + "\n"
+    text += f".tran 1p {stop * 1e12:.1f}p 0 4p uic\n.end\n"
+    return text, stop
 
 
-def doublet(t, sign, start, ring=True):
-    lobes = [(start, LOBE, 1.0), (start + LOBE, LOBE, -1.0)]
-    if ring:
-        # the ring fills the gap to the next pulse and pushes back against the toggle
-        lobes.append((start + 2 * LOBE, PULSE_SPACING - 2 * LOBE, RING))
-    v = np.zeros_like(t)
-    for begin, width, scale in lobes:
-        inside = (t >= begin) & (t < begin + width)
-        v[inside] += sign * scale * STROBE_PEAK * np.sin(np.pi * (t[inside] - begin) / width)
-    return v
+def ramp_points():
+    low, high, span = RAMP
+    times = np.array([0.0, START, START + 100e-12, START + 100e-12 + span,
+                      START + 100e-12 + 2 * span, START + 200e-12 + 2 * span])
+    values = np.array([0.0, 0.0, low, high, low, 0.0])
+    return times, values
 
 
-def deck(corner, seed, diff_times, diff_values, rst_times, rst_values, tstop, maxstep, options):
-    vdd = corners.corners()[corner]["vdd"]
-    common = 0.7 * vdd
-    plus = pwl(diff_times, common + 0.5 * np.asarray(diff_values))
-    minus = pwl(diff_times, common - 0.5 * np.asarray(diff_values))
-    rst = pwl(rst_times, np.asarray(rst_values) * vdd)
-    loads = "\n".join(f"Xload{i} vss vload clk fan{i} INVx2_ASAP7_75t_L" for i in range(8))
-    return f"""dqs_hyst block bench
-{corners.header(corner)}
-{kit_loads()}
-{cell_netlist(seed)}
-Vdut vdd 0 {{vdd}}
-Vload vload 0 {{vdd}}
-Vss vss 0 0
-
-* differential source, real edges through the source resistance
-Vplus src_p 0 {plus}
-Vminus src_n 0 {minus}
-Rplus src_p inp {SOURCE_OHMS}
-Rminus src_n inn {SOURCE_OHMS}
-Cplus inp 0 {INPUT_CAP}
-Cminus inn 0 {INPUT_CAP}
-Vrst rst 0 {rst}
-
-Xdut inp inn rst clk clkb vdd vss dqs_hyst
-
-* clock loads: delay lines, relay transmitter, divider
-{loads}
-Xrelay vss vload clk relay_in BUFx2_ASAP7_75t_L
-Xdivide vss vload clk divided divided DFFHQNx1_ASAP7_75t_L
-Xclkb vss vload clkb clkb_load INVx2_ASAP7_75t_L
-
-.option {options}
-.tran 0.5p {tstop:.4e} 0 {maxstep}
-.save v(inp) v(inn) v(clk) v(clkb) i(vdut)
-.end
-"""
+def levels(corner, raw):
+    """Differential input at the first pulse edge of the up ramp and at its end on the way down."""
+    time, vdd = raw["time"], corner.vdd
+    vdiff = raw["v(inp)"] - raw["v(inn)"]
+    rising = measure.edges(time, raw["v(pulse)"], vdd / 2, True)
+    falling = measure.edges(time, raw["v(pulse)"], vdd / 2, False)
+    rising, falling = rising[rising > START], falling[falling > START]
+    if len(rising) != 1 or len(falling) != 1:
+        raise SimulationError(f"the slow ramp gave {len(rising)} pulse rises and {len(falling)} "
+                              f"falls, not one each")
+    return float(np.interp(rising[0], time, vdiff)), float(np.interp(falling[0], time, vdiff))
 
 
-def crossings(t, v, level, rising):
-    above = v > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    frac = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + frac * (t[index + 1] - t[index])
+def pulse_points():
+    """PULSES strobe-like pulses 125 ps apart, raised-cosine lobes."""
+    times, values = [0.0, START], [0.0, 0.0]
+    grid = np.linspace(0.0, 1.0, 9)
+    for index in range(PULSES):
+        begin = START + 100e-12 + index * 125e-12
+        for (height, width), offset in ((LOBE, 0.0), (SECOND, LOBE[1])):
+            times += list(begin + offset + grid * width)
+            values += list(height * 0.5 * (1 - np.cos(2 * np.pi * grid)))
+    times.append(times[-1] + 100e-12)
+    values.append(0.0)
+    return np.array(times), np.array(values)
 
 
-# The step can collapse at "node inp" as the first stage flips, on some seeds and
-# corners only; each set of tolerances below has passed where another failed.
-SOLVER_OPTIONS = ["method=gear reltol=1e-4 chgtol=1e-18 abstol=1e-10 trtol=1",
-                  "reltol=1e-4 chgtol=1e-16 abstol=1e-10",
-                  "method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-10 gmin=1e-11"]
+def timing(corner, raw, fire):
+    """Fire delay from the input crossing the fire level, pulse width, and the clock's skew."""
+    time, vdd = raw["time"], corner.vdd
+    vdiff = raw["v(inp)"] - raw["v(inn)"]
+    crossings = measure.edges(time, vdiff, fire, True)
+    crossings = crossings[crossings > START + 150e-12]
+    rising = measure.edges(time, raw["v(pulse)"], vdd / 2, True)
+    falling = measure.edges(time, raw["v(pulse)"], vdd / 2, False)
+    rising = rising[rising > START]
+    if len(rising) != PULSES:
+        raise SimulationError(f"{len(rising)} comparator pulses for {PULSES} strobe pulses")
+    delay = strobe.latency(crossings, rising, 125e-12)
+    widths = strobe.follow(rising, falling, 125e-12)
+    clock_up = measure.edges(time, raw["v(clk)"], vdd / 2, True)
+    clock_down = measure.edges(time, raw["v(clk)"], vdd / 2, False)
+    toggles = np.sort(np.concatenate([clock_up, clock_down]))
+    if len(toggles) != PULSES:
+        raise SimulationError(f"{len(toggles)} clock edges for {PULSES} pulses")
+    to_up = np.nanmean(strobe.follow(rising, clock_up, 62e-12))
+    to_down = np.nanmean(strobe.follow(rising, clock_down, 62e-12))
+    return delay, float(np.nanmean(widths)), to_down - to_up
 
 
-FREE_WORKERS = Queue()
-for worker in range(WORKERS):
-    FREE_WORKERS.put(worker)
+def rearm_level(corner, cells, common):
+    times, values, steps = strobe.staircase(STEP_LEVELS, START + 100e-12, STEP_SPACING,
+                                            FIRST_LOBE, PLATEAU)
+    text, stop = bench(corner, cells, common, times, values, saves=["v(xdut.second_out)"])
+    raw = run(text, corner.folder / "hyst" / "rearm", "rearm")
+    require_end(raw, stop, "re-arm staircase")
+    released = measure.edges(raw["time"], raw["v(xdut.second_out)"], corner.vdd / 2, False)
+    return strobe.rearm_level(steps, released)
 
 
-def simulate(corner, seed, name, parts):
-    worker = FREE_WORKERS.get()
-    try:
-        return simulate_in(WORK / corner / f"worker{worker}", corner, seed, name, parts)
-    finally:
-        FREE_WORKERS.put(worker)
-
-
-def simulate_in(folder, corner, seed, name, parts):
-    for attempt, options in enumerate(SOLVER_OPTIONS):
-        try:
-            raw = spice.run(deck(corner, seed, *parts, options), folder, name)
-            spice.require_end(raw, parts[-2], name)
-            return raw
-        except spice.SimulationError:
-            log = (folder / f"{name}.log").read_text(errors="replace")
-            if "Timestep too small" not in log or attempt == len(SOLVER_OPTIONS) - 1:
-                raise
-
-
-def ramp_parts():
-    # reset first, up and down slowly, then a reset from the high state
-    t0 = 0.5e-9
-    times = [0, t0, t0 + RAMP_TIME, t0 + 3 * RAMP_TIME, t0 + 4 * RAMP_TIME,
-             t0 + 4 * RAMP_TIME + 1e-9, t0 + 4 * RAMP_TIME + 2e-9]
-    values = [0, 0, STROBE_PEAK, -STROBE_PEAK, 0, STROBE_PEAK, 0]
-    reset_at = times[-1] + 0.5e-9
-    rst_times = [0, 0.3e-9, 0.31e-9, reset_at, reset_at + 10e-12, reset_at + 0.3e-9, reset_at + 0.31e-9]
-    rst_values = [1, 1, 0, 0, 1, 1, 0]
-    tstop = reset_at + 1e-9
-    return times, values, rst_times, rst_values, tstop, "10p"
-
-
-def trip_points(raw, vdd):
-    t = raw["time"]
-    diff = raw["v(inp)"] - raw["v(inn)"]
-    clk = raw["v(clk)"]
-    t0 = 0.5e-9
-    up = [x for x in crossings(t, clk, vdd / 2, True) if t0 < x < t0 + RAMP_TIME]
-    down = [x for x in crossings(t, clk, vdd / 2, False) if t0 + RAMP_TIME < x < t0 + 3 * RAMP_TIME]
-    if len(up) != 1 or len(down) != 1:
-        raise spice.SimulationError(f"ramp: {len(up)} rising and {len(down)} falling clk edges")
-    hi = np.interp(up[0], t, diff)
-    lo = np.interp(down[0], t, diff)
-    reset_at = t0 + 4 * RAMP_TIME + 2.5e-9
-    before = np.interp(reset_at - 0.05e-9, t, clk)
-    after = np.interp(reset_at + 0.8e-9, t, clk)
-    reset_ok = before > 0.9 * vdd and after < 0.1 * vdd
-    low_at_start = np.interp(0.45e-9, t, clk) < 0.1 * vdd
-    return hi, lo, reset_ok and low_at_start
-
-
-def train_parts(pulses, aggressor_phase, ring=True, aggressor=True):
-    # strobe pulses alternate: falling edge first, since reset leaves clk low
-    start = 0.5e-9
-    tstop = start + pulses * PULSE_SPACING + 0.3e-9
-    t = np.arange(0, tstop, PWL_STEP)
-    v = np.zeros_like(t)
-    for k in range(pulses):
-        v += doublet(t, -1 if k % 2 == 0 else 1, start + k * PULSE_SPACING, ring)
-    if aggressor:
-        for k in range(-2, pulses + 2):
-            begin = start + k * PULSE_SPACING + aggressor_phase
-            v += AGGRESSOR / STROBE_PEAK * doublet(t, -1 if k % 2 == 0 else 1, begin, ring=False)
-    rst_times = [0, 0.3e-9, 0.31e-9, tstop]
-    rst_values = [1, 1, 0, 0]
-    return t, v, rst_times, rst_values, tstop, "1p"
-
-
-def delays(raw, vdd, hi, lo, pulses):
-    t = raw["time"]
-    diff = raw["v(inp)"] - raw["v(inn)"]
-    clk = raw["v(clk)"]
-    rise, fall = [], []
-    for edge in crossings(t, clk, vdd / 2, True):
-        cross = [x for x in crossings(t, diff, hi, True) if x < edge]
-        rise.append(edge - cross[-1])
-    for edge in crossings(t, clk, vdd / 2, False):
-        cross = [x for x in crossings(t, diff, lo, False) if x < edge]
-        fall.append(edge - cross[-1])
-    if len(rise) + len(fall) != pulses:
-        raise spice.SimulationError(f"doublets: {len(rise) + len(fall)} clk edges for {pulses} pulses")
-    return np.mean(rise[1:]), np.mean(fall[1:])
-
-
-def toggle_errors(raw, vdd, pulses):
-    t = raw["time"]
-    clk = raw["v(clk)"]
-    edges = np.sort(np.concatenate([crossings(t, clk, vdd / 2, True), crossings(t, clk, vdd / 2, False)]))
-    # each pulse owns the time from its return lobe to the next pulse's return lobe
-    start = 0.5e-9 + LOBE
-    errors = 0
-    for k in range(pulses):
-        inside = np.sum((edges >= start + k * PULSE_SPACING) & (edges < start + (k + 1) * PULSE_SPACING))
-        errors += abs(int(inside) - 1)
-    errors += int(np.sum(edges < start)) + int(np.sum(edges >= start + pulses * PULSE_SPACING))
-    return errors
-
-
-def energy_per_cycle(raw, vdd, pulses):
-    t = raw["time"]
-    power = -raw["i(vdut)"] * vdd
-    start = 0.5e-9 + 2 * PULSE_SPACING
-    cycles = (pulses - 4) // 2
-    end = start + cycles * 2 * PULSE_SPACING
-    keep = (t >= start) & (t <= end)
-    return np.trapezoid(power[keep], t[keep]) / cycles
+def seed_levels(corner, cells, common, seed):
+    times, values = ramp_points()
+    text, stop = bench(corner, cells, common, times, values, seed)
+    raw = run(text, corner.folder / "hyst" / f"seed{seed}", "ramp")
+    require_end(raw, stop, f"seed {seed} ramp")
+    return levels(corner, raw)
 
 
 def main():
@@ -235,43 +168,46 @@ def main():
     parser.add_argument("corner", nargs="?", default="tt_0p70v_25c")
     parser.add_argument("--seeds", type=int, default=len(SEEDS))
     args = parser.parse_args()
-    corner = args.corner
-    vdd = corners.corners()[corner]["vdd"]
+    corner = deck.Corner(args.corner)
+    folder = corner.folder / "hyst"
+    cells = cell_text(corner, corner.folder)
+    common = front_end_common(corner, cells, folder / "common")
+    print(f"common_mode_v = {common:.3f}")
 
-    hi, lo, reset_ok = trip_points(simulate(corner, None, "ramp", ramp_parts()), vdd)
-    print(f"trip_hi_mv = {hi * 1e3:.1f}")
-    print(f"trip_lo_mv = {lo * 1e3:.1f}")
-    print(f"reset_ok = {int(reset_ok)}")
+    times, values = ramp_points()
+    text, stop = bench(corner, cells, common, times, values)
+    raw = run(text, folder / "ramp", "ramp")
+    require_end(raw, stop, "ramp")
+    fire, release = levels(corner, raw)
+    clock = raw["v(clk)"][(raw["time"] > 200e-12) & (raw["time"] < START - 50e-12)]
+    print(f"fire_mv = {fire * 1e3:.1f}")
+    print(f"release_mv = {release * 1e3:.1f}")
+    print(f"reset_ok = {int(np.max(clock) < 0.1 * corner.vdd)}")
+    print(f"rearm_mv = {rearm_level(corner, cells, common) * 1e3:.1f}")
 
-    # one doublet train without aggressor or ring for the delays
-    pulses = 8
-    raw = simulate(corner, None, "doublets", train_parts(pulses, 0.0, ring=False, aggressor=False))
-    rise, fall = delays(raw, vdd, hi, lo, pulses)
-    print(f"delay_rise_ps = {rise * 1e12:.1f}")
-    print(f"delay_fall_ps = {fall * 1e12:.1f}")
+    times, values = pulse_points()
+    text, stop = bench(corner, cells, common, times, values)
+    raw = run(text, folder / "pulses", "pulses")
+    require_end(raw, stop, "pulse train")
+    delay, width, skew = timing(corner, raw, fire)
+    print(f"delay_ps = {delay * 1e12:.1f}")
+    print(f"width_ps = {width * 1e12:.1f}")
+    print(f"clock_skew_ps = {skew * 1e12:.2f}")
 
-    # aggressor at eight phases over one strobe period
-    phases = [k * 2 * PULSE_SPACING / 8 for k in range(8)]
-    pulses = 12
+    seeds = list(SEEDS)[:args.seeds]
     with ThreadPoolExecutor(WORKERS) as pool:
-        runs = list(pool.map(lambda k: simulate(corner, None, f"train{k}", train_parts(pulses, phases[k])),
-                             range(8)))
-    print(f"extra_toggles = {sum(toggle_errors(raw, vdd, pulses) for raw in runs)}")
-    print(f"energy_fj = {energy_per_cycle(runs[0], vdd, pulses) * 1e15:.1f}")
-
-    def mismatch(seed):
-        return trip_points(simulate(corner, seed, f"seed{seed}", ramp_parts()), vdd)
-
-    with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(mismatch, list(SEEDS)[:args.seeds]))
-    midpoints = np.array([(h + l) / 2 for h, l, _ in results])
-    print(f"offset_max_mv = {np.max(np.abs(midpoints)) * 1e3:.1f}")
-    print(f"offset_sigma_mv = {np.std(midpoints) * 1e3:.1f}")
-    print(f"width_min_mv = {min(h - l for h, l, _ in results) * 1e3:.1f}")
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+        found = list(pool.map(lambda seed: seed_levels(corner, cells, common, seed), seeds))
+    offsets = np.array([level for level, _ in found]) - fire
+    print(f"offset_sigma_mv = {offsets.std() * 1e3:.1f}")
+    print(f"offset_4sigma_mv = {4 * offsets.std() * 1e3:.1f}")
+    print(f"offset_max_mv = {np.max(np.abs(offsets)) * 1e3:.1f}")
+    print(f"samples = {len(found)}")
+    print(f"cpu_s = {lane.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        print(f"hyst: {error}", file=sys.stderr)
+        sys.exit(1)

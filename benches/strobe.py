@@ -1,176 +1,346 @@
-"""Strobe recovery at die 1: one comparator toggle per strobe pulse, over mismatch seeds."""
+"""Strobe relay through two hops over mismatch seeds: toggles, duty transfer, re-arm margin."""
 import argparse
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
-from sarcoilrelay import deck, lane, measure
+from sarcoilrelay import deck, kitcells, lane, measure, strobe
 from sarcoilrelay.spice import ROOT, SimulationError, require_end
 from sarcoilrelay.spice import run_stalled_again as run
 
+# Ten runs share the CPU budget. Run k carries two comparators, die 1's on seed 2k+1 and die 2's
+# on seed 2k+2, the whole duty schedule, and the aggressors from phase k/10 of a period, each
+# slipping a ninth of a period over the run, so that the runs together cover every phase.
 SEEDS = range(1, 21)
-SIGMA = 0.015                # threshold offset per device
-PHASES = 8
-PERIODS_PER_PHASE = 2
-SETTLE = 0.8e-9              # after the supplies are up
-WORKERS = 4
-LEVELS = ["spice/channel/lane_ch.sp"]
-LOADS = 8                    # delay-line first stages on each recovered strobe
+SIGMA = 0.015                # threshold offset per comparator device
+WORKERS = 2
+RUNS = len(SEEDS) // 2
+CELLS = ["tx_pulse", "tx_hbridge", "rx_frontend", "dqs_hyst"]
+KIT = ["BUFx4_ASAP7_75t_L", "DFFHQNx1_ASAP7_75t_L"]
+CHANNEL = ROOT / "spice/channel/lane_ch.sp"
+TAPS = 4
+TAU_TARGET = 50e-12
+SETTLE = 0.45e-9             # front end within 4 mV of its common mode, after the bypass
+# controller strobe as (duty, periods); the first segment settles the comparators
+SCHEDULE = [(0.50, 1), (0.45, 2), (0.55, 2), (0.50, 2)]
+AGGRESSOR_SLIP = 1 / 64      # aggressor period is this much longer than the strobe's
+EDGE = 15e-12
+LOADS = 8                    # delay-line first stages on each rebuilt clock
+DIES = (1, 2)
+HOP_DELAY = (60e-12, 200e-12)  # what a hop may take, from input to output pulse
+# re-arm staircase: a first lobe, then a plateau at each level for PLATEAU
+STEP_LEVELS = np.arange(0.045, -0.1051, -0.015)
+STEP_SPACING = 200e-12
+FIRST_LOBE = (0.185, 50e-12)
+PLATEAU = 70e-12
 
 
-def hyst_source(corner):
+def cell_text(corner, folder):
+    """.include lines for the cells the bench uses: signoff's netlist, or ours and the kit's."""
     if corner.netlist is not None:
-        text = corner.netlist.read_text()
-    else:
-        text = (ROOT / "build/xschem/dqs_hyst.spice").read_text()
-    match = re.search(r"^\.subckt dqs_hyst\b.*?^\.ends\b[^\n]*\n", text, re.M | re.S | re.I)
-    if not match:
-        raise SimulationError("no .subckt dqs_hyst in the netlist")
-    return match.group(0)
+        return f".include {corner.netlist}\n.include {CHANNEL}\n"
+    kit = folder / "kit_cells.sp"
+    kit.write_text(kitcells.netlist(KIT))
+    lines = [f".include {ROOT / 'build/xschem' / cell}.spice" for cell in CELLS]
+    return "\n".join(lines + [f".include {kit}", f".include {CHANNEL}"]) + "\n"
 
 
-def mismatched(source, name, rng):
-    """A copy of the comparator under a new name, each device with its own threshold offset."""
-    lines = []
-    for line in source.splitlines():
-        if line.lower().startswith(".subckt"):
-            line = re.sub(r"dqs_hyst", name, line, count=1, flags=re.I)
-        elif line.lower().startswith(".ends"):
-            line = f".ends {name}"
-        elif line[:1] in "Nn":
-            line += f" delvtrand={rng.normal(0.0, SIGMA):.5f}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
+def comparators(corner, seeds):
+    text = corner.netlist.read_text() if corner.netlist is not None else \
+        (ROOT / "build/xschem/dqs_hyst.spice").read_text()
+    block = strobe.subcircuit(text, "dqs_hyst")
+    return "".join(strobe.mismatched(block, f"hyst_die{die}", seed, SIGMA)
+                   for die, seed in zip(DIES, seeds))
 
 
-def aggressor_clock(name, die, corner, first_rise, stop):
-    """A 4 GHz strobe whose phase steps by one eighth of a UI every few periods."""
-    period, vdd, edge = 2 * corner.ui, corner.vdd, 15e-12
+def wires(die, nets):
+    return "".join(f"cw_{net} {net} vss{die} {{0.15f*wire_scale}}\n" for net in nets)
+
+
+def transmitter(name, die, clock_source, tap, coil, buffered=True):
+    """Clock, kit-buffered or through 1 kohm, into tx_pulse with both data inputs high, and its
+    bridge."""
+    taps = lane.code_nets(tap, die, 2)
+    driver = (f"xbclk_{name} vss{die} vdd{die} {clock_source} clk_{name} BUFx4_ASAP7_75t_L\n"
+              if buffered else f"rclk_{name} {clock_source} clk_{name} 1k\n")
+    return (driver + f"xpulse_{name} vdd{die} vdd{die} clk_{name} vdd{die} {taps} up_{name}"
+            f" dn_{name} vdd{die} vss{die} tx_pulse\n"
+            f"xbridge_{name} up_{name} dn_{name} vdd{die} {coil} vdd{die} vss{die} tx_hbridge\n"
+            + wires(die, [f"clk_{name}", f"up_{name}", f"dn_{name}"]))
+
+
+def clock_loads(die):
+    """Eight delay-line first stages (one inverter of eight times the size) and the divider."""
+    junctions = "asej='2 * 0.92e-15' adej='2 * 0.92e-15' psej='2 * 0.122e-6' pdej='2 * 0.122e-6'"
+    return (f"Nload_p{die} load{die} clk{die} vdd{die} vdd{die} pmos_lvt l=20n nfin=2 {junctions}"
+            f" m={LOADS}\n"
+            f"Nload_n{die} load{die} clk{die} vss{die} vss{die} nmos_lvt l=20n nfin=2 {junctions}"
+            f" m={LOADS}\n"
+            f"cw_load{die} load{die} vss{die} {{0.15f*wire_scale}} m={LOADS}\n"
+            f"xdiv{die} vss{die} vdd{die} clk{die} div{die} div{die} DFFHQNx1_ASAP7_75t_L\n"
+            + wires(die, [f"div{die}"]))
+
+
+def schedule_edges(first_rise, period):
+    """Controller clock edges for SCHEDULE, and each segment's (start, stop) of rising edges."""
+    rises, falls, segments = [], [], []
+    t = first_rise
+    for duty, periods in SCHEDULE:
+        segments.append((t, t + periods * period))
+        for _ in range(periods):
+            rises.append(t)
+            falls.append(t + duty * period)
+            t += period
+    return np.array(rises), np.array(falls), segments, t
+
+
+def clock_source(name, plus, minus, rises, falls, vdd):
+    # Edges sit on a 0.1 ps grid: two sources' breakpoints written a femtosecond apart by
+    # rounding stall the transient ("timestep too small").
     times, values = [0.0], [0.0]
-    t, count = first_rise, 0
-    while t < stop:
-        times += [t, t + edge, t + period / 2, t + period / 2 + edge]
+    for rise, fall in zip(np.round(rises, 13), np.round(falls, 13)):
+        times += [rise, rise + EDGE, fall, fall + EDGE]
         values += [0.0, vdd, vdd, 0.0]
-        count += 1
-        t += period + (corner.ui / PHASES if count % PERIODS_PER_PHASE == 0 else 0.0)
-    return deck.pwl(f"vclk_{name}", f"clks_{name}", f"vss{die}", times, values)
+    return deck.pwl(name, plus, minus, times, values)
 
 
-def build(corner, cells, ports, seed):
-    rng = np.random.default_rng(seed)
-    source = hyst_source(corner)
-    period, vdd = 2 * corner.ui, corner.vdd
+def build(corner, cells, ports, run_index, seeds, tap):
     setup = lane.LaneSetup()
-    start = setup.ramp + 300e-12
-    stop = setup.ramp + SETTLE + PHASES * PERIODS_PER_PHASE * period + 2 * period
-    text = f"strobe recovery at die 1, {corner.name}, seed {seed}\n"
+    period, vdd = 2 * corner.ui, corner.vdd
+    first = setup.ramp + 0.4e-9 + SETTLE
+    rises, falls, segments, end = schedule_edges(first, period)
+    stop = end + 2 * corner.ui
+    text = f"strobe relay through two hops, {corner.name}, seeds {seeds[0]} and {seeds[1]}\n"
     text += corner.header + cells + lane.OPTIONS
-    text += mismatched(source, "hyst_die1", rng)
+    text += comparators(corner, seeds)
     text += lane.supplies(corner, setup)
 
-    # controller's strobe transmitter
-    text += deck.clock_pwl("vclk0", "clks0", "vss0", period, start, stop, vdd)
-    text += ("xbclk0 vss0 vdd0 clks0 clk0 BUFx4_ASAP7_75t_L\n"
-             f"xpulse0 vdd0 vss0 clk0 vdd0 up0 dn0 vdd0 vss0 tx_pulse\n"
-             f"xbridge0 up0 dn0 vdd0 {lane.coil('qs0t0')} vdd0 vss0 tx_hbridge\n"
-             f"xidle0 {lane.coil('qs0r0')} vss0 ir0p ir0n vdd0 vss0 rx_frontend\n")
+    # controller: strobe transmitter and the idle coil nested round it
+    text += clock_source("vclk0", "clks0", "vss0", rises, falls, vdd)
+    text += transmitter("qs0t0", 0, "clks0", tap, lane.coil("qs0t0"))
+    text += (f"xidle_qs0r0 {lane.coil('qs0r0')} vss0 idle_qs0r0_p idle_qs0r0_n vdd0 vss0"
+             " rx_frontend\n")
 
-    # repeater die 1: front end, comparator, its loads, relay transmitter
-    for die in (1,):
+    # repeater dies: front end, comparator with its loads, relay bridge driven by the pulse
+    for die in DIES:
         rx, rx_tx, tx, tx_rx = lane.DQS_SITES[die]
         text += (f"xfront{die} {lane.coil(rx)} vdd{die} sinp{die} sinn{die} vdd{die} vss{die}"
                  f" rx_frontend\n"
-                 f"xidletx{die} vss{die} vss{die} vss{die} {lane.coil(rx_tx)} vdd{die} vss{die}"
+                 f"xidle_{rx_tx} vss{die} vss{die} vss{die} {lane.coil(rx_tx)} vdd{die} vss{die}"
                  f" tx_hbridge\n"
-                 f"xhyst{die} sinp{die} sinn{die} rst{die} strobe{die} strobeb{die} vdd{die}"
+                 f"xhyst{die} sinp{die} sinn{die} rst{die} pulse{die} clk{die} clkb{die} vdd{die}"
                  f" vss{die} hyst_die{die}\n"
-                 f"xpulse{die} vdd{die} vss{die} strobe{die} vdd{die} up{die} dn{die} vdd{die}"
-                 f" vss{die} tx_pulse\n"
-                 f"xbridge{die} up{die} dn{die} vdd{die} {lane.coil(tx)} vdd{die} vss{die}"
+                 f"xbridge{die} pulse{die} vss{die} vdd{die} {lane.coil(tx)} vdd{die} vss{die}"
                  f" tx_hbridge\n"
-                 f"xidlerx{die} {lane.coil(tx_rx)} vss{die} ir{die}p ir{die}n vdd{die} vss{die}"
-                 f" rx_frontend\n"
-                 f"xdiv{die} vss{die} vdd{die} strobe{die} divd{die} divq{die} DFFHQNx1_ASAP7_75t_L\n"
-                 f"xdivb{die} vss{die} vdd{die} divq{die} divd{die} BUFx2_ASAP7_75t_L\n")
-        zero = " ".join([f"vss{die}"] * 8)
-        for load in range(LOADS):
-            text += f"xload{die}_{load} strobe{die} lo{die}_{load} {zero} vdd{die} vss{die} dly_stage\n"
+                 f"xidle_{tx_rx} {lane.coil(tx_rx)} vss{die} idle_{tx_rx}_p idle_{tx_rx}_n vdd{die}"
+                 f" vss{die} rx_frontend\n")
+        text += clock_loads(die)
+        text += wires(die, [f"sinp{die}", f"sinn{die}", f"pulse{die}", f"clk{die}", f"clkb{die}"])
         release = setup.ramp + 150e-12
-        text += deck.pwl(f"vrst{die}", f"rsts{die}", f"vss{die}", [0, release, release + 15e-12],
+        text += deck.pwl(f"vrst{die}", f"rsts{die}", f"vss{die}", [0, release, release + EDGE],
                          [vdd, vdd, 0])
         text += f"rrst{die} rsts{die} rst{die} 1k\n"
 
-    # strobe aggressor three dies above the receiver, phase stepped
-    for name, die, first in (("qs4t0", 4, start + 3 * corner.ui),):
-        text += aggressor_clock(name, die, corner, first, stop)
-        text += (f"xbclk_{name} vss{die} vdd{die} clks_{name} clk_{name} BUFx4_ASAP7_75t_L\n"
-                 f"xpulse_{name} vdd{die} vss{die} clk_{name} vdd{die} up_{name} dn_{name} vdd{die}"
-                 f" vss{die} tx_pulse\n"
-                 f"xbridge_{name} up_{name} dn_{name} vdd{die} {lane.coil(name)} vdd{die} vss{die}"
-                 f" tx_hbridge\n")
+    # strobe aggressors three dies above each receiver, slipping through every phase
+    slow = period * (1 + AGGRESSOR_SLIP)
+    for index, (name, die) in enumerate(lane.DQS_AGGRESSORS.items()):
+        phase = (run_index / RUNS + 0.37 * index) % 1.0
+        start = first - period + phase * slow
+        count = int((stop - start) / slow) + 1
+        agg_rises = start + slow * np.arange(count)
+        text += clock_source(f"vclk_{name}", f"clks_{name}", f"vss{die}", agg_rises,
+                             agg_rises + slow / 2, vdd)
+        text += transmitter(name, die, f"clks_{name}", tap, lane.coil(name), buffered=False)
 
     text += lane.channel_instance(ports)
-    text += ".save v(clk0) v(strobe1) v(sinp1) v(sinn1)\n"
+    saves = ["v(up_qs0t0)", "v(clk_qs0t0)"]
+    for die in DIES:
+        saves += [f"v(sinp{die})", f"v(sinn{die})", f"v(pulse{die})", f"v(clk{die})"]
+    text += ".save " + " ".join(saves) + "\n"
     text += f".tran 1p {stop * 1e12:.1f}p 0 4p\n.end\n"
-    return text, stop
+    return text, stop, segments, first
 
 
-def toggles(time, v, vdd):
-    both = np.concatenate([measure.edges(time, v, vdd / 2, rising=True),
-                           measure.edges(time, v, vdd / 2, rising=False)])
-    return np.sort(both)
+def tap_widths(corner, cells, folder):
+    """Controller pulse width at each tau tap, every tap into its own bridge and coil stand-in."""
+    period, vdd = 2 * corner.ui, corner.vdd
+    first, pulses = 300e-12, 4
+    stop = first + pulses * period
+    text = f"strobe transmitter width per tap, {corner.name}\n{corner.header}{cells}{lane.OPTIONS}"
+    text += (f"vdd0 vdd0 0 pwl(0 0 200p {vdd})\nvss0 vss0 0 0\n")
+    text += deck.clock_pwl("vclk", "clks", "vss0", period, first, stop, vdd)
+    for tap in range(TAPS):
+        name = f"t{tap}"
+        text += transmitter(name, 0, "clks", tap, f"cp_{name} cn_{name}")
+        text += (f"rcp_{name} cp_{name} cl_{name} {{2.13*res_scale}}\n"
+                 f"lc_{name} cl_{name} cm_{name} 2.2n\n"
+                 f"rcn_{name} cm_{name} cn_{name} {{2.13*res_scale}}\n"
+                 f"cpp_{name} cp_{name} vss0 {{15f*cap_scale}}\n"
+                 f"cpn_{name} cn_{name} vss0 {{15f*cap_scale}}\n")
+    text += ".save " + " ".join(f"v(up_t{tap})" for tap in range(TAPS)) + "\n"
+    text += f".tran 1p {stop * 1e12:.1f}p 0 4p uic\n.end\n"
+    raw = run(text, folder / "taps", "taps")
+    require_end(raw, stop, "tap widths")
+    widths = []
+    for tap in range(TAPS):
+        up = raw[f"v(up_t{tap})"]
+        rising = measure.edges(raw["time"], up, vdd / 2, True)
+        falling = measure.edges(raw["time"], up, vdd / 2, False)
+        rising = rising[rising > first + period]
+        spans = [falling[falling > edge][0] - edge for edge in rising if np.any(falling > edge)]
+        if len(spans) < 2:
+            raise SimulationError(f"tap {tap}: {len(spans)} pulses from the strobe transmitter")
+        widths.append(float(np.mean(spans)))
+    return widths
 
 
-def count_extra(pulses, toggle_times, ui, start):
-    """Sum over strobe pulses of |toggles in that pulse's slot - 1|, slots centred on the latency."""
-    pulses = pulses[pulses > start]
-    if len(pulses) < 4 or len(toggle_times) < 4:
-        raise SimulationError("too few strobe pulses or toggles to count")
-    # no comparator answers within 40 ps, so an earlier toggle belongs to the pulse before
-    latency = np.median([toggle_times[toggle_times > p + 40e-12][0] - p for p in pulses[:-2]
-                         if np.any(toggle_times > p + 40e-12)])
-    extra = 0
-    for pulse in pulses[:-1]:
-        centre = pulse + latency
-        inside = np.sum((toggle_times >= centre - ui / 2) & (toggle_times < centre + ui / 2))
-        extra += abs(int(inside) - 1)
-    return extra, latency
+def staircase(corner, cells, seeds, common):
+    """Both comparators of a run on one source: first lobes, each followed by a plateau."""
+    vdd = corner.vdd
+    times, values, steps = strobe.staircase(STEP_LEVELS, 400e-12, STEP_SPACING, FIRST_LOBE, PLATEAU)
+    stop = times[-1] + 100e-12
+    text = f"strobe comparator re-arm staircase, {corner.name}, seeds {seeds[0]} and {seeds[1]}\n"
+    text += corner.header + cells + lane.OPTIONS + comparators(corner, seeds)
+    text += (f"vdd1 vdd1 0 pwl(0 0 100p {vdd})\nvss1 vss1 0 0\n"
+             f"vrst rst vss1 pwl(0 0 100p {vdd} 200p {vdd} 215p 0)\n")
+    ramp = np.minimum(times / 100e-12, 1.0) * common
+    text += deck.pwl("vsp", "srcp", "vss1", times, ramp + values / 2)
+    text += deck.pwl("vsn", "srcn", "vss1", times, ramp - values / 2)
+    for die in DIES:
+        text += (f"rsp{die} srcp inp{die} 100\nrsn{die} srcn inn{die} 100\n"
+                 f"xhyst{die} inp{die} inn{die} rst pulse{die} clk{die} clkb{die} vdd1 vss1"
+                 f" hyst_die{die}\n"
+                 f"xbridge{die} pulse{die} vss1 vdd1 cp{die} cn{die} vdd1 vss1 tx_hbridge\n"
+                 f"rcoil{die} cp{die} cn{die} {{20*res_scale}}\n")
+        text += wires(1, [f"inp{die}", f"inn{die}", f"pulse{die}", f"clk{die}", f"clkb{die}"])
+    saves = [f"v(xhyst{die}.second_out)" for die in DIES]
+    text += ".save " + " ".join(saves) + "\n"
+    text += f".tran 1p {stop * 1e12:.1f}p 0 4p uic\n.end\n"
+    return text, stop, steps
 
 
-def one(corner, cells, ports, folder, seed):
-    text, stop = build(corner, cells, ports, seed)
-    raw = run(text, folder / f"seed{seed}", "strobe")
-    require_end(raw, stop, f"seed {seed}")
+def analyse(raw, corner, segments, first):
+    """Toggles, duty transfer, latency and second lobes of both hops in one run."""
     time, vdd, ui = raw["time"], corner.vdd, corner.ui
-    source = toggles(time, raw["v(clk0)"], vdd)
-    die1 = toggles(time, raw["v(strobe1)"], vdd)
-    settled = lane.LaneSetup().ramp + SETTLE
-    extra, latency = count_extra(source, die1, ui, settled - 2 * ui)
-    return extra, latency
+    found = {"extra": 0, "missing": 0, "gain": {}, "added": {}, "latency": [], "skew": [],
+             "second": []}
+
+    # hop 1 starts at the controller's up pulses, hop 2 at die 1's comparator pulses
+    clock = np.sort(np.concatenate([measure.edges(time, raw["v(clk_qs0t0)"], vdd / 2, rising)
+                                    for rising in (True, False)]))
+    inputs = measure.edges(time, raw["v(up_qs0t0)"], vdd / 2, True)
+    origin = strobe.latency(clock, inputs, ui)
+    counted = (segments[1][0], segments[-1][1])
+    complete = True              # every pulse reached this hop's input
+    for die in DIES:
+        pulses = measure.edges(time, raw[f"v(pulse{die})"], vdd / 2, True)
+        rising = measure.edges(time, raw[f"v(clk{die})"], vdd / 2, True)
+        falling = measure.edges(time, raw[f"v(clk{die})"], vdd / 2, False)
+        toggles = np.sort(np.concatenate([rising, falling]))
+        window = (counted[0] + origin, counted[1] + origin)
+        expected = np.sum((inputs >= window[0]) & (inputs < window[1]))
+        try:
+            # A hop takes about one UI, so an output also lies near one UI after the input
+            # before its own: the window keeps those pairs out. A comparator that misses most
+            # pulses still shows its delay on the few it takes.
+            delay = strobe.latency(inputs, pulses, HOP_DELAY, least=0.0)
+            to_clock = strobe.latency(pulses, toggles, ui, least=0.0)
+        except SimulationError:
+            found["missing"] += int(expected)
+            break
+        # only pulses whose toggle falls within the run are counted
+        last = min(window[1], time[-1] - delay - to_clock - ui / 2)
+        extra, missing = strobe.toggle_errors(inputs, toggles, delay + to_clock, ui, window[0],
+                                              last)
+        found["extra"] += extra
+        found["missing"] += missing
+        found["latency"].append(delay)
+        complete = complete and missing == 0
+        if complete:
+            # duty: the spacing after each pulse that opens a high phase, against its inputs'
+            openers = strobe.opening_pulses(pulses, rising, to_clock, ui / 4)
+            spacings = strobe.high_spacings(inputs, pulses, openers, delay, ui / 4)
+            windows = [(start + origin - ui / 2, end + origin - ui / 2) for start, end in segments]
+            gain, added = strobe.duty_transfer(spacings, windows[1], windows[2], windows[3])
+            found["gain"][die] = gain
+            found["added"][die] = added
+            high = strobe.high_spacings(pulses, toggles, rising, to_clock, ui / 4)
+            keep = (high.start > window[0] + delay) & (high.start < window[1] + delay)
+            found["skew"].append(float(np.mean(high.after[keep] - high.before[keep])))
+
+        vdiff = raw[f"v(sinp{die})"] - raw[f"v(sinn{die})"]
+        fires = pulses[(pulses > window[0] + delay) & (pulses < window[1] + delay)]
+        found["second"].append(float(strobe.second_lobe_minima(time, vdiff, fires).max()))
+        inputs, origin = pulses, origin + delay
+    return found
+
+
+def one(corner, cells, ports, folder, run_index, tap):
+    seeds = [SEEDS[2 * run_index], SEEDS[2 * run_index + 1]]
+    where = folder / f"run{run_index}"
+    text, stop, segments, first = build(corner, cells, ports, run_index, seeds, tap)
+    raw = run(text, where, "strobe")
+    require_end(raw, stop, f"seeds {seeds}")
+    found = analyse(raw, corner, segments, first)
+
+    # this run's re-arm levels, from a staircase on the bare comparators
+    time = raw["time"]
+    rest = (time > first - 100e-12) & (time < first)
+    common = float(0.5 * (raw["v(sinp1)"][rest] + raw["v(sinn1)"][rest]).mean())
+    text, stop, steps = staircase(corner, cells, seeds, common)
+    raw = run(text, where, "rearm")
+    require_end(raw, stop, f"seeds {seeds} staircase")
+    found["rearm"] = [strobe.rearm_level(steps, measure.edges(raw["time"],
+                                         raw[f"v(xhyst{die}.second_out)"], corner.vdd / 2, False))
+                      for die in DIES]
+    return found
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt_0p70v_25c")
+    parser.add_argument("corner", nargs="?", default="tt_0p70v_25c")
+    parser.add_argument("--runs", type=int, default=RUNS, help="fewer runs for a quick look")
     args = parser.parse_args()
     corner = deck.Corner(args.corner)
     folder = corner.folder / "strobe"
     folder.mkdir(parents=True, exist_ok=True)
-    cells = corner.cells(folder, levels=LEVELS)
-    ports = lane.channel_ports(ROOT / "spice/channel/lane_ch.sp")
+    cells = cell_text(corner, folder)
+    ports = lane.channel_ports(CHANNEL)
 
+    widths = tap_widths(corner, cells, folder)
+    tap = int(np.argmin(np.abs(np.array(widths) - TAU_TARGET)))
+    runs = range(min(RUNS, args.runs))
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(lambda seed: one(corner, cells, ports, folder, seed), SEEDS))
-    for seed, (extra, latency) in zip(SEEDS, results):
-        print(f"seed{seed}_extra = {extra}")
-    latencies = np.array([latency for _, latency in results])
-    print(f"latency_ps = {1e12 * latencies.mean():.1f}")
-    print(f"latency_spread_ps = {1e12 * (latencies.max() - latencies.min()):.1f}")
-    print(f"extra_toggles = {sum(r[0] for r in results)}")
-    print(f"samples = {len(results)}")
+        results = list(pool.map(lambda index: one(corner, cells, ports, folder, index, tap), runs))
+
+    margins = [rearm - second for found in results
+               for rearm, second in zip(found["rearm"], found["second"])]
+    # duty figures per hop, averaged over the runs, so over every aggressor phase
+    gains = [np.mean([found["gain"][die] for found in results if die in found["gain"]])
+             for die in DIES]
+    added = [np.mean([found["added"][die] for found in results if die in found["added"]])
+             for die in DIES]
+    single = np.array([gain for found in results for gain in found["gain"].values()])
+    skews = np.array([value for found in results for value in found["skew"]])
+    latencies = np.array([found["latency"] for found in results if len(found["latency"]) == 2])
+    print(f"tau_tap = {tap}")
+    print(f"tau_ps = {widths[tap] * 1e12:.1f}")
+    print(f"extra_toggles = {sum(found['extra'] for found in results)}")
+    print(f"missing_toggles = {sum(found['missing'] for found in results)}")
+    print(f"samples = {len(DIES) * len(results)}")
+    print(f"rearm_margin_mv = {1e3 * min(margins):.1f}")
+    print(f"rearm_level_mv = {1e3 * max(r for found in results for r in found['rearm']):.1f}")
+    for hop in range(len(DIES)):
+        print(f"duty_gain_hop{hop + 1} = {gains[hop]:.3f}")
+        print(f"duty_added_hop{hop + 1}_ps = {1e12 * added[hop]:.2f}")
+    print(f"duty_gain = {gains[int(np.argmax(np.abs(np.array(gains) - 1)))]:.3f}")
+    print(f"duty_added_ps = {1e12 * np.max(np.abs(added)):.2f}")
+    print(f"duty_gain_run_min = {single.min():.3f}")
+    print(f"duty_gain_run_max = {single.max():.3f}")
+    print(f"clock_skew_ps = {1e12 * skews[np.argmax(np.abs(skews))]:.2f}")
+    print(f"latency_ps = {1e12 * latencies[:, 0].mean():.1f}")
+    print(f"latency2_ps = {1e12 * latencies[:, 1].mean():.1f}")
     print(f"cpu_s = {lane.cpu_seconds():.1f}")
 
 
