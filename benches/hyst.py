@@ -5,15 +5,13 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from sarcoilrelay import deck, kitcells, lane, measure, spice, strobe
-from sarcoilrelay.spice import ROOT, SimulationError, require_end
+from sarcoilrelay import deck, lane, measure, spice, strobe
+from sarcoilrelay.spice import SimulationError, require_end
 from sarcoilrelay.spice import run_stalled_again as run
 
 SEEDS = range(1, 21)
 SIGMA = 0.015
 WORKERS = 2
-CELLS = ["tx_hbridge", "rx_frontend", "dqs_hyst"]
-KIT = ["DFFHQNx1_ASAP7_75t_L"]
 LOADS = 8
 SOURCE_OHMS = 100            # the front end's output, coil and route, at 4 GHz
 START = 400e-12              # supply up and reset released
@@ -29,23 +27,12 @@ STEP_SPACING = 250e-12
 PLATEAU = 70e-12
 
 
-def cell_text(corner, folder):
-    if corner.netlist is not None:
-        return f".include {corner.netlist}\n"
-    kit = folder / "kit_cells.sp"
-    kit.write_text(kitcells.netlist(KIT))
-    lines = [f".include {ROOT / 'build/xschem' / cell}.spice" for cell in CELLS]
-    return "\n".join(lines + [f".include {kit}"]) + "\n"
-
-
 def comparator(corner, seed):
     """dqs_hyst as is, or a copy named hyst_seedN with threshold offsets."""
     if seed is None:
         return "", "dqs_hyst"
-    text = corner.netlist.read_text() if corner.netlist is not None else \
-        (ROOT / "build/xschem/dqs_hyst.spice").read_text()
     name = f"hyst_seed{seed}"
-    return strobe.mismatched(strobe.subcircuit(text, "dqs_hyst"), name, seed, SIGMA), name
+    return strobe.mismatched(strobe.subcircuit(corner.cell_text(), "dqs_hyst"), name, seed, SIGMA), name
 
 
 def front_end_common(corner, cells, folder):
@@ -78,8 +65,8 @@ def bench(corner, cells, common, times, values, seed=None, saves=()):
              "rcp cp cl {2.13*res_scale}\nlc cl cm 2.2n\nrcn cm cn {2.13*res_scale}\n"
              f"Nload_p load clk vdd vdd pmos_lvt l=20n nfin=2 {junctions} m={LOADS}\n"
              f"Nload_n load clk 0 0 nmos_lvt l=20n nfin=2 {junctions} m={LOADS}\n"
-             "xdiv 0 vdd clk div div DFFHQNx1_ASAP7_75t_L\n")
-    for net in ("inp", "inn", "pulse", "clk", "clkb", "cp", "cn", "div"):
+             "xdiv clk 0 vdd 0 flop_pins\n")
+    for net in ("inp", "inn", "pulse", "clk", "clkb", "cp", "cn"):
         text += f"cw_{net} {net} 0 {{0.15f*wire_scale}}\n"
     text += f"cw_load load 0 {{0.15f*wire_scale}} m={LOADS}\n"
     text += ".save " + " ".join(["v(inp)", "v(inn)", "v(pulse)", "v(clk)", *saves]) + "\n"
@@ -170,7 +157,7 @@ def main():
     args = parser.parse_args()
     corner = deck.Corner(args.corner)
     folder = corner.folder / "hyst"
-    cells = cell_text(corner, corner.folder)
+    cells = corner.cells(corner.folder, levels=["spice/flop_pins.sp"])
     common = front_end_common(corner, cells, folder / "common")
     print(f"common_mode_v = {common:.3f}")
 

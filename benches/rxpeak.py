@@ -157,7 +157,7 @@ def main():
     ports = lane.channel_ports(ROOT / "spice/channel/lane_ch.sp")
 
     (folder / "taps").mkdir(exist_ok=True)
-    text, stop = txcoil.tap_deck(corner, txcoil.cell_text(corner, folder / "taps"))
+    text, stop = txcoil.tap_deck(corner, corner.cells(folder / "taps", levels=[]))
     raw = run(text, folder / "taps", "taps")
     require_end(raw, stop, "taps")
     _, tap = txcoil.tap_figures(raw, corner)

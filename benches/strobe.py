@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from sarcoilrelay import deck, kitcells, lane, measure, strobe
+from sarcoilrelay import deck, lane, measure, strobe
 from sarcoilrelay.spice import ROOT, SimulationError, require_end
 from sarcoilrelay.spice import run_stalled_again as run
 
@@ -16,9 +16,8 @@ SEEDS = range(1, 21)
 SIGMA = 0.015                # threshold offset per comparator device
 WORKERS = 2
 RUNS = len(SEEDS) // 2
-CELLS = ["tx_pulse", "tx_hbridge", "rx_frontend", "dqs_hyst"]
-KIT = ["BUFx4_ASAP7_75t_L", "DFFHQNx1_ASAP7_75t_L"]
 CHANNEL = ROOT / "spice/channel/lane_ch.sp"
+LEVELS = ["spice/flop_pins.sp", "spice/channel/lane_ch.sp"]
 TAPS = 4
 TAU_TARGET = 50e-12
 SETTLE = 0.45e-9             # front end within 4 mV of its common mode, after the bypass
@@ -36,20 +35,8 @@ FIRST_LOBE = (0.185, 50e-12)
 PLATEAU = 70e-12
 
 
-def cell_text(corner, folder):
-    """.include lines for the cells the bench uses: signoff's netlist, or ours and the kit's."""
-    if corner.netlist is not None:
-        return f".include {corner.netlist}\n.include {CHANNEL}\n"
-    kit = folder / "kit_cells.sp"
-    kit.write_text(kitcells.netlist(KIT))
-    lines = [f".include {ROOT / 'build/xschem' / cell}.spice" for cell in CELLS]
-    return "\n".join(lines + [f".include {kit}", f".include {CHANNEL}"]) + "\n"
-
-
 def comparators(corner, seeds):
-    text = corner.netlist.read_text() if corner.netlist is not None else \
-        (ROOT / "build/xschem/dqs_hyst.spice").read_text()
-    block = strobe.subcircuit(text, "dqs_hyst")
+    block = strobe.subcircuit(corner.cell_text(), "dqs_hyst")
     return "".join(strobe.mismatched(block, f"hyst_die{die}", seed, SIGMA)
                    for die, seed in zip(DIES, seeds))
 
@@ -71,15 +58,14 @@ def transmitter(name, die, clock_source, tap, coil, buffered=True):
 
 
 def clock_loads(die):
-    """Eight delay-line first stages (one inverter of eight times the size) and the divider."""
+    """Eight delay-line first stages (one inverter of eight times the size) and the divider's clock pin."""
     junctions = "asej='2 * 0.92e-15' adej='2 * 0.92e-15' psej='2 * 0.122e-6' pdej='2 * 0.122e-6'"
     return (f"Nload_p{die} load{die} clk{die} vdd{die} vdd{die} pmos_lvt l=20n nfin=2 {junctions}"
             f" m={LOADS}\n"
             f"Nload_n{die} load{die} clk{die} vss{die} vss{die} nmos_lvt l=20n nfin=2 {junctions}"
             f" m={LOADS}\n"
             f"cw_load{die} load{die} vss{die} {{0.15f*wire_scale}} m={LOADS}\n"
-            f"xdiv{die} vss{die} vdd{die} clk{die} div{die} div{die} DFFHQNx1_ASAP7_75t_L\n"
-            + wires(die, [f"div{die}"]))
+            f"xdiv{die} clk{die} vss{die} vdd{die} vss{die} flop_pins\n")
 
 
 def schedule_edges(first_rise, period):
@@ -305,7 +291,7 @@ def main():
     corner = deck.Corner(args.corner)
     folder = corner.folder / "strobe"
     folder.mkdir(parents=True, exist_ok=True)
-    cells = cell_text(corner, folder)
+    cells = corner.cells(folder, levels=LEVELS)
     ports = lane.channel_ports(CHANNEL)
 
     widths = tap_widths(corner, cells, folder)

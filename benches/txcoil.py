@@ -5,7 +5,7 @@ import sys
 from sarcoilrelay import deck, lane, prbs
 from sarcoilrelay.spice import SimulationError, require_end
 from sarcoilrelay.spice import run_stalled_again as run
-from sarcoilrelay.txcoil import (MEASURED_BITS, SETTLE_BITS, cell_text, coil_figures, main_deck,
+from sarcoilrelay.txcoil import (MEASURED_BITS, SETTLE_BITS, coil_figures, main_deck,
                                  tap_deck, tap_figures)
 
 
@@ -16,7 +16,7 @@ def main():
     corner = deck.Corner(args.corner)
     folder = corner.folder / "txcoil"
     folder.mkdir(parents=True, exist_ok=True)
-    cells = cell_text(corner, folder)
+    cells = corner.cells(folder, levels=[])
 
     text, stop = tap_deck(corner, cells)
     raw = run(text, folder, "taps")

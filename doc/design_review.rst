@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work in three independent passes, from the specification
-and the plan alone, by hand arithmetic. A second review of the plan later added the cases R1 to R5.
+and the plan alone, by hand arithmetic. A second review of the plan later added the cases R1 to R5,
+and a review of the first transistor lane and of the revised plan added findings 14 to 32.
 Each finding below has the case that fails, its severity, what the design does about it and the run
 that covers it. A finding whose run does not exist yet says so, and its part stands in
 ``signoff/pending``.
@@ -39,9 +40,10 @@ First review
        loop must stay below 34 ohm, so current carries into the next bit and the first lobe spreads
        0.51 to 1.20 over PRBS7.
      - high
-     - The H-bridge ramps the current up for tau and back down on the other diagonal within the
-       UI, then idles with both low sides on.
-     - ``benches/txcoil.py`` at slow (current at every bit start, lobe spread); ``lane`` energy
+     - First cut: a return diagonal. Replaced (findings 14 and 18): no return diagonal, the coil
+       idles through about 70 ohm a side.
+     - ``txcoil`` at every corner (row ``tx_residual``: 13.2 / 17.0 / 9.7 % at typical, slow,
+       fast, open at typical and slow); lobe spread 1.24 / 2.44 / 1.24
    * - 4
      - The strobe aggressor couples 60 mV against +-30 to 45 mV trip points, with 27 % undershoot
        and an untrimmed 21 mV offset sigma: 4 to 17 % of dies toggle falsely.
@@ -74,8 +76,9 @@ First review
      - Loads on one inverter output skew rising against falling edges by 1.47 ps per code, 31 ps
        by code 21, so even and odd sampling drift apart.
      - high
-     - Each stage's switched loads are split over both inverters and alternate between them.
-     - ``benches/delayline.py`` rise and fall tables; the window bench, not built yet
+     - Loads on both nodes of every stage, binary-weighted per code bit, and an inverter halfway.
+     - ``delayline`` rise and fall tables: skew at code 63 0.40 / 0.77 / 0.81 ps at slow,
+       typical, fast; the window bench is not built yet
    * - 9
      - The model is checked on window width alone; a 25 ps centre error passes while the lane
        fails on the logic's codes.
@@ -101,15 +104,14 @@ First review
        coil current.
      - medium
      - Switches near 10 ohm; part of the coil energy returns through the ramp down.
-     - ``lane`` energy at typical (row ``energy_typical``): 0.460 pJ per bit, of which the Tx
-       takes 0.384 pJ
+     - ``lane`` energy at typical (row ``energy_typical``): 0.429 pJ per bit, of which the Tx
+       takes 0.340 pJ (run ``lane_tt_4``)
    * - 13
      - 40 lane runs at 5 CPU minutes, before block benches and faults, does not fit the CI budget.
      - medium
      - One lane run timed first; sweeps in parallel batches seeded by the model; each bench prints
        its CPU time and CI prints them all.
-     - CI log: ``cpu_s`` of every bench run and the wall time. Still open: the lane bench takes 95
-       CPU minutes at typical, and CI about 100 minutes against 30
+     - CI log: ``cpu_s`` of every bench run and the wall time; see finding 25
 
 Second review
 -------------
@@ -146,15 +148,11 @@ Second review
        case comparing non-PRBS words across DQ[7:0].
      - not built yet: comes with the logic
    * - R4
-     - The comparator toggles on the return lobe and so already inverts; relaying it inverted as
-       well makes every die see the same edge sense, and a 4 ps rise-fall difference grows to
-       32 ps by die 8.
-     - high
-     - The strobe is relayed without the extra inversion, so each edge meets a rising and a
-       falling comparator transition on alternate dies.
-     - still open: the lane's probe run at slow shows the strobe high for 109 ps of 250 at die 1
-       and 164 ps at die 2, so the duty error grows; the die-8 duty check in the model is not built
-       yet
+     - Withdrawn as wrong (finding 17): at slow the comparator toggles on the first lobe, not on
+       the return lobe.
+     - none
+     - With the strobe rebuilt by a toggle on every die, the relay's sense no longer matters.
+     - ``strobe`` at every corner
    * - R5
      - The window bench uses one aggressor phase, possibly a mild one; a 30 ps aggressor shift
        takes a 0.44 UI window to 0.35 UI.
@@ -199,6 +197,147 @@ kept here with the review's findings.
        comparator trip points of +-133 mV: the comparator stopped toggling once the front end had
        settled.
      - high
-     - Trip points lowered to about +-80 mV at typical and +-66 mV at slow (18 cross-coupled
-       instances against 8 diode loads, from 25). The strobe peak itself is short of the plan.
-     - ``strobe`` at every corner; ``lane``
+     - The comparator now fires at about 80 mV on the first lobe and re-arms on a timer (80 / 85 /
+       79 mV at typical, slow, fast). The strobe peak itself is short of the plan.
+     - ``strobe`` at every corner; ``benches/hyst.py``; ``lane``
+
+Review of the first transistor lane
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 14
+     - The idle Rx coil nested round the driving Tx coil rings near 10 GHz, couples 0.52 to the Tx
+       coil and 0.199 to the receiver above, and leaves 44 % of the Tx current at +110 ps.
+     - high
+     - Not built yet: the idle coil split at its middle turn. The driver no longer closes a low
+       loop (finding 18), which took the residual from 32 % to 17 % at slow.
+     - ``txcoil`` at every corner (``tx_residual`` open at typical and slow: 13.2 and 17.0 %)
+   * - 15
+     - The idle damping switch sits between two floating coil ends with 15 mV of drive.
+     - medium
+     - Not built yet: comes with the split of finding 14.
+     - as 14
+   * - 16
+     - The strobe hop multiplies duty error; at slow die 2 loses its short phase.
+     - high
+     - One same-polarity pulse per edge, ``dqs_hyst`` firing on the first lobe, a toggle
+       rebuilding the clock on every die.
+     - ``strobe`` at every corner, incoming duty 45, 50 and 55 %: rows ``strobe_duty_gain`` and
+       ``strobe_duty_added``, open (gain 0.47 to 0.82)
+   * - 17
+     - R4 is wrong: the comparator toggles on the first lobe.
+     - high
+     - R4 withdrawn.
+     - ``strobe``
+   * - 18
+     - Pulse width and return drift against the coil loop's L/R; 18 % left at the next bit through
+       the closed low sides.
+     - high
+     - No return diagonal; idle through about 70 ohm a side; tau from a tap ``tau[1:0]``, 45 to 55
+       ps at every corner (51.4 / 49.3 / 50.7 ps at taps 2, 0, 3).
+     - ``txcoil`` rows ``tx_tau`` (met) and ``tx_residual`` (open at typical and slow)
+   * - 19
+     - The delay line loses short phases and skews rise against fall.
+     - high
+     - Loads on both nodes of every stage, switched at their source and drain by the code bit, 32
+       loaded nodes.
+     - ``delayline`` with a 4 GHz clock at 40 and 60 % duty: row ``line_duty`` (0.66 / 0.95 /
+       0.85 ps)
+   * - 20
+     - The odd sampler fires 32 ps early through an inverter against the even one's buffer.
+     - high
+     - ``clk_split`` with matched even and odd paths.
+     - ``delayline``: row ``line_even_odd`` (0.56 / 1.12 / 1.35 ps)
+   * - 21
+     - The lane placed its codes with an assumed 5 ps decision delay: 64 errors in 127 bits.
+     - high
+     - Codes from the timing model, with each sampler's measured decision instant and the
+       measured line and splitter; the logic's codes are not built yet.
+     - ``lane`` at typical: 0 errors in 127 bits (run ``lane_tt_4``)
+   * - 22
+     - The Rx damping switch, not the resistor, sets Q (1.06 at slow).
+     - medium
+     - Resistor-dominated damping with a 256-fin switch, common mode 0.79 vdd.
+     - ``benches/sampler.py``: Q 0.57 / 0.77 / 0.41 at typical, slow, fast
+   * - 23
+     - No nested Rx coils at the aggressors' sites; the peak extractor signs the largest
+       excursion.
+     - medium
+     - The peak is taken in the expected direction. Nested Rx coils at the aggressor sites are
+       not in the channel yet.
+     - ``tests/test_measure.py`` (lobe beside a larger opposite excursion); the channel part is
+       open in ``signoff/pending``
+   * - 24
+     - With three DQ sites the peak row has almost no room.
+     - high
+     - The return diagonal's gate energy went into the drive. Still short: see the attempts in
+       ``doc/failures.rst``.
+     - ``rxpeak`` at slow (``rx_peak_slow`` open, 31.4 mV)
+   * - 25
+     - The lane cost 45 CPU s a bit and CI about 105 minutes.
+     - high
+     - The other seven transmitters as one of seven times the size (supply current within 0.15 %
+       mean and 0.46 % rms of seven, ``benches/sharedtx.py``); strobe loads as first inverters;
+       leaner trim, comparator and pulse cells; kit flip-flops as their pin gates. KLU stalled the
+       lane and is not used. 1,771 transistor instances.
+     - ``lane`` prints ``cpu_per_bit_s``: 20.9 s in ``lane_tt_4`` (2,659 CPU s, of which 691 s
+       for the timing model's benches), against 8: not met
+   * - 26
+     - The strobe and delay-line benches could not see 16, 19 or 20.
+     - medium
+     - Duty, gain, missing toggles and even-to-odd figures added.
+     - ``strobe`` and ``delayline``
+   * - 27
+     - The checks that a simulation failed were untested.
+     - medium
+     - Tests for ``require_end`` on half a run, ``check_log`` on a non-zero exit and a collapsed
+       step, the raw reader on a missing file, two unequal passing spans in both orders.
+     - ``tests/test_spice.py``, ``tests/test_measure.py``
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 28
+     - Damping the idle nested coil to Q 0.8 costs about 23 % of the first lobe.
+     - high
+     - Split the idle coil only, with a PMOS or transmission-gate switch. Not built yet.
+     - not covered yet
+   * - 29
+     - With same-polarity pulses only the second lobe re-arms the comparator, and it falls short.
+     - high
+     - ``dqs_hyst`` re-arms by itself about 60 ps after firing.
+     - ``strobe``: ``strobe_missing`` and ``strobe_rearm`` at every corner (open: 20 / 14 / 64
+       missing toggles; re-arm 29.3 mV at fast)
+   * - 30
+     - Lanes at three corners, the 10 Gb/s row and the sweeps put 60 minutes of CI at risk.
+     - medium
+     - The strobe aggressor's clock runs 1/64 off frequency, one run a seed. The window bench is
+       not built yet.
+     - CI's CPU time of every bench and its wall time
+   * - 31
+     - With the coil idling through about 100 ohm a tau two stages short fails no residual row.
+     - medium
+     - ``txcoil`` holds tau itself (row ``tx_tau``).
+     - the planted pulse-width fault is not built yet
+   * - 32
+     - A stopped strobe at die 3 leaves dies 4 to 8 silent, read as all ones.
+     - medium
+     - Replies start low and carry the die's ID. Comes with the logic.
+     - not covered yet

@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each failure met while building the first lane, with its cause and what was done about it. Where
-nothing was done yet, the entry says so and the item stands in ``signoff/pending`` or in the
-README's list of missed budgets.
+Each failure met while building the lane, with its cause and what was done about it. Where nothing
+was done yet, the entry says so and the item stands in ``signoff/pending`` or in the README's list
+of missed budgets. Figures come from transistor runs on the schematic netlists (nothing here is
+extracted from a layout) unless an entry says otherwise.
 
 Channel
 -------
@@ -33,67 +34,166 @@ Open idle Rx coil ringing
    as 49 % of the peak current left at the next bit. ``rx_frontend`` now closes about 1.1 kohm
    across an idle coil (NMOS switch on while Rxen is low): the ring dies within two cycles, and a
    loop of that resistance takes a few per cent of the field at 4 GHz, against 10 to 25 % for the
-   active damping that the review removed.
+   active damping that the review removed. That damping switch later proved to sit between two
+   floating coil ends with about 15 mV of drive; the nested idle coil still rings (see the
+   transmitter's residual current below). Splitting it at its middle turn is not built yet.
 
 Transmitter
 -----------
 
-One delay chain for both clock edges
+The first-cut transmitter (two delay chains, a return diagonal, both low sides closed at idle) is
+replaced. Its failures, kept for the record:
+
+One delay chain for both clock edges (first cut)
    A single chain put the falling-edge windows one stage late and at another width: odd bits left
-   12 ps late and pulse pairs merged. ``tx_pulse`` now has two equal chains, one per edge.
+   12 ps late and pulse pairs merged. The first cut used two chains; the present ``tx_pulse`` has
+   one chain again, with a mirrored XNOR bounding each pulse and complementary pass gates picking
+   the bit, so both edges see the same stages.
 
-Input order of the output NAND
-   The order of the NAND2 inputs gave a 2.7 ps width difference between even and odd pulses and
-   20 % residual current. The two pull-down stacks now take their inputs in opposite orders.
+Return diagonal tied to inverter delays (first cut)
+   The return window was an inverter chain two stages shorter than tau, so the current left at its
+   end drifted with the coil loop's L/R: 8 % slow, 32 % typical, 53 % fast. After the return both
+   low sides closed a loop of about 20 ohm (97 ps), so 18 % remained at the next bit. The present
+   bridge has no return diagonal: after tau the coil idles through about 70 ohm a side at typical
+   (90 ohm at slow), an L/R of about 15 ps.
 
-Return as long as the drive
-   With about 25 ohm in the coil loop at slow, the current reaches zero before an equal return
-   ends and then reverses, by 38 % of the peak. The return window is two stages shorter than tau.
+Pulse-width taps too weak off
+   The tap loads at 3:1 on to off gave a shortest tap of 57.7 ps at slow, above the 45 to 55 ps
+   target. Three 3-fin stages with PMOS gate loads of 35 to 59 fins per tap now span 47 to 82 ps at
+   slow and 26 to 51 ps at fast. Switch-plus-MOS-capacitor loads were tried first and kept their
+   capacitance when off.
 
-Predrive skew
-   A heavily skewed predrive swallowed the 35 ps return pulses, so the PMOS gate reached only 0.3
-   to 0.45 V. The skew was reduced, which costs crowbar current.
+Launch skew over the corners
+   The rising output came through a pass gate and the falling one through an inverter: -0.65 ps at
+   typical, -2.2 ps at slow. An inverter now follows the pass gate, and the pick is a 3-fin mux.
 
-Energy and residual current over budget
-   Not fixed in the first cut. At typical the switches and predrive take 0.36 pJ per bit against
-   0.13 pJ, most of it gate and switch-node charge and crowbar current (0.33 pJ with the coil
-   removed). The current left at the next bit is 13 % of the peak at slow and 26 % at typical on
-   the inline coil pair, against 10 %; a return length that suits the slow corner is short at
-   typical.
+Pulse width skew growing with the tap
+   The width of even and odd pulses drifted 0.55 ps a tap step apart. The first loaded node's
+   loads are 1.2 times the second's. Width minus launch skew is now -0.13 / +0.32 / +0.61 ps at
+   typical, slow and fast.
+
+Long taps overrunning the next edge at slow
+   The 82 ps tap at slow overran the next clock edge of a 4 GHz clock, so the tap table is measured
+   on a 2 GHz clock.
+
+Weak predrive
+   A 24-fin predrive into the 600-fin low-side switch slowed the ramp; the predrive is now tapered,
+   and the lone first lobe at typical rose from 102 to 133 mV.
+
+Starved idle switches
+   A 40-fin footer under the idle switches left the coil's common mode between 0.2 and 0.5 V and a
+   ring with Q near 3. The footer is 400 fins; the residual at slow fell from 23 to 17 %.
+
+Residual read too late
+   The current left at the next bit was first read after the next bit's bridge had switched. It is
+   read now where the next bit's first bridge gate switches.
+
+Energy split
+   Half of L I^2 left in the coil after each pulse (0.10 to 0.16 pJ) burns in the idle path. The
+   coil's share is the energy into the coil terminals; the switches' share is the rest of the
+   transmitter supply's energy.
+
+Whole-deck peak run stalled at slow
+   ``rxpeak`` as one deck (signal and aggressors together) stalled at bw0 under all four solver
+   settings at slow. The bench now runs the signal and the aggressors in two runs and adds the
+   received voltages at eight shifts of the aggressor; at typical, phase 5, the whole deck gave
+   74.5 mV against the sum's figure of the same run.
+
+Current left at the next bit (not fixed)
+   The Tx current at the start of the next bit, worst over PRBS7, is 13.2 % of its peak at typical,
+   17.0 % at slow and 9.7 % at fast (``benches/txcoil.py`` at each corner, taps 2, 0 and 3), against
+   10 %. A lone pulse leaves 12.4, 15.6 and 9.4 % at +125 ps. The cause is the idle nested Rx
+   coil's ring, not the driver: with that front end held active at slow the residual is 8.5 %.
+   Splitting the idle coil is the planned fix.
+
+Energy over budget (not fixed)
+   The transmitter takes 0.348 pJ a bit at typical (coil 0.146, switches and predrive 0.202) against
+   0.30 pJ; most of the switch share is gate and switch-node charge of the 600-fin switches.
 
 Receiver
 --------
 
 Trim capacitors with tied drain and source
    MOS capacitors whose drain and source shared one control node gave a singular matrix at the
-   operating point. Each capacitor's drain and source now sit on separate copies of its control.
+   operating point. Each capacitor's drain and source sat on separate copies of its control.
 
 Trim decoder too slow
    Codes that flipped several bits at once read up to 8 mV off, because the 1-fin decoder took more
-   than half a cycle to settle. The decoder gates are 2 fins.
+   than half a cycle to settle. The decoder gates were made 2 fins.
 
-Trim range short
-   Not fixed. Switched capacitance on the integrating nodes levels off near 76 mV with this
-   sampler (1, 2 and 4 fin units and a larger input pair were tried), against the plan's 124 mV.
-   Current injection, or less capacitance on the integrating nodes, is the next step.
+Trim range short of switched capacitance
+   Switched capacitance on the integrating nodes levelled off near 76 mV (1, 2 and 4 fin units and
+   a larger input pair tried), against 124 mV, and it slowed the decision to 55 ps at typical. The
+   trim is now current injection into the integrating nodes (14 devices): LSB 4.0 / 4.5 / 4.2 mV
+   and range +-126 / +-141 / +-133 mV at typical, slow and fast, code 0 trips at -2.7 / -3.7 /
+   -2.7 mV (``benches/sampler.py``).
 
-Damping switch larger than estimated
-   The first damping switch (48 fins) measured 227 ohm in the linear region, not the 70 ohm
-   estimated from a saturated reading, and Q came out 1.22. The switch was doubled and the series
-   resistor cut, for Q 0.71 at typical (1.06 at slow, not fixed).
+Trim by pull-up resistors
+   Resistor pull-ups on the integrating nodes left nodes floating between codes, with zeros 36 mV
+   apart and a range of only +-28 to 56 mV. Dropped.
+
+Trim by a PMOS mirror
+   A PMOS pull-up mirror reversed codes 15 and 16 and made the first step three times the others.
+   The sinks are NMOS, 1:1 on a 3-fin reference.
+
+Trim mirror memory
+   A 1:4 sink mirror with decoupling carried 3 to 4 mV from one decision to the next. The mirror is
+   1:1 without decoupling.
+
+Shared trim node on the integrating node
+   A DAC node shared by both integrating nodes added 1 fF and 19 mV of offset (about 30 mV per fF
+   of imbalance). Each side has its own.
+
+Damping switch sets Q
+   The damping switch, not the resistor, set Q: 227 ohm at 48 fins in the linear region, then 14
+   kohm a fin at slow with 32 fins (Q 1.02 typical, 1.43 slow). The damping is now the resistor's,
+   with a 256-fin switch between the resistor-damped ends and the common mode at 0.79 vdd: Q 0.57 /
+   0.77 / 0.41 at typical, slow and fast, within the 0.8 of the design review.
+
+Bias divider drop
+   A 4 to 16 fin switch in the bias divider dropped 0.13 V. It is 32 fins, with 1.5 kohm on top.
 
 Delay line
 ----------
 
-Floating load gate
-   With its switch off, a load gate floated and the operating point went singular. A 1-fin PMOS
-   keeper on each enable holds the gate at vdd.
+The first-cut line (four loads on each stage output, a segmented thermometer decode) is replaced:
+
+Decode over budget
+   A thermometer decode took more than 250 devices on its own. The line has no decode now: bit k
+   of the code drives loads of 2^k fins on both nodes of every stage, so each node's switched fins
+   equal the code and no step takes load off any node. The line is 260 devices.
+
+Partly-on loads
+   A PMOS-only decode left loads partly on (steps of 1.2 ps), and transmission gates with shared
+   enables bounced them by +-45 mV, with -9 ps of skew at code 60. Loads now switch their source
+   and drain on the code bit itself.
 
 Rise and fall skew
-   Not fixed. At slow one load adds 4.9 ps to the rising edge and 3.7 ps to the falling edge on
-   the stage output, but about 5 ps to both on the middle node, so the skew grows 0.45 ps a code
-   and reaches 29 ps at code 63 against a 3 ps target. No fixed load ratio cancels it at both slow
-   and fast; a complementary switch is the likely fix.
+   With the loads on one output, one load added 4.9 ps to the rising edge and 3.7 ps to the falling
+   one at slow, 29 ps of skew at code 63. Loads on both nodes of each stage, and an inverter
+   halfway along the line, cancel it: 0.40 / 0.77 / 0.81 ps at code 63 (slow, typical, fast).
+
+Short phases lost
+   With 16 loaded nodes a 40 % clock's short phase came out 35 ps short at code 48 and was lost at
+   63. The line has 32 loaded nodes of half the load each; duty error is now 0.66 / 0.95 / 0.85 ps
+   at 40 and 60 % duty.
+
+Splitter through a pass gate
+   A pass gate on the line output skewed the odd clock 5 to 7 ps early and the duty by -3 ps at
+   code 63. ``clk_split`` now starts with an inverter of 5 P and 4 N fins: even-to-odd error 0.56
+   / 1.12 / 1.35 ps.
+
+Operating point
+   gmin stepping reported singular drain nodes, and the kit flip-flop's latches defeated the
+   operating point; ngspice did not honour ``.ic`` with ``uic``. The bench gives node guesses and
+   stands the flip-flop's clock inverter in for the flip-flop.
+
+Fine print step
+   A 0.5 ps print step crawled (130 s against 20 s); the bench prints at 4 ps and interpolates.
+
+Large delay at code 0 (not fixed)
+   Code 0 takes 458 ps at slow (342 typical, 267 fast): the fixed fringe of each load is close to
+   its switched part. The range (code 63 less code 0) is what the lane needs, and it is met.
 
 Strobe comparator
 -----------------
@@ -102,26 +202,30 @@ Level shifter too weak
    A cross-coupled NMOS level shifter lost its ratioed fight against the 0.24 to 0.66 V swing of
    the first stage. Plain inverters replaced it.
 
+Duty error multiplied over a hop
+   With the strobe relayed as a clock, each lobe spanned most of a phase and the previous edge's
+   tail moved the trip crossing: incoming high times of 109, 128 and 153 ps gave die 1 high times
+   of 160, 109 and 62 ps, and at slow die 2 lost its short phase. The strobe is now one
+   same-polarity pulse per edge; ``dqs_hyst`` fires on the first lobe, re-arms by itself about
+   60 ps later, and a master-slave toggle rebuilds the 4 GHz clock on every die, its state set by
+   reset.
+
+Re-arm through the return lobe
+   With same-polarity pulses only the second lobe would re-arm the comparator, and it reaches
+   about 0.85 of the first. The comparator now re-arms on a timer, not on the input.
+
 Trip points above the received strobe
-   In the lane, the strobe reaches die 1's comparator with peaks near 140 mV at typical, not the
-   250 mV the comparator was sized for, and its +-133 mV trip points left it toggling only while
-   the front end's common mode was still settling. The cross-coupled loads went from 25 to 18
-   instances per side against 8 diode loads, for trip points near +-80 mV at typical and +-66 mV
-   at slow (a slow differential ramp at a 0.46 V common mode, no mismatch). The strobe bench over
-   20 seeds and eight aggressor phases then gave no extra toggle at typical and slow.
+   The strobe reaches die 1 with peaks near 140 mV at typical, and +-133 mV trip points let the
+   comparator toggle only while the front end's common mode settled. The comparator now fires at
+   about 80 mV (``benches/hyst.py``: 80 / 85 / 79 mV at typical, slow and fast; input offset 48 to
+   51 mV at four sigma over 20 seeds).
 
-Strobe duty at slow
-   Not fixed. In the lane's probe run at slow the recovered strobe is high for 109 ps of 250 at
-   die 1 and for 164 ps at die 2, so the duty error grows over the hop instead of cancelling. The
-   86 ps low phase at die 2 did not survive die 2's delay line at code 48 (the sampler clock
-   stayed high), and the lane bench stopped on "no rising strobe edge". The delay-line bench,
-   which sends single edges, cannot see this. Next: measure the comparator's delay for each
-   lobe polarity with the channel's real doublets, and check the line with a clock of the worst
-   duty.
-
-Trip points move with the corner
-   Not fixed. The pair current follows the common mode less Vgs over the source resistors, so the
-   trip points are +-133 mV at typical, +-103 mV at slow and +-149 mV at fast.
+Missing toggles and duty gain (not fixed)
+   Over 20 seeds and a 1/64 aggressor slip, the strobe bench counts 20, 14 and 64 missing toggles
+   at typical, slow and fast (no extra toggle), a duty gain of 0.47 to 0.82 against 0.9 to 1.1, and
+   a re-arm margin of 29.3 mV at fast against 30 mV (``benches/strobe.py`` at each corner, run
+   while the comparator was sized; CI prints the run of record). The lane at typical made no error
+   in 127 bits, but the rows stand open.
 
 Lane deck and simulation
 ------------------------
@@ -135,48 +239,82 @@ No operating point for the repeater die
 Package ringing at start-up
    The package (1 nH each way into 500 pF) rings near 160 MHz with a Q near 3. A 1.5 ns supply
    ramp left the die supplies swinging between 0.45 and 0.93 V for 10 ns. The die decoupling now
-   has a damping branch (2 nF in series with 2 ohm) and the package is bypassed during the ramp;
-   the supplies are then within 20 mV of their final value before the first clock edge.
+   has a damping branch (2 nF in series with 2 ohm) and the package is bypassed during the ramp.
+
+Supply sag when the transmitters start
+   When the nine transmitters of a die start, its supply sags about 14 mV and takes about 5 ns to
+   recover through the package and the damping branch. The probe run and both halves of the PRBS
+   run now let 5 ns of data pass before any bit is read.
 
 Time step collapse
    At the default abstol and vntol the lane, the delay-line bench and the strobe bench stalled in
    femtosecond steps. They run with abstol 1e-9 and vntol 1e-5. A run that still stalls is
    repeated under up to three other solver settings, each a separate counted run.
 
-Comparator runs that stall at fast
-   Not fixed. At the fast corner the strobe bench's runs stall (time step too small) as the
-   comparator regenerates, on most seeds; retries under other solver settings rescue some, but
-   seeds 2 and 6 stall under all four, so the bench stops and the strobe rows stand open there.
+KLU stalled the lane
+   With ``.options klu`` the lane's transient stalled at the first Tx pulses ("trouble at bw0")
+   where the default solver ran on; the 1.3 times that KLU gave in short runs did not survive.
+   The lane runs on the default solver. ``xmu=0.4`` was tried as well and gave nothing.
 
-Kit cells with W
-   The kit's extracted cell netlists give W as well as nfin on each device; the OSDI BSIM-CMG
-   model rejects W. The project's kit-cell reader drops it, as signoff's netlister does.
+Kit flip-flop collapses the time step
+   A strobe deck at fast stalled whenever the kit's DFFHQNx1 (its extracted RC netlist) toggled;
+   without the flip-flops the same deck ran and took 29 s against 44 s. The lane's flip-flops (the
+   deserialiser's first bits and the divide-by-eight) feed nothing that the lane reads, so their
+   pin gates stand in for them (``spice/flop_pins.sp``), in the lane and the strobe bench. The same
+   change removed a wiring slip: the lane's divide-by-eight fed its D from its own QN through an
+   inverter, so it held instead of toggling.
 
-Front-end common mode slow to settle
-   The Rx front end biased the coil through a 29 and 68 kohm divider into several hundred fF of
-   pads, gates and switch junctions, about 10 ns to settle. The sampler's eye moved over the whole
-   probe run. The divider is now 2.9 and 6.8 kohm (70 uA), with switches 8 times larger, about
-   1 ns.
+Open aggressor coils
+   Coils of the aggressor dies left open (their bridges absent) made the matrix singular. Quiet
+   aggressors are now their bridges, enabled and idle.
 
-Lane run time
-   The full lane deck (about 7,000 devices with every transmitter of the lane dies and the dies
-   above) simulated 0.29 ns a minute at typical, 80 minutes for the 171 bits of one run, against
-   3 minutes assumed in the plan. Two changes bring it down: the other transmitters of each die
-   share the controller clock's phase, which nearly doubled the rate in a short run (1.8 times),
-   and the 127 bits of the period run as two halves side by side (PRBS7 from index 0 and 64).
-   The lane bench at typical still took 5,681 CPU seconds (76 minutes of wall time in CI), and
-   the half from index 0 stalled once at every corner tried and ran again under the gear method.
+Seven transmitters as one
+   The other seven transmitters of a die are one transmitter of seven times the size (``m=7`` on
+   every N, C and R line, since ngspice ignores m on an X line for OSDI devices), with the seven
+   coils in parallel. ``benches/sharedtx.py`` at typical compared the die supply current of seven
+   separate transmitters on one data stream with the shared one: mean 23.021 against 23.057 mA
+   (0.15 %), rms 29.397 against 29.532 mA (0.46 %), 80 CPU s.
+
+Lane run time (not met)
+   The first full lane deck (about 7,000 devices) took 45 CPU seconds a bit. With the shared
+   transmitters, the strobe loads as first inverters and leaner cells it had about 1,890
+   transistor instances, 1,771 once the kit flip-flops became their pin gates. The
+   lane bench at typical then took 3,628 CPU s for 127 bits, 28.6 s a bit, of which 811 s were the
+   block benches of the timing model and 1,351 s a half that stalled once and ran again under the
+   gear method (run ``lane_tt_3``, ``benches/lane.py`` at tt_0p70v_25c). With the kit flip-flops
+   replaced by their pin gates no half stalled: 2,659 CPU s, 20.9 s a bit, 691 s of it the timing
+   model's block benches, 27 minutes of wall time (run ``lane_tt_4``). Still against 8.
 
 Codes placed off the eye
-   Not fixed. At typical the lane made 64 errors in 127 bits at die 2, although the eyes at the
-   sampler inputs of both dies are 0.20 and 0.19 UI wide in the same runs (10 mV dead band). The
-   probe run measures the eye against the even sampler's buffered clock and assumes a 5 ps
-   decision delay; the odd sampler's clock comes through an inverter instead, and the sampler's
-   real decision instant was never measured. The next step is to take that instant from a
-   sampler bench and place each code against its own sampler's clock.
+   The first lane made 64 errors in 127 bits at die 2 with 0.2 UI eyes open at both samplers: the
+   probe run read the eye against the even sampler's buffered clock and assumed a 5 ps decision
+   delay, while the odd sampler's clock came through an inverter and decided 55 ps after its edge.
+   The lane now takes its codes from the timing model (``sarcoilrelay/model.py``), which uses each
+   sampler's measured decision instant, the measured delay-line table and ``clk_split``, and the
+   hop delays measured in a quiet probe run at the die's own settled supply.
+
+Block benches on an ideal supply
+   Codes placed from block benches alone, on an ideal 0.70 V supply, put both samplers 15 and 9 ps
+   late in the lane, whose die supplies settle about 7 mV lower. The probe run now measures the
+   strobe and data arrival in the lane itself, and the model takes the delay line and the sampler
+   at the die's settled supply.
 
 Behavioural stand-ins
    The lane deck was first assembled on behavioural stand-ins (B sources and ideal delays). The
    stand-ins stalled ngspice's time step within the first picoseconds of the lane run, in every
    form tried, so the deck was closed on the transistor cells directly and the stand-ins were
    dropped.
+
+Received peak at slow: attempts
+-------------------------------
+
+The specification asks for a first-lobe peak of 100 mV at slow, worst PRBS7 bit with the aggressor
+at the worst of eight phases (``rxpeak``). The analysis in the design review gives about 107 mV at
+best for the three-site channel (185 mV isolated, 0.368 aggressor, +-4 % spread).
+
+1. First cut, return diagonal and closed idle coils: -128 mV worst (sign flipped by the
+   aggressor), 61 mV with the aggressor quiet (``rxpeak`` at ss_0p665v_95c in CI).
+2. No return diagonal, idle through about 90 ohm a side, tau tap 0 (49.3 ps): 31.4 mV worst at
+   phase 5, 66.9 mV quiet (``benches/rxpeak.py`` at ss_0p665v_95c, 457 CPU s). The lone lobe is 114
+   mV at slow and the lobe spread 2.44, both from the idle nested Rx coil's ring.
+3. Not made yet: the idle nested coil split at its middle turn. The row stays open with 31.4 mV.

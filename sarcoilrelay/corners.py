@@ -1,7 +1,6 @@
 """Corner headers for benches run outside signoff, from the locked limits."""
 import os
 import tomllib
-from pathlib import Path
 
 from .spice import PDK_ROOT, ROOT
 

@@ -1,17 +1,18 @@
 """Pieces shared by the transistor benches: corner header, cell netlists, sources."""
+import copy
 import math
 import os
+import re
 from pathlib import Path
 
 from . import corners, kitcells
 from .spice import ROOT
 
-KIT_CELLS = ["BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L", "INVx1_ASAP7_75t_L",
-             "INVx4_ASAP7_75t_L", "DFFHQNx1_ASAP7_75t_L"]
+KIT_CELLS = ["BUFx4_ASAP7_75t_L", "INVx4_ASAP7_75t_L"]
 LEAF_CELLS = ["tx_pulse", "tx_hbridge", "rx_frontend", "rx_sampler", "rx_trim",
-              "rx_srlatch", "dly_stage", "dqs_hyst"]
-LEVELS = ["spice/dly_line.sp", "spice/die_ctrl.sp", "spice/die_relay.sp", "spice/die_lanes.sp",
-          "spice/die_aggressor.sp", "spice/channel/lane_ch.sp"]
+              "rx_srlatch", "dly_stage", "clk_split", "dqs_hyst"]
+LEVELS = ["spice/flop_pins.sp", "spice/dly_line.sp", "spice/die_ctrl.sp", "spice/die_relay.sp",
+          "spice/die_lanes.sp", "spice/die_aggressor.sp", "spice/channel/lane_ch.sp"]
 
 
 class Corner:
@@ -25,8 +26,8 @@ class Corner:
             self.temp = float(env["temp"])
             self.rate_gbps = float(env["rate_gbps"] or 8)
             self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+            self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         else:
             corner = corners.corners()[name]
             self.name = name
@@ -41,6 +42,22 @@ class Corner:
     @property
     def ui(self):
         return 1e-9 / self.rate_gbps
+
+    def at_supply(self, volts):
+        """This corner with its supply parameter set to volts, as a die's own supply sits."""
+        found = copy.copy(self)
+        header, count = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={volts:.5g}",
+                                self.header)
+        if count != 1:
+            raise ValueError(f"the corner header sets vdd {count} times, not once")
+        found.header, found.vdd = header, volts
+        return found
+
+    def cell_text(self):
+        """The leaf cells' netlists as one text: signoff's netlist, or the xschem netlists."""
+        if self.netlist is not None:
+            return self.netlist.read_text()
+        return "".join((ROOT / "build/xschem" / f"{cell}.spice").read_text() for cell in LEAF_CELLS)
 
     def cells(self, folder, channel=None, levels=LEVELS):
         """.include lines for the leaf cells, kit cells and the levels above them."""
@@ -82,9 +99,6 @@ def clock_pwl(name, plus, minus, period, first_rise, stop, high, edge=15e-12):
         times += [t, t + edge, t + period / 2, t + period / 2 + edge]
         values += [0.0, high, high, 0.0]
         t += period
-    if first_rise > period / 2 + edge:
-        # start high so that the first falling edge comes before the first rise
-        values[0] = 0.0
     return pwl(name, plus, minus, times, values)
 
 
@@ -98,3 +112,30 @@ def supply_ramp(name, plus, minus, vdd, ramp, points=20):
     times = [ramp * k / points for k in range(points + 1)]
     values = [vdd * 0.5 * (1 - math.cos(math.pi * k / points)) for k in range(points + 1)]
     return pwl(name, plus, minus, times, values)
+
+
+def scaled_cell(netlist, name, factor):
+    """A copy of cell `name` as one cell of `factor` times the size, named NAME_xFACTOR.
+
+    ngspice ignores m on an X line for OSDI devices, so m goes on every device, resistor and
+    capacitor line of the copy. A cell that calls other subcircuits cannot be scaled so.
+    """
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*\n?", netlist,
+                      re.M | re.S | re.I)
+    if not match:
+        raise ValueError(f"no .subckt {name} in the netlist")
+    lines = re.sub(r"\n\+", " ", match.group(0)).splitlines()
+    scaled_name = f"{name}_x{factor}"
+    out = []
+    for line in lines:
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt":
+            line = re.sub(rf"(?i)^(\.subckt\s+){re.escape(name)}\b", rf"\g<1>{scaled_name}", line)
+        elif word.startswith(".ends"):
+            line = f".ends {scaled_name}"
+        elif word[:1] in ("n", "c", "r"):
+            line = re.sub(r"\s+m\s*=\s*\S+", "", line) + f" m={factor}"
+        elif word[:1] == "x":
+            raise ValueError(f"{name} calls a subcircuit ({line.split()[0]}), which m cannot reach")
+        out.append(line)
+    return "\n".join(out) + "\n"

@@ -37,27 +37,16 @@ Cpre pre vss {0.15f*wire_scale}
 .ends strobe_drive
 """
 
-# The clock pins of the flip-flop and of tx_pulse, as the gates on them with their own loads.
-# The kit flip-flop's latches make the operating point of a deck fail, so its clock inverter
-# (2 + 2 fins) stands in for it.
-DFF_CLOCK = """* DFFHQNx1 clock pin
-.subckt dff_clock clk vdd vss
-Nclk_p clkn clk vdd vdd pmos_lvt l=20n nfin=2 asej='2 * 0.92e-15' adej='2 * 0.92e-15' psej='2 * 0.122e-6' pdej='2 * 0.122e-6'
-Nclk_n clkn clk vss vss nmos_lvt l=20n nfin=2 asej='2 * 0.92e-15' adej='2 * 0.92e-15' psej='2 * 0.122e-6' pdej='2 * 0.122e-6'
-Cclkn clkn vss {0.6f*cap_scale}
-.ends dff_clock
-"""
-
+# The clock pins of the deserialiser's flip-flops are spice/flop_pins.sp, as in the lane; the
+# clock pin of tx_pulse is the gates on it with their own loads (its first chain inverter, 3 + 3
+# fins, and the even and odd pass gates, 3 fins each).
 TX_CLOCK = """* tx_pulse clock pin
 .subckt tx_clock clk vdd vss
 Nchain_p chain clk vdd vdd pmos_lvt l=20n nfin=3 asej='3 * 0.92e-15' adej='3 * 0.92e-15' psej='3 * 0.122e-6' pdej='3 * 0.122e-6'
 Nchain_n chain clk vss vss nmos_lvt l=20n nfin=3 asej='3 * 0.92e-15' adej='3 * 0.92e-15' psej='3 * 0.122e-6' pdej='3 * 0.122e-6'
-Nstart_p start clk vdd vdd pmos_lvt l=20n nfin=1 asej='1 * 0.92e-15' adej='1 * 0.92e-15' psej='1 * 0.122e-6' pdej='1 * 0.122e-6'
-Nstart_n start clk vss vss nmos_lvt l=20n nfin=1 asej='1 * 0.92e-15' adej='1 * 0.92e-15' psej='1 * 0.122e-6' pdej='1 * 0.122e-6'
-Neven sel clk vss vss nmos_lvt l=20n nfin=2 asej='2 * 0.92e-15' adej='2 * 0.92e-15' psej='2 * 0.122e-6' pdej='2 * 0.122e-6'
-Nodd sel clk vdd vdd pmos_lvt l=20n nfin=2 asej='2 * 0.92e-15' adej='2 * 0.92e-15' psej='2 * 0.122e-6' pdej='2 * 0.122e-6'
+Neven sel clk vss vss nmos_lvt l=20n nfin=3 asej='3 * 0.92e-15' adej='3 * 0.92e-15' psej='3 * 0.122e-6' pdej='3 * 0.122e-6'
+Nodd sel clk vdd vdd pmos_lvt l=20n nfin=3 asej='3 * 0.92e-15' adej='3 * 0.92e-15' psej='3 * 0.122e-6' pdej='3 * 0.122e-6'
 Cchain chain vss {0.3f*cap_scale}
-Cstart start vss {0.15f*wire_scale}
 Csel sel vss {0.3f*cap_scale}
 .ends tx_clock
 """
@@ -103,7 +92,8 @@ def deck(corner, cells, codes, period, high_time, stop, title):
     """Lines at `codes` on one strobe driver, each through clk_split into its sampler loads."""
     vdd = corner.vdd
     positive, negative = SAMPLER_INPUTS
-    lines = [f"delay line {title}", corner.header, cells, DRIVER, DFF_CLOCK, TX_CLOCK,
+    lines = [f"delay line {title}", corner.header, cells, f".include {spice.ROOT / 'spice/flop_pins.sp'}",
+             DRIVER, TX_CLOCK,
              "Vdd vdd 0 {vdd}",
              f"Vsrc src 0 {source(period, high_time, stop)}",
              "Xdrive src in vdd 0 strobe_drive",
@@ -139,13 +129,14 @@ def deck(corner, cells, codes, period, high_time, stop, title):
                   f"Co{i} o{i} 0 {{0.15f*wire_scale}}",
                   f"Xsample_e{i} inp inn e{i} tpe{i} tne{i} qe{i} qbe{i} vdd 0 rx_sampler",
                   f"Xsample_o{i} inp inn o{i} tpo{i} tno{i} qo{i} qbo{i} vdd 0 rx_sampler",
-                  f"Xgear_e{i} e{i} vdd 0 dff_clock",
-                  f"Xgear_o{i} o{i} vdd 0 dff_clock",
+                  f"Xgear_e{i} e{i} 0 vdd 0 flop_pins",
+                  f"Xgear_o{i} o{i} 0 vdd 0 flop_pins",
                   f"Xpulse{i} e{i} vdd 0 tx_clock"]
         state.update({f"xline{i}.{node}": value for node, value in line_levels(0, vdd).items()})
         state.update({f"d{i}": 0.0, f"xsplit{i}.n": vdd, f"xsplit{i}.e1": vdd, f"xsplit{i}.o1": 0.0,
                       f"e{i}": 0.0, f"o{i}": vdd, f"xgear_e{i}.clkn": vdd, f"xgear_o{i}.clkn": 0.0,
-                      f"xpulse{i}.chain": vdd, f"xpulse{i}.start": vdd, f"xpulse{i}.sel": vdd})
+                      f"xgear_e{i}.dn": vdd, f"xgear_o{i}.dn": vdd,
+                      f"xpulse{i}.chain": vdd, f"xpulse{i}.sel": vdd})
         # the even sampler starts in reset, the odd one decided (inp above inn)
         state.update({f"qe{i}": vdd, f"qbe{i}": vdd, f"tpe{i}": vdd, f"tne{i}": vdd,
                       f"xsample_e{i}.tail": 0.3, f"qo{i}": vdd, f"qbo{i}": 0.0, f"tpo{i}": 0.0,

@@ -1,4 +1,5 @@
 """The two-hop transistor lane: controller die, repeater dies 1 and 2, the dies above."""
+import re
 import resource
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,11 +13,15 @@ DQ_SITES = {0: ("dq0at", "dq0ar"), 1: ("dq1ar", "dq1at", "dq1bt", "dq1br"),
 DQS_SITES = {0: ("qs0t0", "qs0r0"), 1: ("qs1r0", "qs1t0", "qs1t1", "qs1r1"),
              2: ("qs2r1", "qs2t1", "qs2t2", "qs2r2")}
 # transmitters two dies above each DQ receiver and three above each strobe receiver
-AGGRESSORS = {"dq3at": 3, "dq4bt": 4, "qs4t0": 4, "qs5t1": 5}
+DQ_AGGRESSORS = {"dq3at": 3, "dq4bt": 4}
+DQS_AGGRESSORS = {"qs4t0": 4, "qs5t1": 5}
 DIES = range(6)
 GROUPS = ["rx", "clk", "tx", "dqs", "nb"]
+SHARED = 7                      # transmitters of the neighbour lanes, as one
 # At the default abstol and vntol the transient stalls in femtosecond steps (at a bond-wire node
 # once the transmitters start). With these looser ones the delay line's code-0 delay moved 0.05 ps.
+# No KLU: it stalled the lane at the controller's bond wire on the first clock edge, where the
+# default solver runs through.
 OPTIONS = ".option reltol=1e-3 abstol=1e-9 vntol=1e-5\n"
 
 
@@ -24,6 +29,7 @@ OPTIONS = ".option reltol=1e-3 abstol=1e-9 vntol=1e-5\n"
 class LaneSetup:
     codes: dict = field(default_factory=lambda: {1: 32, 2: 32})
     trims: dict = field(default_factory=lambda: {1: (0, 0), 2: (0, 0)})
+    tau: int = 1                     # pulse-width tap of every transmitter
     bits: int = 170                  # bits sent, settling included
     ramp: float = 0.5e-9             # supply start-up, package bypassed
     first_rise: float = 1.2e-9       # controller clock's first rising edge
@@ -43,14 +49,21 @@ def coil(name):
 
 
 def channel_instance(ports):
+    """The channel with its coil ends on the lane's nets; a die's neighbour coils share one pair."""
     nets = []
     for port in ports:
         if port.startswith("sub"):
             nets.append(f"vss{port[3:]}")
-        else:
-            coil_name, _, end = port.rpartition("_")
-            nets.append(f"c_{coil_name}_{end}")
+            continue
+        coil_name, _, end = port.rpartition("_")
+        shared = re.fullmatch(r"nb(\d)_\d", coil_name)
+        nets.append(f"c_nb{shared.group(1)}_{end}" if shared else f"c_{coil_name}_{end}")
     return "xch " + " ".join(nets) + " lane_ch\n"
+
+
+def scaled_cells(netlist_text):
+    """The shared neighbour transmitter: tx_pulse and tx_hbridge at SHARED times the size."""
+    return "".join(deck.scaled_cell(netlist_text, name, SHARED) for name in ("tx_pulse", "tx_hbridge"))
 
 
 def supplies(corner, setup):
@@ -82,6 +95,16 @@ def supplies(corner, setup):
     return text
 
 
+def data_pair(name, die, bits, first, period, vdd, resistance):
+    """Half-rate even and odd streams for a transmitter clocked from `first`, through a source R."""
+    text = deck.bit_pwl(f"v{name}e", f"{name}e_s", f"vss{die}", bits[0::2],
+                        first + period / 2 + 30e-12, period, vdd)
+    text += deck.bit_pwl(f"v{name}o", f"{name}o_s", f"vss{die}", bits[1::2],
+                         first + period + 30e-12, period, vdd)
+    return text + (f"r{name}e {name}e_s {name}e {resistance:g}\n"
+                   f"r{name}o {name}o_s {name}o {resistance:g}\n")
+
+
 def sources(corner, setup):
     """Clocks and data with real edges: kit buffers for the controller, a source R elsewhere."""
     ui, period, vdd = corner.ui, 2 * corner.ui, corner.vdd
@@ -99,29 +122,20 @@ def sources(corner, setup):
              "xbde vss0 vdd0 de_src de0 BUFx4_ASAP7_75t_L\n"
              "xbdo vss0 vdd0 do_src do0 BUFx4_ASAP7_75t_L\n")
 
-    text += "* neighbour lanes and the dies above: data and clocks through 1 kohm\n"
+    # seven 1 kohm sources in parallel for the shared neighbour transmitter
+    text += "* neighbour lanes and the dies above: data and clocks through a source R\n"
     for die in DIES:
-        if die == 0:
-            clock = "clk0"
-            first = setup.first_rise
-        else:
-            clock = f"nbclk{die}"
-            first = setup.first_rise + setup.die_phase[die]
+        first = setup.first_rise + (setup.die_phase[die] if die else 0.0)
+        if die:
             text += deck.clock_pwl(f"vnbclk{die}", f"nbclk{die}_s", f"vss{die}", period, first,
                                    stop, vdd)
-            text += f"rnbclk{die} nbclk{die}_s {clock} 1k\n"
-        lanes = NEIGHBOUR_LANES if die in (0, 1, 2) and setup.neighbours else []
-        streams = [(f"nbe{die}_{index}", f"nbo{die}_{index}", 16 * (index + 1) + 5 * die)
-                   for index, _ in enumerate(lanes, start=1)]
-        if die >= 3:
-            streams = [(f"age{die}", f"ago{die}", 40 + 11 * die)] if setup.aggressors else []
-        for even_net, odd_net, shift in streams:
-            shifted = prbs.prbs7(setup.bits, shift)
-            text += deck.bit_pwl(f"v{even_net}", f"{even_net}_s", f"vss{die}", shifted[0::2],
-                                 first + period / 2 + 30e-12, period, vdd)
-            text += deck.bit_pwl(f"v{odd_net}", f"{odd_net}_s", f"vss{die}", shifted[1::2],
-                                 first + period + 30e-12, period, vdd)
-            text += f"r{even_net} {even_net}_s {even_net} 1k\nr{odd_net} {odd_net}_s {odd_net} 1k\n"
+            text += f"rnbclk{die} nbclk{die}_s nbclk{die} {1e3 / SHARED:g}\n"
+        if die <= 2 and setup.neighbours:
+            shifted = prbs.prbs7(setup.bits, 16 + 21 * die)
+            text += data_pair(f"nb{die}", die, shifted, first, period, vdd, 1e3 / SHARED)
+        if die >= 3 and setup.aggressors:
+            shifted = prbs.prbs7(setup.bits, 40 + 11 * die)
+            text += data_pair(f"ag{die}", die, shifted, first, period, vdd, 1e3)
 
     text += "* strobe comparators start at a known polarity\n"
     for die in (1, 2):
@@ -136,14 +150,15 @@ def tie(bit, die):
     return f"vdd{die}" if bit else f"vss{die}"
 
 
-def code_nets(code, die):
-    return " ".join(tie((code >> k) & 1, die) for k in range(5, -1, -1))
+def code_nets(code, die, width=6):
+    return " ".join(tie((code >> k) & 1, die) for k in range(width - 1, -1, -1))
 
 
 def dies(setup):
+    tau = {die: code_nets(setup.tau, die, 2) for die in DIES}
     text = "* controller die\n"
     text += (f"xdie0 {coil('dq0at')} {coil('dq0ar')} {coil('qs0t0')} {coil('qs0r0')}\n"
-             f"+ clk0 de0 do0 vdd_tx0 vdd_dqs0 vss0 die_ctrl\n")
+             f"+ clk0 de0 do0 {tau[0]} vdd_tx0 vdd_dqs0 vss0 die_ctrl\n")
     for die in (1, 2):
         dq, dqs = DQ_SITES[die], DQS_SITES[die]
         trim_even, trim_odd = setup.trims[die]
@@ -153,19 +168,27 @@ def dies(setup):
                  f"+ {' '.join(coil(name) for name in dqs)}\n"
                  f"+ {code_nets(setup.codes[die], die)}\n"
                  f"+ {code_nets(trim_even, die)} {code_nets(trim_odd, die)}\n"
-                 f"+ rst{die} {supplies_} vdd{die} vss{die} die_relay\n")
+                 f"+ {tau[die]} rst{die} {supplies_} vdd{die} vss{die} die_relay\n")
     if setup.neighbours:
         text += "* the other seven DQ transmitters of each lane die\n"
         for die in (0, 1, 2):
             clock = "clk0" if die == 0 else f"nbclk{die}"
-            nb = " ".join(coil(f"nb{die}_{lane}") for lane in NEIGHBOUR_LANES)
-            data = " ".join(f"nbe{die}_{i} nbo{die}_{i}" for i in range(1, 8))
-            text += f"xlanes{die} {nb}\n+ {clock} {data}\n+ vdd_nb{die} vss{die} die_lanes\n"
+            text += (f"xlanes{die} {coil(f'nb{die}')} {clock} nb{die}e nb{die}o {tau[die]}"
+                     f" vdd_nb{die} vss{die} die_lanes\n")
     if setup.aggressors:
-        text += "* transmitters of the dies above\n"
-        for name, die in AGGRESSORS.items():
-            text += (f"xagg_{name} age{die} ago{die} nbclk{die} {coil(name)} vdd{die} vss{die}"
-                     f" die_aggressor\n")
+        text += "* transmitters of the dies above: data on the DQ sites, strobe pulses on the DQS sites\n"
+        for name, die in DQ_AGGRESSORS.items():
+            text += (f"xagg_{name} ag{die}e ag{die}o nbclk{die} {tau[die]} {coil(name)} vdd{die}"
+                     f" vss{die} die_aggressor\n")
+        for name, die in DQS_AGGRESSORS.items():
+            text += (f"xagg_{name} vdd{die} vdd{die} nbclk{die} {tau[die]} {coil(name)} vdd{die}"
+                     f" vss{die} die_aggressor\n")
+    else:
+        # quiet: enabled and sending nothing, so the coils idle through the bridges (left open,
+        # they made the matrix singular)
+        text += "* transmitters of the dies above, quiet\n"
+        for name, die in {**DQ_AGGRESSORS, **DQS_AGGRESSORS}.items():
+            text += f"xagg_{name} vss{die} vss{die} vdd{die} {coil(name)} vdd{die} vss{die} tx_hbridge\n"
     return text
 
 
@@ -173,10 +196,11 @@ def saves(setup):
     names = ["v(clk0)"]
     for die in (1, 2):
         names += [f"v(xdie{die}.inp)", f"v(xdie{die}.inn)", f"v(xdie{die}.clk_e)",
-                  f"v(xdie{die}.d_e)", f"v(xdie{die}.d_o)", f"v(xdie{die}.strobe)",
+                  f"v(xdie{die}.clk_o)", f"v(xdie{die}.d_e)", f"v(xdie{die}.d_o)",
+                  f"v(xdie{die}.strobe)", f"v(xdie{die}.spulse)",
                   f"v(xdie{die}.sinp)", f"v(xdie{die}.sinn)"]
         names += [f"v(vdd_{group}{die})" for group in GROUPS] + [f"i(vm_{group}{die})" for group in GROUPS]
-        names += [f"v(c_{DQ_SITES[die][2]}_p)", f"v(c_{DQ_SITES[die][2]}_n)", f"v(vdd{die})"]
+        names += [f"v(vdd{die})"]
     return ".save " + " ".join(names) + "\n"
 
 

@@ -1,7 +1,7 @@
 """Driver-and-coil decks and figures: pulse width per tap, a lone pulse, then PRBS7."""
 import numpy as np
 
-from . import deck, kitcells, lane, measure, prbs
+from . import deck, lane, measure, prbs
 from .spice import ROOT, require_end
 from .spice import run_stalled_again as run
 
@@ -13,8 +13,6 @@ MEASURED_BITS = 127
 ISOLATED_GAP = 750e-12       # the lone pulse has this long to itself
 RAMP = 300e-12               # supplies rise from 0 V, so the operating point is the trivial one
 FIRST_RISE = 700e-12
-CELLS = ["tx_pulse", "tx_hbridge", "rx_frontend"]
-KIT = ["BUFx4_ASAP7_75t_L"]
 CHANNEL = ROOT / "spice/channel/lane_ch.sp"
 # die 0 site a drives die 1 site a; the coils nested with them idle with their own cells
 SITES = {"tx": "dq0at", "rx": "dq1ar", "idle_rx": "dq0ar", "idle_tx": "dq1at"}
@@ -230,15 +228,6 @@ def main_deck(corner, cells, tap, bits):
              f" i(vm_bridge) i(vm_pulse) i(vsense_p) i(vsense_n) @l.xchannel.l{SITES['tx']}[i]\n")
     text += f".tran 1p {stop * 1e12:.1f}p 0 1p\n.end\n"
     return text, stop, sent
-
-
-def cell_text(corner, folder):
-    if corner.netlist is not None:
-        return f".include {corner.netlist}\n"
-    kit = folder / "kit_cells.sp"
-    kit.write_text(kitcells.netlist(KIT))
-    lines = [f".include {ROOT / 'build/xschem' / cell}.spice" for cell in CELLS]
-    return "\n".join(lines + [f".include {kit}"]) + "\n"
 
 
 # figures

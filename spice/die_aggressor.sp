@@ -1,7 +1,7 @@
 * transmitting die above the lane: one pulse transmitter on the lane's site
 
-.subckt die_aggressor d_even d_odd clk tx_p tx_n vdd vss
-xpulse d_even d_odd clk vdd up dn vdd vss tx_pulse
+.subckt die_aggressor d_even d_odd clk tau[1] tau[0] tx_p tx_n vdd vss
+xpulse d_even d_odd clk vdd tau[1] tau[0] up dn vdd vss tx_pulse
 xbridge up dn vdd tx_p tx_n vdd vss tx_hbridge
 cw_up up vss {0.15f*wire_scale}
 cw_dn dn vss {0.15f*wire_scale}

@@ -2,16 +2,16 @@
 
 .subckt die_ctrl
 + tx_p tx_n txr_p txr_n stx_p stx_n stxr_p stxr_n
-+ clk d_even d_odd
++ clk d_even d_odd tau[1] tau[0]
 + vdd_tx vdd_dqs vss
 
 * DQ3, half-rate data from the controller's serialiser
-xpulse d_even d_odd clk vdd_tx up dn vdd_tx vss tx_pulse
+xpulse d_even d_odd clk vdd_tx tau[1] tau[0] up dn vdd_tx vss tx_pulse
 xbridge up dn vdd_tx tx_p tx_n vdd_tx vss tx_hbridge
 xidle_rx txr_p txr_n vss txr_ip txr_in vdd_tx vss rx_frontend
 
-* strobe: one pulse per clock edge
-xspulse vdd_dqs vss clk vdd_dqs sup sdn vdd_dqs vss tx_pulse
+* strobe: one pulse of the same polarity on every clock edge
+xspulse vdd_dqs vdd_dqs clk vdd_dqs tau[1] tau[0] sup sdn vdd_dqs vss tx_pulse
 xsbridge sup sdn vdd_dqs stx_p stx_n vdd_dqs vss tx_hbridge
 xsidle_rx stxr_p stxr_n vss stxr_ip stxr_in vdd_dqs vss rx_frontend
 

@@ -232,3 +232,39 @@ def test_garbled_raw_fails(tmp_path):
     path.write_bytes(b"Title: measure test\nNo. Variables: 2\n\x00\x01\x02")
     with pytest.raises(SimulationError):
         load(path, ["time"])
+
+
+def two_span_eye(first, second, gap=20 * PS):
+    """Every bit passes over two spans of offsets, first then second wide, split by a closed gap."""
+    bits = prbs7()
+    starts = UI * (np.arange(PERIOD) + 1)
+    span_edges = np.cumsum([-40 * PS, first, gap, second])
+    knots, levels = [0.0], [0.0]
+    for start, bit in zip(starts, bits):
+        sign = 1.0 if bit else -1.0
+        knots.append(start + span_edges[0] - 0.1 * PS)
+        levels.append(0.0)
+        for low, high, level in ((span_edges[0], span_edges[1], sign),
+                                 (span_edges[1], span_edges[2], -sign),
+                                 (span_edges[2], span_edges[3], sign)):
+            knots += [start + low + 0.1 * PS, start + high - 0.1 * PS]
+            levels += [level * AMPLITUDE] * 2
+        knots.append(start + span_edges[3] + 0.1 * PS)
+        levels.append(0.0)
+    knots.append(UI * (PERIOD + 2))
+    levels.append(0.0)
+    time = np.arange(0.0, knots[-1], STEP)
+    return time, np.interp(time, knots, levels), starts, bits
+
+
+def test_two_spans_widest_both_orders():
+    offsets = np.arange(-60 * PS, 60 * PS, 0.5 * PS)
+    time, vdiff, starts, bits = two_span_eye(10 * PS, 30 * PS)
+    wide_last = sampling_window(time, vdiff, starts, bits, THRESHOLD, offsets)
+    time, vdiff, starts, bits = two_span_eye(30 * PS, 10 * PS)
+    wide_first = sampling_window(time, vdiff, starts, bits, THRESHOLD, offsets)
+
+    assert wide_last.width == pytest.approx(30 * PS, abs=2 * PS)
+    assert wide_first.width == pytest.approx(30 * PS, abs=2 * PS)
+    assert wide_last.center == pytest.approx(-40 * PS + 10 * PS + 20 * PS + 15 * PS, abs=1.5 * PS)
+    assert wide_first.center == pytest.approx(-40 * PS + 15 * PS, abs=1.5 * PS)

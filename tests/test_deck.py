@@ -1,0 +1,62 @@
+import pytest
+
+from sarcoilrelay.deck import scaled_cell
+
+CELL = """* two cells
+.subckt inv a y vdd vss
+Np y a vdd vdd pmos_lvt l=20n nfin=2
++ asej='2 * 0.92e-15'
+Nn y a vss vss nmos_lvt l=20n nfin=2
+C1 y vss {0.15f*wire_scale} m=1
+R1 a vss {1k*res_scale}
+.ends
+.subckt buf a y vdd vss
+x1 a b vdd vss inv
+x2 b y vdd vss inv
+.ends
+"""
+
+
+def test_every_element_scaled():
+    text = scaled_cell(CELL, "inv", 7)
+    lines = text.splitlines()
+    assert lines[0].split()[:2] == [".subckt", "inv_x7"]
+    assert lines[-1] == ".ends inv_x7"
+    body = lines[1:-1]
+    assert len(body) == 4
+    assert all(line.endswith(" m=7") and line.count("m=") == 1 for line in body)
+    assert "asej='2 * 0.92e-15' m=7" in body[0]
+
+
+def test_other_cells_untouched():
+    text = scaled_cell(CELL, "inv", 7)
+    assert "buf" not in text and "nfin=2" in text
+
+
+def test_cell_with_calls_refused():
+    with pytest.raises(ValueError, match="calls a subcircuit"):
+        scaled_cell(CELL, "buf", 7)
+
+
+def test_missing_cell_fails():
+    with pytest.raises(ValueError, match="no .subckt"):
+        scaled_cell(CELL, "nand2", 7)
+
+
+def test_corner_at_supply():
+    from sarcoilrelay.deck import Corner
+
+    corner = Corner("tt_0p70v_25c")
+    lower = corner.at_supply(0.6924)
+    assert lower.vdd == 0.6924 and corner.vdd == 0.7
+    assert ".param vdd=0.6924" in lower.header and ".param vdd=0.7\n" in corner.header
+    assert lower.header.count(".param vdd=") == 1
+
+
+def test_corner_at_supply_needs_one_vdd():
+    from sarcoilrelay.deck import Corner
+
+    corner = Corner("tt_0p70v_25c")
+    corner.header += ".param vdd=0.8\n"
+    with pytest.raises(ValueError):
+        corner.at_supply(0.69)
