@@ -231,7 +231,7 @@ Review of the first transistor lane
      - One same-polarity pulse per edge, ``dqs_hyst`` firing on the first lobe, a toggle
        rebuilding the clock on every die.
      - ``strobe`` at every corner, incoming duty 45, 50 and 55 %: rows ``strobe_duty_gain`` and
-       ``strobe_duty_added``, open (gain 0.47 to 0.82)
+       ``strobe_duty_added``, open (gain 0.67 / 0.14 / 0.67, 1.57 / 1.26 / 0.65 ps added)
    * - 17
      - R4 is wrong: the comparator toggles on the first lobe.
      - high
@@ -323,8 +323,8 @@ Review of the revised plan
      - With same-polarity pulses only the second lobe re-arms the comparator, and it falls short.
      - high
      - ``dqs_hyst`` re-arms by itself about 60 ps after firing.
-     - ``strobe``: ``strobe_missing`` and ``strobe_rearm`` at every corner (open: 20 / 14 / 64
-       missing toggles; re-arm 29.3 mV at fast)
+     - ``strobe``: ``strobe_rearm`` met at every corner (71.8 / 85.2 / 31.1 mV);
+       ``strobe_missing`` open (20 / 14 / 64 missing toggles)
    * - 30
      - Lanes at three corners, the 10 Gb/s row and the sweeps put 60 minutes of CI at risk.
      - medium

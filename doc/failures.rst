@@ -222,10 +222,21 @@ Trip points above the received strobe
 
 Missing toggles and duty gain (not fixed)
    Over 20 seeds and a 1/64 aggressor slip, the strobe bench counts 20, 14 and 64 missing toggles
-   at typical, slow and fast (no extra toggle), a duty gain of 0.47 to 0.82 against 0.9 to 1.1, and
-   a re-arm margin of 29.3 mV at fast against 30 mV (``benches/strobe.py`` at each corner, run
-   while the comparator was sized; CI prints the run of record). The lane at typical made no error
-   in 127 bits, but the rows stand open.
+   at typical, slow and fast (no extra toggle), a second hop's duty gain of 0.67, 0.14 and 0.67
+   against 0.9 to 1.1, and 1.57, 1.26 and 0.65 ps of duty added a hop against 1 ps
+   (``benches/strobe.py`` at each corner; CI prints the run of record). The re-arm margin, 29.3 mV
+   at fast while the comparator was sized, is 31.1 mV with the flip-flops as their pin gates. The
+   lane at typical made no error in 127 bits, but the rows stand open.
+
+Strobe relay at fast (not fixed)
+   In the lane at fast, die 2's rebuilt strobe misses toggles (probe run: rising edges 376, 254
+   and 622 ps apart against 250) and the lane stops with 47 of 64 decisions at die 2 (run
+   ``lane_ff_1``). Die 1's comparator pulse, which drives its strobe bridge directly, lasts 44 ps at
+   fast against 58 ps at typical and 67 ps at slow, so the strobe it relays peaks near 100 mV at
+   die 2 against 155 mV at typical and 195 mV at slow, close to the comparator's 79 mV firing level
+   (the strobe bench's 64 missing toggles at fast say the same). The pulse's length follows the
+   comparator's re-arm timer, which is fastest at fast; holding the relayed pulse to the tau of
+   the data transmitters is the next step.
 
 Lane deck and simulation
 ------------------------
@@ -263,6 +274,13 @@ Kit flip-flop collapses the time step
    pin gates stand in for them (``spice/flop_pins.sp``), in the lane and the strobe bench. The same
    change removed a wiring slip: the lane's divide-by-eight fed its D from its own QN through an
    inverter, so it held instead of toggling.
+
+Bond-wire node without capacitance
+   The lane's probe run at slow stalled at 6.95 ns ("timestep too small", trouble with node bw2,
+   the node between die 2's bond-wire inductance and its resistance) and, under the gear method,
+   at 7.6 ns on the same node of die 0; the third solver setting ran, more slowly. With the bond
+   wire's own capacitance, 50 fF at its die end, on every supply and ground wire, the same probe
+   deck ran through at once in 400 s. It is in the lane deck.
 
 Open aggressor coils
    Coils of the aggressor dies left open (their bridges absent) made the matrix singular. Quiet

@@ -70,10 +70,14 @@ def supplies(corner, setup):
     text = "* supplies: bond wire and package, on-die decoupling with a damping branch\n"
     for die in DIES:
         text += deck.supply_ramp(f"vpk{die}", f"pk{die}", "0", corner.vdd, setup.ramp)
+        # each bond wire carries its own capacitance, about 50 fF, at its die end: a node between
+        # an inductor and a resistor with none collapsed ngspice's time step at slow
         text += (f"lbw{die} pk{die} bw{die} 1n\n"
                  f"rbw{die} bw{die} vdd{die} {{0.2*res_scale}}\n"
+                 f"cbw{die} bw{die} 0 {{0.05p*cap_scale}}\n"
                  f"lgw{die} vss{die} gw{die} 1n\n"
                  f"rgw{die} gw{die} 0 {{0.2*res_scale}}\n"
+                 f"cgw{die} gw{die} 0 {{0.05p*cap_scale}}\n"
                  f"cdec{die} vdd{die} dc{die} {{{setup.decoupling}*cap_scale}}\n"
                  f"rdec{die} dc{die} vss{die} {{0.05*res_scale}}\n"
                  f"cdamp{die} vdd{die} dd{die} {{{setup.damping}*cap_scale}}\n"

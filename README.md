@@ -42,7 +42,9 @@ the kit's BSIM-CMG models with junction areas and 0.15 fF on every local net; no
 extracted from a layout. "Model" is the project's own Python: the coil field model, or the lane's
 timing model (`sarcoilrelay/model.py`), which places the delay codes from block benches run in the
 same command. The bit-by-bit relay model of the specification is not built yet. Runs named
-`lane_tt_N` are `benches/lane.py tt_0p70v_25c` on this machine; CI prints the run of record.
+`lane_CORNER_N` are `benches/lane.py` at that corner on this machine; CI prints the run of record.
+`lane_tt_4` ran before the bond wires carried their own 50 fF (`doc/failures.rst`); `lane_ss_2` and
+`lane_ff_1` ran on the deck as it is.
 
 | figure | value | run | from |
 |---|---|---|---|
@@ -51,6 +53,9 @@ same command. The bit-by-bit relay model of the specification is not built yet. 
 | eye at die 1 / die 2 sampler inputs against their own decision instants, and where the samplers sit from its centre (+ late) | 0.304 UI, +5.0 ps / 0.344 UI, -2.5 ps | `lane_tt_4` | transistors |
 | delay codes die 1 / die 2, tau tap | 59 / 27, tap 2 (51.4 ps) | `lane_tt_4`, placed by the timing model | model on transistor block benches |
 | CPU time of one lane bench, of which the timing model's benches; per bit | 2,659 s, 691 s; 20.9 s a bit (1,639 s wall) | `lane_tt_4` | |
+| PRBS7 through two hops at slow, errors / bits; eyes at die 1 / die 2, samplers from their centre | 0 / 127; 0.016 UI, +20.5 ps / 0.224 UI, -4.0 ps (codes 41 / 46, tap 0, 48.8 ps) | `lane_ss_2` | transistors |
+| CPU time of the lane bench at slow; per bit | 1,774 s; 14.0 s a bit (1,081 s wall) | `lane_ss_2` | |
+| PRBS7 through two hops at fast | stopped: die 2's rebuilt strobe misses toggles, 47 of 64 decisions in the first half (see `signoff/pending`) | `lane_ff_1` | transistors |
 | lane transistors (instances; a shared transmitter of seven counts once, with m=7) | 1,771 | the lane deck's subcircuits expanded and their N and M lines counted | |
 | shared transmitter against seven: die supply current, mean / rms | 0.15 % / 0.46 % | `benches/sharedtx.py` at tt_0p70v_25c | transistors |
 | Tx pulse width tau at the tap chosen, typical / slow / fast | 51.4 / 49.3 / 50.7 ps (taps 2, 0, 3) | `benches/txcoil.py` at each corner | transistors |
@@ -65,8 +70,9 @@ same command. The bit-by-bit relay model of the specification is not built yet. 
 | delay line: reversals, largest step, range (code 63 less code 0), slow / typical / fast | 0; 3.93 / 3.30 / 3.51 ps; 242 / 198 / 185 ps | `benches/delayline.py` at each corner | transistors |
 | delay line rise-fall skew at code 63; duty error at 40 and 60 %; even-to-odd error, slow / typical / fast | 0.40 / 0.77 / 0.81 ps; 0.66 / 0.95 / 0.85 ps; 0.56 / 1.12 / 1.35 ps | `benches/delayline.py` | transistors |
 | strobe comparator firing level, typical / slow / fast | 80 / 85 / 79 mV | `benches/hyst.py` at each corner | transistors |
-| strobe over 20 mismatch seeds, aggressor slipping 1/64: extra / missing toggles, typical / slow / fast | 0 / 20, 0 / 14, 0 / 64 | `benches/strobe.py` at each corner while the comparator was sized | transistors |
-| strobe re-arm margin, typical / slow / fast; duty gain over a hop | 71.8 / 85.2 / 29.3 mV; 0.47 to 0.82 | as above | transistors |
+| strobe over 20 mismatch seeds, aggressor slipping 1/64: extra / missing toggles, typical / slow / fast | 0 / 20, 0 / 14, 0 / 64 | `benches/strobe.py` at each corner | transistors |
+| strobe re-arm margin, typical / slow / fast | 71.8 / 85.2 / 31.1 mV | as above | transistors |
+| strobe duty gain over the second hop / duty added a hop at 50 %, typical / slow / fast | 0.67 / 0.14 / 0.67; 1.57 / 1.26 / 0.65 ps | as above | transistors |
 | M/L_T at 110 um; crosstalk over signal, DQ at 220 um / DQS at 330 um | 0.359; 0.368 / 0.163 | `python -m sarcoilrelay.channel` | model (field and fit) |
 | CI wall time | see the last line of `.ci/run`'s log | `.ci/run` | |
 
