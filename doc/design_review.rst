@@ -105,7 +105,7 @@ First review
      - medium
      - Switches near 10 ohm; part of the coil energy returns through the ramp down.
      - ``lane`` energy at typical (row ``energy_typical``): 0.429 pJ per bit, of which the Tx
-       takes 0.340 pJ (run ``lane_tt_4``)
+       takes 0.340 pJ (``lane`` in CI)
    * - 13
      - 40 lane runs at 5 CPU minutes, before block benches and faults, does not fit the CI budget.
      - medium
@@ -231,7 +231,7 @@ Review of the first transistor lane
      - One same-polarity pulse per edge, ``dqs_hyst`` firing on the first lobe, a toggle
        rebuilding the clock on every die.
      - ``strobe`` at every corner, incoming duty 45, 50 and 55 %: rows ``strobe_duty_gain`` and
-       ``strobe_duty_added``, open (gain 0.67 / 0.14 / 0.67, 1.57 / 1.26 / 0.65 ps added)
+       ``strobe_duty_added``, open (gain 0.67 / 0.13 / 0.67, 1.62 / 1.25 / 0.65 ps added)
    * - 17
      - R4 is wrong: the comparator toggles on the first lobe.
      - high
@@ -261,7 +261,8 @@ Review of the first transistor lane
      - high
      - Codes from the timing model, with each sampler's measured decision instant and the
        measured line and splitter; the logic's codes are not built yet.
-     - ``lane`` at typical: 0 errors in 127 bits (run ``lane_tt_4``)
+     - ``lane`` in CI: 0 errors in 127 bits at typical and at slow; the fast corner stops on
+       the strobe (``signoff/pending``)
    * - 22
      - The Rx damping switch, not the resistor, sets Q (1.06 at slow).
      - medium
@@ -288,8 +289,8 @@ Review of the first transistor lane
        mean and 0.46 % rms of seven, ``benches/sharedtx.py``); strobe loads as first inverters;
        leaner trim, comparator and pulse cells; kit flip-flops as their pin gates. KLU stalled the
        lane and is not used. 1,771 transistor instances.
-     - ``lane`` prints ``cpu_per_bit_s``: 20.9 s in ``lane_tt_4`` (2,659 CPU s, of which 691 s
-       for the timing model's benches), against 8: not met
+     - ``lane`` prints ``cpu_per_bit_s``: 15.5 s at typical and 12.2 s at slow in CI, against 8:
+       not met; CI took 1,777 s
    * - 26
      - The strobe and delay-line benches could not see 16, 19 or 20.
      - medium
@@ -323,8 +324,8 @@ Review of the revised plan
      - With same-polarity pulses only the second lobe re-arms the comparator, and it falls short.
      - high
      - ``dqs_hyst`` re-arms by itself about 60 ps after firing.
-     - ``strobe``: ``strobe_rearm`` met at every corner (71.8 / 85.2 / 31.1 mV);
-       ``strobe_missing`` open (20 / 14 / 64 missing toggles)
+     - ``strobe``: ``strobe_rearm`` 71.8 / 85.2 / 29.2 mV, open at fast; ``strobe_missing``
+       open (20 / 14 / 64 missing toggles)
    * - 30
      - Lanes at three corners, the 10 Gb/s row and the sweeps put 60 minutes of CI at risk.
      - medium

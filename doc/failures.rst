@@ -222,11 +222,11 @@ Trip points above the received strobe
 
 Missing toggles and duty gain (not fixed)
    Over 20 seeds and a 1/64 aggressor slip, the strobe bench counts 20, 14 and 64 missing toggles
-   at typical, slow and fast (no extra toggle), a second hop's duty gain of 0.67, 0.14 and 0.67
-   against 0.9 to 1.1, and 1.57, 1.26 and 0.65 ps of duty added a hop against 1 ps
-   (``benches/strobe.py`` at each corner; CI prints the run of record). The re-arm margin, 29.3 mV
-   at fast while the comparator was sized, is 31.1 mV with the flip-flops as their pin gates. The
-   lane at typical made no error in 127 bits, but the rows stand open.
+   at typical, slow and fast (no extra toggle), a second hop's duty gain of 0.67, 0.13 and 0.67
+   against 0.9 to 1.1, 1.62, 1.25 and 0.65 ps of duty added a hop against 1 ps, and a re-arm
+   margin of 29.2 mV at fast against 30 mV (``strobe`` in CI). A standalone run of the same bench,
+   whose deck includes the cells in another order, gave 31.1 mV: the margin sits on the limit.
+   The lane at typical and slow made no error in 127 bits, but the rows stand open.
 
 Strobe relay at fast (not fixed)
    In the lane at fast, die 2's rebuilt strobe misses toggles (probe run: rising edges 376, 254
@@ -237,6 +237,12 @@ Strobe relay at fast (not fixed)
    (the strobe bench's 64 missing toggles at fast say the same). The pulse's length follows the
    comparator's re-arm timer, which is fastest at fast; holding the relayed pulse to the tau of
    the data transmitters is the next step.
+
+Strobe at 10 Gb/s (not fixed)
+   At 10 Gb/s (the stretch row) the strobe runs at 5 GHz, one pulse every 100 ps, and the lane's
+   probe run found no rising edge of the rebuilt strobe (``lane`` in CI at rate_gbps=10). The
+   comparator's re-arm timer, about 60 ps after firing, and its firing delay leave no room for a
+   pulse every 100 ps; the timer would have to follow the rate.
 
 Lane deck and simulation
 ------------------------
@@ -301,7 +307,9 @@ Lane run time (not met)
    block benches of the timing model and 1,351 s a half that stalled once and ran again under the
    gear method (run ``lane_tt_3``, ``benches/lane.py`` at tt_0p70v_25c). With the kit flip-flops
    replaced by their pin gates no half stalled: 2,659 CPU s, 20.9 s a bit, 691 s of it the timing
-   model's block benches, 27 minutes of wall time (run ``lane_tt_4``). Still against 8.
+   model's block benches, 27 minutes of wall time (run ``lane_tt_4``). With the bond wires' own
+   capacitance as well, the lane in CI took 1,967 CPU s at typical (15.5 s a bit) and 1,555 s at
+   slow (12.2 s a bit). Still against 8.
 
 Codes placed off the eye
    The first lane made 64 errors in 127 bits at die 2 with 0.2 UI eyes open at both samplers: the

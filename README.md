@@ -41,21 +41,22 @@ opposite edge, one UI after it was taken.
 the kit's BSIM-CMG models with junction areas and 0.15 fF on every local net; nothing here is
 extracted from a layout. "Model" is the project's own Python: the coil field model, or the lane's
 timing model (`sarcoilrelay/model.py`), which places the delay codes from block benches run in the
-same command. The bit-by-bit relay model of the specification is not built yet. Runs named
-`lane_CORNER_N` are `benches/lane.py` at that corner on this machine; CI prints the run of record.
-`lane_tt_4` ran before the bond wires carried their own 50 fF (`doc/failures.rst`); `lane_ss_2` and
-`lane_ff_1` ran on the deck as it is.
+same command. The bit-by-bit relay model of the specification is not built yet. "In CI" is
+`.ci/run` on a clean clone of this tree on 2026-12-21 (8 cores), which ran every bench at every
+corner. Runs named `lane_CORNER_N` are `benches/lane.py` at that corner on this machine, outside CI;
+`lane_tt_4` ran before the bond wires carried their own 50 fF (`doc/failures.rst`).
 
 | figure | value | run | from |
 |---|---|---|---|
-| PRBS7 through two hops at typical, errors / bits compared at die 2 | 0 / 127 (halves of 64 and 63 bits from PRBS7 index 0 and 64, each after 5 ns of data) | `lane_tt_4` | transistors |
-| energy per hop at typical: all of die 1's supplies, strobe path over 8 | 0.429 pJ/bit: Tx 0.340, samplers and trims 0.010, delay line and clocks 0.035, strobe 0.043 | `lane_tt_4` | transistors |
-| eye at die 1 / die 2 sampler inputs against their own decision instants, and where the samplers sit from its centre (+ late) | 0.304 UI, +5.0 ps / 0.344 UI, -2.5 ps | `lane_tt_4` | transistors |
-| delay codes die 1 / die 2, tau tap | 59 / 27, tap 2 (51.4 ps) | `lane_tt_4`, placed by the timing model | model on transistor block benches |
-| CPU time of one lane bench, of which the timing model's benches; per bit | 2,659 s, 691 s; 20.9 s a bit (1,639 s wall) | `lane_tt_4` | |
-| PRBS7 through two hops at slow, errors / bits; eyes at die 1 / die 2, samplers from their centre | 0 / 127; 0.016 UI, +20.5 ps / 0.224 UI, -4.0 ps (codes 41 / 46, tap 0, 48.8 ps) | `lane_ss_2` | transistors |
-| CPU time of the lane bench at slow; per bit | 1,774 s; 14.0 s a bit (1,081 s wall) | `lane_ss_2` | |
-| PRBS7 through two hops at fast | stopped: die 2's rebuilt strobe misses toggles, 47 of 64 decisions in the first half (see `signoff/pending`) | `lane_ff_1` | transistors |
+| PRBS7 through two hops at typical, errors / bits compared at die 2 | 0 / 127 (halves of 64 and 63 bits from PRBS7 index 0 and 64, each after 5 ns of data) | `lane` in CI, and `lane_tt_4` | transistors |
+| energy per hop at typical: all of die 1's supplies, strobe path over 8 | 0.429 pJ/bit: Tx 0.340, samplers and trims 0.010, delay line and clocks 0.035, strobe 0.043 | `lane` in CI | transistors |
+| eye at die 1 / die 2 sampler inputs against their own decision instants, and where the samplers sit from its centre (+ late) | 0.304 UI, +5.0 ps / 0.344 UI, -2.5 ps | `lane` in CI | transistors |
+| delay codes die 1 / die 2, tau tap | 59 / 27, tap 2 (51.4 ps) | `lane` in CI, placed by the timing model | model on transistor block benches |
+| CPU time of one lane bench at typical, of which the timing model's benches; per bit | 1,967 s, 573 s; 15.5 s a bit (1,400 s wall, beside the other benches); `lane_tt_4`, before the bond wires' 50 fF: 2,659 s, 20.9 s a bit | `lane` in CI; `lane_tt_4` | |
+| PRBS7 through two hops at slow, errors / bits; eyes at die 1 / die 2, samplers from their centre | 0 / 127; 0.016 UI, +20.5 ps / 0.224 UI, -4.0 ps (codes 41 / 46, tap 0, 48.8 ps) | `lane` in CI, and `lane_ss_2` | transistors |
+| CPU time of the lane bench at slow; per bit | 1,555 s; 12.2 s a bit (1,131 s wall) | `lane` in CI | |
+| PRBS7 through two hops at fast | stopped: die 2's rebuilt strobe misses toggles, 47 of 64 decisions in the first half (see `signoff/pending`) | `lane` in CI, and `lane_ff_1` | transistors |
+| PRBS7 at 10 Gb/s, typical (stretch row) | stopped: no rising strobe edge in the probe run (the strobe at 5 GHz) | `lane` in CI at rate_gbps=10 | transistors |
 | lane transistors (instances; a shared transmitter of seven counts once, with m=7) | 1,771 | the lane deck's subcircuits expanded and their N and M lines counted | |
 | shared transmitter against seven: die supply current, mean / rms | 0.15 % / 0.46 % | `benches/sharedtx.py` at tt_0p70v_25c | transistors |
 | Tx pulse width tau at the tap chosen, typical / slow / fast | 51.4 / 49.3 / 50.7 ps (taps 2, 0, 3) | `benches/txcoil.py` at each corner | transistors |
@@ -70,11 +71,11 @@ same command. The bit-by-bit relay model of the specification is not built yet. 
 | delay line: reversals, largest step, range (code 63 less code 0), slow / typical / fast | 0; 3.93 / 3.30 / 3.51 ps; 242 / 198 / 185 ps | `benches/delayline.py` at each corner | transistors |
 | delay line rise-fall skew at code 63; duty error at 40 and 60 %; even-to-odd error, slow / typical / fast | 0.40 / 0.77 / 0.81 ps; 0.66 / 0.95 / 0.85 ps; 0.56 / 1.12 / 1.35 ps | `benches/delayline.py` | transistors |
 | strobe comparator firing level, typical / slow / fast | 80 / 85 / 79 mV | `benches/hyst.py` at each corner | transistors |
-| strobe over 20 mismatch seeds, aggressor slipping 1/64: extra / missing toggles, typical / slow / fast | 0 / 20, 0 / 14, 0 / 64 | `benches/strobe.py` at each corner | transistors |
-| strobe re-arm margin, typical / slow / fast | 71.8 / 85.2 / 31.1 mV | as above | transistors |
-| strobe duty gain over the second hop / duty added a hop at 50 %, typical / slow / fast | 0.67 / 0.14 / 0.67; 1.57 / 1.26 / 0.65 ps | as above | transistors |
+| strobe over 20 mismatch seeds, aggressor slipping 1/64: extra / missing toggles, typical / slow / fast | 0 / 20, 0 / 14, 0 / 64 | `strobe` in CI (`signoff run`) | transistors |
+| strobe re-arm margin, typical / slow / fast | 71.8 / 85.2 / 29.2 mV (31.1 mV at fast in a standalone run of `benches/strobe.py`, whose deck includes the cells in another order) | as above | transistors |
+| strobe duty gain over the second hop / duty added a hop at 50 %, typical / slow / fast | 0.67 / 0.13 / 0.67; 1.62 / 1.25 / 0.65 ps | as above | transistors |
 | M/L_T at 110 um; crosstalk over signal, DQ at 220 um / DQS at 330 um | 0.359; 0.368 / 0.163 | `python -m sarcoilrelay.channel` | model (field and fit) |
-| CI wall time | see the last line of `.ci/run`'s log | `.ci/run` | |
+| CI wall time; CPU time of the bench runs that printed it (the lanes at fast and at 10 Gb/s stopped first) | 1,777 s; 6,269 s | `.ci/run` on a clean clone, 8 cores | |
 
 The lane's slow and fast corners, the 10 Gb/s stretch row and every bench's rows at every corner
 are run by CI (`signoff run signoff/relay.toml`), which prints the figures of record and the
@@ -90,7 +91,7 @@ Where a budget of the plan is missed, and why:
 | Tx current left at the next bit at most 10 % | 13.2 % typical, 17.0 % slow | the same ring of the idle nested Rx coil |
 | Tx switches and predrive 0.13 pJ per bit | 0.202 pJ at typical | gate and switch-node charge of the 600-fin switches |
 | strobe peak 250 mV | about 140 mV at die 1 (typical) | the same coils and drive as DQ; the comparator fires at about 80 mV to suit |
-| one lane run in 3 CPU minutes (8 CPU s a bit) | 20.9 s a bit | 1,771 BSIM-CMG devices through OSDI at about 50 time points a UI; see `doc/failures.rst` |
+| one lane run in 3 CPU minutes (8 CPU s a bit) | 15.5 s a bit at typical, 12.2 at slow (CI) | 1,771 BSIM-CMG devices through OSDI at about 50 time points a UI; see `doc/failures.rst` |
 
 Every locked row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason.
