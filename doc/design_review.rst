@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work in three independent passes, from the specification
-and the plan alone, by hand arithmetic. A second review of the plan later added the cases R1 to R5,
-and a review of the first transistor lane and of the revised plan added findings 14 to 32.
+This table follows the design review of the plan. Its first findings (1 to 13) came before any
+design work, from the specification and the plan alone; a second pass added the cases R1 to R5,
+and the review of the first transistor lane and of the revised plan added findings 14 to 32.
 Each finding below has the case that fails, its severity, what the design does about it and the run
 that covers it. A finding whose run does not exist yet says so, and its part stands in
 ``signoff/pending``.
@@ -289,8 +289,8 @@ Review of the first transistor lane
        mean and 0.46 % rms of seven, ``benches/sharedtx.py``); strobe loads as first inverters;
        leaner trim, comparator and pulse cells; kit flip-flops as their pin gates. KLU stalled the
        lane and is not used. 1,771 transistor instances.
-     - ``lane`` prints ``cpu_per_bit_s``: 15.5 s at typical and 12.2 s at slow in CI, against 8:
-       not met; CI took 1,777 s
+     - ``lane`` prints ``cpu_per_bit_s``: 15.2 s at typical and 11.7 s at slow in CI, against 8:
+       not met; CI took 1,700 s
    * - 26
      - The strobe and delay-line benches could not see 16, 19 or 20.
      - medium

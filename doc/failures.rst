@@ -241,8 +241,8 @@ Strobe relay at fast (not fixed)
 Strobe at 10 Gb/s (not fixed)
    At 10 Gb/s (the stretch row) the strobe runs at 5 GHz, one pulse every 100 ps, and the lane's
    probe run found no rising edge of the rebuilt strobe (``lane`` in CI at rate_gbps=10). The
-   comparator's re-arm timer, about 60 ps after firing, and its firing delay leave no room for a
-   pulse every 100 ps; the timer would have to follow the rate.
+   comparator's re-arm timer, about 60 ps after firing, was sized for a pulse every 125 ps; the
+   run at 100 ps was not examined further.
 
 Lane deck and simulation
 ------------------------
@@ -308,8 +308,8 @@ Lane run time (not met)
    gear method (run ``lane_tt_3``, ``benches/lane.py`` at tt_0p70v_25c). With the kit flip-flops
    replaced by their pin gates no half stalled: 2,659 CPU s, 20.9 s a bit, 691 s of it the timing
    model's block benches, 27 minutes of wall time (run ``lane_tt_4``). With the bond wires' own
-   capacitance as well, the lane in CI took 1,967 CPU s at typical (15.5 s a bit) and 1,555 s at
-   slow (12.2 s a bit). Still against 8.
+   capacitance as well, the lane in CI took 1,928 CPU s at typical (15.2 s a bit) and 1,488 s at
+   slow (11.7 s a bit). Still against 8.
 
 Codes placed off the eye
    The first lane made 64 errors in 127 bits at die 2 with 0.2 UI eyes open at both samplers: the

@@ -52,9 +52,9 @@ corner. Runs named `lane_CORNER_N` are `benches/lane.py` at that corner on this 
 | energy per hop at typical: all of die 1's supplies, strobe path over 8 | 0.429 pJ/bit: Tx 0.340, samplers and trims 0.010, delay line and clocks 0.035, strobe 0.043 | `lane` in CI | transistors |
 | eye at die 1 / die 2 sampler inputs against their own decision instants, and where the samplers sit from its centre (+ late) | 0.304 UI, +5.0 ps / 0.344 UI, -2.5 ps | `lane` in CI | transistors |
 | delay codes die 1 / die 2, tau tap | 59 / 27, tap 2 (51.4 ps) | `lane` in CI, placed by the timing model | model on transistor block benches |
-| CPU time of one lane bench at typical, of which the timing model's benches; per bit | 1,967 s, 573 s; 15.5 s a bit (1,400 s wall, beside the other benches); `lane_tt_4`, before the bond wires' 50 fF: 2,659 s, 20.9 s a bit | `lane` in CI; `lane_tt_4` | |
+| CPU time of one lane bench at typical, of which the timing model's benches; per bit | 1,928 s, 546 s; 15.2 s a bit (1,355 s wall, beside the other benches); `lane_tt_4`, before the bond wires' 50 fF: 2,659 s, 20.9 s a bit | `lane` in CI; `lane_tt_4` | |
 | PRBS7 through two hops at slow, errors / bits; eyes at die 1 / die 2, samplers from their centre | 0 / 127; 0.016 UI, +20.5 ps / 0.224 UI, -4.0 ps (codes 41 / 46, tap 0, 48.8 ps) | `lane` in CI, and `lane_ss_2` | transistors |
-| CPU time of the lane bench at slow; per bit | 1,555 s; 12.2 s a bit (1,131 s wall) | `lane` in CI | |
+| CPU time of the lane bench at slow; per bit | 1,488 s; 11.7 s a bit (1,081 s wall) | `lane` in CI | |
 | PRBS7 through two hops at fast | stopped: die 2's rebuilt strobe misses toggles, 47 of 64 decisions in the first half (see `signoff/pending`) | `lane` in CI, and `lane_ff_1` | transistors |
 | PRBS7 at 10 Gb/s, typical (stretch row) | stopped: no rising strobe edge in the probe run (the strobe at 5 GHz) | `lane` in CI at rate_gbps=10 | transistors |
 | lane transistors (instances; a shared transmitter of seven counts once, with m=7) | 1,771 | the lane deck's subcircuits expanded and their N and M lines counted | |
@@ -75,7 +75,7 @@ corner. Runs named `lane_CORNER_N` are `benches/lane.py` at that corner on this 
 | strobe re-arm margin, typical / slow / fast | 71.8 / 85.2 / 29.2 mV (31.1 mV at fast in a standalone run of `benches/strobe.py`, whose deck includes the cells in another order) | as above | transistors |
 | strobe duty gain over the second hop / duty added a hop at 50 %, typical / slow / fast | 0.67 / 0.13 / 0.67; 1.62 / 1.25 / 0.65 ps | as above | transistors |
 | M/L_T at 110 um; crosstalk over signal, DQ at 220 um / DQS at 330 um | 0.359; 0.368 / 0.163 | `python -m sarcoilrelay.channel` | model (field and fit) |
-| CI wall time; CPU time of the bench runs that printed it (the lanes at fast and at 10 Gb/s stopped first) | 1,777 s; 6,269 s | `.ci/run` on a clean clone, 8 cores | |
+| CI wall time; CPU time of the bench runs that printed it (the lanes at fast and at 10 Gb/s stopped first) | 1,700 s; 6,019 s | `.ci/run` on a clean clone, 8 cores | |
 
 The lane's slow and fast corners, the 10 Gb/s stretch row and every bench's rows at every corner
 are run by CI (`signoff run signoff/relay.toml`), which prints the figures of record and the
@@ -91,7 +91,7 @@ Where a budget of the plan is missed, and why:
 | Tx current left at the next bit at most 10 % | 13.2 % typical, 17.0 % slow | the same ring of the idle nested Rx coil |
 | Tx switches and predrive 0.13 pJ per bit | 0.202 pJ at typical | gate and switch-node charge of the 600-fin switches |
 | strobe peak 250 mV | about 140 mV at die 1 (typical) | the same coils and drive as DQ; the comparator fires at about 80 mV to suit |
-| one lane run in 3 CPU minutes (8 CPU s a bit) | 15.5 s a bit at typical, 12.2 at slow (CI) | 1,771 BSIM-CMG devices through OSDI at about 50 time points a UI; see `doc/failures.rst` |
+| one lane run in 3 CPU minutes (8 CPU s a bit) | 15.2 s a bit at typical, 11.7 at slow (CI) | 1,771 BSIM-CMG devices through OSDI at about 50 time points a UI; see `doc/failures.rst` |
 
 Every locked row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason.
