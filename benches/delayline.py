@@ -2,7 +2,6 @@
 import argparse
 import queue
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -103,7 +102,7 @@ def main():
                    for d in (0.4, 0.6) for code in DUTY_CODES]
     spacing_errors = [(duty[0.5][code]["spacing"] - duty[0.5][code]["strobe_high"]) * ps
                       for code in SPACING_CODES]
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = spice.cpu_seconds()
 
     print(f"reversals = {figures['reversals']}")
     print(f"max_step_ps = {figures['max_step']:.2f}")
@@ -119,7 +118,7 @@ def main():
         print(f"duty{share}_errors_ps = " + " ".join(f"{error:+.2f}" for error in errors))
     print("spacing_errors_ps = " + " ".join(f"{error:+.2f}" for error in spacing_errors))
     print(f"strobe_high_ps = {duty[0.5][SPACING_CODES[0]]['strobe_high'] * ps:.2f}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
 
     columns = delayline.LineDelay._fields
     rows = [",".join(["code"] + [f"{name}_ps" for name in columns])]

@@ -1,12 +1,11 @@
 """Strobe comparator on its own: fire and re-arm levels, offset over mismatch seeds, delays."""
 import argparse
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from sarcoilrelay import deck, lane, measure, spice, strobe
-from sarcoilrelay.spice import SimulationError, require_end
+from sarcoilrelay.spice import SimulationError, bench_main, cpu_seconds, require_end
 from sarcoilrelay.spice import run_stalled_again as run
 
 SEEDS = range(1, 21)
@@ -189,12 +188,8 @@ def main():
     print(f"offset_4sigma_mv = {4 * offsets.std() * 1e3:.1f}")
     print(f"offset_max_mv = {np.max(np.abs(offsets)) * 1e3:.1f}")
     print(f"samples = {len(found)}")
-    print(f"cpu_s = {lane.cpu_seconds():.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError) as error:
-        print(f"hyst: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("hyst", main)

@@ -1,13 +1,12 @@
 """Two-hop transistor lane: PRBS7 from the controller die, compared at die 2's SR latches."""
 import argparse
-import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from sarcoilrelay import blocks, deck, lane, measure, model, prbs
-from sarcoilrelay.spice import ROOT, SimulationError, require_end
+from sarcoilrelay.spice import SimulationError, bench_main, cpu_seconds, require_end
 from sarcoilrelay.spice import run_stalled_again as run
 
 HALVES = [(0, 64), (64, 63)]    # PRBS7 index of the first bit sent, bits compared
@@ -117,10 +116,7 @@ def main():
     corner = deck.Corner(args.corner, **overrides)
     folder = corner.folder / "lane"
     folder.mkdir(parents=True, exist_ok=True)
-    shared = folder / "shared_transmitter.sp"
-    shared.write_text(lane.scaled_cells(corner.cell_text()))
-    cells = corner.cells(folder) + f".include {shared}\n"
-    ports = lane.channel_ports(ROOT / "spice/channel/lane_ch.sp")
+    cells, ports = lane.deck_cells(corner, folder)
 
     # codes from the timing model on this corner's block benches
     tau, widths = blocks.tau_tap(corner, cells, folder)
@@ -142,7 +138,7 @@ def main():
     for die in (1, 2):
         print(f"code{die} = {codes[die]}")
         print(f"model_offset{die}_ps = {predicted[die] * 1e12:.1f}")
-    model_cpu = lane.cpu_seconds()
+    model_cpu = cpu_seconds()
 
     # the 127 bits of the period in two runs side by side, from PRBS7 index 0 and 64
     setup_args = {"codes": codes, "tau": tau}
@@ -175,7 +171,7 @@ def main():
         offset = max((margins[die][1] for _, _, _, margins in halves), key=abs)
         print(f"window{die}_ui = {width / corner.ui:.3f}")
         print(f"offset{die}_ps = {offset * 1e12:.1f}")
-    cpu = lane.cpu_seconds()
+    cpu = cpu_seconds()
     print(f"model_cpu_s = {model_cpu:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"cpu_per_bit_s = {cpu / bits:.2f}")
@@ -183,8 +179,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError) as error:
-        print(f"lane: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("lane", main)

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from sarcoilrelay import deck, lane, measure, prbs
-from sarcoilrelay.spice import ROOT, SimulationError, require_end
+from sarcoilrelay.spice import ROOT, SimulationError, bench_main, cpu_seconds, require_end
 from sarcoilrelay.spice import run_stalled_again as run
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -185,12 +185,8 @@ def main():
                                      phase=args.direct)
         worst, _ = worst_peaks(whole, sent_whole, corner, delays=delays)
         print(f"direct_phase{args.direct}_mv = {1e3 * min(worst.values()):.1f}")
-    print(f"cpu_s = {lane.cpu_seconds():.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError) as error:
-        print(f"rxpeak: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("rxpeak", main)

@@ -1,7 +1,6 @@
 """Receiver bench at one corner: front end, sampler, trim and SR latch."""
 import argparse
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -197,11 +196,6 @@ def measure_frontend(corner, cells, folder):
     return figures
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", nargs="?", default="tt_0p70v_25c")
@@ -218,15 +212,15 @@ def main():
     trips = measure_trim(corner, cells, gain, folder, [0] if args.no_trim else range(64))
     figures["trip_code0_mv"] = trips[0]
     figures.update(measure_decisions(corner, cells, gain, trips[0] * 1e-3, folder))
-    start = cpu_seconds()
+    start = spice.cpu_seconds()
     instant = sampler.decision_instant(corner, cells, folder)
     figures["decision_instant_ps"] = instant.center * 1e12
     figures["aperture_ps"] = instant.width * 1e12
-    figures["instant_cpu_s"] = cpu_seconds() - start
+    figures["instant_cpu_s"] = spice.cpu_seconds() - start
     figures.update(measure_frontend(corner, cells, folder))
     if not args.no_trim:
         figures.update(trim_figures(trips))
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = spice.cpu_seconds()
 
     print(f"corner = {corner.name}")
     for name, value in figures.items():

@@ -1,12 +1,11 @@
 """Seven neighbour transmitters against the one of seven that stands in for them in the lane."""
 import argparse
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from sarcoilrelay import deck, lane, prbs
-from sarcoilrelay.spice import ROOT, SimulationError, require_end
+from sarcoilrelay.spice import bench_main, cpu_seconds, require_end
 from sarcoilrelay.spice import run_stalled_again as run
 
 BITS = 48
@@ -74,10 +73,7 @@ def main():
     corner = deck.Corner(args.corner)
     folder = corner.folder / "sharedtx"
     folder.mkdir(parents=True, exist_ok=True)
-    shared_cells = folder / "shared_transmitter.sp"
-    shared_cells.write_text(lane.scaled_cells(corner.cell_text()))
-    cells = corner.cells(folder) + f".include {shared_cells}\n"
-    ports = lane.channel_ports(ROOT / "spice/channel/lane_ch.sp")
+    cells, ports = lane.deck_cells(corner, folder)
     with ThreadPoolExecutor(2) as pool:
         seven, one = pool.map(lambda shared: current(corner, cells, ports, folder, shared), (False, True))
     print(f"seven_mean_ma = {seven[0] * 1e3:.3f}")
@@ -86,12 +82,8 @@ def main():
     print(f"shared_rms_ma = {one[1] * 1e3:.3f}")
     print(f"mean_error_pct = {100 * (one[0] / seven[0] - 1):.2f}")
     print(f"rms_error_pct = {100 * (one[1] / seven[1] - 1):.2f}")
-    print(f"cpu_s = {lane.cpu_seconds():.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError) as error:
-        print(f"sharedtx: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("sharedtx", main)

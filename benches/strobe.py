@@ -1,12 +1,11 @@
 """Strobe relay through two hops over mismatch seeds: toggles, duty transfer, re-arm margin."""
 import argparse
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from sarcoilrelay import deck, lane, measure, strobe
-from sarcoilrelay.spice import ROOT, SimulationError, require_end
+from sarcoilrelay import blocks, deck, lane, measure, strobe
+from sarcoilrelay.spice import ROOT, SimulationError, bench_main, cpu_seconds, require_end
 from sarcoilrelay.spice import run_stalled_again as run
 
 # Ten runs share the CPU budget. Run k carries two comparators, die 1's on seed 2k+1 and die 2's
@@ -18,8 +17,6 @@ WORKERS = 2
 RUNS = len(SEEDS) // 2
 CHANNEL = ROOT / "spice/channel/lane_ch.sp"
 LEVELS = ["spice/flop_pins.sp", "spice/channel/lane_ch.sp"]
-TAPS = 4
-TAU_TARGET = 50e-12
 SETTLE = 0.45e-9             # front end within 4 mV of its common mode, after the bypass
 # controller strobe as (duty, periods); the first segment settles the comparators
 SCHEDULE = [(0.50, 1), (0.45, 2), (0.55, 2), (0.50, 2)]
@@ -148,39 +145,6 @@ def build(corner, cells, ports, run_index, seeds, tap):
     return text, stop, segments, first
 
 
-def tap_widths(corner, cells, folder):
-    """Controller pulse width at each tau tap, every tap into its own bridge and coil stand-in."""
-    period, vdd = 2 * corner.ui, corner.vdd
-    first, pulses = 300e-12, 4
-    stop = first + pulses * period
-    text = f"strobe transmitter width per tap, {corner.name}\n{corner.header}{cells}{lane.OPTIONS}"
-    text += (f"vdd0 vdd0 0 pwl(0 0 200p {vdd})\nvss0 vss0 0 0\n")
-    text += deck.clock_pwl("vclk", "clks", "vss0", period, first, stop, vdd)
-    for tap in range(TAPS):
-        name = f"t{tap}"
-        text += transmitter(name, 0, "clks", tap, f"cp_{name} cn_{name}")
-        text += (f"rcp_{name} cp_{name} cl_{name} {{2.13*res_scale}}\n"
-                 f"lc_{name} cl_{name} cm_{name} 2.2n\n"
-                 f"rcn_{name} cm_{name} cn_{name} {{2.13*res_scale}}\n"
-                 f"cpp_{name} cp_{name} vss0 {{15f*cap_scale}}\n"
-                 f"cpn_{name} cn_{name} vss0 {{15f*cap_scale}}\n")
-    text += ".save " + " ".join(f"v(up_t{tap})" for tap in range(TAPS)) + "\n"
-    text += f".tran 1p {stop * 1e12:.1f}p 0 4p uic\n.end\n"
-    raw = run(text, folder / "taps", "taps")
-    require_end(raw, stop, "tap widths")
-    widths = []
-    for tap in range(TAPS):
-        up = raw[f"v(up_t{tap})"]
-        rising = measure.edges(raw["time"], up, vdd / 2, True)
-        falling = measure.edges(raw["time"], up, vdd / 2, False)
-        rising = rising[rising > first + period]
-        spans = [falling[falling > edge][0] - edge for edge in rising if np.any(falling > edge)]
-        if len(spans) < 2:
-            raise SimulationError(f"tap {tap}: {len(spans)} pulses from the strobe transmitter")
-        widths.append(float(np.mean(spans)))
-    return widths
-
-
 def staircase(corner, cells, seeds, common):
     """Both comparators of a run on one source: first lobes, each followed by a plateau."""
     vdd = corner.vdd
@@ -294,8 +258,7 @@ def main():
     cells = corner.cells(folder, levels=LEVELS)
     ports = lane.channel_ports(CHANNEL)
 
-    widths = tap_widths(corner, cells, folder)
-    tap = int(np.argmin(np.abs(np.array(widths) - TAU_TARGET)))
+    tap, widths = blocks.tau_tap(corner, cells, folder)
     runs = range(min(RUNS, args.runs))
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda index: one(corner, cells, ports, folder, index, tap), runs))
@@ -327,12 +290,8 @@ def main():
     print(f"clock_skew_ps = {1e12 * skews[np.argmax(np.abs(skews))]:.2f}")
     print(f"latency_ps = {1e12 * latencies[:, 0].mean():.1f}")
     print(f"latency2_ps = {1e12 * latencies[:, 1].mean():.1f}")
-    print(f"cpu_s = {lane.cpu_seconds():.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError) as error:
-        print(f"strobe: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("strobe", main)

@@ -1,9 +1,8 @@
 """Transmitter into the lane's coils: pulse width per tap, a lone pulse, then PRBS7 at 8 Gb/s."""
 import argparse
-import sys
 
-from sarcoilrelay import deck, lane, prbs
-from sarcoilrelay.spice import SimulationError, require_end
+from sarcoilrelay import deck, prbs
+from sarcoilrelay.spice import bench_main, cpu_seconds, require_end
 from sarcoilrelay.spice import run_stalled_again as run
 from sarcoilrelay.txcoil import (MEASURED_BITS, SETTLE_BITS, coil_figures, main_deck,
                                  tap_deck, tap_figures)
@@ -29,15 +28,11 @@ def main():
     raw = run(text, folder, "prbs")
     require_end(raw, stop, "prbs")
     figures.update(coil_figures(raw, corner, sent))
-    figures["cpu_s"] = lane.cpu_seconds()
+    figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, ValueError) as error:
-        print(f"txcoil: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("txcoil", main)

@@ -1,11 +1,10 @@
 """The two-hop transistor lane: controller die, repeater dies 1 and 2, the dies above."""
 import re
-import resource
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import deck, prbs
-from .spice import SimulationError
+from .spice import ROOT, SimulationError
 
 NEIGHBOUR_LANES = [0, 1, 2, 4, 5, 6, 7]
 DQ_SITES = {0: ("dq0at", "dq0ar"), 1: ("dq1ar", "dq1at", "dq1bt", "dq1br"),
@@ -64,6 +63,15 @@ def channel_instance(ports):
 def scaled_cells(netlist_text):
     """The shared neighbour transmitter: tx_pulse and tx_hbridge at SHARED times the size."""
     return "".join(deck.scaled_cell(netlist_text, name, SHARED) for name in ("tx_pulse", "tx_hbridge"))
+
+
+def deck_cells(corner, folder):
+    """The lane deck's .include lines, with the shared transmitter written into folder, and the
+    channel's ports."""
+    shared = Path(folder) / "shared_transmitter.sp"
+    shared.write_text(scaled_cells(corner.cell_text()))
+    cells = corner.cells(folder) + f".include {shared}\n"
+    return cells, channel_ports(ROOT / "spice/channel/lane_ch.sp")
 
 
 def supplies(corner, setup):
@@ -228,7 +236,3 @@ def channel_ports(path):
             return line.split()[2:]
     raise SimulationError(f"{path}: no .subckt lane_ch")
 
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime

@@ -1,7 +1,9 @@
 """ngspice runs in their own folders, and the binary raw files they write."""
 import os
 import re
+import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +15,22 @@ OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
 
 class SimulationError(RuntimeError):
     pass
+
+
+def bench_main(name, main):
+    """Run a bench's main(); a failed simulation or an unreadable figure exits 1 with its reason."""
+    try:
+        status = main()
+    except (SimulationError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+    sys.exit(status or 0)
+
+
+def cpu_seconds():
+    """CPU time of every finished child process: the ngspice runs of this bench."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def spiceinit(folder):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sarcoilrelay.spice import SimulationError, check_log, read_raw, require_end
+from sarcoilrelay.spice import SimulationError, bench_main, check_log, read_raw, require_end
 
 CLEAN_LOG = """Circuit: lane
 Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
@@ -54,3 +54,18 @@ def test_error_line_fails():
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(SimulationError, match="no raw file"):
         read_raw(tmp_path / "absent.raw")
+
+
+def test_bench_main_exits_one_on_a_failed_simulation(capsys):
+    def failing():
+        raise SimulationError("time step collapsed")
+    with pytest.raises(SystemExit) as stopped:
+        bench_main("lane", failing)
+    assert stopped.value.code == 1
+    assert "lane: time step collapsed" in capsys.readouterr().err
+
+
+def test_bench_main_exits_zero_when_main_returns_nothing():
+    with pytest.raises(SystemExit) as stopped:
+        bench_main("lane", lambda: None)
+    assert stopped.value.code == 0
