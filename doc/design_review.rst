@@ -289,8 +289,8 @@ Review of the first transistor lane
        mean and 0.46 % rms of seven, ``benches/sharedtx.py``); strobe loads as first inverters;
        leaner trim, comparator and pulse cells; kit flip-flops as their pin gates. KLU stalled the
        lane and is not used. 1,771 transistor instances.
-     - ``lane`` prints ``cpu_per_bit_s``: 15.2 s at typical and 11.7 s at slow in CI, against 8:
-       not met; CI took 1,700 s
+     - ``lane`` prints ``cpu_per_bit_s``: 14.6 s at typical and 11.6 s at slow in CI, against 8:
+       not met; CI took 1,677 s
    * - 26
      - The strobe and delay-line benches could not see 16, 19 or 20.
      - medium

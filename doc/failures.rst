@@ -4,7 +4,9 @@ Design failures
 Each failure met while building the lane, with its cause and what was done about it. Where nothing
 was done yet, the entry says so and the item stands in ``signoff/pending`` or in the README's list
 of missed budgets. Figures come from transistor runs on the schematic netlists (nothing here is
-extracted from a layout) unless an entry says otherwise.
+extracted from a layout) unless an entry says otherwise. Where an entry names no bench or run, its
+figures come from the block's own bench or a scratch deck on the netlist of that time, while the
+block was designed; those runs were not kept and the figures are not those of the present cells.
 
 Channel
 -------
@@ -308,8 +310,8 @@ Lane run time (not met)
    gear method (run ``lane_tt_3``, ``benches/lane.py`` at tt_0p70v_25c). With the kit flip-flops
    replaced by their pin gates no half stalled: 2,659 CPU s, 20.9 s a bit, 691 s of it the timing
    model's block benches, 27 minutes of wall time (run ``lane_tt_4``). With the bond wires' own
-   capacitance as well, the lane in CI took 1,928 CPU s at typical (15.2 s a bit) and 1,488 s at
-   slow (11.7 s a bit). Still against 8.
+   capacitance as well, the lane in CI took 1,855 CPU s at typical (14.6 s a bit) and 1,473 s at
+   slow (11.6 s a bit). Still against 8.
 
 Codes placed off the eye
    The first lane made 64 errors in 127 bits at die 2 with 0.2 UI eyes open at both samplers: the

@@ -52,30 +52,30 @@ corner. Runs named `lane_CORNER_N` are `benches/lane.py` at that corner on this 
 | energy per hop at typical: all of die 1's supplies, strobe path over 8 | 0.429 pJ/bit: Tx 0.340, samplers and trims 0.010, delay line and clocks 0.035, strobe 0.043 | `lane` in CI | transistors |
 | eye at die 1 / die 2 sampler inputs against their own decision instants, and where the samplers sit from its centre (+ late) | 0.304 UI, +5.0 ps / 0.344 UI, -2.5 ps | `lane` in CI | transistors |
 | delay codes die 1 / die 2, tau tap | 59 / 27, tap 2 (51.4 ps) | `lane` in CI, placed by the timing model | model on transistor block benches |
-| CPU time of one lane bench at typical, of which the timing model's benches; per bit | 1,928 s, 546 s; 15.2 s a bit (1,355 s wall, beside the other benches); `lane_tt_4`, before the bond wires' 50 fF: 2,659 s, 20.9 s a bit | `lane` in CI; `lane_tt_4` | |
+| CPU time of one lane bench at typical, of which the timing model's benches; per bit | 1,855 s, 567 s; 14.6 s a bit (1,347 s wall, beside the other benches); `lane_tt_4`, before the bond wires' 50 fF: 2,659 s, 20.9 s a bit | `lane` in CI; `lane_tt_4` | |
 | PRBS7 through two hops at slow, errors / bits; eyes at die 1 / die 2, samplers from their centre | 0 / 127; 0.016 UI, +20.5 ps / 0.224 UI, -4.0 ps (codes 41 / 46, tap 0, 48.8 ps) | `lane` in CI, and `lane_ss_2` | transistors |
-| CPU time of the lane bench at slow; per bit | 1,488 s; 11.7 s a bit (1,081 s wall) | `lane` in CI | |
+| CPU time of the lane bench at slow; per bit | 1,473 s; 11.6 s a bit (1,087 s wall) | `lane` in CI | |
 | PRBS7 through two hops at fast | stopped: die 2's rebuilt strobe misses toggles, 47 of 64 decisions in the first half (see `signoff/pending`) | `lane` in CI, and `lane_ff_1` | transistors |
 | PRBS7 at 10 Gb/s, typical (stretch row) | stopped: no rising strobe edge in the probe run (the strobe at 5 GHz) | `lane` in CI at rate_gbps=10 | transistors |
 | lane transistors (instances; a shared transmitter of seven counts once, with m=7) | 1,771 | the lane deck's subcircuits expanded and their N and M lines counted | |
 | shared transmitter against seven: die supply current, mean / rms | 0.15 % / 0.46 % | `benches/sharedtx.py` at tt_0p70v_25c | transistors |
-| Tx pulse width tau at the tap chosen, typical / slow / fast | 51.4 / 49.3 / 50.7 ps (taps 2, 0, 3) | `benches/txcoil.py` at each corner | transistors |
-| Tx current left at the next bit, worst over PRBS7, typical / slow / fast | 13.2 / 17.0 / 9.7 % | `benches/txcoil.py` at each corner | transistors |
+| Tx pulse width tau at the tap chosen, typical / slow / fast | 51.4 / 49.3 / 50.7 ps (taps 2, 0, 3) | `txcoil` in CI | transistors |
+| Tx current left at the next bit, worst over PRBS7, typical / slow / fast | 13.2 / 17.0 / 9.7 % | `txcoil` in CI | transistors |
 | lone first lobe and lobe spread over PRBS7 (largest over smallest), typical / slow / fast | 134 / 114 / 132 mV; 1.24 / 2.44 / 1.24 | `benches/txcoil.py` at each corner | transistors |
 | Tx energy a bit at typical: into the coil / switches and predrive | 0.146 / 0.202 pJ | `benches/txcoil.py` at tt_0p70v_25c | transistors |
-| first-lobe peak at slow, worst bit of PRBS7, worst of eight aggressor phases / quiet | 31.4 / 66.9 mV | `benches/rxpeak.py` at ss_0p665v_95c | transistors |
+| first-lobe peak at slow, worst bit of PRBS7, worst of eight aggressor phases / quiet | 31.4 / 66.9 mV | `rxpeak` in CI, and `benches/rxpeak.py` at ss_0p665v_95c | transistors |
 | sampler decision instant after its clock edge, typical / slow / fast | 6.9 / 9.7 / 5.1 ps | `benches/sampler.py` at each corner | transistors |
 | sampler decision time at 10 mV, typical / slow / fast | 22.6 / 31.1 / 17.3 ps | `benches/sampler.py` | transistors |
 | trim LSB and range, typical / slow / fast | 4.0 / 4.5 / 4.2 mV; +-126 / +-141 / +-133 mV | `benches/sampler.py` | transistors |
 | Rx front-end Q active, typical / slow / fast | 0.57 / 0.77 / 0.41 | `benches/sampler.py` | transistors |
-| delay line: reversals, largest step, range (code 63 less code 0), slow / typical / fast | 0; 3.93 / 3.30 / 3.51 ps; 242 / 198 / 185 ps | `benches/delayline.py` at each corner | transistors |
-| delay line rise-fall skew at code 63; duty error at 40 and 60 %; even-to-odd error, slow / typical / fast | 0.40 / 0.77 / 0.81 ps; 0.66 / 0.95 / 0.85 ps; 0.56 / 1.12 / 1.35 ps | `benches/delayline.py` | transistors |
-| strobe comparator firing level, typical / slow / fast | 80 / 85 / 79 mV | `benches/hyst.py` at each corner | transistors |
+| delay line: reversals, largest step, range (code 63 less code 0), slow / typical / fast | 0; 3.93 / 3.30 / 3.51 ps; 242 / 198 / 185 ps | `delayline` in CI | transistors |
+| delay line rise-fall skew at code 63; duty error at 40 and 60 %; even-to-odd error, slow / typical / fast | 0.40 / 0.77 / 0.81 ps; 0.66 / 0.95 / 0.85 ps; 0.56 / 1.12 / 1.35 ps | `delayline` in CI | transistors |
+| strobe comparator firing level, typical / slow / fast | 80 / 85 / 79 mV | `benches/hyst.py` at each corner, run while the divider that loads the comparator's clock was still the kit flip-flop (now its pin gates) | transistors |
 | strobe over 20 mismatch seeds, aggressor slipping 1/64: extra / missing toggles, typical / slow / fast | 0 / 20, 0 / 14, 0 / 64 | `strobe` in CI (`signoff run`) | transistors |
 | strobe re-arm margin, typical / slow / fast | 71.8 / 85.2 / 29.2 mV (31.1 mV at fast in a standalone run of `benches/strobe.py`, whose deck includes the cells in another order) | as above | transistors |
 | strobe duty gain over the second hop / duty added a hop at 50 %, typical / slow / fast | 0.67 / 0.13 / 0.67; 1.62 / 1.25 / 0.65 ps | as above | transistors |
 | M/L_T at 110 um; crosstalk over signal, DQ at 220 um / DQS at 330 um | 0.359; 0.368 / 0.163 | `python -m sarcoilrelay.channel` | model (field and fit) |
-| CI wall time; CPU time of the bench runs that printed it (the lanes at fast and at 10 Gb/s stopped first) | 1,700 s; 6,019 s | `.ci/run` on a clean clone, 8 cores | |
+| CI wall time; CPU time of the bench runs that printed it (the lanes at fast and at 10 Gb/s stopped first) | 1,677 s; 6,110 s | `.ci/run` on a clean clone, 8 cores | |
 
 The lane's slow and fast corners, the 10 Gb/s stretch row and every bench's rows at every corner
 are run by CI (`signoff run signoff/relay.toml`), which prints the figures of record and the
@@ -90,8 +90,8 @@ Where a budget of the plan is missed, and why:
 | first-lobe peak 165 mV quiet, 107 mV with the aggressor, at slow | 66.9 and 31.4 mV (worst bit) | the idle nested Rx coil rings and spreads the lobes 2.44 times over PRBS7; its split is not built yet |
 | Tx current left at the next bit at most 10 % | 13.2 % typical, 17.0 % slow | the same ring of the idle nested Rx coil |
 | Tx switches and predrive 0.13 pJ per bit | 0.202 pJ at typical | gate and switch-node charge of the 600-fin switches |
-| strobe peak 250 mV | about 140 mV at die 1 (typical) | the same coils and drive as DQ; the comparator fires at about 80 mV to suit |
-| one lane run in 3 CPU minutes (8 CPU s a bit) | 15.2 s a bit at typical, 11.7 at slow (CI) | 1,771 BSIM-CMG devices through OSDI at about 50 time points a UI; see `doc/failures.rst` |
+| strobe peak 250 mV | 139 to 145 mV at die 1 (typical, probe run of `lane_tt_4`) | the same coils and drive as DQ; the comparator fires at about 80 mV to suit |
+| one lane run in 3 CPU minutes (8 CPU s a bit) | 14.6 s a bit at typical, 11.6 at slow (CI) | 1,771 BSIM-CMG devices through OSDI at about 50 time points a UI; see `doc/failures.rst` |
 
 Every locked row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason.
