@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv netlist channel channel-check test signoff check lane benches \
-	txcoil sampler delayline hyst sharedtx clean
+	txcoil sampler delayline hyst sharedtx crossed clean
 
 all: netlist
 
@@ -52,6 +52,18 @@ lane: venv netlist
 # block benches, outside signoff
 txcoil sampler delayline hyst sharedtx: venv netlist
 	$(PYTHON) benches/$@.py $(CORNER)
+
+# each block's shortest bench at the crossed corners, once, outside signoff; every log ends with
+# the bench's exit status, failures included
+CROSSED := ss_0p665v_0c ff_0p665v_95c ss_0p665v_95c_rc0p8 ff_0p735v_0c_rc1p2
+CROSSED_BENCHES := txcoil sampler delayline hyst
+CROSSED_LOGS := $(foreach corner,$(CROSSED),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(bench)@$(corner).log))
+
+crossed: $(CROSSED_LOGS)
+build/crossed/%.log: | venv netlist
+	@mkdir -p build/crossed
+	@$(PYTHON) benches/$(word 1,$(subst @, ,$*)).py $(word 2,$(subst @, ,$*)) > $@.part 2>&1; \
+	  echo "exit_status = $$?" >> $@.part; mv $@.part $@; tail -n 1 $@
 
 clean:
 	rm -rf build

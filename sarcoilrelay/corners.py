@@ -7,10 +7,25 @@ from .spice import PDK_ROOT, ROOT
 LIMITS = ROOT / "signoff/relay.limits.toml"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
+# Crossings of the specification's ranges, run once outside signoff: slow and cold, fast and hot at
+# low supply, and the passives' spread against the transistors'.
+CROSSED = [
+    {"name": "ss_0p665v_0c", "process": "ss", "vdd": 0.665, "temp": 0,
+     "params": {"res_scale": 1.2, "cap_scale": 1.2, "wire_scale": 1.0, "rate_gbps": 8}},
+    {"name": "ff_0p665v_95c", "process": "ff", "vdd": 0.665, "temp": 95,
+     "params": {"res_scale": 0.8, "cap_scale": 0.8, "wire_scale": 1.0, "rate_gbps": 8}},
+    {"name": "ss_0p665v_95c_rc0p8", "process": "ss", "vdd": 0.665, "temp": 95,
+     "params": {"res_scale": 0.8, "cap_scale": 0.8, "wire_scale": 1.0, "rate_gbps": 8}},
+    {"name": "ff_0p735v_0c_rc1p2", "process": "ff", "vdd": 0.735, "temp": 0,
+     "params": {"res_scale": 1.2, "cap_scale": 1.2, "wire_scale": 1.0, "rate_gbps": 8}},
+]
+
 
 def corners():
+    """The locked corners, then the crossed ones."""
     with open(LIMITS, "rb") as handle:
-        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+        locked = {c["name"]: c for c in tomllib.load(handle)["corner"]}
+    return {**locked, **{c["name"]: c for c in CROSSED}}
 
 
 def header(name, **overrides):

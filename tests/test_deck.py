@@ -60,3 +60,27 @@ def test_corner_at_supply_needs_one_vdd():
     corner.header += ".param vdd=0.8\n"
     with pytest.raises(ValueError):
         corner.at_supply(0.69)
+
+
+def test_crossed_corner_header():
+    from sarcoilrelay.corners import header
+
+    text = header("ff_0p665v_95c")
+    assert "7nm_FF.pm" in text and ".temp 95\n" in text and ".param vdd=0.665\n" in text
+    assert ".param res_scale=0.8\n" in text
+    cold = header("ss_0p665v_0c")
+    assert "7nm_SS.pm" in cold and ".temp 0\n" in cold and ".param cap_scale=1.2\n" in cold
+
+
+def test_locked_corner_unchanged_by_crossings():
+    from sarcoilrelay.corners import header
+
+    text = header("ss_0p665v_95c")
+    assert ".temp 95\n" in text and ".param res_scale=1.2\n" in text
+
+
+def test_unknown_corner_fails():
+    from sarcoilrelay.corners import header
+
+    with pytest.raises(KeyError):
+        header("nokit_0p70v_25c")
