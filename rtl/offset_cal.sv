@@ -1,0 +1,97 @@
+// Offset calibration of the sixteen samplers of a die (even and odd of eight bits) at once, with the
+// front end muted. Each sampler's output is read at both ends of the trim range first: equal outputs
+// mean an offset beyond the range, and a sampler that reads high at the low end has its trim the other
+// way round, so its output is taken inverted. Six halvings then find the lowest trim that reads high.
+module offset_cal #(
+  parameter int SAMPLERS = 16,
+  parameter int SETTLE = 2,
+  parameter int SAMPLES = 5
+) (
+  input  logic                    clk,
+  input  logic                    rst_n,
+  input  logic                    start,
+  input  logic [SAMPLERS-1:0]     sampler,
+  output logic [SAMPLERS*6-1:0]   trim,
+  output logic                    mute,
+  output logic                    busy,
+  output logic                    done,
+  output logic [SAMPLERS-1:0]     out_of_range
+);
+
+  localparam int STEPS = 8;
+  localparam int DWELL = SETTLE + SAMPLES;
+
+  logic [3:0] step;
+  logic [3:0] phase;
+  logic [SAMPLERS-1:0][2:0] ones;
+  logic [SAMPLERS-1:0][6:0] low, high, value;
+  logic [SAMPLERS-1:0] at_low_end, inverted, reading;
+
+  function automatic logic [5:0] sign_magnitude(input logic [6:0] v);
+    sign_magnitude = v[6] ? {1'b1, 5'(-v)} : {1'b0, v[4:0]};
+  endfunction
+
+  // value under test, and the majority of the samples with the last one included
+  for (genvar s = 0; s < SAMPLERS; s++) begin : samplers
+    assign value[s] = !busy ? high[s]
+                    : step == 0 ? -7'sd31
+                    : step == 1 ? 7'sd31
+                    : 7'(($signed(low[s]) + $signed(high[s])) >>> 1);
+    assign trim[s*6 +: 6] = sign_magnitude(value[s]);
+    assign reading[s] = (4'(ones[s]) + 4'(sampler[s])) * 2 > 4'(SAMPLES);
+  end
+
+  assign mute = busy;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      step <= '0;
+      phase <= '0;
+      busy <= 1'b0;
+      done <= 1'b0;
+      ones <= '0;
+      low <= '0;
+      high <= '0;
+      at_low_end <= '0;
+      inverted <= '0;
+      out_of_range <= '0;
+    end else if (start) begin
+      step <= '0;
+      phase <= '0;
+      busy <= 1'b1;
+      done <= 1'b0;
+      ones <= '0;
+      low <= '0;
+      high <= '0;
+      out_of_range <= '0;
+    end else if (busy) begin
+      for (int s = 0; s < SAMPLERS; s++)
+        if (phase >= 4'(SETTLE)) ones[s] <= ones[s] + 3'(sampler[s]);
+
+      if (phase == 4'(DWELL - 1)) begin
+        phase <= '0;
+        step <= step + 4'd1;
+        for (int s = 0; s < SAMPLERS; s++) begin
+          ones[s] <= '0;
+          if (step == 0) at_low_end[s] <= reading[s];
+          else if (step == 1) begin
+            low[s] <= -7'sd31;
+            high[s] <= 7'sd31;
+            inverted[s] <= at_low_end[s];
+            if (at_low_end[s] == reading[s]) begin
+              out_of_range[s] <= 1'b1;
+              high[s] <= reading[s] ? -7'sd31 : 7'sd31;
+            end
+          end else if (!out_of_range[s]) begin
+            if (reading[s] != inverted[s]) high[s] <= value[s];
+            else low[s] <= value[s];
+          end
+        end
+        if (step == 4'(STEPS - 1)) begin
+          busy <= 1'b0;
+          done <= 1'b1;
+        end
+      end else phase <= phase + 4'd1;
+    end
+
+endmodule

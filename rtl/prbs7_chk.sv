@@ -1,0 +1,114 @@
+// PRBS7 checker on 16-bit words. It predicts each bit from the six- and seven-back bits of the
+// received stream itself, so it needs no seed and recovers one word after a slip. The stream is
+// checked in both bit orders; four clean words in one order lock it, eight errored words unlock it.
+// A constant word is no PRBS7 and counts as errors in both halves, so silence never passes.
+module prbs7_chk (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        enable,
+  input  logic        clear,
+  input  logic [15:0] word,
+  output logic [4:0]  errors_even,
+  output logic [4:0]  errors_odd,
+  output logic        active,
+  output logic        locked,
+  output logic        msb_first,
+  output logic [15:0] error_count
+);
+
+  logic [15:0] previous;
+  logic [31:0] forward, reverse;
+  logic [15:0] syndrome_forward, syndrome_reverse;
+  logic [4:0] even_forward, odd_forward, even_reverse, odd_reverse;
+  logic [5:0] total_forward, total_reverse;
+  logic use_reverse;
+  logic constant;
+  logic [2:0] clean_count;
+  logic [3:0] bad_count;
+
+  // the other bit order, wired
+  logic [15:0] word_reversed, previous_reversed;
+  for (genvar i = 0; i < 16; i++) begin : order
+    assign word_reversed[i] = word[15 - i];
+    assign previous_reversed[i] = previous[15 - i];
+  end
+
+  // syndromes, stream index k is the k-th bit on the line
+  assign forward = {word, previous};
+  assign reverse = {word_reversed, previous_reversed};
+  assign syndrome_forward = forward[31:16] ^ forward[25:10] ^ forward[24:9];
+  assign syndrome_reverse = reverse[31:16] ^ reverse[25:10] ^ reverse[24:9];
+  assign even_forward = 5'($countones(syndrome_forward & 16'h5555));
+  assign odd_forward = 5'($countones(syndrome_forward & 16'hAAAA));
+  assign even_reverse = 5'($countones(syndrome_reverse & 16'h5555));
+  assign odd_reverse = 5'($countones(syndrome_reverse & 16'hAAAA));
+  assign total_forward = 6'(even_forward) + 6'(odd_forward);
+  assign total_reverse = 6'(even_reverse) + 6'(odd_reverse);
+  assign constant = (word == 16'h0000) || (word == 16'hFFFF);
+  assign use_reverse = locked ? msb_first : (total_reverse < total_forward);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      previous <= '0;
+      errors_even <= '0;
+      errors_odd <= '0;
+      active <= 1'b0;
+      locked <= 1'b0;
+      msb_first <= 1'b0;
+      clean_count <= '0;
+      bad_count <= '0;
+      error_count <= '0;
+    end else if (!enable) begin
+      errors_even <= '0;
+      errors_odd <= '0;
+      active <= 1'b0;
+      if (clear) error_count <= '0;
+    end else begin
+      previous <= word;
+      active <= !constant;
+
+      // errors of this word in the order in use
+      if (constant) begin
+        errors_even <= 5'd8;
+        errors_odd <= 5'd8;
+      end else if (use_reverse) begin
+        errors_even <= even_reverse;
+        errors_odd <= odd_reverse;
+      end else begin
+        errors_even <= even_forward;
+        errors_odd <= odd_forward;
+      end
+
+      // lock to an order
+      if (!locked) begin
+        if (!constant && (total_forward == 0) != (total_reverse == 0)) begin
+          if (clean_count != 0 && msb_first != (total_reverse == 0)) clean_count <= 3'd1;
+          else clean_count <= clean_count + 3'd1;
+          msb_first <= (total_reverse == 0);
+          if (clean_count == 3'd3) locked <= 1'b1;
+        end else clean_count <= '0;
+        bad_count <= '0;
+      end else begin
+        if (constant || (msb_first ? total_reverse != 0 : total_forward != 0)) begin
+          bad_count <= bad_count + 4'd1;
+          if (bad_count == 4'd7) begin
+            locked <= 1'b0;
+            clean_count <= '0;
+          end
+        end else bad_count <= '0;
+      end
+
+      // saturating count of errored bits
+      if (clear) error_count <= '0;
+      else if (locked && error_count != 16'hFFFF) begin
+        if (constant) error_count <= (error_count > 16'hFFEF) ? 16'hFFFF : error_count + 16'd16;
+        else if (msb_first && total_reverse != 0)
+          error_count <= (error_count > 16'hFFFF - 16'(total_reverse)) ? 16'hFFFF
+                         : error_count + 16'(total_reverse);
+        else if (!msb_first && total_forward != 0)
+          error_count <= (error_count > 16'hFFFF - 16'(total_forward)) ? 16'hFFFF
+                         : error_count + 16'(total_forward);
+      end
+    end
+
+endmodule

@@ -1,0 +1,79 @@
+"""The relay logic on Icarus: build, the cocotb cases on the model, the reset test, and train()."""
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ["relay_pkg", "prbs7_gen", "prbs7_chk", "offset_cal", "line_cal", "deskew", "gearbox",
+       "sideband", "relay_ctrl", "sequencer", "regs", "relay_die"]
+SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in RTL]
+STACK = ROOT / "sim" / "relay_stack.sv"
+RESET_BENCH = ROOT / "sim" / "reset_tb.sv"
+CASES = ["write_read_training", "no_passing_code", "offset_out_of_range", "sleep_and_wake",
+         "flags_over_sideband", "spans_and_framing", "temperature_retraining", "strobe_stopped"]
+
+
+def run_cases(parameters_path, folder, cases):
+    """Run cocotb cases of sarcoilrelay.logicbench on Icarus; return one record per case asked.
+
+    A case that left no record (a crash, a time-out) comes back failed with the reason."""
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters_path = Path(parameters_path).resolve()
+    if not parameters_path.is_file():
+        raise ValueError(f"{parameters_path}: no parameters file")
+    results = folder / "results.jsonl"
+    if results.exists():
+        results.unlink()
+    runner = get_runner("icarus")
+    runner.build(sources=SOURCES + [STACK], hdl_toplevel="relay_stack", build_dir=folder / "build",
+                 timescale=("1ns", "1ps"), log_file=folder / "build.log")
+    env = {"RELAY_PARAMETERS": str(parameters_path), "LOGIC_RESULTS": str(results),
+           "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])}
+    try:
+        runner.test(test_module="sarcoilrelay.logicbench", hdl_toplevel="relay_stack",
+                    build_dir=folder / "build", test_dir=folder, testcase=list(cases),
+                    extra_env=env, log_file=folder / "cases.log", seed=1)
+    except SystemExit:
+        pass
+    records = {}
+    if results.exists():
+        for line in results.read_text().splitlines():
+            entry = json.loads(line)
+            records[entry["case"]] = entry
+    for case in cases:
+        records.setdefault(case, {"case": case, "passed": False,
+                                  "detail": f"left no result (see {folder / 'cases.log'})"})
+    return [records[case] for case in cases]
+
+
+def reset_test(folder, unknown_input=False):
+    """The plain SystemVerilog reset test; returns (failures, cycles checked)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / "reset.vvp"
+    defines = ["-DUNKNOWN_INPUT"] if unknown_input else []
+    subprocess.run(["iverilog", "-g2012", *defines, "-o", str(binary), *map(str, SOURCES),
+                    str(RESET_BENCH)], check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
+    failures = re.search(r"^reset_failures = (\d+)$", run.stdout, re.M)
+    cycles = re.search(r"^reset_cycles = (\d+)$", run.stdout, re.M)
+    if run.returncode or not failures or not cycles:
+        raise ValueError(f"reset test printed no result:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    return int(failures.group(1)), int(cycles.group(1))
+
+
+def train(parameters_path, folder):
+    """Train the stack on the model at one corner; codes, trims, taps and flags by die."""
+    record = run_cases(parameters_path, folder, ["train"])[0]
+    if not record["passed"] or record.get("training_us") is None:
+        raise ValueError(f"logic training on {parameters_path}: {record['detail']}")
+    summary = record["summary"]
+    result = {"training_us": record["training_us"]}
+    for name in ("codes", "read_codes", "trims", "tau_tap", "flags"):
+        result[name] = {int(die): value for die, value in summary[name].items()}
+    return result

@@ -1,0 +1,621 @@
+"""cocotb cases of the relay logic, trained on the bit-by-bit model through its plant interface."""
+import json
+import os
+import random
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge
+
+from sarcoilrelay.relay import Relay
+
+DIES = 8
+BITS = 8
+CLOCK_NS = 2
+CAL_CYCLES = 500
+SLOT_CYCLES = 1000
+FRAME_CYCLES = 128
+TURN_CYCLES = 32
+
+OP_WRITE, OP_READ, OP_SELECT, OP_SLEEP, OP_WAKE, OP_TRAIN = 1, 2, 3, 4, 5, 6
+BROADCAST = 15
+REGISTER_FLAGS = 0x01
+REGISTER_WRITE_CYCLES = 0x08
+REGISTER_DIE_STATUS = 0x40
+REGISTER_SILENT = 0x4F
+
+FLAGS = {
+    "cal_done": 0, "offset_range": 1, "line_edges": 2, "write_no_input": 3, "write_no_pass": 4,
+    "write_frame": 5, "read_no_input": 6, "read_no_pass": 7, "read_frame": 8, "temperature": 9,
+    "write_trained": 10, "read_trained": 11, "sleep": 12, "id_mismatch": 13, "slot_timeout": 14,
+}
+STATE_SLEEP = 3
+
+# hop errors outlive a case: the key holds everything the model's answer depends on
+HOP_CACHE = {}
+
+
+def field(vector, index, width):
+    return (vector >> (index * width)) & ((1 << width) - 1)
+
+
+def pack(values, width):
+    vector = 0
+    for index, value in enumerate(values):
+        vector |= (int(value) & ((1 << width) - 1)) << (index * width)
+    return vector
+
+
+def signed_trim(code):
+    return -(code & 31) if code & 32 else code & 31
+
+
+def flag_names(value):
+    return [name for name, bit in FLAGS.items() if value >> bit & 1]
+
+
+class Plant:
+    """The model as the logic sees it: samplers, line flip-flops, hops and word boundaries.
+
+    The model has dies 1 to 8. The controller's samplers are taken as offset-free and its line as
+    die 1's, and the read hop into the controller is cut, since the plant interface has no die 0.
+    """
+
+    def __init__(self, dut, relay, seed=1):
+        self.dut = dut
+        self.relay = relay
+        self.stuck = {}
+        rng = random.Random(seed)
+        self.base_shift = [[rng.randrange(16) for _ in range(BITS)] for _ in range(DIES + 1)]
+        self.span_phase = [rng.randrange(64) for _ in range(DIES + 1)]
+        self.codes_per_ui = self.measure_codes_per_ui()
+        self.codes = None
+        self.links = None
+        self.hop_keys = [None] * (DIES + 1)
+        self.errors_even = [[0] * BITS for _ in range(DIES + 1)]
+        self.errors_odd = [[0] * BITS for _ in range(DIES + 1)]
+        self.shifts = [[0] * BITS for _ in range(DIES + 1)]
+        self.line_codes = [None] * (DIES + 1)
+        self.line_samples = [0] * (DIES + 1)
+        self.calls = 0
+
+    def measure_codes_per_ui(self):
+        samples = [self.relay.line_sample(1, code) for code in range(self.relay.codes)]
+        edges = [code for code in range(1, len(samples)) if samples[code] != samples[code - 1]]
+        if len(edges) < 2:
+            raise ValueError("the model's line spans less than one UI at die 1")
+        return edges[1] - edges[0]
+
+    def running(self):
+        return [1] + [int(self.relay.strobe_running(die)) for die in range(1, DIES + 1)]
+
+    def apply_conditions(self):
+        dut = self.dut
+        dut.strobe_on.value = pack(self.running(), 1)
+        codes = [self.relay.temperature_code(1)] + [self.relay.temperature_code(die)
+                                                     for die in range(1, DIES + 1)]
+        dut.temperature.value = pack(codes, 4)
+
+    def state_key(self, die, bit):
+        trims = tuple(self.relay.trims.get((die, bit, side), 0) for side in (0, 1))
+        return (self.relay.celsius, tuple(sorted(self.relay.closed)), self.relay.stopped, trims)
+
+    def hop_errors(self, die, bit, code, code_below, direction):
+        key = (die, bit, code, code_below, direction, self.state_key(die, bit))
+        if key not in HOP_CACHE:
+            self.calls += 1
+            HOP_CACHE[key] = self.relay.bit_errors(die, bit, code, code_below, direction=direction)
+        return HOP_CACHE[key]
+
+    # muted samplers, every cycle of a calibration, so that their noise reaches the logic
+    def samplers(self, mute):
+        dut = self.dut
+        trims = (int(dut.trim_even.value), int(dut.trim_odd.value))
+        outputs = [int(dut.sampler_even.value), int(dut.sampler_odd.value)]
+        for die in range(DIES + 1):
+            if not mute >> die & 1:
+                continue
+            for bit in range(BITS):
+                for side in (0, 1):
+                    trim = field(trims[side], die * BITS + bit, 6)
+                    if (die, bit, side) in self.stuck:
+                        value = self.stuck[(die, bit, side)]
+                    elif die == 0:
+                        value = int(signed_trim(trim) < 0)
+                    else:
+                        value = self.relay.sampler_output(die, bit, "eo"[side], trim)
+                    position = die * BITS + bit
+                    outputs[side] = outputs[side] & ~(1 << position) | (value << position)
+        dut.sampler_even.value = outputs[0]
+        dut.sampler_odd.value = outputs[1]
+
+    def update(self, codes, links):
+        code = [[field(codes, die * BITS + bit, 6) for bit in range(BITS)] for die in range(DIES + 1)]
+        up, down = links
+
+        # line flip-flops
+        changed_line = False
+        for die in range(DIES + 1):
+            if code[die][0] != self.line_codes[die]:
+                self.line_codes[die] = code[die][0]
+                model_die = max(die, 1)
+                if self.relay.strobe_running(model_die) or die == 0:
+                    self.line_samples[die] = self.relay.line_sample(model_die, code[die][0])
+                changed_line = True
+        if changed_line:
+            self.dut.line_sample.value = pack(self.line_samples, 1)
+
+        # hops into each receiving die
+        changed_hops = False
+        for die in range(1, DIES + 1):
+            if up >> die & 1:
+                key = ("write", tuple(code[die]), tuple(code[die - 1]))
+            elif down >> die & 1 and die < DIES:
+                key = ("read", tuple(code[die]), tuple(code[die + 1]))
+            else:
+                key = None
+            if key == self.hop_keys[die]:
+                continue
+            self.hop_keys[die] = key
+            changed_hops = True
+            for bit in range(BITS):
+                if key is None:
+                    even, odd = 0, 0
+                else:
+                    launcher = die - 1 if key[0] == "write" else die + 1
+                    below = code[launcher][bit] if launcher != 0 else 0
+                    even, odd = self.hop_errors(die, bit, code[die][bit], below, key[0])
+                self.errors_even[die][bit] = min(even, 64)
+                self.errors_odd[die][bit] = min(odd, 64)
+
+        # word boundary: a random start per bit, plus one bit for each UI later that the code
+        # samples, counted from a random phase of the die's line
+        for die in range(DIES + 1):
+            for bit in range(BITS):
+                later = (code[die][bit] + self.span_phase[die]) // self.codes_per_ui
+                self.shifts[die][bit] = min(self.base_shift[die][bit] + later, 31)
+        if changed_hops:
+            self.dut.hop_errors_even.value = pack([e for row in self.errors_even for e in row], 7)
+            self.dut.hop_errors_odd.value = pack([e for row in self.errors_odd for e in row], 7)
+        self.dut.word_shift.value = pack([s for row in self.shifts for s in row], 5)
+
+    async def run(self):
+        """Follow the logic: every cycle while a die calibrates its samplers, else on changes."""
+        dut = self.dut
+        watched = (dut.line_code.value_change, dut.link_up.value_change,
+                   dut.link_down.value_change, dut.mute.value_change)
+        while True:
+            mute = int(dut.mute.value)
+            if mute:
+                self.samplers(mute)
+            codes = int(dut.line_code.value)
+            links = (int(dut.link_up.value), int(dut.link_down.value))
+            if codes != self.codes or links != self.links:
+                self.codes = codes
+                self.links = links
+                self.update(codes, links)
+            if mute:
+                await FallingEdge(dut.clk)
+            else:
+                await First(*watched)
+
+
+class Bench:
+    """Reset, clock, plant and the controller's host port."""
+
+    def __init__(self, dut, relay, seed=1):
+        self.dut = dut
+        self.relay = relay
+        self.plant = Plant(dut, relay, seed)
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.host_valid.value = 0
+        dut.host_op.value = 0
+        dut.host_die.value = 0
+        dut.host_address.value = 0
+        dut.host_data.value = 0
+        dut.sampler_even.value = 0
+        dut.sampler_odd.value = 0
+        dut.line_sample.value = 0
+        dut.hop_errors_even.value = 0
+        dut.hop_errors_odd.value = 0
+        dut.word_shift.value = 0
+        dut.core_in.value = 0
+        dut.link_enable.value = pack([0] + [1] * DIES, 1)
+        self.plant.apply_conditions()
+        cocotb.start_soon(Clock(dut.clk, CLOCK_NS, unit="ns").start())
+        await ClockCycles(dut.clk, 4)
+        await FallingEdge(dut.clk)
+        dut.rst_n.value = 1
+        cocotb.start_soon(self.plant.run())
+
+    def flags(self, die):
+        return field(int(self.dut.flags.value), die, 16)
+
+    def training(self):
+        return int(self.dut.training.value) & pack(self.plant.running(), 1)
+
+    def codes(self, die):
+        return [field(int(self.dut.line_code.value), die * BITS + bit, 6) for bit in range(BITS)]
+
+    async def wait_training(self, limit_us=60):
+        for _ in range(int(limit_us * 1000 / CLOCK_NS / 100)):
+            await ClockCycles(self.dut.clk, 100)
+            if not self.training():
+                return True
+        return False
+
+    async def command(self, op, die, address=0, data=0, wait_cycles=2000):
+        """One sideband command through the controller; a read returns (silent, data)."""
+        dut = self.dut
+        for _ in range(wait_cycles):
+            await FallingEdge(dut.clk)
+            if int(dut.host_ready.value):
+                break
+        else:
+            raise TimeoutError("the controller's sideband master stayed busy")
+        dut.host_op.value = op
+        dut.host_die.value = die
+        dut.host_address.value = address
+        dut.host_data.value = data
+        dut.host_valid.value = 1
+        await RisingEdge(dut.clk)
+        await FallingEdge(dut.clk)
+        dut.host_valid.value = 0
+        if op != OP_READ:
+            return None
+        for _ in range(wait_cycles):
+            await RisingEdge(dut.clk)
+            if int(dut.host_answer_valid.value):
+                return bool(int(dut.host_answer_silent.value)), int(dut.host_answer_data.value)
+        raise TimeoutError("no answer from the controller's sideband master")
+
+    async def words_through(self, source, sink, count=48, seed=7):
+        """Send distinct words from die `source` and find them at die `sink`, all bits at one lag.
+
+        Returns (lag or None, mismatching bits)."""
+        dut = self.dut
+        rng = random.Random(seed)
+        sent = [[rng.randrange(1, 0xFFFF) for _ in range(BITS)] for _ in range(count)]
+        got = []
+        for index in range(count + 16):
+            await FallingEdge(dut.clk)
+            words = sent[index] if index < count else [0] * BITS
+            vector = int(dut.core_in.value)
+            for bit in range(BITS):
+                position = (source * BITS + bit) * 16
+                vector = vector & ~(0xFFFF << position) | (words[bit] << position)
+            dut.core_in.value = vector
+            out = int(dut.core_out.value)
+            got.append([field(out, sink * BITS + bit, 16) for bit in range(BITS)])
+        for lag in range(1, 16):
+            if all(got[i + lag] == sent[i] for i in range(8, count - 8)):
+                return lag, []
+        bad = [bit for bit in range(BITS)
+               if not any(all(got[i + lag][bit] == sent[i][bit] for i in range(8, count - 8))
+                          for lag in range(1, 16))]
+        return None, bad
+
+    def hop_check(self, dies, direction):
+        """Dies whose trained codes leave errors on the model (each hop at its launcher's codes)."""
+        failing = []
+        for die in dies:
+            register = self.read_codes if direction == "read" else self.write_codes
+            own = register(die)
+            launcher = die - 1 if direction == "write" else die + 1
+            below = register(launcher) if 1 <= launcher <= DIES else [0] * BITS
+            for bit in range(BITS):
+                if self.plant.hop_errors(die, bit, own[bit], below[bit], direction) != (0, 0):
+                    failing.append((die, bit))
+        return failing
+
+    def write_codes(self, die):
+        codes = self.dut.dies[die].die.regs.write_codes.value
+        return [field(int(codes), bit, 6) for bit in range(BITS)]
+
+    def read_codes(self, die):
+        codes = self.dut.dies[die].die.regs.read_codes.value
+        return [field(int(codes), bit, 6) for bit in range(BITS)]
+
+    def summary(self):
+        dut = self.dut
+        trims_even = int(dut.trim_even.value)
+        trims_odd = int(dut.trim_odd.value)
+        taps = int(dut.tau_tap.value)
+        running = self.plant.running()
+        result = {"codes": {}, "read_codes": {}, "trims": {}, "tau_tap": {}, "flags": {}}
+        for die in range(DIES + 1):
+            if not running[die]:
+                continue
+            result["codes"][die] = self.write_codes(die)
+            result["read_codes"][die] = self.read_codes(die)
+            result["trims"][die] = [[field(trims_even, die * BITS + bit, 6),
+                                     field(trims_odd, die * BITS + bit, 6)] for bit in range(BITS)]
+            result["tau_tap"][die] = field(taps, die, 2)
+            result["flags"][die] = self.flags(die)
+        return result
+
+
+def load_relay():
+    return Relay.load(os.environ["RELAY_PARAMETERS"])
+
+
+def record(name, passed, detail, **extra):
+    """One line per case in the results file that benches/logic.py reads."""
+    path = Path(os.environ["LOGIC_RESULTS"])
+    entry = {"case": name, "passed": bool(passed), "detail": detail, **extra}
+    with open(path, "a") as handle:
+        handle.write(json.dumps(entry) + "\n")
+    assert passed, f"{name}: {detail}"
+
+
+async def trained_bench(dut, relay=None, seed=1):
+    bench = Bench(dut, relay or load_relay(), seed)
+    await bench.start()
+    done = await bench.wait_training()
+    return bench, done
+
+
+async def training_time_us(bench):
+    silent, cycles = await bench.command(OP_READ, DIES, REGISTER_WRITE_CYCLES)
+    return None if silent else cycles * CLOCK_NS / 1000
+
+
+def expect_flags(bench, die, wanted, unwanted):
+    value = bench.flags(die)
+    missing = [name for name in wanted if not value >> FLAGS[name] & 1]
+    extra = [name for name in unwanted if value >> FLAGS[name] & 1]
+    return missing, extra
+
+
+# cases
+
+@cocotb.test()
+async def train(dut):
+    """Training only: codes, trims, taps and flags for sarcoilrelay.logic.train."""
+    bench, done = await trained_bench(dut)
+    microseconds = await training_time_us(bench)
+    result = bench.summary()
+    passed = done and microseconds is not None
+    record("train", passed, "training finished" if passed else "training did not finish",
+           training_us=microseconds, summary=result, model_calls=bench.plant.calls)
+
+
+@cocotb.test()
+async def write_read_training(dut):
+    """Eight dies trained for writes, then reads from die 8 down, with turnarounds both ways."""
+    bench, done = await trained_bench(dut)
+    problems = []
+    if not done:
+        problems.append("training did not finish")
+    for die in range(1, DIES + 1):
+        missing, extra = expect_flags(bench, die, ["cal_done", "write_trained"],
+                                      ["offset_range", "write_no_input", "write_no_pass",
+                                       "write_frame", "slot_timeout"])
+        if die < DIES:
+            more_missing, more_extra = expect_flags(bench, die, ["read_trained"],
+                                                    ["read_no_input", "read_no_pass", "read_frame"])
+            missing += more_missing
+            extra += more_extra
+        if missing or extra:
+            problems.append(f"die {die} flags: missing {missing}, unexpected {extra}")
+    failing = bench.hop_check(range(1, DIES + 1), "write")
+    if failing:
+        problems.append(f"write hops with errors at the trained codes: {failing}")
+    failing = bench.hop_check(range(1, DIES), "read")
+    if failing:
+        problems.append(f"read hops with errors at the trained codes: {failing}")
+    microseconds = await training_time_us(bench)
+
+    # read from die 8 at die 1, then back to a write to die 8
+    await bench.command(OP_SELECT, DIES, data=1)
+    await ClockCycles(dut.clk, 2 * TURN_CYCLES)
+    lag, bad = await bench.words_through(DIES, 1)
+    if lag is None:
+        problems.append(f"read words from die 8 not found at die 1 on bits {bad}")
+    await bench.command(OP_SELECT, DIES, data=0)
+    await ClockCycles(dut.clk, 2 * TURN_CYCLES)
+    lag_write, bad = await bench.words_through(0, DIES)
+    if lag_write is None:
+        problems.append(f"write words not found at die 8 after the turnaround on bits {bad}")
+    record("write_read_training", not problems, "; ".join(problems) or
+           f"trained, read lag {lag} words, write lag {lag_write} words",
+           training_us=microseconds, model_calls=bench.plant.calls)
+
+
+@cocotb.test()
+async def no_passing_code(dut):
+    """No code opens an eye at die 3: die 3 flags no pass, dies 4 to 8 no input, by 1 + 8 x 2 us."""
+    relay = load_relay()
+    relay.close_eye(3)
+    bench = Bench(dut, relay)
+    await bench.start()
+    await ClockCycles(dut.clk, CAL_CYCLES + 8 * SLOT_CYCLES + 2)
+    problems = []
+    elapsed_us = (CAL_CYCLES + 8 * SLOT_CYCLES + 2) * CLOCK_NS / 1000
+    for die in range(1, DIES + 1):
+        if die < 3:
+            missing, extra = expect_flags(bench, die, [], ["write_no_input", "write_no_pass"])
+        elif die == 3:
+            missing, extra = expect_flags(bench, die, ["write_no_pass"], ["write_no_input"])
+        else:
+            missing, extra = expect_flags(bench, die, ["write_no_input"], [])
+        if missing or extra:
+            problems.append(f"die {die} at {elapsed_us:.3f} us: missing {missing}, unexpected {extra}")
+    record("no_passing_code", not problems, "; ".join(problems) or
+           f"die 3 no pass, dies 4 to 8 no input at {elapsed_us:.3f} us")
+
+
+@cocotb.test()
+async def offset_out_of_range(dut):
+    """A sampler whose offset lies beyond the trim range is flagged, and only its die."""
+    relay = load_relay()
+    bench = Bench(dut, relay)
+    # the muted output of die 5, bit 2, odd stays high at every trim
+    bench.plant.stuck[(5, 2, 1)] = 1
+    await bench.start()
+    await ClockCycles(dut.clk, CAL_CYCLES + 10)
+    problems = []
+    for die in range(DIES + 1):
+        value = bench.flags(die)
+        flagged = bool(value >> FLAGS["offset_range"] & 1)
+        if flagged != (die == 5):
+            problems.append(f"die {die} offset flag {int(flagged)}")
+    silent, value = await bench.command(OP_READ, 5, REGISTER_FLAGS)
+    if silent or not value >> FLAGS["offset_range"] & 1:
+        problems.append("die 5's offset flag not read over the sideband")
+    record("offset_out_of_range", not problems, "; ".join(problems) or "die 5 flagged alone")
+
+
+@cocotb.test()
+async def sleep_and_wake(dut):
+    """Dies 4 to 8 put to Sleep and woken over the sideband, then a write to die 8."""
+    bench, done = await trained_bench(dut)
+    problems = [] if done else ["training did not finish"]
+    for die in range(4, DIES + 1):
+        await bench.command(OP_SLEEP, die)
+    await ClockCycles(dut.clk, 10)
+    states = [field(int(dut.state.value), die, 2) for die in range(DIES + 1)]
+    asleep = [die for die in range(DIES + 1) if states[die] == STATE_SLEEP]
+    if asleep != list(range(4, DIES + 1)):
+        problems.append(f"asleep {asleep}")
+    lag, _ = await bench.words_through(0, DIES)
+    if lag is not None:
+        problems.append("die 8 took a write while asleep")
+    for die in range(4, DIES + 1):
+        await bench.command(OP_WAKE, die)
+    await bench.command(OP_SELECT, DIES, data=0)
+    await ClockCycles(dut.clk, 2 * TURN_CYCLES)
+    lag, bad = await bench.words_through(0, DIES)
+    if lag is None:
+        problems.append(f"write to die 8 after wake failed on bits {bad}")
+    record("sleep_and_wake", not problems, "; ".join(problems) or f"write lag {lag} words")
+
+
+@cocotb.test()
+async def flags_over_sideband(dut):
+    """Every die's flags, as read over the sideband, equal the die's own, faults included."""
+    relay = load_relay()
+    relay.close_eye(6)
+    bench = Bench(dut, relay)
+    bench.plant.stuck[(2, 7, 0)] = 0
+    await bench.start()
+    done = await bench.wait_training()
+    problems = [] if done else ["training did not finish"]
+    await ClockCycles(dut.clk, 12 * 600)
+    for die in range(DIES + 1):
+        silent, value = await bench.command(OP_READ, die, REGISTER_FLAGS)
+        own = bench.flags(die)
+        if silent or value != own:
+            problems.append(f"die {die}: sideband {'silent' if silent else hex(value)}, own {hex(own)}")
+        if die:
+            silent, table = await bench.command(OP_READ, 0, REGISTER_DIE_STATUS + die)
+            if silent or table != own:
+                problems.append(f"controller's table for die {die}: {hex(table)} against {hex(own)}")
+    expected = {2: "offset_range", 6: "write_no_pass", 7: "write_no_input", 8: "write_no_input"}
+    for die, name in expected.items():
+        if not bench.flags(die) >> FLAGS[name] & 1:
+            problems.append(f"die {die} lacks {name}")
+    record("flags_over_sideband", not problems, "; ".join(problems) or
+           "nine dies' flags agree, faults at dies 2 and 6 shown")
+
+
+@cocotb.test()
+async def spans_and_framing(dut):
+    """Bits on different spans and word boundaries framed onto one word, checked with other words."""
+    bench, done = await trained_bench(dut, seed=5)
+    problems = [] if done else ["training did not finish"]
+    spans = {}
+    for die in range(1, DIES + 1):
+        codes = bench.write_codes(die)
+        spans[die] = sorted({(code + bench.plant.span_phase[die]) // bench.plant.codes_per_ui
+                             for code in codes})
+        if bench.flags(die) >> FLAGS["write_frame"] & 1:
+            problems.append(f"die {die} framing failed")
+    boundaries = {die: sorted({bench.plant.shifts[die][bit] for bit in range(BITS)})
+                  for die in range(1, DIES + 1)}
+    await bench.command(OP_SELECT, DIES, data=0)
+    await ClockCycles(dut.clk, 2 * TURN_CYCLES)
+    for die in (1, 4, DIES):
+        await bench.command(OP_SELECT, die, data=0)
+        await ClockCycles(dut.clk, 2 * TURN_CYCLES)
+        lag, bad = await bench.words_through(0, die, seed=die)
+        if lag is None:
+            problems.append(f"die {die}: words not on one boundary, bits {bad}")
+    several = [die for die in spans if len(spans[die]) > 1]
+    detail = (f"UI offsets of the bits' codes per die {spans}; bits' word boundaries at die 8 "
+              f"{boundaries[DIES]}; dies with bits on different spans {several}")
+    if not several:
+        problems.append("no die trained its bits on different spans")
+    record("spans_and_framing", not problems, "; ".join(problems + [detail]))
+
+
+@cocotb.test()
+async def temperature_retraining(dut):
+    """Trained cold, run hot: the die's temperature code moves, the stack retrains, no errors."""
+    relay = load_relay()
+    relay.set_temperature(0.0)
+    bench = Bench(dut, relay)
+    await bench.start()
+    done = await bench.wait_training()
+    problems = [] if done else ["cold training did not finish"]
+    cold = {die: bench.write_codes(die) for die in range(1, DIES + 1)}
+    relay.set_temperature(95.0)
+    bench.plant.apply_conditions()
+    stale = bench.hop_check(range(1, DIES + 1), "write")
+
+    # the master polls, one die every 2 us, and starts a retraining
+    for _ in range(100):
+        await ClockCycles(dut.clk, 100)
+        if bench.training():
+            break
+    else:
+        problems.append("no retraining started")
+    done = await bench.wait_training()
+    if not done:
+        problems.append("hot training did not finish")
+    hot = {die: bench.write_codes(die) for die in range(1, DIES + 1)}
+    failing = bench.hop_check(range(1, DIES + 1), "write") + bench.hop_check(range(1, DIES), "read")
+    if failing:
+        problems.append(f"hops with errors after retraining: {failing}")
+    moved = sum(a != b for die in cold for a, b in zip(cold[die], hot[die]))
+    record("temperature_retraining", not problems, "; ".join(problems) or
+           f"{len(stale)} bit hops erred at the cold codes once hot; {moved} codes moved on retraining")
+
+
+@cocotb.test()
+async def strobe_stopped(dut):
+    """Die 3 relays no strobe: dies 4 to 8 are silent on the sideband and reported so."""
+    relay = load_relay()
+    relay.stop_strobe(4)
+    bench, done = await trained_bench(dut, relay)
+    problems = [] if done else ["training of dies 1 to 3 did not finish"]
+    await ClockCycles(dut.clk, 12 * 600)
+    for die in range(1, DIES + 1):
+        silent, _ = await bench.command(OP_READ, die, REGISTER_FLAGS)
+        if silent != (die >= 4):
+            problems.append(f"die {die} {'silent' if silent else 'answered'}")
+    silent, value = await bench.command(OP_READ, 0, REGISTER_SILENT)
+    wanted = sum(1 << die for die in range(4, DIES + 1))
+    if silent or value != wanted:
+        problems.append(f"controller's silent map {value:#x} against {wanted:#x}")
+    record("strobe_stopped", not problems, "; ".join(problems) or "dies 4 to 8 silent and reported")
+
+
+@cocotb.test(skip=os.environ.get("LOGIC_DEBUG") is None)
+async def debug_slot(dut):
+    bench = Bench(dut, load_relay())
+    await bench.start()
+    await ClockCycles(dut.clk, CAL_CYCLES + 20)
+    die = dut.dies[1].die
+    for step in range(40):
+        await ClockCycles(dut.clk, 12)
+        print("code", bench.codes(1)[:2], "rx", hex(int(die.rx_word.value) & 0xFFFF),
+              "err", int(die.errors_even.value) & 31, int(die.errors_odd.value) & 31,
+              "act", int(die.active.value), "hop", bench.plant.errors_even[1][:2], bench.plant.errors_odd[1][:2],
+              "links", bin(int(dut.link_up.value)), "txen0", int(dut.dies[0].die.txen.value),
+              "src0", int(dut.dies[0].die.tx_local.value))
+    record("debug_slot", True, "")
