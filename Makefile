@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv netlist channel channel-check test signoff check lane benches \
-	txcoil sampler delayline hyst sharedtx clean
+	txcoil sampler delayline hyst sharedtx logic logic-synth clean
 
 all: netlist
 
@@ -52,6 +52,13 @@ lane: venv netlist
 # block benches, outside signoff
 txcoil sampler delayline hyst sharedtx: venv netlist
 	$(PYTHON) benches/$@.py $(CORNER)
+
+# the logic's cocotb cases on the typical model and its reset test, then a generic synthesis
+logic: venv
+	$(PYTHON) benches/logic.py
+
+logic-synth: venv
+	$(PYTHON) -m sarcoilrelay.logic build/logic/synth
 
 clean:
 	rm -rf build

@@ -32,14 +32,15 @@ module offset_cal #(
   endfunction
 
   // value under test, and the majority of the samples with the last one included
-  for (genvar s = 0; s < SAMPLERS; s++) begin : samplers
-    assign value[s] = !busy ? high[s]
-                    : step == 0 ? -7'sd31
-                    : step == 1 ? 7'sd31
-                    : 7'(($signed(low[s]) + $signed(high[s])) >>> 1);
-    assign trim[s*6 +: 6] = sign_magnitude(value[s]);
-    assign reading[s] = (4'(ones[s]) + 4'(sampler[s])) * 2 > 4'(SAMPLES);
-  end
+  always_comb
+    for (int s = 0; s < SAMPLERS; s++) begin
+      if (!busy) value[s] = high[s];
+      else if (step == 0) value[s] = -7'sd31;
+      else if (step == 1) value[s] = 7'sd31;
+      else value[s] = 7'(($signed(low[s]) + $signed(high[s])) >>> 1);
+      trim[s*6 +: 6] = sign_magnitude(value[s]);
+      reading[s] = (4'(ones[s]) + 4'(sampler[s])) * 2 > 4'(SAMPLES);
+    end
 
   assign mute = busy;
 

@@ -17,37 +17,44 @@ module prbs7_chk (
 );
 
   logic [15:0] previous;
+  logic [2:0] clean_count;
+  logic [3:0] bad_count;
   logic [31:0] forward, reverse;
   logic [15:0] syndrome_forward, syndrome_reverse;
   logic [4:0] even_forward, odd_forward, even_reverse, odd_reverse;
   logic [5:0] total_forward, total_reverse;
-  logic use_reverse;
-  logic constant;
-  logic [2:0] clean_count;
-  logic [3:0] bad_count;
+  logic constant, use_reverse;
 
-  // the other bit order, wired
-  logic [15:0] word_reversed, previous_reversed;
-  for (genvar i = 0; i < 16; i++) begin : order
-    assign word_reversed[i] = word[15 - i];
-    assign previous_reversed[i] = previous[15 - i];
-  end
+  // bits counted by halving sums of whole words; Icarus runs loops over bits a hundred times slower
+  function automatic logic [4:0] ones(input logic [15:0] value);
+    logic [15:0] sum;
+    sum = value - ((value >> 1) & 16'h5555);
+    sum = (sum & 16'h3333) + ((sum >> 2) & 16'h3333);
+    sum = (sum + (sum >> 4)) & 16'h0F0F;
+    ones = 5'((sum + (sum >> 8)) & 16'h001F);
+  endfunction
 
-  // syndromes, stream index k is the k-th bit on the line
+  // syndromes in both orders, stream index k is the k-th bit on the line
   assign forward = {word, previous};
-  assign reverse = {word_reversed, previous_reversed};
+  assign reverse = {word[0], word[1], word[2], word[3], word[4], word[5], word[6], word[7],
+                    word[8], word[9], word[10], word[11], word[12], word[13], word[14], word[15],
+                    previous[0], previous[1], previous[2], previous[3], previous[4], previous[5],
+                    previous[6], previous[7], previous[8], previous[9], previous[10],
+                    previous[11], previous[12], previous[13], previous[14], previous[15]};
   assign syndrome_forward = forward[31:16] ^ forward[25:10] ^ forward[24:9];
   assign syndrome_reverse = reverse[31:16] ^ reverse[25:10] ^ reverse[24:9];
-  assign even_forward = 5'($countones(syndrome_forward & 16'h5555));
-  assign odd_forward = 5'($countones(syndrome_forward & 16'hAAAA));
-  assign even_reverse = 5'($countones(syndrome_reverse & 16'h5555));
-  assign odd_reverse = 5'($countones(syndrome_reverse & 16'hAAAA));
+  assign even_forward = ones(syndrome_forward & 16'h5555);
+  assign odd_forward = ones(syndrome_forward & 16'hAAAA);
+  assign even_reverse = ones(syndrome_reverse & 16'h5555);
+  assign odd_reverse = ones(syndrome_reverse & 16'hAAAA);
   assign total_forward = 6'(even_forward) + 6'(odd_forward);
   assign total_reverse = 6'(even_reverse) + 6'(odd_reverse);
   assign constant = (word == 16'h0000) || (word == 16'hFFFF);
   assign use_reverse = locked ? msb_first : (total_reverse < total_forward);
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clk or negedge rst_n) begin : check
+    logic [5:0] total;
+
     if (!rst_n) begin
       previous <= '0;
       errors_even <= '0;
@@ -64,6 +71,8 @@ module prbs7_chk (
       active <= 1'b0;
       if (clear) error_count <= '0;
     end else begin
+      total = use_reverse ? total_reverse : total_forward;
+
       previous <= word;
       active <= !constant;
 
@@ -84,31 +93,25 @@ module prbs7_chk (
         if (!constant && (total_forward == 0) != (total_reverse == 0)) begin
           if (clean_count != 0 && msb_first != (total_reverse == 0)) clean_count <= 3'd1;
           else clean_count <= clean_count + 3'd1;
-          msb_first <= (total_reverse == 0);
+          msb_first <= total_reverse == 0;
           if (clean_count == 3'd3) locked <= 1'b1;
         end else clean_count <= '0;
         bad_count <= '0;
-      end else begin
-        if (constant || (msb_first ? total_reverse != 0 : total_forward != 0)) begin
-          bad_count <= bad_count + 4'd1;
-          if (bad_count == 4'd7) begin
-            locked <= 1'b0;
-            clean_count <= '0;
-          end
-        end else bad_count <= '0;
-      end
+      end else if (constant || total != 0) begin
+        bad_count <= bad_count + 4'd1;
+        if (bad_count == 4'd7) begin
+          locked <= 1'b0;
+          clean_count <= '0;
+        end
+      end else bad_count <= '0;
 
       // saturating count of errored bits
       if (clear) error_count <= '0;
-      else if (locked && error_count != 16'hFFFF) begin
-        if (constant) error_count <= (error_count > 16'hFFEF) ? 16'hFFFF : error_count + 16'd16;
-        else if (msb_first && total_reverse != 0)
-          error_count <= (error_count > 16'hFFFF - 16'(total_reverse)) ? 16'hFFFF
-                         : error_count + 16'(total_reverse);
-        else if (!msb_first && total_forward != 0)
-          error_count <= (error_count > 16'hFFFF - 16'(total_forward)) ? 16'hFFFF
-                         : error_count + 16'(total_forward);
+      else if (locked) begin
+        if (constant) total = 6'd16;
+        error_count <= (error_count > 16'hFFFF - 16'(total)) ? 16'hFFFF : error_count + 16'(total);
       end
     end
+  end
 
 endmodule

@@ -7,14 +7,16 @@ module prbs7_gen (
 );
 
   logic [6:0] history;  // bit 0 is the latest bit sent
-  logic [22:0] stream;
+  wire [22:0] stream;
 
   // stream[6:0] holds the history oldest first, the new bits follow
-  always_comb begin
-    for (int i = 0; i < 7; i++) stream[i] = history[6 - i];
-    for (int i = 7; i < 23; i++) stream[i] = stream[i - 6] ^ stream[i - 7];
-    word = stream[22:7];
+  for (genvar i = 0; i < 7; i++) begin : seed
+    assign stream[i] = history[6 - i];
   end
+  for (genvar i = 7; i < 23; i++) begin : next
+    assign stream[i] = stream[i - 6] ^ stream[i - 7];
+  end
+  assign word = stream[22:7];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) history <= 7'h7F;

@@ -183,11 +183,14 @@ module relay_die (
     assign trim_pairs[b] = {2'd0, trim_odd[b], 2'd0, trim_even[b]};
   end
 
+  logic register_write;
+
   assign load_codes = deskew_latch && deskew_done;
+  assign register_write = command_valid && command_op == OP_WRITE && command_die == chip_id;
 
   regs regs (
     .clk, .rst_n, .chip_id, .coil_id,
-    .write_valid(command_valid && command_op == OP_WRITE && command_die == chip_id),
+    .write_valid(register_write),
     .write_address(command_address), .write_data(command_data), .capture(command_valid),
     .read_address(command_address), .read_data,
     .load_write_codes(load_codes && !deskew_read), .load_read_codes(load_codes && deskew_read),
@@ -228,8 +231,12 @@ module relay_die (
   // transmitted words
   logic [2:0] frame_tick;
   logic [15:0] prbs_word;
+  logic prbs_on;
 
-  prbs7_gen generator (.clk, .rst_n, .enable(source == SOURCE_PRBS), .word(prbs_word));
+  // Icarus drives X into a port whose expression names a package constant, so a wire stands between
+  assign prbs_on = source == SOURCE_PRBS;
+
+  prbs7_gen generator (.clk, .rst_n, .enable(prbs_on), .word(prbs_word));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) frame_tick <= '0;

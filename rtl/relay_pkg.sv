@@ -4,7 +4,7 @@ package relay_pkg;
   // timeline in 500 MHz cycles
   localparam int CAL_CYCLES = 500;
   localparam int SLOT_CYCLES = 1000;
-  localparam int FRAME_CYCLES = 128;
+  localparam int FRAME_CYCLES = 256;
   localparam int TURN_CYCLES = 32;
   localparam int POLL_CYCLES = 1000;
 

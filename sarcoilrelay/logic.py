@@ -11,12 +11,18 @@ RTL = ["relay_pkg", "prbs7_gen", "prbs7_chk", "offset_cal", "line_cal", "deskew"
 SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in RTL]
 STACK = ROOT / "sim" / "relay_stack.sv"
 RESET_BENCH = ROOT / "sim" / "reset_tb.sv"
-CASES = ["write_read_training", "no_passing_code", "offset_out_of_range", "sleep_and_wake",
-         "flags_over_sideband", "spans_and_framing", "temperature_retraining", "strobe_stopped"]
+# cocotb tests, and the cases each records
+TESTS = {
+    "trained_stack": ["write_read_training", "spans_and_framing", "sleep_and_wake"],
+    "faulty_stack": ["no_passing_code", "flags_over_sideband"],
+    "offset_out_of_range": ["offset_out_of_range"],
+    "temperature_retraining": ["temperature_retraining"],
+    "strobe_stopped": ["strobe_stopped"],
+}
 
 
-def run_cases(parameters_path, folder, cases):
-    """Run cocotb cases of sarcoilrelay.logicbench on Icarus; return one record per case asked.
+def run_cases(parameters_path, folder, tests):
+    """Run cocotb tests of sarcoilrelay.logicbench on Icarus; return one record per case.
 
     A case that left no record (a crash, a time-out) comes back failed with the reason."""
     from cocotb_tools.runner import get_runner
@@ -36,7 +42,7 @@ def run_cases(parameters_path, folder, cases):
            "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])}
     try:
         runner.test(test_module="sarcoilrelay.logicbench", hdl_toplevel="relay_stack",
-                    build_dir=folder / "build", test_dir=folder, testcase=list(cases),
+                    build_dir=folder / "build", test_dir=folder, testcase=list(tests),
                     extra_env=env, log_file=folder / "cases.log", seed=1)
     except SystemExit:
         pass
@@ -45,6 +51,7 @@ def run_cases(parameters_path, folder, cases):
         for line in results.read_text().splitlines():
             entry = json.loads(line)
             records[entry["case"]] = entry
+    cases = [case for test in tests for case in TESTS.get(test, [test])]
     for case in cases:
         records.setdefault(case, {"case": case, "passed": False,
                                   "detail": f"left no result (see {folder / 'cases.log'})"})
@@ -77,3 +84,44 @@ def train(parameters_path, folder):
     for name in ("codes", "read_codes", "trims", "tau_tap", "flags"):
         result[name] = {int(die): value for die, value in summary[name].items()}
     return result
+
+
+def synthesis_check(folder, top="relay_die"):
+    """Generic yosys synthesis of the RTL; cell counts by type.
+
+    Raises ValueError on a latch, on a cell that is not one of yosys's own gates or flip-flops (an
+    unresolved module), or on a failed run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "synth.log"
+    sources = " ".join(str(path) for path in SOURCES)
+    script = (f"read_slang {sources} --top {top}; synth -top {top}; check -assert; "
+              f"tee -o {folder / 'stat.txt'} stat")
+    run = subprocess.run(["yosys", "-q", "-l", str(log), "-p", script], capture_output=True,
+                         text=True)
+    if run.returncode:
+        raise ValueError(f"yosys failed on the RTL:\n{run.stderr[-2000:]}{run.stdout[-2000:]}")
+    cells = {}
+    for line in (folder / "stat.txt").read_text().splitlines():
+        match = re.match(r"^\s+(\d+)\s+(\S+)\s*$", line)
+        if match and match.group(2).startswith("$"):
+            cells[match.group(2)] = int(match.group(1))
+    if not cells:
+        raise ValueError(f"no cells in {folder / 'stat.txt'}")
+    latches = [name for name in cells if "LATCH" in name.upper()]
+    if latches:
+        raise ValueError(f"latches in the synthesised logic: {latches}")
+    unknown = [name for name in cells if not re.match(r"^\$_(AND|OR|XOR|XNOR|NAND|NOR|ANDNOT|"
+                                                      r"ORNOT|NOT|MUX|BUF|S?DFFC?E?_\w+)_$", name)]
+    if unknown:
+        raise ValueError(f"cells that are no generic gate or flip-flop: {unknown}")
+    return cells
+
+
+if __name__ == "__main__":
+    import sys
+
+    cells = synthesis_check(Path(sys.argv[1] if len(sys.argv) > 1 else "build/logic/synth"))
+    print(f"cells = {sum(cells.values())}")
+    for name, count in sorted(cells.items()):
+        print(f"  {name} {count}")

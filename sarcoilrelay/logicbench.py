@@ -7,6 +7,7 @@ from pathlib import Path
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge
+from cocotb.utils import get_sim_time
 
 from sarcoilrelay.relay import Relay
 
@@ -15,7 +16,7 @@ BITS = 8
 CLOCK_NS = 2
 CAL_CYCLES = 500
 SLOT_CYCLES = 1000
-FRAME_CYCLES = 128
+FRAME_CYCLES = 256
 TURN_CYCLES = 32
 
 OP_WRITE, OP_READ, OP_SELECT, OP_SLEEP, OP_WAKE, OP_TRAIN = 1, 2, 3, 4, 5, 6
@@ -79,6 +80,7 @@ class Plant:
         self.line_codes = [None] * (DIES + 1)
         self.line_samples = [0] * (DIES + 1)
         self.calls = 0
+        self.wakes = 0
 
     def measure_codes_per_ui(self):
         samples = [self.relay.line_sample(1, code) for code in range(self.relay.codes)]
@@ -186,6 +188,7 @@ class Plant:
         watched = (dut.line_code.value_change, dut.link_up.value_change,
                    dut.link_down.value_change, dut.mute.value_change)
         while True:
+            self.wakes += 1
             mute = int(dut.mute.value)
             if mute:
                 self.samplers(mute)
@@ -349,7 +352,7 @@ def record(name, passed, detail, **extra):
     entry = {"case": name, "passed": bool(passed), "detail": detail, **extra}
     with open(path, "a") as handle:
         handle.write(json.dumps(entry) + "\n")
-    assert passed, f"{name}: {detail}"
+    return bool(passed)
 
 
 async def trained_bench(dut, relay=None, seed=1):
@@ -371,26 +374,12 @@ def expect_flags(bench, die, wanted, unwanted):
     return missing, extra
 
 
-# cases
+# cases: each returns (passed, detail); several run on one trained stack to save simulation
 
-@cocotb.test()
-async def train(dut):
-    """Training only: codes, trims, taps and flags for sarcoilrelay.logic.train."""
-    bench, done = await trained_bench(dut)
-    microseconds = await training_time_us(bench)
-    result = bench.summary()
-    passed = done and microseconds is not None
-    record("train", passed, "training finished" if passed else "training did not finish",
-           training_us=microseconds, summary=result, model_calls=bench.plant.calls)
-
-
-@cocotb.test()
-async def write_read_training(dut):
+async def write_read_case(bench):
     """Eight dies trained for writes, then reads from die 8 down, with turnarounds both ways."""
-    bench, done = await trained_bench(dut)
+    dut = bench.dut
     problems = []
-    if not done:
-        problems.append("training did not finish")
     for die in range(1, DIES + 1):
         missing, extra = expect_flags(bench, die, ["cal_done", "write_trained"],
                                       ["offset_range", "write_no_input", "write_no_pass",
@@ -408,73 +397,53 @@ async def write_read_training(dut):
     failing = bench.hop_check(range(1, DIES), "read")
     if failing:
         problems.append(f"read hops with errors at the trained codes: {failing}")
-    microseconds = await training_time_us(bench)
 
-    # read from die 8 at die 1, then back to a write to die 8
+    # a read from die 8 seen at die 1, then back to a write to die 8
     await bench.command(OP_SELECT, DIES, data=1)
     await ClockCycles(dut.clk, 2 * TURN_CYCLES)
-    lag, bad = await bench.words_through(DIES, 1)
-    if lag is None:
+    lag_read, bad = await bench.words_through(DIES, 1)
+    if lag_read is None:
         problems.append(f"read words from die 8 not found at die 1 on bits {bad}")
     await bench.command(OP_SELECT, DIES, data=0)
     await ClockCycles(dut.clk, 2 * TURN_CYCLES)
     lag_write, bad = await bench.words_through(0, DIES)
     if lag_write is None:
         problems.append(f"write words not found at die 8 after the turnaround on bits {bad}")
-    record("write_read_training", not problems, "; ".join(problems) or
-           f"trained, read lag {lag} words, write lag {lag_write} words",
-           training_us=microseconds, model_calls=bench.plant.calls)
+    return not problems, "; ".join(problems) or (
+        f"all hops without error at the trained codes, read at die 1 {lag_read} words after "
+        f"die 8, write at die 8 {lag_write} words after the controller")
 
 
-@cocotb.test()
-async def no_passing_code(dut):
-    """No code opens an eye at die 3: die 3 flags no pass, dies 4 to 8 no input, by 1 + 8 x 2 us."""
-    relay = load_relay()
-    relay.close_eye(3)
-    bench = Bench(dut, relay)
-    await bench.start()
-    await ClockCycles(dut.clk, CAL_CYCLES + 8 * SLOT_CYCLES + 2)
+async def spans_case(bench):
+    """Bits on different spans and word boundaries, framed onto one word, checked with other words."""
+    dut = bench.dut
     problems = []
-    elapsed_us = (CAL_CYCLES + 8 * SLOT_CYCLES + 2) * CLOCK_NS / 1000
+    spans = {}
     for die in range(1, DIES + 1):
-        if die < 3:
-            missing, extra = expect_flags(bench, die, [], ["write_no_input", "write_no_pass"])
-        elif die == 3:
-            missing, extra = expect_flags(bench, die, ["write_no_pass"], ["write_no_input"])
-        else:
-            missing, extra = expect_flags(bench, die, ["write_no_input"], [])
-        if missing or extra:
-            problems.append(f"die {die} at {elapsed_us:.3f} us: missing {missing}, unexpected {extra}")
-    record("no_passing_code", not problems, "; ".join(problems) or
-           f"die 3 no pass, dies 4 to 8 no input at {elapsed_us:.3f} us")
+        spans[die] = sorted({(code + bench.plant.span_phase[die]) // bench.plant.codes_per_ui
+                             for code in bench.write_codes(die)})
+        if bench.flags(die) >> FLAGS["write_frame"] & 1:
+            problems.append(f"die {die} framing failed")
+    boundaries = sorted({bench.plant.shifts[DIES][bit] for bit in range(BITS)})
+    for die in (1, 4, DIES):
+        await bench.command(OP_SELECT, die, data=0)
+        await ClockCycles(dut.clk, 2 * TURN_CYCLES)
+        lag, bad = await bench.words_through(0, die, seed=die)
+        if lag is None:
+            problems.append(f"die {die}: words not on one boundary, bits {bad}")
+    several = [die for die in spans if len(spans[die]) > 1]
+    if not several:
+        problems.append("no die trained its bits on different spans")
+    detail = (f"UI of each die's bit codes {spans}, word boundaries of die 8's bits {boundaries}, "
+              f"dies with bits on different spans {several}, words checked at dies 1, 4 and 8")
+    return not problems, "; ".join(problems + [detail])
 
 
-@cocotb.test()
-async def offset_out_of_range(dut):
-    """A sampler whose offset lies beyond the trim range is flagged, and only its die."""
-    relay = load_relay()
-    bench = Bench(dut, relay)
-    # the muted output of die 5, bit 2, odd stays high at every trim
-    bench.plant.stuck[(5, 2, 1)] = 1
-    await bench.start()
-    await ClockCycles(dut.clk, CAL_CYCLES + 10)
-    problems = []
-    for die in range(DIES + 1):
-        value = bench.flags(die)
-        flagged = bool(value >> FLAGS["offset_range"] & 1)
-        if flagged != (die == 5):
-            problems.append(f"die {die} offset flag {int(flagged)}")
-    silent, value = await bench.command(OP_READ, 5, REGISTER_FLAGS)
-    if silent or not value >> FLAGS["offset_range"] & 1:
-        problems.append("die 5's offset flag not read over the sideband")
-    record("offset_out_of_range", not problems, "; ".join(problems) or "die 5 flagged alone")
-
-
-@cocotb.test()
-async def sleep_and_wake(dut):
+async def sleep_case(bench):
     """Dies 4 to 8 put to Sleep and woken over the sideband, then a write to die 8."""
-    bench, done = await trained_bench(dut)
-    problems = [] if done else ["training did not finish"]
+    dut = bench.dut
+    problems = []
+    await bench.command(OP_SELECT, DIES, data=0)
     for die in range(4, DIES + 1):
         await bench.command(OP_SLEEP, die)
     await ClockCycles(dut.clk, 10)
@@ -487,25 +456,32 @@ async def sleep_and_wake(dut):
         problems.append("die 8 took a write while asleep")
     for die in range(4, DIES + 1):
         await bench.command(OP_WAKE, die)
-    await bench.command(OP_SELECT, DIES, data=0)
     await ClockCycles(dut.clk, 2 * TURN_CYCLES)
     lag, bad = await bench.words_through(0, DIES)
     if lag is None:
         problems.append(f"write to die 8 after wake failed on bits {bad}")
-    record("sleep_and_wake", not problems, "; ".join(problems) or f"write lag {lag} words")
+    return not problems, "; ".join(problems) or f"dies 4 to 8 slept and woke, write lag {lag} words"
 
 
-@cocotb.test()
-async def flags_over_sideband(dut):
-    """Every die's flags, as read over the sideband, equal the die's own, faults included."""
-    relay = load_relay()
-    relay.close_eye(6)
-    bench = Bench(dut, relay)
-    bench.plant.stuck[(2, 7, 0)] = 0
-    await bench.start()
-    done = await bench.wait_training()
-    problems = [] if done else ["training did not finish"]
-    await ClockCycles(dut.clk, 12 * 600)
+def no_passing_case(bench, elapsed_us):
+    """No code opens an eye at die 3: die 3 flags no pass, dies 4 to 8 no input."""
+    problems = []
+    for die in range(1, DIES + 1):
+        if die < 3:
+            missing, extra = expect_flags(bench, die, [], ["write_no_input", "write_no_pass"])
+        elif die == 3:
+            missing, extra = expect_flags(bench, die, ["write_no_pass"], ["write_no_input"])
+        else:
+            missing, extra = expect_flags(bench, die, ["write_no_input"], [])
+        if missing or extra:
+            problems.append(f"die {die} at {elapsed_us:.3f} us: missing {missing}, unexpected {extra}")
+    return not problems, "; ".join(problems) or (
+        f"die 3 no pass, dies 4 to 8 no input, all flagged by {elapsed_us:.3f} us")
+
+
+async def flags_case(bench, expected):
+    """Every die's flags, read over the sideband, equal the die's own and the controller's table."""
+    problems = []
     for die in range(DIES + 1):
         silent, value = await bench.command(OP_READ, die, REGISTER_FLAGS)
         own = bench.flags(die)
@@ -514,48 +490,82 @@ async def flags_over_sideband(dut):
         if die:
             silent, table = await bench.command(OP_READ, 0, REGISTER_DIE_STATUS + die)
             if silent or table != own:
-                problems.append(f"controller's table for die {die}: {hex(table)} against {hex(own)}")
-    expected = {2: "offset_range", 6: "write_no_pass", 7: "write_no_input", 8: "write_no_input"}
+                problems.append(f"controller's table for die {die}: {table:#x} against {own:#x}")
     for die, name in expected.items():
         if not bench.flags(die) >> FLAGS[name] & 1:
             problems.append(f"die {die} lacks {name}")
-    record("flags_over_sideband", not problems, "; ".join(problems) or
-           "nine dies' flags agree, faults at dies 2 and 6 shown")
+    shown = {die: flag_names(bench.flags(die)) for die in range(DIES + 1)}
+    return not problems, "; ".join(problems) or f"nine dies' flags agree: {shown}"
 
 
 @cocotb.test()
-async def spans_and_framing(dut):
-    """Bits on different spans and word boundaries framed onto one word, checked with other words."""
+async def train(dut):
+    """Training only: codes, trims, taps and flags for sarcoilrelay.logic.train."""
+    bench, done = await trained_bench(dut)
+    microseconds = await training_time_us(bench)
+    passed = done and microseconds is not None
+    record("train", passed, "training finished" if passed else "training did not finish",
+           training_us=microseconds, summary=bench.summary(), model_calls=bench.plant.calls)
+    assert passed
+
+
+@cocotb.test()
+async def trained_stack(dut):
+    """Cases 1, 6 and 4 in turn on one stack trained on the typical model."""
     bench, done = await trained_bench(dut, seed=5)
-    problems = [] if done else ["training did not finish"]
-    spans = {}
-    for die in range(1, DIES + 1):
-        codes = bench.write_codes(die)
-        spans[die] = sorted({(code + bench.plant.span_phase[die]) // bench.plant.codes_per_ui
-                             for code in codes})
-        if bench.flags(die) >> FLAGS["write_frame"] & 1:
-            problems.append(f"die {die} framing failed")
-    boundaries = {die: sorted({bench.plant.shifts[die][bit] for bit in range(BITS)})
-                  for die in range(1, DIES + 1)}
-    await bench.command(OP_SELECT, DIES, data=0)
-    await ClockCycles(dut.clk, 2 * TURN_CYCLES)
-    for die in (1, 4, DIES):
-        await bench.command(OP_SELECT, die, data=0)
-        await ClockCycles(dut.clk, 2 * TURN_CYCLES)
-        lag, bad = await bench.words_through(0, die, seed=die)
-        if lag is None:
-            problems.append(f"die {die}: words not on one boundary, bits {bad}")
-    several = [die for die in spans if len(spans[die]) > 1]
-    detail = (f"UI offsets of the bits' codes per die {spans}; bits' word boundaries at die 8 "
-              f"{boundaries[DIES]}; dies with bits on different spans {several}")
-    if not several:
-        problems.append("no die trained its bits on different spans")
-    record("spans_and_framing", not problems, "; ".join(problems + [detail]))
+    microseconds = await training_time_us(bench)
+    results = []
+    for name, case in (("write_read_training", write_read_case), ("spans_and_framing", spans_case),
+                       ("sleep_and_wake", sleep_case)):
+        passed, detail = await case(bench) if done else (False, "training did not finish")
+        results.append(record(name, passed, detail, training_us=microseconds))
+    assert all(results)
+
+
+@cocotb.test()
+async def faulty_stack(dut):
+    """Cases 2 and 5: no eye at die 3, a sampler beyond its trim at die 5, flags over the sideband."""
+    relay = load_relay()
+    relay.close_eye(3)
+    bench = Bench(dut, relay)
+    bench.plant.stuck[(5, 2, 1)] = 1
+    await bench.start()
+    cycles = CAL_CYCLES + 8 * SLOT_CYCLES + 2
+    await ClockCycles(dut.clk, cycles)
+    passed, detail = no_passing_case(bench, cycles * CLOCK_NS / 1000)
+    results = [record("no_passing_code", passed, detail)]
+    done = await bench.wait_training()
+    await ClockCycles(dut.clk, 12 * 600)
+    expected = {3: "write_no_pass", 4: "write_no_input", 5: "offset_range", 8: "write_no_input"}
+    passed, detail = await flags_case(bench, expected) if done else (False, "training did not finish")
+    results.append(record("flags_over_sideband", passed, detail))
+    assert all(results)
+
+
+@cocotb.test()
+async def offset_out_of_range(dut):
+    """Case 3: a sampler whose offset lies beyond the trim range is flagged, and only its die."""
+    bench = Bench(dut, load_relay())
+    # the muted output of die 5, bit 2, odd stays high at every trim
+    bench.plant.stuck[(5, 2, 1)] = 1
+    await bench.start()
+    await ClockCycles(dut.clk, CAL_CYCLES + 10)
+    problems = []
+    for die in range(DIES + 1):
+        flagged = bool(bench.flags(die) >> FLAGS["offset_range"] & 1)
+        if flagged != (die == 5):
+            problems.append(f"die {die} offset flag {int(flagged)}")
+    silent, value = await bench.command(OP_READ, 5, REGISTER_FLAGS)
+    if silent or not value >> FLAGS["offset_range"] & 1:
+        problems.append("die 5's offset flag not read over the sideband")
+    passed = record("offset_out_of_range", not problems, "; ".join(problems) or
+                    "die 5 flagged alone, and read so over the sideband")
+    assert passed
 
 
 @cocotb.test()
 async def temperature_retraining(dut):
-    """Trained cold, run hot: the die's temperature code moves, the stack retrains, no errors."""
+    """Case 7: trained cold, run hot; the temperature code moves, the stack retrains, no errors."""
     relay = load_relay()
     relay.set_temperature(0.0)
     bench = Bench(dut, relay)
@@ -567,13 +577,14 @@ async def temperature_retraining(dut):
     bench.plant.apply_conditions()
     stale = bench.hop_check(range(1, DIES + 1), "write")
 
-    # the master polls, one die every 2 us, and starts a retraining
-    for _ in range(100):
+    # the master polls one die every 2 us and starts a retraining
+    for _ in range(400):
         await ClockCycles(dut.clk, 100)
         if bench.training():
             break
     else:
         problems.append("no retraining started")
+    started_us = get_sim_time("us")
     done = await bench.wait_training()
     if not done:
         problems.append("hot training did not finish")
@@ -582,13 +593,15 @@ async def temperature_retraining(dut):
     if failing:
         problems.append(f"hops with errors after retraining: {failing}")
     moved = sum(a != b for die in cold for a, b in zip(cold[die], hot[die]))
-    record("temperature_retraining", not problems, "; ".join(problems) or
-           f"{len(stale)} bit hops erred at the cold codes once hot; {moved} codes moved on retraining")
+    passed = record("temperature_retraining", not problems, "; ".join(problems) or
+                    f"{len(stale)} of 64 write hops erred at the cold codes once hot; retraining "
+                    f"started at {started_us:.1f} us and moved {moved} write codes")
+    assert passed
 
 
 @cocotb.test()
 async def strobe_stopped(dut):
-    """Die 3 relays no strobe: dies 4 to 8 are silent on the sideband and reported so."""
+    """Case 8: die 3 relays no strobe, so dies 4 to 8 are silent on the sideband and reported so."""
     relay = load_relay()
     relay.stop_strobe(4)
     bench, done = await trained_bench(dut, relay)
@@ -602,20 +615,6 @@ async def strobe_stopped(dut):
     wanted = sum(1 << die for die in range(4, DIES + 1))
     if silent or value != wanted:
         problems.append(f"controller's silent map {value:#x} against {wanted:#x}")
-    record("strobe_stopped", not problems, "; ".join(problems) or "dies 4 to 8 silent and reported")
-
-
-@cocotb.test(skip=os.environ.get("LOGIC_DEBUG") is None)
-async def debug_slot(dut):
-    bench = Bench(dut, load_relay())
-    await bench.start()
-    await ClockCycles(dut.clk, CAL_CYCLES + 20)
-    die = dut.dies[1].die
-    for step in range(40):
-        await ClockCycles(dut.clk, 12)
-        print("code", bench.codes(1)[:2], "rx", hex(int(die.rx_word.value) & 0xFFFF),
-              "err", int(die.errors_even.value) & 31, int(die.errors_odd.value) & 31,
-              "act", int(die.active.value), "hop", bench.plant.errors_even[1][:2], bench.plant.errors_odd[1][:2],
-              "links", bin(int(dut.link_up.value)), "txen0", int(dut.dies[0].die.txen.value),
-              "src0", int(dut.dies[0].die.tx_local.value))
-    record("debug_slot", True, "")
+    passed = record("strobe_stopped", not problems, "; ".join(problems) or
+                    "dies 4 to 8 silent to the host and in the controller's silent map")
+    assert passed

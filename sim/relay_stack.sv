@@ -41,21 +41,24 @@ module relay_stack (
   output wire           sideband_line
 );
 
-  wire [8:0] pulls, tx_local;
-  wire [26:0] txen, rxen;
-  wire [1151:0] tx_word, rx_word, from_below, from_above, up_stream, down_stream, received, mask;
-  logic [1151:0] last_received, older_received;
+  wire [8:0] pulls;
   logic [2:0] block;
 
   assign sideband_line = !(|pulls);
 
+  // Each die's words live in its own block: Icarus wakes every reader of a wide net on any change
+  // of it, and nine dies reading one 1152-bit net made the bench eight times slower.
   for (genvar g = 0; g < 9; g++) begin : dies
     wire die_clock;
-    // wires, not constant expressions of g, at the ports: Icarus rejects the latter here
-    wire [3:0] id = g;
-    wire [1:0] coil = g % 3;
     wire answer_valid, answer_silent, ready;
     wire [15:0] answer_data;
+    // wires, not constant expressions of g, at the ports: Icarus drives X into those
+    wire [3:0] id = g;
+    wire [1:0] coil = g % 3;
+    wire tx_local;
+    wire [2:0] txen, rxen;
+    wire [127:0] tx_word, rx_word, from_below, from_above, up_stream, down_stream, received, mask;
+    logic [127:0] last_received, older_received;
 
     // the strobe stops at a die's input
     assign die_clock = clk && strobe_on[g];
@@ -69,10 +72,9 @@ module relay_stack (
       .sampler_even(sampler_even[8 * g +: 8]), .sampler_odd(sampler_odd[8 * g +: 8]),
       .trim_even(trim_even[48 * g +: 48]), .trim_odd(trim_odd[48 * g +: 48]), .mute(mute[g]),
       .line_sample(line_sample[g]), .line_code(line_code[48 * g +: 48]),
-      .tau_tap(tau_tap[2 * g +: 2]), .rx_word(rx_word[128 * g +: 128]),
-      .tx_word(tx_word[128 * g +: 128]), .tx_local(tx_local[g]),
+      .tau_tap(tau_tap[2 * g +: 2]), .rx_word, .tx_word, .tx_local,
       .core_in(core_in[128 * g +: 128]), .core_out(core_out[128 * g +: 128]),
-      .core_valid(core_valid[g]), .txen(txen[3 * g +: 3]), .rxen(rxen[3 * g +: 3]),
+      .core_valid(core_valid[g]), .txen, .rxen,
       .state(state[2 * g +: 2]), .flags(flags[16 * g +: 16]), .training(training[g])
     );
 
@@ -80,43 +82,50 @@ module relay_stack (
     // 37 k mod 64 is below the hop's even error count, and the same for odd bits
     for (genvar b = 0; b < 8; b++) begin : bits
       logic [127:0] pattern;
+      wire [47:0] recent;
 
       always_comb
         for (int p = 0; p < 128; p++)
           pattern[p] = 7'((37 * (p >> 1)) % 64) < (p % 2 == 0 ? hop_errors_even[56 * g + 7 * b +: 7]
                                                               : hop_errors_odd[56 * g + 7 * b +: 7]);
 
-      assign mask[128 * g + 16 * b +: 16] = pattern[16 * block +: 16];
+      assign mask[16 * b +: 16] = pattern[16 * block +: 16];
 
       // each bit's word boundary at its deserialiser
-      wire [47:0] recent;
-      assign recent = {received[128 * g + 16 * b +: 16], last_received[128 * g + 16 * b +: 16],
-                       older_received[128 * g + 16 * b +: 16]};
-      assign rx_word[128 * g + 16 * b +: 16] = 16'(recent >> (32 - word_shift[40 * g + 5 * b +: 5]));
+      assign recent = {received[16 * b +: 16], last_received[16 * b +: 16],
+                       older_received[16 * b +: 16]};
+      assign rx_word[16 * b +: 16] = 16'(recent >> (32 - word_shift[40 * g + 5 * b +: 5]));
     end
 
     // links: die g-1's up site faces die g's Rx for writes, die g+1's down site for reads
     if (g > 0) begin : below
-      assign link_up[g] = link_enable[g] && strobe_on[g] && strobe_on[g - 1] && rxen[3 * g + (g + 2) % 3]
-                          && txen[3 * (g - 1) + (g - 1) % 3];
-      assign from_below[128 * g +: 128] = link_up[g] ? up_stream[128 * (g - 1) +: 128] ^ mask[128 * g +: 128]
-                                                     : 128'd0;
+      assign link_up[g] = link_enable[g] && strobe_on[g] && strobe_on[g - 1]
+                          && rxen[(g + 2) % 3] && dies[g - 1].txen[(g - 1) % 3];
+      assign from_below = link_up[g] ? dies[g - 1].up_stream ^ mask : 128'd0;
     end else begin : bottom
       assign link_up[g] = 1'b0;
-      assign from_below[127:0] = '0;
+      assign from_below = '0;
     end
     if (g < 8) begin : above
-      assign link_down[g] = link_enable[g] && strobe_on[g] && strobe_on[g + 1] && rxen[3 * g + g % 3]
-                            && txen[3 * (g + 1) + g % 3];
-      assign from_above[128 * g +: 128] = link_down[g] ? down_stream[128 * (g + 1) +: 128] ^ mask[128 * g +: 128]
-                                                       : 128'd0;
+      assign link_down[g] = link_enable[g] && strobe_on[g] && strobe_on[g + 1]
+                            && rxen[g % 3] && dies[g + 1].txen[g % 3];
+      assign from_above = link_down[g] ? dies[g + 1].down_stream ^ mask : 128'd0;
     end else begin : top
       assign link_down[g] = 1'b0;
-      assign from_above[128 * g +: 128] = '0;
+      assign from_above = '0;
     end
-    assign up_stream[128 * g +: 128] = tx_local[g] ? tx_word[128 * g +: 128] : from_below[128 * g +: 128];
-    assign down_stream[128 * g +: 128] = tx_local[g] ? tx_word[128 * g +: 128] : from_above[128 * g +: 128];
-    assign received[128 * g +: 128] = from_below[128 * g +: 128] | from_above[128 * g +: 128];
+    assign up_stream = tx_local ? tx_word : from_below;
+    assign down_stream = tx_local ? tx_word : from_above;
+    assign received = from_below | from_above;
+
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        last_received <= '0;
+        older_received <= '0;
+      end else begin
+        last_received <= received;
+        older_received <= last_received;
+      end
   end
 
   assign host_ready = dies[0].ready;
@@ -125,14 +134,7 @@ module relay_stack (
   assign host_answer_data = dies[0].answer_data;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      block <= '0;
-      last_received <= '0;
-      older_received <= '0;
-    end else begin
-      block <= block + 3'd1;
-      last_received <= received;
-      older_received <= last_received;
-    end
+    if (!rst_n) block <= '0;
+    else block <= block + 3'd1;
 
 endmodule

@@ -31,6 +31,13 @@ module reset_tb;
   } outputs_t;
 
   outputs_t controller_out, die_out;
+
+  // the test's own check: an unknown input must show as unknown outputs
+`ifdef UNKNOWN_INPUT
+  wire [3:0] die_id = 4'bxxxx;
+`else
+  wire [3:0] die_id = 4'd3;
+`endif
   wire line = !(controller_out.sideband_pull || die_out.sideband_pull);
 
   always #1 clk = !clk;
@@ -52,7 +59,7 @@ module reset_tb;
   );
 
   relay_die die (
-    .clk, .rst_n, .chip_id(4'd3), .coil_id(2'd0), .master(1'b0), .temperature(4'd5),
+    .clk, .rst_n, .chip_id(die_id), .coil_id(2'd0), .master(1'b0), .temperature(4'd5),
     .sideband_line(line), .sideband_pull(die_out.sideband_pull),
     .host_valid(1'b0), .host_op(4'd0), .host_die(4'd0), .host_address(8'd0), .host_data(16'd0),
     .host_ready(die_out.host_ready), .host_answer_valid(die_out.host_answer_valid),

@@ -1,0 +1,268 @@
+Relay logic
+===========
+
+Every die holds the same logic, clocked at 500 MHz from its rebuilt strobe divided by eight, with
+a 16-bit word per DQ bit. The controller die runs it with chip ID 0 and its master enabled, which
+adds the host port, the status sweep and the polling for temperature changes. The RTL is in
+``rtl/``, one module a file; ``relay_die`` is the top of a die.
+
+Modules
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - function
+   * - ``relay_ctrl``
+     - path and state (Receive, Repeat, Select, Sleep) from the bonded chip and coil IDs, the
+       selected die and the direction; Txen and Rxen per site; a 32-cycle guard on a turnaround
+       and on a wake; a die that did not train keeps its transmitter off
+   * - ``sideband``
+     - the bonded open-drain line, eight cycles a bit; commands by die ID or broadcast, replies
+       that start low and carry the die's ID, timed by the master on its own clock
+   * - ``prbs7_gen``, ``prbs7_chk``
+     - PRBS7 16 bits a cycle; a self-synchronising checker in both bit orders, which locks after
+       four clean words and counts even and odd errors
+   * - ``offset_cal``
+     - sixteen samplers at once with the front end muted; both ends of the trim range first,
+       then six halvings; flags a sampler whose output does not change over the range
+   * - ``line_cal``
+     - sweeps the code while a flip-flop on the undelayed clock samples the line; two changes of
+       the reading give the codes per UI, which set the tau tap and tell deskew how far the
+       spans repeat
+   * - ``deskew``
+     - all 64 codes for the eight bits together, 12 cycles a code; centre of the widest passing
+       span that lies inside the range, else of an eye cut in two by the range ends
+   * - ``gearbox``
+     - slips each bit one bit at a time until the framing word shows, then delays each bit by
+       whole words so that all eight land on one boundary; one alignment for writes, one for reads
+   * - ``regs``, ``sequencer``
+     - registers below; the training timeline, the master's status sweep and polling, and a
+       retraining of both code sets on a broadcast command
+
+Training timeline
+-----------------
+
+Every die counts the same cycles from reset, or from a broadcast train command, so no slot waits
+for another die. A die that cannot train flags itself when its slot ends, and the dies above it
+flag no input in theirs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - cycles
+     - ends at
+     - what happens
+   * - calibration
+     - 500
+     - 1.0 us
+     - offsets and delay lines on all dies at once
+   * - write slot n, n = 1 to 8
+     - 1000 each
+     - 1.0 + 2n us
+     - die n deskews on PRBS7 from die n-1 (the controller for die 1)
+   * - write framing
+     - 256
+     - 17.5 us
+     - the controller sends the framing word; dies 1 to 8 align their gearboxes
+   * - turnaround
+     - 32
+     - 17.6 us
+     - every transceiver off, then the read direction
+   * - read slot k, k = 1 to 8
+     - 1000 each
+     - 17.6 + 2k us
+     - die 8-k deskews its read codes on PRBS7 from the die above it (the controller last)
+   * - read framing
+     - 256
+     - 34.1 us
+     - die 8 sends the framing word; dies 7 to 0 align
+   * - status sweep
+     - about 4500
+     - about 43 us
+     - the master reads every die's flags; a die that does not answer is marked silent
+
+Writes are trained at 17.5 us (the specification's limit is 50 us). After training the master
+reads one die's flags every 2 us and broadcasts a retraining when a die reports that its
+temperature code moved by the set step since its calibration.
+
+Sideband
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - frame
+     - bits, in order on the line
+   * - command
+     - start (low), op (4), die (4, 15 for all), address (8), data (16), stop (high)
+   * - reply to a read
+     - two idle bits, start (low), die ID (4), data (16), stop (high)
+
+.. list-table::
+   :header-rows: 1
+
+   * - op
+     - name
+     - action
+   * - 1
+     - write
+     - register write on the addressed die
+   * - 2
+     - read
+     - register read; the addressed die replies, the master reports silence after eight bits
+       without a start bit
+   * - 3
+     - select
+     - every die takes the die field as the selected die, data bit 0 as the direction (1 read)
+   * - 4, 5
+     - sleep, wake
+     - data transceivers of the addressed die (or all) off and on; the strobe relay stays on
+   * - 6
+     - train
+     - restart of the training timeline on the addressed dies; the master broadcasts it
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - name
+     - access
+     - contents
+   * - 0x00
+     - ID
+     - read
+     - coil ID in bits 9:8, chip ID in bits 3:0
+   * - 0x01
+     - STATUS
+     - read
+     - flags, below
+   * - 0x02
+     - TEMPERATURE
+     - read
+     - step (11:8), code at calibration (7:4), present code (3:0)
+   * - 0x03
+     - LINE
+     - read
+     - tau tap (9:8), codes per UI (6:0)
+   * - 0x04
+     - TAP_BOUNDS
+     - read, write
+     - codes per UI from which tap 2 (14:8) and tap 1 (6:0) apply; 38 and 34 after reset
+   * - 0x05
+     - TAP3_DEFAULT
+     - read, write
+     - codes per UI taken when the line shows fewer than two changes (14:8, 40), and from which
+       tap 3 applies (6:0, 42)
+   * - 0x06
+     - TEMPERATURE_STEP
+     - read, write
+     - change of the temperature code that asks for a retraining (3:0, 2; 0 turns it off)
+   * - 0x07
+     - PATH
+     - read
+     - selected die (7:4), sleep (2), read direction (1)
+   * - 0x08, 0x09
+     - WRITE_CYCLES, READ_CYCLES
+     - read
+     - cycles from reset or the train command to the end of write and of read framing
+   * - 0x10 to 0x17
+     - WRITE_CODE
+     - read, write
+     - write delay code of bits 0 to 7
+   * - 0x18 to 0x1F
+     - READ_CODE
+     - read, write
+     - read delay code of bits 0 to 7
+   * - 0x20 to 0x27
+     - TRIM
+     - read
+     - odd sampler's trim (13:8), even sampler's (5:0), of bits 0 to 7
+   * - 0x30 to 0x37
+     - ERRORS
+     - read; a write clears all eight
+     - PRBS7 bit errors of bits 0 to 7 since the last clear, saturating
+   * - 0x40 to 0x48
+     - DIE_STATUS (controller)
+     - read
+     - each die's STATUS from the master's last read of it
+   * - 0x4F
+     - SILENT (controller)
+     - read
+     - bit n set when die n did not answer the master's last read
+
+.. list-table::
+   :header-rows: 1
+
+   * - STATUS bit
+     - flag
+   * - 0
+     - calibration done
+   * - 1
+     - a sampler's offset lies beyond the trim range
+   * - 2
+     - the delay line showed fewer than two changes; the default codes per UI stand
+   * - 3, 4, 5
+     - writes: no input, no passing code, framing failed
+   * - 6, 7, 8
+     - reads: no input, no passing code, framing failed
+   * - 9
+     - the temperature code moved by the set step since calibration
+   * - 10, 11
+     - writes trained, reads trained
+   * - 12
+     - asleep
+   * - 13
+     - the bonded coil ID does not match the chip ID
+   * - 14
+     - the slot ended before deskew finished
+
+Bench
+-----
+
+``benches/logic.py`` runs the cocotb cases of ``sarcoilrelay/logicbench.py`` in Icarus around
+the bit-by-bit model (``sarcoilrelay/relay.py``) at the typical corner, and the reset test
+``sim/reset_tb.sv``. The bench top ``sim/relay_stack.sv`` joins the controller and eight dies on
+one sideband line and passes the words from die to die. The plant in Python answers each
+sampler's muted output every cycle of a calibration, the line flip-flop when a code changes, and
+the errors of each hop from the model's ``bit_errors`` when a code or a link changes; the words
+carry that many flipped even and odd bits in every eight words. Each bit's word boundary at its
+deserialiser starts at a random bit and moves by one bit for each UI later that its code samples.
+
+The model has dies 1 to 8 only. The controller's samplers are taken as offset-free, its line as
+die 1's, and the read hop into the controller is cut, so the controller flags read no input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - what it checks
+   * - ``write_read_training``
+     - every die trained for writes and dies 1 to 7 for reads, every hop without error on the
+       model at the trained codes, a read from die 8 seen at die 1 and a write to die 8 after
+       the turnarounds
+   * - ``no_passing_code``
+     - no code opens an eye at die 3: die 3 flags no pass and dies 4 to 8 no input by 17 us
+   * - ``offset_out_of_range``
+     - a sampler whose muted output stays high at every trim is flagged, on its die alone
+   * - ``sleep_and_wake``
+     - dies 4 to 8 asleep take no write, and after a wake die 8 takes one
+   * - ``flags_over_sideband``
+     - every die's flags read over the sideband equal its own and the controller's table
+   * - ``spans_and_framing``
+     - words other than PRBS7 reach dies 1, 4 and 8 on one boundary on all bits
+   * - ``temperature_retraining``
+     - trained at 0 C, run at 95 C: the master sees the temperature flag, the stack retrains and
+       every hop is without error again
+   * - ``strobe_stopped``
+     - die 3 relays no strobe: dies 4 to 8 read as silent and the controller's silent map says so
+   * - ``reset``
+     - no unknown output on the controller or a die while reset is held and for 2000 cycles after
+
+``make logic-synth`` runs a generic yosys synthesis of ``relay_die`` and fails on a latch or on a
+cell that is not a generic gate or flip-flop.

@@ -1,0 +1,80 @@
+import json
+import re
+import subprocess
+
+import pytest
+
+from sarcoilrelay import logic, prbs
+
+
+def run_prbs_bench(tmp_path):
+    binary = tmp_path / "prbs.vvp"
+    sources = [logic.ROOT / "rtl" / "prbs7_gen.sv", logic.ROOT / "rtl" / "prbs7_chk.sv",
+               logic.ROOT / "sim" / "prbs_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)], check=True,
+                   capture_output=True)
+    out = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
+    words = [int(w, 16) for _, w in re.findall(r"^word (\d+) ([0-9a-f]+)$", out, re.M)]
+    checks = [list(map(int, row.split())) for row in re.findall(r"^check (.+)$", out, re.M)]
+    return words, checks
+
+
+def test_generator_is_the_reference_prbs7(tmp_path):
+    words, _ = run_prbs_bench(tmp_path)
+    bits = prbs.prbs7(16 * len(words))
+    expected = [sum(int(bits[16 * w + i]) << i for i in range(16)) for w in range(len(words))]
+    assert words[:8] == expected[:8]
+    assert words == expected
+
+
+def test_checker_counts_flipped_bits_in_either_order(tmp_path):
+    _, checks = run_prbs_bench(tmp_path)
+    rows = {row[0]: row[1:] for row in checks}
+    # forward: even, odd, locked, msb_first, count; then the same for the reversed words
+    assert rows[10] == [0, 0, 1, 0, 0, 0, 0, 1, 1, 0]
+    # bit 4 flipped: predictions fail at bits 4, 10 and 11 of the word
+    assert rows[12][:2] == [2, 1] and rows[12][5:7] == [2, 1]
+    # bit 9 flipped: bits 9 and 15, then bit 0 of the next word
+    assert rows[20][:2] == [0, 2] and rows[21][:2] == [1, 0]
+    assert rows[30][4] == 6 and rows[30][9] == 6
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    failures, cycles = logic.reset_test(tmp_path)
+    assert failures == 0
+    assert cycles >= 2000
+
+
+def test_reset_test_sees_an_unknown_input(tmp_path):
+    failures, cycles = logic.reset_test(tmp_path, unknown_input=True)
+    assert failures > 100
+
+
+def test_synthesis_has_no_latch_and_only_generic_cells(tmp_path):
+    cells = logic.synthesis_check(tmp_path)
+    flops = sum(count for name, count in cells.items() if "DFF" in name)
+    assert 2000 < flops < 6000
+    assert sum(cells.values()) > 10000
+
+
+def test_missing_parameters_raise(tmp_path):
+    with pytest.raises(ValueError):
+        logic.run_cases(tmp_path / "none.json", tmp_path, ["offset_out_of_range"])
+
+
+def test_train_raises_on_a_failed_record(tmp_path, monkeypatch):
+    record = {"case": "train", "passed": False, "detail": "training did not finish"}
+    monkeypatch.setattr(logic, "run_cases", lambda *args: [record])
+    with pytest.raises(ValueError):
+        logic.train(tmp_path / "p.json", tmp_path)
+
+
+def test_train_maps_dies_to_integers(tmp_path, monkeypatch):
+    summary = {name: {"0": [1], "8": [2]} for name in ("codes", "read_codes", "trims", "tau_tap",
+                                                        "flags")}
+    record = {"case": "train", "passed": True, "detail": "", "training_us": 17.5,
+              "summary": json.loads(json.dumps(summary))}
+    monkeypatch.setattr(logic, "run_cases", lambda *args: [record])
+    result = logic.train(tmp_path / "p.json", tmp_path)
+    assert result["training_us"] == 17.5
+    assert result["codes"] == {0: [1], 8: [2]}
