@@ -346,3 +346,26 @@ best for the three-site channel (185 mV isolated, 0.368 aggressor, +-4 % spread)
    phase 5, 66.9 mV quiet (``benches/rxpeak.py`` at ss_0p665v_95c, 457 CPU s). The lone lobe is 114
    mV at slow and the lobe spread 2.44, both from the idle nested Rx coil's ring.
 3. Not made yet: the idle nested coil split at its middle turn. The row stays open with 31.4 mV.
+
+Logic
+-----
+
+Unknown transmit words from a port expression
+   The PRBS7 generator's enable was written as ``source == SOURCE_PRBS`` in the instance's port
+   list. Icarus drives X into a port whose expression names a package constant, so the generator's
+   state went unknown in the first write slot and die 1 saw no PRBS7: every die flagged no input
+   in the first training on the model, and the reset test counted unknown transmit words on every
+   cycle after 2 us. The register write enable had the same form. Both are now assigned to a wire
+   first, and the reset test stays at zero unknown outputs.
+
+Framing window too short
+   Write framing lasted 128 cycles, while a bit may need 16 slips of nine cycles each before its
+   framing word shows, and then two frames to measure and check the word delays. Seven dies failed
+   write framing in the first training on the model. The window is 256 cycles, which ends write
+   training at 17.5 us.
+
+Bench slower than the budget
+   The first bench took 10 ms a cycle: nine dies read one 1152-bit word net, which Icarus
+   re-evaluates for every reader on any change, and the checker looped over bits inside its
+   clocked block, 160 us a checker a cycle. Each die now keeps its words in its own block, and the
+   checker counts bits with whole-word sums (24 times faster on its own).

@@ -34,6 +34,10 @@ Modules
    * - ``deskew``
      - all 64 codes for the eight bits together, 12 cycles a code; centre of the widest passing
        span that lies inside the range, else of an eye cut in two by the range ends
+   * - ``deserialiser``
+     - one per bit on the bit's delayed clock: eight even and odd pairs make a word, handed to the
+       500 MHz clock through four registers and a Gray-coded pointer; it feeds ``relay_die``'s
+       ``rx_word``, which the bench drives directly
    * - ``gearbox``
      - slips each bit one bit at a time until the framing word shows, then delays each bit by
        whole words so that all eight land on one boundary; one alignment for writes, one for reads
@@ -231,7 +235,9 @@ the bit-by-bit model (``sarcoilrelay/relay.py``) at the typical corner, and the 
 one sideband line and passes the words from die to die. The plant in Python answers each
 sampler's muted output every cycle of a calibration, the line flip-flop when a code changes, and
 the errors of each hop from the model's ``bit_errors`` when a code or a link changes; the words
-carry that many flipped even and odd bits in every eight words. Each bit's word boundary at its
+carry that many flipped even and odd bits in every eight words. A hop whose launcher is sweeping
+its own codes is seen by no checker, so it carries errors on every bit rather than a question to
+the model. Each bit's word boundary at its
 deserialiser starts at a random bit and moves by one bit for each UI later that its code samples.
 
 The model has dies 1 to 8 only. The controller's samplers are taken as offset-free, its line as
@@ -264,5 +270,5 @@ die 1's, and the read hop into the controller is cut, so the controller flags re
    * - ``reset``
      - no unknown output on the controller or a die while reset is held and for 2000 cycles after
 
-``make logic-synth`` runs a generic yosys synthesis of ``relay_die`` and fails on a latch or on a
-cell that is not a generic gate or flip-flop.
+``make logic-synth`` runs a generic yosys synthesis of ``relay_die`` and of ``deserialiser`` and
+fails on a latch or on a cell that is not a generic gate or flip-flop.

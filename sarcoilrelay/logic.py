@@ -7,7 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["relay_pkg", "prbs7_gen", "prbs7_chk", "offset_cal", "line_cal", "deskew", "gearbox",
-       "sideband", "relay_ctrl", "sequencer", "regs", "relay_die"]
+       "sideband", "relay_ctrl", "sequencer", "regs", "relay_die", "deserialiser"]
+TOPS = ["relay_die", "deserialiser"]
 SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in RTL]
 STACK = ROOT / "sim" / "relay_stack.sv"
 RESET_BENCH = ROOT / "sim" / "reset_tb.sv"
@@ -121,7 +122,9 @@ def synthesis_check(folder, top="relay_die"):
 if __name__ == "__main__":
     import sys
 
-    cells = synthesis_check(Path(sys.argv[1] if len(sys.argv) > 1 else "build/logic/synth"))
-    print(f"cells = {sum(cells.values())}")
-    for name, count in sorted(cells.items()):
-        print(f"  {name} {count}")
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/logic/synth")
+    for top in TOPS:
+        cells = synthesis_check(folder / top, top)
+        print(f"{top}: {sum(cells.values())} cells, no latch")
+        for name, count in sorted(cells.items()):
+            print(f"  {name} {count}")

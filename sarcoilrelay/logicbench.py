@@ -52,6 +52,34 @@ def signed_trim(code):
     return -(code & 31) if code & 32 else code & 31
 
 
+def deskew_rule(passing, codes_per_ui):
+    """The deskew's choice on a pass map: centre of the widest span inside the range, else of the
+    eye that the range ends cut in two, else of the cut span; None with no passing code."""
+    spans = []
+    for code, ok in enumerate(passing):
+        if ok and (not spans or spans[-1][1] != code):
+            spans.append([code, code + 1])
+        elif ok:
+            spans[-1][1] = code + 1
+    last = len(passing)
+    inside = [(start, end) for start, end in spans if start > 0 and end < last]
+    if inside:
+        start, end = max(inside, key=lambda span: (span[1] - span[0], -span[0]))
+        return start + (end - start - 1) // 2
+    low = next(((start, end) for start, end in spans if start == 0), None)
+    high = next(((start, end) for start, end in spans if end == last and start > 0), None)
+    if low and low[1] == last:
+        return 31
+    if low and high and codes_per_ui:
+        joined = (low[1] - 1 + codes_per_ui + high[0]) >> 1
+        return joined - codes_per_ui if joined > 63 else joined
+    if low:
+        return (low[1] - 1) // 2
+    if high:
+        return high[0] + (last - high[0] - 1) // 2
+    return None
+
+
 def flag_names(value):
     return [name for name, bit in FLAGS.items() if value >> bit & 1]
 
@@ -67,6 +95,8 @@ class Plant:
         self.dut = dut
         self.relay = relay
         self.stuck = {}
+        self.trims = {}
+        self.conditions = ()
         rng = random.Random(seed)
         self.base_shift = [[rng.randrange(16) for _ in range(BITS)] for _ in range(DIES + 1)]
         self.span_phase = [rng.randrange(64) for _ in range(DIES + 1)]
@@ -80,7 +110,6 @@ class Plant:
         self.line_codes = [None] * (DIES + 1)
         self.line_samples = [0] * (DIES + 1)
         self.calls = 0
-        self.wakes = 0
 
     def measure_codes_per_ui(self):
         samples = [self.relay.line_sample(1, code) for code in range(self.relay.codes)]
@@ -88,6 +117,19 @@ class Plant:
         if len(edges) < 2:
             raise ValueError("the model's line spans less than one UI at die 1")
         return edges[1] - edges[0]
+
+    # conditions go through the plant, which keeps them for its cache keys
+    def set_temperature(self, celsius):
+        self.relay.set_temperature(celsius)
+        self.conditions += (("temperature", celsius),)
+
+    def close_eye(self, die):
+        self.relay.close_eye(die)
+        self.conditions += (("closed", die),)
+
+    def stop_strobe(self, die):
+        self.relay.stop_strobe(die)
+        self.conditions += (("stopped", die),)
 
     def running(self):
         return [1] + [int(self.relay.strobe_running(die)) for die in range(1, DIES + 1)]
@@ -100,8 +142,8 @@ class Plant:
         dut.temperature.value = pack(codes, 4)
 
     def state_key(self, die, bit):
-        trims = tuple(self.relay.trims.get((die, bit, side), 0) for side in (0, 1))
-        return (self.relay.celsius, tuple(sorted(self.relay.closed)), self.relay.stopped, trims)
+        trims = tuple(self.trims.get((die, bit, side), 0) for side in (0, 1))
+        return (self.conditions, trims)
 
     def hop_errors(self, die, bit, code, code_below, direction):
         key = (die, bit, code, code_below, direction, self.state_key(die, bit))
@@ -127,6 +169,7 @@ class Plant:
                         value = int(signed_trim(trim) < 0)
                     else:
                         value = self.relay.sampler_output(die, bit, "eo"[side], trim)
+                        self.trims[(die, bit, side)] = trim
                     position = die * BITS + bit
                     outputs[side] = outputs[side] & ~(1 << position) | (value << position)
         dut.sampler_even.value = outputs[0]
@@ -134,7 +177,7 @@ class Plant:
 
     def update(self, codes, links):
         code = [[field(codes, die * BITS + bit, 6) for bit in range(BITS)] for die in range(DIES + 1)]
-        up, down = links
+        up, down, _ = links
 
         # line flip-flops
         changed_line = False
@@ -148,13 +191,17 @@ class Plant:
         if changed_line:
             self.dut.line_sample.value = pack(self.line_samples, 1)
 
-        # hops into each receiving die
+        # hops into each receiving die; a hop whose launcher sweeps its own codes is seen by no
+        # checker, and it is sent as all errors rather than asked of the model
         changed_hops = False
+        sweeping = int(self.dut.sweeping.value)
         for die in range(1, DIES + 1):
-            if up >> die & 1:
+            if up >> die & 1 and not sweeping >> (die - 1) & 1:
                 key = ("write", tuple(code[die]), tuple(code[die - 1]))
-            elif down >> die & 1 and die < DIES:
+            elif down >> die & 1 and die < DIES and not sweeping >> (die + 1) & 1:
                 key = ("read", tuple(code[die]), tuple(code[die + 1]))
+            elif up >> die & 1 or down >> die & 1:
+                key = "unseen"
             else:
                 key = None
             if key == self.hop_keys[die]:
@@ -164,6 +211,8 @@ class Plant:
             for bit in range(BITS):
                 if key is None:
                     even, odd = 0, 0
+                elif key == "unseen":
+                    even, odd = 64, 63
                 else:
                     launcher = die - 1 if key[0] == "write" else die + 1
                     below = code[launcher][bit] if launcher != 0 else 0
@@ -186,14 +235,13 @@ class Plant:
         """Follow the logic: every cycle while a die calibrates its samplers, else on changes."""
         dut = self.dut
         watched = (dut.line_code.value_change, dut.link_up.value_change,
-                   dut.link_down.value_change, dut.mute.value_change)
+                   dut.link_down.value_change, dut.mute.value_change, dut.sweeping.value_change)
         while True:
-            self.wakes += 1
             mute = int(dut.mute.value)
             if mute:
                 self.samplers(mute)
             codes = int(dut.line_code.value)
-            links = (int(dut.link_up.value), int(dut.link_down.value))
+            links = (int(dut.link_up.value), int(dut.link_down.value), int(dut.sweeping.value))
             if codes != self.codes or links != self.links:
                 self.codes = codes
                 self.links = links
@@ -269,7 +317,12 @@ class Bench:
         await FallingEdge(dut.clk)
         dut.host_valid.value = 0
         if op != OP_READ:
-            return None
+            # the command has taken effect once the master is free again
+            for _ in range(wait_cycles):
+                await FallingEdge(dut.clk)
+                if int(dut.host_ready.value):
+                    return None
+            raise TimeoutError("the controller's sideband master did not finish a command")
         for _ in range(wait_cycles):
             await RisingEdge(dut.clk)
             if int(dut.host_answer_valid.value):
@@ -315,6 +368,23 @@ class Bench:
                     failing.append((die, bit))
         return failing
 
+    def off_centre(self, dies, direction):
+        """Bits whose trained code is not the deskew rule's choice on the model's pass map."""
+        wrong = []
+        for die in dies:
+            register = self.read_codes if direction == "read" else self.write_codes
+            own = register(die)
+            launcher = die - 1 if direction == "write" else die + 1
+            below = register(launcher) if 1 <= launcher <= DIES else [0] * BITS
+            codes_per_ui = int(self.dut.dies[die].die.codes_per_ui.value)
+            for bit in range(BITS):
+                passing = [self.plant.hop_errors(die, bit, code, below[bit], direction) == (0, 0)
+                           for code in range(64)]
+                wanted = deskew_rule(passing, codes_per_ui)
+                if wanted != own[bit]:
+                    wrong.append((die, bit, own[bit], wanted))
+        return wrong
+
     def write_codes(self, die):
         codes = self.dut.dies[die].die.regs.write_codes.value
         return [field(int(codes), bit, 6) for bit in range(BITS)]
@@ -355,8 +425,8 @@ def record(name, passed, detail, **extra):
     return bool(passed)
 
 
-async def trained_bench(dut, relay=None, seed=1):
-    bench = Bench(dut, relay or load_relay(), seed)
+async def trained_bench(dut, seed=1):
+    bench = Bench(dut, load_relay(), seed)
     await bench.start()
     done = await bench.wait_training()
     return bench, done
@@ -397,6 +467,9 @@ async def write_read_case(bench):
     failing = bench.hop_check(range(1, DIES), "read")
     if failing:
         problems.append(f"read hops with errors at the trained codes: {failing}")
+    wrong = bench.off_centre(range(1, DIES + 1), "write") + bench.off_centre(range(1, DIES), "read")
+    if wrong:
+        problems.append(f"codes off the widest span's centre (die, bit, code, centre): {wrong}")
 
     # a read from die 8 seen at die 1, then back to a write to die 8
     await bench.command(OP_SELECT, DIES, data=1)
@@ -410,7 +483,8 @@ async def write_read_case(bench):
     if lag_write is None:
         problems.append(f"write words not found at die 8 after the turnaround on bits {bad}")
     return not problems, "; ".join(problems) or (
-        f"all hops without error at the trained codes, read at die 1 {lag_read} words after "
+        f"every code at its widest span's centre and every hop without error there, read at "
+        f"die 1 {lag_read} words after "
         f"die 8, write at die 8 {lag_write} words after the controller")
 
 
@@ -525,9 +599,8 @@ async def trained_stack(dut):
 @cocotb.test()
 async def faulty_stack(dut):
     """Cases 2 and 5: no eye at die 3, a sampler beyond its trim at die 5, flags over the sideband."""
-    relay = load_relay()
-    relay.close_eye(3)
-    bench = Bench(dut, relay)
+    bench = Bench(dut, load_relay())
+    bench.plant.close_eye(3)
     bench.plant.stuck[(5, 2, 1)] = 1
     await bench.start()
     cycles = CAL_CYCLES + 8 * SLOT_CYCLES + 2
@@ -566,14 +639,13 @@ async def offset_out_of_range(dut):
 @cocotb.test()
 async def temperature_retraining(dut):
     """Case 7: trained cold, run hot; the temperature code moves, the stack retrains, no errors."""
-    relay = load_relay()
-    relay.set_temperature(0.0)
-    bench = Bench(dut, relay)
+    bench = Bench(dut, load_relay())
+    bench.plant.set_temperature(0.0)
     await bench.start()
     done = await bench.wait_training()
     problems = [] if done else ["cold training did not finish"]
     cold = {die: bench.write_codes(die) for die in range(1, DIES + 1)}
-    relay.set_temperature(95.0)
+    bench.plant.set_temperature(95.0)
     bench.plant.apply_conditions()
     stale = bench.hop_check(range(1, DIES + 1), "write")
 
@@ -602,9 +674,10 @@ async def temperature_retraining(dut):
 @cocotb.test()
 async def strobe_stopped(dut):
     """Case 8: die 3 relays no strobe, so dies 4 to 8 are silent on the sideband and reported so."""
-    relay = load_relay()
-    relay.stop_strobe(4)
-    bench, done = await trained_bench(dut, relay)
+    bench = Bench(dut, load_relay())
+    bench.plant.stop_strobe(4)
+    await bench.start()
+    done = await bench.wait_training()
     problems = [] if done else ["training of dies 1 to 3 did not finish"]
     await ClockCycles(dut.clk, 12 * 600)
     for die in range(1, DIES + 1):
@@ -618,3 +691,4 @@ async def strobe_stopped(dut):
     passed = record("strobe_stopped", not problems, "; ".join(problems) or
                     "dies 4 to 8 silent to the host and in the controller's silent map")
     assert passed
+

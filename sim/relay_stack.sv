@@ -38,6 +38,7 @@ module relay_stack (
   output wire [17:0]    state,
   output wire [8:0]     link_up,
   output wire [8:0]     link_down,
+  output wire [8:0]     sweeping,
   output wire           sideband_line
 );
 
@@ -62,6 +63,7 @@ module relay_stack (
 
     // the strobe stops at a die's input
     assign die_clock = clk && strobe_on[g];
+    assign sweeping[g] = die.deskew_busy;
 
     relay_die die (
       .clk(die_clock), .rst_n, .chip_id(id), .coil_id(coil), .master(id == 4'd0),
@@ -83,11 +85,12 @@ module relay_stack (
     for (genvar b = 0; b < 8; b++) begin : bits
       logic [127:0] pattern;
       wire [47:0] recent;
+      wire [6:0] even_errors = hop_errors_even[56 * g + 7 * b +: 7];
+      wire [6:0] odd_errors = hop_errors_odd[56 * g + 7 * b +: 7];
 
       always_comb
         for (int p = 0; p < 128; p++)
-          pattern[p] = 7'((37 * (p >> 1)) % 64) < (p % 2 == 0 ? hop_errors_even[56 * g + 7 * b +: 7]
-                                                              : hop_errors_odd[56 * g + 7 * b +: 7]);
+          pattern[p] = 7'((37 * (p >> 1)) % 64) < (p % 2 == 0 ? even_errors : odd_errors);
 
       assign mask[16 * b +: 16] = pattern[16 * block +: 16];
 

@@ -51,10 +51,13 @@ def test_reset_test_sees_an_unknown_input(tmp_path):
 
 
 def test_synthesis_has_no_latch_and_only_generic_cells(tmp_path):
-    cells = logic.synthesis_check(tmp_path)
+    cells = logic.synthesis_check(tmp_path / "die")
     flops = sum(count for name, count in cells.items() if "DFF" in name)
     assert 2000 < flops < 6000
     assert sum(cells.values()) > 10000
+    cells = logic.synthesis_check(tmp_path / "deserialiser", "deserialiser")
+    # four held words, the shift register, counters and pointers
+    assert 90 < sum(count for name, count in cells.items() if "DFF" in name) < 120
 
 
 def test_missing_parameters_raise(tmp_path):
@@ -78,3 +81,19 @@ def test_train_maps_dies_to_integers(tmp_path, monkeypatch):
     result = logic.train(tmp_path / "p.json", tmp_path)
     assert result["training_us"] == 17.5
     assert result["codes"] == {0: [1], 8: [2]}
+
+
+@pytest.mark.parametrize("offset", [0, 300, 900, 1700])
+def test_deserialiser_words_follow_the_stream(tmp_path, offset):
+    binary = tmp_path / "des.vvp"
+    sources = [logic.ROOT / "rtl" / "deserialiser.sv", logic.ROOT / "sim" / "deserialiser_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", f"-DOFFSET={offset}", "-o", str(binary),
+                    *map(str, sources)], check=True, capture_output=True)
+    out = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
+    sent = "".join(a + b for a, b in re.findall(r"^sent (\d) (\d)$", out, re.M))
+    words = [int(w, 16) for w in re.findall(r"^word ([0-9a-f]+)$", out, re.M)]
+    # one word a logic cycle, bit 0 first, every bit of the stream in order after the first word
+    assert len(words) >= 45
+    taken = "".join(str(w >> i & 1) for w in words[1:] for i in range(16))
+    assert sent.find(taken) >= 0
+    assert sent.find(taken[:-1] + ("1" if taken[-1] == "0" else "0")) < 0
