@@ -170,11 +170,15 @@ Registers
    * - 0x07
      - PATH
      - read
-     - selected die (7:4), sleep (2), read direction (1)
+     - selected die (7:4), turnaround or wake guard (3), sleep (2), read direction (1)
    * - 0x08, 0x09
      - WRITE_CYCLES, READ_CYCLES
      - read
      - cycles from reset or the train command to the end of write and of read framing
+   * - 0x0A
+     - LOCK
+     - read
+     - checker of bits 0 to 7 taking the stream last bit first (15:8), locked (7:0)
    * - 0x10 to 0x17
      - WRITE_CODE
      - read, write

@@ -22,7 +22,7 @@ module prbs7_chk (
   logic [31:0] forward, reverse;
   logic [15:0] syndrome_forward, syndrome_reverse;
   logic [4:0] even_forward, odd_forward, even_reverse, odd_reverse;
-  logic [5:0] total_forward, total_reverse;
+  logic [5:0] total_forward, total_reverse, total;
   logic constant, use_reverse;
 
   // bits counted by halving sums of whole words; Icarus runs loops over bits a hundred times slower
@@ -51,10 +51,9 @@ module prbs7_chk (
   assign total_reverse = 6'(even_reverse) + 6'(odd_reverse);
   assign constant = (word == 16'h0000) || (word == 16'hFFFF);
   assign use_reverse = locked ? msb_first : (total_reverse < total_forward);
+  assign total = constant ? 6'd16 : use_reverse ? total_reverse : total_forward;
 
-  always_ff @(posedge clk or negedge rst_n) begin : check
-    logic [5:0] total;
-
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       previous <= '0;
       errors_even <= '0;
@@ -71,8 +70,6 @@ module prbs7_chk (
       active <= 1'b0;
       if (clear) error_count <= '0;
     end else begin
-      total = use_reverse ? total_reverse : total_forward;
-
       previous <= word;
       active <= !constant;
 
@@ -97,7 +94,7 @@ module prbs7_chk (
           if (clean_count == 3'd3) locked <= 1'b1;
         end else clean_count <= '0;
         bad_count <= '0;
-      end else if (constant || total != 0) begin
+      end else if (total != 0) begin
         bad_count <= bad_count + 4'd1;
         if (bad_count == 4'd7) begin
           locked <= 1'b0;
@@ -107,11 +104,8 @@ module prbs7_chk (
 
       // saturating count of errored bits
       if (clear) error_count <= '0;
-      else if (locked) begin
-        if (constant) total = 6'd16;
+      else if (locked)
         error_count <= (error_count > 16'hFFFF - 16'(total)) ? 16'hFFFF : error_count + 16'(total);
-      end
     end
-  end
 
 endmodule

@@ -24,10 +24,13 @@ module regs (
   input  logic [1:0]       tau_tap,
   input  logic [7:0][15:0] trims_even_odd,
   input  logic [7:0][15:0] error_count,
+  input  logic [7:0]       locked,
+  input  logic [7:0]       msb_first,
   input  logic [15:0]      write_cycles,
   input  logic [15:0]      read_cycles,
   input  logic [3:0]       selected,
   input  logic             read,
+  input  logic             guard,
   input  logic             sleep,
   input  logic [8:0][15:0] die_status,
   input  logic [8:0]       silent,
@@ -58,9 +61,10 @@ module regs (
       8'h04: selected_data = {1'b0, tap2_bound, 1'b0, tap1_bound};
       8'h05: selected_data = {1'b0, default_codes, 1'b0, tap3_bound};
       8'h06: selected_data = {12'd0, temperature_step};
-      8'h07: selected_data = {8'd0, selected, 1'b0, sleep, read, 1'b0};
+      8'h07: selected_data = {8'd0, selected, guard, sleep, read, 1'b0};
       8'h08: selected_data = write_cycles;
       8'h09: selected_data = read_cycles;
+      8'h0A: selected_data = {msb_first, locked};
       8'b0001_0???: selected_data = {10'd0, write_codes[read_address[2:0]]};
       8'b0001_1???: selected_data = {10'd0, read_codes[read_address[2:0]]};
       8'b0010_0???: selected_data = trims_even_odd[read_address[2:0]];

@@ -105,7 +105,7 @@ module relay_die (
   // calibration
   logic [15:0] sampler_pair;
   logic [95:0] trims;
-  logic offset_busy, offset_done, line_busy, line_done, few_edges;
+  logic offset_done, line_busy, line_done, few_edges;
   logic [15:0] out_of_range;
   logic [5:0] line_cal_code;
   logic [6:0] codes_per_ui, tap1_bound, tap2_bound, tap3_bound, default_codes;
@@ -120,7 +120,7 @@ module relay_die (
 
   offset_cal offset_cal (
     .clk, .rst_n, .start(calibrate), .sampler(sampler_pair), .trim(trims), .mute,
-    .busy(offset_busy), .done(offset_done), .out_of_range
+    .busy(), .done(offset_done), .out_of_range
   );
 
   line_cal line_cal (
@@ -154,18 +154,19 @@ module relay_die (
   );
 
   // sequencer
-  logic frame_start, frame_stop, framed, frame_fail;
+  logic frame_start, frame_stop, framed;
   logic [3:0] selected, recorded_temperature, temperature_step;
   logic read;
   logic [1:0] source;
   logic [15:0] sequence_flags, write_cycles, read_cycles;
   logic write_ok, read_ok;
+  logic guard, id_mismatch, tx_allowed;
   logic [8:0][15:0] die_status;
   logic [8:0] silent;
 
   sequencer sequencer (
     .clk, .rst_n, .master, .chip_id, .train, .temperature, .temperature_step,
-    .deskew_done, .deskew_no_input(|no_input), .deskew_no_pass(|no_pass), .framed, .frame_fail,
+    .deskew_done, .deskew_no_input(|no_input), .deskew_no_pass(|no_pass), .framed,
     .host_selected, .host_read, .calibrate, .deskew_start, .deskew_latch, .deskew_read,
     .frame_start, .frame_stop, .selected, .read, .source, .check, .training,
     .recorded_temperature, .write_cycles, .read_cycles, .write_ok, .read_ok,
@@ -195,8 +196,8 @@ module relay_die (
     .read_address(command_address), .read_data,
     .load_write_codes(load_codes && !deskew_read), .load_read_codes(load_codes && deskew_read),
     .found_codes, .flags, .temperature, .recorded_temperature, .codes_per_ui, .tau_tap,
-    .trims_even_odd(trim_pairs), .error_count, .write_cycles, .read_cycles, .selected, .read,
-    .sleep, .die_status, .silent, .write_codes, .read_codes, .tap1_bound, .tap2_bound,
+    .trims_even_odd(trim_pairs), .error_count, .locked, .msb_first, .write_cycles, .read_cycles,
+    .selected, .read, .guard, .sleep, .die_status, .silent, .write_codes, .read_codes, .tap1_bound, .tap2_bound,
     .tap3_bound, .default_codes, .temperature_step, .clear_errors
   );
 
@@ -208,7 +209,6 @@ module relay_die (
   end
 
   // relay path
-  logic guard, id_mismatch, tx_allowed;
 
   assign tx_allowed = read ? (chip_id == 4'd8 || read_ok) : (chip_id == 4'd0 || write_ok);
 
@@ -223,7 +223,7 @@ module relay_die (
 
   gearbox gearbox (
     .clk, .rst_n, .start(frame_start && receives_frame), .stop(frame_stop && receives_frame), .read,
-    .raw(rx_word), .aligned(core_out), .framed, .frame_fail
+    .raw(rx_word), .aligned(core_out), .framed, .frame_fail()
   );
 
   assign core_valid = framed && !training;

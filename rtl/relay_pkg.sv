@@ -8,11 +8,6 @@ package relay_pkg;
   localparam int TURN_CYCLES = 32;
   localparam int POLL_CYCLES = 1000;
 
-  localparam int BITS = 8;
-  localparam int DIES = 8;
-  localparam int CODE_WIDTH = 6;
-  localparam int TRIM_WIDTH = 6;
-
   // framing: one word then seven zero words on every bit
   localparam logic [15:0] FRAME_WORD = 16'hB3C5;
   localparam int FRAME_PERIOD = 8;

@@ -18,7 +18,6 @@ module sequencer (
   input  logic        deskew_no_input,
   input  logic        deskew_no_pass,
   input  logic        framed,
-  input  logic        frame_fail,
   input  logic [3:0]  host_selected,
   input  logic        host_read,
   // timeline

@@ -48,7 +48,7 @@ module sideband (
   logic [2:0] listen_state;
   logic [3:0] listen_cycle;
   logic [5:0] listen_bits;
-  logic [SB_FRAME_BITS-2:0] frame;
+  logic [SB_FRAME_BITS-3:0] frame;
   logic [9:0] quiet_cycles;
   logic [SB_REPLY_BITS-1:0] reply;
   logic reply_pull;
@@ -83,7 +83,7 @@ module sideband (
             if (listen_bits == 0 && level) listen_state <= LISTEN;
             else begin
               if (listen_bits != 0 && listen_bits != 6'(SB_FRAME_BITS - 1))
-                frame <= {frame[SB_FRAME_BITS-3:0], level};
+                frame <= {frame[SB_FRAME_BITS-4:0], level};
               listen_bits <= listen_bits + 6'd1;
               if (listen_bits == 6'(SB_FRAME_BITS - 1)) begin
                 if (level) begin

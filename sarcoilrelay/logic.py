@@ -61,7 +61,7 @@ def run_cases(parameters_path, folder, tests):
 
 def reset_test(folder, unknown_input=False):
     """The plain SystemVerilog reset test; returns (failures, cycles checked)."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "reset.vvp"
     defines = ["-DUNKNOWN_INPUT"] if unknown_input else []
