@@ -9,8 +9,6 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge
 from cocotb.utils import get_sim_time
 
-from sarcoilrelay.relay import Relay
-
 DIES = 8
 BITS = 8
 CLOCK_NS = 2
@@ -20,7 +18,6 @@ FRAME_CYCLES = 256
 TURN_CYCLES = 32
 
 OP_WRITE, OP_READ, OP_SELECT, OP_SLEEP, OP_WAKE, OP_TRAIN = 1, 2, 3, 4, 5, 6
-BROADCAST = 15
 REGISTER_FLAGS = 0x01
 REGISTER_WRITE_CYCLES = 0x08
 REGISTER_DIE_STATUS = 0x40
@@ -413,6 +410,8 @@ class Bench:
 
 
 def load_relay():
+    from sarcoilrelay.relay import Relay
+
     return Relay.load(os.environ["RELAY_PARAMETERS"])
 
 
@@ -639,6 +638,7 @@ async def offset_out_of_range(dut):
 @cocotb.test()
 async def temperature_retraining(dut):
     """Case 7: trained cold, run hot; the temperature code moves, the stack retrains, no errors."""
+    begun = get_sim_time("us")
     bench = Bench(dut, load_relay())
     bench.plant.set_temperature(0.0)
     await bench.start()
@@ -656,7 +656,7 @@ async def temperature_retraining(dut):
             break
     else:
         problems.append("no retraining started")
-    started_us = get_sim_time("us")
+    started_us = get_sim_time("us") - begun
     done = await bench.wait_training()
     if not done:
         problems.append("hot training did not finish")
@@ -667,7 +667,7 @@ async def temperature_retraining(dut):
     moved = sum(a != b for die in cold for a, b in zip(cold[die], hot[die]))
     passed = record("temperature_retraining", not problems, "; ".join(problems) or
                     f"{len(stale)} of 64 write hops erred at the cold codes once hot; retraining "
-                    f"started at {started_us:.1f} us and moved {moved} write codes")
+                    f"started {started_us:.1f} us after reset and moved {moved} write codes")
     assert passed
 
 

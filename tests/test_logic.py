@@ -97,3 +97,37 @@ def test_deserialiser_words_follow_the_stream(tmp_path, offset):
     taken = "".join(str(w >> i & 1) for w in words[1:] for i in range(16))
     assert sent.find(taken) >= 0
     assert sent.find(taken[:-1] + ("1" if taken[-1] == "0" else "0")) < 0
+
+
+def pass_map(*spans):
+    passing = [False] * 64
+    for start, end in spans:
+        passing[start:end] = [True] * (end - start)
+    return passing
+
+
+def test_deskew_rule_takes_the_widest_inside_span_in_either_order():
+    from sarcoilrelay.logicbench import deskew_rule
+
+    assert deskew_rule(pass_map((5, 9), (30, 40)), 40) == 34
+    assert deskew_rule(pass_map((5, 15), (30, 34)), 40) == 9
+    # equal widths: the first span, as the logic keeps it
+    assert deskew_rule(pass_map((10, 14), (50, 54)), 40) == 11
+
+
+def test_deskew_rule_prefers_an_inside_span_to_a_wider_cut_one():
+    from sarcoilrelay.logicbench import deskew_rule
+
+    assert deskew_rule(pass_map((0, 12), (40, 46)), 40) == 42
+    assert deskew_rule(pass_map((52, 64), (20, 26)), 40) == 22
+
+
+def test_deskew_rule_joins_an_eye_cut_by_both_ends():
+    from sarcoilrelay.logicbench import deskew_rule
+
+    # low part 0..4, high part 55..63, 41 codes a UI: the upper copy's centre is (4 + 41 + 55) / 2
+    assert deskew_rule(pass_map((0, 5), (55, 64)), 41) == 50
+    # a wide eye: lower copy up to 30, upper copy from 36, centre of the upper copy 36 to 70
+    assert deskew_rule(pass_map((0, 31), (36, 64)), 40) == 53
+    assert deskew_rule(pass_map((0, 64)), 40) == 31
+    assert deskew_rule(pass_map(), 40) is None
