@@ -88,6 +88,12 @@ flag no input in theirs.
      - about 43 us
      - the master reads every die's flags; a die that does not answer is marked silent
 
+The tau tap bounds come from the delay-line bench's mean step at each corner (3.84, 3.14 and
+2.94 ps, so 32.5, 39.8 and 42.5 codes per UI at slow, typical and fast) and the taps that the
+driver-and-coil bench picks there (0, 2 and 3). The logic measures one UI between a rising and a
+falling crossing, so the line's duty error moves its count by a code or two; on the typical model
+the eight dies read 37 to 39.
+
 Writes are trained at 17.5 us (the specification's limit is 50 us). After training the master
 reads one die's flags every 2 us and broadcasts a retraining when a die reports that its
 temperature code moved by the set step since its calibration.
@@ -157,7 +163,7 @@ Registers
    * - 0x04
      - TAP_BOUNDS
      - read, write
-     - codes per UI from which tap 2 (14:8) and tap 1 (6:0) apply; 38 and 34 after reset
+     - codes per UI from which tap 2 (14:8) and tap 1 (6:0) apply; 36 and 34 after reset
    * - 0x05
      - TAP3_DEFAULT
      - read, write

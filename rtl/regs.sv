@@ -81,7 +81,7 @@ module regs (
       write_codes <= {8{6'd32}};
       read_codes <= {8{6'd32}};
       tap1_bound <= 7'd34;
-      tap2_bound <= 7'd38;
+      tap2_bound <= 7'd36;
       tap3_bound <= 7'd42;
       default_codes <= 7'd40;
       temperature_step <= 4'd2;
