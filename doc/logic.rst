@@ -259,9 +259,9 @@ die 1's, and the read hop into the controller is cut, so the controller flags re
    * - case
      - what it checks
    * - ``write_read_training``
-     - every die trained for writes and dies 1 to 7 for reads, every hop without error on the
-       model at the trained codes, a read from die 8 seen at die 1 and a write to die 8 after
-       the turnarounds
+     - every die trained for writes and dies 1 to 7 for reads; each code is the centre that the
+       deskew rule gives on the model's pass map, and every hop is without error there; a read
+       from die 8 seen at die 1 and a write to die 8 after the turnarounds
    * - ``no_passing_code``
      - no code opens an eye at die 3: die 3 flags no pass and dies 4 to 8 no input by 17 us
    * - ``offset_out_of_range``
