@@ -37,8 +37,8 @@ def comparator(corner, seed):
 def front_end_common(corner, cells, folder):
     """Operating point of the strobe front end with its coil at DC: the comparator's common mode."""
     text = (f"front-end common mode, {corner.name}\n{corner.header}{cells}"
-            f"vdd vdd 0 {corner.vdd}\nrcoil cp cn {{8*res_scale}}\n"
-            "xfront cp cn vdd inp inn vdd 0 rx_frontend\n.op\n.end\n")
+            f"vdd vdd 0 {corner.vdd}\nrcoil_p cp mp {{4*res_scale}}\nrcoil_n mn cn {{4*res_scale}}\n"
+            "xfront cp cn mp mn vdd inp inn vdd 0 rx_frontend\n.op\n.end\n")
     raw = spice.run(text, folder, "common")
     return float(0.5 * (raw["v(inp)"][0] + raw["v(inn)"][0]))
 

@@ -25,7 +25,8 @@ LEVELS = ["spice/channel/lane_ch.sp"]
 # transmitter, its die; receiver coil, its die; aggressor coil, its die
 HOPS = [("dq0at", 0, "dq1ar", 1, "dq3at", 3), ("dq1bt", 1, "dq2br", 2, "dq4bt", 4)]
 IDLE_TX = [("dq1at", 1), ("dq2bt", 2)]
-IDLE_RX = [("dq0ar", 0), ("dq1br", 1)]
+# the Rx coils nested round the signal transmitters and round the aggressors
+IDLE_RX = [("dq0ar", 0), ("dq1br", 1), ("dq3ar", 3), ("dq4br", 4)]
 
 
 def transmitter(name, die, shift, first_rise, corner, stop, tap, active):

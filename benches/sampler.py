@@ -123,23 +123,34 @@ def measure_trim(corner, cells, gain, folder, codes=range(64)):
 # front end on the lane's Rx coil
 
 def rx_coil(emf=True):
-    """The lane's Rx coil from the channel netlist, split by an induced source in series."""
+    """The lane's Rx coil from the channel netlist: both halves, their coupling, and in each half
+    an induced source in series, a quarter volt on either side of its inductor."""
     text = (ROOT / "spice/channel/lane_ch.sp").read_text()
+    halves = {f"{RX_COIL}o", f"{RX_COIL}i"}
     lines = []
     for line in text.splitlines():
         parts = line.split()
-        if not parts or parts[0][1:].split("_")[0] != RX_COIL:
+        if not parts:
+            continue
+        if parts[0][0].lower() == "k":
+            if {parts[1][1:], parts[2][1:]} == halves:
+                lines.append(line)
+            continue
+        if parts[0][1:].split("_")[0] not in halves:
             continue
         parts = [re.sub(rf"^{RX_COIL}_([pn])$", r"coil_\1", part) for part in parts]
+        parts = [re.sub(rf"^{RX_COIL}_m([pn])$", r"mid_\1", part) for part in parts]
         parts = [re.sub(r"^sub\d+$", "0", part) for part in parts]
-        if parts[0][0].lower() == "l" and emf:
-            lines += [f"vemf_p {parts[1]} emf_a dc 0 ac 0.5",
-                      f"{parts[0]} emf_a emf_b {parts[3]}",
-                      f"vemf_n emf_b {parts[2]} dc 0 ac 0.5"]
+        name = parts[0]
+        if name[0].lower() == "l" and emf:
+            lines += [f"vemf_p{name} {parts[1]} emf_a{name} dc 0 ac 0.25",
+                      f"{name} emf_a{name} emf_b{name} {parts[3]}",
+                      f"vemf_n{name} emf_b{name} {parts[2]} dc 0 ac 0.25"]
         else:
             lines.append(" ".join(parts))
-    if not any(line.lower().startswith("l") for line in lines):
-        raise spice.SimulationError(f"no inductor of {RX_COIL} in lane_ch.sp")
+    if sum(line.lower().startswith("l") for line in lines) != 2 or not any(
+            line.lower().startswith("k") for line in lines):
+        raise spice.SimulationError(f"no two coupled halves of {RX_COIL} in lane_ch.sp")
     return "\n".join(lines) + "\n"
 
 
@@ -148,7 +159,7 @@ def frontend_deck(corner, cells, rxen, analysis, extra=""):
              "vdd vdd 0 {vdd}",
              extra or ("vrxen rxen 0 {vdd}" if rxen else "vrxen rxen 0 0"),
              rx_coil(),
-             "xfront coil_p coil_n rxen inp inn vdd 0 rx_frontend",
+             "xfront coil_p coil_n mid_p mid_n rxen inp inn vdd 0 rx_frontend",
              "",
              "* even sampler evaluating, odd one in reset",
              "vclock_even clock_even 0 {vdd}",

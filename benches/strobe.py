@@ -125,7 +125,8 @@ def build(corner, cells, ports, run_index, seeds, tap):
                          [vdd, vdd, 0])
         text += f"rrst{die} rsts{die} rst{die} 1k\n"
 
-    # strobe aggressors three dies above each receiver, slipping through every phase
+    # strobe aggressors three dies above each receiver, slipping through every phase, their Rx
+    # coils idle
     slow = period * (1 + AGGRESSOR_SLIP)
     for index, (name, die) in enumerate(lane.DQS_AGGRESSORS.items()):
         phase = (run_index / RUNS + 0.37 * index) % 1.0
@@ -135,6 +136,9 @@ def build(corner, cells, ports, run_index, seeds, tap):
         text += clock_source(f"vclk_{name}", f"clks_{name}", f"vss{die}", agg_rises,
                              agg_rises + slow / 2, vdd)
         text += transmitter(name, die, f"clks_{name}", tap, lane.coil(name), buffered=False)
+        nested = lane.nested_rx(name)
+        text += (f"xidle_{nested} {lane.coil(nested)} vss{die} idle_{nested}_p idle_{nested}_n"
+                 f" vdd{die} vss{die} rx_frontend\n")
 
     text += lane.channel_instance(ports)
     saves = ["v(up_qs0t0)", "v(clk_qs0t0)"]

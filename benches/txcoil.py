@@ -1,11 +1,12 @@
-"""Transmitter into the lane's coils: pulse width per tap, a lone pulse, then PRBS7 at 8 Gb/s."""
+"""Transmitter into the lane's coils: pulse width per tap, the idle split coil's ring after a lone
+pulse, then a lone pulse and PRBS7 at 8 Gb/s."""
 import argparse
 
 from sarcoilrelay import deck, prbs
 from sarcoilrelay.spice import bench_main, cpu_seconds, require_end
 from sarcoilrelay.spice import run_stalled_again as run
 from sarcoilrelay.txcoil import (MEASURED_BITS, SETTLE_BITS, coil_figures, main_deck,
-                                 tap_deck, tap_figures)
+                                 ring_figures, tap_deck, tap_figures)
 
 
 def main():
@@ -22,6 +23,12 @@ def main():
     require_end(raw, stop, "taps")
     figures, tap = tap_figures(raw, corner)
     figures["tau_tap"] = tap
+
+    # the lone pulse and one bit after it
+    text, stop, _ = main_deck(corner, cells, tap, [0])
+    raw = run(text, folder, "ring")
+    require_end(raw, stop, "ring")
+    figures.update(ring_figures(raw, corner))
 
     bits = prbs.prbs7(SETTLE_BITS + MEASURED_BITS + 1)
     text, stop, sent = main_deck(corner, cells, tap, bits)

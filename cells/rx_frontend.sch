@@ -6,11 +6,15 @@ S {}
 E {}
 C {iopin.sym} -200 -400 0 0 {name=p1 lab=coil_p}
 C {iopin.sym} -200 -380 0 0 {name=p2 lab=coil_n}
-C {ipin.sym} -200 -360 0 0 {name=p3 lab=rxen}
-C {opin.sym} -200 -340 0 0 {name=p4 lab=inp}
-C {opin.sym} -200 -320 0 0 {name=p5 lab=inn}
-C {iopin.sym} -200 -300 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -200 -280 0 0 {name=p7 lab=vss}
+C {iopin.sym} -200 -360 0 0 {name=p8 lab=mid_p}
+C {iopin.sym} -200 -340 0 0 {name=p9 lab=mid_n}
+C {ipin.sym} -200 -320 0 0 {name=p3 lab=rxen}
+C {opin.sym} -200 -300 0 0 {name=p4 lab=inp}
+C {opin.sym} -200 -280 0 0 {name=p5 lab=inn}
+C {iopin.sym} -200 -260 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -200 -240 0 0 {name=p7 lab=vss}
+T {mid_p and mid_n are the coil's two ends at its middle-turn cut.} -400 -480 0 0 0.2 0.2 {}
+T {The split switch sits in series inside the coil, which coil_p and coil_n cannot reach.} -400 -460 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 -300 0 0 {name=Menable_p model=pmos_lvt nfin=1}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 lab=rxen_b}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=rxen}
@@ -85,5 +89,18 @@ C {lab_pin.sym} 2080 130 0 1 {name=l52 lab=vss}
 C {capa.sym} 2160 100 0 0 {name=Cw8 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 2160 70 0 1 {name=l53 lab=inn}
 C {lab_pin.sym} 2160 130 0 1 {name=l54 lab=vss}
-T {Idle, the switch opens and the coil sees Rdamp and Rbias in series, 1.1k in all. An open} 300 450 0 0 0.2 0.2 {}
-T {coil rings near 10 GHz with a Q near 80 and reradiates into the receivers nearby.} 300 470 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1400 -300 0 0 {name=Msplit model=pmos_lvt nfin=384}
+C {lab_pin.sym} 1420 -270 0 1 {name=l55 lab=mid_n}
+C {lab_pin.sym} 1380 -300 0 0 {name=l56 lab=rxen_b}
+C {lab_pin.sym} 1420 -330 0 1 {name=l57 lab=mid_p}
+C {lab_pin.sym} 1420 -300 0 1 {name=l58 lab=vdd}
+T {24 ohm typical, 36 slow, 17 fast; its capacitance lowers the idle halves' ring} 1460 -310 0 0 0.2 0.2 {}
+C {res.sym} 1400 -150 0 0 {name=Rcut value="\{1k*res_scale\}"}
+C {lab_pin.sym} 1400 -180 0 1 {name=l59 lab=mid_p}
+C {lab_pin.sym} 1400 -120 0 1 {name=l60 lab=mid_n}
+T {damps the split coil's ring, shorted by Msplit when receiving} 1420 -160 0 0 0.2 0.2 {}
+T {Idle, Msplit cuts the coil at its middle turn. Whole and open, the coil rings near 10 GHz with a} 300 450 0 0 0.2 0.2 {}
+T {Q near 80 and reradiates into the receivers nearby. Cut, it still rings near 10.4 GHz (Q 1.7 at} 300 470 0 0 0.2 0.2 {}
+T {slow), since the turns facing each other across the cut and the switch close the loop; Rcut} 300 490 0 0 0.2 0.2 {}
+T {damps that ring. A PMOS, since an NMOS gets about 0.1 V of drive at the 0.55 V common mode at} 300 510 0 0 0.2 0.2 {}
+T {slow, and a middle end ringing below ground would turn an NMOS on through its gate at 0 V.} 300 530 0 0 0.2 0.2 {}

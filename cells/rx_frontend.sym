@@ -17,6 +17,12 @@ T {coil_p} 75 -54 0 1 0.2 0.2 {}
 B 5 97.5 -32.5 102.5 -27.5 {name=coil_n dir=inout}
 L 4 80 -30 100 -30 {}
 T {coil_n} 75 -34 0 1 0.2 0.2 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=mid_p dir=inout}
+L 4 -100 -10 -80 -10 {}
+T {mid_p} -75 -14 0 0 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=mid_n dir=inout}
+L 4 -100 10 -80 10 {}
+T {mid_n} -75 6 0 0 0.2 0.2 {}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=rxen dir=in}
 L 4 -100 -50 -80 -50 {}
 T {rxen} -75 -54 0 0 0.2 0.2 {}

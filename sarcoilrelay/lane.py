@@ -43,7 +43,14 @@ class LaneSetup:
     aggressors: bool = True          # the transmitters of dies 3 to 5
 
 
+# Rx coils are cut at the middle turn, so they have four ends: DQ dq1ar, strobe qs1r0
+RX_COIL = re.compile(r"dq\d[abc]r|qs\dr\d")
+
+
 def coil(name):
+    """A coil's ends on the lane's nets: p and n, then the middle-turn ends of an Rx coil."""
+    if RX_COIL.fullmatch(name):
+        return f"c_{name}_p c_{name}_n c_{name}_mp c_{name}_mn"
     return f"c_{name}_p c_{name}_n"
 
 
@@ -190,18 +197,29 @@ def dies(setup):
     if setup.aggressors:
         text += "* transmitters of the dies above: data on the DQ sites, strobe pulses on the DQS sites\n"
         for name, die in DQ_AGGRESSORS.items():
-            text += (f"xagg_{name} ag{die}e ag{die}o nbclk{die} {tau[die]} {coil(name)} vdd{die}"
-                     f" vss{die} die_aggressor\n")
+            text += (f"xagg_{name} ag{die}e ag{die}o nbclk{die} {tau[die]} {coil(name)}"
+                     f" {coil(nested_rx(name))} vdd{die} vss{die} die_aggressor\n")
         for name, die in DQS_AGGRESSORS.items():
-            text += (f"xagg_{name} vdd{die} vdd{die} nbclk{die} {tau[die]} {coil(name)} vdd{die}"
-                     f" vss{die} die_aggressor\n")
+            text += (f"xagg_{name} vdd{die} vdd{die} nbclk{die} {tau[die]} {coil(name)}"
+                     f" {coil(nested_rx(name))} vdd{die} vss{die} die_aggressor\n")
     else:
         # quiet: enabled and sending nothing, so the coils idle through the bridges (left open,
         # they made the matrix singular)
-        text += "* transmitters of the dies above, quiet\n"
+        text += "* transmitters of the dies above, quiet, their Rx coils idle\n"
         for name, die in {**DQ_AGGRESSORS, **DQS_AGGRESSORS}.items():
-            text += f"xagg_{name} vss{die} vss{die} vdd{die} {coil(name)} vdd{die} vss{die} tx_hbridge\n"
+            text += (f"xagg_{name} vss{die} vss{die} vdd{die} {coil(name)} vdd{die} vss{die} tx_hbridge\n"
+                     f"xaggrx_{name} {coil(nested_rx(name))} vss{die} agrx_{name}_p agrx_{name}_n"
+                     f" vdd{die} vss{die} rx_frontend\n")
     return text
+
+
+def nested_rx(name):
+    """The Rx coil nested round Tx coil `name` on the same die and site: dq3at to dq3ar, qs4t0 to qs4r0."""
+    if re.fullmatch(r"dq\d[abc]t", name):
+        return name[:4] + "r"
+    if re.fullmatch(r"qs\dt\d", name):
+        return name[:3] + "r" + name[4]
+    raise ValueError(f"{name} is not a Tx coil of the lane")
 
 
 def saves(setup):

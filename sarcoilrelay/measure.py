@@ -83,9 +83,10 @@ def flight_delay(time, vdiff, bit_starts, bits, search=None):
 def first_lobe_peaks(time, vdiff, bit_starts, bits, delay=None, width=None, search=None):
     """Each bit's first-lobe peak times its expected polarity; positive when the bit is right.
 
-    The peak is the sample of largest magnitude in a window of `width`
-    (default 0.4 UI) centred `delay` after the bit start; without a delay the
-    one from flight_delay is used.
+    The peak is the largest excursion in the expected direction within a window of `width`
+    (default 0.4 UI) centred `delay` after the bit start; without a delay the one from
+    flight_delay is used. A larger opposite excursion beside the lobe does not flip the bit.
+    Only a window with no sample of the expected sign reads negative, at its largest magnitude.
     """
     time, vdiff = _waveform(time, vdiff)
     starts = np.asarray(bit_starts, dtype=float)
@@ -99,9 +100,9 @@ def first_lobe_peaks(time, vdiff, bit_starts, bits, delay=None, width=None, sear
     grid = delay + np.linspace(-width / 2, width / 2, WINDOW_POINTS)
     points = starts[:, None] + grid[None, :]
     _inside(time, points)
-    samples = np.interp(points, time, vdiff)
-    peak = samples[np.arange(len(starts)), np.argmax(np.abs(samples), axis=1)]
-    return polarity * peak
+    signed = polarity[:, None] * np.interp(points, time, vdiff)
+    best = signed.max(axis=1)
+    return np.where(best > 0, best, signed.min(axis=1))
 
 
 def worst_peak(peaks):

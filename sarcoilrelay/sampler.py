@@ -117,7 +117,10 @@ def deck(corner, cells_text, cycles, flops=False, title="rx sampler"):
              f"vinn source_n 0 pwl({minus})",
              f"rinp source_p coil_p {{{SOURCE_OHM}*res_scale}}",
              f"rinn source_n coil_n {{{SOURCE_OHM}*res_scale}}",
-             "xfront coil_p coil_n vfront inp inn vfront 0 rx_frontend",
+             "xfront coil_p coil_n mid_p mid_n vfront inp inn vfront 0 rx_frontend",
+             "* the source stands for the whole coil, so its middle ends need only a DC level",
+             "rmid_p coil_p mid_p 100k",
+             "rmid_n coil_p mid_n 100k",
              "",
              "* trim code"]
     for bit in range(6):

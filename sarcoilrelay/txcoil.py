@@ -95,6 +95,35 @@ def spread(lobes):
     return float(lobes.max() / lobes.min())
 
 
+def ring(time, wave, begin, end, floor=0.02, points=4000):
+    """Frequency and Q of a decaying ring between begin and end: (hertz, Q, largest magnitude).
+
+    Successive extrema above `floor` of the largest are half a period apart, and the log of
+    their magnitudes falls at the decay rate, omega0 / 2Q.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if len(time) != len(wave) or not np.all(np.isfinite(wave)):
+        raise ValueError("ring waveform is missing or garbled")
+    if not time[0] <= begin < end <= time[-1]:
+        raise ValueError("ring window falls outside the waveform")
+    grid = np.linspace(begin, end, points)
+    values = np.interp(grid, time, wave)
+    slope = np.sign(np.diff(values))
+    turns = np.nonzero(slope[1:] * slope[:-1] < 0)[0] + 1
+    largest = float(np.max(np.abs(values)))
+    turns = turns[np.abs(values[turns]) >= floor * largest]
+    if len(turns) < 3:
+        raise ValueError(f"{len(turns)} extrema in the ring window, need three")
+    if np.any(np.sign(values[turns][1:]) == np.sign(values[turns][:-1])):
+        raise ValueError("ring extrema do not alternate in sign")
+    frequency = 1.0 / (2.0 * float(np.median(np.diff(grid[turns]))))
+    decay = -np.polyfit(grid[turns], np.log(np.abs(values[turns])), 1)[0]
+    if decay <= 0:
+        raise ValueError("the ring does not decay")
+    return frequency, float(np.pi * frequency / decay), largest
+
+
 def energy_per_bit(time, power, begin, end, bits):
     if bits <= 0 or end <= begin:
         raise ValueError("need a positive span and bit count")
@@ -206,7 +235,7 @@ def tap_deck(corner, cells):
 def main_deck(corner, cells, tap, bits):
     """The chosen tap into the lane channel: a lone pulse, then the bits."""
     ports = lane.channel_ports(CHANNEL)
-    wanted = {f"{SITES[role]}_{end}": f"{role}_{end}" for role in SITES for end in ("p", "n")}
+    wanted = {f"{SITES[role]}_{end}": f"{role}_{end}" for role in SITES for end in ("p", "n", "mp", "mn")}
     nets = [wanted.get(port, "0" if port.startswith("sub") else f"open_{port}") for port in ports]
     text = f"tx driver and coil, {corner.name}, tap {tap}\n{corner.header}{cells}{lane.OPTIONS}"
     text += f".include {CHANNEL}\n"
@@ -218,14 +247,16 @@ def main_deck(corner, cells, tap, bits):
     text += (f"xpulse de_m do_m clk_m vdriver {ties} up dn vdd_pulse 0 tx_pulse\n"
              "xbridge up dn vdriver coil_p coil_n vdd_bridge 0 tx_hbridge\n"
              "vsense_p coil_p tx_p 0\nvsense_n coil_n tx_n 0\n"
-             "xfront rx_p rx_n vdriver rx_in_p rx_in_n vdriver 0 rx_frontend\n"
-             "xidle_rx idle_rx_p idle_rx_n 0 idle_in_p idle_in_n vdriver 0 rx_frontend\n"
+             "xfront rx_p rx_n rx_mp rx_mn vdriver rx_in_p rx_in_n vdriver 0 rx_frontend\n"
+             "xidle_rx idle_rx_p idle_rx_n idle_rx_mp idle_rx_mn 0 idle_in_p idle_in_n vdriver 0"
+             " rx_frontend\n"
              "xidle_tx 0 0 0 idle_tx_p idle_tx_n vdriver 0 tx_hbridge\n")
     text += "xchannel " + " ".join(nets) + " lane_ch\n"
     gates = " ".join(f"v(xbridge.{side}_{kind}_gate)"
                      for side in ("up", "dn") for kind in ("low", "high"))
+    idle = " ".join(f"v(idle_rx_{end})" for end in ("p", "n", "mp", "mn"))
     text += (f".save v(clk_m) v(up) v(dn) v(vdd_die) v(coil_p) v(coil_n) v(rx_p) v(rx_n) {gates}"
-             f" i(vm_bridge) i(vm_pulse) i(vsense_p) i(vsense_n) @l.xchannel.l{SITES['tx']}[i]\n")
+             f" i(vm_bridge) i(vm_pulse) i(vsense_p) i(vsense_n) @l.xchannel.l{SITES['tx']}[i] {idle}\n")
     text += f".tran 1p {stop * 1e12:.1f}p 0 1p\n.end\n"
     return text, stop, sent
 
@@ -302,6 +333,26 @@ def coil_figures(raw, corner, sent):
         "energy_switch_pj": (energy_per_bit(time, supply, begin, end, count) - coil_energy) * 1e12,
         "supply_min_mv": float(np.min(die[(time >= begin) & (time <= end)])) * 1e3,
     }
+
+
+def ring_figures(raw, corner):
+    """The idle nested coil's ring after the lone pulse, across its open middle-turn switch.
+
+    The window opens two tau after the pulse starts, when the Tx current has died, and closes
+    before the next pulse.
+    """
+    time, vdd = raw["time"], corner.vdd
+    edges, _ = clock_edges(time, raw["v(clk_m)"], vdd)
+    found = pulses(time, raw["v(up)"], raw["v(dn)"], edges[:2], vdd, corner.ui)
+    start, width = found[0][1], found[0][2]
+    gap = raw["v(idle_rx_mp)"] - raw["v(idle_rx_mn)"]
+    frequency, quality, largest = ring(time, gap, start + 2 * width, found[1][1] - 20e-12)
+    whole = raw["v(idle_rx_p)"] - raw["v(idle_rx_n)"]
+    drive = (time > start) & (time < found[1][1])
+    return {"ring_ghz": frequency / 1e9, "ring_q": quality,
+            "ring_mv": 1e3 * largest,
+            "split_peak_mv": 1e3 * float(np.max(np.abs(gap[drive]))),
+            "idle_ends_peak_mv": 1e3 * float(np.max(np.abs(whole[drive])))}
 
 
 def tap_widths(corner, cells, folder):

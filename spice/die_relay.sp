@@ -1,14 +1,14 @@
 * repeater die: DQ3 receive and relay, strobe receive, relay and clock rebuild
 
 .subckt die_relay
-+ rx_p rx_n rxt_p rxt_n tx_p tx_n txr_p txr_n
-+ srx_p srx_n srxt_p srxt_n stx_p stx_n stxr_p stxr_n
++ rx_p rx_n rx_mp rx_mn rxt_p rxt_n tx_p tx_n txr_p txr_n txr_mp txr_mn
++ srx_p srx_n srx_mp srx_mn srxt_p srxt_n stx_p stx_n stxr_p stxr_n stxr_mp stxr_mn
 + code[5] code[4] code[3] code[2] code[1] code[0]
 + te[5] te[4] te[3] te[2] te[1] te[0] to[5] to[4] to[3] to[2] to[1] to[0]
 + tau[1] tau[0] rst vdd_rx vdd_clk vdd_tx vdd_dqs vdd_nb vdd vss
 
 * DQ receive site: front end on, nested Tx coil idle
-xfront rx_p rx_n vdd_rx inp inn vdd_rx vss rx_frontend
+xfront rx_p rx_n rx_mp rx_mn vdd_rx inp inn vdd_rx vss rx_frontend
 xidle_tx vss vss vss rxt_p rxt_n vdd_tx vss tx_hbridge
 
 * even and odd samplers with their trims
@@ -24,13 +24,13 @@ xgear_e clk_e d_e vdd vss flop_pins
 xgear_o clk_o d_o vdd vss flop_pins
 
 * strobe receive site, comparator and clock rebuild
-xsfront srx_p srx_n vdd_dqs sinp sinn vdd_dqs vss rx_frontend
+xsfront srx_p srx_n srx_mp srx_mn vdd_dqs sinp sinn vdd_dqs vss rx_frontend
 xsidle_tx vss vss vss srxt_p srxt_n vdd_dqs vss tx_hbridge
 xhyst sinp sinn rst spulse strobe strobeb vdd_dqs vss dqs_hyst
 
 * strobe relay, pulse by pulse from the comparator
 xsbridge spulse vss vdd_dqs stx_p stx_n vdd_dqs vss tx_hbridge
-xsidle_rx stxr_p stxr_n vss stxr_ip stxr_in vdd_dqs vss rx_frontend
+xsidle_rx stxr_p stxr_n stxr_mp stxr_mn vss stxr_ip stxr_in vdd_dqs vss rx_frontend
 
 * DQ3 delay line and sampler clocks
 xline strobe dclk code[5] code[4] code[3] code[2] code[1] code[0] vdd_clk vss dly_line
@@ -46,7 +46,7 @@ xdiv strobe vss vdd vss flop_pins
 * DQ3 relay: each decision leaves on the opposite edge, one UI after it was taken
 xpulse d_o d_e clk_e vdd_tx tau[1] tau[0] up dn vdd_tx vss tx_pulse
 xbridge up dn vdd_tx tx_p tx_n vdd_tx vss tx_hbridge
-xidle_rx txr_p txr_n vss txr_ip txr_in vdd_rx vss rx_frontend
+xidle_rx txr_p txr_n txr_mp txr_mn vss txr_ip txr_in vdd_rx vss rx_frontend
 
 * wire loads
 cw_inp inp vss {0.15f*wire_scale}

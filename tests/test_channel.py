@@ -10,10 +10,12 @@ import skrf  # noqa: E402
 
 from sarcoilrelay import spice  # noqa: E402
 from sarcoilrelay.channel import LANE_COIL_NAMES, LANE_PORTS  # noqa: E402
-from sarcoilrelay.channel.field import MU0, Segments, field_network, mutual_matrix  # noqa: E402
+from sarcoilrelay.channel.field import (MU0, RX_INNER, RX_OUTER, RX_SHAPE, Segments, coil_inductance,  # noqa: E402
+                                        coil_mutual, coil_segments, field_network, mutual_matrix)
 from sarcoilrelay.channel.fit import LumpedCoil, fit_pair, lumped_network, pair_network  # noqa: E402
-from sarcoilrelay.channel.generate import COUPLING_BAND, SPICE_PATH, fit_signal_pair, placements  # noqa: E402
-from sarcoilrelay.channel.lane import HOP, Coil, fitted_couplings, subckt_text  # noqa: E402
+from sarcoilrelay.channel.generate import (COUPLING_BAND, SPICE_PATH, fit_halves, fit_signal_pair,  # noqa: E402
+                                           placements, self_resonance)
+from sarcoilrelay.channel.lane import HOP, LANE_COILS, Coil, fitted_couplings, subckt_text  # noqa: E402
 
 WORK = spice.ROOT / "build/work/channel/tests"
 BAND = skrf.Frequency(0.1, 40, 200, "ghz")
@@ -148,8 +150,59 @@ def test_idle_nested_coils(site_pulse):
     assert abs(np.argmax(found) - np.argmax(expected)) * 0.5e-12 < 3e-12
 
 
+SPLIT_SITE = [Coil("dq0at", "tx", 0, 3, 0), Coil("dq0ar", "rx_outer", 0, 3, 0), Coil("dq0ar", "rx_inner", 0, 3, 0),
+              Coil("dq1ar", "rx", 1, 3, 0), Coil("dq1at", "tx", 1, 3, 0)]
+
+
+def test_idle_split_coil():
+    # the nested idle coil open at its middle turn and at its ends: fitted halves against the field model
+    _, lumped, _, _ = fit_signal_pair()
+    lumped.update(fit_halves()[0])
+    coupling, _, _ = fitted_couplings(SPLIT_SITE, lumped, COUPLING_BAND)
+    names = [coil.label for coil in SPLIT_SITE]
+    field = field_network([(name, coil.shape, coil.center) for name, coil in zip(names, SPLIT_SITE)], PULSE_BAND)
+    lumped_model = lumped_network([(name, lumped[coil.role]) for name, coil in zip(names, SPLIT_SITE)], coupling,
+                                  PULSE_BAND)
+    _, expected = fft_pulse(field.z, 50.0, 200.0, (0, 3))
+    _, found = fft_pulse(lumped_model.z, 50.0, 200.0, (0, 3))
+    assert found.max() == pytest.approx(expected.max(), rel=0.05)
+    assert found.min() == pytest.approx(expected.min(), rel=0.10)
+    assert abs(np.argmax(found) - np.argmax(expected)) * 0.5e-12 < 3e-12
+
+
+def test_split_halves_make_the_coil():
+    whole = coil_segments(RX_SHAPE, pieces=2)
+    outer, inner = coil_segments(RX_OUTER, pieces=2), coil_segments(RX_INNER, pieces=2)
+    assert outer.count + inner.count == whole.count
+    assert np.allclose(np.concatenate([outer.start, inner.start]), whole.start)
+    total = coil_inductance(outer) + coil_inductance(inner) + 2 * coil_mutual(outer, inner)
+    assert total == pytest.approx(coil_inductance(whole), rel=1e-9)
+    # the cut falls where the second turn steps in, so the outer half is the longer
+    assert outer.length.sum() > inner.length.sum() > 0.4 * whole.length.sum()
+
+
+def test_split_halves_resonate_higher():
+    whole = self_resonance(RX_SHAPE)
+    assert 9e9 < whole < 11e9
+    for half in (RX_OUTER, RX_INNER):
+        assert self_resonance(half) > 1.5 * whole
+
+
+def test_halves_fit():
+    halves, k, error = fit_halves()
+    outer, inner = halves["rx_outer"], halves["rx_inner"]
+    assert outer.inductance > inner.inductance
+    assert outer.pads[0] > outer.pads[1] and inner.pads[1] > inner.pads[0]
+    _, lumped, _, _ = fit_signal_pair()
+    whole = outer.inductance + inner.inductance + 2 * k * np.sqrt(outer.inductance * inner.inductance)
+    assert whole == pytest.approx(lumped["rx"].inductance, rel=0.03)
+    assert error < 0.03
+
+
 def test_lane_ch_in_ngspice(site_pulse):
-    ports = " ".join("0" if port.startswith("sub") else port for port in LANE_PORTS)
+    # every Rx coil closed at its middle turn, as its switch closes it, against the whole coils
+    joined_ports = {port: port.replace("_mn", "_mp") for port in LANE_PORTS}
+    ports = " ".join("0" if port.startswith("sub") else joined_ports[port] for port in LANE_PORTS)
     deck = "\n".join([
         "lane_ch pulse",
         ".param res_scale=1 cap_scale=1",
@@ -191,7 +244,15 @@ def test_lane_subckt_ports():
             break
         ports += line[1:].split()
     assert ports == LANE_PORTS
-    assert len(LANE_COIL_NAMES) == 45
+    assert len(LANE_COIL_NAMES) == 63
+    assert len({coil.name for coil in LANE_COILS}) == 49
+    assert ports[:10] == ["dq0at_p", "dq0at_n", "dq0ar_p", "dq0ar_mp", "dq0ar_mn", "dq0ar_n",
+                          "dq1ar_p", "dq1ar_mp", "dq1ar_mn", "dq1ar_n"]
+    transmitters = {coil.name for coil in LANE_COILS if coil.role == "tx"}
+    receivers = {coil.name for coil in LANE_COILS if coil.role.startswith("rx")}
+    for name in ("dq3ar", "dq4br", "qs4r0", "qs5r1"):
+        assert name in receivers
+    assert len(transmitters) == 35 and len(receivers) == 14
     inductors = {line.split()[0] for line in lines if line.startswith("L")}
     for line in lines:
         if line.startswith("K"):

@@ -172,6 +172,35 @@ def test_inverted_coil_peaks():
     assert worst_peak(peaks) == pytest.approx(-AMPLITUDE, rel=0.005)
 
 
+def spiked(bits, amplitudes):
+    """doublet() with a spike of the other sign on each lobe's falling edge, twice the lobe at its tip."""
+    time, vdiff, starts = doublet(bits, amplitudes=amplitudes)
+    polarity = np.where(bits > 0, 1.0, -1.0)
+    knots, levels = [0.0], [0.0]
+    for start, sign, amplitude in zip(starts, polarity, amplitudes):
+        spike = start + RISE + FLAT + 1 * PS
+        knots += [spike, spike + 4 * PS, spike + 8 * PS]
+        levels += [0.0, -2.5 * amplitude * sign, 0.0]
+    return time, vdiff + np.interp(time, knots + [time[-1]], levels + [0.0]), starts
+
+
+def test_lobe_beside_larger_opposite_excursion():
+    bits = prbs7()
+    amplitudes = np.linspace(0.10, 0.20, PERIOD)
+    time, vdiff, starts = spiked(bits, amplitudes)
+    polarity = np.where(bits > 0, 1.0, -1.0)
+    window = starts[:, None] + np.linspace(0, 50 * PS, 201)
+    assert np.min(polarity[:, None] * np.interp(window, time, vdiff)) < -1.9 * amplitudes.max()
+    forward = first_lobe_peaks(time, vdiff, starts, bits, delay=RISE + FLAT / 2)
+    assert np.allclose(forward, amplitudes, rtol=0.005)
+
+    time, vdiff, starts = spiked(bits[::-1].copy(), amplitudes[::-1].copy())
+    backward = first_lobe_peaks(time, vdiff, starts, bits[::-1].copy(), delay=RISE + FLAT / 2)
+    assert worst_peak(forward) == pytest.approx(0.10, rel=0.005)
+    assert worst_peak(backward) == pytest.approx(worst_peak(forward))
+    assert np.argmin(forward) == 0 and np.argmin(backward) == PERIOD - 1
+
+
 def test_wrong_bits_give_negative_peaks():
     bits = prbs7()
     time, vdiff, starts = doublet(bits)

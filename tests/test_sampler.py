@@ -214,7 +214,7 @@ def test_deck_places_steps_and_codes():
     assert trim0[-1] == (pytest.approx(clock_rise(1) + sampler.CODE_CHANGE + sampler.INPUT_EDGE),
                          pytest.approx(VDD))
     assert pwl_points(text, "vtrim1")[-1][1] == 0.0
-    assert "xfront coil_p coil_n vfront inp inn vfront 0 rx_frontend" in text
+    assert "xfront coil_p coil_n mid_p mid_n vfront inp inn vfront 0 rx_frontend" in text
     assert "BUFx4_ASAP7_75t_L" in text
 
 

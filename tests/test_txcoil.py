@@ -188,3 +188,35 @@ def test_worst_peaks_needs_the_whole_sequence():
     signal, _ = lobes(long_bits)
     with pytest.raises(KeyError):
         rxpeak.worst_peaks(signal, {"other": ("v(clk)", long_bits)}, Corner)
+
+
+# ring of the idle split coil
+
+def damped(frequency, quality, amplitude=0.4, offset=0.0):
+    time = np.arange(0.0, 1e-9, 0.25e-12)
+    decay = np.pi * frequency / quality
+    return time, offset + amplitude * np.exp(-decay * time) * np.sin(2 * np.pi * frequency * time)
+
+
+def test_ring_known():
+    for frequency, quality in ((16e9, 6.0), (8e9, 12.0), (10e9, 1.5)):
+        time, wave = damped(frequency, quality)
+        found, q, largest = txcoil.ring(time, wave, 0.0, 0.9e-9)
+        assert found == pytest.approx(frequency, rel=0.02)
+        assert q == pytest.approx(quality, rel=0.05)
+        assert largest == pytest.approx(np.abs(wave).max(), rel=0.01)
+
+
+def test_ring_window_and_garbage():
+    time, wave = damped(16e9, 6.0)
+    with pytest.raises(ValueError):
+        txcoil.ring(time, wave, 0.0, 2e-9)
+    with pytest.raises(ValueError):
+        txcoil.ring(time, wave, 0.0, 40e-12)
+    garbled = wave.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        txcoil.ring(time, garbled, 0.0, 0.9e-9)
+    growing = wave[::-1].copy()
+    with pytest.raises(ValueError):
+        txcoil.ring(time, growing, 0.0, 0.9e-9)

@@ -18,6 +18,8 @@ UNDERPASS_DROP = 1.5e-6
 VIA_RESISTANCE = 1.0
 PAD_CAPACITANCE = 15e-15
 PAD_LEAK = 1e9
+# The middle-turn ends drop by a via stack straight to the split switch under the cut, assumed
+MID_CAPACITANCE = 5e-15
 NEIGHBOUR_GAP = 6e-6
 
 
@@ -37,6 +39,29 @@ class CoilShape:
 # turns would bring L_R down to 9.5 nH only by running the two coils over each other.
 RX_SHAPE = CoilShape(outer=330e-6, turns=4, width=6e-6, spacing=3e-6)
 TX_SHAPE = CoilShape(outer=260e-6, turns=2, width=10e-6, spacing=3e-6)
+
+
+@dataclass(frozen=True)
+class CoilHalf:
+    """One half of a coil cut where its middle turn steps in: part 0 runs from the outer end
+    to the cut, part 1 from the cut through the inner turns and the underpass."""
+    coil: CoilShape
+    part: int
+
+    @property
+    def width(self):
+        return self.coil.width
+
+
+RX_OUTER = CoilHalf(RX_SHAPE, 0)
+RX_INNER = CoilHalf(RX_SHAPE, 1)
+
+
+def pad_capacitances(shape):
+    """Capacitance to the substrate at the p and n ends of a coil or coil half."""
+    if isinstance(shape, CoilHalf):
+        return (PAD_CAPACITANCE, MID_CAPACITANCE) if shape.part == 0 else (MID_CAPACITANCE, PAD_CAPACITANCE)
+    return PAD_CAPACITANCE, PAD_CAPACITANCE
 
 
 @dataclass
@@ -88,8 +113,13 @@ def spiral_path(shape, center=(0.0, 0.0, 0.0)):
 
 
 def coil_segments(shape, center=(0.0, 0.0, 0.0), pieces=1):
-    """Straight segments of a coil; each side of a turn is cut into pieces, the via is not."""
-    path = spiral_path(shape, center)
+    """Straight segments of a coil or coil half; each side of a turn is cut into pieces, the via is not."""
+    if isinstance(shape, CoilHalf):
+        path = spiral_path(shape.coil, center)
+        cut = 4 * (shape.coil.turns // 2)
+        path = path[:cut + 1] if shape.part == 0 else path[cut:]
+    else:
+        path = spiral_path(shape, center)
     starts, ends = [], []
     for a, b in zip(path[:-1], path[1:]):
         count = 1 if a[2] != b[2] else pieces
@@ -204,18 +234,18 @@ def field_circuit(placements, pieces=2):
     circuit = Circuit()
     parts = []
     for name, shape, center in placements:
-        parts.append((name, coil_segments(shape, center, pieces)))
-    every = joined([segments for _, segments in parts])
+        parts.append((name, coil_segments(shape, center, pieces), shape))
+    every = joined([segments for _, segments, _ in parts])
 
     ends = []
-    for name, segments in parts:
+    for name, segments, shape in parts:
         for k in range(segments.count):
             ends.append((f"{name}.{k}", f"{name}.{k + 1}"))
         last = f"{name}.{segments.count}"
         circuit.resistor(f"{name}_p", f"{name}.0", VIA_RESISTANCE)
         circuit.resistor(last, f"{name}_n", VIA_RESISTANCE)
-        for pad in (f"{name}_p", f"{name}_n"):
-            circuit.capacitor(pad, "0", PAD_CAPACITANCE)
+        for pad, farads in zip((f"{name}_p", f"{name}_n"), pad_capacitances(shape)):
+            circuit.capacitor(pad, "0", farads)
             circuit.resistor(pad, "0", PAD_LEAK)
     circuit.inductors(ends, mutual_matrix(every, every), segment_resistance(every))
 

@@ -1,5 +1,5 @@
 """Lumped coil model (L, R split about L, turn C, pads) and its fit to a network."""
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 import skrf
@@ -14,6 +14,7 @@ class LumpedCoil:
     inductance: float
     resistance: float
     capacitance: float
+    pads: tuple = (PAD_CAPACITANCE, PAD_CAPACITANCE)
 
 
 def lumped_circuit(coils, coupling):
@@ -26,8 +27,8 @@ def lumped_circuit(coils, coupling):
         circuit.resistor(f"{name}.c", f"{name}.e", coil.resistance / 2)
         circuit.resistor(f"{name}.e", f"{name}_n", VIA_RESISTANCE)
         circuit.capacitor(f"{name}.a", f"{name}.e", coil.capacitance)
-        for pad in (f"{name}_p", f"{name}_n"):
-            circuit.capacitor(pad, "0", PAD_CAPACITANCE)
+        for pad, farads in zip((f"{name}_p", f"{name}_n"), coil.pads):
+            circuit.capacitor(pad, "0", farads)
             circuit.resistor(pad, "0", PAD_LEAK)
         pairs.append((f"{name}.b", f"{name}.c"))
 
@@ -65,7 +66,9 @@ def fit_pair(network, tx_guess, rx_guess, k_guess):
 
     def unpack(x):
         values = np.exp(x[:6])
-        return LumpedCoil(*values[:3]), LumpedCoil(*values[3:6]), x[6]
+        first = replace(tx_guess, inductance=values[0], resistance=values[1], capacitance=values[2])
+        second = replace(rx_guess, inductance=values[3], resistance=values[4], capacitance=values[5])
+        return first, second, x[6]
 
     def residual(x):
         tx, rx, k = unpack(x)

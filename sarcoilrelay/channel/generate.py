@@ -7,8 +7,8 @@ import numpy as np
 import skrf
 
 from ..spice import ROOT
-from .field import (RX_SHAPE, TX_SHAPE, coil_inductance, coil_mutual, coil_segments, dc_resistance,
-                    field_network)
+from .field import (RX_INNER, RX_OUTER, RX_SHAPE, TX_SHAPE, coil_inductance, coil_mutual, coil_segments,
+                    dc_resistance, field_network, pad_capacitances)
 from .fit import LumpedCoil, fit_coupling, fit_pair, pair_network
 from .lane import DIES, HOP, LANE_COILS, SITE_PITCH, facing_capacitance, fitted_couplings, subckt_text
 
@@ -36,6 +36,19 @@ def fit_signal_pair():
     return network, {"tx": tx, "rx": rx}, k, error
 
 
+def fit_halves():
+    """The Rx coil's two halves, cut at the middle turn, as a pair of their own: (lumped, k, residual)."""
+    network = field_network([("outer", RX_OUTER, (0.0, 0.0, 0.0)), ("inner", RX_INNER, (0.0, 0.0, 0.0))],
+                            NETWORK_BAND)
+    guesses = []
+    for shape in (RX_OUTER, RX_INNER):
+        segments = coil_segments(shape)
+        guesses.append(LumpedCoil(coil_inductance(segments), dc_resistance(segments), 20e-15,
+                                  pad_capacitances(shape)))
+    outer, inner, k, error = fit_pair(network[FIT_TOP], *guesses, 0.6)
+    return {"rx_outer": outer, "rx_inner": inner}, k, error
+
+
 def self_resonance(shape, band=skrf.Frequency(1, 40, 391, "ghz")):
     impedance = field_network([("coil", shape, (0.0, 0.0, 0.0))], band).z[:, 0, 0]
     return band.f[np.argmax(impedance.real)]
@@ -57,13 +70,14 @@ def stack_table(lumped):
 
 
 def neighbour_terms(coupling, lumped, receiver, excluded):
-    index = {coil.name: i for i, coil in enumerate(LANE_COILS)}
-    gain = np.sqrt(lumped["rx"].inductance / lumped["tx"].inductance)
+    """M/L_T from each transmitter into the receiver's whole coil, both halves summed."""
+    halves = [i for i, coil in enumerate(LANE_COILS) if coil.name == receiver]
     terms = []
-    for coil in LANE_COILS:
+    for j, coil in enumerate(LANE_COILS):
         if coil.role != "tx" or coil.name in excluded:
             continue
-        value = coupling[index[receiver], index[coil.name]] * gain
+        value = sum(coupling[i, j] * np.sqrt(lumped[LANE_COILS[i].role].inductance / lumped["tx"].inductance)
+                    for i in halves)
         if abs(value) >= 1e-3:
             terms.append((coil.name, value))
     return sorted(terms, key=lambda item: -abs(item[1]))
@@ -111,6 +125,8 @@ def main():
 
     # signal pair fit
     network, lumped, k, error = fit_signal_pair()
+    halves, halves_k, halves_error = fit_halves()
+    lumped.update(halves)
     fit_seconds = time.perf_counter() - started
 
     # lane couplings
@@ -143,11 +159,20 @@ def main():
         print(f"  {role}: L {coil.inductance * 1e9:.3f} nH, R {coil.resistance:.3f} ohm,"
               f" C {coil.capacitance * 1e15:.2f} fF")
     print(f"  k {k:.4f}, rms residual {error:.4f} (S11, S22 and S21 scaled to its rms)")
+    print("Rx coil cut at its middle turn, halves fitted as a pair of their own"
+          f" (middle ends {pad_capacitances(RX_OUTER)[1] * 1e15:.0f} fF each, held)")
+    for role, shape in (("rx_outer", RX_OUTER), ("rx_inner", RX_INNER)):
+        coil = lumped[role]
+        print(f"  {role}: L {coil.inductance * 1e9:.3f} nH, R {coil.resistance:.3f} ohm,"
+              f" C {coil.capacitance * 1e15:.2f} fF, self resonance {self_resonance(shape) / 1e9:.1f} GHz"
+              " with its ends open")
+    print(f"  k between the halves {halves_k:.4f}, rms residual {halves_error:.4f}")
 
-    index = {coil.name: i for i, coil in enumerate(LANE_COILS)}
-    nested = facing_capacitance(LANE_COILS[index["dq0ar"]], LANE_COILS[index["dq0at"]])
-    print(f"  nested Tx in Rx on one die: k {coupling[index['dq0at'], index['dq0ar']]:.4f};"
-          f" facing C {nested * 1e15:.0f} fF in the field model only")
+    index = {coil.label: i for i, coil in enumerate(LANE_COILS)}
+    nested = facing_capacitance(LANE_COILS[index["dq0ari"]], LANE_COILS[index["dq0at"]])
+    print(f"  nested Tx in the halves on one die: k {coupling[index['dq0at'], index['dq0aro']]:.4f} outer,"
+          f" {coupling[index['dq0at'], index['dq0ari']]:.4f} inner;"
+          f" facing C to the inner half {nested * 1e15:.0f} fF in the field model only")
 
     rows = stack_table(lumped)
     print("stack coupling, nested Tx below to Rx above on one site")
@@ -173,6 +198,7 @@ def main():
     aggressor = field_network(placements(2 * HOP), NETWORK_BAND)
     write_plot(network, lumped, k, aggressor, rows[1][2], plot_path)
     couplings = int(np.count_nonzero(np.triu(coupling, 1)))
-    print(f"wrote {spice_path} ({len(LANE_COILS)} coils, {couplings} K lines) and {plot_path}")
+    coils = len({coil.name for coil in LANE_COILS})
+    print(f"wrote {spice_path} ({coils} coils, {len(LANE_COILS)} windings, {couplings} K lines) and {plot_path}")
     print(f"time: pair fit {fit_seconds:.2f} s, lane couplings {lane_seconds:.2f} s ({fits} pair fits),"
           f" total {time.perf_counter() - started:.2f} s")

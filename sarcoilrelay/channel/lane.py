@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .field import (PAD_CAPACITANCE, PAD_LEAK, RX_SHAPE, TX_SHAPE, VIA_RESISTANCE, coil_segments,
+from .field import (PAD_LEAK, RX_INNER, RX_OUTER, RX_SHAPE, TX_SHAPE, VIA_RESISTANCE, coil_segments,
                     facing_capacitances, field_network, joined, mutual_matrix)
 from .fit import fit_coupling
 
@@ -16,6 +16,13 @@ DIES = 6
 COUPLING_FLOOR = 1e-4
 
 
+# An Rx coil is cut where its middle turn steps in, so it is two windings: the outer half from
+# the p end to the cut (mp), the inner half from the cut (mn) to the n end.
+SHAPES = {"tx": TX_SHAPE, "rx": RX_SHAPE, "rx_outer": RX_OUTER, "rx_inner": RX_INNER}
+ENDS = {"tx": ("p", "n"), "rx": ("p", "n"), "rx_outer": ("p", "mp"), "rx_inner": ("mn", "n")}
+SUFFIXES = {"tx": "", "rx": "", "rx_outer": "o", "rx_inner": "i"}
+
+
 @dataclass(frozen=True)
 class Coil:
     name: str
@@ -26,33 +33,54 @@ class Coil:
 
     @property
     def shape(self):
-        return TX_SHAPE if self.role == "tx" else RX_SHAPE
+        return SHAPES[self.role]
+
+    @property
+    def ends(self):
+        return ENDS[self.role]
+
+    @property
+    def label(self):
+        return self.name + SUFFIXES[self.role]
+
+    @property
+    def ports(self):
+        return [f"{self.name}_{end}" for end in self.ends]
 
     @property
     def center(self):
         return (self.column * SITE_PITCH, self.site * SITE_PITCH, self.die * HOP)
 
 
+def windings(name, role, die, column, site):
+    if role == "rx":
+        return [Coil(name, half, die, column, site) for half in ("rx_outer", "rx_inner")]
+    return [Coil(name, role, die, column, site)]
+
+
 def _dq(name):
     die, site, role = int(name[2]), "abc".index(name[3]), {"t": "tx", "r": "rx"}[name[4]]
-    return Coil(name, role, die, DQ_LANE, site)
+    return windings(name, role, die, DQ_LANE, site)
 
 
 def _dqs(name):
     die, role, site = int(name[2]), {"t": "tx", "r": "rx"}[name[3]], int(name[4])
-    return Coil(name, role, die, DQS_COLUMN, site)
+    return windings(name, role, die, DQS_COLUMN, site)
 
 
+# Every transmitting site of the lane carries its nested Rx coil, the aggressors' included. The
+# neighbour lanes' sites do not: their Rx coils would add 1,770 K lines of median k 5e-4, which
+# took the driver-and-coil ring deck from 18 to 164 CPU s at slow and moved none of its figures.
 DQ_NAMES = ["dq0at", "dq0ar", "dq1ar", "dq1at", "dq1bt", "dq1br", "dq2br", "dq2bt", "dq2ct", "dq2cr",
-            "dq3at", "dq4bt"]
+            "dq3at", "dq3ar", "dq4bt", "dq4br"]
 DQS_NAMES = ["qs0t0", "qs0r0", "qs1r0", "qs1t0", "qs1t1", "qs1r1", "qs2r1", "qs2t1", "qs2t2", "qs2r2",
-             "qs4t0", "qs5t1"]
+             "qs4t0", "qs4r0", "qs5t1", "qs5r1"]
 
-LANE_COILS = ([_dq(name) for name in DQ_NAMES]
+LANE_COILS = ([coil for name in DQ_NAMES for coil in _dq(name)]
               + [Coil(f"nb{die}_{lane}", "tx", die, lane, die) for die in range(3) for lane in NEIGHBOUR_LANES]
-              + [_dqs(name) for name in DQS_NAMES])
-LANE_COIL_NAMES = [coil.name for coil in LANE_COILS]
-LANE_PORTS = [f"{coil.name}_{end}" for coil in LANE_COILS for end in "pn"] + [f"sub{die}" for die in range(DIES)]
+              + [coil for name in DQS_NAMES for coil in _dqs(name)])
+LANE_COIL_NAMES = [coil.label for coil in LANE_COILS]
+LANE_PORTS = [port for coil in LANE_COILS for port in coil.ports] + [f"sub{die}" for die in range(DIES)]
 
 
 def field_mutuals(coils):
@@ -117,7 +145,7 @@ def _value(number, unit=""):
 
 def subckt_text(name, coils, lumped, coupling, dies, header):
     """One flat subcircuit: pads, via R, trace R split about L, turn C and K lines."""
-    ports = [f"{coil.name}_{end}" for coil in coils for end in "pn"] + [f"sub{die}" for die in dies]
+    ports = [port for coil in coils for port in coil.ports] + [f"sub{die}" for die in dies]
     lines = [header, f".subckt {name}"]
     for start in range(0, len(ports), 8):
         lines.append("+ " + " ".join(ports[start:start + 8]))
@@ -125,19 +153,20 @@ def subckt_text(name, coils, lumped, coupling, dies, header):
     for coil in coils:
         model = lumped[coil.role]
         site = "abc"[coil.site] if coil.column < DQS_COLUMN else str(coil.site)
-        label = coil.name
+        label = coil.label
+        plus, minus = coil.ports
         sub = f"sub{coil.die}"
         lines += ["", f"* {label}, die {coil.die} column {coil.column} site {site} {coil.role}",
-                  f"R{label}_vp {label}_p {label}_a {{{_value(VIA_RESISTANCE)}*res_scale}}",
+                  f"R{label}_vp {plus} {label}_a {{{_value(VIA_RESISTANCE)}*res_scale}}",
                   f"R{label}_sa {label}_a {label}_b {{{_value(model.resistance / 2)}*res_scale}}",
                   f"L{label} {label}_b {label}_c {_value(model.inductance)}",
                   f"R{label}_sc {label}_c {label}_e {{{_value(model.resistance / 2)}*res_scale}}",
-                  f"R{label}_vn {label}_e {label}_n {{{_value(VIA_RESISTANCE)}*res_scale}}",
+                  f"R{label}_vn {label}_e {minus} {{{_value(VIA_RESISTANCE)}*res_scale}}",
                   f"C{label}_t {label}_a {label}_e {{{_value(model.capacitance * 1e15, 'f')}*cap_scale}}",
-                  f"C{label}_pp {label}_p {sub} {{{_value(PAD_CAPACITANCE * 1e15, 'f')}*cap_scale}}",
-                  f"C{label}_pn {label}_n {sub} {{{_value(PAD_CAPACITANCE * 1e15, 'f')}*cap_scale}}",
-                  f"R{label}_lp {label}_p {sub} {{{_value(PAD_LEAK)}*res_scale}}",
-                  f"R{label}_ln {label}_n {sub} {{{_value(PAD_LEAK)}*res_scale}}"]
+                  f"C{label}_pp {plus} {sub} {{{_value(model.pads[0] * 1e15, 'f')}*cap_scale}}",
+                  f"C{label}_pn {minus} {sub} {{{_value(model.pads[1] * 1e15, 'f')}*cap_scale}}",
+                  f"R{label}_lp {plus} {sub} {{{_value(PAD_LEAK)}*res_scale}}",
+                  f"R{label}_ln {minus} {sub} {{{_value(PAD_LEAK)}*res_scale}}"]
 
     lines += ["", "* couplings"]
     count = 0
@@ -145,6 +174,6 @@ def subckt_text(name, coils, lumped, coupling, dies, header):
         for j in range(i + 1, len(coils)):
             if abs(coupling[i, j]) >= COUPLING_FLOOR:
                 count += 1
-                lines.append(f"K{count} L{coils[i].name} L{coils[j].name} {coupling[i, j]:.5f}")
+                lines.append(f"K{count} L{coils[i].label} L{coils[j].label} {coupling[i, j]:.5f}")
     lines += ["", f".ends {name}", ""]
     return "\n".join(lines)
