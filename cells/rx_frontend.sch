@@ -15,18 +15,18 @@ C {iopin.sym} -200 -260 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 -240 0 0 {name=p7 lab=vss}
 T {mid_p and mid_n are the coil's two ends at its middle-turn cut.} -400 -480 0 0 0.2 0.2 {}
 T {The split switch sits in series inside the coil, which coil_p and coil_n cannot reach.} -400 -460 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 -300 0 0 {name=Menable_p model=pmos_lvt nfin=1}
+C {asap7/pfet.sym} 0 -300 0 0 {name=Menable_p model=pmos_lvt nfin=6}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 lab=rxen_b}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=rxen}
 C {lab_pin.sym} 20 -330 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
-T {static, drives two gates} 60 -310 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 0 -150 0 0 {name=Menable_n model=nmos_lvt nfin=1}
+T {6 fins: at 1 fin the split switch's gate held the common mode 2.6 mV low 2.3 ns after Rxen} 60 -310 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 0 -150 0 0 {name=Menable_n model=nmos_lvt nfin=6}
 C {lab_pin.sym} 20 -180 0 1 {name=l5 lab=rxen_b}
 C {lab_pin.sym} -20 -150 0 0 {name=l6 lab=rxen}
 C {lab_pin.sym} 20 -120 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -150 0 1 {name=l8 lab=vss}
-T {static, drives two gates} 60 -160 0 0 0.2 0.2 {}
+T {drives the split switch, damping switch and divider gates} 60 -160 0 0 0.2 0.2 {}
 C {res.sym} 300 -300 0 0 {name=Rroute_p value="\{10*res_scale\}"}
 C {lab_pin.sym} 300 -330 0 1 {name=l9 lab=coil_p}
 C {lab_pin.sym} 300 -270 0 1 {name=l10 lab=inp}

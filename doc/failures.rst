@@ -37,8 +37,68 @@ Open idle Rx coil ringing
    across an idle coil (NMOS switch on while Rxen is low): the ring dies within two cycles, and a
    loop of that resistance takes a few per cent of the field at 4 GHz, against 10 to 25 % for the
    active damping that the review removed. That damping switch later proved to sit between two
-   floating coil ends with about 15 mV of drive; the nested idle coil still rings (see the
-   transmitter's residual current below). Splitting it at its middle turn is not built yet.
+   floating coil ends with about 15 mV of drive; the nested idle coil still rang (see the
+   transmitter's residual current below). The coil is now cut at its middle turn (next entry).
+
+Cut idle coil still rings (not fixed)
+   Every Rx coil is now two halves, cut where the second turn steps in, and ``rx_frontend`` closes
+   the cut with a 384-fin PMOS while Rxen is high. Each half alone resonates at 16.1 and 18.3 GHz
+   in the field model, but the two halves together do not: with the cut open and no switch, the
+   voltage across the cut still peaks at 11.4 GHz (9.1 GHz for the whole open coil), because the
+   second and third turns face each other along a whole turn, one gap apart, and close the loop
+   across the cut. The switch's capacitance brings the ring to 10.6 GHz with a Q near 1.9 at slow,
+   0.87 V across the cut. One UI after the first lobe it puts a third lobe of half the first into
+   the receiver above. A resistor across the cut (``Rcut``, 1 kohm, shorted by the switch when the
+   site receives) takes that to 0.3 of the lobe. The table compares the idle configurations on a
+   lone pulse at slow: the first lobe at the receiver, the cursor one UI later, the first lobe less
+   every cursor from -2 to +4 UI (a peak-distortion worst case) and the Tx current one UI after the
+   drive starts. The runs were scratch copies of the driver-and-coil bench's ring deck with the
+   front end changed, not kept.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - idle nested Rx coil
+        - first lobe (mV)
+        - cursor at +1 UI (mV)
+        - peak-distortion worst (mV)
+        - Tx current at +1 UI
+      * - cut, switch open
+        - 132.9
+        - 59.2
+        - 64.4
+        - 8.0 %
+      * - cut, 1 kohm across the cut (built)
+        - 124.4
+        - 39.7
+        - 79.1
+        - 5.4 %
+      * - whole, 1.1 kohm across its ends (previous cell)
+        - 114.9
+        - 33.5
+        - 77.0
+        - 8.2 %
+      * - whole, front end held active (Q 0.77)
+        - 96.5
+        - 6.0
+        - 87.8
+        - 5.1 %
+      * - no nested coil
+        - 122.1
+        - 13.1
+        - 104.1
+        - 4.5 %
+
+   A 192 or 768-fin switch with the same resistor gave 80.2 and 70.7 mV, and a gap damped by 400
+   to 1,000 ohm in series with 40 to 150 fF gave 74 to 78 mV. Opening the idle loop at the ends
+   as well gave 48.6 mV. Of these, only the front end held active damps the ring, at a fifth of
+   the lobe, and it sends no third lobe.
+
+Rx coils at the neighbour lanes' sites
+   Nesting an Rx coil in each of the 21 neighbour transmitter sites added 1,770 couplings (median
+   k 5e-4) to the channel, which took the driver-and-coil ring deck from 18 to 164 CPU s at slow
+   and changed none of its figures in the fourth digit. The lane channel nests Rx coils at the
+   lane's own and the aggressors' transmitting sites only.
 
 Transmitter
 -----------
@@ -101,12 +161,15 @@ Whole-deck peak run stalled at slow
    received voltages at eight shifts of the aggressor; at typical, phase 5, the whole deck gave
    74.5 mV against the sum's figure of the same run.
 
-Current left at the next bit (not fixed)
-   The Tx current at the start of the next bit, worst over PRBS7, is 13.2 % of its peak at typical,
-   17.0 % at slow and 9.7 % at fast (``benches/txcoil.py`` at each corner, taps 2, 0 and 3), against
-   10 %. A lone pulse leaves 12.4, 15.6 and 9.4 % at +125 ps. The cause is the idle nested Rx
-   coil's ring, not the driver: with that front end held active at slow the residual is 8.5 %.
-   Splitting the idle coil is the planned fix.
+Current left at the next bit (not fixed at slow)
+   The Tx current at the start of the next bit, worst over PRBS7, was 13.2 % of its peak at
+   typical, 17.0 % at slow and 9.7 % at fast, against 10 %, from the idle nested Rx coil's ring.
+   With that coil cut at its middle turn and 1 kohm across the cut it is 6.1 / 11.4 / 8.6 % at
+   typical, slow and fast (``benches/txcoil.py`` at each corner, taps 2, 0 and 3; a lone pulse
+   leaves 1.9 / 5.4 / 5.5 % one UI after its drive starts). The lobe spread over PRBS7 is 1.31 /
+   2.40 / 1.51 and the lone first lobe 145 / 125 / 142 mV. At slow the cut coil's ring (10.95 GHz,
+   Q 1.8, 0.60 V across the cut) still leaves the row open; with the front end held active at
+   slow an earlier run gave 8.5 %.
 
 Energy over budget (not fixed)
    The transmitter takes 0.348 pJ a bit at typical (coil 0.146, switches and predrive 0.202) against
@@ -154,6 +217,14 @@ Damping switch sets Q
 
 Bias divider drop
    A 4 to 16 fin switch in the bias divider dropped 0.13 V. It is 32 fins, with 1.5 kohm on top.
+
+Split switch in the coil
+   The split switch sits in series inside the receiving coil (about 13.7 ohm of its own). At 384
+   fins it adds 24 / 36 / 17 ohm at typical, slow and fast, and the front end's Q on the lane's
+   coil is 0.54 / 0.73 / 0.39 (it was 0.57 / 0.77 / 0.41). The 1-fin Rxen inverter could not turn
+   its gate round in time: 2.3 ns after Rxen rose the common mode was still 2.6 mV low at slow. The
+   inverter is 6 fins and the common mode settles within 5 mV in 1.49 / 1.23 / 1.00 ns (scratch
+   runs of the receiver bench's front-end part).
 
 Delay line
 ----------
@@ -345,4 +416,13 @@ best for the three-site channel (185 mV isolated, 0.368 aggressor, +-4 % spread)
 2. No return diagonal, idle through about 90 ohm a side, tau tap 0 (49.3 ps): 31.4 mV worst at
    phase 5, 66.9 mV quiet (``benches/rxpeak.py`` at ss_0p665v_95c, 457 CPU s). The lone lobe is 114
    mV at slow and the lobe spread 2.44, both from the idle nested Rx coil's ring.
-3. Not made yet: the idle nested coil split at its middle turn. The row stays open with 31.4 mV.
+3. Idle nested Rx coils cut at the middle turn by a 384-fin PMOS with 1 kohm across the cut, and
+   nested Rx coils at the aggressors' sites as well: 31.3 mV worst at phase 0, 85.8 mV quiet
+   (``benches/rxpeak.py`` at ss_0p665v_95c, 480 CPU s). The cut raised the quiet worst bit from
+   66.9 to 85.8 mV, but the aggressor now carries its own ringing nested coil and takes 54 mV off
+   it at the worst phase. The lone first lobe is 125 mV at slow and the spread 2.40 against the
+   185 mV and 1.08 that the budget of 107 mV assumes. The row stays open at 31.3 mV. A scratch
+   copy of the same bench with every nested idle front end held active instead (Rxen high, the
+   coil whole and damped to Q 0.73, aggressors' included) gave 56.0 mV worst at phase 0 and 88.6
+   mV quiet (503 CPU s): damping the idle coils costs the lone lobe about a fifth but removes
+   their ring, in the signal's coil and in the aggressor's.

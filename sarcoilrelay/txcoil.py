@@ -1,5 +1,6 @@
 """Driver-and-coil decks and figures: pulse width per tap, a lone pulse, then PRBS7."""
 import numpy as np
+from scipy.optimize import least_squares
 
 from . import deck, lane, measure, prbs
 from .spice import ROOT, require_end
@@ -95,11 +96,11 @@ def spread(lobes):
     return float(lobes.max() / lobes.min())
 
 
-def ring(time, wave, begin, end, floor=0.02, points=4000):
+def ring(time, wave, begin, end, points=2000):
     """Frequency and Q of a decaying ring between begin and end: (hertz, Q, largest magnitude).
 
-    Successive extrema above `floor` of the largest are half a period apart, and the log of
-    their magnitudes falls at the decay rate, omega0 / 2Q.
+    From the largest swing on, one damped cosine is fitted by least squares, started from a
+    spread of frequencies, so a small ring of another mode riding on it does not count.
     """
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
@@ -109,19 +110,29 @@ def ring(time, wave, begin, end, floor=0.02, points=4000):
         raise ValueError("ring window falls outside the waveform")
     grid = np.linspace(begin, end, points)
     values = np.interp(grid, time, wave)
-    slope = np.sign(np.diff(values))
-    turns = np.nonzero(slope[1:] * slope[:-1] < 0)[0] + 1
-    largest = float(np.max(np.abs(values)))
-    turns = turns[np.abs(values[turns]) >= floor * largest]
-    if len(turns) < 3:
-        raise ValueError(f"{len(turns)} extrema in the ring window, need three")
-    if np.any(np.sign(values[turns][1:]) == np.sign(values[turns][:-1])):
-        raise ValueError("ring extrema do not alternate in sign")
-    frequency = 1.0 / (2.0 * float(np.median(np.diff(grid[turns]))))
-    decay = -np.polyfit(grid[turns], np.log(np.abs(values[turns])), 1)[0]
+    top = int(np.argmax(np.abs(values)))
+    largest = float(abs(values[top]))
+    span, values = grid[top:] - grid[top], values[top:] / largest
+    if largest <= 0 or span[-1] < 100e-12:
+        raise ValueError("less than 100 ps of ring after its largest swing")
+
+    def model(x):
+        amplitude, decay, frequency, phase = x
+        return amplitude * np.exp(-decay * 1e9 * span) * np.cos(2 * np.pi * frequency * 1e9 * span + phase)
+
+    best = None
+    for guess in np.arange(4.0, 40.0, 2.0):
+        start = [values[0], guess, guess, 0.0]
+        found = least_squares(lambda x: model(x) - values, start,
+                              bounds=([-2, -50, 1, -2 * np.pi], [2, 500, 60, 2 * np.pi]))
+        if best is None or found.cost < best.cost:
+            best = found
+    _, decay, frequency, _ = best.x
     if decay <= 0:
         raise ValueError("the ring does not decay")
-    return frequency, float(np.pi * frequency / decay), largest
+    if np.sqrt(np.mean(best.fun ** 2)) > 0.1:
+        raise ValueError("the wave after its largest swing is no damped ring")
+    return frequency * 1e9, float(np.pi * frequency / decay), largest
 
 
 def energy_per_bit(time, power, begin, end, bits):
@@ -338,15 +349,15 @@ def coil_figures(raw, corner, sent):
 def ring_figures(raw, corner):
     """The idle nested coil's ring after the lone pulse, across its open middle-turn switch.
 
-    The window opens two tau after the pulse starts, when the Tx current has died, and closes
-    before the next pulse.
+    The window opens at the pulse and closes before the next one; the ring is fitted from the
+    largest swing of the voltage across the cut.
     """
     time, vdd = raw["time"], corner.vdd
     edges, _ = clock_edges(time, raw["v(clk_m)"], vdd)
     found = pulses(time, raw["v(up)"], raw["v(dn)"], edges[:2], vdd, corner.ui)
-    start, width = found[0][1], found[0][2]
+    start = found[0][1]
     gap = raw["v(idle_rx_mp)"] - raw["v(idle_rx_mn)"]
-    frequency, quality, largest = ring(time, gap, start + 2 * width, found[1][1] - 20e-12)
+    frequency, quality, largest = ring(time, gap, start, found[1][1] - 20e-12)
     whole = raw["v(idle_rx_p)"] - raw["v(idle_rx_n)"]
     drive = (time > start) & (time < found[1][1])
     return {"ring_ghz": frequency / 1e9, "ring_q": quality,

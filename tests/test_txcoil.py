@@ -207,6 +207,14 @@ def test_ring_known():
         assert largest == pytest.approx(np.abs(wave).max(), rel=0.01)
 
 
+def test_ring_beside_a_small_second_mode():
+    time, wave = damped(10.4e9, 1.7, amplitude=0.9)
+    _, small = damped(20e9, 8.0, amplitude=0.02)
+    found, q, _ = txcoil.ring(time, wave + small, 0.0, 0.9e-9)
+    assert found == pytest.approx(10.4e9, rel=0.05)
+    assert q == pytest.approx(1.7, rel=0.15)
+
+
 def test_ring_window_and_garbage():
     time, wave = damped(16e9, 6.0)
     with pytest.raises(ValueError):
@@ -220,3 +228,5 @@ def test_ring_window_and_garbage():
     growing = wave[::-1].copy()
     with pytest.raises(ValueError):
         txcoil.ring(time, growing, 0.0, 0.9e-9)
+    with pytest.raises(ValueError):
+        txcoil.ring(time, np.sign(np.sin(2 * np.pi * 5e9 * time)), 0.0, 0.9e-9)
