@@ -46,10 +46,12 @@ Cut idle coil still rings (not fixed)
    in the field model, but the two halves together do not: with the cut open and no switch, the
    voltage across the cut still peaks at 11.4 GHz (9.1 GHz for the whole open coil), because the
    second and third turns face each other along a whole turn, one gap apart, and close the loop
-   across the cut. The switch's capacitance brings the ring to 10.6 GHz with a Q near 1.9 at slow,
-   0.87 V across the cut. One UI after the first lobe it puts a third lobe of half the first into
-   the receiver above. A resistor across the cut (``Rcut``, 1 kohm, shorted by the switch when the
-   site receives) takes that to 0.3 of the lobe. The table compares the idle configurations on a
+   across the cut (the channel generator prints this peak). With the switch's capacitance the ring
+   is at 10.6 GHz with a Q near 1.9 at slow, 0.87 V across the cut, and one UI after the first lobe
+   it puts a third lobe of half the first into the receiver above. A resistor across the cut
+   (``Rcut``, 1 kohm, shorted by the switch when the site receives) takes that to 0.3 of the lobe;
+   the driver-and-coil bench then reads the ring at 12.0 / 10.9 / 12.9 GHz with a Q of 1.6 / 1.8 /
+   1.2 and 0.71 / 0.60 / 0.68 V across the cut at typical, slow and fast. The table compares the idle configurations on a
    lone pulse at slow: the first lobe at the receiver, the cursor one UI later, the first lobe less
    every cursor from -2 to +4 UI (a peak-distortion worst case) and the Tx current one UI after the
    drive starts. The runs were scratch copies of the driver-and-coil bench's ring deck with the
@@ -418,7 +420,7 @@ best for the three-site channel (185 mV isolated, 0.368 aggressor, +-4 % spread)
    mV at slow and the lobe spread 2.44, both from the idle nested Rx coil's ring.
 3. Idle nested Rx coils cut at the middle turn by a 384-fin PMOS with 1 kohm across the cut, and
    nested Rx coils at the aggressors' sites as well: 31.3 mV worst at phase 0, 85.8 mV quiet
-   (``benches/rxpeak.py`` at ss_0p665v_95c, 480 CPU s). The cut raised the quiet worst bit from
+   (``benches/rxpeak.py`` at ss_0p665v_95c, 521 CPU s). The cut raised the quiet worst bit from
    66.9 to 85.8 mV, but the aggressor now carries its own ringing nested coil and takes 54 mV off
    it at the worst phase. The lone first lobe is 125 mV at slow and the spread 2.40 against the
    185 mV and 1.08 that the budget of 107 mV assumes. The row stays open at 31.3 mV. A scratch

@@ -14,7 +14,7 @@ from sarcoilrelay.channel.field import (MU0, RX_INNER, RX_OUTER, RX_SHAPE, Segme
                                         coil_mutual, coil_segments, field_network, mutual_matrix)
 from sarcoilrelay.channel.fit import LumpedCoil, fit_pair, lumped_network, pair_network  # noqa: E402
 from sarcoilrelay.channel.generate import (COUPLING_BAND, SPICE_PATH, fit_halves, fit_signal_pair,  # noqa: E402
-                                           placements, self_resonance)
+                                           cut_resonance, placements, self_resonance)
 from sarcoilrelay.channel.lane import HOP, LANE_COILS, Coil, fitted_couplings, subckt_text  # noqa: E402
 
 WORK = spice.ROOT / "build/work/channel/tests"
@@ -186,6 +186,11 @@ def test_split_halves_resonate_higher():
     assert 9e9 < whole < 11e9
     for half in (RX_OUTER, RX_INNER):
         assert self_resonance(half) > 1.5 * whole
+
+
+def test_cut_coil_rings_below_its_halves():
+    # the halves alone resonate above 16 GHz, the pair with its cut open near 11 GHz
+    assert 10e9 < cut_resonance() < 13e9
 
 
 def test_halves_fit():

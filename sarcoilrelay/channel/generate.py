@@ -8,7 +8,7 @@ import skrf
 
 from ..spice import ROOT
 from .field import (RX_INNER, RX_OUTER, RX_SHAPE, TX_SHAPE, coil_inductance, coil_mutual, coil_segments,
-                    dc_resistance, field_network, pad_capacitances)
+                    dc_resistance, field_circuit, field_network, pad_capacitances)
 from .fit import LumpedCoil, fit_coupling, fit_pair, pair_network
 from .lane import DIES, HOP, LANE_COILS, SITE_PITCH, facing_capacitance, fitted_couplings, subckt_text
 
@@ -47,6 +47,17 @@ def fit_halves():
                                   pad_capacitances(shape)))
     outer, inner, k, error = fit_pair(network[FIT_TOP], *guesses, 0.6)
     return {"rx_outer": outer, "rx_inner": inner}, k, error
+
+
+def cut_resonance(band=skrf.Frequency(4, 25, 211, "ghz")):
+    """Where the voltage across the open cut of an Rx coil peaks for a current in its nested Tx coil.
+
+    Both halves are there, ends open, so the turns that face each other across the cut close the loop.
+    """
+    circuit = field_circuit([("tx", TX_SHAPE, (0.0, 0.0, 0.0)), ("outer", RX_OUTER, (0.0, 0.0, 0.0)),
+                             ("inner", RX_INNER, (0.0, 0.0, 0.0))])
+    impedance = circuit.port_impedance(band.f, [("tx_p", "tx_n"), ("outer_n", "inner_p")])[:, 1, 0]
+    return band.f[np.argmax(np.abs(impedance))]
 
 
 def self_resonance(shape, band=skrf.Frequency(1, 40, 391, "ghz")):
@@ -167,6 +178,8 @@ def main():
               f" C {coil.capacitance * 1e15:.2f} fF, self resonance {self_resonance(shape) / 1e9:.1f} GHz"
               " with its ends open")
     print(f"  k between the halves {halves_k:.4f}, rms residual {halves_error:.4f}")
+    print(f"  both halves with the cut open: the cut's voltage peaks at {cut_resonance() / 1e9:.1f} GHz,"
+          " the turns facing each other across the cut closing the loop")
 
     index = {coil.label: i for i, coil in enumerate(LANE_COILS)}
     nested = facing_capacitance(LANE_COILS[index["dq0ari"]], LANE_COILS[index["dq0at"]])
