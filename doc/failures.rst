@@ -423,8 +423,10 @@ best for the three-site channel (185 mV isolated, 0.368 aggressor, +-4 % spread)
    (``benches/rxpeak.py`` at ss_0p665v_95c, 521 CPU s). The cut raised the quiet worst bit from
    66.9 to 85.8 mV, but the aggressor now carries its own ringing nested coil and takes 54 mV off
    it at the worst phase. The lone first lobe is 125 mV at slow and the spread 2.40 against the
-   185 mV and 1.08 that the budget of 107 mV assumes. The row stays open at 31.3 mV. A scratch
-   copy of the same bench with every nested idle front end held active instead (Rxen high, the
-   coil whole and damped to Q 0.73, aggressors' included) gave 56.0 mV worst at phase 0 and 88.6
-   mV quiet (503 CPU s): damping the idle coils costs the lone lobe about a fifth but removes
-   their ring, in the signal's coil and in the aggressor's.
+   185 mV and 1.08 that the budget of 107 mV assumes. The peak is now taken in the expected
+   direction, so a larger opposite excursion in the lobe window no longer reads as a flipped bit;
+   this run and the driver-and-coil runs above use that extractor. The row stays open at 31.3 mV.
+   A scratch copy of the same bench with every nested idle front end held active instead (Rxen
+   high, the coil whole and damped to Q 0.73, aggressors' included) gave 56.0 mV worst at phase 0
+   and 88.6 mV quiet (503 CPU s): damping the idle coils costs the lone lobe about a fifth but
+   removes their ring, in the signal's coil and in the aggressor's.
