@@ -1,5 +1,6 @@
 """Driver-and-coil decks and figures: pulse width per tap, a lone pulse, then PRBS7."""
 import numpy as np
+from scipy.optimize import least_squares
 
 from . import deck, lane, measure, prbs
 from .spice import ROOT, require_end
@@ -93,6 +94,45 @@ def spread(lobes):
     if lobes.size == 0 or lobes.min() <= 0:
         raise ValueError("every first lobe must have the bit's sign")
     return float(lobes.max() / lobes.min())
+
+
+def ring(time, wave, begin, end, points=2000):
+    """Frequency and Q of a decaying ring between begin and end: (hertz, Q, largest magnitude).
+
+    From the largest swing on, one damped cosine is fitted by least squares, started from a
+    spread of frequencies, so a small ring of another mode riding on it does not count.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if len(time) != len(wave) or not np.all(np.isfinite(wave)):
+        raise ValueError("ring waveform is missing or garbled")
+    if not time[0] <= begin < end <= time[-1]:
+        raise ValueError("ring window falls outside the waveform")
+    grid = np.linspace(begin, end, points)
+    values = np.interp(grid, time, wave)
+    top = int(np.argmax(np.abs(values)))
+    largest = float(abs(values[top]))
+    span, values = grid[top:] - grid[top], values[top:] / largest
+    if largest <= 0 or span[-1] < 100e-12:
+        raise ValueError("less than 100 ps of ring after its largest swing")
+
+    def model(x):
+        amplitude, decay, frequency, phase = x
+        return amplitude * np.exp(-decay * 1e9 * span) * np.cos(2 * np.pi * frequency * 1e9 * span + phase)
+
+    best = None
+    for guess in np.arange(4.0, 40.0, 2.0):
+        start = [values[0], guess, guess, 0.0]
+        found = least_squares(lambda x: model(x) - values, start,
+                              bounds=([-2, -50, 1, -2 * np.pi], [2, 500, 60, 2 * np.pi]))
+        if best is None or found.cost < best.cost:
+            best = found
+    _, decay, frequency, _ = best.x
+    if decay <= 0:
+        raise ValueError("the ring does not decay")
+    if np.sqrt(np.mean(best.fun ** 2)) > 0.1:
+        raise ValueError("the wave after its largest swing is no damped ring")
+    return frequency * 1e9, float(np.pi * frequency / decay), largest
 
 
 def energy_per_bit(time, power, begin, end, bits):
@@ -206,7 +246,7 @@ def tap_deck(corner, cells):
 def main_deck(corner, cells, tap, bits):
     """The chosen tap into the lane channel: a lone pulse, then the bits."""
     ports = lane.channel_ports(CHANNEL)
-    wanted = {f"{SITES[role]}_{end}": f"{role}_{end}" for role in SITES for end in ("p", "n")}
+    wanted = {f"{SITES[role]}_{end}": f"{role}_{end}" for role in SITES for end in ("p", "n", "mp", "mn")}
     nets = [wanted.get(port, "0" if port.startswith("sub") else f"open_{port}") for port in ports]
     text = f"tx driver and coil, {corner.name}, tap {tap}\n{corner.header}{cells}{lane.OPTIONS}"
     text += f".include {CHANNEL}\n"
@@ -218,14 +258,16 @@ def main_deck(corner, cells, tap, bits):
     text += (f"xpulse de_m do_m clk_m vdriver {ties} up dn vdd_pulse 0 tx_pulse\n"
              "xbridge up dn vdriver coil_p coil_n vdd_bridge 0 tx_hbridge\n"
              "vsense_p coil_p tx_p 0\nvsense_n coil_n tx_n 0\n"
-             "xfront rx_p rx_n vdriver rx_in_p rx_in_n vdriver 0 rx_frontend\n"
-             "xidle_rx idle_rx_p idle_rx_n 0 idle_in_p idle_in_n vdriver 0 rx_frontend\n"
+             "xfront rx_p rx_n rx_mp rx_mn vdriver rx_in_p rx_in_n vdriver 0 rx_frontend\n"
+             "xidle_rx idle_rx_p idle_rx_n idle_rx_mp idle_rx_mn 0 idle_in_p idle_in_n vdriver 0"
+             " rx_frontend\n"
              "xidle_tx 0 0 0 idle_tx_p idle_tx_n vdriver 0 tx_hbridge\n")
     text += "xchannel " + " ".join(nets) + " lane_ch\n"
     gates = " ".join(f"v(xbridge.{side}_{kind}_gate)"
                      for side in ("up", "dn") for kind in ("low", "high"))
+    idle = " ".join(f"v(idle_rx_{end})" for end in ("p", "n", "mp", "mn"))
     text += (f".save v(clk_m) v(up) v(dn) v(vdd_die) v(coil_p) v(coil_n) v(rx_p) v(rx_n) {gates}"
-             f" i(vm_bridge) i(vm_pulse) i(vsense_p) i(vsense_n) @l.xchannel.l{SITES['tx']}[i]\n")
+             f" i(vm_bridge) i(vm_pulse) i(vsense_p) i(vsense_n) @l.xchannel.l{SITES['tx']}[i] {idle}\n")
     text += f".tran 1p {stop * 1e12:.1f}p 0 1p\n.end\n"
     return text, stop, sent
 
@@ -302,6 +344,26 @@ def coil_figures(raw, corner, sent):
         "energy_switch_pj": (energy_per_bit(time, supply, begin, end, count) - coil_energy) * 1e12,
         "supply_min_mv": float(np.min(die[(time >= begin) & (time <= end)])) * 1e3,
     }
+
+
+def ring_figures(raw, corner):
+    """The idle nested coil's ring after the lone pulse, across its open middle-turn switch.
+
+    The window opens at the pulse and closes before the next one; the ring is fitted from the
+    largest swing of the voltage across the cut.
+    """
+    time, vdd = raw["time"], corner.vdd
+    edges, _ = clock_edges(time, raw["v(clk_m)"], vdd)
+    found = pulses(time, raw["v(up)"], raw["v(dn)"], edges[:2], vdd, corner.ui)
+    start = found[0][1]
+    gap = raw["v(idle_rx_mp)"] - raw["v(idle_rx_mn)"]
+    frequency, quality, largest = ring(time, gap, start, found[1][1] - 20e-12)
+    whole = raw["v(idle_rx_p)"] - raw["v(idle_rx_n)"]
+    drive = (time > start) & (time < found[1][1])
+    return {"ring_ghz": frequency / 1e9, "ring_q": quality,
+            "ring_mv": 1e3 * largest,
+            "split_peak_mv": 1e3 * float(np.max(np.abs(gap[drive]))),
+            "idle_ends_peak_mv": 1e3 * float(np.max(np.abs(whole[drive])))}
 
 
 def tap_widths(corner, cells, folder):
