@@ -1,0 +1,640 @@
+"""Bit-by-bit model of the eight-die relay, and the plant that the logic's bench trains on."""
+import json
+import math
+from dataclasses import MISSING, asdict, dataclass, field, fields
+from pathlib import Path
+
+import numpy as np
+from scipy.stats import norm
+
+from . import prbs
+
+DIES = 8
+BITS = 8
+CODES = 64
+PHASES = 8
+BER = 1e-12
+SETTLE_BITS = 12            # bits sent ahead of the counted ones, so that every ISI tail is there
+LATCH_HOLD = 30e-12         # an SR latch needs this long before its launching edge
+LOGIC_CLOCK = 2e-9          # 500 MHz, 16 bits a cycle
+CODE_CYCLES = 8             # logic cycles to change a code and let the checker lock again
+AGGRESSOR_SHIFT = 6         # the aggressor sends the stream three hops (two bits each) later
+NEIGHBOUR_SPACING = 16
+
+
+@dataclass
+class Parameters:
+    """Every block figure of the relay at one corner, in SI units.
+
+    Responses are sampled every `response_step` from the instant the transmitter's bridge starts
+    to drive (the launch delay after its clock edge); a one sends the response, a zero its
+    negative. Line delays run from the rebuilt strobe's edge at the line input to the sampler's
+    clock pin, one value per code. Times from the strobe hop are absolute, from the controller's
+    clock edge.
+    """
+    corner: str
+    ui: float
+    temperature: float                  # C, of the corner
+    generated_by: str
+
+    response_step: float
+    first_hop: list                     # controller to die 1, at die 1's sampler pins (V)
+    relay_hop: list                     # die n-1 to die n
+    aggressor: list                     # transmitter two dies above the receiver, to its pins
+    neighbours: list                    # other lanes' coupling, each as a share of relay_hop
+    launch_rise: float                  # clock rising edge at tx_pulse to the bridge driving
+    launch_fall: float
+
+    decision: float                     # sampler clock pin crossing to its sampling instant
+    sensitivity: float                  # smallest input decided right, every time (V)
+    offset: float                       # trip point at trim code 0 (V), the same on every sampler
+    trim_lsb: float                     # trip point moved per trim step (V)
+    noise: float                        # rms noise at the sampler pins (V)
+
+    line_codes: list                    # codes the line bench measured; the others are filled in
+    even_rise: list                     # strobe rising to clk_e rising, per code
+    even_fall: list                     # strobe falling to clk_e falling
+    odd_rise: list                      # strobe falling to clk_o rising
+    line_rise: list                     # strobe rising to the line output rising
+    line_fall: list
+
+    fire: float                         # controller clock edge to die 1's comparator pulse
+    relay: float                        # comparator pulse on one die to the next die's
+    toggle_rise: float                  # comparator pulse to the rebuilt clock's rising edge
+    toggle_fall: float                  # ... and to its falling edge
+    duty_gain: float                    # a hop's change of pulse spacing over the incoming one
+    duty_added: float                   # spacing a hop adds at 50 % duty (s)
+
+    offset_sigma: float = 0.022         # raw latch offset per sampler, the plan's budget (V)
+    line_sigma: float = 0.0075          # line delay mismatch per bit, share of its delay
+    jitter: float = 1e-12               # rms random data-to-strobe jitter per hop
+    tempco: float = 6.4e-4              # delay change per kelvin, share of the delay
+    seed: int = 1
+    sources: dict = field(default_factory=dict)
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        text = Path(path).read_text()
+        try:
+            data = json.loads(text)
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{path}: not a whole parameters file ({error})") from None
+        required = [item.name for item in fields(cls)
+                    if item.default is MISSING and item.default_factory is MISSING]
+        missing = [name for name in required if name not in data]
+        if missing:
+            raise ValueError(f"{path}: no {', '.join(missing)}")
+        known = {item.name for item in fields(cls)}
+        parameters = cls(**{name: value for name, value in data.items() if name in known})
+        parameters.check()
+        return parameters
+
+    def check(self):
+        """Raise ValueError on a figure that cannot be right."""
+        for name in ("first_hop", "relay_hop", "aggressor"):
+            values = np.asarray(getattr(self, name), dtype=float)
+            if values.ndim != 1 or len(values) < 8 or not np.all(np.isfinite(values)):
+                raise ValueError(f"{name}: not a sampled response")
+        for name in ("even_rise", "even_fall", "odd_rise", "line_rise", "line_fall"):
+            values = np.asarray(getattr(self, name), dtype=float)
+            if values.shape != (CODES,) or not np.all(np.isfinite(values)):
+                raise ValueError(f"{name}: needs one delay for each of {CODES} codes")
+        positive = ("ui", "response_step", "sensitivity", "trim_lsb", "relay", "jitter")
+        for name in positive:
+            if not getattr(self, name) > 0:
+                raise ValueError(f"{name} must be positive")
+        if self.noise < 0 or self.offset_sigma < 0 or self.line_sigma < 0:
+            raise ValueError("noise and mismatch must not be negative")
+
+
+# signal
+
+def response_at(response, step, time):
+    """A sampled response at any times, linear between samples, zero outside it."""
+    response = np.asarray(response, dtype=float)
+    position = np.asarray(time, dtype=float) / step
+    index = np.floor(position).astype(int)
+    fraction = position - index
+    inside = (index >= 0) & (index < len(response) - 1)
+    index = np.where(inside, index, 0)
+    values = response[index] * (1 - fraction) + response[index + 1] * fraction
+    return np.where(inside, values, 0.0)
+
+
+def received(times, launches, bits, response, step):
+    """v(t) = sum over launches j of s_j p(t - L_j), with s_j = +1 for a one and -1 for a zero.
+
+    Only the launches within the response's span before each time are summed.
+    """
+    times = np.asarray(times, dtype=float)
+    launches = np.asarray(launches, dtype=float)
+    signs = 2.0 * np.asarray(bits, dtype=float)[:len(launches)] - 1.0
+    span = len(response) * step
+    spacing = np.min(np.diff(launches)) if len(launches) > 1 else span
+    reach = int(np.ceil(span / spacing)) + 2
+    first = np.searchsorted(launches, times - span)
+    index = first[..., None] + np.arange(reach)
+    valid = index < len(launches)
+    index = np.where(valid, index, 0)
+    values = response_at(response, step, times[..., None] - launches[index]) * signs[index]
+    return np.sum(np.where(valid, values, 0.0), axis=-1)
+
+
+def decide(voltage, trip, sensitivity):
+    """+1 above trip + sensitivity, -1 below trip - sensitivity, 0 (an error) in between."""
+    margin = np.asarray(voltage) - trip
+    return np.where(margin >= sensitivity, 1, np.where(margin <= -sensitivity, -1, 0))
+
+
+def trim_steps(code):
+    """Trim code as steps of the trip point: bit 5 is the sign, and the two zeros sit half a step
+    either side of zero."""
+    if not 0 <= code < 64:
+        raise ValueError(f"trim code {code} outside 0 to 63")
+    magnitude = (code & 31) + 0.5
+    return magnitude if code & 32 else -magnitude
+
+
+def trip_point(offset, lsb, code):
+    return offset + lsb * trim_steps(code)
+
+
+# timing
+
+def duty_offsets(gain, added, hops):
+    """Extra spacing of the pulse after each rising-edge pulse, at the controller and dies 1..hops.
+
+    The controller sends 50 %, and each hop passes gain times the incoming error on and adds its
+    own: delta_n = gain delta_(n-1) + added.
+    """
+    deltas = [0.0]
+    for _ in range(hops):
+        deltas.append(gain * deltas[-1] + added)
+    return np.array(deltas)
+
+
+def strobe_edges(parameters, die, count, scale=1.0, deltas=None):
+    """Die's rebuilt clock edges for controller edges 0..count-1: even k rising, odd k falling."""
+    p = parameters
+    if deltas is None:
+        deltas = duty_offsets(p.duty_gain, p.duty_added, DIES + 1)
+    k = np.arange(count)
+    pulses = k * p.ui + (p.fire + (die - 1) * p.relay) * scale + (k % 2) * deltas[die]
+    return pulses + np.where(k % 2 == 0, p.toggle_rise, p.toggle_fall) * scale
+
+
+def window_edges(times, values):
+    """Widest run of True in values, as its first and last time; (nan, nan) when there is none."""
+    values = np.asarray(values, dtype=bool)
+    if not values.any():
+        return math.nan, math.nan
+    padded = np.concatenate(([False], values, [False])).astype(int)
+    starts = np.nonzero(np.diff(padded) == 1)[0]
+    stops = np.nonzero(np.diff(padded) == -1)[0] - 1
+    widest = int(np.argmax(np.asarray(times)[stops] - np.asarray(times)[starts]))
+    return float(times[starts[widest]]), float(times[stops[widest]])
+
+
+def widest_span(passing):
+    """First and last code of the widest run of passing codes; ties go to the lower codes."""
+    codes = np.arange(len(passing))
+    first, last = window_edges(codes, passing)
+    if math.isnan(first):
+        return None
+    return int(first), int(last)
+
+
+def ber_width(offsets, margins, slope_noise, jitter, ber=BER):
+    """Eye width at a bit error rate, from the worst bit's margin over sampling offsets.
+
+    `margins` is the worst bit's voltage margin past the sampler's dead band at each offset. The
+    zero-error eye runs between the crossings around its widest part; at each edge the sampler's
+    rms noise over the eye's slope there adds to the jitter in quadrature, and the edge moves in
+    by Q(ber) times that. Returns (width, left edge, right edge, rms time at each edge).
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    margins = np.asarray(margins, dtype=float)
+    first, last = window_edges(offsets, margins > 0)
+    if math.isnan(first):
+        return 0.0, math.nan, math.nan, (math.nan, math.nan)
+    i, j = np.searchsorted(offsets, first), np.searchsorted(offsets, last)
+    left = crossing(offsets, margins, i - 1, i) if i > 0 else first
+    right = crossing(offsets, margins, j, j + 1) if j + 1 < len(offsets) else last
+    step = offsets[1] - offsets[0]
+    rising = slope(margins, i, step, +1)
+    falling = slope(margins, j, step, -1)
+    sigma_left = math.hypot(jitter, slope_noise / rising) if rising > 0 else math.inf
+    sigma_right = math.hypot(jitter, slope_noise / falling) if falling > 0 else math.inf
+    q = -norm.ppf(ber)
+    width = (right - q * sigma_right) - (left + q * sigma_left)
+    return max(width, 0.0), left, right, (sigma_left, sigma_right)
+
+
+def crossing(x, y, i, j):
+    return float(x[i] + (x[j] - x[i]) * (0 - y[i]) / (y[j] - y[i]))
+
+
+def slope(margins, index, step, direction):
+    """Slope of the margin into the eye at one of its edges, over two steps."""
+    inner = min(max(index + 2 * direction, 0), len(margins) - 1)
+    if inner == index:
+        return 0.0
+    return (margins[inner] - margins[index]) / (abs(inner - index) * step)
+
+
+def worst(values):
+    """Key and value of the smallest of a dict's values."""
+    if not values:
+        raise ValueError("nothing to pick the worst of")
+    key = min(values, key=lambda name: values[name])
+    return key, values[key]
+
+
+class Relay:
+    """The relay at one corner: strobe, lines, samplers and hops of eight dies and eight bits."""
+
+    dies = DIES
+    bits = BITS
+    codes = CODES
+
+    def __init__(self, parameters):
+        parameters.check()
+        self.parameters = parameters
+        self.celsius = parameters.temperature
+        self.stopped = None
+        self.closed = set()
+        self.trims = {}
+        self.deltas = duty_offsets(parameters.duty_gain, parameters.duty_added, DIES + 1)
+        rng = np.random.default_rng(parameters.seed)
+        # own offset of each sampler, and each bit's line gain, for dies 1..8 (index 0 unused)
+        self.offsets = rng.normal(0.0, parameters.offset_sigma, (DIES + 1, BITS, 2))
+        self.line_gain = 1.0 + rng.normal(0.0, parameters.line_sigma, (DIES + 2, BITS))
+        self.noise_draws = np.random.default_rng(parameters.seed + 1)
+
+    @classmethod
+    def load(cls, path):
+        return cls(Parameters.load(path))
+
+    @property
+    def ui(self):
+        return self.parameters.ui
+
+    @property
+    def bits_per_code_us(self):
+        """Logic time to dwell on one code: change it, let the checker lock, count 127 bits."""
+        words = math.ceil(prbs.PERIOD / 16)
+        return (words + CODE_CYCLES) * LOGIC_CLOCK * 1e6
+
+    # conditions
+
+    @property
+    def scale(self):
+        """Every delay moves by tempco a kelvin from the corner's temperature."""
+        return 1.0 + self.parameters.tempco * (self.celsius - self.parameters.temperature)
+
+    def set_temperature(self, celsius):
+        self.celsius = float(celsius)
+
+    def temperature_code(self, die):
+        """Four bits over -10 to 110 C, 7.5 C a step."""
+        self._check_die(die)
+        return int(np.clip((self.celsius + 10.0) // 7.5, 0, 15))
+
+    def stop_strobe(self, die):
+        self._check_die(die)
+        self.stopped = die if self.stopped is None else min(self.stopped, die)
+
+    def strobe_running(self, die):
+        self._check_die(die)
+        return self.stopped is None or die < self.stopped
+
+    def close_eye(self, die):
+        self._check_die(die)
+        self.closed.add(die)
+
+    def _check_die(self, die):
+        if not 1 <= die <= DIES:
+            raise ValueError(f"die {die} outside 1 to {DIES}")
+
+    # timing of one die and bit
+
+    def line(self, name, die, bit, code):
+        if not 0 <= code < CODES:
+            raise ValueError(f"code {code} outside 0 to {CODES - 1}")
+        return getattr(self.parameters, name)[code] * self.line_gain[die, bit] * self.scale
+
+    def clock(self, die, count):
+        return strobe_edges(self.parameters, die, count, self.scale, self.deltas)
+
+    def sampling_instants(self, die, bit, code, count):
+        """Even samplers at clk_e rising (even k), odd samplers at clk_o rising (odd k)."""
+        edges = self.clock(die, count)
+        k = np.arange(count)
+        delay = np.where(k % 2 == 0, self.line("even_rise", die, bit, code),
+                         self.line("odd_rise", die, bit, code))
+        return edges + delay + self.parameters.decision * self.scale
+
+    def launch_instants(self, die, bit, code, count):
+        """clk_e edges into tx_pulse and on to the bridge: even k rising, odd k falling."""
+        p = self.parameters
+        edges = self.clock(die, count)
+        k = np.arange(count)
+        delay = np.where(k % 2 == 0, self.line("even_rise", die, bit, code) + p.launch_rise * self.scale,
+                         self.line("even_fall", die, bit, code) + p.launch_fall * self.scale)
+        return edges + delay
+
+    def source_instants(self, count, die=0):
+        """The controller (die 0), or the read source above die 8, launching on its own clock."""
+        p = self.parameters
+        k = np.arange(count)
+        launch = np.where(k % 2 == 0, p.launch_rise, p.launch_fall) * self.scale
+        if die == 0:
+            return k * p.ui + launch
+        return self.clock(die, count) + launch
+
+    # one hop
+
+    def hop(self, die, bit, code, code_below, direction="write", count=prbs.PERIOD, shift=0):
+        """The hop into die's sampler of one bit: launches, bits, and the sampling instants.
+
+        Returns a dict with the launcher's instants and bits, the aggressor's and neighbours'
+        launches, and die's sampling instants and sides for `count` bits after SETTLE_BITS.
+        """
+        p = self.parameters
+        total = count + SETTLE_BITS + 8
+        sent = prbs.prbs7(total, shift)
+        if direction == "write":
+            below = die - 1
+            launches = (self.source_instants(total) if below == 0
+                        else self.launch_instants(below, bit, code_below, total))
+            above = die + 2
+            response = p.first_hop if below == 0 else p.relay_hop
+        elif direction == "read":
+            below = die + 1
+            launches = (self.source_instants(total, DIES + 1) if below > DIES
+                        else self.launch_instants(below, bit, code_below, total))
+            above = die - 2
+            response = p.relay_hop
+        else:
+            raise ValueError(f"direction {direction!r} is neither write nor read")
+
+        # aggressor two dies past the receiver, sending the same stream later, at its own clock
+        aggressor = None
+        if 1 <= above <= DIES:
+            aggressor = (self.launch_instants(above, bit, CODES // 2, total),
+                         prbs.prbs7(total, shift - AGGRESSOR_SHIFT), p.aggressor)
+        others = []
+        for lane, share in enumerate(p.neighbours, start=1):
+            others.append((launches, prbs.prbs7(total, shift + NEIGHBOUR_SPACING * lane),
+                           np.asarray(response) * share))
+
+        instants = self.sampling_instants(die, bit, code, total + 4)
+        return {"launches": launches, "sent": sent, "response": response, "others": others,
+                "aggressor": aggressor, "instants": instants}
+
+    def voltage(self, hop, times, phase=0.0, aggressor=True, signal=True):
+        """Sampler input of a hop at the given times, the aggressor `phase` eighths of a UI late."""
+        p = self.parameters
+        v = np.zeros(np.shape(times))
+        if signal:
+            v = v + received(times, hop["launches"], hop["sent"], hop["response"], p.response_step)
+            for launches, bits, response in hop["others"]:
+                v = v + received(times, launches, bits, response, p.response_step)
+        if aggressor and hop["aggressor"] is not None:
+            launches, bits, response = hop["aggressor"]
+            v = v + received(times, launches + phase * p.ui / PHASES, bits, response,
+                             p.response_step)
+        return v
+
+    def sampled_bits(self, hop, count):
+        """Each counted sampling instant and the sent bit it samples: the one whose launch puts
+        it nearest the middle of the response's main lobe."""
+        p = self.parameters
+        response = np.abs(np.asarray(hop["response"]))
+        centre = float(np.argmax(response) * p.response_step)
+        instants = hop["instants"]
+        launches = hop["launches"]
+        # instants whose target launch is past the settling bits
+        target = np.searchsorted(launches + centre, instants - p.ui / 2)
+        keep = np.nonzero(target >= SETTLE_BITS)[0][:count]
+        if len(keep) < count:
+            raise ValueError("the run is too short for the bits asked")
+        return keep, target[keep]
+
+    def bit_errors(self, die, bit, code, code_below, count=prbs.PERIOD, direction="write"):
+        """Errors of die's even and odd samplers over count PRBS7 bits, as the logic's checker
+        counts them: the decisions in time order, at the lag of fewest errors."""
+        self._check_die(die)
+        if not 0 <= bit < BITS:
+            raise ValueError(f"bit {bit} outside 0 to {BITS - 1}")
+        if not self.strobe_running(die):
+            return (count + 1) // 2, count // 2
+        hop = self.hop(die, bit, code, code_below, direction, count=count)
+        keep, _ = self.sampled_bits(hop, count)
+        instants = hop["instants"][keep]
+        rng = self.noise_draws
+        times = instants + rng.normal(0.0, self.parameters.jitter, len(instants))
+        voltage = self.voltage(hop, times) + rng.normal(0.0, self.parameters.noise, len(times))
+        if self._upstream_closed(die, direction):
+            voltage = rng.normal(0.0, 10 * self.parameters.sensitivity, len(times))
+        sides = keep % 2
+        trips = np.array([self.trip(die, bit, side) for side in sides])
+        decided = decide(voltage, trips, self.parameters.sensitivity)
+        return checker_errors(decided, sides, hop["sent"])
+
+    def _upstream_closed(self, die, direction):
+        if direction == "write":
+            return any(closed <= die for closed in self.closed)
+        return any(closed >= die for closed in self.closed)
+
+    # samplers and lines as the logic's calibration sees them
+
+    def trip(self, die, bit, side):
+        """Trip point of one sampler (side 0 even, 1 odd) at the trim it holds."""
+        code = self.trims.get((die, bit, side), 0)
+        return (trip_point(self.parameters.offset, self.parameters.trim_lsb, code)
+                + self.offsets[die, bit, side])
+
+    def set_trim(self, die, bit, side, trim):
+        self.trims[(die, bit, _side(side))] = int(trim)
+
+    def sampler_output(self, die, bit, side, trim):
+        """Decision with the front end muted: 1 when the trip point lies below zero.
+
+        The trim is held as the sampler's own from then on, as its DAC holds the register's last
+        value; a larger signed trim raises the trip point.
+        """
+        self._check_die(die)
+        if not self.strobe_running(die):
+            return 0
+        side = _side(side)
+        self.set_trim(die, bit, side, trim)
+        voltage = self.noise_draws.normal(0.0, self.parameters.noise)
+        return int(voltage > self.trip(die, bit, side))
+
+    def line_sample(self, die, code):
+        """A flip-flop on the die's undelayed clock sampling its line output at this code."""
+        self._check_die(die)
+        if not self.strobe_running(die):
+            return 0
+        edges = self.clock(die, 40)
+        rising = edges[0::2] + self.line("line_rise", die, 0, code)
+        falling = edges[1::2] + self.line("line_fall", die, 0, code)
+        moment = edges[-2]
+        last_rise = rising[rising <= moment].max(initial=-np.inf)
+        last_fall = falling[falling <= moment].max(initial=-np.inf)
+        return int(last_rise > last_fall)
+
+    # figures
+
+    def strobe_duty(self, die):
+        """High time of die's rebuilt clock over its period."""
+        p = self.parameters
+        high = p.ui + self.deltas[die] + (p.toggle_fall - p.toggle_rise) * self.scale
+        return high / (2 * p.ui)
+
+
+def _side(side):
+    if side in ("e", 0):
+        return 0
+    if side in ("o", 1):
+        return 1
+    raise ValueError(f"side {side!r} is neither 'e' nor 'o'")
+
+
+def checker_errors(decided, sides, sent):
+    """Even and odd errors of a decision stream against the sent PRBS7 at its best lag.
+
+    A decision of 0 (inside the dead band) is always an error; the stream is never inverted.
+    """
+    decided = np.asarray(decided)
+    sides = np.asarray(sides)
+    reference = 2 * prbs.SEQUENCE.astype(int) - 1
+    period = len(reference)
+    index = (np.arange(len(decided))[None, :] + np.arange(period)[:, None]) % period
+    wrong = reference[index] != decided[None, :]
+    lag = int(np.argmin(wrong.sum(axis=1)))
+    return int(np.sum(wrong[lag] & (sides == 0))), int(np.sum(wrong[lag] & (sides == 1)))
+
+
+# the model's own training and figures
+
+def quiet_errors(relay, die, bit, code, code_below, direction="write", phase=0.0):
+    """Errors of one code with no noise or jitter: any bit inside the dead band is an error."""
+    hop = relay.hop(die, bit, code, code_below, direction)
+    keep, target = relay.sampled_bits(hop, prbs.PERIOD)
+    voltage = relay.voltage(hop, hop["instants"][keep], phase)
+    sides = keep % 2
+    trips = np.array([relay.trip(die, bit, side) for side in sides])
+    return checker_errors(decide(voltage, trips, relay.parameters.sensitivity), sides, hop["sent"])
+
+
+def passing_codes(relay, die, bit, code_below, direction="write", phase=0.0):
+    return np.array([sum(quiet_errors(relay, die, bit, code, code_below, direction, phase)) == 0
+                     for code in range(CODES)])
+
+
+def trim_samplers(relay):
+    """Each sampler's trim: the code whose trip point lies nearest zero."""
+    for die in range(1, DIES + 1):
+        for bit in range(BITS):
+            for side in (0, 1):
+                trips = [abs(trip_point(relay.parameters.offset, relay.parameters.trim_lsb, code)
+                             + relay.offsets[die, bit, side]) for code in range(64)]
+                relay.set_trim(die, bit, side, int(np.argmin(trips)))
+
+
+def deskew(relay, direction="write"):
+    """Each die in turn, from the launcher up: every bit's code at the centre of its widest span.
+
+    Returns {die: [code per bit]}, with None for a bit that no code passes.
+    """
+    codes = {}
+    order = range(1, DIES + 1) if direction == "write" else range(DIES, 0, -1)
+    for die in order:
+        below = die - 1 if direction == "write" else die + 1
+        codes[die] = []
+        for bit in range(BITS):
+            code_below = codes.get(below, [CODES // 2] * BITS)[bit]
+            span = widest_span(passing_codes(relay, die, bit, CODES // 2 if code_below is None
+                                             else code_below, direction))
+            codes[die].append(None if span is None else (span[0] + span[1]) // 2)
+    return codes
+
+
+def eye(relay, die, bit, code, code_below, direction="write", phases=(0,), step=1e-12):
+    """Worst margin past the dead band over sampling offsets about die's own instants.
+
+    Returns the offsets and, for each aggressor phase, the even and the odd sampler's margin at
+    each offset (V).
+    """
+    p = relay.parameters
+    hop = relay.hop(die, bit, code, code_below, direction)
+    keep, target = relay.sampled_bits(hop, prbs.PERIOD)
+    offsets = np.arange(-0.75 * p.ui, 0.75 * p.ui + step / 2, step)
+    times = hop["instants"][keep][:, None] + offsets[None, :]
+    signal = relay.voltage(hop, times, aggressor=False)
+    polarity = 2.0 * hop["sent"][target] - 1.0
+    found = {}
+    for phase in phases:
+        voltage = signal + relay.voltage(hop, times, phase, signal=False)
+        found[phase] = []
+        for side in (0, 1):
+            mine = keep % 2 == side
+            margins = polarity[mine, None] * (voltage[mine] - relay.trip(die, bit, side))
+            found[phase].append((margins - p.sensitivity).min(axis=0))
+    return offsets, found
+
+
+def hop_margins(relay, die, bit, code, code_below, direction="write", phases=range(PHASES)):
+    """Eye width at BER 1e-12 of the even and the odd sampler of one hop, at each phase."""
+    p = relay.parameters
+    offsets, found = eye(relay, die, bit, code, code_below, direction, phases)
+    return {phase: [ber_width(offsets, side, p.noise, p.jitter)[0] for side in margins]
+            for phase, margins in found.items()}
+
+
+def second_hop_window(relay, codes, phase):
+    """Die 2's error-free span of codes as time, the line's delay from first to last, per bit."""
+    spans = {}
+    for bit in range(BITS):
+        span = widest_span(passing_codes(relay, 2, bit, codes[1][bit], phase=phase))
+        if span is None:
+            spans[bit] = 0.0
+            continue
+        first, last = span
+        spans[bit] = float(relay.line("even_rise", 2, bit, last)
+                           - relay.line("even_rise", 2, bit, first))
+    return spans
+
+
+def figures(relay):
+    """window_ui, margin_ui, strobe duty at die 8, each at the worst of eight aggressor phases."""
+    p = relay.parameters
+    trim_samplers(relay)
+    codes = deskew(relay)
+    missing = [(die, bit) for die, row in codes.items() for bit, code in enumerate(row)
+               if code is None]
+    if missing:
+        raise ValueError(f"no code passes at die and bit {missing}")
+
+    windows = {phase: worst(second_hop_window(relay, codes, phase)) for phase in range(PHASES)}
+    window_phase, (window_bit, window) = min(windows.items(), key=lambda item: item[1][1])
+
+    margins = {}
+    for die in range(1, DIES + 1):
+        for bit in range(BITS):
+            below = codes[die - 1][bit] if die > 1 else 0
+            widths = hop_margins(relay, die, bit, codes[die][bit], below)
+            for phase, sides in widths.items():
+                for side in (0, 1):
+                    margins[(die, bit, side, phase)] = sides[side]
+    where, margin = worst(margins)
+    return {"window_ui": window / p.ui, "window_bit": window_bit, "window_phase": window_phase,
+            "margin_ui": margin / p.ui, "margin_die": where[0], "margin_bit": where[1],
+            "margin_side": "eo"[where[2]], "margin_phase": where[3],
+            "strobe_duty_die8_pct": 100 * relay.strobe_duty(DIES),
+            "noise_mv": 1e3 * p.noise, "jitter_ps": 1e12 * p.jitter, "codes": codes}
