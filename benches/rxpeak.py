@@ -73,8 +73,12 @@ def receiver(name, die, corner, stop, start, clocked):
     return text
 
 
-def build(corner, cells, ports, tap, signal=True, aggressor=True, phase=0):
-    """A deck with the signal transmitters, the aggressors, or both at one phase."""
+def build(corner, cells, ports, tap, signal=True, aggressor=True, phase=0, probes=False):
+    """A deck with the signal transmitters, the aggressors, or both at one phase.
+
+    With probes, the sampler pins and every driving transmitter's clock and bridge inputs are
+    saved too, for the relay model's pulse responses.
+    """
     setup = lane.LaneSetup(bits=SETTLE_BITS + 127 + 8)
     start = setup.ramp + 300e-12
     stop = start + setup.bits * corner.ui + 300e-12
@@ -102,7 +106,11 @@ def build(corner, cells, ports, tap, signal=True, aggressor=True, phase=0):
     saves = [f"v(c_{rx}_p) v(c_{rx}_n)" for rx in sent]
     if signal:
         saves += [clock for clock, _ in sent.values()]
-    text += ".save " + " ".join(saves) + "\n"
+    if probes:
+        saves += [f"v(inp_{rx}) v(inn_{rx})" for _, _, rx, _, _, _ in HOPS]
+        driving = [hop[0] for hop in HOPS if signal] + [hop[4] for hop in HOPS if aggressor]
+        saves += [f"v(clk_{name}) v(up_{name}) v(dn_{name})" for name in driving]
+    text += ".save " + " ".join(dict.fromkeys(" ".join(saves).split())) + "\n"
     text += f".tran 1p {stop * 1e12:.1f}p 0 4p\n.end\n"
     return text, sent, stop
 

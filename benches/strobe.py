@@ -174,13 +174,14 @@ def analyse(raw, corner, segments, first):
     """Toggles, duty transfer, latency and second lobes of both hops in one run."""
     time, vdd, ui = raw["time"], corner.vdd, corner.ui
     found = {"extra": 0, "missing": 0, "gain": {}, "added": {}, "latency": [], "skew": [],
-             "second": []}
+             "second": [], "to_clock": []}
 
     # hop 1 starts at the controller's up pulses, hop 2 at die 1's comparator pulses
     clock = np.sort(np.concatenate([measure.edges(time, raw["v(clk_qs0t0)"], vdd / 2, rising)
                                     for rising in (True, False)]))
     inputs = measure.edges(time, raw["v(up_qs0t0)"], vdd / 2, True)
     origin = strobe.latency(clock, inputs, ui)
+    found["origin"] = origin
     counted = (segments[1][0], segments[-1][1])
     complete = True              # every pulse reached this hop's input
     for die in DIES:
@@ -206,6 +207,7 @@ def analyse(raw, corner, segments, first):
         found["extra"] += extra
         found["missing"] += missing
         found["latency"].append(delay)
+        found["to_clock"].append(to_clock)
         complete = complete and missing == 0
         if complete:
             # duty: the spacing after each pulse that opens a high phase, against its inputs'

@@ -73,7 +73,7 @@ class Parameters:
     sources: dict = field(default_factory=dict)
 
     def save(self, path):
-        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+        Path(path).write_text(json.dumps(asdict(self), indent=1, default=_plain) + "\n")
 
     @classmethod
     def load(cls, path):
@@ -108,6 +108,14 @@ class Parameters:
                 raise ValueError(f"{name} must be positive")
         if self.noise < 0 or self.offset_sigma < 0 or self.line_sigma < 0:
             raise ValueError("noise and mismatch must not be negative")
+
+
+def _plain(value):
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if isinstance(value, np.generic):
+        return value.item()
+    raise TypeError(f"{type(value).__name__} does not go into a parameters file")
 
 
 # signal
@@ -424,26 +432,37 @@ class Relay:
             raise ValueError("the run is too short for the bits asked")
         return keep, target[keep]
 
+    def decisions(self, die, bit, code, code_below, direction="write", phase=0.0, noisy=True,
+                  count=prbs.PERIOD):
+        """Die's decisions of one bit in time order (+1, -1, or 0 inside the dead band), their
+        sides (0 even, 1 odd) and the stream sent."""
+        p = self.parameters
+        hop = self.hop(die, bit, code, code_below, direction, count=count)
+        keep, _ = self.sampled_bits(hop, count)
+        times = hop["instants"][keep]
+        rng = self.noise_draws
+        if noisy:
+            times = times + rng.normal(0.0, p.jitter, len(times))
+        voltage = self.voltage(hop, times, phase)
+        if noisy:
+            voltage = voltage + rng.normal(0.0, p.noise, len(times))
+        if self._upstream_closed(die, direction):
+            # nothing but the die's own noise, or garbage relayed from a closed die below
+            voltage = rng.normal(0.0, 10 * p.sensitivity, len(times)) if noisy else 0 * voltage
+        sides = keep % 2
+        trips = np.array([self.trip(die, bit, side) for side in sides])
+        return decide(voltage, trips, p.sensitivity), sides, hop["sent"]
+
     def bit_errors(self, die, bit, code, code_below, count=prbs.PERIOD, direction="write"):
-        """Errors of die's even and odd samplers over count PRBS7 bits, as the logic's checker
-        counts them: the decisions in time order, at the lag of fewest errors."""
+        """Errors of die's even and odd samplers over count PRBS7 bits, with noise and jitter,
+        as the logic's checker counts them: the decisions in time order, at the lag of fewest
+        errors."""
         self._check_die(die)
         if not 0 <= bit < BITS:
             raise ValueError(f"bit {bit} outside 0 to {BITS - 1}")
         if not self.strobe_running(die):
             return (count + 1) // 2, count // 2
-        hop = self.hop(die, bit, code, code_below, direction, count=count)
-        keep, _ = self.sampled_bits(hop, count)
-        instants = hop["instants"][keep]
-        rng = self.noise_draws
-        times = instants + rng.normal(0.0, self.parameters.jitter, len(instants))
-        voltage = self.voltage(hop, times) + rng.normal(0.0, self.parameters.noise, len(times))
-        if self._upstream_closed(die, direction):
-            voltage = rng.normal(0.0, 10 * self.parameters.sensitivity, len(times))
-        sides = keep % 2
-        trips = np.array([self.trip(die, bit, side) for side in sides])
-        decided = decide(voltage, trips, self.parameters.sensitivity)
-        return checker_errors(decided, sides, hop["sent"])
+        return checker_errors(*self.decisions(die, bit, code, code_below, direction, count=count))
 
     def _upstream_closed(self, die, direction):
         if direction == "write":
@@ -524,12 +543,8 @@ def checker_errors(decided, sides, sent):
 
 def quiet_errors(relay, die, bit, code, code_below, direction="write", phase=0.0):
     """Errors of one code with no noise or jitter: any bit inside the dead band is an error."""
-    hop = relay.hop(die, bit, code, code_below, direction)
-    keep, target = relay.sampled_bits(hop, prbs.PERIOD)
-    voltage = relay.voltage(hop, hop["instants"][keep], phase)
-    sides = keep % 2
-    trips = np.array([relay.trip(die, bit, side) for side in sides])
-    return checker_errors(decide(voltage, trips, relay.parameters.sensitivity), sides, hop["sent"])
+    return checker_errors(*relay.decisions(die, bit, code, code_below, direction, phase,
+                                           noisy=False))
 
 
 def passing_codes(relay, die, bit, code_below, direction="write", phase=0.0):
@@ -563,6 +578,19 @@ def deskew(relay, direction="write"):
                                              else code_below, direction))
             codes[die].append(None if span is None else (span[0] + span[1]) // 2)
     return codes
+
+
+def code_errors(relay, codes, direction="write"):
+    """Errors of every die and bit at the given codes, {(die, bit): even plus odd errors}."""
+    found = {}
+    for die in range(1, DIES + 1):
+        below = die - 1 if direction == "write" else die + 1
+        for bit in range(BITS):
+            code_below = codes[below][bit] if below in codes else CODES // 2
+            code = codes[die][bit]
+            found[(die, bit)] = (prbs.PERIOD if code is None else
+                                 sum(quiet_errors(relay, die, bit, code, code_below, direction)))
+    return found
 
 
 def eye(relay, die, bit, code, code_below, direction="write", phases=(0,), step=1e-12):

@@ -1,0 +1,94 @@
+"""Eight-die relay model at one corner: its block benches, the model's figures, the logic's training."""
+import argparse
+import resource
+import sys
+import time as clock
+
+from sarcoilrelay import deck, relay
+from sarcoilrelay.relay_benches import measure_parameters
+from sarcoilrelay.spice import bench_main, cpu_seconds
+
+COLD, HOT = 0.0, 95.0
+
+
+def own_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def hot_errors(parameters, direction):
+    """Errors over every die and bit with codes trained at COLD, run at COLD and at HOT."""
+    model = relay.Relay(parameters)
+    relay.trim_samplers(model)
+    model.set_temperature(COLD)
+    codes = relay.deskew(model, direction)
+    found = []
+    for celsius in (COLD, HOT):
+        model.set_temperature(celsius)
+        found.append(sum(relay.code_errors(model, codes, direction).values()))
+    return found
+
+
+def training(path, folder):
+    """training_us from the logic on the model, or None with the reason on stderr."""
+    try:
+        from sarcoilrelay.logic import train
+    except ImportError as error:
+        print(f"model: no training_us, the logic is not there ({error})", file=sys.stderr)
+        return None
+    result = train(str(path), str(folder))
+    return float(result["training_us"])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corner", nargs="?", default="tt_0p70v_25c")
+    parser.add_argument("--save", help="also write the parameters here")
+    args = parser.parse_args()
+    started = clock.time()
+    corner = deck.Corner(args.corner)
+    folder = corner.folder / "model"
+    command = f"PYTHONPATH=. build/venv/bin/python benches/model.py {corner.name}"
+    if args.save:
+        command += f" --save {args.save}"
+    parameters = measure_parameters(corner, folder, f"{command} (block benches at the corner)")
+    blocks_cpu = cpu_seconds()
+    path = folder / "relay.json"
+    parameters.save(path)
+    if args.save:
+        parameters.save(args.save)
+
+    found = relay.figures(relay.Relay(parameters))
+    print(f"corner = {corner.name}")
+    print(f"tau_tap = {parameters.sources['tau_tap']}")
+    print(f"window_ui = {found['window_ui']:.3f}")
+    print(f"window_bit = {found['window_bit']}")
+    print(f"window_phase = {found['window_phase']}")
+    print(f"margin_ui = {found['margin_ui']:.3f}")
+    print(f"margin_die = {found['margin_die']}")
+    print(f"margin_bit = {found['margin_bit']}")
+    print(f"margin_phase = {found['margin_phase']}")
+    print(f"strobe_duty_die8_pct = {found['strobe_duty_die8_pct']:.2f}")
+    print(f"noise_mv = {found['noise_mv']:.3f}")
+    print(f"jitter_ps = {found['jitter_ps']:.2f}")
+    print(f"sensitivity_mv = {parameters.sensitivity * 1e3:.2f}")
+    print(f"decision_ps = {parameters.decision * 1e12:.2f}")
+    print(f"first_lobe_mv = {max(parameters.relay_hop) * 1e3:.1f}")
+    print(f"aggressor_mv = {max(map(abs, parameters.aggressor)) * 1e3:.1f}")
+    for die in (1, 2):
+        print(f"code{die} = {found['codes'][die][0]}")
+    for direction in ("write", "read"):
+        cold, hot = hot_errors(parameters, direction)
+        print(f"cold_{direction}_errors = {cold}")
+        print(f"hot_{direction}_errors = {hot}")
+
+    training_us = training(path, folder / "logic")
+    if training_us is not None:
+        print(f"training_us = {training_us:.2f}")
+    print(f"blocks_cpu_s = {blocks_cpu:.1f}")
+    print(f"cpu_s = {cpu_seconds() + own_cpu_seconds():.1f}")
+    print(f"wall_s = {clock.time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    bench_main("model", main)

@@ -1,0 +1,228 @@
+"""Block benches that give the relay model its parameters at one corner."""
+import functools
+import importlib.util
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import delayline, kitcells, lane, sampler, spice, txcoil
+from .relay import CODES, Parameters
+from .spice import ROOT, SimulationError, require_end
+from .spice import run_stalled_again as run
+
+RESPONSE_STEP = 2e-12
+RESPONSE_SPAN = 1.0e-9          # a pulse's ring is below a millivolt after eight UI
+LINE_CODES = [0, 9, 18, 27, 36, 45, 54, 63]
+TRIM_CODES = [0, 31, 63]
+NOISE_BAND = ".noise v(inp,inn) vemf_p dec 20 10meg 100g"
+STROBE_RUN = 0                  # the strobe bench's first run: comparator seeds 1 and 2
+KIT_EXTRA = ["DFFHQNx1_ASAP7_75t_L"]
+NEIGHBOUR_FLOOR = 1e-3          # neighbour couplings below this share of the signal are left out
+CHANNEL = ROOT / "spice/channel/lane_ch.sp"
+
+
+@functools.lru_cache
+def bench(name):
+    """A bench script's module, for its deck builders and readers."""
+    folder = str(ROOT / "benches")
+    if folder not in sys.path:
+        sys.path.insert(0, folder)
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# pulse responses
+
+def pulse_response(time, voltage, launches, bits, step=RESPONSE_STEP, span=RESPONSE_SPAN):
+    """Least-squares pulse response p and offset c with v(t) = sum_j s_j p(t - L_j) + c.
+
+    p is linear between grid points `step` apart over `span` from the launch, s_j is +1 for a one
+    and -1 for a zero. Samples are taken every `step` from one span after the first launch to
+    the last launch, so that each has every launch that reaches it. Returns (p, c, rms residual).
+    """
+    time, voltage = np.asarray(time, dtype=float), np.asarray(voltage, dtype=float)
+    launches = np.asarray(launches, dtype=float)
+    signs = 2.0 * np.asarray(bits, dtype=float) - 1.0
+    if len(launches) != len(signs) or len(launches) < 16:
+        raise ValueError(f"{len(launches)} launches and {len(signs)} bits: need 16 or more of each")
+    if np.any(np.diff(launches) <= 0):
+        raise ValueError("launches must increase")
+    samples = np.arange(launches[0] + span, launches[-1], step)
+    if len(samples) < 4 * span / step or samples[-1] > time[-1] or samples[0] < time[0]:
+        raise ValueError("the waveform does not cover enough launches for the response")
+    columns = int(round(span / step)) + 1
+    matrix = np.zeros((len(samples), columns + 1))
+    matrix[:, -1] = 1.0
+    rows = np.arange(len(samples))
+    for launch, sign in zip(launches, signs):
+        position = (samples - launch) / step
+        index = np.floor(position).astype(int)
+        fraction = position - index
+        inside = (index >= 0) & (index < columns - 1)
+        np.add.at(matrix, (rows[inside], index[inside]), sign * (1 - fraction[inside]))
+        np.add.at(matrix, (rows[inside], index[inside] + 1), sign * fraction[inside])
+    target = np.interp(samples, time, voltage)
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    residual = target - matrix @ solution
+    return solution[:-1], float(solution[-1]), float(np.sqrt(np.mean(residual ** 2)))
+
+
+def launched(raw, name, corner):
+    """Bridge launches of one transmitter: start of each up or dn pulse, its bit, and the launch
+    delays from the rising and falling clock edges at tx_pulse."""
+    time, vdd = raw["time"], corner.vdd
+    edges, rising = txcoil.clock_edges(time, raw[f"v(clk_{name})"], vdd)
+    edges, rising = edges[2:-3], rising[2:-3]
+    found = txcoil.pulses(time, raw[f"v(up_{name})"], raw[f"v(dn_{name})"], edges, vdd, corner.ui)
+    starts = np.array([start for _, start, _ in found])
+    bits = np.array([int(up) for up, _, _ in found])
+    delays = starts - edges
+    return starts, bits, float(np.median(delays[rising])), float(np.median(delays[~rising]))
+
+
+def hop_run(corner, cells, ports, folder, tap, part):
+    """The rxpeak deck with its signal or its aggressor transmitters alone, probes saved."""
+    quiet = {"signal": "aggressor", "aggressor": "signal"}[part]
+    return bench("rxpeak").simulate(corner, cells, ports, folder, tap, part, probes=True,
+                                    **{quiet: False})[0]
+
+
+def hop_responses(runs, corner):
+    """Pulse responses at the sampler pins of both hops of the rxpeak deck, and the aggressors'."""
+    found = {}
+    for tx, _, rx, _, other, _ in bench("rxpeak").HOPS:
+        for part, name in (("signal", tx), ("aggressor", other)):
+            raw = runs[part]
+            starts, bits, rise, fall = launched(raw, name, corner)
+            vdiff = raw[f"v(inp_{rx})"] - raw[f"v(inn_{rx})"]
+            response, _, residual = pulse_response(raw["time"], vdiff, starts, bits)
+            found[(part, rx)] = {"response": response, "residual": residual, "launch": (rise, fall)}
+    return found
+
+
+def neighbour_shares(channel, receiver, transmitter):
+    """Coupling of every neighbour lane's transmitter into the receiver, over the signal's."""
+    couplings = {}
+    for line in Path(channel).read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].upper().startswith("K"):
+            couplings[frozenset(word.lower() for word in words[1:3])] = float(words[3])
+    signal = couplings.get(frozenset((f"l{transmitter}", f"l{receiver}")))
+    if not signal:
+        raise SimulationError(f"{channel}: no coupling from {transmitter} to {receiver}")
+    shares = []
+    for pair, k in sorted(couplings.items(), key=lambda item: sorted(item[0])):
+        if f"l{receiver}" in pair:
+            other = next(iter(pair - {f"l{receiver}"}))
+            if re.fullmatch(r"lnb\d_\d", other) and abs(k / signal) >= NEIGHBOUR_FLOOR:
+                shares.append(k / signal)
+    return shares
+
+
+# sampler
+
+def sampler_figures(corner, cells, folder):
+    """Decision instant, trip point at trim code 0, trim step, sensitivity and pin noise."""
+    bench_sampler = bench("sampler")
+    instant = sampler.decision_instant(corner, cells, folder)
+    gain = bench_sampler.source_gain(corner, cells, folder)
+    trips = bench_sampler.measure_trim(corner, cells, gain, folder, TRIM_CODES)
+    decisions = bench_sampler.measure_decisions(corner, cells, gain, trips[0] * 1e-3, folder)
+    if decisions["sensitivity_mv"] is None:
+        raise SimulationError("the sampler missed a decision at its largest test amplitude")
+    lsb = (trips[63] - trips[31]) / 63 * 1e-3
+    text = bench_sampler.frontend_deck(corner, cells, True, NOISE_BAND)
+    text = re.sub(r"(?m)^\.save .*\n", "", text)
+    raw = spice.run(text, folder, "noise")
+    noise = pin_noise(raw["frequency"].real, raw["onoise_spectrum"].real)
+    return {"decision": instant.center, "offset": trips[0] * 1e-3 + 0.5 * lsb, "trim_lsb": lsb,
+            "sensitivity": decisions["sensitivity_mv"] * 1e-3, "noise": noise}
+
+
+def pin_noise(frequency, spectrum):
+    """rms voltage of a noise density (V/sqrt(Hz)) over its band."""
+    frequency, spectrum = np.asarray(frequency, dtype=float), np.asarray(spectrum, dtype=float)
+    if len(frequency) < 8 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(spectrum)):
+        raise SimulationError("noise spectrum missing or garbled")
+    return float(np.sqrt(np.trapezoid(spectrum ** 2, frequency)))
+
+
+# line and strobe
+
+def line_tables(corner, cells, folder):
+    """Every delay of dly_line and clk_split over the 64 codes, linear between the codes run."""
+    table = delayline.line_table(corner, cells, folder, LINE_CODES)
+    measured = sorted(table)
+    filled = {}
+    for name in ("even_rise", "even_fall", "odd_rise", "line_rise", "line_fall"):
+        values = [getattr(table[code], name) for code in measured]
+        filled[name] = [float(value) for value in np.interp(range(CODES), measured, values)]
+    return filled
+
+
+def strobe_hop(corner, cells, ports, folder, tap):
+    """Fire, hop latency, toggle delays and duty transfer from one run of the strobe bench."""
+    strobe = bench("strobe")
+    seeds = [strobe.SEEDS[2 * STROBE_RUN], strobe.SEEDS[2 * STROBE_RUN + 1]]
+    text, stop, segments, first = strobe.build(corner, cells, ports, STROBE_RUN, seeds, tap)
+    raw = run(text, folder, "strobe")
+    require_end(raw, stop, "strobe hop")
+    found = strobe.analyse(raw, corner, segments, first)
+    if len(found["latency"]) < 2 or not found["gain"]:
+        raise SimulationError("the strobe did not reach die 2 on every pulse")
+    hop = 2 if 2 in found["gain"] else 1
+    skew = float(np.mean(found["skew"]))
+    to_clock = float(np.mean(found["to_clock"]))
+    return {"fire": found["origin"] + found["latency"][0], "relay": found["latency"][1],
+            "toggle_rise": to_clock - skew / 2, "toggle_fall": to_clock + skew / 2,
+            "duty_gain": float(found["gain"][hop]), "duty_added": float(found["added"][hop])}
+
+
+# all of them
+
+def measure_parameters(corner, folder, generated_by, workers=2):
+    """Every block figure of the relay model at this corner, simulated now, `workers` at once."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = corner.cells(folder)
+    sampler_cells = cells
+    if corner.netlist is None:
+        kit = folder / "kit_extra.sp"
+        kit.write_text(kitcells.netlist(KIT_EXTRA))
+        sampler_cells += f".include {kit}\n"
+    ports = lane.channel_ports(CHANNEL)
+
+    with ThreadPoolExecutor(workers) as pool:
+        taps = pool.submit(txcoil.tap_widths, corner, cells, folder / "taps")
+        samplers = pool.submit(sampler_figures, corner, sampler_cells, folder / "sampler")
+        tap, widths = taps.result()
+        runs = {part: pool.submit(hop_run, corner, cells, ports, folder / "hops", tap, part)
+                for part in ("signal", "aggressor")}
+        lines = pool.submit(line_tables, corner, cells, folder / "line")
+        strobe = pool.submit(strobe_hop, corner, cells, ports, folder / "strobe", tap)
+        responses = hop_responses({part: job.result() for part, job in runs.items()}, corner)
+        samplers, lines, strobe = samplers.result(), lines.result(), strobe.result()
+
+    hops = bench("rxpeak").HOPS
+    first_rx, (relay_tx, relay_rx) = hops[0][2], (hops[1][0], hops[1][2])
+    signal = [responses[("signal", hop[2])] for hop in hops]
+    parameters = Parameters(
+        corner=corner.name, ui=corner.ui, temperature=corner.temp, generated_by=generated_by,
+        response_step=RESPONSE_STEP,
+        first_hop=[float(v) for v in responses[("signal", first_rx)]["response"]],
+        relay_hop=[float(v) for v in responses[("signal", relay_rx)]["response"]],
+        aggressor=[float(v) for v in responses[("aggressor", relay_rx)]["response"]],
+        neighbours=neighbour_shares(CHANNEL, relay_rx, relay_tx),
+        launch_rise=float(np.mean([item["launch"][0] for item in signal])),
+        launch_fall=float(np.mean([item["launch"][1] for item in signal])),
+        line_codes=LINE_CODES, **samplers, **lines, **strobe,
+        sources={"tau_tap": tap, "tau": widths[tap],
+                 "fit_residual": {f"{part} {rx}": item["residual"]
+                                  for (part, rx), item in responses.items()}})
+    parameters.check()
+    return parameters

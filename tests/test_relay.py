@@ -1,0 +1,259 @@
+import json
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from sarcoilrelay import prbs, relay
+from sarcoilrelay.relay import Parameters, Relay
+from sarcoilrelay.relay_benches import neighbour_shares, pin_noise, pulse_response
+
+UI = 125e-12
+STEP = 1e-12
+Q = 7.0345               # one-sided Gaussian tail of 1e-12
+
+
+def triangle(height=0.1, centre=60e-12, half=50e-12, span=400e-12):
+    time = np.arange(0, span, STEP)
+    return list(height * np.clip(1 - np.abs(time - centre) / half, 0, None))
+
+
+def known(**changes):
+    """A relay with no ISI, crosstalk, mismatch or noise: triangle pulses 100 ps at the base."""
+    codes = np.arange(relay.CODES)
+    line = list(400e-12 + 3e-12 * codes)
+    parameters = Parameters(
+        corner="test", ui=UI, temperature=25.0, generated_by="tests/test_relay.py",
+        response_step=STEP, first_hop=triangle(), relay_hop=triangle(), aggressor=[0.0] * 16,
+        neighbours=[], launch_rise=20e-12, launch_fall=20e-12,
+        decision=5e-12, sensitivity=0.010, offset=0.0, trim_lsb=0.004, noise=0.0,
+        line_codes=[int(code) for code in codes], even_rise=line, even_fall=line, odd_rise=line, line_rise=line,
+        line_fall=line, fire=30e-12, relay=100e-12, toggle_rise=35e-12, toggle_fall=35e-12,
+        duty_gain=1.0, duty_added=0.0, offset_sigma=0.0, line_sigma=0.0, jitter=1e-12)
+    return replace(parameters, **changes)
+
+
+def trimmed(parameters):
+    model = Relay(parameters)
+    relay.trim_samplers(model)
+    return model
+
+
+# equations
+
+def test_received_sums_signed_responses():
+    response = [0.0, 1.0, 0.5, 0.0]
+    v = relay.received([1e-12, 2e-12, 3e-12], [0.0, 1e-12], [1, 0], response, 1e-12)
+    assert np.allclose(v, [1.0, 0.5 - 1.0, -0.5])
+
+
+def test_trim_steps_put_the_zeros_half_a_step_off():
+    assert relay.trim_steps(0) == -0.5
+    assert relay.trim_steps(32) == 0.5
+    assert relay.trim_steps(63) == 31.5
+    assert relay.trim_steps(31) == -31.5
+    with pytest.raises(ValueError):
+        relay.trim_steps(64)
+
+
+def test_duty_offsets_follow_gain_and_added():
+    assert np.allclose(relay.duty_offsets(0.5, 1e-12, 3), [0, 1e-12, 1.5e-12, 1.75e-12])
+
+
+def test_triangle_gives_its_eye():
+    # |v| > 10 mV over 2 x 50 ps x 0.9 = 90 ps; the BER edges move in by Q sigma, sigma 1 ps
+    model = trimmed(known(trim_lsb=1e-6))
+    offsets, found = relay.eye(model, 2, 0, 32, 32, phases=(0,))
+    for margins in found[0]:
+        width, left, right, _ = relay.ber_width(offsets, margins, 0.0, 1e-12)
+        assert right - left == pytest.approx(90e-12, abs=0.2e-12)
+        assert width == pytest.approx(90e-12 - 2 * Q * 1e-12, abs=0.2e-12)
+
+
+def test_margin_from_a_gaussian_tail():
+    # margin rises and falls at 2 mV/ps; 1 mV rms over that slope is 0.5 ps, with 1 ps jitter
+    offsets = np.arange(-60e-12, 60.5e-12, 0.5e-12)
+    margins = 0.002 / 1e-12 * (40e-12 - np.abs(offsets))
+    width, left, right, sigmas = relay.ber_width(offsets, margins, 0.001, 1e-12)
+    sigma = np.hypot(1e-12, 0.5e-12)
+    assert left == pytest.approx(-40e-12, abs=1e-15)
+    assert right == pytest.approx(40e-12, abs=1e-15)
+    assert sigmas[0] == pytest.approx(sigma, rel=1e-6)
+    assert width == pytest.approx(80e-12 - 2 * Q * sigma, rel=1e-3)
+
+
+def test_closed_eye_has_no_width():
+    offsets = np.arange(0, 10e-12, 1e-12)
+    assert relay.ber_width(offsets, -np.ones(10), 0.001, 1e-12)[0] == 0.0
+
+
+def test_inverted_coil_sign_is_caught():
+    inverted = [-v for v in triangle()]
+    model = trimmed(known(relay_hop=inverted))
+    # the checker never inverts: an inverted PRBS7 agrees with a shifted one on 64 bits at most
+    for code in range(0, 64, 8):
+        assert sum(relay.quiet_errors(model, 2, 0, code, 32)) >= 60
+    offsets, found = relay.eye(model, 2, 0, 32, 32)
+    assert [relay.ber_width(offsets, side, 0.0, 1e-12)[0] for side in found[0]] == [0.0, 0.0]
+
+
+def test_even_samplers_follow_the_rising_edge():
+    # a swapped edge would put the 30 ps toggle on the even samplers
+    model = Relay(known(toggle_rise=10e-12, toggle_fall=40e-12))
+    instants = model.sampling_instants(1, 0, 0, 4)
+    expected = np.array([0, UI, 2 * UI, 3 * UI]) + 30e-12 + 400e-12 + 5e-12
+    expected += np.array([10e-12, 40e-12, 10e-12, 40e-12])
+    assert np.allclose(instants, expected)
+
+
+def test_strobe_duty_has_the_sign_of_its_skew():
+    assert Relay(known(toggle_rise=30e-12, toggle_fall=35e-12)).strobe_duty(8) == pytest.approx(
+        (UI + 5e-12) / (2 * UI))
+    assert Relay(known(toggle_rise=35e-12, toggle_fall=30e-12)).strobe_duty(8) == pytest.approx(
+        (UI - 5e-12) / (2 * UI))
+    assert Relay(known(duty_added=1e-12, duty_gain=0.5)).strobe_duty(8) > 0.5
+
+
+# worst-of picking
+
+def test_worst_in_both_orders():
+    assert relay.worst({"a": 1.0, "b": 2.0}) == ("a", 1.0)
+    assert relay.worst({"a": 2.0, "b": 1.0}) == ("b", 1.0)
+    with pytest.raises(ValueError):
+        relay.worst({})
+
+
+def test_widest_span_in_both_orders():
+    assert relay.widest_span([1, 1, 0, 1, 1, 1, 0]) == (3, 5)
+    assert relay.widest_span([1, 1, 1, 0, 1, 1, 0]) == (0, 2)
+    assert relay.widest_span([0, 0]) is None
+
+
+def test_model_picks_the_worst_aggressor_phase():
+    parameters = known(aggressor=[0.05 * v for v in triangle(half=20e-12)])
+    model = trimmed(parameters)
+    widths = relay.hop_margins(model, 2, 0, 32, 32)
+    quiet = relay.hop_margins(trimmed(known()), 2, 0, 32, 32, phases=(0,))[0]
+    assert min(min(pair) for pair in widths.values()) < min(quiet)
+    assert len({round(min(pair) * 1e15) for pair in widths.values()}) > 1
+
+
+# plant
+
+def test_training_finds_error_free_codes():
+    model = trimmed(known())
+    codes = relay.deskew(model)
+    assert all(code is not None for row in codes.values() for code in row)
+    assert sum(relay.code_errors(model, codes).values()) == 0
+
+
+def test_sampler_output_follows_offset_and_trim():
+    model = Relay(known(offset=0.020))
+    assert model.sampler_output(1, 0, "e", 0) == 0
+    # trim -7.5 steps of 4 mV brings the trip point to -10 mV
+    assert model.sampler_output(1, 0, "e", 7) == 1
+    assert model.trip(1, 0, 0) == pytest.approx(0.020 - 0.030)
+
+
+def test_line_sample_toggles_once_a_ui():
+    model = Relay(known())
+    samples = [model.line_sample(1, code) for code in range(relay.CODES)]
+    changes = np.nonzero(np.diff(samples))[0]
+    assert len(changes) >= 1
+    assert np.all(np.diff(changes) == pytest.approx(UI / 3e-12, abs=1))
+
+
+def test_heat_makes_delays_longer():
+    model = Relay(known())
+    cold = model.sampling_instants(3, 0, 32, 2)
+    model.set_temperature(95)
+    assert np.all(model.sampling_instants(3, 0, 32, 2) > cold)
+    assert model.temperature_code(1) > 0
+
+
+def test_stopped_strobe_and_closed_eye():
+    model = trimmed(known())
+    model.stop_strobe(5)
+    assert model.strobe_running(4) and not model.strobe_running(5)
+    assert sum(model.bit_errors(6, 0, 32, 32)) == prbs.PERIOD
+    model.close_eye(2)
+    assert all(sum(relay.quiet_errors(model, 2, 0, code, 32)) > 0 for code in range(0, 64, 4))
+
+
+# parameters files
+
+def test_parameters_round_trip(tmp_path):
+    path = tmp_path / "relay.json"
+    known().save(path)
+    assert Parameters.load(path).even_rise == known().even_rise
+
+
+def test_missing_parameters_file_raises(tmp_path):
+    with pytest.raises(OSError):
+        Parameters.load(tmp_path / "none.json")
+
+
+def test_truncated_parameters_file_raises(tmp_path):
+    path = tmp_path / "relay.json"
+    known().save(path)
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2])
+    with pytest.raises(ValueError):
+        Relay.load(path)
+
+
+def test_parameters_without_a_figure_raise(tmp_path):
+    path = tmp_path / "relay.json"
+    data = json.loads(json.dumps(known().__dict__))
+    del data["sensitivity"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        Parameters.load(path)
+    data["sensitivity"] = 0.01
+    data["even_rise"] = data["even_rise"][:10]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        Parameters.load(path)
+
+
+def test_typical_case_loads():
+    model = Relay.load("tests/cases/relay_typical.json")
+    assert model.ui == pytest.approx(125e-12)
+    assert (model.dies, model.bits, model.codes) == (8, 8, 64)
+
+
+# block-bench readers
+
+def test_pulse_response_recovers_a_known_pulse():
+    bits = prbs.prbs7(127)
+    launches = 50e-12 + np.arange(127) * UI
+    time = np.arange(0, 127 * UI + 200e-12, 0.5e-12)
+    shape = np.array(triangle(0.08, 80e-12, 40e-12, 1e-9)) - np.array(
+        triangle(0.04, 160e-12, 40e-12, 1e-9))
+    voltage = relay.received(time, launches, bits, list(shape), STEP) + 0.003
+    response, constant, residual = pulse_response(time, voltage, launches, bits, 2e-12, 1e-9)
+    grid = np.arange(len(response)) * 2e-12
+    assert np.max(np.abs(response - np.interp(grid, np.arange(len(shape)) * STEP, shape))) < 1e-3
+    assert constant == pytest.approx(0.003, abs=1e-4)
+    assert residual < 1e-3
+    inverted, _, _ = pulse_response(time, -voltage, launches, bits, 2e-12, 1e-9)
+    assert inverted[40] == pytest.approx(-response[40])
+
+
+def test_pulse_response_needs_enough_launches():
+    with pytest.raises(ValueError):
+        pulse_response(np.arange(10) * 1e-12, np.zeros(10), [0.0, 1e-12], [1, 0])
+
+
+def test_pin_noise_of_a_flat_density():
+    frequency = np.linspace(0, 1e9, 101)
+    assert pin_noise(frequency, np.full(101, 1e-9)) == pytest.approx(np.sqrt(1e9) * 1e-9)
+    with pytest.raises(Exception):
+        pin_noise(frequency[:3], np.ones(3))
+
+
+def test_neighbour_shares_from_the_channel(tmp_path):
+    channel = tmp_path / "ch.sp"
+    channel.write_text("K1 Ldq1bt Ldq2br 0.2\nK2 Lnb1_2 Ldq2br -0.004\nK3 Lnb1_4 Ldq2br 0.0001\n"
+                       "K4 Ldq2br Ldq4bt 0.05\n")
+    assert neighbour_shares(channel, "dq2br", "dq1bt") == pytest.approx([-0.02])
