@@ -15,7 +15,6 @@ CODES = 64
 PHASES = 8
 BER = 1e-12
 SETTLE_BITS = 12            # bits sent ahead of the counted ones, so that every ISI tail is there
-LATCH_HOLD = 30e-12         # an SR latch needs this long before its launching edge
 LOGIC_CLOCK = 2e-9          # 500 MHz, 16 bits a cycle
 CODE_CYCLES = 8             # logic cycles to change a code and let the checker lock again
 AGGRESSOR_SHIFT = 6         # the aggressor sends the stream three hops (two bits each) later
@@ -138,8 +137,9 @@ def received(times, launches, bits, response, step):
     Only the launches within the response's span before each time are summed.
     """
     times = np.asarray(times, dtype=float)
-    launches = np.asarray(launches, dtype=float)
-    signs = 2.0 * np.asarray(bits, dtype=float)[:len(launches)] - 1.0
+    count = min(len(launches), len(bits))
+    launches = np.asarray(launches, dtype=float)[:count]
+    signs = 2.0 * np.asarray(bits, dtype=float)[:count] - 1.0
     span = len(response) * step
     spacing = np.min(np.diff(launches)) if len(launches) > 1 else span
     reach = int(np.ceil(span / spacing)) + 2
@@ -562,7 +562,7 @@ def trim_samplers(relay):
                 relay.set_trim(die, bit, side, int(np.argmin(trips)))
 
 
-def deskew(relay, direction="write"):
+def deskew(relay, direction="write", bits=range(BITS)):
     """Each die in turn, from the launcher up: every bit's code at the centre of its widest span.
 
     Returns {die: [code per bit]}, with None for a bit that no code passes.
@@ -571,13 +571,55 @@ def deskew(relay, direction="write"):
     order = range(1, DIES + 1) if direction == "write" else range(DIES, 0, -1)
     for die in order:
         below = die - 1 if direction == "write" else die + 1
-        codes[die] = []
-        for bit in range(BITS):
+        codes[die] = [None] * BITS
+        for bit in bits:
             code_below = codes.get(below, [CODES // 2] * BITS)[bit]
             span = widest_span(passing_codes(relay, die, bit, CODES // 2 if code_below is None
                                              else code_below, direction))
-            codes[die].append(None if span is None else (span[0] + span[1]) // 2)
+            codes[die][bit] = None if span is None else (span[0] + span[1]) // 2
     return codes
+
+
+def chain_errors(relay, codes, bit, count=prbs.PERIOD, noisy=False, phase=0.0):
+    """PRBS7 from the controller relayed bit by bit through all eight dies, each retiming on its
+    own clock: errors of each die's decisions against the stream the controller sent.
+
+    Each die decides the hop below it at its own sampling instants and launches decision k on
+    its clk_e edge k+1, one UI later, so errors made below reach the dies above.
+    """
+    p = relay.parameters
+    total = count + DIES * (SETTLE_BITS + 8) + 8
+    sent = prbs.prbs7(total)
+    bits, launches, response = sent, relay.source_instants(total), p.first_hop
+    rng = relay.noise_draws
+    errors = {}
+    for die in range(1, DIES + 1):
+        code = codes[die][bit]
+        instants = relay.sampling_instants(die, bit, code, total)
+        times = instants + (rng.normal(0.0, p.jitter, total) if noisy else 0.0)
+        voltage = received(times, launches, bits, response, p.response_step)
+        for lane, share in enumerate(p.neighbours, start=1):
+            voltage += received(times, launches, np.roll(bits, NEIGHBOUR_SPACING * lane),
+                                np.asarray(response) * share, p.response_step)
+        if die + 2 <= DIES:
+            aggressor = relay.launch_instants(die + 2, bit, codes[die + 2][bit], total)
+            voltage += received(times, aggressor + phase * p.ui / PHASES,
+                                np.roll(bits, AGGRESSOR_SHIFT), p.aggressor, p.response_step)
+        if noisy:
+            voltage += rng.normal(0.0, p.noise, total)
+        if die in relay.closed or any(closed < die for closed in relay.closed):
+            voltage = rng.normal(0.0, 10 * p.sensitivity, total) if noisy else 0 * voltage
+        sides = np.arange(total) % 2
+        trips = np.array([relay.trip(die, bit, side) for side in (0, 1)])[sides]
+        decided = decide(voltage, trips, p.sensitivity)
+        start = SETTLE_BITS * die + 8
+        errors[die] = sum(checker_errors(decided[start:start + count], sides[start:start + count],
+                                         sent))
+        # a decision inside the dead band still leaves as some bit: the side its input leans to
+        bits = (voltage > trips).astype(int)[:-1]
+        launches = relay.launch_instants(die, bit, code, total)[1:]
+        response = p.relay_hop
+    return errors
 
 
 def code_errors(relay, codes, direction="write"):

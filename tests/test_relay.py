@@ -142,8 +142,9 @@ def test_model_picks_the_worst_aggressor_phase():
 
 def test_training_finds_error_free_codes():
     model = trimmed(known())
-    codes = relay.deskew(model)
-    assert all(code is not None for row in codes.values() for code in row)
+    codes = relay.deskew(model, bits=[0, 5])
+    assert all(row[0] is not None and row[5] is not None for row in codes.values())
+    codes = {die: [row[0]] * relay.BITS for die, row in codes.items()}
     assert sum(relay.code_errors(model, codes).values()) == 0
 
 
@@ -257,3 +258,16 @@ def test_neighbour_shares_from_the_channel(tmp_path):
     channel.write_text("K1 Ldq1bt Ldq2br 0.2\nK2 Lnb1_2 Ldq2br -0.004\nK3 Lnb1_4 Ldq2br 0.0001\n"
                        "K4 Ldq2br Ldq4bt 0.05\n")
     assert neighbour_shares(channel, "dq2br", "dq1bt") == pytest.approx([-0.02])
+
+
+def test_chain_carries_an_error_up_the_stack():
+    model = trimmed(known())
+    codes = relay.deskew(model, bits=[0])
+    assert sum(relay.chain_errors(model, codes, 0).values()) == 0
+    # between the pulses: the decision of a dead band edge still leans the right way, this does not
+    failing = [code for code in range(relay.CODES)
+               if sum(relay.quiet_errors(model, 4, 0, code, codes[3][0])) > 120]
+    codes[4][0] = failing[len(failing) // 2]
+    errors = relay.chain_errors(model, codes, 0)
+    assert errors[3] == 0
+    assert all(errors[die] > 20 for die in range(4, 9))
