@@ -1,12 +1,18 @@
 """Eight-die relay model at one corner: its block benches, the model's figures, the logic's training."""
-import argparse
-import resource
-import sys
-import time as clock
+import os
 
-from sarcoilrelay import deck, relay
-from sarcoilrelay.relay_benches import measure_parameters
-from sarcoilrelay.spice import bench_main, cpu_seconds
+# One BLAS thread: the pulse fits run beside ngspice, within the bench's two cores.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import argparse  # noqa: E402
+import resource  # noqa: E402
+import sys  # noqa: E402
+import time as clock  # noqa: E402
+
+from sarcoilrelay import deck, relay  # noqa: E402
+from sarcoilrelay.relay_benches import measure_parameters  # noqa: E402
+from sarcoilrelay.spice import bench_main, cpu_seconds  # noqa: E402
 
 COLD, HOT = 0.0, 95.0
 
@@ -58,7 +64,10 @@ def main():
     if args.save:
         parameters.save(args.save)
 
-    found = relay.figures(relay.Relay(parameters))
+    model = relay.Relay(parameters)
+    found = relay.figures(model)
+    chained = [relay.chain_errors(model, found["codes"], bit, noisy=True,
+                                  phase=found["margin_phase"]) for bit in range(relay.BITS)]
     print(f"corner = {corner.name}")
     print(f"tau_tap = {parameters.sources['tau_tap']}")
     print(f"window_ui = {found['window_ui']:.3f}")
@@ -75,8 +84,16 @@ def main():
     print(f"decision_ps = {parameters.decision * 1e12:.2f}")
     print(f"first_lobe_mv = {max(parameters.relay_hop) * 1e3:.1f}")
     print(f"aggressor_mv = {max(map(abs, parameters.aggressor)) * 1e3:.1f}")
+    print(f"fire_ps = {parameters.fire * 1e12:.1f}")
+    print(f"relay_ps = {parameters.relay * 1e12:.1f}")
+    print(f"launch_ps = {parameters.launch_rise * 1e12:.1f}")
+    print(f"duty_gain = {parameters.duty_gain:.3f}")
+    print(f"duty_added_ps = {parameters.duty_added * 1e12:.2f}")
     for die in (1, 2):
         print(f"code{die} = {found['codes'][die][0]}")
+    # PRBS7 relayed through all eight dies at the trained codes, with noise and jitter
+    print(f"chain_errors_die8 = {sum(errors[relay.DIES] for errors in chained)}")
+    print(f"chain_bits_die8 = {relay.BITS * relay.prbs.PERIOD}")
     for direction in ("write", "read"):
         cold, hot = hot_errors(parameters, direction)
         print(f"cold_{direction}_errors = {cold}")

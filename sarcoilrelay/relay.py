@@ -46,7 +46,7 @@ class Parameters:
 
     decision: float                     # sampler clock pin crossing to its sampling instant
     sensitivity: float                  # smallest input decided right, every time (V)
-    offset: float                       # trip point at trim code 0 (V), the same on every sampler
+    offset: float                       # trip point untrimmed (V), before each sampler's own
     trim_lsb: float                     # trip point moved per trim step (V)
     noise: float                        # rms noise at the sampler pins (V)
 
@@ -64,10 +64,14 @@ class Parameters:
     duty_gain: float                    # a hop's change of pulse spacing over the incoming one
     duty_added: float                   # spacing a hop adds at 50 % duty (s)
 
-    offset_sigma: float = 0.022         # raw latch offset per sampler, the plan's budget (V)
+    # Assumed, not simulated: the raw offset is the plan's budget; the line's mismatch is 15 mV
+    # of threshold per device over the 33 inverters of line and split, each near 4 % of its
+    # delay; the temperature coefficient is a kit two-inverter chain's, 16.3 ps at 0 C and
+    # 17.3 ps at 95 C.
+    offset_sigma: float = 0.022         # raw latch offset per sampler (V)
     line_sigma: float = 0.0075          # line delay mismatch per bit, share of its delay
     jitter: float = 1e-12               # rms random data-to-strobe jitter per hop
-    tempco: float = 6.4e-4              # delay change per kelvin, share of the delay
+    tempco: float = 6.5e-4              # delay change per kelvin, share of the delay
     seed: int = 1
     sources: dict = field(default_factory=dict)
 

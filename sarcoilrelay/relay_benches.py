@@ -18,7 +18,7 @@ RESPONSE_SPAN = 1.0e-9          # a pulse's ring is below a millivolt after eigh
 LINE_CODES = [0, 9, 18, 27, 36, 45, 54, 63]
 TRIM_CODES = [0, 31, 63]
 NOISE_BAND = ".noise v(inp,inn) vemf_p dec 20 10meg 100g"
-STROBE_RUN = 0                  # the strobe bench's first run: comparator seeds 1 and 2
+STROBE_RUNS = (0, 1)            # the strobe bench's first two runs: comparator seeds 1 to 4
 KIT_EXTRA = ["DFFHQNx1_ASAP7_75t_L"]
 NEIGHBOUR_FLOOR = 1e-3          # neighbour couplings below this share of the signal are left out
 CHANNEL = ROOT / "spice/channel/lane_ch.sp"
@@ -64,8 +64,9 @@ def pulse_response(time, voltage, launches, bits, step=RESPONSE_STEP, span=RESPO
         index = np.floor(position).astype(int)
         fraction = position - index
         inside = (index >= 0) & (index < columns - 1)
-        np.add.at(matrix, (rows[inside], index[inside]), sign * (1 - fraction[inside]))
-        np.add.at(matrix, (rows[inside], index[inside] + 1), sign * fraction[inside])
+        # one launch touches each row once, so plain fancy-index adds are exact here
+        matrix[rows[inside], index[inside]] += sign * (1 - fraction[inside])
+        matrix[rows[inside], index[inside] + 1] += sign * fraction[inside]
     target = np.interp(samples, time, voltage)
     solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
     residual = target - matrix @ solution
@@ -165,22 +166,32 @@ def line_tables(corner, cells, folder):
     return filled
 
 
-def strobe_hop(corner, cells, ports, folder, tap):
-    """Fire, hop latency, toggle delays and duty transfer from one run of the strobe bench."""
+def strobe_run(corner, cells, ports, folder, tap, run_index):
+    """One run of the strobe bench's deck: two comparators of their own seeds through two hops."""
     strobe = bench("strobe")
-    seeds = [strobe.SEEDS[2 * STROBE_RUN], strobe.SEEDS[2 * STROBE_RUN + 1]]
-    text, stop, segments, first = strobe.build(corner, cells, ports, STROBE_RUN, seeds, tap)
-    raw = run(text, folder, "strobe")
-    require_end(raw, stop, "strobe hop")
-    found = strobe.analyse(raw, corner, segments, first)
-    if len(found["latency"]) < 2 or not found["gain"]:
-        raise SimulationError("the strobe did not reach die 2 on every pulse")
-    hop = 2 if 2 in found["gain"] else 1
-    skew = float(np.mean(found["skew"]))
-    to_clock = float(np.mean(found["to_clock"]))
-    return {"fire": found["origin"] + found["latency"][0], "relay": found["latency"][1],
+    seeds = [strobe.SEEDS[2 * run_index], strobe.SEEDS[2 * run_index + 1]]
+    text, stop, segments, first = strobe.build(corner, cells, ports, run_index, seeds, tap)
+    raw = run(text, Path(folder) / f"run{run_index}", "strobe")
+    require_end(raw, stop, f"strobe run {run_index}")
+    return strobe.analyse(raw, corner, segments, first)
+
+
+def strobe_hop(runs):
+    """Fire, hop latency, toggle delays and duty transfer, averaged over strobe runs.
+
+    The duty transfer is the second hop's, which has a repeater die on either side.
+    """
+    complete = [found for found in runs if len(found["latency"]) == 2 and 2 in found["gain"]]
+    if not complete:
+        raise SimulationError("no strobe run reached die 2 on every pulse")
+    mean = lambda values: float(np.mean(values))
+    skew = mean([value for found in complete for value in found["skew"]])
+    to_clock = mean([value for found in complete for value in found["to_clock"]])
+    return {"fire": mean([found["origin"] + found["latency"][0] for found in complete]),
+            "relay": mean([found["latency"][1] for found in complete]),
             "toggle_rise": to_clock - skew / 2, "toggle_fall": to_clock + skew / 2,
-            "duty_gain": float(found["gain"][hop]), "duty_added": float(found["added"][hop])}
+            "duty_gain": mean([found["gain"][2] for found in complete]),
+            "duty_added": mean([found["added"][2] for found in complete])}
 
 
 # all of them
@@ -204,9 +215,11 @@ def measure_parameters(corner, folder, generated_by, workers=2):
         runs = {part: pool.submit(hop_run, corner, cells, ports, folder / "hops", tap, part)
                 for part in ("signal", "aggressor")}
         lines = pool.submit(line_tables, corner, cells, folder / "line")
-        strobe = pool.submit(strobe_hop, corner, cells, ports, folder / "strobe", tap)
+        strobes = [pool.submit(strobe_run, corner, cells, ports, folder / "strobe", tap, index)
+                   for index in STROBE_RUNS]
         responses = hop_responses({part: job.result() for part, job in runs.items()}, corner)
-        samplers, lines, strobe = samplers.result(), lines.result(), strobe.result()
+        samplers, lines = samplers.result(), lines.result()
+        strobe = strobe_hop([job.result() for job in strobes])
 
     hops = bench("rxpeak").HOPS
     first_rx, (relay_tx, relay_rx) = hops[0][2], (hops[1][0], hops[1][2])
