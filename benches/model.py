@@ -77,6 +77,7 @@ def main():
     print(f"margin_die = {found['margin_die']}")
     print(f"margin_bit = {found['margin_bit']}")
     print(f"margin_phase = {found['margin_phase']}")
+    print(f"sampler_margin_ui = {found['sampler_margin_ui']:.3f}")
     print(f"strobe_duty_die8_pct = {found['strobe_duty_die8_pct']:.2f}")
     print(f"noise_mv = {found['noise_mv']:.3f}")
     print(f"jitter_ps = {found['jitter_ps']:.2f}")

@@ -5,7 +5,7 @@ from dataclasses import MISSING, asdict, dataclass, field, fields
 from pathlib import Path
 
 import numpy as np
-from scipy.stats import norm
+from scipy.special import ndtr
 
 from . import prbs
 
@@ -136,14 +136,17 @@ def response_at(response, step, time):
 
 
 def received(times, launches, bits, response, step):
-    """v(t) = sum over launches j of s_j p(t - L_j), with s_j = +1 for a one and -1 for a zero.
+    """v(t) = sum over launches j of s_j p(t - L_j), with s_j = +1 for a one and -1 for a zero."""
+    return superposed(times, launches, 2.0 * np.asarray(bits, dtype=float) - 1.0, response, step)
 
-    Only the launches within the response's span before each time are summed.
-    """
+
+def superposed(times, launches, weights, response, step):
+    """v(t) = sum over launches j of w_j p(t - L_j), over the launches within the response's
+    span before each time."""
     times = np.asarray(times, dtype=float)
-    count = min(len(launches), len(bits))
+    count = min(len(launches), len(weights))
     launches = np.asarray(launches, dtype=float)[:count]
-    signs = 2.0 * np.asarray(bits, dtype=float)[:count] - 1.0
+    weights = np.asarray(weights, dtype=float)[:count]
     span = len(response) * step
     spacing = np.min(np.diff(launches)) if len(launches) > 1 else span
     reach = int(np.ceil(span / spacing)) + 2
@@ -151,7 +154,7 @@ def received(times, launches, bits, response, step):
     index = first[..., None] + np.arange(reach)
     valid = index < len(launches)
     index = np.where(valid, index, 0)
-    values = response_at(response, step, times[..., None] - launches[index]) * signs[index]
+    values = response_at(response, step, times[..., None] - launches[index]) * weights[index]
     return np.sum(np.where(valid, values, 0.0), axis=-1)
 
 
@@ -219,42 +222,49 @@ def widest_span(passing):
     return int(first), int(last)
 
 
-def ber_width(offsets, margins, slope_noise, jitter, ber=BER):
-    """Eye width at a bit error rate, from the worst bit's margin over sampling offsets.
+def bathtub(offsets, margins, noise, jitter):
+    """Error rate at each sampling offset, from each bit's voltage margin past the dead band.
 
-    `margins` is the worst bit's voltage margin past the sampler's dead band at each offset. The
-    zero-error eye runs between the crossings around its widest part; at each edge the sampler's
-    rms noise over the eye's slope there adds to the jitter in quadrature, and the edge moves in
-    by Q(ber) times that. Returns (width, left edge, right edge, rms time at each edge).
+    A bit errs when Gaussian noise of rms `noise` (V) takes its margin below zero, and the
+    instant moves by Gaussian jitter of rms `jitter`: its error chance Phi(-m/noise) is averaged
+    over the jitter, and the rate is the mean over the bits. `margins` is (bits, offsets) on an
+    even grid of offsets.
     """
     offsets = np.asarray(offsets, dtype=float)
-    margins = np.asarray(margins, dtype=float)
-    first, last = window_edges(offsets, margins > 0)
-    if math.isnan(first):
-        return 0.0, math.nan, math.nan, (math.nan, math.nan)
-    i, j = np.searchsorted(offsets, first), np.searchsorted(offsets, last)
-    left = crossing(offsets, margins, i - 1, i) if i > 0 else first
-    right = crossing(offsets, margins, j, j + 1) if j + 1 < len(offsets) else last
+    margins = np.atleast_2d(np.asarray(margins, dtype=float))
     step = offsets[1] - offsets[0]
-    rising = slope(margins, i, step, +1)
-    falling = slope(margins, j, step, -1)
-    sigma_left = math.hypot(jitter, slope_noise / rising) if rising > 0 else math.inf
-    sigma_right = math.hypot(jitter, slope_noise / falling) if falling > 0 else math.inf
-    q = -norm.ppf(ber)
-    width = (right - q * sigma_right) - (left + q * sigma_left)
-    return max(width, 0.0), left, right, (sigma_left, sigma_right)
+    if noise > 0:
+        chance = ndtr(-margins / noise)
+    else:
+        chance = (margins <= 0).astype(float)
+    if jitter > 0:
+        reach = int(np.ceil(9 * jitter / step))
+        kernel = np.exp(-0.5 * (np.arange(-reach, reach + 1) * step / jitter) ** 2)
+        kernel /= kernel.sum()
+        # offsets beyond the grid count as errors, so the eye never opens past its ends
+        padded = np.pad(chance, ((0, 0), (reach, reach)), constant_values=1.0)
+        chance = np.array([np.convolve(row, kernel, mode="valid") for row in padded])
+    return chance.mean(axis=0)
+
+
+def ber_width(offsets, margins, noise, jitter, ber=BER):
+    """Width of the widest run of offsets whose error rate is at most `ber`, edges found on the
+    logarithm of the rate. Returns (width, left edge, right edge)."""
+    offsets = np.asarray(offsets, dtype=float)
+    rate = np.maximum(bathtub(offsets, margins, noise, jitter), 1e-300)
+    first, last = window_edges(offsets, rate <= ber)
+    if math.isnan(first):
+        return 0.0, math.nan, math.nan
+    level = math.log10(ber)
+    logs = np.log10(rate)
+    i, j = np.searchsorted(offsets, first), np.searchsorted(offsets, last)
+    left = crossing(offsets, logs - level, i - 1, i) if i > 0 else first
+    right = crossing(offsets, logs - level, j, j + 1) if j + 1 < len(offsets) else last
+    return right - left, left, right
 
 
 def crossing(x, y, i, j):
     return float(x[i] + (x[j] - x[i]) * (0 - y[i]) / (y[j] - y[i]))
-
-
-def slope(margins, index, step, direction):
-    """Slope of the margin into the eye at one of its edges, over two steps."""
-    inner = min(max(index + 2 * direction, 0), len(margins) - 1)
-    if inner == index:
-        return 0.0
-    return (margins[inner] - margins[index]) / (abs(inner - index) * step)
 
 
 def worst(values):
@@ -398,14 +408,13 @@ class Relay:
         if 1 <= above <= DIES:
             aggressor = (self.launch_instants(above, bit, CODES // 2, total),
                          prbs.prbs7(total, shift - AGGRESSOR_SHIFT), p.aggressor)
-        others = []
-        for lane, share in enumerate(p.neighbours, start=1):
-            others.append((launches, prbs.prbs7(total, shift + NEIGHBOUR_SPACING * lane),
-                           np.asarray(response) * share))
+        # the other lanes launch with this one, each on its own stream
+        neighbours = sum(share * (2.0 * prbs.prbs7(total, shift + NEIGHBOUR_SPACING * lane) - 1)
+                         for lane, share in enumerate(p.neighbours, start=1))
 
         instants = self.sampling_instants(die, bit, code, total + 4)
-        return {"launches": launches, "sent": sent, "response": response, "others": others,
-                "aggressor": aggressor, "instants": instants}
+        return {"launches": launches, "sent": sent, "response": response,
+                "neighbours": neighbours, "aggressor": aggressor, "instants": instants}
 
     def voltage(self, hop, times, phase=0.0, aggressor=True, signal=True):
         """Sampler input of a hop at the given times, the aggressor `phase` eighths of a UI late."""
@@ -413,8 +422,9 @@ class Relay:
         v = np.zeros(np.shape(times))
         if signal:
             v = v + received(times, hop["launches"], hop["sent"], hop["response"], p.response_step)
-            for launches, bits, response in hop["others"]:
-                v = v + received(times, launches, bits, response, p.response_step)
+            if p.neighbours:
+                v = v + superposed(times, hop["launches"], hop["neighbours"], hop["response"],
+                                   p.response_step)
         if aggressor and hop["aggressor"] is not None:
             launches, bits, response = hop["aggressor"]
             v = v + received(times, launches + phase * p.ui / PHASES, bits, response,
@@ -602,9 +612,10 @@ def chain_errors(relay, codes, bit, count=prbs.PERIOD, noisy=False, phase=0.0):
         instants = relay.sampling_instants(die, bit, code, total)
         times = instants + (rng.normal(0.0, p.jitter, total) if noisy else 0.0)
         voltage = received(times, launches, bits, response, p.response_step)
-        for lane, share in enumerate(p.neighbours, start=1):
-            voltage += received(times, launches, np.roll(bits, NEIGHBOUR_SPACING * lane),
-                                np.asarray(response) * share, p.response_step)
+        neighbours = sum(share * (2.0 * np.roll(bits, NEIGHBOUR_SPACING * lane) - 1)
+                         for lane, share in enumerate(p.neighbours, start=1))
+        if p.neighbours:
+            voltage += superposed(times, launches, neighbours, response, p.response_step)
         if die + 2 <= DIES:
             aggressor = relay.launch_instants(die + 2, bit, codes[die + 2][bit], total)
             voltage += received(times, aggressor + phase * p.ui / PHASES,
@@ -639,11 +650,13 @@ def code_errors(relay, codes, direction="write"):
     return found
 
 
-def eye(relay, die, bit, code, code_below, direction="write", phases=(0,), step=1e-12):
-    """Worst margin past the dead band over sampling offsets about die's own instants.
+def eye(relay, die, bit, code, code_below, direction="write", phases=(0,), step=0.5e-12):
+    """Each bit's margin past the dead band over sampling offsets about die's own instants.
 
-    Returns the offsets and, for each aggressor phase, the even and the odd sampler's margin at
-    each offset (V).
+    Each sampler's instants are matched to the bits they decide: of the launches next to the one
+    whose main lobe is nearest, the one that opens the widest eye with no aggressor. Returns
+    the offsets and, for each aggressor phase, the even and the odd sampler's margins (V), one
+    row a bit.
     """
     p = relay.parameters
     hop = relay.hop(die, bit, code, code_below, direction)
@@ -651,24 +664,38 @@ def eye(relay, die, bit, code, code_below, direction="write", phases=(0,), step=
     offsets = np.arange(-0.75 * p.ui, 0.75 * p.ui + step / 2, step)
     times = hop["instants"][keep][:, None] + offsets[None, :]
     signal = relay.voltage(hop, times, aggressor=False)
-    polarity = 2.0 * hop["sent"][target] - 1.0
-    found = {}
-    for phase in phases:
-        voltage = signal + relay.voltage(hop, times, phase, signal=False)
-        found[phase] = []
-        for side in (0, 1):
-            mine = keep % 2 == side
-            margins = polarity[mine, None] * (voltage[mine] - relay.trip(die, bit, side))
-            found[phase].append((margins - p.sensitivity).min(axis=0))
+    aggressors = {phase: relay.voltage(hop, times, phase, signal=False) for phase in phases}
+    found = {phase: [] for phase in phases}
+    for side in (0, 1):
+        mine = keep % 2 == side
+        trip = relay.trip(die, bit, side)
+
+        def margins(voltage, shift):
+            polarity = 2.0 * hop["sent"][target[mine] + shift] - 1.0
+            return polarity[:, None] * (voltage[mine] - trip) - p.sensitivity
+
+        widths = {shift: np.sum(margins(signal, shift).min(axis=0) > 0) for shift in (-1, 0, 1)}
+        shift = max(widths, key=lambda key: (widths[key], -abs(key)))
+        for phase in phases:
+            found[phase].append(margins(signal + aggressors[phase], shift))
     return offsets, found
 
 
 def hop_margins(relay, die, bit, code, code_below, direction="write", phases=range(PHASES)):
-    """Eye width at BER 1e-12 of the even and the odd sampler of one hop, at each phase."""
+    """Eye widths at BER 1e-12 of one hop at each aggressor phase: (both, even, odd).
+
+    One line clocks both samplers, so a code moves their instants together; `both` is the span
+    of that move over which the even and the odd sampler each stay within their own 1e-12 eye.
+    """
     p = relay.parameters
     offsets, found = eye(relay, die, bit, code, code_below, direction, phases)
-    return {phase: [ber_width(offsets, side, p.noise, p.jitter)[0] for side in margins]
-            for phase, margins in found.items()}
+    widths = {}
+    for phase, margins in found.items():
+        (even, even_left, even_right), (odd, odd_left, odd_right) = (
+            ber_width(offsets, side, p.noise, p.jitter) for side in margins)
+        both = min(even_right, odd_right) - max(even_left, odd_left) if even and odd else 0.0
+        widths[phase] = (max(both, 0.0), even, odd)
+    return widths
 
 
 def second_hop_window(relay, codes, phase):
@@ -698,17 +725,17 @@ def figures(relay):
     windows = {phase: worst(second_hop_window(relay, codes, phase)) for phase in range(PHASES)}
     window_phase, (window_bit, window) = min(windows.items(), key=lambda item: item[1][1])
 
-    margins = {}
+    margins, samplers = {}, {}
     for die in range(1, DIES + 1):
         for bit in range(BITS):
             below = codes[die - 1][bit] if die > 1 else 0
             widths = hop_margins(relay, die, bit, codes[die][bit], below)
-            for phase, sides in widths.items():
-                for side in (0, 1):
-                    margins[(die, bit, side, phase)] = sides[side]
+            for phase, (both, even, odd) in widths.items():
+                margins[(die, bit, phase)] = both
+                samplers[(die, bit, phase)] = min(even, odd)
     where, margin = worst(margins)
     return {"window_ui": window / p.ui, "window_bit": window_bit, "window_phase": window_phase,
             "margin_ui": margin / p.ui, "margin_die": where[0], "margin_bit": where[1],
-            "margin_side": "eo"[where[2]], "margin_phase": where[3],
+            "margin_phase": where[2], "sampler_margin_ui": worst(samplers)[1] / p.ui,
             "strobe_duty_die8_pct": 100 * relay.strobe_duty(DIES),
             "noise_mv": 1e3 * p.noise, "jitter_ps": 1e12 * p.jitter, "codes": codes}

@@ -61,30 +61,38 @@ def test_duty_offsets_follow_gain_and_added():
 
 
 def test_triangle_gives_its_eye():
-    # |v| > 10 mV over 2 x 50 ps x 0.9 = 90 ps; the BER edges move in by Q sigma, sigma 1 ps
+    # |v| > 10 mV over 2 x 50 ps x 0.9 = 90 ps; the 1e-12 edges move in by Q sigma, sigma 1 ps
     model = trimmed(known(trim_lsb=1e-6))
     offsets, found = relay.eye(model, 2, 0, 32, 32, phases=(0,))
     for margins in found[0]:
-        width, left, right, _ = relay.ber_width(offsets, margins, 0.0, 1e-12)
-        assert right - left == pytest.approx(90e-12, abs=0.2e-12)
-        assert width == pytest.approx(90e-12 - 2 * Q * 1e-12, abs=0.2e-12)
+        first, last = relay.window_edges(offsets, margins.min(axis=0) > 0)
+        assert last - first == pytest.approx(90e-12, abs=0.6e-12)
+        width, left, right = relay.ber_width(offsets, margins, 0.0, 1e-12)
+        assert width == pytest.approx(90e-12 - 2 * Q * 1e-12, abs=0.6e-12)
 
 
 def test_margin_from_a_gaussian_tail():
     # margin rises and falls at 2 mV/ps; 1 mV rms over that slope is 0.5 ps, with 1 ps jitter
-    offsets = np.arange(-60e-12, 60.5e-12, 0.5e-12)
+    offsets = np.arange(-60e-12, 60.1e-12, 0.25e-12)
     margins = 0.002 / 1e-12 * (40e-12 - np.abs(offsets))
-    width, left, right, sigmas = relay.ber_width(offsets, margins, 0.001, 1e-12)
+    width, left, right = relay.ber_width(offsets, margins, 0.001, 1e-12)
     sigma = np.hypot(1e-12, 0.5e-12)
-    assert left == pytest.approx(-40e-12, abs=1e-15)
-    assert right == pytest.approx(40e-12, abs=1e-15)
-    assert sigmas[0] == pytest.approx(sigma, rel=1e-6)
-    assert width == pytest.approx(80e-12 - 2 * Q * sigma, rel=1e-3)
+    assert left == pytest.approx(-40e-12 + Q * sigma, abs=0.1e-12)
+    assert right == pytest.approx(40e-12 - Q * sigma, abs=0.1e-12)
+    assert width == pytest.approx(80e-12 - 2 * Q * sigma, abs=0.2e-12)
+
+
+def test_bathtub_averages_the_bits():
+    offsets = np.arange(-20e-12, 20.1e-12, 1e-12)
+    margins = np.array([np.full(len(offsets), -1.0), np.full(len(offsets), 1.0)])
+    assert np.allclose(relay.bathtub(offsets, margins, 0.0, 0.0), 0.5)
+    assert np.allclose(relay.bathtub(offsets, margins[::-1], 0.0, 0.0), 0.5)
+    assert relay.bathtub(offsets, [np.zeros(len(offsets))], 0.001, 0.0) == pytest.approx(0.5)
 
 
 def test_closed_eye_has_no_width():
     offsets = np.arange(0, 10e-12, 1e-12)
-    assert relay.ber_width(offsets, -np.ones(10), 0.001, 1e-12)[0] == 0.0
+    assert relay.ber_width(offsets, -np.ones((3, 10)), 0.001, 1e-12)[0] == 0.0
 
 
 def test_inverted_coil_sign_is_caught():
@@ -95,6 +103,7 @@ def test_inverted_coil_sign_is_caught():
         assert sum(relay.quiet_errors(model, 2, 0, code, 32)) >= 60
     offsets, found = relay.eye(model, 2, 0, 32, 32)
     assert [relay.ber_width(offsets, side, 0.0, 1e-12)[0] for side in found[0]] == [0.0, 0.0]
+    assert all((side.min(axis=0) <= 0).all() for side in found[0])
 
 
 def test_even_samplers_follow_the_rising_edge():
