@@ -280,3 +280,14 @@ def test_chain_carries_an_error_up_the_stack():
     errors = relay.chain_errors(model, codes, 0)
     assert errors[3] == 0
     assert all(errors[die] > 20 for die in range(4, 9))
+
+
+@pytest.mark.parametrize("skew", [20e-12, -20e-12])
+def test_one_code_for_both_samplers_narrows_the_margin(skew):
+    # the odd sampler 20 ps off its eye centre: each eye keeps 90 - 2Q ps, both together lose 20
+    line = np.array(known().odd_rise)
+    model = trimmed(known(trim_lsb=1e-6, odd_rise=list(line + skew)))
+    both, even, odd = relay.hop_margins(model, 2, 0, 32, 32, phases=(0,))[0]
+    assert even == pytest.approx(90e-12 - 2 * Q * 1e-12, abs=0.6e-12)
+    assert odd == pytest.approx(even, abs=0.6e-12)
+    assert both == pytest.approx(even - 20e-12, abs=0.6e-12)
