@@ -1,4 +1,4 @@
-"""Eight-die relay model at one corner: its block benches, the model's figures, the logic's training."""
+"""Eight-die relay model at a corner: block benches, the model's figures, the logic's training."""
 import os
 
 # One BLAS thread: the pulse fits run beside ngspice, within the bench's two cores.

@@ -364,8 +364,9 @@ class Relay:
         p = self.parameters
         edges = self.clock(die, count)
         k = np.arange(count)
-        delay = np.where(k % 2 == 0, self.line("even_rise", die, bit, code) + p.launch_rise * self.scale,
-                         self.line("even_fall", die, bit, code) + p.launch_fall * self.scale)
+        rising = self.line("even_rise", die, bit, code) + p.launch_rise * self.scale
+        falling = self.line("even_fall", die, bit, code) + p.launch_fall * self.scale
+        delay = np.where(k % 2 == 0, rising, falling)
         return edges + delay
 
     def source_instants(self, count, die=0):
@@ -382,31 +383,32 @@ class Relay:
     def hop(self, die, bit, code, code_below, direction="write", count=prbs.PERIOD, shift=0):
         """The hop into die's sampler of one bit: launches, bits, and the sampling instants.
 
-        Returns a dict with the launcher's instants and bits, the aggressor's and neighbours'
-        launches, and die's sampling instants and sides for `count` bits after SETTLE_BITS.
+        Returns a dict with the launcher's instants and bits, the aggressor's launches and the
+        neighbours' summed stream, and die's sampling instants, with SETTLE_BITS and a few more
+        beyond `count`. The launcher is die - 1 for a write, the controller below die 1, and
+        die + 1 for a read, a source on the strobe one hop above die 8 for die 8. Reads take the
+        write hop's response, the coils being the same pair.
         """
         p = self.parameters
         total = count + SETTLE_BITS + 8
         sent = prbs.prbs7(total, shift)
         if direction == "write":
-            below = die - 1
-            launches = (self.source_instants(total) if below == 0
-                        else self.launch_instants(below, bit, code_below, total))
-            above = die + 2
-            response = p.first_hop if below == 0 else p.relay_hop
+            launcher, aggressor_die = die - 1, die + 2
+            launches = (self.source_instants(total) if launcher == 0
+                        else self.launch_instants(launcher, bit, code_below, total))
+            response = p.first_hop if launcher == 0 else p.relay_hop
         elif direction == "read":
-            below = die + 1
-            launches = (self.source_instants(total, DIES + 1) if below > DIES
-                        else self.launch_instants(below, bit, code_below, total))
-            above = die - 2
+            launcher, aggressor_die = die + 1, die - 2
+            launches = (self.source_instants(total, DIES + 1) if launcher > DIES
+                        else self.launch_instants(launcher, bit, code_below, total))
             response = p.relay_hop
         else:
             raise ValueError(f"direction {direction!r} is neither write nor read")
 
         # aggressor two dies past the receiver, sending the same stream later, at its own clock
         aggressor = None
-        if 1 <= above <= DIES:
-            aggressor = (self.launch_instants(above, bit, CODES // 2, total),
+        if 1 <= aggressor_die <= DIES:
+            aggressor = (self.launch_instants(aggressor_die, bit, CODES // 2, total),
                          prbs.prbs7(total, shift - AGGRESSOR_SHIFT), p.aggressor)
         # the other lanes launch with this one, each on its own stream
         neighbours = sum(share * (2.0 * prbs.prbs7(total, shift + NEIGHBOUR_SPACING * lane) - 1)

@@ -27,8 +27,8 @@ def known(**changes):
         response_step=STEP, first_hop=triangle(), relay_hop=triangle(), aggressor=[0.0] * 16,
         neighbours=[], launch_rise=20e-12, launch_fall=20e-12,
         decision=5e-12, sensitivity=0.010, offset=0.0, trim_lsb=0.004, noise=0.0,
-        line_codes=[int(code) for code in codes], even_rise=line, even_fall=line, odd_rise=line, line_rise=line,
-        line_fall=line, fire=30e-12, relay=100e-12, toggle_rise=35e-12, toggle_fall=35e-12,
+        line_codes=[int(code) for code in codes], even_rise=line, even_fall=line, odd_rise=line,
+        line_rise=line, line_fall=line, fire=30e-12, relay=100e-12, toggle_rise=35e-12, toggle_fall=35e-12,
         duty_gain=1.0, duty_added=0.0, offset_sigma=0.0, line_sigma=0.0, jitter=1e-12)
     return replace(parameters, **changes)
 
