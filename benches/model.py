@@ -68,7 +68,6 @@ def main():
     found = relay.figures(model)
     chained = [relay.chain_errors(model, found["codes"], bit, noisy=True,
                                   phase=found["margin_phase"]) for bit in range(relay.BITS)]
-    print(f"corner = {corner.name}")
     print(f"tau_tap = {parameters.sources['tau_tap']}")
     print(f"window_ui = {found['window_ui']:.3f}")
     print(f"window_bit = {found['window_bit']}")
