@@ -736,8 +736,10 @@ def figures(relay):
                 margins[(die, bit, phase)] = both
                 samplers[(die, bit, phase)] = min(even, odd)
     where, margin = worst(margins)
+    by_die = {die: min(value for key, value in margins.items() if key[0] == die) / p.ui
+              for die in range(1, DIES + 1)}
     return {"window_ui": window / p.ui, "window_bit": window_bit, "window_phase": window_phase,
             "margin_ui": margin / p.ui, "margin_die": where[0], "margin_bit": where[1],
             "margin_phase": where[2], "sampler_margin_ui": worst(samplers)[1] / p.ui,
-            "strobe_duty_die8_pct": 100 * relay.strobe_duty(DIES),
+            "margin_by_die_ui": by_die, "strobe_duty_die8_pct": 100 * relay.strobe_duty(DIES),
             "noise_mv": 1e3 * p.noise, "jitter_ps": 1e12 * p.jitter, "codes": codes}
