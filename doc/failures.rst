@@ -352,17 +352,19 @@ Relay model
 
 Even and odd eyes apart at slow
    The bit-by-bit model at slow (``benches/model.py`` at ss_0p665v_95c) gives a 1e-12 eye of
-   0.129 UI for the worst single sampler, but no span of one delay code over which both samplers
-   of a bit stay within their own 1e-12 eyes at dies 4 and 5 for some aggressor phases, so
-   ``margin_ui`` is 0 against 0.15 UI. Two strobe runs of the block benches give a hop duty gain
-   of 0.72 and -2.4 ps added a hop, so the high phase of the rebuilt clock is 6 to 7 ps short by
-   die 4. Each die launches on both edges of its clk_e and samples on clk_e and clk_o, so the
-   bits it launches alternate long and short while the next die's samplers alternate too, and at
-   die 4 (bit 0, phase 4) the even eye runs from -14.5 to 5.9 ps and the odd one from 9.3 to 30.1
-   ps about their own instants. With the duty error set to zero in the same parameters both eyes
-   sit within a picosecond of each other and the shared span returns. The aggressor two dies up
-   takes about 10 ps more from each eye. Not repaired: the fix is the strobe hop's duty transfer
-   (``strobe_duty_gain`` and ``strobe_duty_added`` stand open in ``signoff/pending``).
+   0.129 UI for the worst single sampler, but at dies 4 and 6 no span of one delay code keeps
+   both samplers of a bit within their own 1e-12 eyes for some aggressor phases, so
+   ``margin_ui`` is 0 against 0.15 UI (die 1 0.125, die 2 0.113, die 3 0.041, dies 7 and 8,
+   with no aggressor above them, 0.25 UI). Two strobe runs of the block benches give a hop duty
+   gain of 0.72 and -2.4 ps added a hop, so the high phase of the rebuilt clock is 6 to 7 ps
+   short by die 4. Each die launches on both edges of its clk_e and samples on clk_e and clk_o,
+   so the bits it launches alternate long and short while the next die's samplers alternate too,
+   and at die 4 (bit 0, phase 4) the even eye runs from -14.5 to 5.9 ps and the odd one from 9.3
+   to 30.1 ps about their own instants. With the duty error set to zero in the same parameters
+   both eyes sit within a picosecond of each other and the shared span returns. The aggressor
+   two dies up takes about 10 ps more from each eye. Not repaired: the fix is the strobe hop's
+   duty transfer (``strobe_duty_gain`` and ``strobe_duty_added`` stand open in
+   ``signoff/pending``). At typical the same figure is 0.180 UI.
 
 Pulse fits on a shared machine
    The least-squares pulse fits of the model bench took 26 s each instead of 0.9 s with numpy's
