@@ -17,7 +17,8 @@ RESPONSE_STEP = 2e-12
 RESPONSE_SPAN = 1.0e-9          # a pulse's ring is below a millivolt after eight UI
 LINE_CODES = [0, 9, 18, 27, 36, 45, 54, 63]
 TRIM_CODES = [0, 31, 63]
-NOISE_BAND = ".noise v(inp,inn) vemf_p dec 20 10meg 100g"
+# the output noise is what is read, so any of the coil's induced sources serves as the input
+NOISE_BAND = ".noise v(inp,inn) vemf_pL{coil}o dec 20 10meg 100g"
 STROBE_RUNS = (0, 1)            # the strobe bench's first two runs: comparator seeds 1 to 4
 KIT_EXTRA = ["DFFHQNx1_ASAP7_75t_L"]
 NEIGHBOUR_FLOOR = 1e-3          # neighbour couplings below this share of the signal are left out
@@ -107,21 +108,37 @@ def hop_responses(runs, corner):
 
 
 def neighbour_shares(channel, receiver, transmitter):
-    """Coupling of every neighbour lane's transmitter into the receiver, over the signal's."""
-    couplings = {}
+    """Voltage each neighbour lane's transmitter induces in the receiver, over the signal's.
+
+    A receiver cut at its middle turn is two windings in series, so a transmitter T induces in it
+    the sum over the windings w of k(T, w) sqrt(L_T L_w).
+    """
+    couplings, inductances = {}, {}
     for line in Path(channel).read_text().splitlines():
         words = line.split()
         if len(words) == 4 and words[0].upper().startswith("K"):
             couplings[frozenset(word.lower() for word in words[1:3])] = float(words[3])
-    signal = couplings.get(frozenset((f"l{transmitter}", f"l{receiver}")))
+        elif len(words) == 4 and words[0].upper().startswith("L"):
+            inductances[words[0].lower()] = float(words[3])
+    windings = [name for name in inductances if re.fullmatch(rf"l{receiver}[oi]?", name)]
+    if not windings:
+        raise SimulationError(f"{channel}: no winding of {receiver}")
+
+    def induced(source):
+        if source not in inductances:
+            raise SimulationError(f"{channel}: no inductor {source}")
+        return sum(couplings.get(frozenset((source, winding)), 0.0)
+                   * np.sqrt(inductances[source] * inductances[winding]) for winding in windings)
+
+    signal = induced(f"l{transmitter}")
     if not signal:
         raise SimulationError(f"{channel}: no coupling from {transmitter} to {receiver}")
     shares = []
-    for pair, k in sorted(couplings.items(), key=lambda item: sorted(item[0])):
-        if f"l{receiver}" in pair:
-            other = next(iter(pair - {f"l{receiver}"}))
-            if re.fullmatch(r"lnb\d_\d", other) and abs(k / signal) >= NEIGHBOUR_FLOOR:
-                shares.append(k / signal)
+    for source in sorted(inductances):
+        if re.fullmatch(r"lnb\d_\d", source):
+            share = induced(source) / signal
+            if abs(share) >= NEIGHBOUR_FLOOR:
+                shares.append(float(share))
     return shares
 
 
@@ -137,7 +154,8 @@ def sampler_figures(corner, cells, folder):
     if decisions["sensitivity_mv"] is None:
         raise SimulationError("the sampler missed a decision at its largest test amplitude")
     lsb = (trips[63] - trips[31]) / 63 * 1e-3
-    text = bench_sampler.frontend_deck(corner, cells, True, NOISE_BAND)
+    text = bench_sampler.frontend_deck(corner, cells, True,
+                                       NOISE_BAND.format(coil=bench_sampler.RX_COIL))
     text = re.sub(r"(?m)^\.save .*\n", "", text)
     raw = spice.run(text, folder, "noise")
     noise = pin_noise(raw["frequency"].real, raw["onoise_spectrum"].real)

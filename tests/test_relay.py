@@ -7,6 +7,7 @@ import pytest
 from sarcoilrelay import prbs, relay
 from sarcoilrelay.relay import Parameters, Relay
 from sarcoilrelay.relay_benches import neighbour_shares, pin_noise, pulse_response
+from sarcoilrelay.spice import SimulationError
 
 UI = 125e-12
 STEP = 1e-12
@@ -264,9 +265,27 @@ def test_pin_noise_of_a_flat_density():
 
 def test_neighbour_shares_from_the_channel(tmp_path):
     channel = tmp_path / "ch.sp"
-    channel.write_text("K1 Ldq1bt Ldq2br 0.2\nK2 Lnb1_2 Ldq2br -0.004\nK3 Lnb1_4 Ldq2br 0.0001\n"
+    channel.write_text("Ldq1bt a b 2e-9\nLnb1_2 c d 2e-9\nLnb1_4 e f 2e-9\nLdq2br g h 8e-9\nLdq4bt i j 2e-9\n"
+                       "K1 Ldq1bt Ldq2br 0.2\nK2 Lnb1_2 Ldq2br -0.004\nK3 Lnb1_4 Ldq2br 0.0001\n"
                        "K4 Ldq2br Ldq4bt 0.05\n")
     assert neighbour_shares(channel, "dq2br", "dq1bt") == pytest.approx([-0.02])
+
+
+def test_neighbour_shares_of_a_cut_receiver(tmp_path):
+    # outer winding 4 nH, inner 1 nH: the signal induces 0.2*2 + 0.1*1 = 0.5 (times sqrt of 1 nH),
+    # the neighbour 0.01*2 - 0.02*1 = 0 in the outer and inner together, the second 0.01*2 = 0.02
+    channel = tmp_path / "ch.sp"
+    channel.write_text("Ldq1bt a b 1e-9\nLnb1_2 c d 1e-9\nLnb1_3 e f 1e-9\nLdq2bro g h 4e-9\n"
+                       "Ldq2bri h k 1e-9\nK1 Ldq1bt Ldq2bro 0.2\nK2 Ldq1bt Ldq2bri 0.1\n"
+                       "K3 Lnb1_2 Ldq2bro 0.01\nK4 Lnb1_2 Ldq2bri -0.02\nK5 Lnb1_3 Ldq2bro 0.01\n")
+    assert neighbour_shares(channel, "dq2br", "dq1bt") == pytest.approx([0.04])
+
+
+def test_neighbour_shares_need_the_receiver(tmp_path):
+    channel = tmp_path / "ch.sp"
+    channel.write_text("Ldq1bt a b 1e-9\nK1 Ldq1bt Ldq2br 0.2\n")
+    with pytest.raises(SimulationError):
+        neighbour_shares(channel, "dq2br", "dq1bt")
 
 
 def test_chain_carries_an_error_up_the_stack():
