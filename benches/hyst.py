@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from sarcoilrelay import deck, lane, measure, spice, strobe
+from sarcoilrelay import blocks, deck, lane, measure, spice, strobe
 from sarcoilrelay.spice import SimulationError, bench_main, cpu_seconds, require_end
 from sarcoilrelay.spice import run_stalled_again as run
 
@@ -43,7 +43,7 @@ def front_end_common(corner, cells, folder):
     return float(0.5 * (raw["v(inp)"][0] + raw["v(inn)"][0]))
 
 
-def bench(corner, cells, common, times, values, seed=None, saves=()):
+def bench(corner, cells, common, times, values, tap, seed=None, saves=()):
     """The comparator, driven differentially through SOURCE_OHMS, with the relay bridge and
     the rebuilt clock's loads; the supply rises from 0 V and reset ends at START."""
     vdd = corner.vdd
@@ -51,6 +51,7 @@ def bench(corner, cells, common, times, values, seed=None, saves=()):
     stop = times[-1] + 100e-12
     junctions = "asej='2 * 0.92e-15' adej='2 * 0.92e-15' psej='2 * 0.122e-6' pdej='2 * 0.122e-6'"
     ramp = np.minimum(times / 100e-12, 1.0) * common
+    ties = " ".join("vdd" if (tap >> bit) & 1 else "0" for bit in (1, 0))
     text = f"strobe comparator, {corner.name}, seed {seed}\n{corner.header}{cells}{block}"
     text += lane.OPTIONS
     text += f"vdd vdd 0 pwl(0 0 100p {vdd})\n"
@@ -59,7 +60,7 @@ def bench(corner, cells, common, times, values, seed=None, saves=()):
     text += deck.pwl("vsp", "src_p", "0", times, ramp + values / 2)
     text += deck.pwl("vsn", "src_n", "0", times, ramp - values / 2)
     text += (f"rrst rst_s rst 1k\nrsp src_p inp {SOURCE_OHMS}\nrsn src_n inn {SOURCE_OHMS}\n"
-             f"xdut inp inn rst pulse clk clkb vdd 0 {name}\n"
+             f"xdut inp inn rst {ties} pulse clk clkb vdd 0 {name}\n"
              "xbridge pulse 0 vdd cp cn vdd 0 tx_hbridge\n"
              "rcp cp cl {2.13*res_scale}\nlc cl cm 2.2n\nrcn cm cn {2.13*res_scale}\n"
              f"Nload_p load clk vdd vdd pmos_lvt l=20n nfin=2 {junctions} m={LOADS}\n"
@@ -131,19 +132,19 @@ def timing(corner, raw, fire):
     return delay, float(np.nanmean(widths)), to_down - to_up
 
 
-def rearm_level(corner, cells, common):
+def rearm_level(corner, cells, common, tap):
     times, values, steps = strobe.staircase(STEP_LEVELS, START + 100e-12, STEP_SPACING,
                                             FIRST_LOBE, PLATEAU)
-    text, stop = bench(corner, cells, common, times, values, saves=["v(xdut.second_out)"])
+    text, stop = bench(corner, cells, common, times, values, tap, saves=["v(xdut.second_out)"])
     raw = run(text, corner.folder / "hyst" / "rearm", "rearm")
     require_end(raw, stop, "re-arm staircase")
     released = measure.edges(raw["time"], raw["v(xdut.second_out)"], corner.vdd / 2, False)
     return strobe.rearm_level(steps, released)
 
 
-def seed_levels(corner, cells, common, seed):
+def seed_levels(corner, cells, common, tap, seed):
     times, values = ramp_points()
-    text, stop = bench(corner, cells, common, times, values, seed)
+    text, stop = bench(corner, cells, common, times, values, tap, seed)
     raw = run(text, corner.folder / "hyst" / f"seed{seed}", "ramp")
     require_end(raw, stop, f"seed {seed} ramp")
     return levels(corner, raw)
@@ -159,9 +160,12 @@ def main():
     cells = corner.cells(corner.folder, levels=["spice/flop_pins.sp"])
     common = front_end_common(corner, cells, folder / "common")
     print(f"common_mode_v = {common:.3f}")
+    tap, widths = blocks.tau_tap(corner, cells, folder)
+    print(f"tau_tap = {tap}")
+    print(f"tau_ps = {widths[tap] * 1e12:.1f}")
 
     times, values = ramp_points()
-    text, stop = bench(corner, cells, common, times, values)
+    text, stop = bench(corner, cells, common, times, values, tap)
     raw = run(text, folder / "ramp", "ramp")
     require_end(raw, stop, "ramp")
     fire, release = levels(corner, raw)
@@ -169,10 +173,10 @@ def main():
     print(f"fire_mv = {fire * 1e3:.1f}")
     print(f"release_mv = {release * 1e3:.1f}")
     print(f"reset_ok = {int(np.max(clock) < 0.1 * corner.vdd)}")
-    print(f"rearm_mv = {rearm_level(corner, cells, common) * 1e3:.1f}")
+    print(f"rearm_mv = {rearm_level(corner, cells, common, tap) * 1e3:.1f}")
 
     times, values = pulse_points()
-    text, stop = bench(corner, cells, common, times, values)
+    text, stop = bench(corner, cells, common, times, values, tap)
     raw = run(text, folder / "pulses", "pulses")
     require_end(raw, stop, "pulse train")
     delay, width, skew = timing(corner, raw, fire)
@@ -182,7 +186,7 @@ def main():
 
     seeds = list(SEEDS)[:args.seeds]
     with ThreadPoolExecutor(WORKERS) as pool:
-        found = list(pool.map(lambda seed: seed_levels(corner, cells, common, seed), seeds))
+        found = list(pool.map(lambda seed: seed_levels(corner, cells, common, tap, seed), seeds))
     offsets = np.array([level for level, _ in found]) - fire
     print(f"offset_sigma_mv = {offsets.std() * 1e3:.1f}")
     print(f"offset_4sigma_mv = {4 * offsets.std() * 1e3:.1f}")

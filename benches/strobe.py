@@ -112,8 +112,8 @@ def build(corner, cells, ports, run_index, seeds, tap):
                  f" rx_frontend\n"
                  f"xidle_{rx_tx} vss{die} vss{die} vss{die} {lane.coil(rx_tx)} vdd{die} vss{die}"
                  f" tx_hbridge\n"
-                 f"xhyst{die} sinp{die} sinn{die} rst{die} pulse{die} clk{die} clkb{die} vdd{die}"
-                 f" vss{die} hyst_die{die}\n"
+                 f"xhyst{die} sinp{die} sinn{die} rst{die} {lane.code_nets(tap, die, 2)} pulse{die}"
+                 f" clk{die} clkb{die} vdd{die} vss{die} hyst_die{die}\n"
                  f"xbridge{die} pulse{die} vss{die} vdd{die} {lane.coil(tx)} vdd{die} vss{die}"
                  f" tx_hbridge\n"
                  f"xidle_{tx_rx} {lane.coil(tx_rx)} vss{die} idle_{tx_rx}_p idle_{tx_rx}_n vdd{die}"
@@ -145,7 +145,7 @@ def build(corner, cells, ports, run_index, seeds, tap):
     return text, stop, segments, first
 
 
-def staircase(corner, cells, seeds, common):
+def staircase(corner, cells, seeds, common, tap):
     """Both comparators of a run on one source: first lobes, each followed by a plateau."""
     vdd = corner.vdd
     times, values, steps = strobe.staircase(STEP_LEVELS, 400e-12, STEP_SPACING, FIRST_LOBE, PLATEAU)
@@ -159,8 +159,8 @@ def staircase(corner, cells, seeds, common):
     text += deck.pwl("vsn", "srcn", "vss1", times, ramp - values / 2)
     for die in DIES:
         text += (f"rsp{die} srcp inp{die} 100\nrsn{die} srcn inn{die} 100\n"
-                 f"xhyst{die} inp{die} inn{die} rst pulse{die} clk{die} clkb{die} vdd1 vss1"
-                 f" hyst_die{die}\n"
+                 f"xhyst{die} inp{die} inn{die} rst {lane.code_nets(tap, 1, 2)} pulse{die} clk{die}"
+                 f" clkb{die} vdd1 vss1 hyst_die{die}\n"
                  f"xbridge{die} pulse{die} vss1 vdd1 cp{die} cn{die} vdd1 vss1 tx_hbridge\n"
                  f"rcoil{die} cp{die} cn{die} {{20*res_scale}}\n")
         text += wires(1, [f"inp{die}", f"inn{die}", f"pulse{die}", f"clk{die}", f"clkb{die}"])
@@ -238,7 +238,7 @@ def one(corner, cells, ports, folder, run_index, tap):
     time = raw["time"]
     rest = (time > first - 100e-12) & (time < first)
     common = float(0.5 * (raw["v(sinp1)"][rest] + raw["v(sinn1)"][rest]).mean())
-    text, stop, steps = staircase(corner, cells, seeds, common)
+    text, stop, steps = staircase(corner, cells, seeds, common, tap)
     raw = run(text, where, "rearm")
     require_end(raw, stop, f"seeds {seeds} staircase")
     found["rearm"] = [strobe.rearm_level(steps, measure.edges(raw["time"],

@@ -14,6 +14,7 @@ L 4 -80 60 -80 -60 {}
 L 4 -100 -40 -80 -40 {}
 L 4 -100 -20 -80 -20 {}
 L 4 -100 20 -80 20 {}
+L 4 -100 40 -80 40 {}
 L 4 80 -40 100 -40 {}
 L 4 80 -20 100 -20 {}
 L 4 80 0 100 0 {}
@@ -22,6 +23,7 @@ L 4 0 60 0 80 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=inp dir=in}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=inn dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=rst dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=tau[1:0] dir=in}
 B 5 97.5 -42.5 102.5 -37.5 {name=pulse dir=out}
 B 5 97.5 -22.5 102.5 -17.5 {name=clk dir=out}
 B 5 97.5 -2.5 102.5 2.5 {name=clkb dir=out}
@@ -30,6 +32,7 @@ B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
 T {inp} -75 -46 0 0 0.2 0.2 {}
 T {inn} -75 -26 0 0 0.2 0.2 {}
 T {rst} -75 14 0 0 0.2 0.2 {}
+T {tau[1:0]} -75 34 0 0 0.2 0.2 {}
 T {pulse} 75 -46 0 1 0.2 0.2 {}
 T {clk} 75 -26 0 1 0.2 0.2 {}
 T {clkb} 75 -6 0 1 0.2 0.2 {}

@@ -26,9 +26,9 @@ xgear_o clk_o d_o vdd vss flop_pins
 * strobe receive site, comparator and clock rebuild
 xsfront srx_p srx_n vdd_dqs sinp sinn vdd_dqs vss rx_frontend
 xsidle_tx vss vss vss srxt_p srxt_n vdd_dqs vss tx_hbridge
-xhyst sinp sinn rst spulse strobe strobeb vdd_dqs vss dqs_hyst
+xhyst sinp sinn rst tau[1] tau[0] spulse strobe strobeb vdd_dqs vss dqs_hyst
 
-* strobe relay, pulse by pulse from the comparator
+* strobe relay, one pulse of the die's tau per comparator pulse
 xsbridge spulse vss vdd_dqs stx_p stx_n vdd_dqs vss tx_hbridge
 xsidle_rx stxr_p stxr_n vss stxr_ip stxr_in vdd_dqs vss rx_frontend
 
