@@ -336,7 +336,7 @@ C {capa.sym} 1260 3220 0 0 {name=Cexpire value="\{3f*cap_scale\}"}
 C {lab_pin.sym} 1260 3190 0 1 {name=l209 lab=expired}
 C {lab_pin.sym} 1260 3250 0 1 {name=l210 lab=vss}
 T {clears through Rexpire, after arm has closed} 1280 3210 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1680 3220 0 0 {name=Mdelay1_p model=pmos_lvt nfin=3}
+C {asap7/pfet.sym} 1680 3220 0 0 {name=Mdelay1_p model=pmos_lvt nfin=6}
 C {lab_pin.sym} 1700 3190 0 1 {name=l211 lab=vdd}
 C {lab_pin.sym} 1660 3220 0 0 {name=l212 lab=fired}
 C {lab_pin.sym} 1700 3250 0 1 {name=l213 lab=delay1}
@@ -360,13 +360,13 @@ C {lab_pin.sym} 2920 3220 0 0 {name=l224 lab=delay1}
 C {lab_pin.sym} 2960 3250 0 1 {name=l225 lab=tau[1]}
 C {lab_pin.sym} 2960 3220 0 1 {name=l226 lab=vdd}
 T {tap bit 1, as in tx_pulse} 2980 3210 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 3440 0 0 {name=Mdelay2_pa model=pmos_lvt nfin=6}
+C {asap7/pfet.sym} 0 3440 0 0 {name=Mdelay2_pa model=pmos_lvt nfin=8}
 C {lab_pin.sym} 20 3410 0 1 {name=l227 lab=vdd}
 C {lab_pin.sym} -20 3440 0 0 {name=l228 lab=armed}
 C {lab_pin.sym} 20 3470 0 1 {name=l229 lab=delay2_stack}
 C {lab_pin.sym} 20 3440 0 1 {name=l230 lab=vdd}
 T {6 fins a pair: a 3-fin inverter's rise} 40 3430 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 420 3440 0 0 {name=Mdelay2_pb model=pmos_lvt nfin=6}
+C {asap7/pfet.sym} 420 3440 0 0 {name=Mdelay2_pb model=pmos_lvt nfin=8}
 C {lab_pin.sym} 440 3410 0 1 {name=l231 lab=delay2_stack}
 C {lab_pin.sym} 400 3440 0 0 {name=l232 lab=delay1}
 C {lab_pin.sym} 440 3470 0 1 {name=l233 lab=delay2}
@@ -396,13 +396,13 @@ C {lab_pin.sym} 2080 3440 0 0 {name=l248 lab=delay2}
 C {lab_pin.sym} 2120 3470 0 1 {name=l249 lab=tau[1]}
 C {lab_pin.sym} 2120 3440 0 1 {name=l250 lab=vdd}
 T {tap bit 1, as in tx_pulse} 2140 3430 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2520 3440 0 0 {name=Mlive_p model=pmos_lvt nfin=4}
+C {asap7/pfet.sym} 2520 3440 0 0 {name=Mlive_p model=pmos_lvt nfin=6}
 C {lab_pin.sym} 2540 3410 0 1 {name=l251 lab=vdd}
 C {lab_pin.sym} 2500 3440 0 0 {name=l252 lab=delay2}
 C {lab_pin.sym} 2540 3470 0 1 {name=l253 lab=live}
 C {lab_pin.sym} 2540 3440 0 1 {name=l254 lab=vdd}
 T {p4 n4, tx_pulse's fifth stage} 2560 3430 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2940 3440 0 0 {name=Mlive_n model=nmos_lvt nfin=4}
+C {asap7/nfet.sym} 2940 3440 0 0 {name=Mlive_n model=nmos_lvt nfin=6}
 C {lab_pin.sym} 2960 3410 0 1 {name=l255 lab=live}
 C {lab_pin.sym} 2920 3440 0 0 {name=l256 lab=delay2}
 C {lab_pin.sym} 2960 3470 0 1 {name=l257 lab=vss}
@@ -414,7 +414,7 @@ C {lab_pin.sym} -20 3660 0 0 {name=l260 lab=fired}
 C {lab_pin.sym} 20 3690 0 1 {name=l261 lab=relay_b}
 C {lab_pin.sym} 20 3660 0 1 {name=l262 lab=vdd}
 T {4 fins: relay gate, fired and live} 40 3650 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 420 3660 0 0 {name=Mgate_live_p model=pmos_lvt nfin=4}
+C {asap7/pfet.sym} 420 3660 0 0 {name=Mgate_live_p model=pmos_lvt nfin=6}
 C {lab_pin.sym} 440 3630 0 1 {name=l263 lab=vdd}
 C {lab_pin.sym} 400 3660 0 0 {name=l264 lab=live}
 C {lab_pin.sym} 440 3690 0 1 {name=l265 lab=relay_b}
