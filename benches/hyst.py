@@ -14,7 +14,7 @@ WORKERS = 2
 LOADS = 8
 SOURCE_OHMS = 100            # the front end's output, coil and route, at 4 GHz
 START = 400e-12              # supply up and reset released
-RAMP = (0.040, 0.160, 2.4e-9)  # from, to, over: 0.05 mV/ps, then back down
+RAMP = (-0.040, 0.160, 4.0e-9)  # from, to, over: 0.05 mV/ps, then back down
 # strobe-like pulses, each lobe as (height, width): the first, then one of the other sign
 LOBE = (0.150, 60e-12)
 SECOND = (-0.130, 35e-12)
@@ -83,15 +83,16 @@ def ramp_points():
 
 
 def levels(corner, raw):
-    """Differential input at the first pulse edge of the up ramp and at its end on the way down."""
+    """Differential input where the slow ramp primes the comparator on the way up, and where it
+    lets go, and so fires, on the way down."""
     time, vdd = raw["time"], corner.vdd
     vdiff = raw["v(inp)"] - raw["v(inn)"]
-    rising = measure.edges(time, raw["v(pulse)"], vdd / 2, True)
-    falling = measure.edges(time, raw["v(pulse)"], vdd / 2, False)
+    rising = measure.edges(time, raw["v(xdut.second_out)"], vdd / 2, True)
+    falling = measure.edges(time, raw["v(xdut.second_out)"], vdd / 2, False)
     rising, falling = rising[rising > START], falling[falling > START]
     if len(rising) != 1 or len(falling) != 1:
-        raise SimulationError(f"the slow ramp gave {len(rising)} pulse rises and {len(falling)} "
-                              f"falls, not one each")
+        raise SimulationError(f"the slow ramp gave {len(rising)} rises and {len(falling)} falls "
+                              f"of the comparator, not one each")
     return float(np.interp(rising[0], time, vdiff)), float(np.interp(falling[0], time, vdiff))
 
 
@@ -109,11 +110,12 @@ def pulse_points():
     return np.array(times), np.array(values)
 
 
-def timing(corner, raw, fire):
-    """Fire delay from the input crossing the fire level, pulse width, and the clock's skew."""
+def timing(corner, raw):
+    """Fire delay from the input falling through zero after each first lobe, pulse width, and the
+    clock's skew."""
     time, vdd = raw["time"], corner.vdd
     vdiff = raw["v(inp)"] - raw["v(inn)"]
-    crossings = measure.edges(time, vdiff, fire, True)
+    crossings = measure.edges(time, vdiff, 0.0, False)
     crossings = crossings[crossings > START + 150e-12]
     rising = measure.edges(time, raw["v(pulse)"], vdd / 2, True)
     falling = measure.edges(time, raw["v(pulse)"], vdd / 2, False)
@@ -144,7 +146,8 @@ def rearm_level(corner, cells, common, tap):
 
 def seed_levels(corner, cells, common, tap, seed):
     times, values = ramp_points()
-    text, stop = bench(corner, cells, common, times, values, tap, seed)
+    text, stop = bench(corner, cells, common, times, values, tap, seed,
+                       saves=["v(xdut.second_out)"])
     raw = run(text, corner.folder / "hyst" / f"seed{seed}", "ramp")
     require_end(raw, stop, f"seed {seed} ramp")
     return levels(corner, raw)
@@ -165,12 +168,12 @@ def main():
     print(f"tau_ps = {widths[tap] * 1e12:.1f}")
 
     times, values = ramp_points()
-    text, stop = bench(corner, cells, common, times, values, tap)
+    text, stop = bench(corner, cells, common, times, values, tap, saves=["v(xdut.second_out)"])
     raw = run(text, folder / "ramp", "ramp")
     require_end(raw, stop, "ramp")
-    fire, release = levels(corner, raw)
+    prime, release = levels(corner, raw)
     clock = raw["v(clk)"][(raw["time"] > 200e-12) & (raw["time"] < START - 50e-12)]
-    print(f"fire_mv = {fire * 1e3:.1f}")
+    print(f"prime_mv = {prime * 1e3:.1f}")
     print(f"release_mv = {release * 1e3:.1f}")
     print(f"reset_ok = {int(np.max(clock) < 0.1 * corner.vdd)}")
     print(f"rearm_mv = {rearm_level(corner, cells, common, tap) * 1e3:.1f}")
@@ -179,7 +182,7 @@ def main():
     text, stop = bench(corner, cells, common, times, values, tap)
     raw = run(text, folder / "pulses", "pulses")
     require_end(raw, stop, "pulse train")
-    delay, width, skew = timing(corner, raw, fire)
+    delay, width, skew = timing(corner, raw)
     print(f"delay_ps = {delay * 1e12:.1f}")
     print(f"width_ps = {width * 1e12:.1f}")
     print(f"clock_skew_ps = {skew * 1e12:.2f}")
@@ -187,7 +190,7 @@ def main():
     seeds = list(SEEDS)[:args.seeds]
     with ThreadPoolExecutor(WORKERS) as pool:
         found = list(pool.map(lambda seed: seed_levels(corner, cells, common, tap, seed), seeds))
-    offsets = np.array([level for level, _ in found]) - fire
+    offsets = np.array([level for level, _ in found]) - prime
     print(f"offset_sigma_mv = {offsets.std() * 1e3:.1f}")
     print(f"offset_4sigma_mv = {4 * offsets.std() * 1e3:.1f}")
     print(f"offset_max_mv = {np.max(np.abs(offsets)) * 1e3:.1f}")

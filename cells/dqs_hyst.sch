@@ -267,364 +267,409 @@ C {lab_pin.sym} -20 2220 0 0 {name=l164 lab=vdd}
 C {lab_pin.sym} 20 2250 0 1 {name=l165 lab=vss}
 C {lab_pin.sym} 20 2220 0 1 {name=l166 lab=vss}
 T {device tail: tracks the gate that follows} 60 2210 0 0 0.2 0.2 {}
-T {fire latch, relay one-shot and re-arm timer} -200 2880 0 0 0.3 0.3 {}
+T {primed latch, fire gate, relay one-shot and expiry} -200 2880 0 0 0.3 0.3 {}
 C {asap7/nfet.sym} 0 3000 0 0 {name=Mset model=nmos_lvt nfin=8}
-C {lab_pin.sym} 20 2970 0 1 {name=l167 lab=fired_b}
+C {lab_pin.sym} 20 2970 0 1 {name=l167 lab=primed_b}
 C {lab_pin.sym} -20 3000 0 0 {name=l168 lab=second_out}
 C {lab_pin.sym} 20 3030 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 20 3000 0 1 {name=l170 lab=vss}
-T {8 fins: a small second_out sets the latch} 40 2990 0 0 0.2 0.2 {}
+T {8 fins: a small second_out primes the latch} 40 2990 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 420 3000 0 0 {name=Mkeep model=nmos_lvt nfin=3}
-C {lab_pin.sym} 440 2970 0 1 {name=l171 lab=fired_b}
-C {lab_pin.sym} 400 3000 0 0 {name=l172 lab=fired}
+C {lab_pin.sym} 440 2970 0 1 {name=l171 lab=primed_b}
+C {lab_pin.sym} 400 3000 0 0 {name=l172 lab=primed}
 C {lab_pin.sym} 440 3030 0 1 {name=l173 lab=keep_stack}
 C {lab_pin.sym} 440 3000 0 1 {name=l174 lab=vss}
 T {3 fins: the latch keeps itself} 460 2990 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 840 3000 0 0 {name=Mkeep_live model=nmos_lvt nfin=3}
+C {asap7/nfet.sym} 840 3000 0 0 {name=Mkeep_relay model=nmos_lvt nfin=3}
 C {lab_pin.sym} 860 2970 0 1 {name=l175 lab=keep_stack}
-C {lab_pin.sym} 820 3000 0 0 {name=l176 lab=live}
+C {lab_pin.sym} 820 3000 0 0 {name=l176 lab=ended}
 C {lab_pin.sym} 860 3030 0 1 {name=l177 lab=vss}
 C {lab_pin.sym} 860 3000 0 1 {name=l178 lab=vss}
-T {as keep, until the one-shot ends} 880 2990 0 0 0.2 0.2 {}
+T {as keep, until the relay pulse starts} 880 2990 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1260 3000 0 0 {name=Mclear model=pmos_lvt nfin=4}
 C {lab_pin.sym} 1280 2970 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 1240 3000 0 0 {name=l180 lab=second_out}
 C {lab_pin.sym} 1280 3030 0 1 {name=l181 lab=clear_stack}
 C {lab_pin.sym} 1280 3000 0 1 {name=l182 lab=vdd}
-T {4 fins: ends the fired state in a few ps} 1300 2990 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1680 3000 0 0 {name=Mclear_fired model=pmos_lvt nfin=1}
+T {4 fins: clears the latch in a few ps} 1300 2990 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1680 3000 0 0 {name=Mclear_primed model=pmos_lvt nfin=1}
 C {lab_pin.sym} 1700 2970 0 1 {name=l183 lab=clear_stack}
-C {lab_pin.sym} 1660 3000 0 0 {name=l184 lab=fired}
-C {lab_pin.sym} 1700 3030 0 1 {name=l185 lab=fired_b}
+C {lab_pin.sym} 1660 3000 0 0 {name=l184 lab=primed}
+C {lab_pin.sym} 1700 3030 0 1 {name=l185 lab=primed_b}
 C {lab_pin.sym} 1700 3000 0 1 {name=l186 lab=vdd}
 T {1 fin: barely opposes the set} 1720 2990 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2100 3000 0 0 {name=Mclear_live model=pmos_lvt nfin=4}
+C {asap7/pfet.sym} 2100 3000 0 0 {name=Mclear_relay model=pmos_lvt nfin=4}
 C {lab_pin.sym} 2120 2970 0 1 {name=l187 lab=clear_stack}
-C {lab_pin.sym} 2080 3000 0 0 {name=l188 lab=live}
-C {lab_pin.sym} 2120 3030 0 1 {name=l189 lab=fired_b}
+C {lab_pin.sym} 2080 3000 0 0 {name=l188 lab=ended}
+C {lab_pin.sym} 2120 3030 0 1 {name=l189 lab=primed_b}
 C {lab_pin.sym} 2120 3000 0 1 {name=l190 lab=vdd}
 T {as clear} 2140 2990 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2520 3000 0 0 {name=Mfired_n model=nmos_lvt nfin=6}
-C {lab_pin.sym} 2540 2970 0 1 {name=l191 lab=fired}
-C {lab_pin.sym} 2500 3000 0 0 {name=l192 lab=fired_b}
+C {asap7/nfet.sym} 2520 3000 0 0 {name=Mprimed_n model=nmos_lvt nfin=3}
+C {lab_pin.sym} 2540 2970 0 1 {name=l191 lab=primed}
+C {lab_pin.sym} 2500 3000 0 0 {name=l192 lab=primed_b}
 C {lab_pin.sym} 2540 3030 0 1 {name=l193 lab=vss}
 C {lab_pin.sym} 2540 3000 0 1 {name=l194 lab=vss}
-T {6 fins: toggle, arm, chain and relay gate} 2560 2990 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2940 3000 0 0 {name=Mfired_p model=pmos_lvt nfin=8}
+T {3 fins: keep, arm and the expiry only} 2560 2990 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2940 3000 0 0 {name=Mprimed_p model=pmos_lvt nfin=4}
 C {lab_pin.sym} 2960 2970 0 1 {name=l195 lab=vdd}
-C {lab_pin.sym} 2920 3000 0 0 {name=l196 lab=fired_b}
-C {lab_pin.sym} 2960 3030 0 1 {name=l197 lab=fired}
+C {lab_pin.sym} 2920 3000 0 0 {name=l196 lab=primed_b}
+C {lab_pin.sym} 2960 3030 0 1 {name=l197 lab=primed}
 C {lab_pin.sym} 2960 3000 0 1 {name=l198 lab=vdd}
-T {8 fins: rises as fast as it falls} 2980 2990 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 3220 0 0 {name=Marmed_p model=pmos_lvt nfin=4}
-C {lab_pin.sym} 20 3190 0 1 {name=l199 lab=vdd}
-C {lab_pin.sym} -20 3220 0 0 {name=l200 lab=fired}
-C {lab_pin.sym} 20 3250 0 1 {name=l201 lab=armed}
-C {lab_pin.sym} 20 3220 0 1 {name=l202 lab=vdd}
-T {4 fins: arm gate, chain reset and the toggle's clock} 40 3210 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 420 3220 0 0 {name=Marmed_n model=nmos_lvt nfin=3}
-C {lab_pin.sym} 440 3190 0 1 {name=l203 lab=armed}
-C {lab_pin.sym} 400 3220 0 0 {name=l204 lab=fired}
-C {lab_pin.sym} 440 3250 0 1 {name=l205 lab=vss}
-C {lab_pin.sym} 440 3220 0 1 {name=l206 lab=vss}
-T {3 fins: falls as fired rises} 460 3210 0 0 0.2 0.2 {}
-C {res.sym} 840 3220 0 0 {name=Rexpire value="\{12k*res_scale\}"}
-C {lab_pin.sym} 840 3190 0 1 {name=l207 lab=fired}
-C {lab_pin.sym} 840 3250 0 1 {name=l208 lab=expired}
-T {lets the hold go some 60 ps after firing} 860 3210 0 0 0.2 0.2 {}
-C {capa.sym} 1260 3220 0 0 {name=Cexpire value="\{3f*cap_scale\}"}
-C {lab_pin.sym} 1260 3190 0 1 {name=l209 lab=expired}
-C {lab_pin.sym} 1260 3250 0 1 {name=l210 lab=vss}
-T {clears through Rexpire, after arm has closed} 1280 3210 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1680 3220 0 0 {name=Mdelay1_p model=pmos_lvt nfin=6}
-C {lab_pin.sym} 1700 3190 0 1 {name=l211 lab=vdd}
-C {lab_pin.sym} 1660 3220 0 0 {name=l212 lab=fired}
-C {lab_pin.sym} 1700 3250 0 1 {name=l213 lab=delay1}
-C {lab_pin.sym} 1700 3220 0 1 {name=l214 lab=vdd}
-T {3 fins, tx_pulse's third stage} 1720 3210 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2100 3220 0 0 {name=Mdelay1_n model=nmos_lvt nfin=3}
-C {lab_pin.sym} 2120 3190 0 1 {name=l215 lab=delay1}
-C {lab_pin.sym} 2080 3220 0 0 {name=l216 lab=fired}
-C {lab_pin.sym} 2120 3250 0 1 {name=l217 lab=vss}
-C {lab_pin.sym} 2120 3220 0 1 {name=l218 lab=vss}
-T {3 fins, as delay1_p} 2140 3210 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2520 3220 0 0 {name=Mtau0a model=pmos_lvt nfin=42}
-C {lab_pin.sym} 2540 3190 0 1 {name=l219 lab=tau[0]}
-C {lab_pin.sym} 2500 3220 0 0 {name=l220 lab=delay1}
-C {lab_pin.sym} 2540 3250 0 1 {name=l221 lab=tau[0]}
-C {lab_pin.sym} 2540 3220 0 1 {name=l222 lab=vdd}
-T {tap bit 0, as in tx_pulse} 2560 3210 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2940 3220 0 0 {name=Mtau1a model=pmos_lvt nfin=59}
-C {lab_pin.sym} 2960 3190 0 1 {name=l223 lab=tau[1]}
-C {lab_pin.sym} 2920 3220 0 0 {name=l224 lab=delay1}
-C {lab_pin.sym} 2960 3250 0 1 {name=l225 lab=tau[1]}
-C {lab_pin.sym} 2960 3220 0 1 {name=l226 lab=vdd}
-T {tap bit 1, as in tx_pulse} 2980 3210 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 3440 0 0 {name=Mdelay2_pa model=pmos_lvt nfin=8}
-C {lab_pin.sym} 20 3410 0 1 {name=l227 lab=vdd}
-C {lab_pin.sym} -20 3440 0 0 {name=l228 lab=armed}
-C {lab_pin.sym} 20 3470 0 1 {name=l229 lab=delay2_stack}
-C {lab_pin.sym} 20 3440 0 1 {name=l230 lab=vdd}
-T {6 fins a pair: a 3-fin inverter's rise} 40 3430 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 420 3440 0 0 {name=Mdelay2_pb model=pmos_lvt nfin=8}
-C {lab_pin.sym} 440 3410 0 1 {name=l231 lab=delay2_stack}
-C {lab_pin.sym} 400 3440 0 0 {name=l232 lab=delay1}
-C {lab_pin.sym} 440 3470 0 1 {name=l233 lab=delay2}
-C {lab_pin.sym} 440 3440 0 1 {name=l234 lab=vdd}
-T {as delay2_pa} 460 3430 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 840 3440 0 0 {name=Mdelay2_na model=nmos_lvt nfin=3}
-C {lab_pin.sym} 860 3410 0 1 {name=l235 lab=delay2}
-C {lab_pin.sym} 820 3440 0 0 {name=l236 lab=delay1}
-C {lab_pin.sym} 860 3470 0 1 {name=l237 lab=vss}
-C {lab_pin.sym} 860 3440 0 1 {name=l238 lab=vss}
+T {4 fins: rises as fast as it falls} 2980 2990 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3360 3000 0 0 {name=Marmed_p model=pmos_lvt nfin=4}
+C {lab_pin.sym} 3380 2970 0 1 {name=l199 lab=vdd}
+C {lab_pin.sym} 3340 3000 0 0 {name=l200 lab=primed}
+C {lab_pin.sym} 3380 3030 0 1 {name=l201 lab=armed}
+C {lab_pin.sym} 3380 3000 0 1 {name=l202 lab=vdd}
+T {4 fins: arm gate and fire gate} 3400 2990 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 0 3220 0 0 {name=Marmed_n model=nmos_lvt nfin=3}
+C {lab_pin.sym} 20 3190 0 1 {name=l203 lab=armed}
+C {lab_pin.sym} -20 3220 0 0 {name=l204 lab=primed}
+C {lab_pin.sym} 20 3250 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 20 3220 0 1 {name=l206 lab=vss}
+T {3 fins: falls as primed rises} 40 3210 0 0 0.2 0.2 {}
+C {res.sym} 420 3220 0 0 {name=Rexpire value="\{24k*res_scale\}"}
+C {lab_pin.sym} 420 3190 0 1 {name=l207 lab=primed}
+C {lab_pin.sym} 420 3250 0 1 {name=l208 lab=expired}
+T {fires by itself some 70 ps after priming} 440 3210 0 0 0.2 0.2 {}
+C {capa.sym} 840 3220 0 0 {name=Cexpire value="\{3f*cap_scale\}"}
+C {lab_pin.sym} 840 3190 0 1 {name=l209 lab=expired}
+C {lab_pin.sym} 840 3250 0 1 {name=l210 lab=vss}
+T {clears through Rexpire, after arm has closed} 860 3210 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1260 3220 0 0 {name=Mfire_pa model=pmos_lvt nfin=8}
+C {lab_pin.sym} 1280 3190 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 1240 3220 0 0 {name=l212 lab=armed}
+C {lab_pin.sym} 1280 3250 0 1 {name=l213 lab=fire_stack}
+C {lab_pin.sym} 1280 3220 0 1 {name=l214 lab=vdd}
+T {8 fins a pair: fire rises within a few ps} 1300 3210 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1680 3220 0 0 {name=Mfire_pb model=pmos_lvt nfin=8}
+C {lab_pin.sym} 1700 3190 0 1 {name=l215 lab=fire_stack}
+C {lab_pin.sym} 1660 3220 0 0 {name=l216 lab=second_out}
+C {lab_pin.sym} 1700 3250 0 1 {name=l217 lab=fire}
+C {lab_pin.sym} 1700 3220 0 1 {name=l218 lab=vdd}
+T {as fire_pa} 1720 3210 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 2100 3220 0 0 {name=Mfire_na model=nmos_lvt nfin=4}
+C {lab_pin.sym} 2120 3190 0 1 {name=l219 lab=fire}
+C {lab_pin.sym} 2080 3220 0 0 {name=l220 lab=second_out}
+C {lab_pin.sym} 2120 3250 0 1 {name=l221 lab=vss}
+C {lab_pin.sym} 2120 3220 0 1 {name=l222 lab=vss}
+T {4 fins: holds fire low while the lobe lasts} 2140 3210 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 2520 3220 0 0 {name=Mfire_nb model=nmos_lvt nfin=4}
+C {lab_pin.sym} 2540 3190 0 1 {name=l223 lab=fire}
+C {lab_pin.sym} 2500 3220 0 0 {name=l224 lab=armed}
+C {lab_pin.sym} 2540 3250 0 1 {name=l225 lab=vss}
+C {lab_pin.sym} 2540 3220 0 1 {name=l226 lab=vss}
+T {4 fins: clears fire with the latch} 2560 3210 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2940 3220 0 0 {name=Mdelay1_p model=pmos_lvt nfin=3}
+C {lab_pin.sym} 2960 3190 0 1 {name=l227 lab=vdd}
+C {lab_pin.sym} 2920 3220 0 0 {name=l228 lab=relay_b}
+C {lab_pin.sym} 2960 3250 0 1 {name=l229 lab=delay1}
+C {lab_pin.sym} 2960 3220 0 1 {name=l230 lab=vdd}
+T {3 fins, tx_pulse's third stage} 2980 3210 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 3360 3220 0 0 {name=Mdelay1_n model=nmos_lvt nfin=3}
+C {lab_pin.sym} 3380 3190 0 1 {name=l231 lab=delay1}
+C {lab_pin.sym} 3340 3220 0 0 {name=l232 lab=relay_b}
+C {lab_pin.sym} 3380 3250 0 1 {name=l233 lab=vss}
+C {lab_pin.sym} 3380 3220 0 1 {name=l234 lab=vss}
+T {3 fins, as delay1_p} 3400 3210 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 3440 0 0 {name=Mtau0a model=pmos_lvt nfin=42}
+C {lab_pin.sym} 20 3410 0 1 {name=l235 lab=tau[0]}
+C {lab_pin.sym} -20 3440 0 0 {name=l236 lab=delay1}
+C {lab_pin.sym} 20 3470 0 1 {name=l237 lab=tau[0]}
+C {lab_pin.sym} 20 3440 0 1 {name=l238 lab=vdd}
+T {tap bit 0, as in tx_pulse} 40 3430 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 420 3440 0 0 {name=Mtau1a model=pmos_lvt nfin=59}
+C {lab_pin.sym} 440 3410 0 1 {name=l239 lab=tau[1]}
+C {lab_pin.sym} 400 3440 0 0 {name=l240 lab=delay1}
+C {lab_pin.sym} 440 3470 0 1 {name=l241 lab=tau[1]}
+C {lab_pin.sym} 440 3440 0 1 {name=l242 lab=vdd}
+T {tap bit 1, as in tx_pulse} 460 3430 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 840 3440 0 0 {name=Mlive_pd model=pmos_lvt nfin=3}
+C {lab_pin.sym} 860 3410 0 1 {name=l243 lab=vdd}
+C {lab_pin.sym} 820 3440 0 0 {name=l244 lab=delay1}
+C {lab_pin.sym} 860 3470 0 1 {name=l245 lab=live}
+C {lab_pin.sym} 860 3440 0 1 {name=l246 lab=vdd}
 T {3 fins, tx_pulse's fourth stage} 880 3430 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1260 3440 0 0 {name=Mdelay2_nb model=nmos_lvt nfin=8}
-C {lab_pin.sym} 1280 3410 0 1 {name=l239 lab=delay2}
-C {lab_pin.sym} 1240 3440 0 0 {name=l240 lab=armed}
-C {lab_pin.sym} 1280 3470 0 1 {name=l241 lab=vss}
-C {lab_pin.sym} 1280 3440 0 1 {name=l242 lab=vss}
-T {8 fins: clears the tap load within a few ps as fired ends} 1300 3430 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1680 3440 0 0 {name=Mtau0b model=pmos_lvt nfin=35}
-C {lab_pin.sym} 1700 3410 0 1 {name=l243 lab=tau[0]}
-C {lab_pin.sym} 1660 3440 0 0 {name=l244 lab=delay2}
-C {lab_pin.sym} 1700 3470 0 1 {name=l245 lab=tau[0]}
-C {lab_pin.sym} 1700 3440 0 1 {name=l246 lab=vdd}
-T {tap bit 0, as in tx_pulse} 1720 3430 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2100 3440 0 0 {name=Mtau1b model=pmos_lvt nfin=49}
-C {lab_pin.sym} 2120 3410 0 1 {name=l247 lab=tau[1]}
-C {lab_pin.sym} 2080 3440 0 0 {name=l248 lab=delay2}
-C {lab_pin.sym} 2120 3470 0 1 {name=l249 lab=tau[1]}
-C {lab_pin.sym} 2120 3440 0 1 {name=l250 lab=vdd}
-T {tap bit 1, as in tx_pulse} 2140 3430 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2520 3440 0 0 {name=Mlive_p model=pmos_lvt nfin=6}
-C {lab_pin.sym} 2540 3410 0 1 {name=l251 lab=vdd}
-C {lab_pin.sym} 2500 3440 0 0 {name=l252 lab=delay2}
-C {lab_pin.sym} 2540 3470 0 1 {name=l253 lab=live}
-C {lab_pin.sym} 2540 3440 0 1 {name=l254 lab=vdd}
-T {p4 n4, tx_pulse's fifth stage} 2560 3430 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2940 3440 0 0 {name=Mlive_n model=nmos_lvt nfin=6}
-C {lab_pin.sym} 2960 3410 0 1 {name=l255 lab=live}
-C {lab_pin.sym} 2920 3440 0 0 {name=l256 lab=delay2}
-C {lab_pin.sym} 2960 3470 0 1 {name=l257 lab=vss}
-C {lab_pin.sym} 2960 3440 0 1 {name=l258 lab=vss}
-T {as live_p} 2980 3430 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 3660 0 0 {name=Mgate_fired_p model=pmos_lvt nfin=4}
-C {lab_pin.sym} 20 3630 0 1 {name=l259 lab=vdd}
-C {lab_pin.sym} -20 3660 0 0 {name=l260 lab=fired}
-C {lab_pin.sym} 20 3690 0 1 {name=l261 lab=relay_b}
-C {lab_pin.sym} 20 3660 0 1 {name=l262 lab=vdd}
-T {4 fins: relay gate, fired and live} 40 3650 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 420 3660 0 0 {name=Mgate_live_p model=pmos_lvt nfin=6}
-C {lab_pin.sym} 440 3630 0 1 {name=l263 lab=vdd}
-C {lab_pin.sym} 400 3660 0 0 {name=l264 lab=live}
-C {lab_pin.sym} 440 3690 0 1 {name=l265 lab=relay_b}
-C {lab_pin.sym} 440 3660 0 1 {name=l266 lab=vdd}
-T {as gate_fired_p} 460 3650 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 840 3660 0 0 {name=Mgate_fired_n model=nmos_lvt nfin=6}
-C {lab_pin.sym} 860 3630 0 1 {name=l267 lab=relay_b}
-C {lab_pin.sym} 820 3660 0 0 {name=l268 lab=fired}
-C {lab_pin.sym} 860 3690 0 1 {name=l269 lab=gate_stack}
-C {lab_pin.sym} 860 3660 0 1 {name=l270 lab=vss}
-T {6 fins a pair: falls within a few ps} 880 3650 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1260 3660 0 0 {name=Mgate_live_n model=nmos_lvt nfin=6}
-C {lab_pin.sym} 1280 3630 0 1 {name=l271 lab=gate_stack}
-C {lab_pin.sym} 1240 3660 0 0 {name=l272 lab=live}
-C {lab_pin.sym} 1280 3690 0 1 {name=l273 lab=vss}
-C {lab_pin.sym} 1280 3660 0 1 {name=l274 lab=vss}
-T {as gate_fired_n} 1300 3650 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1680 3660 0 0 {name=Mrelay_n model=nmos_lvt nfin=6}
-C {lab_pin.sym} 1700 3630 0 1 {name=l275 lab=pulse}
-C {lab_pin.sym} 1660 3660 0 0 {name=l276 lab=relay_b}
-C {lab_pin.sym} 1700 3690 0 1 {name=l277 lab=vss}
-C {lab_pin.sym} 1700 3660 0 1 {name=l278 lab=vss}
-T {6 fins: bridge input, 28 fins} 1720 3650 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2100 3660 0 0 {name=Mrelay_p model=pmos_lvt nfin=8}
-C {lab_pin.sym} 2120 3630 0 1 {name=l279 lab=vdd}
-C {lab_pin.sym} 2080 3660 0 0 {name=l280 lab=relay_b}
-C {lab_pin.sym} 2120 3690 0 1 {name=l281 lab=pulse}
-C {lab_pin.sym} 2120 3660 0 1 {name=l282 lab=vdd}
-T {8 fins: rises as fast as it falls} 2140 3650 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1260 3440 0 0 {name=Mlive_pp model=pmos_lvt nfin=6}
+C {lab_pin.sym} 1280 3410 0 1 {name=l247 lab=vdd}
+C {lab_pin.sym} 1240 3440 0 0 {name=l248 lab=pulse}
+C {lab_pin.sym} 1280 3470 0 1 {name=l249 lab=live}
+C {lab_pin.sym} 1280 3440 0 1 {name=l250 lab=vdd}
+T {6 fins: live again as soon as the pulse ends} 1300 3430 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1680 3440 0 0 {name=Mlive_nd model=nmos_lvt nfin=8}
+C {lab_pin.sym} 1700 3410 0 1 {name=l251 lab=live}
+C {lab_pin.sym} 1660 3440 0 0 {name=l252 lab=delay1}
+C {lab_pin.sym} 1700 3470 0 1 {name=l253 lab=live_stack}
+C {lab_pin.sym} 1700 3440 0 1 {name=l254 lab=vss}
+T {8 fins a pair: matches the fall of tx_pulse's fourth stage} 1720 3430 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 2100 3440 0 0 {name=Mlive_np model=nmos_lvt nfin=8}
+C {lab_pin.sym} 2120 3410 0 1 {name=l255 lab=live_stack}
+C {lab_pin.sym} 2080 3440 0 0 {name=l256 lab=pulse}
+C {lab_pin.sym} 2120 3470 0 1 {name=l257 lab=vss}
+C {lab_pin.sym} 2120 3440 0 1 {name=l258 lab=vss}
+T {as live_nd} 2140 3430 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2520 3440 0 0 {name=Mtau0b model=pmos_lvt nfin=35}
+C {lab_pin.sym} 2540 3410 0 1 {name=l259 lab=tau[0]}
+C {lab_pin.sym} 2500 3440 0 0 {name=l260 lab=live}
+C {lab_pin.sym} 2540 3470 0 1 {name=l261 lab=tau[0]}
+C {lab_pin.sym} 2540 3440 0 1 {name=l262 lab=vdd}
+T {tap bit 0, as in tx_pulse} 2560 3430 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2940 3440 0 0 {name=Mtau1b model=pmos_lvt nfin=49}
+C {lab_pin.sym} 2960 3410 0 1 {name=l263 lab=tau[1]}
+C {lab_pin.sym} 2920 3440 0 0 {name=l264 lab=live}
+C {lab_pin.sym} 2960 3470 0 1 {name=l265 lab=tau[1]}
+C {lab_pin.sym} 2960 3440 0 1 {name=l266 lab=vdd}
+T {tap bit 1, as in tx_pulse} 2980 3430 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3360 3440 0 0 {name=Mgate_live_p model=pmos_lvt nfin=10}
+C {lab_pin.sym} 3380 3410 0 1 {name=l267 lab=vdd}
+C {lab_pin.sym} 3340 3440 0 0 {name=l268 lab=live}
+C {lab_pin.sym} 3380 3470 0 1 {name=l269 lab=relay_b}
+C {lab_pin.sym} 3380 3440 0 1 {name=l270 lab=vdd}
+T {10 fins: ends the pulse sharply} 3400 3430 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 3660 0 0 {name=Mgate_fire_p model=pmos_lvt nfin=8}
+C {lab_pin.sym} 20 3630 0 1 {name=l271 lab=vdd}
+C {lab_pin.sym} -20 3660 0 0 {name=l272 lab=fire}
+C {lab_pin.sym} 20 3690 0 1 {name=l273 lab=gate_stack_p}
+C {lab_pin.sym} 20 3660 0 1 {name=l274 lab=vdd}
+T {8 fins a pair: idle pull-up} 40 3650 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 420 3660 0 0 {name=Mgate_hold_p model=pmos_lvt nfin=8}
+C {lab_pin.sym} 440 3630 0 1 {name=l275 lab=gate_stack_p}
+C {lab_pin.sym} 400 3660 0 0 {name=l276 lab=pulse}
+C {lab_pin.sym} 440 3690 0 1 {name=l277 lab=relay_b}
+C {lab_pin.sym} 440 3660 0 1 {name=l278 lab=vdd}
+T {as gate_fire_p} 460 3650 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 840 3660 0 0 {name=Mgate_fire_n model=nmos_lvt nfin=8}
+C {lab_pin.sym} 860 3630 0 1 {name=l279 lab=relay_b}
+C {lab_pin.sym} 820 3660 0 0 {name=l280 lab=fire}
+C {lab_pin.sym} 860 3690 0 1 {name=l281 lab=gate_stack}
+C {lab_pin.sym} 860 3660 0 1 {name=l282 lab=vss}
+T {8 fins a pair: starts the pulse within a few ps} 880 3650 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1260 3660 0 0 {name=Mgate_hold_n model=nmos_lvt nfin=3}
+C {lab_pin.sym} 1280 3630 0 1 {name=l283 lab=relay_b}
+C {lab_pin.sym} 1240 3660 0 0 {name=l284 lab=pulse}
+C {lab_pin.sym} 1280 3690 0 1 {name=l285 lab=gate_stack}
+C {lab_pin.sym} 1280 3660 0 1 {name=l286 lab=vss}
+T {3 fins: the pulse holds itself once fire drops} 1300 3650 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1680 3660 0 0 {name=Mgate_live_n model=nmos_lvt nfin=6}
+C {lab_pin.sym} 1700 3630 0 1 {name=l287 lab=gate_stack}
+C {lab_pin.sym} 1660 3660 0 0 {name=l288 lab=live}
+C {lab_pin.sym} 1700 3690 0 1 {name=l289 lab=vss}
+C {lab_pin.sym} 1700 3660 0 1 {name=l290 lab=vss}
+T {as gate_fire_n} 1720 3650 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 2100 3660 0 0 {name=Mrelay_n model=nmos_lvt nfin=6}
+C {lab_pin.sym} 2120 3630 0 1 {name=l291 lab=pulse}
+C {lab_pin.sym} 2080 3660 0 0 {name=l292 lab=relay_b}
+C {lab_pin.sym} 2120 3690 0 1 {name=l293 lab=vss}
+C {lab_pin.sym} 2120 3660 0 1 {name=l294 lab=vss}
+T {6 fins: bridge input, 28 fins} 2140 3650 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2520 3660 0 0 {name=Mrelay_p model=pmos_lvt nfin=8}
+C {lab_pin.sym} 2540 3630 0 1 {name=l295 lab=vdd}
+C {lab_pin.sym} 2500 3660 0 0 {name=l296 lab=relay_b}
+C {lab_pin.sym} 2540 3690 0 1 {name=l297 lab=pulse}
+C {lab_pin.sym} 2540 3660 0 1 {name=l298 lab=vdd}
+T {8 fins: rises as fast as it falls} 2560 3650 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2940 3660 0 0 {name=Mended_p model=pmos_lvt nfin=6}
+C {lab_pin.sym} 2960 3630 0 1 {name=l299 lab=vdd}
+C {lab_pin.sym} 2920 3660 0 0 {name=l300 lab=pulse}
+C {lab_pin.sym} 2960 3690 0 1 {name=l301 lab=ended}
+C {lab_pin.sym} 2960 3660 0 1 {name=l302 lab=vdd}
+T {6 fins: latch and toggle clock} 2980 3650 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 3360 3660 0 0 {name=Mended_n model=nmos_lvt nfin=4}
+C {lab_pin.sym} 3380 3630 0 1 {name=l303 lab=ended}
+C {lab_pin.sym} 3340 3660 0 0 {name=l304 lab=pulse}
+C {lab_pin.sym} 3380 3690 0 1 {name=l305 lab=vss}
+C {lab_pin.sym} 3380 3660 0 1 {name=l306 lab=vss}
+T {4 fins: as ended_p} 3400 3650 0 0 0.2 0.2 {}
 T {toggle and clock outputs} -200 3880 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 0 4000 0 0 {name=Mmaster_a model=pmos_lvt nfin=2}
-C {lab_pin.sym} 20 3970 0 1 {name=l283 lab=vdd}
-C {lab_pin.sym} -20 4000 0 0 {name=l284 lab=state_b}
-C {lab_pin.sym} 20 4030 0 1 {name=l285 lab=master_stack_p}
-C {lab_pin.sym} 20 4000 0 1 {name=l286 lab=vdd}
+C {lab_pin.sym} 20 3970 0 1 {name=l307 lab=vdd}
+C {lab_pin.sym} -20 4000 0 0 {name=l308 lab=state_b}
+C {lab_pin.sym} 20 4030 0 1 {name=l309 lab=master_stack_p}
+C {lab_pin.sym} 20 4000 0 1 {name=l310 lab=vdd}
 T {2 fins: master, open while pulse is low} 60 3990 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 420 4000 0 0 {name=Mmaster_b model=pmos_lvt nfin=2}
-C {lab_pin.sym} 440 3970 0 1 {name=l287 lab=master_stack_p}
-C {lab_pin.sym} 400 4000 0 0 {name=l288 lab=fired}
-C {lab_pin.sym} 440 4030 0 1 {name=l289 lab=master}
-C {lab_pin.sym} 440 4000 0 1 {name=l290 lab=vdd}
+C {lab_pin.sym} 440 3970 0 1 {name=l311 lab=master_stack_p}
+C {lab_pin.sym} 400 4000 0 0 {name=l312 lab=pulse}
+C {lab_pin.sym} 440 4030 0 1 {name=l313 lab=master}
+C {lab_pin.sym} 440 4000 0 1 {name=l314 lab=vdd}
 T {as master_a} 480 3990 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 840 4000 0 0 {name=Mmaster_c model=nmos_lvt nfin=2}
-C {lab_pin.sym} 860 3970 0 1 {name=l291 lab=master}
-C {lab_pin.sym} 820 4000 0 0 {name=l292 lab=armed}
-C {lab_pin.sym} 860 4030 0 1 {name=l293 lab=master_stack_n}
-C {lab_pin.sym} 860 4000 0 1 {name=l294 lab=vss}
+C {lab_pin.sym} 860 3970 0 1 {name=l315 lab=master}
+C {lab_pin.sym} 820 4000 0 0 {name=l316 lab=ended}
+C {lab_pin.sym} 860 4030 0 1 {name=l317 lab=master_stack_n}
+C {lab_pin.sym} 860 4000 0 1 {name=l318 lab=vss}
 T {as master_a} 900 3990 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1260 4000 0 0 {name=Mmaster_d model=nmos_lvt nfin=2}
-C {lab_pin.sym} 1280 3970 0 1 {name=l295 lab=master_stack_n}
-C {lab_pin.sym} 1240 4000 0 0 {name=l296 lab=state_b}
-C {lab_pin.sym} 1280 4030 0 1 {name=l297 lab=vss}
-C {lab_pin.sym} 1280 4000 0 1 {name=l298 lab=vss}
+C {lab_pin.sym} 1280 3970 0 1 {name=l319 lab=master_stack_n}
+C {lab_pin.sym} 1240 4000 0 0 {name=l320 lab=state_b}
+C {lab_pin.sym} 1280 4030 0 1 {name=l321 lab=vss}
+C {lab_pin.sym} 1280 4000 0 1 {name=l322 lab=vss}
 T {as master_a} 1320 3990 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1680 4000 0 0 {name=Mslave_a model=pmos_lvt nfin=4}
-C {lab_pin.sym} 1700 3970 0 1 {name=l299 lab=vdd}
-C {lab_pin.sym} 1660 4000 0 0 {name=l300 lab=master}
-C {lab_pin.sym} 1700 4030 0 1 {name=l301 lab=slave_stack_p}
-C {lab_pin.sym} 1700 4000 0 1 {name=l302 lab=vdd}
+C {lab_pin.sym} 1700 3970 0 1 {name=l323 lab=vdd}
+C {lab_pin.sym} 1660 4000 0 0 {name=l324 lab=master}
+C {lab_pin.sym} 1700 4030 0 1 {name=l325 lab=slave_stack_p}
+C {lab_pin.sym} 1700 4000 0 1 {name=l326 lab=vdd}
 T {4 fins: slave, open while pulse is high} 1740 3990 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2100 4000 0 0 {name=Mslave_b model=pmos_lvt nfin=4}
-C {lab_pin.sym} 2120 3970 0 1 {name=l303 lab=slave_stack_p}
-C {lab_pin.sym} 2080 4000 0 0 {name=l304 lab=armed}
-C {lab_pin.sym} 2120 4030 0 1 {name=l305 lab=state}
-C {lab_pin.sym} 2120 4000 0 1 {name=l306 lab=vdd}
-T {4 fins: armed lags pulse, so the pull-up is stronger} 2160 3990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 3970 0 1 {name=l327 lab=slave_stack_p}
+C {lab_pin.sym} 2080 4000 0 0 {name=l328 lab=ended}
+C {lab_pin.sym} 2120 4030 0 1 {name=l329 lab=state}
+C {lab_pin.sym} 2120 4000 0 1 {name=l330 lab=vdd}
+T {as slave_a} 2160 3990 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 2520 4000 0 0 {name=Mslave_c model=nmos_lvt nfin=2}
-C {lab_pin.sym} 2540 3970 0 1 {name=l307 lab=state}
-C {lab_pin.sym} 2500 4000 0 0 {name=l308 lab=fired}
-C {lab_pin.sym} 2540 4030 0 1 {name=l309 lab=slave_stack_n}
-C {lab_pin.sym} 2540 4000 0 1 {name=l310 lab=vss}
+C {lab_pin.sym} 2540 3970 0 1 {name=l331 lab=state}
+C {lab_pin.sym} 2500 4000 0 0 {name=l332 lab=pulse}
+C {lab_pin.sym} 2540 4030 0 1 {name=l333 lab=slave_stack_n}
+C {lab_pin.sym} 2540 4000 0 1 {name=l334 lab=vss}
 T {2 fins: clk rises and falls within 1 ps} 2580 3990 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 2940 4000 0 0 {name=Mslave_d model=nmos_lvt nfin=2}
-C {lab_pin.sym} 2960 3970 0 1 {name=l311 lab=slave_stack_n}
-C {lab_pin.sym} 2920 4000 0 0 {name=l312 lab=master}
-C {lab_pin.sym} 2960 4030 0 1 {name=l313 lab=vss}
-C {lab_pin.sym} 2960 4000 0 1 {name=l314 lab=vss}
+C {lab_pin.sym} 2960 3970 0 1 {name=l335 lab=slave_stack_n}
+C {lab_pin.sym} 2920 4000 0 0 {name=l336 lab=master}
+C {lab_pin.sym} 2960 4030 0 1 {name=l337 lab=vss}
+C {lab_pin.sym} 2960 4000 0 1 {name=l338 lab=vss}
 T {as slave_c} 3000 3990 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 0 4220 0 0 {name=Mreset model=nmos_lvt nfin=2}
-C {lab_pin.sym} 20 4190 0 1 {name=l315 lab=state}
-C {lab_pin.sym} -20 4220 0 0 {name=l316 lab=rst}
-C {lab_pin.sym} 20 4250 0 1 {name=l317 lab=vss}
-C {lab_pin.sym} 20 4220 0 1 {name=l318 lab=vss}
+C {lab_pin.sym} 20 4190 0 1 {name=l339 lab=state}
+C {lab_pin.sym} -20 4220 0 0 {name=l340 lab=rst}
+C {lab_pin.sym} 20 4250 0 1 {name=l341 lab=vss}
+C {lab_pin.sym} 20 4220 0 1 {name=l342 lab=vss}
 T {2 fins: beats the slave's pull-up, holds clk low} 60 4210 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 420 4220 0 0 {name=Mstate_b_p model=pmos_lvt nfin=3}
-C {lab_pin.sym} 440 4190 0 1 {name=l319 lab=vdd}
-C {lab_pin.sym} 400 4220 0 0 {name=l320 lab=state}
-C {lab_pin.sym} 440 4250 0 1 {name=l321 lab=state_b}
-C {lab_pin.sym} 440 4220 0 1 {name=l322 lab=vdd}
+C {lab_pin.sym} 440 4190 0 1 {name=l343 lab=vdd}
+C {lab_pin.sym} 400 4220 0 0 {name=l344 lab=state}
+C {lab_pin.sym} 440 4250 0 1 {name=l345 lab=state_b}
+C {lab_pin.sym} 440 4220 0 1 {name=l346 lab=vdd}
 T {3 fins: drives the clk inverter} 480 4210 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 840 4220 0 0 {name=Mstate_b_n model=nmos_lvt nfin=2}
-C {lab_pin.sym} 860 4190 0 1 {name=l323 lab=state_b}
-C {lab_pin.sym} 820 4220 0 0 {name=l324 lab=state}
-C {lab_pin.sym} 860 4250 0 1 {name=l325 lab=vss}
-C {lab_pin.sym} 860 4220 0 1 {name=l326 lab=vss}
+C {lab_pin.sym} 860 4190 0 1 {name=l347 lab=state_b}
+C {lab_pin.sym} 820 4220 0 0 {name=l348 lab=state}
+C {lab_pin.sym} 860 4250 0 1 {name=l349 lab=vss}
+C {lab_pin.sym} 860 4220 0 1 {name=l350 lab=vss}
 T {2 fins: as state_b_p} 900 4210 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1260 4220 0 0 {name=Mclk_p model=pmos_lvt nfin=8}
-C {lab_pin.sym} 1280 4190 0 1 {name=l327 lab=vdd}
-C {lab_pin.sym} 1240 4220 0 0 {name=l328 lab=state_b}
-C {lab_pin.sym} 1280 4250 0 1 {name=l329 lab=clk}
-C {lab_pin.sym} 1280 4220 0 1 {name=l330 lab=vdd}
+C {lab_pin.sym} 1280 4190 0 1 {name=l351 lab=vdd}
+C {lab_pin.sym} 1240 4220 0 0 {name=l352 lab=state_b}
+C {lab_pin.sym} 1280 4250 0 1 {name=l353 lab=clk}
+C {lab_pin.sym} 1280 4220 0 1 {name=l354 lab=vdd}
 T {8 fins: eight delay-line inputs and the divider} 1320 4210 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1680 4220 0 0 {name=Mclk_n model=nmos_lvt nfin=6}
-C {lab_pin.sym} 1700 4190 0 1 {name=l331 lab=clk}
-C {lab_pin.sym} 1660 4220 0 0 {name=l332 lab=state_b}
-C {lab_pin.sym} 1700 4250 0 1 {name=l333 lab=vss}
-C {lab_pin.sym} 1700 4220 0 1 {name=l334 lab=vss}
+C {lab_pin.sym} 1700 4190 0 1 {name=l355 lab=clk}
+C {lab_pin.sym} 1660 4220 0 0 {name=l356 lab=state_b}
+C {lab_pin.sym} 1700 4250 0 1 {name=l357 lab=vss}
+C {lab_pin.sym} 1700 4220 0 1 {name=l358 lab=vss}
 T {6 fins: as clk_p} 1740 4210 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2100 4220 0 0 {name=Mclkb_p model=pmos_lvt nfin=1}
-C {lab_pin.sym} 2120 4190 0 1 {name=l335 lab=vdd}
-C {lab_pin.sym} 2080 4220 0 0 {name=l336 lab=clk}
-C {lab_pin.sym} 2120 4250 0 1 {name=l337 lab=clkb}
-C {lab_pin.sym} 2120 4220 0 1 {name=l338 lab=vdd}
+C {lab_pin.sym} 2120 4190 0 1 {name=l359 lab=vdd}
+C {lab_pin.sym} 2080 4220 0 0 {name=l360 lab=clk}
+C {lab_pin.sym} 2120 4250 0 1 {name=l361 lab=clkb}
+C {lab_pin.sym} 2120 4220 0 1 {name=l362 lab=vdd}
 T {1 fin: clkb is lightly loaded} 2160 4210 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 2520 4220 0 0 {name=Mclkb_n model=nmos_lvt nfin=1}
-C {lab_pin.sym} 2540 4190 0 1 {name=l339 lab=clkb}
-C {lab_pin.sym} 2500 4220 0 0 {name=l340 lab=clk}
-C {lab_pin.sym} 2540 4250 0 1 {name=l341 lab=vss}
-C {lab_pin.sym} 2540 4220 0 1 {name=l342 lab=vss}
+C {lab_pin.sym} 2540 4190 0 1 {name=l363 lab=clkb}
+C {lab_pin.sym} 2500 4220 0 0 {name=l364 lab=clk}
+C {lab_pin.sym} 2540 4250 0 1 {name=l365 lab=vss}
+C {lab_pin.sym} 2540 4220 0 1 {name=l366 lab=vss}
 T {1 fin: as clkb_p} 2580 4210 0 0 0.2 0.2 {}
 C {capa.sym} 0 5000 0 0 {name=Cw1 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 4970 0 1 {name=l343 lab=inp}
-C {lab_pin.sym} 0 5030 0 1 {name=l344 lab=vss}
+C {lab_pin.sym} 0 4970 0 1 {name=l367 lab=inp}
+C {lab_pin.sym} 0 5030 0 1 {name=l368 lab=vss}
 C {capa.sym} 80 5000 0 0 {name=Cw2 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 80 4970 0 1 {name=l345 lab=inn}
-C {lab_pin.sym} 80 5030 0 1 {name=l346 lab=vss}
+C {lab_pin.sym} 80 4970 0 1 {name=l369 lab=inn}
+C {lab_pin.sym} 80 5030 0 1 {name=l370 lab=vss}
 C {capa.sym} 160 5000 0 0 {name=Cw3 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 160 4970 0 1 {name=l347 lab=first_p}
-C {lab_pin.sym} 160 5030 0 1 {name=l348 lab=vss}
+C {lab_pin.sym} 160 4970 0 1 {name=l371 lab=first_p}
+C {lab_pin.sym} 160 5030 0 1 {name=l372 lab=vss}
 C {capa.sym} 240 5000 0 0 {name=Cw4 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 240 4970 0 1 {name=l349 lab=first_n}
-C {lab_pin.sym} 240 5030 0 1 {name=l350 lab=vss}
+C {lab_pin.sym} 240 4970 0 1 {name=l373 lab=first_n}
+C {lab_pin.sym} 240 5030 0 1 {name=l374 lab=vss}
 C {capa.sym} 320 5000 0 0 {name=Cw5 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 320 4970 0 1 {name=l351 lab=first_tail}
-C {lab_pin.sym} 320 5030 0 1 {name=l352 lab=vss}
+C {lab_pin.sym} 320 4970 0 1 {name=l375 lab=first_tail}
+C {lab_pin.sym} 320 5030 0 1 {name=l376 lab=vss}
 C {capa.sym} 400 5000 0 0 {name=Cw6 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 400 4970 0 1 {name=l353 lab=switched_tail}
-C {lab_pin.sym} 400 5030 0 1 {name=l354 lab=vss}
+C {lab_pin.sym} 400 4970 0 1 {name=l377 lab=switched_tail}
+C {lab_pin.sym} 400 5030 0 1 {name=l378 lab=vss}
 C {capa.sym} 480 5000 0 0 {name=Cw7 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 480 4970 0 1 {name=l355 lab=second_tail}
-C {lab_pin.sym} 480 5030 0 1 {name=l356 lab=vss}
+C {lab_pin.sym} 480 4970 0 1 {name=l379 lab=second_tail}
+C {lab_pin.sym} 480 5030 0 1 {name=l380 lab=vss}
 C {capa.sym} 560 5000 0 0 {name=Cw8 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 560 4970 0 1 {name=l357 lab=mirror}
-C {lab_pin.sym} 560 5030 0 1 {name=l358 lab=vss}
+C {lab_pin.sym} 560 4970 0 1 {name=l381 lab=mirror}
+C {lab_pin.sym} 560 5030 0 1 {name=l382 lab=vss}
 C {capa.sym} 640 5000 0 0 {name=Cw9 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 640 4970 0 1 {name=l359 lab=second_out}
-C {lab_pin.sym} 640 5030 0 1 {name=l360 lab=vss}
+C {lab_pin.sym} 640 4970 0 1 {name=l383 lab=second_out}
+C {lab_pin.sym} 640 5030 0 1 {name=l384 lab=vss}
 C {capa.sym} 720 5000 0 0 {name=Cw10 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 720 4970 0 1 {name=l361 lab=fired_b}
-C {lab_pin.sym} 720 5030 0 1 {name=l362 lab=vss}
+C {lab_pin.sym} 720 4970 0 1 {name=l385 lab=primed_b}
+C {lab_pin.sym} 720 5030 0 1 {name=l386 lab=vss}
 C {capa.sym} 800 5000 0 0 {name=Cw11 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 800 4970 0 1 {name=l363 lab=keep_stack}
-C {lab_pin.sym} 800 5030 0 1 {name=l364 lab=vss}
+C {lab_pin.sym} 800 4970 0 1 {name=l387 lab=keep_stack}
+C {lab_pin.sym} 800 5030 0 1 {name=l388 lab=vss}
 C {capa.sym} 880 5000 0 0 {name=Cw12 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 880 4970 0 1 {name=l365 lab=clear_stack}
-C {lab_pin.sym} 880 5030 0 1 {name=l366 lab=vss}
+C {lab_pin.sym} 880 4970 0 1 {name=l389 lab=clear_stack}
+C {lab_pin.sym} 880 5030 0 1 {name=l390 lab=vss}
 C {capa.sym} 0 5120 0 0 {name=Cw13 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 5090 0 1 {name=l367 lab=fired}
-C {lab_pin.sym} 0 5150 0 1 {name=l368 lab=vss}
+C {lab_pin.sym} 0 5090 0 1 {name=l391 lab=primed}
+C {lab_pin.sym} 0 5150 0 1 {name=l392 lab=vss}
 C {capa.sym} 80 5120 0 0 {name=Cw14 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 80 5090 0 1 {name=l369 lab=armed}
-C {lab_pin.sym} 80 5150 0 1 {name=l370 lab=vss}
+C {lab_pin.sym} 80 5090 0 1 {name=l393 lab=armed}
+C {lab_pin.sym} 80 5150 0 1 {name=l394 lab=vss}
 C {capa.sym} 160 5120 0 0 {name=Cw15 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 160 5090 0 1 {name=l371 lab=expired}
-C {lab_pin.sym} 160 5150 0 1 {name=l372 lab=vss}
+C {lab_pin.sym} 160 5090 0 1 {name=l395 lab=expired}
+C {lab_pin.sym} 160 5150 0 1 {name=l396 lab=vss}
 C {capa.sym} 240 5120 0 0 {name=Cw16 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 240 5090 0 1 {name=l373 lab=delay1}
-C {lab_pin.sym} 240 5150 0 1 {name=l374 lab=vss}
+C {lab_pin.sym} 240 5090 0 1 {name=l397 lab=fire_stack}
+C {lab_pin.sym} 240 5150 0 1 {name=l398 lab=vss}
 C {capa.sym} 320 5120 0 0 {name=Cw17 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 320 5090 0 1 {name=l375 lab=delay2_stack}
-C {lab_pin.sym} 320 5150 0 1 {name=l376 lab=vss}
+C {lab_pin.sym} 320 5090 0 1 {name=l399 lab=fire}
+C {lab_pin.sym} 320 5150 0 1 {name=l400 lab=vss}
 C {capa.sym} 400 5120 0 0 {name=Cw18 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 400 5090 0 1 {name=l377 lab=delay2}
-C {lab_pin.sym} 400 5150 0 1 {name=l378 lab=vss}
+C {lab_pin.sym} 400 5090 0 1 {name=l401 lab=delay1}
+C {lab_pin.sym} 400 5150 0 1 {name=l402 lab=vss}
 C {capa.sym} 480 5120 0 0 {name=Cw19 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 480 5090 0 1 {name=l379 lab=live}
-C {lab_pin.sym} 480 5150 0 1 {name=l380 lab=vss}
+C {lab_pin.sym} 480 5090 0 1 {name=l403 lab=live_stack}
+C {lab_pin.sym} 480 5150 0 1 {name=l404 lab=vss}
 C {capa.sym} 560 5120 0 0 {name=Cw20 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 560 5090 0 1 {name=l381 lab=gate_stack}
-C {lab_pin.sym} 560 5150 0 1 {name=l382 lab=vss}
+C {lab_pin.sym} 560 5090 0 1 {name=l405 lab=live}
+C {lab_pin.sym} 560 5150 0 1 {name=l406 lab=vss}
 C {capa.sym} 640 5120 0 0 {name=Cw21 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 640 5090 0 1 {name=l383 lab=relay_b}
-C {lab_pin.sym} 640 5150 0 1 {name=l384 lab=vss}
+C {lab_pin.sym} 640 5090 0 1 {name=l407 lab=gate_stack}
+C {lab_pin.sym} 640 5150 0 1 {name=l408 lab=vss}
 C {capa.sym} 720 5120 0 0 {name=Cw22 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 720 5090 0 1 {name=l385 lab=pulse}
-C {lab_pin.sym} 720 5150 0 1 {name=l386 lab=vss}
+C {lab_pin.sym} 720 5090 0 1 {name=l409 lab=gate_stack_p}
+C {lab_pin.sym} 720 5150 0 1 {name=l410 lab=vss}
 C {capa.sym} 800 5120 0 0 {name=Cw23 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 800 5090 0 1 {name=l387 lab=master_stack_p}
-C {lab_pin.sym} 800 5150 0 1 {name=l388 lab=vss}
+C {lab_pin.sym} 800 5090 0 1 {name=l411 lab=relay_b}
+C {lab_pin.sym} 800 5150 0 1 {name=l412 lab=vss}
 C {capa.sym} 880 5120 0 0 {name=Cw24 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 880 5090 0 1 {name=l389 lab=master_stack_n}
-C {lab_pin.sym} 880 5150 0 1 {name=l390 lab=vss}
+C {lab_pin.sym} 880 5090 0 1 {name=l413 lab=ended}
+C {lab_pin.sym} 880 5150 0 1 {name=l414 lab=vss}
 C {capa.sym} 0 5240 0 0 {name=Cw25 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 5210 0 1 {name=l391 lab=master}
-C {lab_pin.sym} 0 5270 0 1 {name=l392 lab=vss}
+C {lab_pin.sym} 0 5210 0 1 {name=l415 lab=pulse}
+C {lab_pin.sym} 0 5270 0 1 {name=l416 lab=vss}
 C {capa.sym} 80 5240 0 0 {name=Cw26 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 80 5210 0 1 {name=l393 lab=slave_stack_p}
-C {lab_pin.sym} 80 5270 0 1 {name=l394 lab=vss}
+C {lab_pin.sym} 80 5210 0 1 {name=l417 lab=master_stack_p}
+C {lab_pin.sym} 80 5270 0 1 {name=l418 lab=vss}
 C {capa.sym} 160 5240 0 0 {name=Cw27 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 160 5210 0 1 {name=l395 lab=slave_stack_n}
-C {lab_pin.sym} 160 5270 0 1 {name=l396 lab=vss}
+C {lab_pin.sym} 160 5210 0 1 {name=l419 lab=master_stack_n}
+C {lab_pin.sym} 160 5270 0 1 {name=l420 lab=vss}
 C {capa.sym} 240 5240 0 0 {name=Cw28 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 240 5210 0 1 {name=l397 lab=state}
-C {lab_pin.sym} 240 5270 0 1 {name=l398 lab=vss}
+C {lab_pin.sym} 240 5210 0 1 {name=l421 lab=master}
+C {lab_pin.sym} 240 5270 0 1 {name=l422 lab=vss}
 C {capa.sym} 320 5240 0 0 {name=Cw29 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 320 5210 0 1 {name=l399 lab=state_b}
-C {lab_pin.sym} 320 5270 0 1 {name=l400 lab=vss}
+C {lab_pin.sym} 320 5210 0 1 {name=l423 lab=slave_stack_p}
+C {lab_pin.sym} 320 5270 0 1 {name=l424 lab=vss}
 C {capa.sym} 400 5240 0 0 {name=Cw30 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 400 5210 0 1 {name=l401 lab=clk}
-C {lab_pin.sym} 400 5270 0 1 {name=l402 lab=vss}
+C {lab_pin.sym} 400 5210 0 1 {name=l425 lab=slave_stack_n}
+C {lab_pin.sym} 400 5270 0 1 {name=l426 lab=vss}
 C {capa.sym} 480 5240 0 0 {name=Cw31 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 480 5210 0 1 {name=l403 lab=clkb}
-C {lab_pin.sym} 480 5270 0 1 {name=l404 lab=vss}
+C {lab_pin.sym} 480 5210 0 1 {name=l427 lab=state}
+C {lab_pin.sym} 480 5270 0 1 {name=l428 lab=vss}
+C {capa.sym} 560 5240 0 0 {name=Cw32 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 560 5210 0 1 {name=l429 lab=state_b}
+C {lab_pin.sym} 560 5270 0 1 {name=l430 lab=vss}
+C {capa.sym} 640 5240 0 0 {name=Cw33 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 640 5210 0 1 {name=l431 lab=clk}
+C {lab_pin.sym} 640 5270 0 1 {name=l432 lab=vss}
+C {capa.sym} 720 5240 0 0 {name=Cw34 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 720 5210 0 1 {name=l433 lab=clkb}
+C {lab_pin.sym} 720 5270 0 1 {name=l434 lab=vss}

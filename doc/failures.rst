@@ -222,23 +222,60 @@ Trip points above the received strobe
    about 80 mV (``benches/hyst.py``: 80 / 85 / 79 mV at typical, slow and fast; input offset 48 to
    51 mV at four sigma over 20 seeds).
 
-Missing toggles and duty gain (not fixed)
-   Over 20 seeds and a 1/64 aggressor slip, the strobe bench counts 20, 14 and 64 missing toggles
-   at typical, slow and fast (no extra toggle), a second hop's duty gain of 0.67, 0.13 and 0.67
-   against 0.9 to 1.1, 1.62, 1.25 and 0.65 ps of duty added a hop against 1 ps, and a re-arm
-   margin of 29.2 mV at fast against 30 mV (``strobe`` in CI). A standalone run of the same bench,
-   whose deck includes the cells in another order, gave 31.1 mV: the margin sits on the limit.
-   The lane at typical and slow made no error in 127 bits, but the rows stand open.
+Missing toggles: comparator offset against the received peak
+   The 20 missing toggles at typical in CI matched the sample count by chance. They were real
+   misses of two comparators, not one per seed and not a start-up miss (the pulses fired during the
+   supply ramp fall before reset releases): seed 8 (die 2 of run 3) missed 8 of 12 pulses, seed 17
+   (die 1 of run 8) missed 5 of 12 with peaks of 123 to 137 mV against its fire level near 130 mV,
+   and die 2 of run 8, fed by those pulses, found no hop delay, so the bench counted its 7 pulses
+   missing (probe of the raw files of ``benches/strobe.py`` at tt_0p70v_25c). The fire level of
+   80 mV plus an offset of 48 mV at four sigma sat above the received peaks, which reach only 92 to
+   150 mV at die 2 at fast with the aggressor at its worst phase. Sixteen one-fin input units
+   against 40 fins of ``inn`` put the level near 40 mV with 4 sigma of 21 to 33 mV
+   (``benches/hyst.py``: prime level 39.9 mV at typical, 42.1 mV at fast; offset 33.3 mV at four
+   sigma at typical, 20.8 mV at fast), and four of the ten ``inn`` units stay on while primed, so
+   the let-go level stays near -20 mV.
 
-Strobe relay at fast (not fixed)
-   In the lane at fast, die 2's rebuilt strobe misses toggles (probe run: rising edges 376, 254
-   and 622 ps apart against 250) and the lane stops with 47 of 64 decisions at die 2 (run
-   ``lane_ff_1``). Die 1's comparator pulse, which drives its strobe bridge directly, lasts 44 ps at
-   fast against 58 ps at typical and 67 ps at slow, so the strobe it relays peaks near 100 mV at
-   die 2 against 155 mV at typical and 195 mV at slow, close to the comparator's 79 mV firing level
-   (the strobe bench's 64 missing toggles at fast say the same). The pulse's length follows the
-   comparator's re-arm timer, which is fastest at fast; holding the relayed pulse to the tau of
-   the data transmitters is the next step.
+Strobe relay at fast
+   In the lane at fast, die 2's rebuilt strobe missed toggles (probe run: rising edges 376, 254
+   and 622 ps apart against 250) and the lane stopped with 47 of 64 decisions at die 2 (run
+   ``lane_ff_1``). Die 1's comparator pulse, which drove its strobe bridge directly, lasted 44 ps
+   at fast against 58 ps at typical and 67 ps at slow (and 30 to 60 ps over the seeds at fast), so
+   the strobe it relayed peaked near 100 mV at die 2. The pulse's length followed the comparator's
+   re-arm timer and its offset. The relayed pulse now comes from a one-shot on the tx_pulse taps:
+   the same stages and tap capacitors, set by the same ``tau[1:0]``, so the tap the logic sets for
+   the die sets the strobe pulse as well. The bridge now gets 51.9, 53.4 and 49.7 ps at typical,
+   slow and fast (taps 2, 0 and 3) against the transmitters' 51.4, 48.8 and 50.8 ps (``dqs_hyst``
+   on its own bench's pulse train).
+
+One-shot longer than the taps
+   The first one-shot, clocked from its own output, gave 55.9 to 73.8 ps over the four taps at
+   typical against 34.9 to 61.7 ps: its loop ran through the relay gate and the bridge driver.
+   It now starts at the relay gate's output, its fourth stage is a NAND whose pulse input resets
+   it, and the gate's pull-up that ends the pulse has 10 fins: 39.7, 48.4, 51.9 and 59.4 ps.
+
+Duty lost to the previous pulse's tail
+   Each received pulse lasts about 150 ps, first and second lobe, and the next one starts while
+   the second lobe is still coming back. Its rising crossing at 42 mV therefore moved only 0.42 of
+   the incoming spacing change at typical (0.29 at slow, 0.56 to 0.80 at fast), which is where the
+   duty gain of 0.62 to 0.67 came from; the old comparator's delay, 27 ps after a short spacing and
+   31 ps after a long one, had hidden part of it. The falling crossing between the two lobes marks
+   the peak of the coil current, the end of the sending pulse, and it moved 0.96 of the change at
+   typical, 0.79 at slow and 1.09 at fast (measured on the comparator's input in the strobe
+   bench's runs). ``dqs_hyst`` now primes on the first lobe and fires when the input falls back
+   through its let-go level, about -20 mV.
+
+Re-arm held through the relay pulse
+   With the latch held until the relay pulse ended, the comparator re-armed about 105 ps after
+   the falling crossing, after the next lobe had started: one toggle went missing and three relay
+   pulses were cut to 22 ps at fast. The latch now clears as soon as the relay pulse starts, and
+   the relay gate holds the pulse itself until the one-shot ends.
+
+Second lobe looked for before a late fire edge
+   Firing on the falling crossing puts the pulse edge some 80 ps after the first lobe's peak, where
+   the strobe bench looked for that peak in the 40 ps before the edge: the re-arm margin read
+   -23.6 mV at fast. The peak is now looked for in the 110 ps before the edge, still short of the
+   previous pulse's peak; the same runs read 50.3 mV.
 
 Strobe at 10 Gb/s (not fixed)
    At 10 Gb/s (the stretch row) the strobe runs at 5 GHz, one pulse every 100 ps, and the lane's

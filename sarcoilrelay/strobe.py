@@ -8,7 +8,7 @@ from .spice import SimulationError
 
 Spacings = namedtuple("Spacings", "start before after")
 
-LOBE_SEARCH = 40e-12         # first-lobe peak, before the comparator's pulse edge
+LOBE_SEARCH = 110e-12        # first-lobe peak, before the comparator's pulse edge
 SECOND_LOBE = 60e-12         # second lobe, after the first-lobe peak
 
 

@@ -162,6 +162,19 @@ def test_second_lobe_minima_takes_the_lobe_after_the_peak():
     assert strobe.second_lobe_minima(time, vdiff, fires) == pytest.approx([-0.12, -0.08], abs=1e-3)
 
 
+def test_second_lobe_minima_with_the_fire_edge_in_the_second_lobe():
+    # a comparator that fires on the falling crossing puts its edge some 80 ps after the peak
+    time = np.arange(0, 600 * PS, 0.5 * PS)
+    vdiff = np.zeros_like(time)
+    for start, second in ((100 * PS, -0.05), (225 * PS, -0.11)):
+        first = (time >= start) & (time < start + 50 * PS)
+        vdiff[first] = 0.15 * np.sin(np.pi * (time[first] - start) / (50 * PS))
+        after = (time >= start + 50 * PS) & (time < start + 80 * PS)
+        vdiff[after] = second * np.sin(np.pi * (time[after] - start - 50 * PS) / (30 * PS))
+    fires = np.array([100, 225]) * PS + 105 * PS
+    assert strobe.second_lobe_minima(time, vdiff, fires) == pytest.approx([-0.05, -0.11], abs=1e-3)
+
+
 def test_second_lobe_minima_without_fires_fails():
     time = np.arange(0, 100 * PS, PS)
     with pytest.raises(SimulationError):
