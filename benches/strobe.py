@@ -24,7 +24,7 @@ AGGRESSOR_SLIP = 1 / 64      # aggressor period is this much longer than the str
 EDGE = 15e-12
 LOADS = 8                    # delay-line first stages on each rebuilt clock
 DIES = (1, 2)
-HOP_DELAY = (60e-12, 200e-12)  # what a hop may take, from input to output pulse
+HOP_DELAY = (100e-12, 240e-12)  # what a hop may take, from input to output pulse
 # re-arm staircase: a first lobe, then a plateau at each level for PLATEAU
 STEP_LEVELS = np.arange(0.045, -0.1051, -0.015)
 STEP_SPACING = 200e-12
@@ -191,7 +191,7 @@ def analyse(raw, corner, segments, first):
         window = (counted[0] + origin, counted[1] + origin)
         expected = np.sum((inputs >= window[0]) & (inputs < window[1]))
         try:
-            # A hop takes about one UI, so an output also lies near one UI after the input
+            # A hop takes 1.2 to 1.6 UI, so an output also lies near a UI after the input
             # before its own: the window keeps those pairs out. A comparator that misses most
             # pulses still shows its delay on the few it takes.
             delay = strobe.latency(inputs, pulses, HOP_DELAY, least=0.0)
