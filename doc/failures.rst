@@ -246,7 +246,9 @@ Strobe relay at fast
    the same stages and tap capacitors, set by the same ``tau[1:0]``, so the tap the logic sets for
    the die sets the strobe pulse as well. The bridge now gets 51.9, 53.4 and 49.7 ps at typical,
    slow and fast (taps 2, 0 and 3) against the transmitters' 51.4, 48.8 and 50.8 ps (``dqs_hyst``
-   on its own bench's pulse train).
+   on its own bench's pulse train). With the comparator of the entries below, the lane at fast
+   made no error in 127 bits (``benches/lane.py`` at ff_0p735v_0c, 2,924 CPU s, 31 minutes of
+   wall time, codes 34 and 19).
 
 One-shot longer than the taps
    The first one-shot, clocked from its own output, gave 55.9 to 73.8 ps over the four taps at
@@ -276,6 +278,22 @@ Second lobe looked for before a late fire edge
    the strobe bench looked for that peak in the 40 ps before the edge: the re-arm margin read
    -23.6 mV at fast. The peak is now looked for in the 110 ps before the edge, still short of the
    previous pulse's peak; the same runs read 50.3 mV.
+
+Hop delay window of the strobe bench
+   Firing on the falling crossing makes a hop take 157 ps at fast and 173 ps at typical from the
+   input pulse to the output pulse, and about 200 ps at slow, beyond the 200 ps that the strobe
+   bench allowed a hop. At slow the bench then paired outputs with the wrong inputs and read duty
+   gains of -0.92 to -0.75 in four of the twenty hops, 0.57 and 0.37 on average. The bench now
+   looks for the hop delay between 100 and 240 ps, which keeps out the pairs a pulse spacing off
+   at every corner; the same runs give 0.90 and 0.88.
+
+Duty gain and duty added (partly fixed)
+   On the falling crossing the strobe bench gives a duty gain of 1.007 and 1.034 over the first
+   and second hop at typical, 0.90 and 0.88 at slow and 1.104 and 1.163 at fast, and 0.65, 0.69
+   and 1.26 ps added a hop (``benches/strobe.py`` at each corner). Slow and fast stay outside the
+   0.9 to 1.1 window: the falling crossing itself moves 0.79 of the spacing change at slow and
+   1.09 at fast, so the rest is the channel's and the front end's, and the corners pull it in
+   opposite directions.
 
 Strobe at 10 Gb/s (not fixed)
    At 10 Gb/s (the stretch row) the strobe runs at 5 GHz, one pulse every 100 ps, and the lane's
