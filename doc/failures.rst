@@ -231,10 +231,17 @@ Missing toggles: comparator offset against the received peak
    missing (probe of the raw files of ``benches/strobe.py`` at tt_0p70v_25c). The fire level of
    80 mV plus an offset of 48 mV at four sigma sat above the received peaks, which reach only 92 to
    150 mV at die 2 at fast with the aggressor at its worst phase. Sixteen one-fin input units
-   against 40 fins of ``inn`` put the level near 40 mV with 4 sigma of 21 to 33 mV
-   (``benches/hyst.py``: prime level 39.9 mV at typical, 42.1 mV at fast; offset 33.3 mV at four
-   sigma at typical, 20.8 mV at fast), and four of the ten ``inn`` units stay on while primed, so
-   the let-go level stays near -20 mV.
+   against 40 fins of ``inn`` put the level near 40 mV (``benches/hyst.py``: prime level 39.9,
+   43.6 and 38.7 mV at typical, slow and fast; offset 33.3 and 32.7 mV at four sigma at typical
+   and fast), and four of the ten ``inn`` units stay on while primed, so the let-go level stays
+   near -22.5 mV at every corner.
+
+Pulses during the supply ramp (not fixed)
+   At slow the comparator fires three times, about 100 ps apart, while its supply ramps up. The
+   comparator's own bench releases reset at 365 ps, while the third of these pulses is still high,
+   so the clock toggles once at start-up and the pulse train counts 13 clock edges for 12 pulses
+   (``benches/hyst.py`` at ss_0p665v_95c). The strobe bench and the lane release reset later,
+   after these pulses. Holding the fire gate low during reset is the next step.
 
 Strobe relay at fast
    In the lane at fast, die 2's rebuilt strobe missed toggles (probe run: rising edges 376, 254
@@ -297,9 +304,15 @@ Duty gain and duty added (partly fixed)
 
 Strobe at 10 Gb/s (not fixed)
    At 10 Gb/s (the stretch row) the strobe runs at 5 GHz, one pulse every 100 ps, and the lane's
-   probe run found no rising edge of the rebuilt strobe (``lane`` in CI at rate_gbps=10). The
-   comparator's re-arm timer, about 60 ps after firing, was sized for a pulse every 125 ps; the
-   run at 100 ps was not examined further.
+   probe run found no rising edge of the rebuilt strobe with the old comparator (``lane`` in CI at
+   rate_gbps=10). With the comparator that fires on the falling crossing, the strobe bench at
+   typical with rate_gbps set to 10 takes tap 0 (34.9 ps) and counts 17 missing toggles over 20
+   samples, a re-arm margin of 0.3 mV and a duty gain of 1.55 (374.8 CPU s). The shorter pulse
+   gives first lobes of only 74 to 101 mV at die 1 against 140 to 165 mV at 8 Gb/s, and weaker
+   second lobes. The falling crossing still follows the incoming spacing one to one, but the
+   comparator fires 49 ps after it following a 90 ps spacing and 54 ps after a 110 ps one: it has
+   not settled from the previous pulse. The latch already clears as the relay pulse starts, so the
+   re-arm follows the rate; what runs out at 100 ps is the lobe and the comparator's recovery.
 
 Lane deck and simulation
 ------------------------
