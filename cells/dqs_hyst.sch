@@ -73,7 +73,7 @@ C {lab_pin.sym} 440 190 0 1 {name=l37 lab=first_n}
 C {lab_pin.sym} 400 220 0 0 {name=l38 lab=inn}
 C {lab_pin.sym} 440 250 0 1 {name=l39 lab=first_tail}
 C {lab_pin.sym} 440 220 0 1 {name=l40 lab=vss}
-T {stays on while fired: 16 fins a side, re-arm just below 0} 480 210 0 0 0.2 0.2 {}
+T {stays on while primed: 16 fins a side, let-go level just below 0} 480 210 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 840 220 0 0 {name=Min_n3 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 860 190 0 1 {name=l41 lab=first_n}
 C {lab_pin.sym} 820 220 0 0 {name=l42 lab=inn}
@@ -91,37 +91,37 @@ C {lab_pin.sym} 1700 190 0 1 {name=l49 lab=first_n}
 C {lab_pin.sym} 1660 220 0 0 {name=l50 lab=inn}
 C {lab_pin.sym} 1700 250 0 1 {name=l51 lab=switched_tail}
 C {lab_pin.sym} 1700 220 0 1 {name=l52 lab=vss}
-T {unit 1 of 6, let go while fired} 1740 210 0 0 0.2 0.2 {}
+T {unit 1 of 6, let go while primed} 1740 210 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 2100 220 0 0 {name=Min_n6 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 2120 190 0 1 {name=l53 lab=first_n}
 C {lab_pin.sym} 2080 220 0 0 {name=l54 lab=inn}
 C {lab_pin.sym} 2120 250 0 1 {name=l55 lab=switched_tail}
 C {lab_pin.sym} 2120 220 0 1 {name=l56 lab=vss}
-T {unit 2 of 6, let go while fired} 2160 210 0 0 0.2 0.2 {}
+T {unit 2 of 6, let go while primed} 2160 210 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 2520 220 0 0 {name=Min_n7 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 2540 190 0 1 {name=l57 lab=first_n}
 C {lab_pin.sym} 2500 220 0 0 {name=l58 lab=inn}
 C {lab_pin.sym} 2540 250 0 1 {name=l59 lab=switched_tail}
 C {lab_pin.sym} 2540 220 0 1 {name=l60 lab=vss}
-T {unit 3 of 6, let go while fired} 2580 210 0 0 0.2 0.2 {}
+T {unit 3 of 6, let go while primed} 2580 210 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 2940 220 0 0 {name=Min_n8 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 2960 190 0 1 {name=l61 lab=first_n}
 C {lab_pin.sym} 2920 220 0 0 {name=l62 lab=inn}
 C {lab_pin.sym} 2960 250 0 1 {name=l63 lab=switched_tail}
 C {lab_pin.sym} 2960 220 0 1 {name=l64 lab=vss}
-T {unit 4 of 6, let go while fired} 3000 210 0 0 0.2 0.2 {}
+T {unit 4 of 6, let go while primed} 3000 210 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 0 440 0 0 {name=Min_n9 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 20 410 0 1 {name=l65 lab=first_n}
 C {lab_pin.sym} -20 440 0 0 {name=l66 lab=inn}
 C {lab_pin.sym} 20 470 0 1 {name=l67 lab=switched_tail}
 C {lab_pin.sym} 20 440 0 1 {name=l68 lab=vss}
-T {unit 5 of 6, let go while fired} 60 430 0 0 0.2 0.2 {}
+T {unit 5 of 6, let go while primed} 60 430 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 420 440 0 0 {name=Min_n10 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 440 410 0 1 {name=l69 lab=first_n}
 C {lab_pin.sym} 400 440 0 0 {name=l70 lab=inn}
 C {lab_pin.sym} 440 470 0 1 {name=l71 lab=switched_tail}
 C {lab_pin.sym} 440 440 0 1 {name=l72 lab=vss}
-T {unit 6 of 6, let go while fired} 480 430 0 0 0.2 0.2 {}
+T {unit 6 of 6, let go while primed} 480 430 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 840 440 0 0 {name=Marm model=nmos_lvt nfin=16}
 C {lab_pin.sym} 860 410 0 1 {name=l73 lab=switched_tail}
 C {lab_pin.sym} 820 440 0 0 {name=l74 lab=armed}
