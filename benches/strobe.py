@@ -24,7 +24,7 @@ AGGRESSOR_SLIP = 1 / 64      # aggressor period is this much longer than the str
 EDGE = 15e-12
 LOADS = 8                    # delay-line first stages on each rebuilt clock
 DIES = (1, 2)
-HOP_DELAY = (60e-12, 200e-12)  # what a hop may take, from input to output pulse
+HOP_DELAY = (100e-12, 240e-12)  # what a hop may take, from input to output pulse
 # re-arm staircase: a first lobe, then a plateau at each level for PLATEAU
 STEP_LEVELS = np.arange(0.045, -0.1051, -0.015)
 STEP_SPACING = 200e-12
@@ -112,8 +112,8 @@ def build(corner, cells, ports, run_index, seeds, tap):
                  f" rx_frontend\n"
                  f"xidle_{rx_tx} vss{die} vss{die} vss{die} {lane.coil(rx_tx)} vdd{die} vss{die}"
                  f" tx_hbridge\n"
-                 f"xhyst{die} sinp{die} sinn{die} rst{die} pulse{die} clk{die} clkb{die} vdd{die}"
-                 f" vss{die} hyst_die{die}\n"
+                 f"xhyst{die} sinp{die} sinn{die} rst{die} {lane.code_nets(tap, die, 2)} pulse{die}"
+                 f" clk{die} clkb{die} vdd{die} vss{die} hyst_die{die}\n"
                  f"xbridge{die} pulse{die} vss{die} vdd{die} {lane.coil(tx)} vdd{die} vss{die}"
                  f" tx_hbridge\n"
                  f"xidle_{tx_rx} {lane.coil(tx_rx)} vss{die} idle_{tx_rx}_p idle_{tx_rx}_n vdd{die}"
@@ -149,7 +149,7 @@ def build(corner, cells, ports, run_index, seeds, tap):
     return text, stop, segments, first
 
 
-def staircase(corner, cells, seeds, common):
+def staircase(corner, cells, seeds, common, tap):
     """Both comparators of a run on one source: first lobes, each followed by a plateau."""
     vdd = corner.vdd
     times, values, steps = strobe.staircase(STEP_LEVELS, 400e-12, STEP_SPACING, FIRST_LOBE, PLATEAU)
@@ -163,8 +163,8 @@ def staircase(corner, cells, seeds, common):
     text += deck.pwl("vsn", "srcn", "vss1", times, ramp - values / 2)
     for die in DIES:
         text += (f"rsp{die} srcp inp{die} 100\nrsn{die} srcn inn{die} 100\n"
-                 f"xhyst{die} inp{die} inn{die} rst pulse{die} clk{die} clkb{die} vdd1 vss1"
-                 f" hyst_die{die}\n"
+                 f"xhyst{die} inp{die} inn{die} rst {lane.code_nets(tap, 1, 2)} pulse{die} clk{die}"
+                 f" clkb{die} vdd1 vss1 hyst_die{die}\n"
                  f"xbridge{die} pulse{die} vss1 vdd1 cp{die} cn{die} vdd1 vss1 tx_hbridge\n"
                  f"rcoil{die} cp{die} cn{die} {{20*res_scale}}\n")
         text += wires(1, [f"inp{die}", f"inn{die}", f"pulse{die}", f"clk{die}", f"clkb{die}"])
@@ -196,7 +196,7 @@ def analyse(raw, corner, segments, first):
         window = (counted[0] + origin, counted[1] + origin)
         expected = np.sum((inputs >= window[0]) & (inputs < window[1]))
         try:
-            # A hop takes about one UI, so an output also lies near one UI after the input
+            # A hop takes 1.2 to 1.6 UI, so an output also lies near a UI after the input
             # before its own: the window keeps those pairs out. A comparator that misses most
             # pulses still shows its delay on the few it takes.
             delay = strobe.latency(inputs, pulses, HOP_DELAY, least=0.0)
@@ -244,7 +244,7 @@ def one(corner, cells, ports, folder, run_index, tap):
     time = raw["time"]
     rest = (time > first - 100e-12) & (time < first)
     common = float(0.5 * (raw["v(sinp1)"][rest] + raw["v(sinn1)"][rest]).mean())
-    text, stop, steps = staircase(corner, cells, seeds, common)
+    text, stop, steps = staircase(corner, cells, seeds, common, tap)
     raw = run(text, where, "rearm")
     require_end(raw, stop, f"seeds {seeds} staircase")
     found["rearm"] = [strobe.rearm_level(steps, measure.edges(raw["time"],
