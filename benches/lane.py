@@ -6,34 +6,11 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from sarcoilrelay import blocks, deck, lane, measure, model, prbs
+from sarcoilrelay.lane import decisions, sampler_edges
 from sarcoilrelay.spice import SimulationError, bench_main, cpu_seconds, require_end
 from sarcoilrelay.spice import run_stalled_again as run
 
 HALVES = [(0, 64), (64, 63)]    # PRBS7 index of the first bit sent, bits compared
-
-
-def sampler_edges(raw, die, vdd, after):
-    """Each sampler's own clock edges: (time, which) in time order, which is 'e' or 'o'."""
-    time = raw["time"]
-    found = []
-    for side in ("e", "o"):
-        rising = measure.edges(time, raw[f"v(xdie{die}.clk_{side})"], vdd / 2, rising=True)
-        found += [(edge, side) for edge in rising[rising > after]]
-    found.sort()
-    sides = "".join(side for _, side in found)
-    if len(found) < 8 or "ee" in sides or "oo" in sides:
-        raise SimulationError(f"die {die}: the even and odd sampler clocks do not alternate")
-    return found
-
-
-def decisions(raw, die, corner, after):
-    """Die's decisions in time order, each read from its SR latch one UI after it was taken."""
-    time = raw["time"]
-    samples = [(edge, side) for edge, side in sampler_edges(raw, die, corner.vdd, after)
-               if edge + corner.ui < time[-1]]
-    bits = [int(np.interp(edge + corner.ui, time, raw[f"v(xdie{die}.d_{side})"]) > corner.vdd / 2)
-            for edge, side in samples]
-    return np.array(bits), np.array([edge for edge, _ in samples])
 
 
 def sampling_margin(raw, die, corner, after, decision, sent):

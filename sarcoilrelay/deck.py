@@ -8,7 +8,7 @@ from pathlib import Path
 from . import corners, kitcells
 from .spice import ROOT
 
-KIT_CELLS = ["BUFx4_ASAP7_75t_L", "INVx4_ASAP7_75t_L"]
+KIT_CELLS = ["BUFx4_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "DFFHQNx1_ASAP7_75t_L"]
 LEAF_CELLS = ["tx_pulse", "tx_hbridge", "rx_frontend", "rx_sampler", "rx_trim",
               "rx_srlatch", "dly_stage", "clk_split", "dqs_hyst"]
 LEVELS = ["spice/flop_pins.sp", "spice/dly_line.sp", "spice/die_ctrl.sp", "spice/die_relay.sp",

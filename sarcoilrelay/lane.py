@@ -3,7 +3,9 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import deck, prbs
+import numpy as np
+
+from . import deck, measure, prbs
 from .spice import ROOT, SimulationError
 
 NEIGHBOUR_LANES = [0, 1, 2, 4, 5, 6, 7]
@@ -65,12 +67,12 @@ def scaled_cells(netlist_text):
     return "".join(deck.scaled_cell(netlist_text, name, SHARED) for name in ("tx_pulse", "tx_hbridge"))
 
 
-def deck_cells(corner, folder):
+def deck_cells(corner, folder, levels=deck.LEVELS):
     """The lane deck's .include lines, with the shared transmitter written into folder, and the
     channel's ports."""
     shared = Path(folder) / "shared_transmitter.sp"
     shared.write_text(scaled_cells(corner.cell_text()))
-    cells = corner.cells(folder) + f".include {shared}\n"
+    cells = corner.cells(folder, levels=levels) + f".include {shared}\n"
     return cells, channel_ports(ROOT / "spice/channel/lane_ch.sp")
 
 
@@ -236,3 +238,26 @@ def channel_ports(path):
             return line.split()[2:]
     raise SimulationError(f"{path}: no .subckt lane_ch")
 
+
+def sampler_edges(raw, die, vdd, after):
+    """Each sampler's own clock edges: (time, which) in time order, which is 'e' or 'o'."""
+    time = raw["time"]
+    found = []
+    for side in ("e", "o"):
+        rising = measure.edges(time, raw[f"v(xdie{die}.clk_{side})"], vdd / 2, rising=True)
+        found += [(edge, side) for edge in rising[rising > after]]
+    found.sort()
+    sides = "".join(side for _, side in found)
+    if len(found) < 8 or "ee" in sides or "oo" in sides:
+        raise SimulationError(f"die {die}: the even and odd sampler clocks do not alternate")
+    return found
+
+
+def decisions(raw, die, corner, after):
+    """Die's decisions in time order, each read from its SR latch one UI after it was taken."""
+    time = raw["time"]
+    samples = [(edge, side) for edge, side in sampler_edges(raw, die, corner.vdd, after)
+               if edge + corner.ui < time[-1]]
+    bits = [int(np.interp(edge + corner.ui, time, raw[f"v(xdie{die}.d_{side})"]) > corner.vdd / 2)
+            for edge, side in samples]
+    return np.array(bits), np.array([edge for edge, _ in samples])
