@@ -15,11 +15,12 @@ CLOCK_BITS = 24
 SWEEP_CODES = 6
 
 
-def clock_run(corner, cells, ports, folder, tau):
+def clock_run(corner, cells, ports, folder, tau, launch_code=window.LAUNCH_CODE):
     """Die 1's launching clock edges, from a short run with its flip-flops' D held still."""
-    setup = window.WindowSetup(codes={1: window.LAUNCH_CODE, 2: blocks.PROBE_CODE}, tau=tau,
+    setup = window.WindowSetup(codes={1: launch_code, 2: blocks.PROBE_CODE}, tau=tau,
                                bits=CLOCK_BITS)
-    raw = run(window.build(corner, setup, cells, ports), folder / "clock", "clock")
+    name = f"clock{launch_code}"
+    raw = run(window.build(corner, setup, cells, ports), folder / name, name)
     require_end(raw, setup.stop, "clock run")
     return window.launch_phase(raw, corner, setup.first_rise)
 
@@ -41,11 +42,12 @@ def aggressor_run(corner, cells, ports, folder, tau, stop):
     return raw, setup
 
 
-def code_run(corner, cells, ports, folder, tau, launch, phase, code, decision):
+def code_run(corner, cells, ports, folder, tau, launch, phase, code, decision,
+             launch_code=window.LAUNCH_CODE):
     settle = blocks.settle_bits(corner)
-    setup = window.WindowSetup(codes={1: window.LAUNCH_CODE, 2: code}, tau=tau, launch=launch,
+    setup = window.WindowSetup(codes={1: launch_code, 2: code}, tau=tau, launch=launch,
                                phase=phase, bits=settle + window.WINDOW_BITS + 12)
-    name = f"code{code}"
+    name = f"code{code}" if launch_code == window.LAUNCH_CODE else f"codes{launch_code}_{code}"
     raw = run(window.build(corner, setup, cells, ports), folder / name, name)
     after = setup.first_rise + settle * corner.ui
     return window.code_result(raw, code, corner, setup.stop, after, decision=decision)
@@ -94,13 +96,36 @@ def predict(corner, quiet, setup, aggressor, table, decision):
     return figures, timing, predicted, phase
 
 
+def lane_check(corner, launch_code, code):
+    """One run at the codes of a lane run, its aggressor at the lane's phase, beside that lane."""
+    folder = corner.folder / "window"
+    folder.mkdir(parents=True, exist_ok=True)
+    cells, ports = lane.deck_cells(corner, folder, window.LEVELS)
+    tau, _ = blocks.tau_tap(corner, cells, folder)
+    decision = decision_instant(corner, cells, folder / "sampler")[0]
+    launch = clock_run(corner, cells, ports, folder, tau, launch_code)
+    found = code_run(corner, cells, ports, folder, tau, launch, 0, code, decision, launch_code)
+    ui = corner.ui
+    print(f"tau_tap = {tau}")
+    print(f"check_errors = {found.errors}")
+    print(f"check_bits = {found.bits}")
+    print(f"check_eye2_ui = {found.eye[1] / ui:.3f}")
+    print(f"check_window2_ui = {found.sampler_window[0] / ui:.3f}")
+    print(f"check_offset2_ps = {found.sampler_window[1] * 1e12:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("corner", nargs="?", default="tt_0p70v_25c")
-    parser.add_argument("--codes", type=int, default=SWEEP_CODES, help="codes swept, 4 to 6")
+    parser.add_argument("--codes", type=int, default=SWEEP_CODES, choices=(4, 6),
+                        help="codes run, half of them at each edge")
+    parser.add_argument("--lane-codes", type=int, nargs=2, metavar=("DIE1", "DIE2"),
+                        help="instead of the sweep, one run at the lane's codes, aggressor at phase 0")
     args = parser.parse_args()
-    if not 4 <= args.codes <= 6:
-        raise ValueError("the sweep takes four to six codes")
+    if args.lane_codes:
+        return lane_check(deck.Corner(args.corner), *args.lane_codes)
     started = clock.time()
     corner = deck.Corner(args.corner)
     folder = corner.folder / "window"
@@ -137,12 +162,19 @@ def main():
     line = timing.line
     probe_cpu = cpu_seconds()
 
-    # the sweep, two codes at a time
-    codes = window.sweep_codes(predicted, args.codes)
+    # each edge searched on its own worker, from the model's edge code
+    def search(start, outward):
+        tried, found = [], []
+        code = window.next_code(start, outward, tried, args.codes // 2)
+        while code is not None:
+            found.append(code_run(corner, cells, ports, folder, tau, launch, phase, code, decision))
+            tried.append((code, found[-1].errors == 0))
+            code = window.next_code(start, outward, tried, args.codes // 2)
+        return found
+
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(code_run, corner, cells, ports, folder, tau, launch, phase, code, decision)
-                for code in codes]
-        runs = [job.result() for job in jobs]
+        edges = [pool.submit(search, predicted.low, -1), pool.submit(search, predicted.high, 1)]
+        runs = sorted((found for edge in edges for found in edge.result()), key=lambda run: run.code)
     for found in runs:
         print(f"code{found.code}_errors = {found.errors}")
         print(f"code{found.code}_eye2_ui = {found.eye[1] / ui:.3f}")

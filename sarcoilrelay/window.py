@@ -175,20 +175,28 @@ def aggressor_deck(corner, setup, cells_text, channel_ports):
     text = f"aggressor into die 2's front end, {corner.name}\n"
     text += corner.header + cells_text + lane.OPTIONS + lane.supplies(corner, setup)
     text += deck.clock_pwl("vagclk", "agclk_s", f"vss{die}", period, setup.first_rise, setup.stop, vdd)
-    text += f"ragclk agclk_s agclk 1k\n"
+    text += "ragclk agclk_s agclk 1k\n"
     text += lane.data_pair(f"ag{die}", die, prbs.prbs7(setup.bits, 40 + 11 * die), setup.first_rise,
                            period, vdd, 1e3)
     text += (f"xagg_{name} ag{die}e ag{die}o agclk {tau} {lane.coil(name)} vdd{die} vss{die}"
              f" die_aggressor\n")
     text += ("xfront2 c_dq2br_p c_dq2br_n vdd2 inp2 inn2 vdd2 vss2 rx_frontend\n"
-             "cw_inp2 inp2 vss2 {0.15f*wire_scale}\ncw_inn2 inn2 vss2 {0.15f*wire_scale}\n"
-             "xidle_dq2bt vss2 vss2 vss2 c_dq2bt_p c_dq2bt_n vdd2 vss2 tx_hbridge\n")
-    quiet = {"dq1bt": 1, "qs0t0": 0, "qs1t0": 1, "qs1t1": 1, "qs2t1": 2, "nb1": 1, "nb2": 2}
-    for coil_name, coil_die in quiet.items():
-        text += (f"ridle_{coil_name}_p c_{coil_name}_p vss{coil_die} {{{IDLE_OHM}*res_scale}}\n"
-                 f"ridle_{coil_name}_n c_{coil_name}_n vss{coil_die} {{{IDLE_OHM}*res_scale}}\n")
-    for coil_name, coil_die in {"dq1br": 1, "qs1r0": 1, "qs1r1": 1, "qs2r1": 2}.items():
-        text += (f"xidle_{coil_name} {lane.coil(coil_name)} vss{coil_die} ip_{coil_name}"
+             "cw_inp2 inp2 vss2 {0.15f*wire_scale}\ncw_inn2 inn2 vss2 {0.15f*wire_scale}\n")
+
+    # the hop's coils as they idle in the full deck: transmitters between pulses, nested
+    # transmit coils on bridges that are off, receive coils on their front ends
+    for coil_name, coil_die, ohms in (("dq1bt", 1, IDLE_OHM), ("qs0t0", 0, IDLE_OHM),
+                                      ("qs1t1", 1, IDLE_OHM), ("nb1", 1, IDLE_OHM / lane.SHARED),
+                                      ("nb2", 2, IDLE_OHM / lane.SHARED)):
+        text += (f"ridle_{coil_name}_p c_{coil_name}_p vss{coil_die} {{{ohms:g}*res_scale}}\n"
+                 f"ridle_{coil_name}_n c_{coil_name}_n vss{coil_die} {{{ohms:g}*res_scale}}\n")
+    for coil_name, coil_die in (("dq2bt", 2), ("qs1t0", 1), ("qs2t1", 2)):
+        text += (f"xidle_{coil_name} vss{coil_die} vss{coil_die} vss{coil_die} {lane.coil(coil_name)}"
+                 f" vdd{coil_die} vss{coil_die} tx_hbridge\n")
+    for coil_name, coil_die, on in (("dq1br", 1, False), ("qs1r1", 1, False), ("qs1r0", 1, True),
+                                    ("qs2r1", 2, True)):
+        enable = f"vdd{coil_die}" if on else f"vss{coil_die}"
+        text += (f"xidle_{coil_name} {lane.coil(coil_name)} {enable} ip_{coil_name}"
                  f" in_{coil_name} vdd{coil_die} vss{coil_die} rx_frontend\n")
     text += idle_coils()
     text += lane.channel_instance(channel_ports)
@@ -342,16 +350,27 @@ def predicted_span(timing, launch_code=LAUNCH_CODE):
     return Span(best[0], best[-1], high - low, 0.5 * (low + high))
 
 
-def sweep_codes(span, count):
-    """count codes around the span's edges: one outside each edge, then the edges, then inside."""
-    if span.low is None:
-        raise SimulationError("the model predicts no passing code")
-    order = [span.low - 1, span.high + 1, span.low, span.high, span.low + 1, span.high - 1]
-    codes = []
-    for code in order:
-        if 0 <= code <= 63 and code not in codes and span.low - 1 <= code <= span.high + 1:
-            codes.append(code)
-    return sorted(codes[:count])
+def next_code(start, outward, tried, runs=3):
+    """The next code of a search for one edge of the passing span, or None when it is done.
+
+    The search starts at the model's edge code and steps outward (+1 for the high edge, -1 for
+    the low one) after a pass and inward after a fail: two codes, then one. When both runs so far
+    agree it steps two codes on the same way, never past either end of the line. tried lists
+    (code, passed) in the order run.
+    """
+    if not tried:
+        code = start
+    elif len(tried) >= runs:
+        return None
+    elif len(tried) == 1:
+        step = 2 if runs >= 3 else 1
+        code = start + (outward if tried[0][1] else -outward) * step
+    else:
+        (first, first_passed), (last, last_passed) = tried[-2], tried[-1]
+        way = 1 if last > first else -1
+        code = last - way if first_passed != last_passed else last + 2 * way
+    code = min(max(code, 0), 63)
+    return None if code in dict(tried) else code
 
 
 def worst_phase(quiet, aggressor, edges, bits, corner, after, before):

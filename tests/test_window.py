@@ -104,13 +104,51 @@ def test_model_with_no_open_code():
     assert span.low is None and span.width == 0.0
 
 
-def test_sweep_codes_around_the_edges():
-    span = window.Span(27, 42, 0.0, 0.0)
-    assert window.sweep_codes(span, 6) == [26, 27, 28, 41, 42, 43]
-    assert window.sweep_codes(span, 4) == [26, 27, 42, 43]
-    assert window.sweep_codes(window.Span(0, 10, 0.0, 0.0), 4) == [0, 1, 10, 11]
-    with pytest.raises(SimulationError):
-        window.sweep_codes(window.Span(None, None, 0.0, float("nan")), 4)
+def search(start, outward, edge, runs=3):
+    """The codes an edge search runs when every code up to `edge` passes (outward of it fails)."""
+    tried = []
+    code = window.next_code(start, outward, tried, runs)
+    while code is not None:
+        tried.append((code, (code - edge) * outward <= 0))
+        code = window.next_code(start, outward, tried, runs)
+    return [code for code, _ in tried]
+
+
+def test_edge_search_steps_out_then_back():
+    assert search(44, 1, 45) == [44, 46, 45]
+    assert search(32, -1, 31) == [32, 30, 31]
+
+
+def test_edge_search_steps_in_then_back():
+    # the high edge two codes inside the model's, and the low edge two outside it
+    assert search(44, 1, 42) == [44, 42, 43]
+    assert search(32, -1, 34) == [32, 34, 33]
+
+
+def test_edge_search_keeps_going_when_the_edge_is_far():
+    assert search(44, 1, 50) == [44, 46, 48]
+    assert search(32, -1, 40) == [32, 34, 36]
+    assert search(32, -1, 20) == [32, 30, 28]
+
+
+def test_edge_search_of_two_runs():
+    assert search(44, 1, 44, runs=2) == [44, 45]
+    assert search(32, -1, 33, runs=2) == [32, 33]
+
+
+def test_edge_search_stays_on_the_line():
+    assert search(63, 1, 63) == [63]
+    assert search(1, -1, 0) == [1, 0]
+    assert search(1, -1, -5) == [1, 0]
+    assert search(62, 1, 60) == [62, 60, 61]
+
+
+def test_edge_search_found_span():
+    # both edges searched, then read as one span
+    low, high = search(32, -1, 34), search(44, 1, 46)
+    errors = {code: 0 if 34 <= code <= 46 else 5 for code in low + high}
+    span = window.passing_span(errors, line())
+    assert (span.low, span.high) == (34, 46)
 
 
 # one code's run
