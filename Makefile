@@ -9,7 +9,7 @@ CELLS := tx_pulse tx_hbridge rx_frontend rx_sampler rx_trim rx_srlatch dly_stage
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlist channel channel-check test signoff check lane benches \
+.PHONY: all venv netlist channel channel-check test signoff check lane window benches \
 	txcoil sampler delayline hyst sharedtx clean
 
 all: netlist
@@ -48,6 +48,10 @@ check: channel-check test signoff
 # the two-hop lane at one corner, through signoff's own netlists
 lane: venv netlist
 	signoff sim signoff/relay.toml lane --corner $(CORNER)
+
+# the second hop's window at one corner, through signoff's own netlists
+window: venv netlist
+	signoff sim signoff/relay.toml window --corner $(CORNER)
 
 # block benches, outside signoff
 txcoil sampler delayline hyst sharedtx: venv netlist

@@ -123,6 +123,8 @@ def main():
                         help="codes run, half of them at each edge")
     parser.add_argument("--lane-codes", type=int, nargs=2, metavar=("DIE1", "DIE2"),
                         help="instead of the sweep, one run at the lane's codes, aggressor at phase 0")
+    parser.add_argument("--model-only", action="store_true",
+                        help="stop after the model's span, the runs one at a time")
     args = parser.parse_args()
     if args.lane_codes:
         return lane_check(deck.Corner(args.corner), *args.lane_codes)
@@ -135,7 +137,8 @@ def main():
 
     # model part: tau tap, line table and decision instant, with die 1's launch clock beside them
     tau, widths = blocks.tau_tap(corner, cells, folder)
-    with ThreadPoolExecutor(WORKERS) as pool:
+    workers = 1 if args.model_only else WORKERS
+    with ThreadPoolExecutor(workers) as pool:
         launch = pool.submit(clock_run, corner, cells, ports, folder, tau)
         table = pool.submit(blocks.line_delays, corner, cells, folder)
         decision = pool.submit(decision_instant, corner, cells, folder / "sampler")
@@ -149,7 +152,7 @@ def main():
 
     # probe at the mid code with the aggressor quiet, and the aggressor alone beside it
     settle = blocks.settle_bits(corner)
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(workers) as pool:
         probed = pool.submit(probe, corner, cells, ports, folder, tau, launch)
         stop = window.WindowSetup().first_rise + (settle + blocks.EYE_BITS + 4) * ui + 200e-12
         alone = pool.submit(aggressor_run, corner, cells, ports, folder, tau, stop)
@@ -161,6 +164,9 @@ def main():
         raise SimulationError("the model predicts no passing code")
     line = timing.line
     probe_cpu = cpu_seconds()
+    if args.model_only:
+        print(f"cpu_s = {probe_cpu:.1f}")
+        return 0
 
     # each edge searched on its own worker, from the model's edge code
     def search(start, outward):

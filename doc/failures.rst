@@ -333,6 +333,15 @@ Behavioural stand-ins
    form tried, so the deck was closed on the transistor cells directly and the stand-ins were
    dropped.
 
+Window sweep at fixed codes
+   Six codes fixed at the model's edge codes and one either side could not find an edge that the
+   model misplaced by more than a code. At typical the model put the edges at codes 32 and 44;
+   code 32 made 96 errors in 127 bits, its samplers 25 ps ahead of the eye centre, and the span
+   ran from 33 to 46, so the fixed codes 31 to 33 and 43 to 45 would have read 33 to 45 and
+   missed code 46 (``benches/window.py`` at tt_0p70v_25c, first run and the run after it). The
+   bench now searches each edge from the model's code, two codes then one, each edge on its own
+   worker.
+
 Received peak at slow: attempts
 -------------------------------
 

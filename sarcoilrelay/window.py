@@ -1,6 +1,6 @@
 """The second-hop deck: die 1 launches PRBS7 on its own delayed strobe, die 2 samples at a swept code."""
 from collections import namedtuple
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
