@@ -1,4 +1,4 @@
-"""Second hop's sampling window: die 2's delay code swept on the second-hop deck, the model beside it."""
+"""Second hop's sampling window: die 2's code swept on the second-hop deck, the model beside it."""
 import argparse
 import time as clock
 from concurrent.futures import ThreadPoolExecutor

@@ -1,4 +1,4 @@
-"""The second-hop deck: die 1 launches PRBS7 on its own delayed strobe, die 2 samples at a swept code."""
+"""Second-hop deck: die 1 launches PRBS7 on its own delayed strobe, die 2 samples at a swept code."""
 from collections import namedtuple
 from dataclasses import dataclass
 
