@@ -58,20 +58,23 @@ First review
      - high
      - The strobe always runs up; reads come down the DQ sites, retimed by the up-going strobe
        with a second set of codes. Sleep never stops the strobe relay.
-     - not built yet: comes with the logic (turnaround case in the logic bench)
+     - ``logic`` case ``write_read_training``: writes trained, then reads from die 8 down after
+       the turnaround, both error-free on the typical model
    * - 6
      - Deskew waits for PRBS with no time-out and keeps the first passing code, so a die with no
        open code hangs every die above it unflagged.
      - high
      - Fixed 2 us slots from the end of calibration, a full 64-code sweep, the centre of the widest
        span, a "no input" flag at the slot end.
-     - not built yet: comes with the logic (cases with no open code at die 3 and die 8)
+     - ``logic`` case ``no_passing_code`` at die 3 (die 3 flags no pass, dies 4 to 8 no input,
+       all by 17.0 us); no case at die 8 yet
    * - 7
      - The line covers up to 3 UI at slow, so several spans pass; centring between the first and
        last pass lands on a closed code in 42 % of phases at slow and 94 % at fast.
      - medium
      - Centre of the widest span; codes per UI learned from the span spacing.
-     - not built yet: comes with the logic
+     - ``logic`` cases ``write_read_training`` and ``spans_and_framing``, whose check takes the
+       centre of the widest passing span from the model; on the typical model only
    * - 8
      - Loads on one inverter output skew rising against falling edges by 1.47 ps per code, 31 ps
        by code 21, so even and odd sampling drift apart.
@@ -132,7 +135,9 @@ Second review
      - high
      - Retrain both code sets on command and after a set temperature change; model cases that
        train cold and run hot, reads and writes.
-     - not built yet: comes with the logic and the model
+     - ``model``: trained at 0 C and run at 95 C, 499 write errors and no read error in 8,128
+       bits at typical (model estimate); ``logic`` case ``temperature_retraining`` retrains and
+       runs clean afterwards
    * - R2
      - A die in Sleep only sees the strobe, which carries no command, so it can never be woken;
        a die's training flags never reach the controller.
@@ -159,7 +164,9 @@ Second review
      - medium
      - The model picks the worst of eight aggressor phases for the second hop, and the transistor
        sweep runs there; margin too.
-     - not built yet: comes with the window bench and the model
+     - The model runs every hop at eight aggressor phases and reports the worst (phase 7 for the
+       window at typical); the transistor sweep at that phase comes with the window bench.
+     - ``model`` at every corner
 
 Found in the first lane
 -----------------------
@@ -217,21 +224,27 @@ Review of the first transistor lane
      - The idle Rx coil nested round the driving Tx coil rings near 10 GHz, couples 0.52 to the Tx
        coil and 0.199 to the receiver above, and leaves 44 % of the Tx current at +110 ps.
      - high
-     - Not built yet: the idle coil split at its middle turn. The driver no longer closes a low
-       loop (finding 18), which took the residual from 32 % to 17 % at slow.
-     - ``txcoil`` at every corner (``tx_residual`` open at typical and slow: 13.2 and 17.0 %)
+     - The idle coil is cut at its middle turn by a 384-fin PMOS with 1 kohm across the cut, and
+       the driver no longer closes a low loop (finding 18). The cut coil still rings at 10.9 GHz
+       with Q 1.8 at slow, because its second and third turns face each other along a whole turn
+       and close the loop across the cut.
+     - ``txcoil`` at every corner, which also fits the ring across the cut (``tx_residual``: 6.1 /
+       11.4 / 8.6 % at typical, slow, fast, ``benches/txcoil.py`` standalone; open at slow)
    * - 15
      - The idle damping switch sits between two floating coil ends with 15 mV of drive.
      - medium
-     - Not built yet: comes with the split of finding 14.
+     - Replaced by the split switch of finding 14, a PMOS whose gate swings the full supply.
      - as 14
    * - 16
      - The strobe hop multiplies duty error; at slow die 2 loses its short phase.
      - high
-     - One same-polarity pulse per edge, ``dqs_hyst`` firing on the first lobe, a toggle
-       rebuilding the clock on every die.
-     - ``strobe`` at every corner, incoming duty 45, 50 and 55 %: rows ``strobe_duty_gain`` and
-       ``strobe_duty_added``, open (gain 0.67 / 0.13 / 0.67, 1.62 / 1.25 / 0.65 ps added)
+     - One same-polarity pulse per edge and a toggle rebuilding the clock on every die.
+       ``dqs_hyst`` primes on the first lobe and fires on the falling crossing between the lobes,
+       which moves with the incoming spacing far more closely than the rising crossing, since the
+       rising one rides on the previous pulse's tail.
+     - ``strobe`` at every corner, incoming duty 45, 50 and 55 %: second-hop gain 1.034 / 0.880 /
+       1.163 and 0.65 / 0.69 / 1.26 ps added at typical, slow, fast (``benches/strobe.py``
+       standalone); ``strobe_duty_gain`` and ``strobe_duty_added`` open at slow and fast
    * - 17
      - R4 is wrong: the comparator toggles on the first lobe.
      - high
@@ -272,16 +285,18 @@ Review of the first transistor lane
      - No nested Rx coils at the aggressors' sites; the peak extractor signs the largest
        excursion.
      - medium
-     - The peak is taken in the expected direction. Nested Rx coils at the aggressor sites are
-       not in the channel yet.
-     - ``tests/test_measure.py`` (lobe beside a larger opposite excursion); the channel part is
-       open in ``signoff/pending``
+     - The peak is taken in the expected direction, and the aggressors' sites carry their nested
+       Rx coils. The neighbour lanes' sites do not: they cost nine times the CPU of the ring deck
+       and moved no figure in its fourth digit.
+     - ``tests/test_measure.py`` (a lobe beside a spike twice its size, both bit orders);
+       ``rxpeak``
    * - 24
      - With three DQ sites the peak row has almost no room.
      - high
      - The return diagonal's gate energy went into the drive. Still short: see the attempts in
        ``doc/failures.rst``.
-     - ``rxpeak`` at slow (``rx_peak_slow`` open, 31.4 mV)
+     - ``rxpeak`` at slow (``rx_peak_slow`` open after three recorded attempts: 31.4 mV best,
+       31.3 mV with the cut coils)
    * - 25
      - The lane cost 45 CPU s a bit and CI about 105 minutes.
      - high
@@ -318,14 +333,20 @@ Review of the revised plan
    * - 28
      - Damping the idle nested coil to Q 0.8 costs about 23 % of the first lobe.
      - high
-     - Split the idle coil only, with a PMOS or transmission-gate switch. Not built yet.
-     - not covered yet
+     - Split the idle coil only, with a PMOS switch. Built, but the cut coil still rings (finding
+       14). A scratch copy of ``rxpeak`` at slow with every idle nested front end held active gave
+       56.0 mV worst and 88.6 mV quiet, against 31.3 and 85.8 mV with the cut coils: the damping
+       costs a fifth of the lone lobe, as found, but removes the ring.
+     - ``rxpeak`` at slow (31.3 mV, ``benches/rxpeak.py`` standalone); the damped alternative
+       was a scratch run, not kept
    * - 29
      - With same-polarity pulses only the second lobe re-arms the comparator, and it falls short.
      - high
-     - ``dqs_hyst`` re-arms by itself about 60 ps after firing.
-     - ``strobe``: ``strobe_rearm`` 71.8 / 85.2 / 29.2 mV, open at fast; ``strobe_missing``
-       open (20 / 14 / 64 missing toggles)
+     - The comparator's latch clears as the relay pulse starts, so it is ready for the next
+       first lobe one pulse width after it fires; an expiry network fires it by itself some 70 ps
+       after priming if no falling crossing comes.
+     - ``strobe``: re-arm margin 85.5 / 103.7 / 50.3 mV and no missing toggle at any corner
+       (``benches/strobe.py`` standalone)
    * - 30
      - Lanes at three corners, the 10 Gb/s row and the sweeps put 60 minutes of CI at risk.
      - medium
@@ -340,5 +361,6 @@ Review of the revised plan
    * - 32
      - A stopped strobe at die 3 leaves dies 4 to 8 silent, read as all ones.
      - medium
-     - Replies start low and carry the die's ID. Comes with the logic.
-     - not covered yet
+     - Replies on the sideband line start low and carry the die's ID, and the controller times
+       each reply on its own clock.
+     - ``logic`` case ``strobe_stopped``: dies 4 to 8 read as silent
