@@ -42,7 +42,11 @@ def training(path, folder):
     except ImportError as error:
         print(f"model: no training_us, the logic is not there ({error})", file=sys.stderr)
         return None
-    result = train(str(path), str(folder))
+    try:
+        result = train(str(path), str(folder))
+    except ValueError as error:
+        print(f"model: no training_us, the logic did not train the stack ({error})", file=sys.stderr)
+        return None
     return float(result["training_us"])
 
 

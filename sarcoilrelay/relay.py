@@ -647,7 +647,8 @@ def code_errors(relay, codes, direction="write"):
         for bit in range(BITS):
             code_below = codes[below][bit] if below in codes else CODES // 2
             code = codes[die][bit]
-            found[(die, bit)] = (prbs.PERIOD if code is None else
+            # a bit with no code, or whose launcher has none, is counted as wrong throughout
+            found[(die, bit)] = (prbs.PERIOD if code is None or code_below is None else
                                  sum(quiet_errors(relay, die, bit, code, code_below, direction)))
     return found
 

@@ -158,6 +158,16 @@ def test_training_finds_error_free_codes():
     assert sum(relay.code_errors(model, codes).values()) == 0
 
 
+def test_a_die_without_a_code_fails_itself_and_the_die_above():
+    model = trimmed(known())
+    codes = relay.deskew(model, bits=[0])
+    codes = {die: [row[0]] * relay.BITS for die, row in codes.items()}
+    codes[3][2] = None
+    found = relay.code_errors(model, codes)
+    assert found[(3, 2)] == relay.prbs.PERIOD and found[(4, 2)] == relay.prbs.PERIOD
+    assert found[(5, 2)] == 0 and found[(4, 1)] == 0
+
+
 def test_sampler_output_follows_offset_and_trim():
     model = Relay(known(offset=0.020))
     assert model.sampler_output(1, 0, "e", 0) == 0
