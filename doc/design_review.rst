@@ -87,7 +87,8 @@ First review
        fails on the logic's codes.
      - medium
      - Model delays from benches with the lane's supply model; the centre is held too.
-     - not built yet: row ``model_center`` with the window bench
+     - ``benches/window.py`` at typical: centre error 0.038 UI, window 7.7 % apart (the timing
+       model on the deck's own probe); slow and fast not run, and the bench is not in CI yet
    * - 10
      - A one-bit lane understates supply bounce (nine H-bridges a die) and own-die and neighbour
        coupling.
@@ -101,14 +102,15 @@ First review
        step each side, and ideal capacitor loads spread the step 2.5 times over corners.
      - medium
      - Window target 0.45 UI; MOS-gate loads; slow step 4.5 ps, fast range 170 ps.
-     - ``benches/delayline.py`` at slow and fast; the window bench, not built yet
+     - ``benches/delayline.py`` at slow and fast; ``benches/window.py`` at typical (0.332 UI);
+       at slow the samplers' window was 0.160 UI at two codes run by hand
    * - 12
      - Switches near 5 ohm need 150 to 300 fF of gate each, 0.15 to 0.3 pJ a bit on top of the
        coil current.
      - medium
      - Switches near 10 ohm; part of the coil energy returns through the ramp down.
-     - ``lane`` energy at typical (row ``energy_typical``): 0.429 pJ per bit, of which the Tx
-       takes 0.340 pJ (``lane`` in CI)
+     - ``lane`` energy at typical (row ``energy_typical``): 0.415 pJ per bit, of which the Tx
+       takes 0.330 pJ (``benches/lane.py`` standalone)
    * - 13
      - 40 lane runs at 5 CPU minutes, before block benches and faults, does not fit the CI budget.
      - medium
@@ -274,8 +276,8 @@ Review of the first transistor lane
      - high
      - Codes from the timing model, with each sampler's measured decision instant and the
        measured line and splitter; the logic's codes are not built yet.
-     - ``lane`` in CI: 0 errors in 127 bits at typical and at slow; the fast corner stops on
-       the strobe (``signoff/pending``)
+     - ``lane``: 0 errors in 127 bits at typical, slow and fast (``benches/lane.py`` standalone
+       at each corner); the logic's codes on the model are not taken by the lane yet
    * - 22
      - The Rx damping switch, not the resistor, sets Q (1.06 at slow).
      - medium
@@ -304,8 +306,8 @@ Review of the first transistor lane
        mean and 0.46 % rms of seven, ``benches/sharedtx.py``); strobe loads as first inverters;
        leaner trim, comparator and pulse cells; kit flip-flops as their pin gates. KLU stalled the
        lane and is not used. 1,771 transistor instances.
-     - ``lane`` prints ``cpu_per_bit_s``: 14.6 s at typical and 11.6 s at slow in CI, against 8:
-       not met; CI took 1,677 s
+     - ``lane`` prints ``cpu_per_bit_s``: 17.2, 12.9 and 20.0 s at typical, slow and fast
+       (``benches/lane.py`` standalone on a loaded machine) against 8: not met
    * - 26
      - The strobe and delay-line benches could not see 16, 19 or 20.
      - medium
@@ -350,8 +352,9 @@ Review of the revised plan
    * - 30
      - Lanes at three corners, the 10 Gb/s row and the sweeps put 60 minutes of CI at risk.
      - medium
-     - The strobe aggressor's clock runs 1/64 off frequency, one run a seed. The window bench is
-       not built yet.
+     - The strobe aggressor's clock runs 1/64 off frequency, one run a seed. The window bench
+       took 67 minutes and 7,234 CPU s at typical on two workers, so it stays out of CI (``make
+       window``) until its deck is cheaper.
      - CI's CPU time of every bench and its wall time
    * - 31
      - With the coil idling through about 100 ohm a tau two stages short fails no residual row.

@@ -555,3 +555,19 @@ Pulse fits on a shared machine
    The least-squares pulse fits of the model bench took 26 s each instead of 0.9 s with numpy's
    threaded BLAS on eight busy cores, and used more cores than the bench may. The model bench and
    the tests now set one BLAS thread before numpy loads.
+
+Model bench on the cut Rx coils
+   Once the Rx coils were cut at the middle turn, the model bench stopped twice at typical. Its
+   ``.noise`` named the coil's induced source ``vemf_p``, which now exists once for each half, and
+   its neighbour shares looked for one coupling into the whole receiver, which now couples through
+   two windings. The noise input is one half's source (only the output noise is read), and each
+   transmitter's share is the sum over both windings of k sqrt(L_T L_w), with a test on a cut
+   receiver of known couplings.
+
+No code at fast
+   At fast (``benches/model.py`` at ff_0p735v_0c, after the comparator was moved to the falling
+   crossing) two strobe runs give a hop duty gain of 1.26 and 1.75 ps added, the rebuilt clock's
+   duty reaches 64.9 % at die 8, and ``margin_ui`` is 0: some bits of the upper dies have no code
+   that passes both samplers. The bench then stopped on a die whose launcher had no code. Such a
+   die now counts as wrong throughout, and a stack that the logic cannot train prints no
+   ``training_us``. The duty transfer itself stands open with the strobe rows.

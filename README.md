@@ -11,8 +11,9 @@ design (Inductive-Coupling Interface between Multi-Stacked Memory Chips, Saito, 
 Two things set it apart from that asynchronous relay. Every die retimes its data on the strobe at
 every hop, so data-to-strobe jitter is that of one hop only. And the strobe is relayed pulse by
 pulse: the controller sends one same-polarity pulse on each edge of its 4 GHz clock, each die's
-comparator fires on the first lobe and its firing pulse drives that die's strobe transmitter
-directly, while a toggle on the same die rebuilds the 4 GHz clock from the pulses. The clock is
+comparator primes on the first lobe and fires on the falling crossing that follows it, and a
+one-shot of the data transmitters' pulse width on that firing drives the die's strobe transmitter,
+while a toggle on the same die rebuilds the 4 GHz clock from the pulses. The clock is
 rebuilt on every die, so a comparator's rise and fall delays never shape the duty cycle that the
 next die receives.
 
@@ -22,7 +23,7 @@ next die receives.
  die n-1, site s                 die n                                          die n+1
  tx_pulse - tx_hbridge ))((  rx_frontend - rx_sampler x2 - rx_srlatch x2 - tx_pulse - tx_hbridge ))((
                                             even/odd, rx_trim              clock from dly_line
- DQS: tx_pulse - tx_hbridge ))((  rx_frontend - dqs_hyst -+- pulse: tx_hbridge ))((  (relayed pulse by pulse)
+ DQS: tx_pulse - tx_hbridge ))((  rx_frontend - dqs_hyst -+- pulse of tau: tx_hbridge ))((  (relayed pulse by pulse)
                                                           +- toggle: 4 GHz clock - dly_line - clk_split
                                                           |          one per DQ bit, even/odd sampler clocks
                                                           +- toggle: divide by 8 - 500 MHz logic clock
@@ -39,62 +40,93 @@ opposite edge, one UI after it was taken.
 
 "Transistors" means the xschem cells and the hand-written SPICE above them, simulated in ngspice on
 the kit's BSIM-CMG models with junction areas and 0.15 fF on every local net; nothing here is
-extracted from a layout. "Model" is the project's own Python: the coil field model, or the lane's
-timing model (`sarcoilrelay/model.py`), which places the delay codes from block benches run in the
-same command. The bit-by-bit relay model of the specification is not built yet. "In CI" is
-`.ci/run` on a clean clone of this tree on 2026-12-21 (8 cores), which ran every bench at every
-corner. Runs named `lane_CORNER_N` are `benches/lane.py` at that corner on this machine, outside CI;
-`lane_tt_4` ran before the bond wires carried their own 50 fF (`doc/failures.rst`).
+extracted from a layout. "Model" is the project's own Python: the coil field model, the lane's
+timing model (`sarcoilrelay/model.py`), which places the lane's delay codes, or the bit-by-bit
+relay model (`sarcoilrelay/relay.py`), whose parameters come from block benches run in the same
+command (`benches/model.py`). Its error counts are estimates over the bits it runs, with 1 ps rms
+random jitter a hop and the sampler's input noise from `.noise`.
 
-| figure | value | run | from |
-|---|---|---|---|
-| PRBS7 through two hops at typical, errors / bits compared at die 2 | 0 / 127 (halves of 64 and 63 bits from PRBS7 index 0 and 64, each after 5 ns of data) | `lane` in CI, and `lane_tt_4` | transistors |
-| energy per hop at typical: all of die 1's supplies, strobe path over 8 | 0.429 pJ/bit: Tx 0.340, samplers and trims 0.010, delay line and clocks 0.035, strobe 0.043 | `lane` in CI | transistors |
-| eye at die 1 / die 2 sampler inputs against their own decision instants, and where the samplers sit from its centre (+ late) | 0.304 UI, +5.0 ps / 0.344 UI, -2.5 ps | `lane` in CI | transistors |
-| delay codes die 1 / die 2, tau tap | 59 / 27, tap 2 (51.4 ps) | `lane` in CI, placed by the timing model | model on transistor block benches |
-| CPU time of one lane bench at typical, of which the timing model's benches; per bit | 1,855 s, 567 s; 14.6 s a bit (1,347 s wall, beside the other benches); `lane_tt_4`, before the bond wires' 50 fF: 2,659 s, 20.9 s a bit | `lane` in CI; `lane_tt_4` | |
-| PRBS7 through two hops at slow, errors / bits; eyes at die 1 / die 2, samplers from their centre | 0 / 127; 0.016 UI, +20.5 ps / 0.224 UI, -4.0 ps (codes 41 / 46, tap 0, 48.8 ps) | `lane` in CI, and `lane_ss_2` | transistors |
-| CPU time of the lane bench at slow; per bit | 1,473 s; 11.6 s a bit (1,087 s wall) | `lane` in CI | |
-| PRBS7 through two hops at fast | stopped: die 2's rebuilt strobe misses toggles, 47 of 64 decisions in the first half (see `signoff/pending`) | `lane` in CI, and `lane_ff_1` | transistors |
-| PRBS7 at 10 Gb/s, typical (stretch row) | stopped: no rising strobe edge in the probe run (the strobe at 5 GHz) | `lane` in CI at rate_gbps=10 | transistors |
-| lane transistors (instances; a shared transmitter of seven counts once, with m=7) | 1,771 | the lane deck's subcircuits expanded and their N and M lines counted | |
-| shared transmitter against seven: die supply current, mean / rms | 0.15 % / 0.46 % | `benches/sharedtx.py` at tt_0p70v_25c | transistors |
-| Tx pulse width tau at the tap chosen, typical / slow / fast | 51.4 / 49.3 / 50.7 ps (taps 2, 0, 3) | `txcoil` in CI | transistors |
-| Tx current left at the next bit, worst over PRBS7, typical / slow / fast | 13.2 / 17.0 / 9.7 % | `txcoil` in CI | transistors |
-| lone first lobe and lobe spread over PRBS7 (largest over smallest), typical / slow / fast | 134 / 114 / 132 mV; 1.24 / 2.44 / 1.24 | `benches/txcoil.py` at each corner | transistors |
-| Tx energy a bit at typical: into the coil / switches and predrive | 0.146 / 0.202 pJ | `benches/txcoil.py` at tt_0p70v_25c | transistors |
-| first-lobe peak at slow, worst bit of PRBS7, worst of eight aggressor phases / quiet | 31.4 / 66.9 mV | `rxpeak` in CI, and `benches/rxpeak.py` at ss_0p665v_95c | transistors |
-| sampler decision instant after its clock edge, typical / slow / fast | 6.9 / 9.7 / 5.1 ps | `benches/sampler.py` at each corner | transistors |
-| sampler decision time at 10 mV, typical / slow / fast | 22.6 / 31.1 / 17.3 ps | `benches/sampler.py` | transistors |
-| trim LSB and range, typical / slow / fast | 4.0 / 4.5 / 4.2 mV; +-126 / +-141 / +-133 mV | `benches/sampler.py` | transistors |
-| Rx front-end Q active, typical / slow / fast | 0.57 / 0.77 / 0.41 | `benches/sampler.py` | transistors |
-| delay line: reversals, largest step, range (code 63 less code 0), slow / typical / fast | 0; 3.93 / 3.30 / 3.51 ps; 242 / 198 / 185 ps | `delayline` in CI | transistors |
-| delay line rise-fall skew at code 63; duty error at 40 and 60 %; even-to-odd error, slow / typical / fast | 0.40 / 0.77 / 0.81 ps; 0.66 / 0.95 / 0.85 ps; 0.56 / 1.12 / 1.35 ps | `delayline` in CI | transistors |
-| strobe comparator firing level, typical / slow / fast | 80 / 85 / 79 mV | `benches/hyst.py` at each corner, run while the divider that loads the comparator's clock was still the kit flip-flop (now its pin gates) | transistors |
-| strobe over 20 mismatch seeds, aggressor slipping 1/64: extra / missing toggles, typical / slow / fast | 0 / 20, 0 / 14, 0 / 64 | `strobe` in CI (`signoff run`) | transistors |
-| strobe re-arm margin, typical / slow / fast | 71.8 / 85.2 / 29.2 mV (31.1 mV at fast in a standalone run of `benches/strobe.py`, whose deck includes the cells in another order) | as above | transistors |
-| strobe duty gain over the second hop / duty added a hop at 50 %, typical / slow / fast | 0.67 / 0.13 / 0.67; 1.62 / 1.25 / 0.65 ps | as above | transistors |
-| M/L_T at 110 um; crosstalk over signal, DQ at 220 um / DQS at 330 um | 0.359; 0.368 / 0.163 | `python -m sarcoilrelay.channel` | model (field and fit) |
-| CI wall time; CPU time of the bench runs that printed it (the lanes at fast and at 10 Gb/s stopped first) | 1,677 s; 6,110 s | `.ci/run` on a clean clone, 8 cores | |
+Runs named here were made on 2026-12-21 on this machine, standalone (`PYTHONPATH=.
+build/venv/bin/python benches/BENCH.py CORNER`) on the present design, while other runs shared the
+eight cores, so their CPU and wall times are high. `.ci/run` prints the figures of record of every
+bench that `signoff/relay.toml` holds, at every corner.
 
-The lane's slow and fast corners, the 10 Gb/s stretch row and every bench's rows at every corner
-are run by CI (`signoff run signoff/relay.toml`), which prints the figures of record and the
-pending list.
+| figure | typical | slow | fast | run | from |
+|---|---|---|---|---|---|
+| PRBS7 through two hops, errors / bits compared at die 2 | 0 / 127 | 0 / 127 | 0 / 127 | `benches/lane.py` | transistors |
+| delay codes die 1 / die 2; tau tap | 38 / 23; tap 2 (51.4 ps) | 24 / 44; tap 0 (48.8 ps) | 34 / 61; tap 3 (50.8 ps) | `benches/lane.py`, placed by the timing model | model on transistor block benches |
+| eye at die 1 / die 2 sampler inputs against their own instants | 0.264 / 0.288 UI | 0.200 / 0.136 UI | 0.280 / 0.296 UI | `benches/lane.py` | transistors |
+| energy per hop (die 1, strobe path over 8) | 0.415 pJ/bit: Tx 0.330, samplers and trims 0.010, delay line 0.031, strobe 0.043 | 0.305 pJ/bit | 0.507 pJ/bit | `benches/lane.py` | transistors |
+| lane CPU time; per bit compared | 2,182 s; 17.2 s | 1,641 s; 12.9 s | 2,541 s; 20.0 s | `benches/lane.py` | |
+| second hop's window, delay code swept, 127 bits a code | 0.332 UI (codes 33 to 46) | not run as a bench (0.160 UI at the samplers at codes 35 and 38) | not run | `benches/window.py` | transistors |
+| model's second-hop window; against the transistors' | 0.306 UI; 7.7 %, centre 0.038 UI | 0.124 UI (codes 33 to 37) | not run | `benches/window.py` (the timing model on the deck's own probe) | model |
+| window, worst bit and phase | 0.306 UI | 0.217 UI | 0.306 UI | `benches/model.py` | model |
+| margin at 1e-12, worst of eight bits and hops | 0.221 UI | 0.106 UI | 0 (some bits have no code) | `benches/model.py` | model |
+| strobe duty at die 8 | 49.8 % | 48.5 % | 64.9 % | `benches/model.py` | model |
+| training from reset, all eight hops deskewed | 17.5 us | 17.5 us | not trained (see `signoff/pending`) | `benches/model.py` (the logic in Icarus on the model) | model and logic |
+| trained at 0 C, run at 95 C: write / read errors in 8,128 bits | 499 / 0 | 599 / 421 | not run to the end | `benches/model.py` | model |
+| logic bench: failures / cases | 0 / 9 | | | `signoff sim signoff/relay.toml logic` (517 CPU s) | logic on the typical model |
+| Tx pulse width tau | 51.4 ps (tap 2) | 49.3 ps (tap 0) | 50.7 ps (tap 3) | `benches/txcoil.py` | transistors |
+| Tx current left at the next bit, worst over PRBS7 | 6.1 % | 11.4 % | 8.6 % | `benches/txcoil.py` | transistors |
+| lone first lobe; lobe spread over PRBS7 | 145 mV; 1.31 | 125 mV; 2.40 | 142 mV; 1.51 | `benches/txcoil.py` | transistors |
+| ring of the idle cut Rx coil | 12.0 GHz, Q 1.6 | 10.9 GHz, Q 1.8 | 12.9 GHz, Q 1.2 | `benches/txcoil.py` | transistors |
+| first-lobe peak, worst bit, worst of eight aggressor phases / quiet | | 31.3 / 85.8 mV | | `benches/rxpeak.py` (521 CPU s) | transistors |
+| strobe over 20 seeds: extra / missing toggles | 0 / 0 | 0 / 0 | 0 / 0 | `benches/strobe.py` | transistors |
+| strobe re-arm margin | 85.5 mV | 103.7 mV | 50.3 mV | `benches/strobe.py` | transistors |
+| strobe duty gain, second hop; duty added a hop | 1.034; 0.65 ps | 0.880; 0.69 ps | 1.163; 1.26 ps | `benches/strobe.py` | transistors |
+| strobe hop latency | 173.5 ps | 198.6 ps | 156.9 ps | `benches/strobe.py` | transistors |
+| comparator prime / let-go level; offset at 4 sigma over 20 seeds | 39.9 / -22.5 mV; 33.3 mV | 43.6 / -22.5 mV; not measured | 38.7 / -22.5 mV; 32.7 mV | `benches/hyst.py` | transistors |
+| delay line: largest step; range (code 63 less 0) | 3.30 ps; 198 ps | 3.93 ps; 242 ps | 3.51 ps; 185 ps | `delayline` in CI (`.ci/run`, 2026-12-21, before the merge of the logic) | transistors |
+| delay line skew at code 63; duty error at 40 and 60 %; even-to-odd error | 0.77; 0.95; 1.12 ps | 0.40; 0.66; 0.56 ps | 0.81; 0.85; 1.35 ps | as above | transistors |
+| sampler decision instant; decision time at 10 mV | 6.9; 22.6 ps | 9.7; 31.1 ps | 5.1; 17.3 ps | `benches/sampler.py` | transistors |
+| trim LSB and range | 4.0 mV, +-126 mV | 4.5 mV, +-141 mV | 4.2 mV, +-133 mV | `benches/sampler.py` | transistors |
+| Rx front-end Q, receiving | 0.54 | 0.73 | 0.39 | `benches/sampler.py` | transistors |
+
+The lane deck has 1,771 transistor instances before the comparator grew to 89 devices; the shared
+transmitter of seven draws its supply current within 0.15 % (mean) and 0.46 % (rms) of seven
+separate ones (`benches/sharedtx.py` at typical). The logic synthesises (`make logic-synth`, yosys
+generic cells) to 18,262 cells with 3,067 flip-flops and no latch for `relay_die`. The channel's
+M/L_T at 110 um is 0.359, and crosstalk over signal is 0.368 for DQ at 220 um and 0.163 for the
+strobe at 330 um (`python -m sarcoilrelay.channel`, model).
 
 Where a budget of the plan is missed, and why:
 
 | budget of the plan | measured | why |
 |---|---|---|
 | crosstalk over signal 0.35 (DQ) and 0.15 (DQS) | 0.368 and 0.163 | the ratio is set by coil size at the 110 um hop; 0.9 times smaller coils give 0.340 and 0.144 in the field model but were not carried into the design |
-| Rx coil about 9.5 nH | 10.7 nH | four turns of 6 um at 330 um; 9.5 nH needs the inner turn over the Tx coil |
-| first-lobe peak 165 mV quiet, 107 mV with the aggressor, at slow | 66.9 and 31.4 mV (worst bit) | the idle nested Rx coil rings and spreads the lobes 2.44 times over PRBS7; its split is not built yet |
-| Tx current left at the next bit at most 10 % | 13.2 % typical, 17.0 % slow | the same ring of the idle nested Rx coil |
-| Tx switches and predrive 0.13 pJ per bit | 0.202 pJ at typical | gate and switch-node charge of the 600-fin switches |
-| strobe peak 250 mV | 139 to 145 mV at die 1 (typical, probe run of `lane_tt_4`) | the same coils and drive as DQ; the comparator fires at about 80 mV to suit |
-| one lane run in 3 CPU minutes (8 CPU s a bit) | 14.6 s a bit at typical, 11.6 at slow (CI) | 1,771 BSIM-CMG devices through OSDI at about 50 time points a UI; see `doc/failures.rst` |
+| isolated first lobe 185 mV at slow, 107 mV with the aggressor | 125 mV lone, 31.3 mV worst bit | the idle nested Rx coils, cut at the middle turn, still ring near 11 GHz through the turns facing across the cut (spread 2.40), and the aggressor's nested coil rings too; see `doc/failures.rst` |
+| Tx current left at the next bit at most 10 % | 11.4 % at slow | the same ring |
+| strobe duty gain 0.9 to 1.1, at most 1 ps added a hop | 0.880 at slow, 1.163 and 1.26 ps at fast | the falling crossing between the lobes, where the comparator fires, moves 0.79 and 1.09 of the incoming spacing change at slow and fast |
+| margin 0.30 UI at slow (model) | 0.106 UI | the duty transfer above and the aggressor narrow each eye; the eye at die 2 is 0.184 UI at the worst phase |
+| second hop's window 0.45 UI at slow | about 0.16 UI | as above |
+| one lane run at 8 CPU s a bit | 17.2 s at typical, 12.9 s at slow, 20.0 s at fast | about 1,800 BSIM-CMG devices through OSDI at about 50 time points a UI, on a loaded machine; see `doc/failures.rst` |
+| window deck at 4 CPU s a bit | 5.7 s | 1,233 devices; the bench takes about 67 minutes at a corner, so it is not in CI yet |
 
 Every locked row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason.
+
+## Crossed corners
+
+Each block's shortest bench ran once at the crossings of the specification's ranges (`make
+crossed`, logs in `build/crossed/`, not kept): slow and cold (ss, 0.665 V, 0 C, R and C +20 %), fast
+and hot at low supply (ff, 0.665 V, 95 C, -20 %), and the passives against the transistors (ss at 95
+C with R and C -20 %, ff at 0 C with +20 %). These corners are not in the lock; the locked corners
+stay as they are.
+
+| bench | ss, 0 C | ff, 0.665 V, 95 C | ss, RC -20 % | ff, RC +20 % |
+|---|---|---|---|---|
+| `txcoil`: tau; current at the next bit | 44.8 ps; 10.6 % (both missed) | 50.3 ps; 6.6 % | 49.3 ps; 6.4 % | 50.7 ps; 10.6 % (missed) |
+| `sampler`: trim LSB and range; front-end Q | 2.9 mV, 90 mV; 0.71 | 5.1 mV, 159 mV; 0.40 | 5.8 mV, 184 mV; 0.44 | 2.9 mV, 90 mV; 0.67 |
+| `delayline`: largest step; range; even-to-odd error | 3.41 ps; 205 ps; 0.95 ps | 3.82 ps; 222 ps; 1.13 ps | 3.93 ps; 242 ps; 0.57 ps | 3.52 ps; 185 ps; 1.31 ps |
+| `hyst`: prime level; offset at 4 sigma | 37.0 mV; 33.2 mV | 41.5 mV; 35.5 mV | 40.2 mV; stopped (only 12 of 31 edges answered within 65 ps) | 43.0 mV; 36.3 mV |
+
+Before the Rx coils were cut, the sampler bench's front-end decks found no operating point at slow
+and cold and at slow with RC -20 % (the idle NMOS damping switch left the coil ends floating); with
+the present front end both run. At slow and cold no tap gives a pulse inside 45 to 55 ps (the
+bench's nearest is 44.8 ps), and the current left at the next bit is 10.6 % there and at fast with
+RC +20 %. At slow with RC -20 % the comparator bench stopped because the comparator answered only
+12 of 31 test edges within its 65 ps window (at slow and cold it took 63.4 ps); whether the
+comparator or the bench's window is at fault was not found.
 
 ## Blocks
 
@@ -102,23 +134,26 @@ reason.
 |---|---|---|---|
 | `tx_pulse` | 2:1 serialiser and pulse timing: one inverter chain with four taps, a mirrored XNOR bounds each pulse | `d_even d_odd clk txen tau[1] tau[0] up dn vdd vss` | `cells/tx_pulse.sch` |
 | `tx_hbridge` | H-bridge coil driver with predrive, no return diagonal; idle through about 70 ohm a side | `up dn txen coil_p coil_n vdd vss` | `cells/tx_hbridge.sch` |
-| `rx_frontend` | Rx coil bias at 0.79 vdd and resistor damping, switched by Rxen; light damping while idle | `coil_p coil_n rxen inp inn vdd vss` | `cells/rx_frontend.sch` |
+| `rx_frontend` | Rx coil bias at 0.79 vdd and resistor damping, switched by Rxen; idle, a 384-fin PMOS opens the coil at its middle turn, with 1 kohm across the cut | `coil_p coil_n mid_p mid_n rxen inp inn vdd vss` | `cells/rx_frontend.sch` |
 | `rx_sampler` | StrongARM latch; trim_p and trim_n are its integrating nodes | `inp inn clk trim_p trim_n q qb vdd vss` | `cells/rx_sampler.sch` |
 | `rx_trim` | offset trim by current injection, sign and five magnitude bits | `trim[5:0] trim_p trim_n vdd vss` | `cells/rx_trim.sch` |
 | `rx_srlatch` | NAND SR latch, RZ to NRZ | `q qb d db vdd vss` | `cells/rx_srlatch.sch` |
 | `dly_stage` | two inverters, PMOS-gate loads of 2^k fins for code bit k on both nodes | `in out en[5:0] vdd vss` | `cells/dly_stage.sch` |
 | `clk_split` | even and odd sampler clocks with matched delays | `in clk_e clk_o vdd vss` | `cells/clk_split.sch` |
 | `dly_line` | sixteen stages and an inverter halfway, code bits drive the loads directly (no decode) | `in out code[5:0] vdd vss` | `spice/dly_line.sp` |
-| `dqs_hyst` | strobe comparator firing on the first lobe, timed re-arm, master-slave toggle rebuilding the clock | `inp inn rst pulse clk clkb vdd vss` | `cells/dqs_hyst.sch` |
+| `dqs_hyst` | strobe comparator priming on the first lobe and firing on the falling crossing between the lobes; a one-shot on the tx_pulse taps gives the relay its pulse; master-slave toggle rebuilding the clock | `inp inn rst tau[1] tau[0] pulse clk clkb vdd vss` | `cells/dqs_hyst.sch` |
 | `flop_pins` | the kit flip-flop's clock and D pin gates, standing in for the lane's flip-flops | `clk d vdd vss` | `spice/flop_pins.sp` |
-| `lane_ch` | coils, pads and couplings of the two-hop lane (generated) | coil terminals, `sub0` to `sub5` | `spice/channel/lane_ch.sp` |
+| `lane_ch` | coils, pads and couplings of the two-hop lane (generated), each Rx coil as two halves | coil ends `_p _n`, the Rx coils' middle-turn ends `_mp _mn`, `sub0` to `sub5` | `spice/channel/lane_ch.sp` |
+| `die_launch`, `die_sample` | the second-hop deck's die 1 (strobe relay, line, kit flip-flops launching PRBS7) and die 2 (receiver at the swept code) | see each file | `spice/` |
 | `die_ctrl`, `die_relay`, `die_lanes`, `die_aggressor` | controller die, repeater die, the other seven transmitters of a die as one of seven times the size, a transmitting die above the lane | see each file | `spice/` |
 
 Ports that differ from the plan, and why: `tx_pulse` has `tau[1:0]`, the pulse-width tap; `dly_stage`
 takes the code bits `en[5:0]` directly, since the line has binary-weighted loads instead of a
 thermometer decode (the decode alone took more than 250 devices); `dqs_hyst` has `pulse`, its firing
 pulse, which drives the strobe relay's bridge pulse by pulse, and `rst`, which sets the toggle's
-state; `clk_split` is a cell of its own. R and C are ideal, scaled by `res_scale` and `cap_scale`,
+state; `clk_split` is a cell of its own; `rx_frontend` has `mid_p` and `mid_n`, the ends of the coil's cut,
+because its split switch sits inside the coil; `dqs_hyst` has `tau[1:0]`, so that the tap the logic
+sets for the die's transmitters also sets the relayed strobe pulse. R and C are ideal, scaled by `res_scale` and `cap_scale`,
 since the kit has no such devices.
 
 ## Channel
@@ -145,7 +180,10 @@ couple with k = 0.52.
 | bench | what it runs | run by |
 |---|---|---|
 | `benches/lane.py` | the two-hop lane: controller die, repeater dies 1 and 2, the transmitters two and three dies up, the other seven transmitters of each lane die switching as one of seven times the size, seven delay-line loads on each strobe, package and decoupling. The timing model places the tau tap and the delay codes from short block benches and a quiet probe run in the same command; then 127 bits are compared at die 2's SR latches | `signoff` (`lane`), `make lane` |
-| `benches/txcoil.py` | driver and coil: every tau tap, current left at each bit start, lobe spread, energy | `signoff` (`txcoil`), `make txcoil` |
+| `benches/model.py` | the model's block benches at the corner (driver taps, the received pulse and the aggressor's fitted from PRBS7 runs, sampler with `.noise`, line table, two strobe runs), the eight-die model at eight aggressor phases, and the logic's training on it | `signoff` (`model`) |
+| `benches/logic.py` | the logic's nine cocotb cases in Icarus on the typical model, and the reset test | `signoff` (`logic`), `make logic` |
+| `benches/window.py` | the second hop's code swept on its own deck, each edge of the passing span searched from the model's, the aggressor at its worst phase | `make window` (about 70 minutes, not in CI) |
+| `benches/txcoil.py` | driver and coil: every tau tap, current left at each bit start, lobe spread, energy, the ring of the idle cut Rx coil | `signoff` (`txcoil`), `make txcoil` |
 | `benches/rxpeak.py` | first-lobe peak at both Rx coils over PRBS7, aggressor at eight phases and quiet | `signoff` (`rxpeak`) |
 | `benches/strobe.py` | strobe transmitter, channel and comparator over one and two hops with their loads, 20 mismatch seeds (15 mV per device), incoming duty 45, 50 and 55 %, the aggressor's clock 1/64 off frequency | `signoff` (`strobe`) |
 | `benches/delayline.py` | all 64 codes, rising and falling edges; a 4 GHz clock at 40 and 60 % duty through codes 0, 16, 48, 63 and `clk_split` | `signoff` (`delayline`), `make delayline` |
@@ -158,15 +196,19 @@ txcoil` picks the corner of a block bench.
 
 ## Commands
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem
-and Python 3.11, and the ASAP7 kit under `$PDK_ROOT` (`$PDK_ROOT/asap7`). Only a run whose last
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem,
+Icarus Verilog, Yosys and Python 3.11, and the ASAP7 kit under `$PDK_ROOT` (`$PDK_ROOT/asap7`). Only a run whose last
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on the pending
 list.
 
     make venv            # the Python venv with the pinned packages of requirements.txt, about 1 minute
-    make test            # netlists and every pytest test, about 20 seconds once the venv exists
+    make test            # netlists and every pytest test, about 2 minutes once the venv exists
     make channel-check   # regenerates the channel and compares it with the committed one, about 20 s
     make lane            # the two-hop lane at the typical corner through signoff, about 40 minutes
+    make logic           # the logic's cocotb cases and reset test on the typical model, about 9 minutes
+    make logic-synth     # generic yosys synthesis of the RTL, under a minute
+    make window          # the second hop's window at one corner, about 70 minutes on two workers
+    make crossed         # each block's shortest bench at the four crossed corners, about 40 minutes
     make check           # channel-check, test, then signoff run on each configuration in signoff/
 
 `make check` runs every bench at every corner, eight at a time; `.ci/run` installs what is missing,
@@ -180,8 +222,10 @@ minutes on 8 cores). `CORNER=ss_0p665v_95c make lane` picks another corner.
 | `cells/` | xschem leaf cells and their symbols |
 | `xschem/` | device symbols for the kit's LVT FinFETs (with junction areas from nfin) and the xschemrc |
 | `spice/` | hand-written levels above the cells, and the generated channel |
-| `sarcoilrelay/` | channel model and fit, PRBS7, the window and peak extractors, deck helpers, the lane's timing model and its block benches |
+| `rtl/` | the relay logic, SystemVerilog, one module a file (`doc/logic.rst`) |
+| `sim/` | the logic's bench top and its Icarus tests |
+| `sarcoilrelay/` | channel model and fit, PRBS7, the window and peak extractors, deck helpers, the lane's timing model, the bit-by-bit relay model and its block benches, the logic's cocotb bench and plant |
 | `benches/` | the benches above |
-| `tests/` | pytest: extractors, PRBS7, channel fit against known RLC and against an FFT of S21 |
+| `tests/` | pytest: extractors, PRBS7, channel fit against known RLC and against an FFT of S21, the model's equations, the logic's tests; `tests/cases/relay_typical.json` holds the model's parameters at typical, written by `benches/model.py tt_0p70v_25c --save` |
 | `signoff/` | the locked limits (a copy), the configuration and the pending list |
-| `doc/` | design review table, design failures, plots |
+| `doc/` | design review table, design failures, the logic, plots |
