@@ -244,9 +244,9 @@ Review of the first transistor lane
        ``dqs_hyst`` primes on the first lobe and fires on the falling crossing between the lobes,
        which moves with the incoming spacing far more closely than the rising crossing, since the
        rising one rides on the previous pulse's tail.
-     - ``strobe`` at every corner, incoming duty 45, 50 and 55 %: second-hop gain 1.034 / 0.880 /
-       1.163 and 0.65 / 0.69 / 1.26 ps added at typical, slow, fast (``benches/strobe.py``
-       standalone); ``strobe_duty_gain`` and ``strobe_duty_added`` open at slow and fast
+     - ``strobe`` at every corner, incoming duty 45, 50 and 55 %: gain 1.121 / 0.891 / 1.195 and
+       1.12 / 1.15 / 1.81 ps added a hop at typical, slow, fast (``benches/strobe.py``
+       standalone); ``strobe_duty_gain`` and ``strobe_duty_added`` open
    * - 17
      - R4 is wrong: the comparator toggles on the first lobe.
      - high
@@ -347,7 +347,7 @@ Review of the revised plan
      - The comparator's latch clears as the relay pulse starts, so it is ready for the next
        first lobe one pulse width after it fires; an expiry network fires it by itself some 70 ps
        after priming if no falling crossing comes.
-     - ``strobe``: re-arm margin 85.5 / 103.7 / 50.3 mV and no missing toggle at any corner
+     - ``strobe``: re-arm margin 104.5 / 127.1 / 73.5 mV and no missing toggle at any corner
        (``benches/strobe.py`` standalone)
    * - 30
      - Lanes at three corners, the 10 Gb/s row and the sweeps put 60 minutes of CI at risk.

@@ -328,7 +328,7 @@ Strobe relay at fast
    slow and fast (taps 2, 0 and 3) against the transmitters' 51.4, 48.8 and 50.8 ps (``dqs_hyst``
    on its own bench's pulse train). With the comparator of the entries below, the lane at fast
    made no error in 127 bits (``benches/lane.py`` at ff_0p735v_0c, 2,924 CPU s, 31 minutes of
-   wall time, codes 34 and 19).
+   wall time, codes 34 and 19), and again with the Rx coils cut (2,541 CPU s, codes 34 and 61).
 
 One-shot longer than the taps
    The first one-shot, clocked from its own output, gave 55.9 to 73.8 ps over the four taps at
@@ -374,6 +374,10 @@ Duty gain and duty added (partly fixed)
    0.9 to 1.1 window: the falling crossing itself moves 0.79 of the spacing change at slow and
    1.09 at fast, so the rest is the channel's and the front end's, and the corners pull it in
    opposite directions.
+   With the Rx coils cut at the middle turn the same bench gives 1.121, 0.891 and 1.195 at
+   typical, slow and fast for the worse hop, and 1.12, 1.15 and 1.81 ps added, with no missing
+   toggle and re-arm margins of 104.5, 127.1 and 73.5 mV (``benches/strobe.py`` standalone at each
+   corner): the rows stand open at every corner.
 
 Strobe at 10 Gb/s (not fixed)
    At 10 Gb/s (the stretch row) the strobe runs at 5 GHz, one pulse every 100 ps, and the lane's

@@ -72,9 +72,9 @@ bench that `signoff/relay.toml` holds, at every corner.
 | ring of the idle cut Rx coil | 12.0 GHz, Q 1.6 | 10.9 GHz, Q 1.8 | 12.9 GHz, Q 1.2 | `benches/txcoil.py` | transistors |
 | first-lobe peak, worst bit, worst of eight aggressor phases / quiet | | 31.3 / 85.8 mV | | `benches/rxpeak.py` (521 CPU s) | transistors |
 | strobe over 20 seeds: extra / missing toggles | 0 / 0 | 0 / 0 | 0 / 0 | `benches/strobe.py` | transistors |
-| strobe re-arm margin | 85.5 mV | 103.7 mV | 50.3 mV | `benches/strobe.py` | transistors |
-| strobe duty gain, second hop; duty added a hop | 1.034; 0.65 ps | 0.880; 0.69 ps | 1.163; 1.26 ps | `benches/strobe.py` | transistors |
-| strobe hop latency | 173.5 ps | 198.6 ps | 156.9 ps | `benches/strobe.py` | transistors |
+| strobe re-arm margin | 104.5 mV | 127.1 mV | 73.5 mV | `benches/strobe.py` | transistors |
+| strobe duty gain, worst hop; duty added a hop | 1.121; 1.12 ps | 0.891; 1.15 ps | 1.195; 1.81 ps | `benches/strobe.py` | transistors |
+| strobe hop latency, before the Rx coils were cut | 173.5 ps | 198.6 ps | 156.9 ps | `benches/strobe.py` | transistors |
 | comparator prime / let-go level; offset at 4 sigma over 20 seeds | 39.9 / -22.5 mV; 33.3 mV | 43.6 / -22.5 mV; not measured | 38.7 / -22.5 mV; 32.7 mV | `benches/hyst.py` | transistors |
 | delay line: largest step; range (code 63 less 0) | 3.30 ps; 198 ps | 3.93 ps; 242 ps | 3.51 ps; 185 ps | `delayline` in CI (`.ci/run`, 2026-12-21, before the merge of the logic) | transistors |
 | delay line skew at code 63; duty error at 40 and 60 %; even-to-odd error | 0.77; 0.95; 1.12 ps | 0.40; 0.66; 0.56 ps | 0.81; 0.85; 1.35 ps | as above | transistors |
@@ -96,7 +96,7 @@ Where a budget of the plan is missed, and why:
 | crosstalk over signal 0.35 (DQ) and 0.15 (DQS) | 0.368 and 0.163 | the ratio is set by coil size at the 110 um hop; 0.9 times smaller coils give 0.340 and 0.144 in the field model but were not carried into the design |
 | isolated first lobe 185 mV at slow, 107 mV with the aggressor | 125 mV lone, 31.3 mV worst bit | the idle nested Rx coils, cut at the middle turn, still ring near 11 GHz through the turns facing across the cut (spread 2.40), and the aggressor's nested coil rings too; see `doc/failures.rst` |
 | Tx current left at the next bit at most 10 % | 11.4 % at slow | the same ring |
-| strobe duty gain 0.9 to 1.1, at most 1 ps added a hop | 0.880 at slow, 1.163 and 1.26 ps at fast | the falling crossing between the lobes, where the comparator fires, moves 0.79 and 1.09 of the incoming spacing change at slow and fast |
+| strobe duty gain 0.9 to 1.1, at most 1 ps added a hop | 1.121, 0.891 and 1.195; 1.12, 1.15 and 1.81 ps at typical, slow and fast | the falling crossing between the lobes, where the comparator fires, follows the incoming spacing change only in part (0.79 at slow, 1.09 at fast in the comparator's own bench); the cut Rx coils' ring moved it further |
 | margin 0.30 UI at slow (model) | 0.106 UI | the duty transfer above and the aggressor narrow each eye; the eye at die 2 is 0.184 UI at the worst phase |
 | second hop's window 0.45 UI at slow | about 0.16 UI | as above |
 | one lane run at 8 CPU s a bit | 17.2 s at typical, 12.9 s at slow, 20.0 s at fast | about 1,800 BSIM-CMG devices through OSDI at about 50 time points a UI, on a loaded machine; see `doc/failures.rst` |
