@@ -110,7 +110,7 @@ First review
      - medium
      - Switches near 10 ohm; part of the coil energy returns through the ramp down.
      - ``lane`` energy at typical (row ``energy_typical``): 0.415 pJ per bit, of which the Tx
-       takes 0.330 pJ (``benches/lane.py`` standalone)
+       takes 0.330 pJ (``lane`` in CI)
    * - 13
      - 40 lane runs at 5 CPU minutes, before block benches and faults, does not fit the CI budget.
      - medium
@@ -276,8 +276,8 @@ Review of the first transistor lane
      - high
      - Codes from the timing model, with each sampler's measured decision instant and the
        measured line and splitter; the logic's codes are not built yet.
-     - ``lane``: 0 errors in 127 bits at typical, slow and fast (``benches/lane.py`` standalone
-       at each corner); the logic's codes on the model are not taken by the lane yet
+     - ``lane`` in CI: 0 errors in 127 bits at typical, slow and fast, and at 10 Gb/s; the
+       logic's codes on the model are not taken by the lane yet
    * - 22
      - The Rx damping switch, not the resistor, sets Q (1.06 at slow).
      - medium
@@ -306,8 +306,8 @@ Review of the first transistor lane
        mean and 0.46 % rms of seven, ``benches/sharedtx.py``); strobe loads as first inverters;
        leaner trim, comparator and pulse cells; kit flip-flops as their pin gates. KLU stalled the
        lane and is not used. 1,771 transistor instances.
-     - ``lane`` prints ``cpu_per_bit_s``: 17.2, 12.9 and 20.0 s at typical, slow and fast
-       (``benches/lane.py`` standalone on a loaded machine) against 8: not met
+     - ``lane`` prints ``cpu_per_bit_s``: 13.1, 10.2 and 16.7 s at typical, slow and fast in CI
+       against 8: not met; CI took 1,853 s
    * - 26
      - The strobe and delay-line benches could not see 16, 19 or 20.
      - medium

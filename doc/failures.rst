@@ -379,7 +379,7 @@ Duty gain and duty added (partly fixed)
    toggle and re-arm margins of 104.5, 127.1 and 73.5 mV (``benches/strobe.py`` standalone at each
    corner): the rows stand open at every corner.
 
-Strobe at 10 Gb/s (not fixed)
+Strobe at 10 Gb/s (strobe bench not fixed)
    At 10 Gb/s (the stretch row) the strobe runs at 5 GHz, one pulse every 100 ps, and the lane's
    probe run found no rising edge of the rebuilt strobe with the old comparator (``lane`` in CI at
    rate_gbps=10). With the comparator that fires on the falling crossing, the strobe bench at
@@ -390,6 +390,9 @@ Strobe at 10 Gb/s (not fixed)
    comparator fires 49 ps after it following a 90 ps spacing and 54 ps after a 110 ps one: it has
    not settled from the previous pulse. The latch already clears as the relay pulse starts, so the
    re-arm follows the rate; what runs out at 100 ps is the lobe and the comparator's recovery.
+   Even so, the two-hop lane at 10 Gb/s made no error in 127 bits (``lane`` in CI at
+   rate_gbps=10, codes 33 and 51): its strobe sites see the lane's own tap and supplies, not the
+   strobe bench's 20 mismatch seeds. The strobe bench at 10 Gb/s was not rerun.
 
 Lane deck and simulation
 ------------------------

@@ -46,34 +46,36 @@ relay model (`sarcoilrelay/relay.py`), whose parameters come from block benches 
 command (`benches/model.py`). Its error counts are estimates over the bits it runs, with 1 ps rms
 random jitter a hop and the sampler's input noise from `.noise`.
 
-Runs named here were made on 2026-12-21 on this machine, standalone (`PYTHONPATH=.
-build/venv/bin/python benches/BENCH.py CORNER`) on the present design, while other runs shared the
-eight cores, so their CPU and wall times are high. `.ci/run` prints the figures of record of every
-bench that `signoff/relay.toml` holds, at every corner.
+"In CI" is `.ci/run` on a clean clone of this design on 2026-12-21 (8 cores, empty HOME), which
+ran every bench of `signoff/relay.toml` at every corner: SIGNOFF OPEN, 1,853 s of wall time and
+12,099 CPU s over the bench runs. Runs named by their bench alone were made the same day on this
+machine, standalone (`PYTHONPATH=. build/venv/bin/python benches/BENCH.py CORNER`), on the same
+design, while other runs shared the eight cores.
 
 | figure | typical | slow | fast | run | from |
 |---|---|---|---|---|---|
-| PRBS7 through two hops, errors / bits compared at die 2 | 0 / 127 | 0 / 127 | 0 / 127 | `benches/lane.py` | transistors |
-| delay codes die 1 / die 2; tau tap | 38 / 23; tap 2 (51.4 ps) | 24 / 44; tap 0 (48.8 ps) | 34 / 61; tap 3 (50.8 ps) | `benches/lane.py`, placed by the timing model | model on transistor block benches |
-| eye at die 1 / die 2 sampler inputs against their own instants | 0.264 / 0.288 UI | 0.200 / 0.136 UI | 0.280 / 0.296 UI | `benches/lane.py` | transistors |
-| energy per hop (die 1, strobe path over 8) | 0.415 pJ/bit: Tx 0.330, samplers and trims 0.010, delay line 0.031, strobe 0.043 | 0.305 pJ/bit | 0.507 pJ/bit | `benches/lane.py` | transistors |
-| lane CPU time; per bit compared | 2,182 s; 17.2 s | 1,641 s; 12.9 s | 2,541 s; 20.0 s | `benches/lane.py` | |
+| PRBS7 through two hops, errors / bits compared at die 2 | 0 / 127 | 0 / 127 | 0 / 127 | `lane` in CI, and `benches/lane.py` | transistors |
+| PRBS7 at 10 Gb/s through two hops (stretch row) | 0 / 127 (codes 33 / 51; 1,636 CPU s) | | | `lane` in CI at rate_gbps=10 | transistors |
+| delay codes die 1 / die 2; tau tap | 38 / 23; tap 2 (51.4 ps) | 24 / 44; tap 0 (48.8 ps) | 34 / 61; tap 3 (50.8 ps) | `lane` in CI, placed by the timing model | model on transistor block benches |
+| eye at die 1 / die 2 sampler inputs against their own instants | 0.264 / 0.288 UI | 0.200 / 0.136 UI | 0.280 / 0.296 UI | `lane` in CI | transistors |
+| energy per hop (die 1, strobe path over 8) | 0.415 pJ/bit: Tx 0.330, samplers and trims 0.010, delay line 0.031, strobe 0.043 | 0.305 pJ/bit | 0.507 pJ/bit | `lane` in CI | transistors |
+| lane CPU time; per bit compared | 1,658 s; 13.1 s | 1,297 s; 10.2 s | 2,122 s; 16.7 s | `lane` in CI | |
 | second hop's window, delay code swept, 127 bits a code | 0.332 UI (codes 33 to 46) | not run as a bench (0.160 UI at the samplers at codes 35 and 38) | not run | `benches/window.py` | transistors |
 | model's second-hop window; against the transistors' | 0.306 UI; 7.7 %, centre 0.038 UI | 0.124 UI (codes 33 to 37) | not run | `benches/window.py` (the timing model on the deck's own probe) | model |
-| window, worst bit and phase | 0.306 UI | 0.217 UI | 0.306 UI | `benches/model.py` | model |
-| margin at 1e-12, worst of eight bits and hops | 0.221 UI | 0.106 UI | 0 (some bits have no code) | `benches/model.py` | model |
-| strobe duty at die 8 | 49.8 % | 48.5 % | 64.9 % | `benches/model.py` | model |
-| training from reset, all eight hops deskewed | 17.5 us | 17.5 us | not trained (see `signoff/pending`) | `benches/model.py` (the logic in Icarus on the model) | model and logic |
+| window, worst bit and phase | 0.305 UI | 0.217 UI | 0.306 UI | `model` in CI | model |
+| margin at 1e-12, worst of eight bits and hops | 0.192 UI (0.221 standalone) | 0.106 UI | 0 (some bits have no code) | `model` in CI | model |
+| strobe duty at die 8 | 53.3 % (49.8 % standalone) | 48.5 % | 64.9 % | `model` in CI | model |
+| training from reset, all eight hops deskewed | 17.5 us | 17.5 us | not trained (see `signoff/pending`) | `model` in CI (the logic in Icarus on the model) | model and logic |
 | trained at 0 C, run at 95 C: write / read errors in 8,128 bits | 499 / 0 | 599 / 421 | not run to the end | `benches/model.py` | model |
-| logic bench: failures / cases | 0 / 9 | | | `signoff sim signoff/relay.toml logic` (517 CPU s) | logic on the typical model |
-| Tx pulse width tau | 51.4 ps (tap 2) | 49.3 ps (tap 0) | 50.7 ps (tap 3) | `benches/txcoil.py` | transistors |
-| Tx current left at the next bit, worst over PRBS7 | 6.1 % | 11.4 % | 8.6 % | `benches/txcoil.py` | transistors |
+| logic bench: failures / cases | 0 / 9 | | | `logic` in CI (394 CPU s) | logic on the typical model |
+| Tx pulse width tau | 51.4 ps (tap 2) | 49.3 ps (tap 0) | 50.7 ps (tap 3) | `txcoil` in CI | transistors |
+| Tx current left at the next bit, worst over PRBS7 | 6.1 % | 11.4 % | 8.6 % | `txcoil` in CI | transistors |
 | lone first lobe; lobe spread over PRBS7 | 145 mV; 1.31 | 125 mV; 2.40 | 142 mV; 1.51 | `benches/txcoil.py` | transistors |
 | ring of the idle cut Rx coil | 12.0 GHz, Q 1.6 | 10.9 GHz, Q 1.8 | 12.9 GHz, Q 1.2 | `benches/txcoil.py` | transistors |
-| first-lobe peak, worst bit, worst of eight aggressor phases / quiet | | 31.3 / 85.8 mV | | `benches/rxpeak.py` (521 CPU s) | transistors |
-| strobe over 20 seeds: extra / missing toggles | 0 / 0 | 0 / 0 | 0 / 0 | `benches/strobe.py` | transistors |
-| strobe re-arm margin | 104.5 mV | 127.1 mV | 73.5 mV | `benches/strobe.py` | transistors |
-| strobe duty gain, worst hop; duty added a hop | 1.121; 1.12 ps | 0.891; 1.15 ps | 1.195; 1.81 ps | `benches/strobe.py` | transistors |
+| first-lobe peak, worst bit, worst of eight aggressor phases / quiet | | 31.3 / 85.8 mV | | `rxpeak` in CI (worst), `benches/rxpeak.py` (quiet) | transistors |
+| strobe over 20 seeds: extra / missing toggles | 0 / 0 | 0 / 0 | 0 / 0 | `strobe` in CI | transistors |
+| strobe re-arm margin | 104.5 mV | 127.1 mV | 73.5 mV | `strobe` in CI | transistors |
+| strobe duty gain, worst hop; duty added a hop | 1.121; 1.12 ps | 0.891; 1.15 ps | 1.195; 1.81 ps | `strobe` in CI | transistors |
 | strobe hop latency, before the Rx coils were cut | 173.5 ps | 198.6 ps | 156.9 ps | `benches/strobe.py` | transistors |
 | comparator prime / let-go level; offset at 4 sigma over 20 seeds | 39.9 / -22.5 mV; 33.3 mV | 43.6 / -22.5 mV; not measured | 38.7 / -22.5 mV; 32.7 mV | `benches/hyst.py` | transistors |
 | delay line: largest step; range (code 63 less 0) | 3.30 ps; 198 ps | 3.93 ps; 242 ps | 3.51 ps; 185 ps | `delayline` in CI (`.ci/run`, 2026-12-21, before the merge of the logic) | transistors |
@@ -99,7 +101,7 @@ Where a budget of the plan is missed, and why:
 | strobe duty gain 0.9 to 1.1, at most 1 ps added a hop | 1.121, 0.891 and 1.195; 1.12, 1.15 and 1.81 ps at typical, slow and fast | the falling crossing between the lobes, where the comparator fires, follows the incoming spacing change only in part (0.79 at slow, 1.09 at fast in the comparator's own bench); the cut Rx coils' ring moved it further |
 | margin 0.30 UI at slow (model) | 0.106 UI | the duty transfer above and the aggressor narrow each eye; the eye at die 2 is 0.184 UI at the worst phase |
 | second hop's window 0.45 UI at slow | about 0.16 UI | as above |
-| one lane run at 8 CPU s a bit | 17.2 s at typical, 12.9 s at slow, 20.0 s at fast | about 1,800 BSIM-CMG devices through OSDI at about 50 time points a UI, on a loaded machine; see `doc/failures.rst` |
+| one lane run at 8 CPU s a bit | 13.1 s at typical, 10.2 s at slow, 16.7 s at fast (CI) | about 1,800 BSIM-CMG devices through OSDI at about 50 time points a UI, on a loaded machine; see `doc/failures.rst` |
 | window deck at 4 CPU s a bit | 5.7 s | 1,233 devices; the bench takes about 67 minutes at a corner, so it is not in CI yet |
 
 Every locked row that is not met, and every part not built yet, stands in `signoff/pending` with its
