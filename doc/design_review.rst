@@ -103,7 +103,7 @@ First review
      - medium
      - Window target 0.45 UI; MOS-gate loads; slow step 4.5 ps, fast range 170 ps.
      - ``benches/delayline.py`` at slow and fast; ``benches/window.py`` at typical (0.332 UI);
-       at slow the samplers' window was 0.160 UI at two codes run by hand
+       at slow the samplers' window was 0.160 UI at two codes run outside the bench
    * - 12
      - Switches near 5 ohm need 150 to 300 fF of gate each, 0.15 to 0.3 pJ a bit on top of the
        coil current.
