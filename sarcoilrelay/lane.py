@@ -158,11 +158,16 @@ def sources(corner, setup):
             shifted = prbs.prbs7(setup.bits, 40 + 11 * die)
             text += data_pair(f"ag{die}", die, shifted, first, period, vdd, 1e3)
 
-    text += "* strobe comparators start at a known polarity\n"
+    return text + resets(corner, setup)
+
+
+def resets(corner, setup):
+    """Reset of dies 1 and 2, released after the supply ramp through 1 kohm."""
+    text = "* strobe comparators start at a known polarity\n"
+    release = setup.ramp + 150e-12
     for die in (1, 2):
-        release = setup.ramp + 150e-12
         text += deck.pwl(f"vrst{die}", f"rst{die}_s", f"vss{die}", [0, release, release + 15e-12],
-                         [vdd, vdd, 0])
+                         [corner.vdd, corner.vdd, 0])
         text += f"rrst{die} rst{die}_s rst{die} 1k\n"
     return text
 

@@ -352,14 +352,17 @@ class Bench:
                           for lag in range(1, 16))]
         return None, bad
 
+    def hop_codes(self, die, direction):
+        """Die's trained codes and its launcher's, for writes or reads (the controller's as 0)."""
+        register = self.read_codes if direction == "read" else self.write_codes
+        launcher = die - 1 if direction == "write" else die + 1
+        return register(die), register(launcher) if 1 <= launcher <= DIES else [0] * BITS
+
     def hop_check(self, dies, direction):
         """Dies whose trained codes leave errors on the model (each hop at its launcher's codes)."""
         failing = []
         for die in dies:
-            register = self.read_codes if direction == "read" else self.write_codes
-            own = register(die)
-            launcher = die - 1 if direction == "write" else die + 1
-            below = register(launcher) if 1 <= launcher <= DIES else [0] * BITS
+            own, below = self.hop_codes(die, direction)
             for bit in range(BITS):
                 if self.plant.hop_errors(die, bit, own[bit], below[bit], direction) != (0, 0):
                     failing.append((die, bit))
@@ -369,10 +372,7 @@ class Bench:
         """Bits whose trained code is not the deskew rule's choice on the model's pass map."""
         wrong = []
         for die in dies:
-            register = self.read_codes if direction == "read" else self.write_codes
-            own = register(die)
-            launcher = die - 1 if direction == "write" else die + 1
-            below = register(launcher) if 1 <= launcher <= DIES else [0] * BITS
+            own, below = self.hop_codes(die, direction)
             codes_per_ui = int(self.dut.dies[die].die.codes_per_ui.value)
             for bit in range(BITS):
                 passing = [self.plant.hop_errors(die, bit, code, below[bit], direction) == (0, 0)

@@ -90,13 +90,7 @@ def sources(corner, setup):
                                    period, vdd, resistance)
 
     text += "* die 1's launch flip-flops\n" + launch_data(corner, setup)
-    text += "* strobe comparators start at a known polarity\n"
-    for die in (1, 2):
-        release = setup.ramp + 150e-12
-        text += deck.pwl(f"vrst{die}", f"rst{die}_s", f"vss{die}", [0, release, release + 15e-12],
-                         [vdd, vdd, 0])
-        text += f"rrst{die} rst{die}_s rst{die} 1k\n"
-    return text
+    return text + lane.resets(corner, setup)
 
 
 def idle_coils():

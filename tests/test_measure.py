@@ -6,6 +6,8 @@ from sarcoilrelay.measure import (align_bits, edges, first_lobe_peaks, flight_de
 from sarcoilrelay.prbs import PERIOD, prbs7
 from sarcoilrelay.spice import SimulationError
 
+from rawfiles import write_raw
+
 UI = 125e-12
 PS = 1e-12
 AMPLITUDE = 0.15
@@ -60,18 +62,6 @@ def lane_window(bits, vdiff_sign=1.0, swap=False, **shape):
     sampling = sampling[:len(bits)]
     return sampling_window(time, vdiff_sign * vdiff, sampling,
                            bits[:len(sampling)], THRESHOLD)
-
-
-def write_raw(path, vectors):
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    header = ["Title: measure test", "Date: none", "Plotname: Transient Analysis",
-              "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {points}",
-              "Variables:"]
-    header += [f"\t{i}\t{name}\t{'time' if name == 'time' else 'voltage'}"
-               for i, name in enumerate(names)]
-    body = np.column_stack([vectors[name] for name in names]).astype("<f8").tobytes()
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
 
 
 # edges

@@ -8,6 +8,8 @@ from sarcoilrelay import prbs, window
 from sarcoilrelay.model import LineDelays, Timing
 from sarcoilrelay.spice import SimulationError
 
+from rawfiles import write_raw
+
 PS = 1e-12
 UI = 125 * PS
 STEP = 3.3 * PS
@@ -152,17 +154,6 @@ def test_edge_search_found_span():
 
 
 # one code's run
-
-def write_raw(path, vectors):
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    header = ["Title: window test", "Date: none", "Plotname: Transient Analysis",
-              "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {points}",
-              "Variables:"]
-    header += [f"\t{i}\t{name}\t{'time' if name == 'time' else 'voltage'}"
-               for i, name in enumerate(names)]
-    body = np.column_stack([vectors[name] for name in names]).astype("<f8").tobytes()
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
 
 
 def held(time, starts, values, hold):
