@@ -490,6 +490,30 @@ Window sweep at fixed codes
    bench now searches each edge from the model's code, two codes then one, each edge on its own
    worker.
 
+Crossed corners
+---------------
+
+Each block's shortest bench ran once at four crossings of the specification's ranges (``make
+crossed``; the README has the table). What failed there is listed, not yet mended.
+
+Front end with no operating point (fixed)
+   Before the Rx coils were cut, the sampler bench's front-end decks found no operating point at
+   slow and cold (ss, 0.665 V, 0 C) and at slow with R and C 20 % low: the idle NMOS damping switch
+   sat between two floating coil ends. The cut-coil front end, whose PMOS switch and 1 kohm tie the
+   halves, runs at all four crossings.
+
+Pulse width and residual at the crossings (not fixed)
+   At slow and cold the driver-and-coil bench finds no tau tap inside 45 to 55 ps (its nearest is
+   44.8 ps, tap 0), and 10.6 % of the Tx current is left at the next bit; at fast with R and C 20 %
+   high the residual is 10.6 % too. At slow and cold the four taps give 44.8, 57.5, 62.1 and
+   72.8 ps, so the range 45 to 55 ps falls between the first two taps. A tap between them is the
+   next step; it is not built.
+
+Comparator bench at slow with fast passives (not fixed)
+   At slow with R and C 20 % low the comparator bench stopped: only 12 of 31 test edges were
+   answered within its 65 ps window (63.4 ps of delay at slow and cold). Whether the comparator or
+   the bench's window is at fault was not found.
+
 Received peak at slow: attempts
 -------------------------------
 

@@ -78,11 +78,11 @@ design, while other runs shared the eight cores.
 | strobe duty gain, worst hop; duty added a hop | 1.121; 1.12 ps | 0.891; 1.15 ps | 1.195; 1.81 ps | `strobe` in CI | transistors |
 | strobe hop latency, before the Rx coils were cut | 173.5 ps | 198.6 ps | 156.9 ps | `benches/strobe.py` | transistors |
 | comparator prime / let-go level; offset at 4 sigma over 20 seeds | 39.9 / -22.5 mV; 33.3 mV | 43.6 / -22.5 mV; not measured | 38.7 / -22.5 mV; 32.7 mV | `benches/hyst.py` | transistors |
-| delay line: largest step; range (code 63 less 0) | 3.30 ps; 198 ps | 3.93 ps; 242 ps | 3.51 ps; 185 ps | `delayline` in CI (`.ci/run`, 2026-12-21, before the merge of the logic) | transistors |
+| delay line: largest step; range (code 63 less 0) | 3.30 ps; 198 ps | 3.93 ps; 242 ps | 3.51 ps; 185 ps | `delayline` in CI | transistors |
 | delay line skew at code 63; duty error at 40 and 60 %; even-to-odd error | 0.77; 0.95; 1.12 ps | 0.40; 0.66; 0.56 ps | 0.81; 0.85; 1.35 ps | as above | transistors |
-| sampler decision instant; decision time at 10 mV | 6.9; 22.6 ps | 9.7; 31.1 ps | 5.1; 17.3 ps | `benches/sampler.py` | transistors |
-| trim LSB and range | 4.0 mV, +-126 mV | 4.5 mV, +-141 mV | 4.2 mV, +-133 mV | `benches/sampler.py` | transistors |
-| Rx front-end Q, receiving | 0.54 | 0.73 | 0.39 | `benches/sampler.py` | transistors |
+| sampler decision instant; decision time at 10 mV | 6.9; 22.6 ps | 9.7; 31.1 ps | 5.1; 17.3 ps | `benches/sampler.py`, run before the Rx coils were cut (the sampler is unchanged) | transistors |
+| trim LSB and range | 4.0 mV, +-126 mV | 4.5 mV, +-141 mV | 4.2 mV, +-133 mV | `benches/sampler.py`, as above | transistors |
+| Rx front-end Q, receiving, with the cut coil's switch | 0.54 | 0.73 | 0.39 | `benches/sampler.py` | transistors |
 
 The lane deck has 1,771 transistor instances before the comparator grew to 89 devices; the shared
 transmitter of seven draws its supply current within 0.15 % (mean) and 0.46 % (rms) of seven
