@@ -1,14 +1,24 @@
-"""Two-hop transistor lane: PRBS7 from the controller die, compared at die 2's SR latches."""
-import argparse
-import time as clock
-from concurrent.futures import ThreadPoolExecutor
+"""Two-hop transistor lane on the logic's codes: PRBS7 from the controller die, compared at die 2's SR latches."""
+import os
 
-import numpy as np
+# One BLAS thread: the pulse fits run beside ngspice, within the bench's cores.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
 
-from sarcoilrelay import blocks, deck, lane, measure, model, prbs
-from sarcoilrelay.lane import decisions, sampler_edges
-from sarcoilrelay.spice import SimulationError, bench_main, cpu_seconds, require_end
-from sarcoilrelay.spice import run_stalled_again as run
+import argparse  # noqa: E402
+import time as clock  # noqa: E402
+from concurrent.futures import ThreadPoolExecutor  # noqa: E402
+from dataclasses import replace  # noqa: E402
+
+import numpy as np  # noqa: E402
+
+from sarcoilrelay import blocks, deck, lane, measure, prbs, relay  # noqa: E402
+from sarcoilrelay.lane import decisions, sampler_edges  # noqa: E402
+from sarcoilrelay.logic import train  # noqa: E402
+from sarcoilrelay.relay import launched_eye  # noqa: E402
+from sarcoilrelay.relay_benches import measure_parameters, placed_in_lane  # noqa: E402
+from sarcoilrelay.spice import SimulationError, bench_main, cpu_seconds, require_end  # noqa: E402
+from sarcoilrelay.spice import run_stalled_again as run  # noqa: E402
 
 HALVES = [(0, 64), (64, 63)]    # PRBS7 index of the first bit sent, bits compared
 
@@ -95,33 +105,57 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     cells, ports = lane.deck_cells(corner, folder)
 
-    # codes from the timing model on this corner's block benches
-    tau, widths = blocks.tau_tap(corner, cells, folder)
-    timing, supply, in_place = blocks.timing(corner, cells, ports, folder, tau)
-    codes, predicted = model.place_codes(timing)
+    # the model at this corner, placed against a quiet run of the lane, trained by the logic
+    bench_tau, widths = blocks.tau_tap(corner, cells, folder)
+    command = f"PYTHONPATH=. build/venv/bin/python benches/lane.py {corner.name}"
+    with ThreadPoolExecutor(2) as pool:
+        measured = pool.submit(measure_parameters, corner, folder / "model",
+                               f"{command} (block benches at the corner)", 2, (bench_tau, widths))
+        probed = pool.submit(blocks.probe, corner, cells, ports, folder, bench_tau)
+        parameters, probe = measured.result(), probed.result()
+    placed = placed_in_lane(parameters, probe, blocks.THRESHOLD, blocks.PROBE_CODE)
+    # the lane's samplers and lines are nominal devices, with no mismatch to train out
+    placed = replace(placed, offset_sigma=0.0, line_sigma=0.0)
+    path = folder / "relay_lane.json"
+    placed.save(path)
+    trained = train(str(path), str(folder / "logic"))
+    codes = {die: trained["codes"][die][0] for die in (1, 2)}
+    trims = {die: tuple(trained["trims"][die][0]) for die in (1, 2)}
+    tau = trained["tau_tap"][1]
+    if trained["tau_tap"][2] != tau:
+        raise SimulationError(f"the logic set tau taps {trained['tau_tap'][1]} and "
+                              f"{trained['tau_tap'][2]} on dies 1 and 2; the lane has one")
+
+    print(f"training_us = {trained['training_us']:.2f}")
     print(f"tau_tap = {tau}")
+    print(f"bench_tau_tap = {bench_tau}")
     print(f"tau_ps = {widths[tau] * 1e12:.1f}")
-    print(f"model_supply_v = {supply:.4f}")
-    for hop, (centre, width) in timing.eye.items():
-        print(f"model_eye{hop + 1}_ui = {width / corner.ui:.3f}")
-        print(f"model_eye{hop + 1}_centre_ps = {centre * 1e12:.1f}")
-    print(f"model_fire_ps = {timing.fire * 1e12:.1f}")
-    print(f"model_relay_ps = {timing.relay * 1e12:.1f}")
-    print(f"model_toggle_ps = {timing.toggle[0] * 1e12:.1f}")
-    print(f"model_decision_ps = {timing.decision * 1e12:.1f}")
-    for die, line in in_place.items():
-        print(f"probe_line{die}_even_ps = {line.even_rise * 1e12:.1f}")
-        print(f"probe_line{die}_odd_ps = {line.odd_rise * 1e12:.1f}")
+    for name, shift in placed.sources["placed_in_lane_ps"].items():
+        print(f"placed_{name}_ps = {shift:.1f}")
+    for hop, (_, width) in probe[0].items():
+        response = placed.first_hop if hop == 0 else placed.relay_hop
+        _, modelled = launched_eye(response, placed.response_step, corner.ui,
+                                   placed.launch_rise, blocks.THRESHOLD)
+        print(f"probe_eye{hop + 1}_ui = {width / corner.ui:.3f}")
+        print(f"model_eye{hop + 1}_ui = {modelled / corner.ui:.3f}")
+    model = relay.Relay(placed)
     for die in (1, 2):
+        for side in (0, 1):
+            model.set_trim(die, 0, side, trims[die][side])
+    for die, below in ((1, 0), (2, codes[1])):
+        span = relay.widest_span(relay.passing_codes(model, die, 0, below))
         print(f"code{die} = {codes[die]}")
-        print(f"model_offset{die}_ps = {predicted[die] * 1e12:.1f}")
+        print(f"trim{die}_even = {trims[die][0]}")
+        print(f"trim{die}_odd = {trims[die][1]}")
+        print(f"model_span{die}_first = {span[0] if span else -1}")
+        print(f"model_span{die}_last = {span[1] if span else -1}")
     model_cpu = cpu_seconds()
 
     # the 127 bits of the period in two runs side by side, from PRBS7 index 0 and 64
-    setup_args = {"codes": codes, "tau": tau}
+    setup_args = {"codes": codes, "trims": trims, "tau": tau}
     with ThreadPoolExecutor(len(HALVES)) as pool:
         jobs = [pool.submit(compare_half, corner, cells, ports, folder, setup_args, shift, count,
-                            timing.decision)
+                            placed.decision)
                 for shift, count in HALVES]
         halves = [job.result() for job in jobs]
     errors = sum(found.errors for found, _, _, _ in halves)
@@ -152,6 +186,9 @@ def main():
     print(f"model_cpu_s = {model_cpu:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"cpu_per_bit_s = {cpu / bits:.2f}")
+    # the two transistor runs alone, without the model's block benches and probe
+    print(f"lane_cpu_s = {cpu - model_cpu:.1f}")
+    print(f"lane_cpu_per_bit_s = {(cpu - model_cpu) / bits:.2f}")
     print(f"wall_s = {clock.time() - started:.1f}")
 
 

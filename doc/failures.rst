@@ -602,3 +602,16 @@ No code at fast
    that passes both samplers. The bench then stopped on a die whose launcher had no code. Such a
    die now counts as wrong throughout, and a stack that the logic cannot train prints no
    ``training_us``. The duty transfer itself stands open with the strobe rows.
+
+Model's codes off the lane's
+   The bit-by-bit model, trained on its own block benches, put die 1's code at 7 and die 2's at
+   28 at typical (``model`` in CI), where the lane passed at 38 and 23. Measured against a quiet
+   run of the lane at code 32 (scratch comparison of the CI figures), the model's comparator
+   fired 5 to 12 ps early, its line at code 32 was 4 to 14 ps short, and each hop's eye arrived
+   4.5 to 9.5 ps early at typical, slow and fast. The block benches each have their own supply,
+   loads and comparator seeds, while the lane has the package, the die's droop and nominal
+   comparators. The lane bench now places the model against its own probe run (fire, hop,
+   toggle, the line at the probe code and each hop's eye after its launching edge; the responses
+   and the line's code-to-code steps stay the model's), and the logic trains on the placed model.
+   At typical and slow the logic's codes were then within one code of the timing model's, and the
+   lane made no error (``benches/lane.py``).

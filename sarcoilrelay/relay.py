@@ -73,6 +73,8 @@ class Parameters:
     jitter: float = 1e-12               # rms random data-to-strobe jitter per hop
     tempco: float = 6.5e-4              # delay change per kelvin, share of the delay
     seed: int = 1
+    # the controller's launches past launch_rise and launch_fall; nonzero once placed in a lane
+    source_skew: float = 0.0
     sources: dict = field(default_factory=dict)
 
     def save(self, path):
@@ -199,6 +201,26 @@ def strobe_edges(parameters, die, count, scale=1.0, deltas=None):
     k = np.arange(count)
     pulses = k * p.ui + (p.fire + (die - 1) * p.relay) * scale + (k % 2) * deltas[die]
     return pulses + np.where(k % 2 == 0, p.toggle_rise, p.toggle_fall) * scale
+
+
+def launched_eye(response, step, ui, launch, threshold, bits=prbs.PERIOD, settle=20):
+    """(centre, width) of a hop's quiet eye after its launching clock edge, over every bit.
+
+    Bit k leaves on edge k * ui and reaches the sampler pins as the response `launch` later. The
+    eye is where every bit is past +-threshold, searched over two UI after each edge.
+    """
+    count = settle + bits + 8
+    sent = prbs.prbs7(count)
+    launches = np.arange(count) * ui + launch
+    counted = np.arange(settle, settle + bits)
+    offsets = np.arange(0.0, 2 * ui, ui / 250)
+    times = counted[:, None] * ui + offsets[None, :]
+    voltage = received(times, launches, sent, response, step)
+    polarity = 2.0 * sent[counted].astype(float) - 1.0
+    first, last = window_edges(offsets, (polarity[:, None] * voltage - threshold).min(axis=0) > 0)
+    if math.isnan(first):
+        raise ValueError("the response opens no eye")
+    return (first + last) / 2, last - first
 
 
 def window_edges(times, values):
@@ -375,7 +397,7 @@ class Relay:
         k = np.arange(count)
         launch = np.where(k % 2 == 0, p.launch_rise, p.launch_fall) * self.scale
         if die == 0:
-            return k * p.ui + launch
+            return k * p.ui + launch + p.source_skew
         return self.clock(die, count) + launch
 
     # one hop

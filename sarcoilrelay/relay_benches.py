@@ -4,12 +4,13 @@ import importlib.util
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 from . import delayline, kitcells, lane, sampler, spice, txcoil
-from .relay import CODES, Parameters
+from .relay import CODES, Parameters, launched_eye
 from .spice import ROOT, SimulationError, require_end
 from .spice import run_stalled_again as run
 
@@ -214,8 +215,11 @@ def strobe_hop(runs):
 
 # all of them
 
-def measure_parameters(corner, folder, generated_by, workers=2):
-    """Every block figure of the relay model at this corner, simulated now, `workers` at once."""
+def measure_parameters(corner, folder, generated_by, workers=2, tap=None):
+    """Every block figure of the relay model at this corner, simulated now, `workers` at once.
+
+    The driver's tap is the one nearest 0.4 UI unless `tap` is given with its widths as
+    (tap, widths)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells = corner.cells(folder)
@@ -227,9 +231,10 @@ def measure_parameters(corner, folder, generated_by, workers=2):
     ports = lane.channel_ports(CHANNEL)
 
     with ThreadPoolExecutor(workers) as pool:
-        taps = pool.submit(txcoil.tap_widths, corner, cells, folder / "taps")
+        if tap is None:
+            tap = pool.submit(txcoil.tap_widths, corner, cells, folder / "taps").result()
+        tap, widths = tap
         samplers = pool.submit(sampler_figures, corner, sampler_cells, folder / "sampler")
-        tap, widths = taps.result()
         runs = {part: pool.submit(hop_run, corner, cells, ports, folder / "hops", tap, part)
                 for part in ("signal", "aggressor")}
         lines = pool.submit(line_tables, corner, cells, folder / "line")
@@ -257,3 +262,56 @@ def measure_parameters(corner, folder, generated_by, workers=2):
                                   for (part, rx), item in responses.items()}})
     parameters.check()
     return parameters
+
+
+# the model in the lane
+
+def placed_in_lane(parameters, probe, threshold, probe_code):
+    """The model's delays moved to agree with a quiet run of the transistor lane.
+
+    The block benches each have their own supply, loads and comparators of their own seeds, so the
+    model's absolute timing is taken from the lane's probe run at `probe_code`: the strobe's fire,
+    hop and toggle delays, the line at that code (the table keeps its code-to-code steps) and each
+    hop's eye after its launching edge (the responses keep their shape). Everything the lane gives
+    modulo a UI, or a period for the line, is placed within half of one of the model's own figure.
+    `probe` is what sarcoilrelay.blocks.probe returns; die 1's line stands for both dies.
+    """
+    from .model import wrap
+
+    p = parameters
+    ui, period = p.ui, 2 * p.ui
+    eyes, fire, relay, toggle, line, _ = probe
+    moved = {"fire": p.fire + float(wrap(fire - p.fire, ui)),
+             "relay": p.relay + float(wrap(relay - p.relay, ui)),
+             "toggle_rise": p.toggle_rise + float(wrap(toggle[0] - p.toggle_rise, ui)),
+             "toggle_fall": p.toggle_fall + float(wrap(toggle[1] - p.toggle_fall, ui))}
+
+    # line: rising parts follow clk_e rising, falling ones clk_e falling
+    in_place = line[1]
+    follows = {"even_rise": "even_rise", "line_rise": "even_rise", "even_fall": "even_fall",
+               "line_fall": "even_fall", "odd_rise": "odd_rise"}
+    shifts = {part: float(wrap(getattr(in_place, part) - getattr(p, part)[probe_code], period))
+              for part in ("even_rise", "even_fall", "odd_rise")}
+    for name, part in follows.items():
+        moved[name] = [delay + shifts[part] for delay in getattr(p, name)]
+
+    # data: each hop's eye centre after its launching edge
+    launch = (p.launch_rise + p.launch_fall) / 2
+    skews = []
+    for hop, response in enumerate((p.first_hop, p.relay_hop)):
+        centre, _ = launched_eye(response, p.response_step, ui, launch, threshold)
+        skews.append(float(wrap(eyes[hop][0] - centre, ui)))
+    moved["launch_rise"] = p.launch_rise + skews[1]
+    moved["launch_fall"] = p.launch_fall + skews[1]
+    moved["source_skew"] = p.source_skew + skews[0] - skews[1]
+
+    sources = dict(p.sources)
+    sources["placed_in_lane_ps"] = {
+        "fire": (moved["fire"] - p.fire) * 1e12, "relay": (moved["relay"] - p.relay) * 1e12,
+        "toggle_rise": (moved["toggle_rise"] - p.toggle_rise) * 1e12,
+        "toggle_fall": (moved["toggle_fall"] - p.toggle_fall) * 1e12,
+        **{f"line_{part}": shift * 1e12 for part, shift in shifts.items()},
+        "first_hop_data": skews[0] * 1e12, "relay_hop_data": skews[1] * 1e12}
+    placed = replace(p, **moved, sources=sources)
+    placed.check()
+    return placed

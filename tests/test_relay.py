@@ -6,7 +6,8 @@ import pytest
 
 from sarcoilrelay import prbs, relay
 from sarcoilrelay.relay import Parameters, Relay
-from sarcoilrelay.relay_benches import neighbour_shares, pin_noise, pulse_response
+from sarcoilrelay.model import LineDelays
+from sarcoilrelay.relay_benches import neighbour_shares, pin_noise, placed_in_lane, pulse_response
 from sarcoilrelay.spice import SimulationError
 
 UI = 125e-12
@@ -320,3 +321,51 @@ def test_one_code_for_both_samplers_narrows_the_margin(skew):
     assert even == pytest.approx(90e-12 - 2 * Q * 1e-12, abs=0.6e-12)
     assert odd == pytest.approx(even, abs=0.6e-12)
     assert both == pytest.approx(even - 20e-12, abs=0.6e-12)
+
+
+# the model placed in the lane
+
+def test_launched_eye_of_a_triangle():
+    # the triangle is above 10 mV within 45 ps of its peak, 60 ps after a launch 20 ps after the edge
+    centre, width = relay.launched_eye(triangle(), STEP, UI, 20e-12, 0.010)
+    assert centre == pytest.approx(80e-12, abs=0.6e-12)
+    # each end is the last grid point inside, half a step in
+    assert width == pytest.approx(90e-12, abs=1.1e-12)
+    later, _ = relay.launched_eye(triangle(), STEP, UI, 27e-12, 0.010)
+    assert later - centre == pytest.approx(7e-12, abs=0.6e-12)
+    with pytest.raises(ValueError):
+        relay.launched_eye(triangle(height=0.005), STEP, UI, 20e-12, 0.010)
+
+
+def probe_run(parameters, fire, relay_, toggle, line, eyes):
+    """What sarcoilrelay.blocks.probe returns, with die 1's line at the probe code."""
+    return {0: (eyes[0], 90e-12), 1: (eyes[1], 90e-12)}, fire, relay_, toggle, {1: line}, {1: 0.7}
+
+
+@pytest.mark.parametrize("first, second", [(4e-12, -2e-12), (-2e-12, 4e-12)])
+def test_placing_moves_the_model_to_the_probe(first, second):
+    p = known()
+    code = 32
+    line = LineDelays(p.even_rise[code] + 5e-12 - 2 * UI, p.even_fall[code] + 6e-12,
+                      p.odd_rise[code] - 3e-12)
+    # the lane gives fire and relay modulo a UI, the line modulo a period
+    probe = probe_run(p, p.fire + 7e-12 - UI, p.relay - 3e-12 + UI,
+                      (p.toggle_rise + 1e-12, p.toggle_fall - 1e-12), line,
+                      (80e-12 + first, 80e-12 + second))
+    q = placed_in_lane(p, probe, 0.010, code)
+    assert q.fire - p.fire == pytest.approx(7e-12)
+    assert q.relay - p.relay == pytest.approx(-3e-12)
+    assert q.toggle_rise - p.toggle_rise == pytest.approx(1e-12)
+    assert q.toggle_fall - p.toggle_fall == pytest.approx(-1e-12)
+    assert q.even_rise[0] - p.even_rise[0] == pytest.approx(5e-12)
+    assert q.line_rise[63] - p.line_rise[63] == pytest.approx(5e-12)
+    assert q.even_fall[10] - p.even_fall[10] == pytest.approx(6e-12)
+    assert q.odd_rise[20] - p.odd_rise[20] == pytest.approx(-3e-12)
+
+    # each hop's eye now sits where the probe found it
+    model = Relay(q)
+    sources = model.source_instants(4)
+    assert sources[1] - UI - p.launch_rise == pytest.approx(first, abs=0.6e-12)
+    assert q.launch_rise - p.launch_rise == pytest.approx(second, abs=0.6e-12)
+    relayed, _ = relay.launched_eye(q.relay_hop, STEP, UI, q.launch_rise, 0.010)
+    assert relayed == pytest.approx(80e-12 + second, abs=0.6e-12)

@@ -40,11 +40,18 @@ opposite edge, one UI after it was taken.
 
 "Transistors" means the xschem cells and the hand-written SPICE above them, simulated in ngspice on
 the kit's BSIM-CMG models with junction areas and 0.15 fF on every local net; nothing here is
-extracted from a layout. "Model" is the project's own Python: the coil field model, the lane's
-timing model (`sarcoilrelay/model.py`), which places the lane's delay codes, or the bit-by-bit
-relay model (`sarcoilrelay/relay.py`), whose parameters come from block benches run in the same
-command (`benches/model.py`). Its error counts are estimates over the bits it runs, with 1 ps rms
-random jitter a hop and the sampler's input noise from `.noise`.
+extracted from a layout. "Model" is the project's own Python: the coil field model, the timing
+model (`sarcoilrelay/model.py`), which places the window bench's codes, or the bit-by-bit relay
+model (`sarcoilrelay/relay.py`), whose parameters come from block benches run in the same command
+(`benches/model.py`, and the lane bench). Its error counts are estimates over the bits it runs,
+with 1 ps rms random jitter a hop and the sampler's input noise from `.noise`.
+
+The lane runs on the logic's codes. Its bench measures the model's block figures at the corner,
+places the model's absolute timing against a quiet run of the lane at code 32 (the strobe's fire,
+hop and toggle delays, the line at that code, and each hop's eye after its launching edge; the
+pulse responses and the line's code-to-code steps stay the model's), and trains the logic on the
+placed model in Icarus. Die 1's and die 2's write codes, trims and tau tap from that training go
+into the transistor lane.
 
 "In CI" is `.ci/run` on a clean clone of this design on 2026-12-21 (8 cores, empty HOME), which
 ran every bench of `signoff/relay.toml` at every corner: SIGNOFF OPEN, 1,853 s of wall time and
@@ -181,7 +188,7 @@ couple with k = 0.52.
 
 | bench | what it runs | run by |
 |---|---|---|
-| `benches/lane.py` | the two-hop lane: controller die, repeater dies 1 and 2, the transmitters two and three dies up, the other seven transmitters of each lane die switching as one of seven times the size, seven delay-line loads on each strobe, package and decoupling. The timing model places the tau tap and the delay codes from short block benches and a quiet probe run in the same command; then 127 bits are compared at die 2's SR latches | `signoff` (`lane`), `make lane` |
+| `benches/lane.py` | the two-hop lane: controller die, repeater dies 1 and 2, the transmitters two and three dies up, the other seven transmitters of each lane die switching as one of seven times the size, seven delay-line loads on each strobe, package and decoupling. The model's block benches and a quiet probe run of the lane come first, in the same command; the logic trains on the model placed against the probe, and its codes, trims and tau tap go into two lane runs that compare 127 bits at die 2's SR latches | `signoff` (`lane`), `make lane` |
 | `benches/model.py` | the model's block benches at the corner (driver taps, the received pulse and the aggressor's fitted from PRBS7 runs, sampler with `.noise`, line table, two strobe runs), the eight-die model at eight aggressor phases, and the logic's training on it | `signoff` (`model`) |
 | `benches/logic.py` | the logic's nine cocotb cases in Icarus on the typical model, and the reset test | `signoff` (`logic`), `make logic` |
 | `benches/window.py` | the second hop's code swept on its own deck, each edge of the passing span searched from the model's, the aggressor at its worst phase | `make window` (about 70 minutes, not in CI) |
@@ -226,7 +233,7 @@ minutes on 8 cores). `CORNER=ss_0p665v_95c make lane` picks another corner.
 | `spice/` | hand-written levels above the cells, and the generated channel |
 | `rtl/` | the relay logic, SystemVerilog, one module a file (`doc/logic.rst`) |
 | `sim/` | the logic's bench top and its Icarus tests |
-| `sarcoilrelay/` | channel model and fit, PRBS7, the window and peak extractors, deck helpers, the lane's timing model, the bit-by-bit relay model and its block benches, the logic's cocotb bench and plant |
+| `sarcoilrelay/` | channel model and fit, PRBS7, the window and peak extractors, deck helpers, the window bench's timing model, the bit-by-bit relay model and its block benches, the logic's cocotb bench and plant |
 | `benches/` | the benches above |
 | `tests/` | pytest: extractors, PRBS7, channel fit against known RLC and against an FFT of S21, the model's equations, the logic's tests; `tests/cases/relay_typical.json` holds the model's parameters at typical, written by `benches/model.py tt_0p70v_25c --save` |
 | `signoff/` | the locked limits (a copy), the configuration and the pending list |
