@@ -47,6 +47,11 @@ def training(path, folder):
     except ValueError as error:
         print(f"model: no training_us, the logic did not train the stack ({error})", file=sys.stderr)
         return None
+    for die, names in result["faults"].items():
+        print(f"model: logic flags on die {die}: {', '.join(names)}", file=sys.stderr)
+    if result["training_us"] is None:
+        print(f"model: no training_us ({result['detail']})", file=sys.stderr)
+        return None
     return float(result["training_us"])
 
 

@@ -80,10 +80,11 @@ module regs (
     if (!rst_n) begin
       write_codes <= {8{6'd32}};
       read_codes <= {8{6'd32}};
-      tap1_bound <= 7'd34;
-      tap2_bound <= 7'd36;
-      tap3_bound <= 7'd42;
-      default_codes <= 7'd40;
+      // the rise-to-fall reading runs up to four codes above the true codes per UI at typical
+      tap1_bound <= 7'd35;
+      tap2_bound <= 7'd37;
+      tap3_bound <= 7'd44;
+      default_codes <= 7'd44;
       temperature_step <= 4'd2;
       clear_errors <= 1'b0;
     end else begin

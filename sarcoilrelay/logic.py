@@ -20,6 +20,14 @@ TESTS = {
     "temperature_retraining": ["temperature_retraining"],
     "strobe_stopped": ["strobe_stopped"],
 }
+DIES = 8
+FLAGS = {
+    "cal_done": 0, "offset_range": 1, "line_edges": 2, "write_no_input": 3, "write_no_pass": 4,
+    "write_frame": 5, "read_no_input": 6, "read_no_pass": 7, "read_frame": 8, "temperature": 9,
+    "write_trained": 10, "read_trained": 11, "sleep": 12, "id_mismatch": 13, "slot_timeout": 14,
+}
+WRITE_FAULTS = ("offset_range", "write_no_input", "write_no_pass", "write_frame", "slot_timeout")
+FAULTS = WRITE_FAULTS + ("line_edges", "read_no_input", "read_no_pass", "read_frame")
 
 
 def run_cases(parameters_path, folder, tests):
@@ -75,15 +83,40 @@ def reset_test(folder, unknown_input=False):
     return int(failures.group(1)), int(cycles.group(1))
 
 
+def flagged(value, names):
+    return [name for name in names if value >> FLAGS[name] & 1]
+
+
 def train(parameters_path, folder):
-    """Train the stack on the model at one corner; codes, trims, taps and flags by die."""
+    """Train the stack on the model at one corner; codes, trims, taps and flags by die.
+
+    The dictionary comes back whenever the case left a summary. Its training_us is None when
+    training did not finish or a die below the top one flagged a fault, and write_trained says by
+    die whether the die's write codes trained without a flag, so that the lower dies can be used
+    alone when the upper ones fail."""
     record = run_cases(parameters_path, folder, ["train"])[0]
-    if not record["passed"] or record.get("training_us") is None:
+    summary = record.get("summary")
+    if not summary:
         raise ValueError(f"logic training on {parameters_path}: {record['detail']}")
-    summary = record["summary"]
-    result = {"training_us": record["training_us"]}
-    for name in ("codes", "read_codes", "trims", "tau_tap", "flags"):
-        result[name] = {int(die): value for die, value in summary[name].items()}
+    try:
+        result = {name: {int(die): value for die, value in summary[name].items()}
+                  for name in ("codes", "read_codes", "trims", "tau_tap", "flags")}
+    except (KeyError, AttributeError, ValueError) as error:
+        raise ValueError(f"logic training on {parameters_path}: garbled summary ({error})") from None
+    flags = result["flags"]
+    if any(die not in flags for die in range(1, DIES + 1)):
+        raise ValueError(f"logic training on {parameters_path}: flags of dies {sorted(flags)} only")
+
+    result["write_trained"] = {die: bool(value >> FLAGS["write_trained"] & 1)
+                               and not flagged(value, WRITE_FAULTS) for die, value in flags.items()}
+    # the controller has no read receiver on the bench, and the top die no read slot
+    faults = {die: flagged(flags[die], FAULTS if die < DIES else WRITE_FAULTS + ("line_edges",))
+              for die in range(1, DIES + 1)}
+    result["faults"] = {die: names for die, names in faults.items() if names}
+    finished = record["passed"] and record.get("training_us") is not None
+    below_top = [die for die in result["faults"] if die < DIES]
+    result["training_us"] = record["training_us"] if finished and not below_top else None
+    result["detail"] = record["detail"]
     return result
 
 

@@ -9,6 +9,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge
 from cocotb.utils import get_sim_time
 
+from sarcoilrelay.logic import FLAGS
+
 DIES = 8
 BITS = 8
 CLOCK_NS = 2
@@ -23,11 +25,6 @@ REGISTER_WRITE_CYCLES = 0x08
 REGISTER_DIE_STATUS = 0x40
 REGISTER_SILENT = 0x4F
 
-FLAGS = {
-    "cal_done": 0, "offset_range": 1, "line_edges": 2, "write_no_input": 3, "write_no_pass": 4,
-    "write_frame": 5, "read_no_input": 6, "read_no_pass": 7, "read_frame": 8, "temperature": 9,
-    "write_trained": 10, "read_trained": 11, "sleep": 12, "id_mismatch": 13, "slot_timeout": 14,
-}
 STATE_SLEEP = 3
 
 # hop errors outlive a case: the key holds everything the model's answer depends on
@@ -96,8 +93,7 @@ class Plant:
         self.conditions = ()
         rng = random.Random(seed)
         self.base_shift = [[rng.randrange(16) for _ in range(BITS)] for _ in range(DIES + 1)]
-        self.span_phase = [rng.randrange(64) for _ in range(DIES + 1)]
-        self.codes_per_ui = self.measure_codes_per_ui()
+        self.span_phase = [rng.random() for _ in range(DIES + 1)]
         self.codes = None
         self.links = None
         self.hop_keys = [None] * (DIES + 1)
@@ -108,12 +104,13 @@ class Plant:
         self.line_samples = [0] * (DIES + 1)
         self.calls = 0
 
-    def measure_codes_per_ui(self):
-        samples = [self.relay.line_sample(1, code) for code in range(self.relay.codes)]
-        edges = [code for code in range(1, len(samples)) if samples[code] != samples[code - 1]]
-        if len(edges) < 2:
-            raise ValueError("the model's line spans less than one UI at die 1")
-        return edges[1] - edges[0]
+    def span(self, die, bit, code):
+        """UI in which the bit samples at this code: the line's delay over code 0's in UIs, from a
+        random phase of the die."""
+        model_die = max(die, 1)
+        delay = (self.relay.line("even_rise", model_die, bit, code)
+                 - self.relay.line("even_rise", model_die, bit, 0))
+        return int(delay / self.relay.ui + self.span_phase[die])
 
     # conditions go through the plant, which keeps them for its cache keys
     def set_temperature(self, celsius):
@@ -218,10 +215,10 @@ class Plant:
                 self.errors_odd[die][bit] = min(odd, 64)
 
         # word boundary: a random start per bit, plus one bit for each UI later that the code
-        # samples, counted from a random phase of the die's line
+        # samples
         for die in range(DIES + 1):
             for bit in range(BITS):
-                later = (code[die][bit] + self.span_phase[die]) // self.codes_per_ui
+                later = self.span(die, bit, code[die][bit])
                 self.shifts[die][bit] = min(self.base_shift[die][bit] + later, 31)
         if changed_hops:
             self.dut.hop_errors_even.value = pack([e for row in self.errors_even for e in row], 7)
@@ -493,8 +490,8 @@ async def spans_case(bench):
     problems = []
     spans = {}
     for die in range(1, DIES + 1):
-        spans[die] = sorted({(code + bench.plant.span_phase[die]) // bench.plant.codes_per_ui
-                             for code in bench.write_codes(die)})
+        spans[die] = sorted({bench.plant.span(die, bit, code)
+                             for bit, code in enumerate(bench.write_codes(die))})
         if bench.flags(die) >> FLAGS["write_frame"] & 1:
             problems.append(f"die {die} framing failed")
     boundaries = sorted({bench.plant.shifts[DIES][bit] for bit in range(BITS)})
