@@ -562,6 +562,27 @@ Bench slower than the budget
    clocked block, 160 us a checker a cycle. Each die now keeps its words in its own block, and the
    checker counts bits with whole-word sums (24 times faster on its own).
 
+Training at fast with a single line change (fixed)
+   On the model's fast parameters (``benches/model.py`` at ff_0p735v_0c) the bench's plant stopped
+   before training began. It took the codes per UI for its word boundaries from die 1's line
+   samples, and there the line changes only once, at code 37 (2.97 ps a code against a 125 ps UI,
+   187 ps in all). The plant now takes each bit's word boundary from the model's line delay at the
+   code over the UI, from a random phase. Training then finished at 17.5 us (the ``train`` case
+   alone on those parameters), but ``line_cal`` needed two changes. Every die raised the line
+   flag and took tau tap 2 from the default of 40 codes per UI where the driver wants tap 3, and
+   its deskew had no codes per UI to join an eye cut by the range ends. A
+   single change at code c now bounds the codes per UI from below by the larger of c and 64 - c,
+   the default applies where it is larger, and only a line without any change raises the flag.
+
+Tau taps moved by the clock's duty (fixed)
+   The logic counts one UI between a rising and a falling crossing, so the rebuilt clock's duty
+   and the line's rise-fall skew move its count. On the model's parameters from the three corners
+   die 8 reads 34 codes at slow and 43 at typical (true figures 32.2 and 39.3), which the bounds
+   of 34, 36 and 42 put on taps 1 and 3 instead of 0 and 2. The bounds are now 35, 37 and 44 with
+   a default of 44, and every die of the three models takes the tap that the driver-and-coil
+   bench wants at its corner. The margin is thin, as the section on the training timeline in the
+   relay logic's description explains.
+
 
 Relay model
 -----------

@@ -29,8 +29,8 @@ Modules
        then six halvings; flags a sampler whose output does not change over the range
    * - ``line_cal``
      - sweeps the code while a flip-flop on the undelayed clock samples the line; two changes of
-       the reading give the codes per UI, which set the tau tap and tell deskew how far the
-       spans repeat
+       the reading give the codes per UI, a single change gives a lower bound that is combined
+       with the default; the figure sets the tau tap and tells deskew how far the spans repeat
    * - ``deskew``
      - all 64 codes for the eight bits together, 12 cycles a code; centre of the widest passing
        span that lies inside the range, else of an eye cut in two by the range ends
@@ -88,11 +88,24 @@ flag no input in theirs.
      - about 43 us
      - the master reads every die's flags; a die that does not answer is marked silent
 
-The tau tap bounds come from the delay-line bench's mean step at each corner (3.84, 3.14 and
-2.94 ps, so 32.5, 39.8 and 42.5 codes per UI at slow, typical and fast) and the taps that the
-driver-and-coil bench picks there (0, 2 and 3). The logic measures one UI between a rising and a
-falling crossing, so the line's duty error moves its count by a code or two; on the typical model
-the eight dies read 37 to 39.
+The line's range is about 1.6 UI at typical and 1.5 UI at fast, so whether a second change of the
+reading falls inside it depends on the line's phase against the clock. With a single change at
+code c no other change lies within the c codes below it or the 64 - c codes from it on, so the
+codes per UI are at least the larger of the two. We take that bound, or the default where the
+default is larger. A single change is therefore never a fault, and only a line without any change
+raises the line flag and keeps the default.
+
+The logic measures one UI between a rising and a falling crossing, so the rebuilt clock's duty
+error and the line's rise-fall skew move its count. With the model's parameters from the three
+corners the true figures are 32.2, 39.3 and 42.1 codes per UI at slow, typical and fast, while
+the dies read 32 to 34 at slow and 39 to 43 at typical, and at fast every die shows one change.
+The driver-and-coil bench wants taps 0, 2 and 3 there. The bounds therefore sit above the highest
+typical reading (tap 3 from 44 codes), tap 1 between slow and typical (35 and 36 codes), and the
+default is 44, so that a line too short for a second change takes tap 3. These bounds put every
+die of the three models on its corner's tap, but the margin is thin. A typical die whose line
+shows one change would take tap 3, and a fast die that shows two changes over a short low phase
+of its clock could read below 44 and take tap 2. The bounds alone cannot separate typical from
+fast for every phase of the line; the host can rewrite them over the sideband and retrain.
 
 Writes are trained at 17.5 us (the specification's limit is 50 us). After training the master
 reads one die's flags every 2 us and broadcasts a retraining when a die reports that its
@@ -163,12 +176,12 @@ Registers
    * - 0x04
      - TAP_BOUNDS
      - read, write
-     - codes per UI from which tap 2 (14:8) and tap 1 (6:0) apply; 36 and 34 after reset
+     - codes per UI from which tap 2 (14:8) and tap 1 (6:0) apply; 37 and 35 after reset
    * - 0x05
      - TAP3_DEFAULT
      - read, write
-     - codes per UI taken when the line shows fewer than two changes (14:8, 40), and from which
-       tap 3 applies (6:0, 42)
+     - codes per UI taken when the line shows no change, and their least value after a single
+       change (14:8, 44); codes per UI from which tap 3 applies (6:0, 44)
    * - 0x06
      - TEMPERATURE_STEP
      - read, write
@@ -220,7 +233,7 @@ Registers
    * - 1
      - a sampler's offset lies beyond the trim range
    * - 2
-     - the delay line showed fewer than two changes; the default codes per UI stand
+     - the delay line showed no change; the default codes per UI stand
    * - 3, 4, 5
      - writes: no input, no passing code, framing failed
    * - 6, 7, 8
@@ -248,7 +261,9 @@ the errors of each hop from the model's ``bit_errors`` when a code or a link cha
 carry that many flipped even and odd bits in every eight words. A hop whose launcher is sweeping
 its own codes is seen by no checker, so it carries errors on every bit rather than a question to
 the model. Each bit's word boundary at its
-deserialiser starts at a random bit and moves by one bit for each UI later that its code samples.
+deserialiser starts at a random bit and moves by one bit for each UI later that its code samples,
+taken from the model's line delay at the code over the UI from a random phase, so that the plant
+needs no line samples for it.
 
 The model has dies 1 to 8 only. The controller's samplers are taken as offset-free, its line as
 die 1's, and the read hop into the controller is cut, so the controller flags read no input.
@@ -279,6 +294,12 @@ die 1's, and the read hop into the controller is cut, so the controller flags re
      - die 3 relays no strobe: dies 4 to 8 read as silent and the controller's silent map says so
    * - ``reset``
      - no unknown output on the controller or a die while reset is held and for 2000 cycles after
+
+``sarcoilrelay.logic.train`` runs the ``train`` case alone on the model's parameters at any corner,
+which ``benches/model.py`` uses for ``training_us``. It returns the codes, trims, taps and flags of
+each die whenever the case left a summary, and says for each die whether its write codes trained
+without a flag, so that a stack whose upper dies fail still gives its lower dies. Its
+``training_us`` is None when training did not finish or a die below die 8 raised a fault flag.
 
 ``make logic-synth`` runs a generic yosys synthesis of ``relay_die`` and of ``deserialiser`` and
 fails on a latch or on a cell that is not a generic gate or flip-flop.

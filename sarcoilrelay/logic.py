@@ -88,7 +88,7 @@ def flagged(value, names):
 
 
 def train(parameters_path, folder):
-    """Train the stack on the model at one corner; codes, trims, taps and flags by die.
+    """Train the stack on the model at one corner; codes, trims, taps, UI and flags by die.
 
     The dictionary comes back whenever the case left a summary. Its training_us is None when
     training did not finish or a die below the top one flagged a fault, and write_trained says by
@@ -100,15 +100,16 @@ def train(parameters_path, folder):
         raise ValueError(f"logic training on {parameters_path}: {record['detail']}")
     try:
         result = {name: {int(die): value for die, value in summary[name].items()}
-                  for name in ("codes", "read_codes", "trims", "tau_tap", "flags")}
+                  for name in ("codes", "read_codes", "trims", "tau_tap", "codes_per_ui", "flags")}
     except (KeyError, AttributeError, ValueError) as error:
         raise ValueError(f"logic training on {parameters_path}: garbled summary ({error})") from None
     flags = result["flags"]
     if any(die not in flags for die in range(1, DIES + 1)):
         raise ValueError(f"logic training on {parameters_path}: flags of dies {sorted(flags)} only")
 
-    result["write_trained"] = {die: bool(value >> FLAGS["write_trained"] & 1)
-                               and not flagged(value, WRITE_FAULTS) for die, value in flags.items()}
+    result["write_trained"] = {die: bool(flags[die] >> FLAGS["write_trained"] & 1)
+                               and not flagged(flags[die], WRITE_FAULTS)
+                               for die in range(1, DIES + 1)}
     # the controller has no read receiver on the bench, and the top die no read slot
     faults = {die: flagged(flags[die], FAULTS if die < DIES else WRITE_FAULTS + ("line_edges",))
               for die in range(1, DIES + 1)}

@@ -393,7 +393,8 @@ class Bench:
         trims_odd = int(dut.trim_odd.value)
         taps = int(dut.tau_tap.value)
         running = self.plant.running()
-        result = {"codes": {}, "read_codes": {}, "trims": {}, "tau_tap": {}, "flags": {}}
+        result = {"codes": {}, "read_codes": {}, "trims": {}, "tau_tap": {}, "codes_per_ui": {},
+                  "flags": {}}
         for die in range(DIES + 1):
             if not running[die]:
                 continue
@@ -402,6 +403,7 @@ class Bench:
             result["trims"][die] = [[field(trims_even, die * BITS + bit, 6),
                                      field(trims_odd, die * BITS + bit, 6)] for bit in range(BITS)]
             result["tau_tap"][die] = field(taps, die, 2)
+            result["codes_per_ui"][die] = int(dut.dies[die].die.codes_per_ui.value)
             result["flags"][die] = self.flags(die)
         return result
 

@@ -65,22 +65,148 @@ def test_missing_parameters_raise(tmp_path):
         logic.run_cases(tmp_path / "none.json", tmp_path, ["offset_out_of_range"])
 
 
-def test_train_raises_on_a_failed_record(tmp_path, monkeypatch):
-    record = {"case": "train", "passed": False, "detail": "training did not finish"}
+def flag_value(*names):
+    return sum(1 << logic.FLAGS[name] for name in names)
+
+
+TRAINED = flag_value("cal_done", "write_trained", "read_trained")
+
+
+def train_record(flags, passed=True, training_us=17.5):
+    names = ("codes", "read_codes", "trims", "tau_tap", "codes_per_ui")
+    summary = {name: {str(die): [die] for die in range(9)} for name in names}
+    summary["flags"] = {str(die): value for die, value in flags.items()}
+    return {"case": "train", "passed": passed, "detail": "", "training_us": training_us,
+            "summary": json.loads(json.dumps(summary))}
+
+
+def train_on(monkeypatch, tmp_path, record):
     monkeypatch.setattr(logic, "run_cases", lambda *args: [record])
+    return logic.train(tmp_path / "p.json", tmp_path)
+
+
+def test_train_raises_without_a_summary(tmp_path, monkeypatch):
+    record = {"case": "train", "passed": False, "detail": "left no result"}
     with pytest.raises(ValueError):
-        logic.train(tmp_path / "p.json", tmp_path)
+        train_on(monkeypatch, tmp_path, record)
+
+
+def test_train_raises_on_a_garbled_summary(tmp_path, monkeypatch):
+    record = train_record({die: TRAINED for die in range(9)})
+    del record["summary"]["trims"]
+    with pytest.raises(ValueError):
+        train_on(monkeypatch, tmp_path, record)
+    record = train_record({die: TRAINED for die in range(5)})
+    with pytest.raises(ValueError):
+        train_on(monkeypatch, tmp_path, record)
 
 
 def test_train_maps_dies_to_integers(tmp_path, monkeypatch):
-    summary = {name: {"0": [1], "8": [2]} for name in ("codes", "read_codes", "trims", "tau_tap",
-                                                        "flags")}
-    record = {"case": "train", "passed": True, "detail": "", "training_us": 17.5,
-              "summary": json.loads(json.dumps(summary))}
-    monkeypatch.setattr(logic, "run_cases", lambda *args: [record])
-    result = logic.train(tmp_path / "p.json", tmp_path)
+    result = train_on(monkeypatch, tmp_path, train_record({die: TRAINED for die in range(9)}))
     assert result["training_us"] == 17.5
-    assert result["codes"] == {0: [1], 8: [2]}
+    assert result["codes"][8] == [8] and result["codes"][0] == [0]
+    assert result["write_trained"] == {die: True for die in range(1, 9)}
+    assert result["faults"] == {}
+
+
+def test_train_keeps_the_summary_of_an_unfinished_training(tmp_path, monkeypatch):
+    record = train_record({die: TRAINED for die in range(9)}, passed=False, training_us=None)
+    result = train_on(monkeypatch, tmp_path, record)
+    assert result["training_us"] is None
+    assert result["tau_tap"][2] == [2]
+
+
+def test_train_drops_the_time_on_a_fault_below_the_top_die(tmp_path, monkeypatch):
+    flags = {die: TRAINED for die in range(9)}
+    flags[0] |= flag_value("read_no_input", "read_frame")
+    flags[8] = flag_value("cal_done", "write_no_pass")
+    result = train_on(monkeypatch, tmp_path, train_record(flags))
+    assert result["training_us"] == 17.5
+    assert result["write_trained"][8] is False and result["write_trained"][7] is True
+    assert result["faults"] == {8: ["write_no_pass"]}
+
+    flags[3] = flag_value("cal_done", "write_trained", "read_no_pass")
+    result = train_on(monkeypatch, tmp_path, train_record(flags))
+    assert result["training_us"] is None
+    assert result["write_trained"][3] is True
+    flags[3] = flag_value("cal_done", "write_trained", "write_frame")
+    result = train_on(monkeypatch, tmp_path, train_record(flags))
+    assert result["training_us"] is None
+    assert result["write_trained"][3] is False and result["write_trained"][2] is True
+
+
+def line_cal(tmp_path, **line):
+    binary = tmp_path / "line_cal.vvp"
+    if not binary.exists():
+        sources = [logic.ROOT / "rtl" / "line_cal.sv", logic.ROOT / "sim" / "line_cal_tb.sv"]
+        subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)], check=True,
+                       capture_output=True)
+    arguments = [f"+{name}={value}" for name, value in line.items()]
+    out = subprocess.run(["vvp", "-n", str(binary), *arguments], check=True, capture_output=True,
+                         text=True).stdout
+    assert re.search(r"^done 1$", out, re.M)
+    before = tuple(map(int, re.search(r"^before (\d+) (\d+)$", out, re.M).groups()))
+    after = tuple(map(int, re.search(r"^result (\d+) (\d+) (\d+)$", out, re.M).groups()))
+    return before, after
+
+
+def test_line_cal_measures_two_changes_in_either_polarity(tmp_path):
+    # bounds 35, 37 and 44 for taps 1, 2 and 3
+    assert line_cal(tmp_path, first=10, second=51)[1] == (41, 2, 0)
+    assert line_cal(tmp_path, first=12, second=45, invert=1)[1] == (33, 0, 0)
+    assert line_cal(tmp_path, first=5, second=52)[1] == (47, 3, 0)
+
+
+def test_line_cal_bounds_a_single_change_from_both_sides(tmp_path):
+    # one change at 50: no second change in the 49 codes below it
+    assert line_cal(tmp_path, first=50, default=30)[1] == (50, 3, 0)
+    # one change at 14: none in the 50 codes from it to the end
+    assert line_cal(tmp_path, first=14, default=30)[1] == (50, 3, 0)
+    assert line_cal(tmp_path, first=25, default=30)[1] == (39, 2, 0)
+    assert line_cal(tmp_path, first=0, second=36, default=30)[1] == (36, 1, 0)
+    # the default where it is the larger
+    assert line_cal(tmp_path, first=30, default=44)[1] == (44, 3, 0)
+
+
+def test_line_cal_flags_a_line_without_change(tmp_path):
+    before, after = line_cal(tmp_path, default=30)
+    assert before == (30, 0)
+    assert after == (30, 0, 1)
+    assert line_cal(tmp_path, first=0, default=44) == ((44, 3), (44, 3, 1))
+
+
+def test_plant_places_words_by_the_line_delay():
+    from sarcoilrelay.logicbench import Plant
+
+    class Line:
+        ui = 125e-12
+        codes = 64
+
+        def line(self, name, die, bit, code):
+            return 100e-12 + 3e-12 * code * (1 + bit)
+
+        def line_sample(self, die, code):
+            raise AssertionError("the plant reads no line sample for its word boundaries")
+
+    plant = Plant(None, Line())
+    plant.span_phase[4] = 0.5
+    assert [plant.span(4, 0, code) for code in (0, 20, 25, 63)] == [0, 0, 1, 2]
+    # twice the delay a code on bit 1
+    assert [plant.span(4, 1, code) for code in (10, 13, 63)] == [0, 1, 3]
+
+
+def test_plant_trains_the_fast_stack_whose_line_changes_once(tmp_path):
+    from sarcoilrelay.relay import Relay
+
+    path = logic.ROOT / "tests" / "cases" / "relay_fast.json"
+    model = Relay.load(path)
+    samples = [model.line_sample(1, code) for code in range(64)]
+    assert sum(a != b for a, b in zip(samples, samples[1:])) == 1
+
+    result = logic.train(path, tmp_path)
+    assert result["training_us"] == pytest.approx(17.5, abs=0.1)
+    assert all(result["write_trained"][die] for die in range(1, 9))
+    assert set(result["tau_tap"].values()) == {3}
 
 
 @pytest.mark.parametrize("offset", [0, 300, 900, 1700])
