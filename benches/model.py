@@ -50,7 +50,9 @@ def training(path, folder):
     for die, names in result["faults"].items():
         print(f"model: logic flags on die {die}: {', '.join(names)}", file=sys.stderr)
     if result["training_us"] is None:
-        print(f"model: no training_us ({result['detail']})", file=sys.stderr)
+        below_top = any(die < relay.DIES for die in result["faults"])
+        reason = "a die below the top one raised a fault" if below_top else result["detail"]
+        print(f"model: no training_us ({reason})", file=sys.stderr)
         return None
     return float(result["training_us"])
 
