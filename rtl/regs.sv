@@ -80,7 +80,8 @@ module regs (
     if (!rst_n) begin
       write_codes <= {8{6'd32}};
       read_codes <= {8{6'd32}};
-      // the rise-to-fall reading runs up to four codes above the true codes per UI at typical
+      // Tap 3 starts above the highest typical reading, which the clock's duty lifts by up to
+      // four codes, and a line with a single change reaches it through the default.
       tap1_bound <= 7'd35;
       tap2_bound <= 7'd37;
       tap3_bound <= 7'd44;

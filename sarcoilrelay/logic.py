@@ -88,7 +88,7 @@ def flagged(value, names):
 
 
 def train(parameters_path, folder):
-    """Train the stack on the model at one corner; codes, trims, taps, UI and flags by die.
+    """Train the stack on the model at one corner; what the logic found, by die.
 
     The dictionary comes back whenever the case left a summary. Its training_us is None when
     training did not finish or a die below the top one flagged a fault, and write_trained says by
@@ -104,15 +104,14 @@ def train(parameters_path, folder):
     except (KeyError, AttributeError, ValueError) as error:
         raise ValueError(f"logic training on {parameters_path}: garbled summary ({error})") from None
     flags = result["flags"]
-    if any(die not in flags for die in range(1, DIES + 1)):
-        raise ValueError(f"logic training on {parameters_path}: flags of dies {sorted(flags)} only")
 
-    result["write_trained"] = {die: bool(flags[die] >> FLAGS["write_trained"] & 1)
+    # a die without a strobe leaves no summary
+    result["write_trained"] = {die: die in flags and bool(flags[die] >> FLAGS["write_trained"] & 1)
                                and not flagged(flags[die], WRITE_FAULTS)
                                for die in range(1, DIES + 1)}
     # the controller has no read receiver on the bench, and the top die no read slot
     faults = {die: flagged(flags[die], FAULTS if die < DIES else WRITE_FAULTS + ("line_edges",))
-              for die in range(1, DIES + 1)}
+              if die in flags else ["no_strobe"] for die in range(1, DIES + 1)}
     result["faults"] = {die: names for die, names in faults.items() if names}
     finished = record["passed"] and record.get("training_us") is not None
     below_top = [die for die in result["faults"] if die < DIES]

@@ -96,7 +96,8 @@ def test_train_raises_on_a_garbled_summary(tmp_path, monkeypatch):
     del record["summary"]["trims"]
     with pytest.raises(ValueError):
         train_on(monkeypatch, tmp_path, record)
-    record = train_record({die: TRAINED for die in range(5)})
+    record = train_record({die: TRAINED for die in range(9)})
+    record["summary"]["codes"] = [1, 2]
     with pytest.raises(ValueError):
         train_on(monkeypatch, tmp_path, record)
 
@@ -114,6 +115,13 @@ def test_train_keeps_the_summary_of_an_unfinished_training(tmp_path, monkeypatch
     result = train_on(monkeypatch, tmp_path, record)
     assert result["training_us"] is None
     assert result["tau_tap"][2] == [2]
+
+
+def test_train_counts_a_die_without_strobe_as_untrained(tmp_path, monkeypatch):
+    result = train_on(monkeypatch, tmp_path, train_record({die: TRAINED for die in range(5)}))
+    assert result["training_us"] is None
+    assert [result["write_trained"][die] for die in (4, 5, 8)] == [True, False, False]
+    assert result["faults"] == {die: ["no_strobe"] for die in range(5, 9)}
 
 
 def test_train_drops_the_time_on_a_fault_below_the_top_die(tmp_path, monkeypatch):
