@@ -563,16 +563,16 @@ Bench slower than the budget
    checker counts bits with whole-word sums (24 times faster on its own).
 
 Training at fast with a single line change (fixed)
-   On the model's fast parameters (``benches/model.py`` at ff_0p735v_0c) the bench's plant stopped
-   before training began. It took the codes per UI for its word boundaries from die 1's line
-   samples, and there the line changes only once, at code 37 (2.97 ps a code against a 125 ps UI,
-   187 ps in all). The plant now takes each bit's word boundary from the model's line delay at the
-   code over the UI, from a random phase. Training then finished at 17.5 us (the ``train`` case
-   alone on those parameters), but ``line_cal`` needed two changes. Every die raised the line
-   flag and took tau tap 2 from the default of 40 codes per UI where the driver wants tap 3, and
-   its deskew had no codes per UI to join an eye cut by the range ends. A
-   single change at code c now bounds the codes per UI from below by the larger of c and 64 - c,
-   the default applies where it is larger, and only a line without any change raises the flag.
+   On the model's parameters from ``benches/model.py`` at ff_0p735v_0c, the logic bench's plant
+   stopped the ``train`` case before training began. It took the codes per UI for its word
+   boundaries from die 1's line samples, and there the line changes only once, at code 37 (2.97 ps a
+   code against a 125 ps UI, 187 ps in all). The plant now takes each bit's word boundary from the
+   model's line delay at the code over the UI, from a random phase. Training then finished at 17.5
+   us (the ``train`` case alone on those parameters), but ``line_cal`` needed two changes. Every die
+   raised the line flag and took tau tap 2 from the default of 40 codes per UI where the driver
+   wants tap 3, and its deskew had no codes per UI to join an eye cut by the range ends. A single
+   change at code c now bounds the codes per UI from below by the larger of c and 64 - c, the
+   default applies where it is larger, and only a line without any change raises the flag.
 
 Tau taps moved by the clock's duty (fixed)
    The logic counts one UI between a rising and a falling crossing, so the rebuilt clock's duty
