@@ -99,9 +99,9 @@ The logic measures one UI between a rising and a falling crossing, so the rebuil
 error and the line's rise-fall skew move its count. With the model's parameters from the three
 corners the true figures are 32.2, 39.3 and 42.1 codes per UI at slow, typical and fast, while
 the dies read 32 to 34 at slow and 39 to 43 at typical, and at fast every die shows one change.
-The driver-and-coil bench wants taps 0, 2 and 3 there. The bounds therefore sit above the highest
-typical reading (tap 3 from 44 codes), tap 1 between slow and typical (35 and 36 codes), and the
-default is 44, so that a line too short for a second change takes tap 3. These bounds put every
+The driver-and-coil bench wants taps 0, 2 and 3 there. Tap 3 therefore starts at 44 codes, above
+the highest typical reading, tap 1 covers 35 and 36 codes between slow and typical, and the default
+is 44, so that a line too short for a second change takes tap 3. These bounds put every
 die of the three models on its corner's tap, but the margin is thin. A typical die whose line
 shows one change would take tap 3, and a fast die that shows two changes over a short low phase
 of its clock could read below 44 and take tap 2. The bounds alone cannot separate typical from
