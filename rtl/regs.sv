@@ -80,10 +80,12 @@ module regs (
     if (!rst_n) begin
       write_codes <= {8{6'd32}};
       read_codes <= {8{6'd32}};
-      tap1_bound <= 7'd34;
-      tap2_bound <= 7'd36;
-      tap3_bound <= 7'd42;
-      default_codes <= 7'd40;
+      // Tap 3 starts above the highest typical reading, which the clock's duty lifts by up to
+      // four codes, and a line with a single change reaches it through the default.
+      tap1_bound <= 7'd35;
+      tap2_bound <= 7'd37;
+      tap3_bound <= 7'd44;
+      default_codes <= 7'd44;
       temperature_step <= 4'd2;
       clear_errors <= 1'b0;
     end else begin
