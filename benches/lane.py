@@ -108,6 +108,8 @@ def main():
     # the model at this corner, placed against a quiet run of the lane, trained by the logic
     bench_tau, widths = blocks.tau_tap(corner, cells, folder)
     command = f"PYTHONPATH=. build/venv/bin/python benches/lane.py {corner.name}"
+    if args.rate is not None:
+        command += f" --rate {args.rate:g}"
     with ThreadPoolExecutor(2) as pool:
         measured = pool.submit(measure_parameters, corner, folder / "model",
                                f"{command} (block benches at the corner)", 2, (bench_tau, widths))
@@ -119,6 +121,10 @@ def main():
     path = folder / "relay_lane.json"
     placed.save(path)
     trained = train(str(path), str(folder / "logic"))
+    untrained = [die for die in (1, 2) if not trained["write_trained"][die]]
+    if untrained:
+        raise SimulationError(f"the logic did not train die {untrained} on the placed model: "
+                              f"{trained['faults']}")
     codes = {die: trained["codes"][die][0] for die in (1, 2)}
     trims = {die: tuple(trained["trims"][die][0]) for die in (1, 2)}
     tau = trained["tau_tap"][1]
@@ -126,7 +132,8 @@ def main():
         raise SimulationError(f"the logic set tau taps {trained['tau_tap'][1]} and "
                               f"{trained['tau_tap'][2]} on dies 1 and 2; the lane has one")
 
-    print(f"training_us = {trained['training_us']:.2f}")
+    if trained["training_us"] is not None:
+        print(f"training_us = {trained['training_us']:.2f}")
     print(f"tau_tap = {tau}")
     print(f"bench_tau_tap = {bench_tau}")
     print(f"tau_ps = {widths[tau] * 1e12:.1f}")

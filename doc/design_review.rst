@@ -72,23 +72,26 @@ First review
      - The line covers up to 3 UI at slow, so several spans pass; centring between the first and
        last pass lands on a closed code in 42 % of phases at slow and 94 % at fast.
      - medium
-     - Centre of the widest span; codes per UI learned from the span spacing.
+     - Centre of the widest span; codes per UI from the line calibration: the spacing of two
+       changes of its reading, or with one change a lower bound combined with the default.
      - ``logic`` cases ``write_read_training`` and ``spans_and_framing``, whose check takes the
-       centre of the widest passing span from the model; on the typical model only
+       centre of the widest passing span from the model, on the typical model; the ``train``
+       case on the fast model in ``tests/test_logic.py``, whose line changes once
    * - 8
      - Loads on one inverter output skew rising against falling edges by 1.47 ps per code, 31 ps
        by code 21, so even and odd sampling drift apart.
      - high
      - Loads on both nodes of every stage, binary-weighted per code bit, and an inverter halfway.
      - ``delayline`` rise and fall tables: skew at code 63 0.40 / 0.77 / 0.81 ps at slow,
-       typical, fast; the window bench is not built yet
+       typical, fast; row ``line_even_odd``
    * - 9
      - The model is checked on window width alone; a 25 ps centre error passes while the lane
        fails on the logic's codes.
      - medium
      - Model delays from benches with the lane's supply model; the centre is held too.
-     - ``benches/window.py`` at typical: centre error 0.038 UI, window 7.7 % apart (the timing
-       model on the deck's own probe); slow and fast not run, and the bench is not in CI yet
+     - ``benches/window.py``: centre error 0.038 and 0.031 UI, window 7.7 % and 50.0 % apart at
+       typical and slow (the timing model on the deck's own probe); fast not finished; the bench
+       is not in CI yet
    * - 10
      - A one-bit lane understates supply bounce (nine H-bridges a die) and own-die and neighbour
        coupling.
@@ -146,14 +149,14 @@ Second review
      - high
      - A low-speed command and status path that stays on in Sleep; the logic bench selects,
        wakes and reads flags only through it.
-     - not built yet: comes with the logic
+     - ``logic`` cases ``sleep_and_wake`` and ``flags_over_sideband``
    * - R3
      - Bits that train on different passing spans land on different word boundaries; the PRBS
        checker locks to any phase and hides it.
      - medium
      - A framing word after deskew, each gearbox slipping until all eight bits align; a bench
        case comparing non-PRBS words across DQ[7:0].
-     - not built yet: comes with the logic
+     - ``logic`` case ``spans_and_framing``
    * - R4
      - Withdrawn as wrong (finding 17): at slow the comparator toggles on the first lobe, not on
        the return lobe.
@@ -167,8 +170,9 @@ Second review
      - The model picks the worst of eight aggressor phases for the second hop, and the transistor
        sweep runs there; margin too.
      - The model runs every hop at eight aggressor phases and reports the worst (phase 7 for the
-       window at typical); the transistor sweep at that phase comes with the window bench.
-     - ``model`` at every corner
+       window at typical). The window bench sweeps its codes at the worst of eight phases, picked
+       by superposition on its own quiet probe run, not yet from the bit-by-bit model.
+     - ``model`` at every corner; ``benches/window.py`` at typical, slow and fast (not in CI)
 
 Found in the first lane
 -----------------------
@@ -200,7 +204,7 @@ kept here with the review's findings.
      - medium
      - Divider 2.9 and 6.8 kohm (70 uA), about 1 ns. The same settling applies after every Rxen
        change, such as a read turnaround.
-     - ``lane`` probe run; the turnaround case comes with the logic
+     - ``lane`` probe run; the settling after a read turnaround is not run in transistors yet
    * - L3
      - The strobe arrives at die 1 with about 140 mV peaks at typical, not the plan's 250 mV, against
        comparator trip points of +-133 mV: the comparator stopped toggling once the front end had
@@ -274,10 +278,11 @@ Review of the first transistor lane
    * - 21
      - The lane placed its codes with an assumed 5 ps decision delay: 64 errors in 127 bits.
      - high
-     - Codes from the timing model, with each sampler's measured decision instant and the
-       measured line and splitter; the logic's codes are not built yet.
-     - ``lane`` in CI: 0 errors in 127 bits at typical, slow and fast, and at 10 Gb/s; the
-       logic's codes on the model are not taken by the lane yet
+     - The logic's codes: the lane bench trains the logic on the bit-by-bit model, with each
+       sampler's measured decision instant, placed against a quiet run of the lane (strobe
+       delays, the line at code 32 and each hop's eye).
+     - ``benches/lane.py``: 0 errors in 127 bits at typical, slow and fast on the logic's codes
+       (37 / 22, 23 / 13, 34 / 19); ``lane`` in CI
    * - 22
      - The Rx damping switch, not the resistor, sets Q (1.06 at slow).
      - medium
