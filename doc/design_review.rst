@@ -89,9 +89,9 @@ First review
        fails on the logic's codes.
      - medium
      - Model delays from benches with the lane's supply model; the centre is held too.
-     - ``benches/window.py``: centre error 0.038 and 0.031 UI, window 7.7 % and 50.0 % apart at
-       typical and slow (the timing model on the deck's own probe); fast not finished; the bench
-       is not in CI yet
+     - ``benches/window.py``: centre error 0.038, 0.031 and 0.000 UI, window 7.7 %, 50.0 % and
+       15.4 % apart at typical, slow and fast (the timing model on the deck's own probe); the
+       bench is not in CI yet
    * - 10
      - A one-bit lane understates supply bounce (nine H-bridges a die) and own-die and neighbour
        coupling.

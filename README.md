@@ -54,31 +54,30 @@ placed model in Icarus. Die 1's and die 2's write codes, trims and tau tap from 
 into the transistor lane.
 
 "In CI" is `.ci/run` on a clean clone of this design on 2026-12-21 (8 cores, empty HOME), which
-ran every bench of `signoff/relay.toml` at every corner: SIGNOFF OPEN, 1,853 s of wall time and
-12,099 CPU s over the bench runs. Runs named by their bench alone were made the same day on this
-machine, standalone (`PYTHONPATH=. build/venv/bin/python benches/BENCH.py CORNER`), on the same
-circuits, while other runs shared the eight cores. The lane's rows come from standalone runs of the
-lane bench as it now is, on the logic's codes; the CI run above took the lane's codes from the
-timing model.
+ran every bench of `signoff/relay.toml` at every corner: SIGNOFF OPEN with 17 of 31 rows met,
+2,416 s of wall time while a window run held two of the eight cores, and 14,569 CPU s over the
+bench runs. Runs named by their bench alone were made the same day on this machine, standalone
+(`PYTHONPATH=. build/venv/bin/python benches/BENCH.py CORNER`), on the same circuits, while other
+runs shared the eight cores.
 
 | figure | typical | slow | fast | run | from |
 |---|---|---|---|---|---|
-| PRBS7 through two hops on the logic's codes, errors / bits compared at die 2 | 0 / 127 | 0 / 127 | 0 / 127 | `benches/lane.py` | transistors |
-| PRBS7 at 10 Gb/s through two hops (stretch row) | 0 / 127 on the logic's codes 33 / 19, tap 0 (34.9 ps); 1,920 CPU s, 1,114 in the transistor runs | | | `benches/lane.py tt_0p70v_25c --rate 10` | transistors |
-| delay codes die 1 / die 2, trims, tau tap, from the logic's training | 37 / 22, trims 0, tap 2 (51.4 ps) | 23 / 13, trims 0, tap 0 (48.8 ps) | 34 / 19, trims 0, tap 3 (50.8 ps) | `benches/lane.py` | logic on the model placed in the lane |
-| placed model's passing codes at die 1 / die 2 | 29 to 45 / 14 to 31 | 19 to 28 / 42 to 49 | 27 to 41 / 12 to 26 | `benches/lane.py` | model |
-| model placed in the lane: comparator fire, line at code 32, eye after the controller's edge | 8.0, 9.8, 6.0 ps later | 12.3, 14.2, 9.5 ps | 5.5, 4.3, 4.7 ps | `benches/lane.py` | transistors against model |
-| eye at die 1 / die 2 sampler inputs against their own instants; samplers from its centre | 0.264 / 0.288 UI; -7.0 / -3.5 ps | 0.192 / 0.160 UI; -3.5 / +1.0 ps | 0.280 / 0.328 UI; -6.5 / -7.0 ps | `benches/lane.py` | transistors |
-| energy per hop (die 1, strobe path over 8) | 0.414 pJ/bit: Tx 0.330, samplers and trims 0.010, delay line 0.031, strobe 0.043 | 0.305 pJ/bit | 0.507 pJ/bit | `benches/lane.py` | transistors |
-| lane bench CPU time; the two transistor runs; per bit compared | 2,653 s; 1,369 s; 10.8 s | 2,177 s; 1,047 s; 8.2 s | 2,815 s; 1,784 s; 14.0 s | `benches/lane.py` | |
-| second hop's window, delay code swept, 127 bits a code | 0.332 UI (codes 33 to 46) | 0.125 UI (codes 21 to 25) | not finished (its code runs stalled and ran again) | `benches/window.py` | transistors |
-| model's second-hop window; against the transistors' | 0.306 UI; 7.7 %, centre 0.038 UI | 0.062 UI (codes 21 to 23); 50.0 %, centre 0.031 UI | 0.261 UI (codes 13 to 24); against the transistors' not finished | `benches/window.py` (the timing model on the deck's own probe) | model |
+| PRBS7 through two hops on the logic's codes, errors / bits compared at die 2 | 0 / 127 | 0 / 127 | 0 / 127 | `lane` in CI | transistors |
+| PRBS7 at 10 Gb/s through two hops (stretch row) | 0 / 127 on the logic's codes 33 / 19, tap 0 (34.9 ps); 2,289 CPU s, 1,207 in the transistor runs | | | `lane` in CI at rate_gbps=10 | transistors |
+| delay codes die 1 / die 2, trims, tau tap, from the logic's training | 37 / 22, trims 0, tap 2 (51.4 ps) | 23 / 13, trims 0, tap 0 (48.8 ps) | 34 / 19, trims 0, tap 3 (50.8 ps) | `lane` in CI | logic on the model placed in the lane |
+| placed model's passing codes at die 1 / die 2 | 29 to 45 / 14 to 31 | 19 to 28 / 42 to 49 | 27 to 41 / 12 to 26 | `lane` in CI | model |
+| model placed in the lane: comparator fire, line at code 32, eye after the controller's edge | 8.0, 9.8, 6.0 ps later | 12.3, 14.2, 9.5 ps | 5.5, 4.3, 4.7 ps | `lane` in CI | transistors against model |
+| eye at die 1 / die 2 sampler inputs against their own instants; samplers from its centre | 0.264 / 0.288 UI; -7.0 / -3.5 ps | 0.192 / 0.160 UI; -3.5 / +1.0 ps | 0.280 / 0.328 UI; -6.5 / -7.0 ps | `lane` in CI | transistors |
+| energy per hop (die 1, strobe path over 8) | 0.414 pJ/bit: Tx 0.330, samplers and trims 0.010, delay line 0.031, strobe 0.043 | 0.305 pJ/bit | 0.507 pJ/bit | `lane` in CI | transistors |
+| lane bench CPU time; the two transistor runs; per bit compared | 2,331 s; 1,322 s; 10.4 s | 1,921 s; 1,058 s; 8.3 s | 2,789 s; 1,600 s; 12.6 s | `lane` in CI | |
+| second hop's window, delay code swept, 127 bits a code | 0.332 UI (codes 33 to 46) | 0.125 UI (codes 21 to 25) | 0.308 UI (codes 12 to 25) | `benches/window.py` | transistors |
+| model's second-hop window; against the transistors' | 0.306 UI; 7.7 %, centre 0.038 UI | 0.062 UI (codes 21 to 23); 50.0 %, centre 0.031 UI | 0.261 UI (codes 13 to 24); 15.4 %, centre 0.000 UI | `benches/window.py` (the timing model on the deck's own probe) | model |
 | window, worst bit and phase | 0.305 UI | 0.217 UI | 0.306 UI | `model` in CI | model |
-| margin at 1e-12, worst of eight bits and hops | 0.192 UI (0.221 standalone) | 0.106 UI | 0 (some bits have no code) | `model` in CI | model |
-| strobe duty at die 8 | 53.3 % (49.8 % standalone) | 48.5 % | 64.9 % | `model` in CI | model |
-| training from reset, all eight hops deskewed | 17.5 us | 17.5 us | 17.5 us | `model` in CI at typical and slow; at fast the `train` case of `tests/test_logic.py` on the fast model of that CI run, and the lane bench (the logic in Icarus on the model) | model and logic |
-| trained at 0 C, run at 95 C: write / read errors in 8,128 bits | 499 / 0 | 599 / 421 | not run to the end | `benches/model.py` | model |
-| logic bench: failures / cases | 0 / 9 | | | `benches/logic.py` (408 CPU s) | logic on the typical model |
+| margin at 1e-12, worst of eight bits and hops | 0.192 UI | 0.106 UI | 0 (at die 6 no code keeps both samplers of bit 0 inside their own 1e-12 eyes; 0.019 UI at die 7) | `model` in CI | model |
+| strobe duty at die 8 | 53.3 % | 48.5 % | 64.9 % | `model` in CI | model |
+| training from reset, all eight hops deskewed | 17.5 us | 17.5 us | 17.5 us | `model` in CI (the logic in Icarus on the model) | model and logic |
+| trained at 0 C, run at 95 C: write / read errors in 8,128 bits | 473 / 120 | 599 / 421 | 635 / 2,032 (2,032 read errors at 0 C already) | `model` in CI (the model's own deskew, not the logic) | model |
+| logic bench: failures / cases | 0 / 9 | | | `logic` in CI (446 CPU s) | logic on the typical model |
 | Tx pulse width tau | 51.4 ps (tap 2) | 49.3 ps (tap 0) | 50.7 ps (tap 3) | `txcoil` in CI | transistors |
 | Tx current left at the next bit, worst over PRBS7 | 6.1 % | 11.4 % | 8.6 % | `txcoil` in CI | transistors |
 | lone first lobe; lobe spread over PRBS7 | 145 mV; 1.31 | 125 mV; 2.40 | 142 mV; 1.51 | `benches/txcoil.py` | transistors |
@@ -112,8 +111,8 @@ Where a budget of the plan is missed, and why:
 | strobe duty gain 0.9 to 1.1, at most 1 ps added a hop | 1.121, 0.891 and 1.195; 1.12, 1.15 and 1.81 ps at typical, slow and fast | the falling crossing between the lobes, where the comparator fires, follows the incoming spacing change only in part (0.79 at slow, 1.09 at fast in the comparator's own bench); the cut Rx coils' ring moved it further |
 | margin 0.30 UI at slow (model) | 0.106 UI | the duty transfer above and the aggressor narrow each eye; the eye at die 2 is 0.184 UI at the worst phase |
 | second hop's window 0.45 UI at slow | 0.125 UI (window bench) | as above |
-| one lane run at 8 CPU s a bit | 10.8 s at typical, 8.2 s at slow, 14.0 s at fast, the two transistor runs of `benches/lane.py` | about 1,800 BSIM-CMG devices through OSDI at about 50 time points a UI, on a loaded machine; see `doc/failures.rst` |
-| window deck at 4 CPU s a bit | 5.7 s at typical, 3.97 s at slow | 1,233 devices; the bench takes 46 to 67 minutes at a corner, so it is not in CI yet |
+| one lane run at 8 CPU s a bit | 10.4 s at typical, 8.3 s at slow, 12.6 s at fast, the two transistor runs of `lane` in CI | about 1,800 BSIM-CMG devices through OSDI at about 50 time points a UI, on a loaded machine; see `doc/failures.rst` |
+| window deck at 4 CPU s a bit | 5.7 s at typical, 3.97 s at slow, 8.97 s at fast (where code runs stalled and ran again) | 1,233 devices; the bench took 46 minutes at slow, 67 at typical and 119 at fast, so it is not in CI yet |
 
 Every locked row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason.
@@ -239,6 +238,6 @@ minutes on 8 cores). `CORNER=ss_0p665v_95c make lane` picks another corner.
 | `sim/` | the logic's bench top and its Icarus tests |
 | `sarcoilrelay/` | channel model and fit, PRBS7, the window and peak extractors, deck helpers, the window bench's timing model, the bit-by-bit relay model and its block benches, the logic's cocotb bench and plant |
 | `benches/` | the benches above |
-| `tests/` | pytest: extractors, PRBS7, channel fit against known RLC and against an FFT of S21, the model's equations, the logic's tests; `tests/cases/relay_typical.json` holds the model's parameters at typical, written by `benches/model.py tt_0p70v_25c --save` |
+| `tests/` | pytest: extractors, PRBS7, channel fit against known RLC and against an FFT of S21, the model's equations, the logic's tests; `tests/cases/relay_typical.json` holds the model's parameters at typical, written by `benches/model.py tt_0p70v_25c --save`, and `tests/cases/relay_fast.json` those at fast, written by `benches/model.py ff_0p735v_0c` in CI |
 | `signoff/` | the locked limits (a copy), the configuration and the pending list |
 | `doc/` | design review table, design failures, the logic, plots |
