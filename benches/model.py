@@ -11,6 +11,7 @@ import sys  # noqa: E402
 import time as clock  # noqa: E402
 
 from sarcoilrelay import deck, relay  # noqa: E402
+from sarcoilrelay.logic import train  # noqa: E402
 from sarcoilrelay.relay_benches import measure_parameters  # noqa: E402
 from sarcoilrelay.spice import bench_main, cpu_seconds  # noqa: E402
 
@@ -37,11 +38,6 @@ def hot_errors(parameters, direction):
 
 def training(path, folder):
     """training_us from the logic on the model, or None with the reason on stderr."""
-    try:
-        from sarcoilrelay.logic import train
-    except ImportError as error:
-        print(f"model: no training_us, the logic is not there ({error})", file=sys.stderr)
-        return None
     try:
         result = train(str(path), str(folder))
     except ValueError as error:

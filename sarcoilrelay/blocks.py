@@ -145,13 +145,16 @@ def placed_line(table, in_place, period):
     differences from the probe code only; the probe's own delays are known modulo one period,
     and the table picks the period.
     """
-    shift = {}
-    for part in ("even_rise", "even_fall", "odd_rise"):
-        nominal = getattr(table[PROBE_CODE], part)
-        measured = getattr(in_place, part)
-        shift[part] = float(model.wrap(measured - nominal, period))
+    shift = line_shifts(table[PROBE_CODE], in_place, period)
     return {code: model.LineDelays(**{part: getattr(delays, part) + shift[part] for part in shift})
             for code, delays in table.items()}
+
+
+def line_shifts(nominal, in_place, period):
+    """Each part of the line in place less its nominal delay at the same code, within half a
+    period: {part: shift}."""
+    return {part: float(model.wrap(getattr(in_place, part) - getattr(nominal, part), period))
+            for part in ("even_rise", "even_fall", "odd_rise")}
 
 
 def tau_tap(corner, cells, folder):

@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from . import delayline, kitcells, lane, sampler, spice, txcoil
+from .blocks import line_shifts
+from .model import LineDelays, wrap
 from .relay import CODES, Parameters, launched_eye
 from .spice import ROOT, SimulationError, require_end
 from .spice import run_stalled_again as run
@@ -276,8 +278,6 @@ def placed_in_lane(parameters, probe, threshold, probe_code):
     modulo a UI, or a period for the line, is placed within half of one of the model's own figure.
     `probe` is what sarcoilrelay.blocks.probe returns; die 1's line stands for both dies.
     """
-    from .model import wrap
-
     p = parameters
     ui, period = p.ui, 2 * p.ui
     eyes, fire, relay, toggle, line, _ = probe
@@ -290,8 +290,8 @@ def placed_in_lane(parameters, probe, threshold, probe_code):
     in_place = line[1]
     follows = {"even_rise": "even_rise", "line_rise": "even_rise", "even_fall": "even_fall",
                "line_fall": "even_fall", "odd_rise": "odd_rise"}
-    shifts = {part: float(wrap(getattr(in_place, part) - getattr(p, part)[probe_code], period))
-              for part in ("even_rise", "even_fall", "odd_rise")}
+    nominal = LineDelays(p.even_rise[probe_code], p.even_fall[probe_code], p.odd_rise[probe_code])
+    shifts = line_shifts(nominal, in_place, period)
     for name, part in follows.items():
         moved[name] = [delay + shifts[part] for delay in getattr(p, name)]
 
