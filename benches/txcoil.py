@@ -1,4 +1,4 @@
-"""Transmitter into the lane's coils: pulse width per tap, the idle split coil's ring after a lone
+"""Transmitter into the lane's coils: pulse width per tap, the damped nested coil after a lone
 pulse, then a lone pulse and PRBS7 at 8 Gb/s."""
 import argparse
 

@@ -17,6 +17,8 @@ DQS_SITES = {0: ("qs0t0", "qs0r0"), 1: ("qs1r0", "qs1t0", "qs1t1", "qs1r1"),
 DQ_AGGRESSORS = {"dq3at": 3, "dq4bt": 4}
 DQS_AGGRESSORS = {"qs4t0": 4, "qs5t1": 5}
 DIES = range(6)
+# a transmitting site's nested Rx coil is damped on the DQ sites; the strobe's sites stay cut
+STROBE_SITES_DAMPED = False
 GROUPS = ["rx", "clk", "tx", "dqs", "nb"]
 SHARED = 7                      # transmitters of the neighbour lanes, as one
 # At the default abstol and vntol the transient stalls in femtosecond steps (at a bond-wire node
@@ -205,19 +207,29 @@ def dies(setup):
         text += "* transmitters of the dies above: data on the DQ sites, strobe pulses on the DQS sites\n"
         for name, die in DQ_AGGRESSORS.items():
             text += (f"xagg_{name} ag{die}e ag{die}o nbclk{die} {tau[die]} {coil(name)}"
-                     f" {coil(nested_rx(name))} vdd{die} vss{die} die_aggressor\n")
+                     f" {coil(nested_rx(name))} {nested_enable(name, die)} vdd{die} vss{die}"
+                     " die_aggressor\n")
         for name, die in DQS_AGGRESSORS.items():
             text += (f"xagg_{name} vdd{die} vdd{die} nbclk{die} {tau[die]} {coil(name)}"
-                     f" {coil(nested_rx(name))} vdd{die} vss{die} die_aggressor\n")
+                     f" {coil(nested_rx(name))} {nested_enable(name, die)} vdd{die} vss{die}"
+                     " die_aggressor\n")
     else:
         # quiet: enabled and sending nothing, so the coils idle through the bridges (left open,
         # they made the matrix singular)
         text += "* transmitters of the dies above, quiet, their Rx coils idle\n"
         for name, die in {**DQ_AGGRESSORS, **DQS_AGGRESSORS}.items():
             text += (f"xagg_{name} vss{die} vss{die} vdd{die} {coil(name)} vdd{die} vss{die} tx_hbridge\n"
-                     f"xaggrx_{name} {coil(nested_rx(name))} vss{die} agrx_{name}_p agrx_{name}_n"
+                     f"xaggrx_{name} {coil(nested_rx(name))} {nested_enable(name, die)}"
+                     f" agrx_{name}_p agrx_{name}_n"
                      f" vdd{die} vss{die} rx_frontend\n")
     return text
+
+
+def nested_enable(name, die):
+    """Rxen of the front end on the Rx coil nested round transmitting coil `name`: high holds the
+    coil in receive damping, low cuts it at its middle turn."""
+    damped = STROBE_SITES_DAMPED if name.startswith("qs") else True
+    return f"vdd{die}" if damped else f"vss{die}"
 
 
 def nested_rx(name):

@@ -1,6 +1,5 @@
 """Driver-and-coil decks and figures: pulse width per tap, a lone pulse, then PRBS7."""
 import numpy as np
-from scipy.optimize import least_squares
 
 from . import deck, lane, measure, prbs
 from .spice import ROOT, require_end
@@ -94,45 +93,6 @@ def spread(lobes):
     if lobes.size == 0 or lobes.min() <= 0:
         raise ValueError("every first lobe must have the bit's sign")
     return float(lobes.max() / lobes.min())
-
-
-def ring(time, wave, begin, end, points=2000):
-    """Frequency and Q of a decaying ring between begin and end: (hertz, Q, largest magnitude).
-
-    From the largest swing on, one damped cosine is fitted by least squares, started from a
-    spread of frequencies, so a small ring of another mode riding on it does not count.
-    """
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if len(time) != len(wave) or not np.all(np.isfinite(wave)):
-        raise ValueError("ring waveform is missing or garbled")
-    if not time[0] <= begin < end <= time[-1]:
-        raise ValueError("ring window falls outside the waveform")
-    grid = np.linspace(begin, end, points)
-    values = np.interp(grid, time, wave)
-    top = int(np.argmax(np.abs(values)))
-    largest = float(abs(values[top]))
-    span, values = grid[top:] - grid[top], values[top:] / largest
-    if largest <= 0 or span[-1] < 100e-12:
-        raise ValueError("less than 100 ps of ring after its largest swing")
-
-    def model(x):
-        amplitude, decay, frequency, phase = x
-        return amplitude * np.exp(-decay * 1e9 * span) * np.cos(2 * np.pi * frequency * 1e9 * span + phase)
-
-    best = None
-    for guess in np.arange(4.0, 40.0, 2.0):
-        start = [values[0], guess, guess, 0.0]
-        found = least_squares(lambda x: model(x) - values, start,
-                              bounds=([-2, -50, 1, -2 * np.pi], [2, 500, 60, 2 * np.pi]))
-        if best is None or found.cost < best.cost:
-            best = found
-    _, decay, frequency, _ = best.x
-    if decay <= 0:
-        raise ValueError("the ring does not decay")
-    if np.sqrt(np.mean(best.fun ** 2)) > 0.1:
-        raise ValueError("the wave after its largest swing is no damped ring")
-    return frequency * 1e9, float(np.pi * frequency / decay), largest
 
 
 def energy_per_bit(time, power, begin, end, bits):
@@ -259,8 +219,8 @@ def main_deck(corner, cells, tap, bits):
              "xbridge up dn vdriver coil_p coil_n vdd_bridge 0 tx_hbridge\n"
              "vsense_p coil_p tx_p 0\nvsense_n coil_n tx_n 0\n"
              "xfront rx_p rx_n rx_mp rx_mn vdriver rx_in_p rx_in_n vdriver 0 rx_frontend\n"
-             "xidle_rx idle_rx_p idle_rx_n idle_rx_mp idle_rx_mn 0 idle_in_p idle_in_n vdriver 0"
-             " rx_frontend\n"
+             "xidle_rx idle_rx_p idle_rx_n idle_rx_mp idle_rx_mn vdriver idle_in_p idle_in_n"
+             " vdriver 0 rx_frontend\n"
              "xidle_tx 0 0 0 idle_tx_p idle_tx_n vdriver 0 tx_hbridge\n")
     text += "xchannel " + " ".join(nets) + " lane_ch\n"
     gates = " ".join(f"v(xbridge.{side}_{kind}_gate)"
@@ -347,23 +307,21 @@ def coil_figures(raw, corner, sent):
 
 
 def ring_figures(raw, corner):
-    """The idle nested coil's ring after the lone pulse, across its open middle-turn switch.
-
-    The window opens at the pulse and closes before the next one; the ring is fitted from the
-    largest swing of the voltage across the cut.
-    """
-    time, vdd = raw["time"], corner.vdd
+    """The damped idle nested coil after the lone pulse: its largest swing while the pulse drives
+    it, and the largest left from one UI after the pulse to the next pulse."""
+    time, vdd, ui = raw["time"], corner.vdd, corner.ui
     edges, _ = clock_edges(time, raw["v(clk_m)"], vdd)
-    found = pulses(time, raw["v(up)"], raw["v(dn)"], edges[:2], vdd, corner.ui)
-    start = found[0][1]
-    gap = raw["v(idle_rx_mp)"] - raw["v(idle_rx_mn)"]
-    frequency, quality, largest = ring(time, gap, start, found[1][1] - 20e-12)
+    found = pulses(time, raw["v(up)"], raw["v(dn)"], edges[:2], vdd, ui)
+    start, next_start = found[0][1], found[1][1]
+    if next_start - start < 2 * ui:
+        raise ValueError("the lone pulse has no quiet bit after it")
     whole = raw["v(idle_rx_p)"] - raw["v(idle_rx_n)"]
-    drive = (time > start) & (time < found[1][1])
-    return {"ring_ghz": frequency / 1e9, "ring_q": quality,
-            "ring_mv": 1e3 * largest,
-            "split_peak_mv": 1e3 * float(np.max(np.abs(gap[drive]))),
-            "idle_ends_peak_mv": 1e3 * float(np.max(np.abs(whole[drive])))}
+    gap = raw["v(idle_rx_mp)"] - raw["v(idle_rx_mn)"]
+    drive = (time > start) & (time < next_start)
+    after = (time > start + ui) & (time < next_start)
+    return {"idle_peak_mv": 1e3 * float(np.max(np.abs(whole[drive]))),
+            "idle_left_mv": 1e3 * float(np.max(np.abs(whole[after]))),
+            "split_peak_mv": 1e3 * float(np.max(np.abs(gap[drive])))}
 
 
 def tap_widths(corner, cells, folder):

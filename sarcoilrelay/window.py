@@ -42,7 +42,7 @@ def strobe_transmitter(setup):
     return ("* controller die: strobe transmitter only\n"
             "xbclk vss0 vdd0 clk_src clk0 BUFx4_ASAP7_75t_L\n"
             f"xstrobe0 vdd_dqs0 vdd_dqs0 clk0 {tau} {lane.coil('qs0t0')} {lane.coil('qs0r0')}"
-            " vdd_dqs0 vss0 die_aggressor\n")
+            f" {'vdd_dqs0' if lane.STROBE_SITES_DAMPED else 'vss0'} vdd_dqs0 vss0 die_aggressor\n")
 
 
 def launch_data(corner, setup):
@@ -131,11 +131,13 @@ def dies(setup):
     name, die = AGGRESSOR
     if setup.aggressor_on:
         text += (f"* aggressor\nxagg_{name} ag{die}e ag{die}o nbclk{die} {tau[die]} {lane.coil(name)}"
-                 f" {lane.coil(lane.nested_rx(name))} vdd{die} vss{die} die_aggressor\n")
+                 f" {lane.coil(lane.nested_rx(name))} {lane.nested_enable(name, die)} vdd{die} vss{die}"
+                 " die_aggressor\n")
     else:
         text += (f"* aggressor, quiet\nxagg_{name} vss{die} vss{die} vdd{die} {lane.coil(name)}"
                  f" vdd{die} vss{die} tx_hbridge\n"
-                 f"xaggrx_{name} {lane.coil(lane.nested_rx(name))} vss{die} agrx_{name}_p"
+                 f"xaggrx_{name} {lane.coil(lane.nested_rx(name))} {lane.nested_enable(name, die)}"
+                 f" agrx_{name}_p"
                  f" agrx_{name}_n vdd{die} vss{die} rx_frontend\n")
     return text + idle_coils()
 
@@ -176,7 +178,8 @@ def aggressor_deck(corner, setup, cells_text, channel_ports):
     text += lane.data_pair(f"ag{die}", die, prbs.prbs7(setup.bits, 40 + 11 * die), setup.first_rise,
                            period, vdd, 1e3)
     text += (f"xagg_{name} ag{die}e ag{die}o agclk {tau} {lane.coil(name)}"
-             f" {lane.coil(lane.nested_rx(name))} vdd{die} vss{die} die_aggressor\n")
+             f" {lane.coil(lane.nested_rx(name))} {lane.nested_enable(name, die)} vdd{die} vss{die}"
+             " die_aggressor\n")
     text += (f"xfront2 {lane.coil('dq2br')} vdd2 inp2 inn2 vdd2 vss2 rx_frontend\n"
              "cw_inp2 inp2 vss2 {0.15f*wire_scale}\ncw_inn2 inn2 vss2 {0.15f*wire_scale}\n")
 

@@ -8,7 +8,8 @@
 * DQ3, half-rate data from the controller's serialiser
 xpulse d_even d_odd clk vdd_tx tau[1] tau[0] up dn vdd_tx vss tx_pulse
 xbridge up dn vdd_tx tx_p tx_n vdd_tx vss tx_hbridge
-xidle_rx txr_p txr_n txr_mp txr_mn vss txr_ip txr_in vdd_tx vss rx_frontend
+* the transmitting site's Rx coil held in receive damping, so it cannot ring
+xidle_rx txr_p txr_n txr_mp txr_mn vdd_tx txr_ip txr_in vdd_tx vss rx_frontend
 
 * strobe: one pulse of the same polarity on every clock edge
 xspulse vdd_dqs vdd_dqs clk vdd_dqs tau[1] tau[0] sup sdn vdd_dqs vss tx_pulse

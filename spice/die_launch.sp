@@ -34,7 +34,8 @@ xflop_o vss vdd_tx clk_o launch_o d_o DFFHQNx1_ASAP7_75t_L
 * DQ3 launch: each bit leaves on the opposite edge, one UI after its flip-flop took it
 xpulse d_o d_e clk_e vdd_tx tau[1] tau[0] up dn vdd_tx vss tx_pulse
 xbridge up dn vdd_tx tx_p tx_n vdd_tx vss tx_hbridge
-xidle_rx txr_p txr_n txr_mp txr_mn vss txr_ip txr_in vdd_tx vss rx_frontend
+* the transmitting site's Rx coil held in receive damping, so it cannot ring
+xidle_rx txr_p txr_n txr_mp txr_mn vdd_tx txr_ip txr_in vdd_tx vss rx_frontend
 
 * wire loads
 cw_clk_e clk_e vss {0.15f*wire_scale}

@@ -46,7 +46,8 @@ xdiv strobe vss vdd vss flop_pins
 * DQ3 relay: each decision leaves on the opposite edge, one UI after it was taken
 xpulse d_o d_e clk_e vdd_tx tau[1] tau[0] up dn vdd_tx vss tx_pulse
 xbridge up dn vdd_tx tx_p tx_n vdd_tx vss tx_hbridge
-xidle_rx txr_p txr_n txr_mp txr_mn vss txr_ip txr_in vdd_rx vss rx_frontend
+* the transmitting site's Rx coil held in receive damping, so it cannot ring
+xidle_rx txr_p txr_n txr_mp txr_mn vdd_rx txr_ip txr_in vdd_rx vss rx_frontend
 
 * wire loads
 cw_inp inp vss {0.15f*wire_scale}
