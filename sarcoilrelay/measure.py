@@ -10,7 +10,8 @@ Window = namedtuple("Window", "width center offsets errors")
 Alignment = namedtuple("Alignment", "errors bits lag")
 
 LOBE_DETECT = 0.3
-WINDOW_POINTS = 101
+LOBE_READ = 4e-12
+READ_POINTS = 41
 
 
 def edges(time, v, level, rising=True):
@@ -80,29 +81,31 @@ def flight_delay(time, vdiff, bit_starts, bits, search=None):
     return 0.5 * (delays[first + half[0]] + delays[first + half[-1]])
 
 
-def first_lobe_peaks(time, vdiff, bit_starts, bits, delay=None, width=None, search=None):
-    """Each bit's first-lobe peak times its expected polarity; positive when the bit is right.
+def first_lobe_peaks(time, vdiff, bit_starts, bits, delay=None, width=LOBE_READ, search=None):
+    """Each bit's first lobe times its expected polarity, read at the lobe's own instant.
 
-    The peak is the largest excursion in the expected direction within a window of `width`
-    (default 0.4 UI) centred `delay` after the bit start; without a delay the one from
-    flight_delay is used. A larger opposite excursion beside the lobe does not flip the bit.
-    Only a window with no sample of the expected sign reads negative, at its largest magnitude.
+    The instant is `delay` after the bit start, by default the mean lobe's centre from
+    flight_delay. Each bit reads the best signed value within `width` centred on that instant,
+    so it is positive when the bit is right and negative when the lobe there has the wrong sign.
+    We keep the width to a few ps: over a wider span a neighbouring lobe or its tail can stand
+    in for a lobe of the wrong sign.
     """
     time, vdiff = _waveform(time, vdiff)
     starts = np.asarray(bit_starts, dtype=float)
     polarity = _polarity(bits, len(starts))
     ui = _spacing(starts)
-    if width is None:
-        width = 0.4 * ui
+    if not (np.isfinite(width) and 0 < width < ui):
+        raise ValueError(f"read width {width:.4g} s must be positive and under one UI")
     if delay is None:
         delay = flight_delay(time, vdiff, starts, bits, search)
+    if not np.isfinite(delay):
+        raise ValueError("lobe delay is not finite")
 
-    grid = delay + np.linspace(-width / 2, width / 2, WINDOW_POINTS)
+    grid = delay + np.linspace(-width / 2, width / 2, READ_POINTS)
     points = starts[:, None] + grid[None, :]
     _inside(time, points)
     signed = polarity[:, None] * np.interp(points, time, vdiff)
-    best = signed.max(axis=1)
-    return np.where(best > 0, best, signed.min(axis=1))
+    return signed.max(axis=1)
 
 
 def worst_peak(peaks):

@@ -276,8 +276,9 @@ def coil_figures(raw, corner, sent):
     lobes = measure.first_lobe_peaks(time, rx, edges[measured], expected, delay=delay)
     sign = 1.0 if np.median(lobes) > 0 else -1.0
     lobes = sign * lobes
-    lone_lobe = sign * measure.first_lobe_peaks(time, rx, edges[:2], [1, 0], delay=delay,
-                                                width=0.4 * ui)[0]
+    # the lone pulse has no lobe beside it, so its own peak is read over a wide window
+    lone_lobe = measure.first_lobe_peaks(time, sign * rx, edges[:2], [1, 0], delay=delay,
+                                         width=0.4 * ui)[0]
     tail = (time > edges[0] + delay + ui / 2) & (time < edges[0] + ISOLATED_GAP)
 
     # the coil's share is what flows into its terminals; what it hands back to the idle path,
