@@ -19,23 +19,24 @@ STROBE_DELAY = 20 * PS
 STEP = 0.25 * PS
 
 
-def doublet(bits, amplitudes=None, flats=None):
+def trapezoid(time, start, height, flat):
+    return height * np.clip(np.minimum((time - start) / RISE, (start + 2 * RISE + flat - time) / RISE),
+                            0, 1)
+
+
+def doublet(bits, amplitudes=None, flats=None, return_start=RETURN_START):
     """Trapezoid first lobe of the bit's sign, then a return lobe of the other sign, one per UI."""
     count = len(bits)
     amplitudes = np.full(count, AMPLITUDE) if amplitudes is None else np.asarray(amplitudes)
     flats = np.full(count, FLAT) if flats is None else np.asarray(flats)
-    corners = [(0.0, 0.0)]
+    time = np.arange(0.0, UI * (count + 2) + STEP / 2, STEP)
+    v = np.zeros_like(time)
     for k, bit in enumerate(bits):
         start = UI * (k + 1)
         peak = amplitudes[k] if bit else -amplitudes[k]
-        for lobe_start, height in ((start, peak), (start + RETURN_START, -peak)):
-            corners += [(lobe_start, 0.0), (lobe_start + RISE, height),
-                        (lobe_start + RISE + flats[k], height),
-                        (lobe_start + 2 * RISE + flats[k], 0.0)]
-    corners.append((UI * (count + 2), 0.0))
-    knots, levels = np.array(corners).T
-    time = np.arange(0.0, knots[-1] + STEP / 2, STEP)
-    return time, np.interp(time, knots, levels), UI * (np.arange(count) + 1)
+        v += trapezoid(time, start, peak, flats[k]) + trapezoid(time, start + return_start, -peak,
+                                                                 flats[k])
+    return time, v, UI * (np.arange(count) + 1)
 
 
 def strobe(time, count):
@@ -198,6 +199,118 @@ def test_wrong_bits_give_negative_peaks():
     sent[[7, 70]] ^= 1
     peaks = first_lobe_peaks(time, vdiff, starts, sent, delay=RISE + FLAT / 2)
     assert np.nonzero(peaks < 0)[0].tolist() == [7, 70]
+
+
+def test_inverted_coil_with_return_lobe_in_the_old_window():
+    # the return lobe starts 20 ps after the instant, inside the old 0.4 UI window
+    bits = prbs7()
+    amplitudes = np.full(PERIOD, AMPLITUDE)
+    amplitudes[33] = 0.09
+    time, vdiff, starts = doublet(bits, amplitudes=amplitudes, return_start=45 * PS)
+    delay = flight_delay(time, -vdiff, starts, bits)
+    assert delay == pytest.approx(RISE + FLAT / 2, abs=1 * PS)
+    polarity = np.where(bits > 0, 1.0, -1.0)
+    old_window = starts[:, None] + delay + np.linspace(-0.2 * UI, 0.2 * UI, 101)
+    assert np.all(np.max(-polarity[:, None] * np.interp(old_window, time, vdiff), axis=1) > 0.03)
+
+    forward = first_lobe_peaks(time, -vdiff, starts, bits, delay=delay)
+    assert np.all(forward < 0)
+    assert np.allclose(forward, -amplitudes, rtol=0.005)
+
+    time, vdiff, starts = doublet(bits[::-1].copy(), amplitudes=amplitudes[::-1].copy(),
+                                  return_start=45 * PS)
+    backward = first_lobe_peaks(time, -vdiff, starts, bits[::-1].copy())
+    assert worst_peak(forward) == pytest.approx(-AMPLITUDE, rel=0.005)
+    assert worst_peak(backward) == pytest.approx(worst_peak(forward))
+    assert np.max(forward) == pytest.approx(-0.09, rel=0.005)
+    assert np.argmax(backward) == PERIOD - 1 - 33
+
+
+def test_right_sign_spike_beside_the_instant_is_not_the_peak():
+    bits = prbs7()
+    amplitudes = np.full(PERIOD, AMPLITUDE)
+    amplitudes[71] = 0.06
+    time, vdiff, starts = doublet(bits, amplitudes=amplitudes)
+    polarity = np.where(bits > 0, 1.0, -1.0)
+    knots, levels = [0.0], [0.0]
+    for start, sign in zip(starts, polarity):
+        spike = start + RISE + FLAT / 2 + 12 * PS
+        knots += [spike - 3 * PS, spike, spike + 3 * PS]
+        levels += [0.0, 0.2 * sign, 0.0]
+    vdiff = vdiff + np.interp(time, knots + [time[-1]], levels + [0.0])
+    peaks = first_lobe_peaks(time, vdiff, starts, bits, delay=RISE + FLAT / 2)
+    assert np.allclose(peaks, amplitudes, rtol=0.005)
+    assert worst_peak(peaks) == pytest.approx(0.06, rel=0.005)
+    wide = first_lobe_peaks(time, vdiff, starts, bits, delay=RISE + FLAT / 2, width=0.4 * UI)
+    assert worst_peak(wide) > 0.2
+
+
+def test_twice_the_lobe_reads_twice_the_peak():
+    bits = prbs7()
+    time, vdiff, starts = doublet(bits)
+    single = first_lobe_peaks(time, vdiff, starts, bits)
+    double = first_lobe_peaks(time, 2 * vdiff, starts, bits)
+    assert np.allclose(single, AMPLITUDE, rtol=0.005)
+    assert np.allclose(double, 2 * single)
+
+
+def test_swapped_strobe_edges_read_the_next_lobe():
+    bits = prbs7()
+    time, vdiff, _ = doublet(bits)
+    dqs = strobe(time, len(bits))
+    rising = edges(time, dqs, 0.35, rising=True)
+    falling = edges(time, dqs, 0.35, rising=False)
+    right = half_rate_edges(rising, falling)[:PERIOD - 1] - STROBE_DELAY
+    swapped = half_rate_edges(falling, rising)[:PERIOD - 1] - STROBE_DELAY
+    delay = RISE + FLAT / 2
+    assert np.allclose(first_lobe_peaks(time, vdiff, right, bits[:-1], delay=delay), AMPLITUDE,
+                       rtol=0.005)
+    peaks = first_lobe_peaks(time, vdiff, swapped, bits[:-1], delay=delay)
+    changes = np.nonzero(bits[1:] != bits[:-1])[0]
+    assert np.nonzero(peaks < 0)[0].tolist() == changes.tolist()
+    assert worst_peak(peaks) == pytest.approx(-AMPLITUDE, rel=0.005)
+
+
+@pytest.mark.parametrize("fault", ["nan", "short_bits", "bad_bit", "no_width", "wide",
+                                   "nan_delay", "late", "flat_starts"])
+def test_garbled_peak_input_fails(fault):
+    bits = prbs7()
+    time, vdiff, starts = doublet(bits)
+    arguments = dict(delay=RISE + FLAT / 2)
+    if fault == "nan":
+        vdiff = vdiff.copy()
+        vdiff[1000] = np.nan
+    elif fault == "short_bits":
+        bits = bits[:-1]
+    elif fault == "bad_bit":
+        bits = bits.copy()
+        bits[5] = 2
+    elif fault == "no_width":
+        arguments["width"] = 0.0
+    elif fault == "wide":
+        arguments["width"] = 1.5 * UI
+    elif fault == "nan_delay":
+        arguments["delay"] = float("nan")
+    elif fault == "late":
+        arguments["delay"] = 3 * UI
+    elif fault == "flat_starts":
+        starts = np.full_like(starts, starts[0])
+    with pytest.raises(ValueError):
+        first_lobe_peaks(time, vdiff, starts, bits, **arguments)
+
+
+def test_no_lobe_has_no_delay():
+    bits = prbs7()
+    time, _, starts = doublet(bits)
+    with pytest.raises(ValueError):
+        flight_delay(time, np.zeros_like(time), starts, bits)
+    with pytest.raises(ValueError):
+        first_lobe_peaks(time, np.zeros_like(time), starts, bits)
+
+
+def test_worst_of_no_peaks_fails():
+    with pytest.raises(ValueError):
+        worst_peak([])
 
 
 # bit alignment

@@ -188,3 +188,72 @@ def test_worst_peaks_needs_the_whole_sequence():
     signal, _ = lobes(long_bits)
     with pytest.raises(KeyError):
         rxpeak.worst_peaks(signal, {"other": ("v(clk)", long_bits)}, Corner)
+
+
+def test_worst_peaks_of_an_inverted_coil_are_negative():
+    bits = np.array([1, 0, 1, 1, 0, 0, 1, 0] * 18)
+    signal, _ = lobes(bits, amplitude=-0.1)
+    worst, delays = rxpeak.worst_peaks(signal, {"rx": ("v(clk)", bits)}, Corner)
+    # the best of the wrong sign within 2 ps of the tip
+    assert worst["rx"] == pytest.approx(-0.1 * (1 - 2 / 40), abs=1.5e-3)
+    assert delays["rx"] == pytest.approx(60 * PS, abs=2 * PS)
+
+
+def test_worst_case_over_phases_and_receivers():
+    results = [{"dq1ar": 0.050, "dq2br": 0.061}, {"dq1ar": 0.043, "dq2br": 0.047},
+               {"dq1ar": 0.055, "dq2br": 0.039}]
+    assert rxpeak.worst_case(results) == (2, "dq2br", 0.039)
+    flipped = [{rx: values[other] for rx, other in (("dq1ar", "dq2br"), ("dq2br", "dq1ar"))}
+               for values in results[::-1]]
+    assert rxpeak.worst_case(flipped) == (0, "dq1ar", 0.039)
+    with pytest.raises(ValueError):
+        rxpeak.worst_case([])
+    with pytest.raises(ValueError):
+        rxpeak.worst_case([{"dq1ar": 0.05}, {}])
+
+
+class DeckCorner:
+    name = "ss_test"
+    vdd = 0.665
+    ui = UI
+    header = "* corner\n"
+
+    @staticmethod
+    def cell_text():
+        return "".join(f".subckt {cell} a b\nN1 a b b b nmos_lvt l=20n nfin=2\nC1 a b 1f\n.ends\n"
+                       for cell in ("tx_pulse", "tx_hbridge"))
+
+
+def deck_lines(**parts):
+    ports = rxpeak.lane.channel_ports(rxpeak.ROOT / "spice/channel/lane_ch.sp")
+    text, _, _ = rxpeak.build(DeckCorner, "", ports, 1, **parts)
+    return text.splitlines()
+
+
+def test_neighbour_lanes_switch_with_the_signal_alone():
+    driven = deck_lines(aggressor=False, neighbours=True)
+    lanes = [line.split() for line in driven if line.startswith("xlanes")]
+    assert [words[1:3] for words in lanes] == [[f"c_nb{die}_p", f"c_nb{die}_n"] for die in range(3)]
+    assert all(words[-1] == "die_lanes" for words in lanes)
+    assert [words[3:6] for words in lanes] == [[f"nbclk{die}", f"nb{die}e", f"nb{die}o"]
+                                               for die in range(3)]
+    assert sum(line.startswith(("vnb", "rnb")) for line in driven) == 3 * 6
+    assert any(line.startswith(".subckt tx_hbridge_x7") for line in driven)
+
+    for parts in (dict(aggressor=False), dict(signal=False), dict(signal=False, neighbours=True)):
+        lines = deck_lines(**parts)
+        lanes = [line.split() for line in lines if line.startswith("xlanes")]
+        assert [words[1:4] + words[-1:] for words in lanes] == [
+            [f"vss{die}", f"vss{die}", f"vdd{die}", "tx_hbridge_x7"] for die in range(3)]
+        assert not any(line.startswith(("vnb", "rnb")) for line in lines)
+
+
+def test_every_transmitting_site_damps_its_nested_coil():
+    transmitting = {"dq0ar": 0, "dq1br": 1, "dq3ar": 3, "dq4br": 4, "dq2cr": 2}
+    for parts in (dict(aggressor=False, neighbours=True), dict(signal=False), dict(phase=3)):
+        fronts = {line.split()[0][len("xidle_"):]: line.split()
+                  for line in deck_lines(**parts) if line.startswith("xidle_") and "rx_frontend" in line}
+        assert set(fronts) == set(transmitting)
+        for name, die in transmitting.items():
+            assert fronts[name][1:5] == rxpeak.lane.coil(name).split()
+            assert fronts[name][5] == f"vdd{die}"
