@@ -9,7 +9,7 @@ CELLS := tx_pulse tx_hbridge rx_frontend rx_sampler rx_trim rx_srlatch dly_stage
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlist channel channel-check test signoff check lane window benches \
+.PHONY: all venv netlist channel channel-check test signoff check corner-name lane window benches \
 	txcoil sampler delayline hyst sharedtx logic logic-synth crossed clean
 
 all: netlist
@@ -45,9 +45,17 @@ signoff: venv netlist
 
 check: channel-check test signoff
 
-# the two-hop lane at one corner, through signoff's own netlists
-lane: venv netlist
-	signoff sim signoff/relay.toml lane --corner $(CORNER)
+CORNERS := tt_0p70v_25c ss_0p665v_95c ff_0p735v_0c ss_0p665v_0c ff_0p665v_95c ss_0p665v_95c_rc0p8 ff_0p735v_0c_rc1p2
+corner-name:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown CORNER=$(CORNER); the corners are: $(CORNERS)"; exit 1;; esac
+
+# the two-hop lane at one corner at 8 Gb/s, through signoff's own netlists
+lane: corner-name venv netlist
+	@echo "lane at $(CORNER), 8 Gb/s: driver taps, the model's block benches and a probe run,"
+	@echo "the logic's training on the placed model, then two transistor runs of 64 and 63 bits."
+	@echo "About 40 minutes on two cores; logs and decks land in build/lane/$(CORNER)."
+	signoff sim signoff/relay.toml lane --corner $(CORNER) --at rate_gbps=8 --out build/lane/$(CORNER)
 
 # the second hop's window at one corner, about 70 minutes on two workers at typical, so it is
 # not in signoff's configuration yet
@@ -55,7 +63,7 @@ window: venv netlist
 	$(PYTHON) benches/window.py $(CORNER)
 
 # block benches, outside signoff
-txcoil sampler delayline hyst sharedtx: venv netlist
+txcoil sampler delayline hyst sharedtx: corner-name venv netlist
 	$(PYTHON) benches/$@.py $(CORNER)
 
 # the logic's cocotb cases on the typical model and its reset test, then a generic synthesis

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from sarcoilrelay import delayline, spice
-from sarcoilrelay.deck import Corner
+from sarcoilrelay.deck import Corner, corner_argument
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAF_CELLS = ["dly_stage", "clk_split", "rx_sampler"]
@@ -65,7 +65,7 @@ def clock(corner, text, codes, duty, known, folder):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("corner", nargs="?", default="ss_0p665v_95c")
+    corner_argument(parser)
     args = parser.parse_args()
     corner = Corner(args.corner)
     base = corner.folder / "delayline"

@@ -155,7 +155,7 @@ def seed_levels(corner, cells, common, tap, seed):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("corner", nargs="?", default="tt_0p70v_25c")
+    deck.corner_argument(parser)
     parser.add_argument("--seeds", type=int, default=len(SEEDS))
     args = parser.parse_args()
     corner = deck.Corner(args.corner)

@@ -6,6 +6,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import argparse  # noqa: E402
+import sys  # noqa: E402
 import time as clock  # noqa: E402
 from concurrent.futures import ThreadPoolExecutor  # noqa: E402
 from dataclasses import replace  # noqa: E402
@@ -93,9 +94,13 @@ def energy(raw, group, die, start, stop):
     return float(np.trapezoid(power[inside], time[inside]))
 
 
+def stage(text):
+    print(f"lane: {text}", file=sys.stderr, flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("corner", nargs="?", default="tt_0p70v_25c")
+    deck.corner_argument(parser)
     parser.add_argument("--rate", type=float, default=None)
     args = parser.parse_args()
     started = clock.time()
@@ -106,10 +111,12 @@ def main():
     cells, ports = lane.deck_cells(corner, folder)
 
     # the model at this corner, placed against a quiet run of the lane, trained by the logic
+    stage(f"lane at {corner.name}: driver taps, work folder {folder}")
     bench_tau, widths = blocks.tau_tap(corner, cells, folder)
     command = f"PYTHONPATH=. build/venv/bin/python benches/lane.py {corner.name}"
     if args.rate is not None:
         command += f" --rate {args.rate:g}"
+    stage("model's block benches beside a quiet probe run of the lane")
     with ThreadPoolExecutor(2) as pool:
         measured = pool.submit(measure_parameters, corner, folder / "model",
                                f"{command} (block benches at the corner)", 2, (bench_tau, widths))
@@ -120,6 +127,7 @@ def main():
     placed = replace(placed, offset_sigma=0.0, line_sigma=0.0)
     path = folder / "relay_lane.json"
     placed.save(path)
+    stage("the logic trains on the placed model in Icarus")
     trained = train(str(path), str(folder / "logic"))
     untrained = [die for die in (1, 2) if not trained["write_trained"][die]]
     if untrained:
@@ -160,6 +168,7 @@ def main():
 
     # the 127 bits of the period in two runs side by side, from PRBS7 index 0 and 64
     setup_args = {"codes": codes, "trims": trims, "tau": tau}
+    stage(f"two transistor runs of the lane at codes {codes[1]} and {codes[2]}, tap {tau}")
     with ThreadPoolExecutor(len(HALVES)) as pool:
         jobs = [pool.submit(compare_half, corner, cells, ports, folder, setup_args, shift, count,
                             placed.decision)

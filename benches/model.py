@@ -55,7 +55,7 @@ def training(path, folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corner", nargs="?", default="tt_0p70v_25c")
+    deck.corner_argument(parser)
     parser.add_argument("--save", help="also write the parameters here")
     args = parser.parse_args()
     started = clock.time()

@@ -209,7 +209,7 @@ def measure_frontend(corner, cells, folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corner", nargs="?", default="tt_0p70v_25c")
+    deck.corner_argument(parser)
     parser.add_argument("--folder", type=Path, default=None)
     parser.add_argument("--no-trim", action="store_true", help="skip the 64-code trim table")
     args = parser.parse_args()

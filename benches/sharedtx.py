@@ -68,7 +68,7 @@ def current(corner, cells, ports, folder, shared):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("corner", nargs="?", default="tt_0p70v_25c")
+    deck.corner_argument(parser)
     args = parser.parse_args()
     corner = deck.Corner(args.corner)
     folder = corner.folder / "sharedtx"

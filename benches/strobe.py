@@ -258,7 +258,7 @@ def one(corner, cells, ports, folder, run_index, tap):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("corner", nargs="?", default="tt_0p70v_25c")
+    deck.corner_argument(parser)
     parser.add_argument("--runs", type=int, default=RUNS, help="fewer runs for a quick look")
     args = parser.parse_args()
     corner = deck.Corner(args.corner)

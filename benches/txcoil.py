@@ -11,7 +11,7 @@ from sarcoilrelay.txcoil import (MEASURED_BITS, SETTLE_BITS, coil_figures, main_
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corner", nargs="?", default="tt_0p70v_25c")
+    deck.corner_argument(parser)
     args = parser.parse_args()
     corner = deck.Corner(args.corner)
     folder = corner.folder / "txcoil"

@@ -2,7 +2,7 @@
 import os
 import tomllib
 
-from .spice import PDK_ROOT, ROOT
+from .spice import ROOT, kit_path
 
 LIMITS = ROOT / "signoff/relay.limits.toml"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
@@ -33,7 +33,7 @@ def header(name, **overrides):
     params = dict(corner.get("params", {}))
     params.update(overrides)
     lines = [f"* {name}",
-             f".include {PDK_ROOT}/asap7/models/ngspice/{MODEL_FILES[corner['process']]}",
+             f".include {kit_path('models/ngspice/' + MODEL_FILES[corner['process']])}",
              f".temp {corner['temp']}",
              f".param vdd={corner['vdd']}"]
     lines += [f".param {key}={value}" for key, value in params.items()]

@@ -11,6 +11,7 @@ from .spice import ROOT
 KIT_CELLS = ["BUFx4_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "DFFHQNx1_ASAP7_75t_L"]
 LEAF_CELLS = ["tx_pulse", "tx_hbridge", "rx_frontend", "rx_sampler", "rx_trim",
               "rx_srlatch", "dly_stage", "clk_split", "dqs_hyst"]
+DEFAULT_CORNER = "tt_0p70v_25c"
 LEVELS = ["spice/flop_pins.sp", "spice/dly_line.sp", "spice/die_ctrl.sp", "spice/die_relay.sp",
           "spice/die_lanes.sp", "spice/die_aggressor.sp", "spice/channel/lane_ch.sp"]
 
@@ -29,7 +30,10 @@ class Corner:
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
             self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         else:
-            corner = corners.corners()[name]
+            known = corners.corners()
+            if name not in known:
+                raise ValueError(f"unknown corner {name!r}; the corners are {', '.join(known)}")
+            corner = known[name]
             self.name = name
             self.vdd = corner["vdd"]
             self.temp = corner["temp"]
@@ -74,6 +78,13 @@ class Corner:
             lines.append(f".include {kit}")
         lines += [f".include {level}" for level in levels]
         return "\n".join(lines) + "\n"
+
+
+def corner_argument(parser):
+    """The bench's corner argument: a locked or crossed corner, typical by default."""
+    names = list(corners.corners())
+    parser.add_argument("corner", nargs="?", default=DEFAULT_CORNER, choices=names,
+                        metavar="CORNER", help=f"one of {', '.join(names)}")
 
 
 def pwl(name, plus, minus, times, values):

@@ -1,9 +1,9 @@
 """Kit standard cells as simulation netlists, devices renamed for the OSDI models."""
 import re
 
-from .spice import PDK_ROOT
+from .spice import kit_path
 
-CELLS = PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_L.sp"
+CELLS = "netlist/asap7sc7p5t_28_L.sp"
 
 
 def _subckts(text):
@@ -15,14 +15,14 @@ def _subckts(text):
 
 def netlist(names):
     """SPICE text for the named kit cells and the parasitic subcircuits they call."""
-    blocks = _subckts(CELLS.read_text())
+    blocks = _subckts(kit_path(CELLS).read_text())
     wanted, order = list(names), []
     while wanted:
         name = wanted.pop()
         if name in order:
             continue
         if name not in blocks:
-            raise KeyError(f"{name} is not a cell of {CELLS.name}")
+            raise KeyError(f"{name} is not a cell of {CELLS}")
         order.append(name)
         for call in re.finditer(r"^x\S*\s.*?(\S+)\s*$", _joined(blocks[name]), re.M | re.I):
             wanted.append(call.group(1))

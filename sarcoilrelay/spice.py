@@ -9,8 +9,17 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
+
+
+def kit_path(relative):
+    """A file of the ASAP7 kit under $PDK_ROOT, which must be set."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is unset: set it to the folder that holds asap7")
+    path = Path(root) / "asap7" / relative
+    if not path.exists():
+        raise SimulationError(f"{path} is missing: PDK_ROOT must hold the ASAP7 kit")
+    return path
 
 
 class SimulationError(RuntimeError):
@@ -35,7 +44,7 @@ def cpu_seconds():
 
 def spiceinit(folder):
     # one thread a run; parallel runs go in separate folders
-    text = f"set num_threads=1\nset filetype=binary\nosdi {OSDI}\n"
+    text = f"set num_threads=1\nset filetype=binary\nosdi {kit_path('models/osdi/bsimcmg.osdi')}\n"
     Path(folder, ".spiceinit").write_text(text)
 
 

@@ -1,6 +1,7 @@
 import pytest
 
-from sarcoilrelay.deck import scaled_cell
+from sarcoilrelay.deck import Corner, scaled_cell
+from sarcoilrelay.spice import SimulationError, kit_path
 
 CELL = """* two cells
 .subckt inv a y vdd vss
@@ -84,3 +85,20 @@ def test_unknown_corner_fails():
 
     with pytest.raises(KeyError):
         header("nokit_0p70v_25c")
+
+
+# corner names and the kit's location
+
+def test_unknown_corner_lists_the_corners(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ValueError, match="tt_0p70v_25c, ss_0p665v_95c, ff_0p735v_0c"):
+        Corner("nokit_0p70v_25c")
+
+
+def test_kit_root_must_be_set(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SimulationError, match="PDK_ROOT is unset"):
+        kit_path("models/osdi/bsimcmg.osdi")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SimulationError, match="must hold the ASAP7 kit"):
+        kit_path("models/osdi/bsimcmg.osdi")
