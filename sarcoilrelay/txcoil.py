@@ -308,20 +308,32 @@ def coil_figures(raw, corner, sent):
 
 def ring_figures(raw, corner):
     """The damped idle nested coil after the lone pulse: its largest swing while the pulse drives
-    it, and the largest left from one UI after the pulse to the next pulse."""
+    it, and the largest left from one UI after the bridge starts driving to the next pulse."""
     time, vdd, ui = raw["time"], corner.vdd, corner.ui
     edges, _ = clock_edges(time, raw["v(clk_m)"], vdd)
     found = pulses(time, raw["v(up)"], raw["v(dn)"], edges[:2], vdd, ui)
-    start, next_start = found[0][1], found[1][1]
-    if next_start - start < 2 * ui:
-        raise ValueError("the lone pulse has no quiet bit after it")
+    gates = {up: tuple(raw[f"v(xbridge.{'up' if up else 'dn'}_{kind}_gate)"]
+                       for kind in ("low", "high"))
+             for up in (True, False)}
+    start, next_start = drive_starts(time, found, gates, vdd, ui)
     whole = raw["v(idle_rx_p)"] - raw["v(idle_rx_n)"]
     gap = raw["v(idle_rx_mp)"] - raw["v(idle_rx_mn)"]
+    peak, left = idle_swing(time, whole, start, next_start, ui)
+    split, _ = idle_swing(time, gap, start, next_start, ui)
+    return {"idle_peak_mv": 1e3 * peak, "idle_left_mv": 1e3 * left, "split_peak_mv": 1e3 * split}
+
+
+def idle_swing(time, wave, start, next_start, ui):
+    """Largest magnitude from start to next_start, and from one UI after start to next_start."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if len(time) != len(wave) or not np.all(np.isfinite(wave)):
+        raise ValueError("idle coil waveform is missing or garbled")
+    if next_start - start < 2 * ui or start < time[0] or next_start > time[-1]:
+        raise ValueError("the lone pulse has no quiet bit after it inside the waveform")
     drive = (time > start) & (time < next_start)
     after = (time > start + ui) & (time < next_start)
-    return {"idle_peak_mv": 1e3 * float(np.max(np.abs(whole[drive]))),
-            "idle_left_mv": 1e3 * float(np.max(np.abs(whole[after]))),
-            "split_peak_mv": 1e3 * float(np.max(np.abs(gap[drive])))}
+    return float(np.max(np.abs(wave[drive]))), float(np.max(np.abs(wave[after])))
 
 
 def tap_widths(corner, cells, folder):

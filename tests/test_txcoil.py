@@ -135,6 +135,25 @@ def test_drive_starts_takes_the_first_switch():
         txcoil.drive_starts(time, found, gates, VDD, UI)
 
 
+def test_idle_swing_during_drive_and_after():
+    time = np.arange(0, 800 * PS, STEP)
+    drive = 0.5 * np.exp(-(((time - 240 * PS) / (15 * PS)) ** 2))
+    tail = -0.08 * np.exp(-(((time - 400 * PS) / (15 * PS)) ** 2))
+    peak, left = txcoil.idle_swing(time, drive + tail, 200 * PS, 700 * PS, UI)
+    assert peak == pytest.approx(0.5, rel=1e-3)
+    assert left == pytest.approx(0.08, rel=1e-3)
+    peak, left = txcoil.idle_swing(time, -(drive + tail), 200 * PS, 700 * PS, UI)
+    assert (peak, left) == pytest.approx((0.5, 0.08), rel=1e-3)
+    with pytest.raises(ValueError):
+        txcoil.idle_swing(time, drive, 200 * PS, 300 * PS, UI)
+    garbled = drive.copy()
+    garbled[10] = np.nan
+    with pytest.raises(ValueError):
+        txcoil.idle_swing(time, garbled, 200 * PS, 700 * PS, UI)
+    with pytest.raises(ValueError):
+        txcoil.idle_swing(time, drive[:-5], 200 * PS, 700 * PS, UI)
+
+
 RXSPEC = importlib.util.spec_from_file_location(
     "rxpeak", Path(__file__).resolve().parent.parent / "benches/rxpeak.py")
 rxpeak = importlib.util.module_from_spec(RXSPEC)
