@@ -103,8 +103,7 @@ def build(corner, cells, ports, run_index, seeds, tap):
     text += clock_source("vclk0", "clks0", "vss0", rises, falls, vdd)
     text += transmitter("qs0t0", 0, "clks0", tap, lane.coil("qs0t0"))
     text += (f"xidle_qs0r0 {lane.coil('qs0r0')} {lane.nested_enable('qs0t0', 0)} idle_qs0r0_p"
-             " idle_qs0r0_n vdd0 vss0"
-             " rx_frontend\n")
+             " idle_qs0r0_n vdd0 vss0 rx_frontend\n")
 
     # repeater dies: front end, comparator with its loads, relay bridge driven by the pulse
     for die in DIES:
@@ -118,8 +117,7 @@ def build(corner, cells, ports, run_index, seeds, tap):
                  f"xbridge{die} pulse{die} vss{die} vdd{die} {lane.coil(tx)} vdd{die} vss{die}"
                  f" tx_hbridge\n"
                  f"xidle_{tx_rx} {lane.coil(tx_rx)} {lane.nested_enable(tx, die)} idle_{tx_rx}_p"
-                 f" idle_{tx_rx}_n vdd{die}"
-                 f" vss{die} rx_frontend\n")
+                 f" idle_{tx_rx}_n vdd{die} vss{die} rx_frontend\n")
         text += clock_loads(die)
         text += wires(die, [f"sinp{die}", f"sinn{die}", f"pulse{die}", f"clk{die}", f"clkb{die}"])
         release = setup.ramp + 150e-12
@@ -140,8 +138,7 @@ def build(corner, cells, ports, run_index, seeds, tap):
         text += transmitter(name, die, f"clks_{name}", tap, lane.coil(name), buffered=False)
         nested = lane.nested_rx(name)
         text += (f"xidle_{nested} {lane.coil(nested)} {lane.nested_enable(name, die)}"
-                 f" idle_{nested}_p idle_{nested}_n"
-                 f" vdd{die} vss{die} rx_frontend\n")
+                 f" idle_{nested}_p idle_{nested}_n vdd{die} vss{die} rx_frontend\n")
 
     text += lane.channel_instance(ports)
     saves = ["v(up_qs0t0)", "v(clk_qs0t0)"]

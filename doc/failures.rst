@@ -40,7 +40,7 @@ Open idle Rx coil ringing
    floating coil ends with about 15 mV of drive; the nested idle coil still rang (see the
    transmitter's residual current below). The coil is now cut at its middle turn (next entry).
 
-Cut idle coil still rings (not fixed)
+Cut idle coil still rings (fixed by damping)
    Every Rx coil is now two halves, cut where the second turn steps in, and ``rx_frontend`` closes
    the cut with a 384-fin PMOS while Rxen is high. Each half alone resonates at 16.1 and 18.3 GHz
    in the field model, but the two halves together do not: with the cut open and no switch, the
@@ -95,6 +95,25 @@ Cut idle coil still rings (not fixed)
    to 1,000 ohm in series with 40 to 150 fF gave 74 to 78 mV. Opening the idle loop at the ends
    as well gave 48.6 mV. Of these, only the front end held active damps the ring, at a fifth of
    the lobe, and it sends no third lobe.
+
+Idle coils damped
+   A transmitting DQ site now holds its nested Rx coil in its own front end's receive damping, its
+   samplers unclocked, and the cut stays for a site that neither transmits nor receives. In the
+   driver-and-coil bench at slow (``benches/txcoil.py ss_0p665v_95c`` on commit 6255333 with the
+   swing measured from the bridge's start, 128 CPU s, other benches running beside it) the Tx
+   current left at the next bit is 6.95 % (11.4 % cut), the lone first lobe 95.1 mV (125 mV cut),
+   the lobe spread over PRBS7 1.378 (2.40 cut) and the damped coil swings 511 mV while the pulse
+   drives it and 82 mV from one UI after the drive starts. The row ``tx_residual`` no longer rests
+   on the ring.
+
+Damped strobe sites miss pulses
+   The strobe shares the DQ coils and driver, so damping its transmitting sites' nested Rx coils
+   costs its lobe a quarter as well, against a comparator whose offset cannot be trimmed. The
+   strobe bench at slow with every strobe transmitting site damped (a scratch copy of commit
+   6255333 with ``STROBE_SITES_DAMPED`` set, ``benches/strobe.py ss_0p665v_95c``, 20 seeds, 247 CPU
+   s) counted 13 missing toggles, a re-arm margin of 70.0 mV and a worst duty gain of 1.102 with
+   1.61 ps added a hop. With the sites cut the same bench misses none. The strobe's transmitting
+   sites therefore stay cut.
 
 Rx coils at the neighbour lanes' sites
    Nesting an Rx coil in each of the 21 neighbour transmitter sites added 1,770 couplings (median
@@ -163,7 +182,7 @@ Whole-deck peak run stalled at slow
    received voltages at eight shifts of the aggressor; at typical, phase 5, the whole deck gave
    74.5 mV against the sum's figure of the same run.
 
-Current left at the next bit (not fixed at slow)
+Current left at the next bit (fixed by damping)
    The Tx current at the start of the next bit, worst over PRBS7, was 13.2 % of its peak at
    typical, 17.0 % at slow and 9.7 % at fast, against 10 %, from the idle nested Rx coil's ring.
    With that coil cut at its middle turn and 1 kohm across the cut it is 6.1 / 11.4 / 8.6 % at
@@ -171,7 +190,8 @@ Current left at the next bit (not fixed at slow)
    leaves 1.9 / 5.4 / 5.5 % one UI after its drive starts). The lobe spread over PRBS7 is 1.31 /
    2.40 / 1.51 and the lone first lobe 145 / 125 / 142 mV. At slow the cut coil's ring (10.95 GHz,
    Q 1.8, 0.60 V across the cut) still leaves the row open; with the front end held active at
-   slow an earlier run gave 8.5 %.
+   slow an earlier run gave 8.5 %. With the idle coils damped it is 6.95 % at slow (entry "Idle
+   coils damped").
 
 Energy over budget (not fixed)
    The transmitter takes 0.348 pJ a bit at typical (coil 0.146, switches and predrive 0.202) against

@@ -17,7 +17,8 @@ DQS_SITES = {0: ("qs0t0", "qs0r0"), 1: ("qs1r0", "qs1t0", "qs1t1", "qs1r1"),
 DQ_AGGRESSORS = {"dq3at": 3, "dq4bt": 4}
 DQS_AGGRESSORS = {"qs4t0": 4, "qs5t1": 5}
 DIES = range(6)
-# a transmitting site's nested Rx coil is damped on the DQ sites; the strobe's sites stay cut
+# A transmitting DQ site damps its nested Rx coil. The strobe's sites stay cut: damped, the
+# strobe bench at slow missed 13 pulses over its seeds against none cut.
 STROBE_SITES_DAMPED = False
 GROUPS = ["rx", "clk", "tx", "dqs", "nb"]
 SHARED = 7                      # transmitters of the neighbour lanes, as one
