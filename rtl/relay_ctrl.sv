@@ -17,6 +17,7 @@ module relay_ctrl (
   output logic [1:0] state,
   output logic [2:0] txen,
   output logic [2:0] rxen,
+  output logic [2:0] sample,
   output logic       guard,
   output logic       id_mismatch
 );
@@ -66,14 +67,16 @@ module relay_ctrl (
     tx_on = tx_on && tx_allowed;
   end
 
-  // enables per site
+  // A transmitting site keeps Rxen high with its samplers unclocked. The front end's damping stops
+  // the nested Rx coil ringing, and cutting the coil does not.
   always_comb begin
     txen = '0;
-    rxen = '0;
+    sample = '0;
     if (!guard && !id_mismatch) begin
       txen[read ? down_site : up_site] = tx_on;
-      rxen[read ? up_site : down_site] = rx_on;
+      sample[read ? up_site : down_site] = rx_on;
     end
+    rxen = txen | sample;
   end
 
   // turnaround and wake guard

@@ -38,6 +38,7 @@ module relay_die (
   // relay path and status
   output logic [2:0]       txen,
   output logic [2:0]       rxen,
+  output logic [2:0]       sample,
   output logic [1:0]       state,
   output logic [15:0]      flags,
   output logic             training
@@ -214,7 +215,7 @@ module relay_die (
 
   relay_ctrl relay_ctrl (
     .clk, .rst_n, .chip_id, .coil_id, .selected, .read, .sleep(sleep && !training), .tx_allowed,
-    .state, .txen, .rxen, .guard, .id_mismatch
+    .state, .txen, .rxen, .sample, .guard, .id_mismatch
   );
 
   // framing on the receiving dies

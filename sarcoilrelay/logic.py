@@ -14,7 +14,8 @@ STACK = ROOT / "sim" / "relay_stack.sv"
 RESET_BENCH = ROOT / "sim" / "reset_tb.sv"
 # cocotb tests, and the cases each records
 TESTS = {
-    "trained_stack": ["write_read_training", "spans_and_framing", "sleep_and_wake"],
+    "trained_stack": ["write_read_training", "spans_and_framing", "sleep_and_wake",
+                      "site_enables"],
     "faulty_stack": ["no_passing_code", "flags_over_sideband"],
     "offset_out_of_range": ["offset_out_of_range"],
     "temperature_retraining": ["temperature_retraining"],

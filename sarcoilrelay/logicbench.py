@@ -78,6 +78,37 @@ def flag_names(value):
     return [name for name, bit in FLAGS.items() if value >> bit & 1]
 
 
+# (txen, rxen, sample) of one site: transmitting, receiving, neither
+SITE_ROLES = {(1, 1, 0): "transmit", (0, 1, 1): "receive", (0, 0, 0): "idle"}
+
+
+def site_roles(txen, rxen, sample):
+    """Role of each of the three sites, or None where the enables fit no role."""
+    return [SITE_ROLES.get((txen >> site & 1, rxen >> site & 1, sample >> site & 1))
+            for site in range(3)]
+
+
+def expected_enables(die, selected, read, asleep=(), tx_allowed=True):
+    """(txen, rxen, sample) of a die outside the guard: the transmitting site keeps Rxen high with
+    its samplers off, the receiving site has both, every other site neither."""
+    if die in asleep:
+        return 0, 0, 0
+    up = die % 3
+    down = (up + 2) % 3
+    if die < selected:
+        transmits, receives = True, True
+    elif die == selected:
+        transmits, receives = read, not read
+    else:
+        transmits, receives = False, True
+    if die == 0:
+        transmits, receives = transmits and not read, receives and read
+    transmits = transmits and tx_allowed
+    txen = int(transmits) << (down if read else up)
+    sample = int(receives) << (up if read else down)
+    return txen, txen | sample, sample
+
+
 class Plant:
     """The model as the logic sees it: samplers, line flip-flops, hops and word boundaries.
 
@@ -246,13 +277,54 @@ class Plant:
                 await First(*watched)
 
 
+class SiteMonitor:
+    """Every die's site enables on every falling clock edge: cycles checked, cycles in which some
+    site transmits and some site receives, and the first few faults (no role, or unknown)."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.cycles = 0
+        self.transmitting = 0
+        self.receiving = 0
+        self.faults = 0
+        self.first_faults = []
+
+    def check(self):
+        dut = self.dut
+        self.cycles += 1
+        try:
+            vectors = [int(dut.site_txen.value), int(dut.site_rxen.value),
+                       int(dut.site_sample.value)]
+        except ValueError:
+            vectors = None
+        roles = []
+        if vectors:
+            for die in range(DIES + 1):
+                roles += site_roles(*(field(vector, die, 3) for vector in vectors))
+        if not vectors or None in roles:
+            self.faults += 1
+            if len(self.first_faults) < 4:
+                shown = (str(dut.site_txen.value), str(dut.site_rxen.value),
+                         str(dut.site_sample.value))
+                self.first_faults.append(f"cycle {self.cycles}: txen, rxen, sample {shown}")
+            return
+        self.transmitting += "transmit" in roles
+        self.receiving += "receive" in roles
+
+    async def run(self):
+        while True:
+            await FallingEdge(self.dut.clk)
+            self.check()
+
+
 class Bench:
-    """Reset, clock, plant and the controller's host port."""
+    """Reset, clock, plant, the site monitor and the controller's host port."""
 
     def __init__(self, dut, relay, seed=1):
         self.dut = dut
         self.relay = relay
         self.plant = Plant(dut, relay, seed)
+        self.sites = SiteMonitor(dut)
 
     async def start(self):
         dut = self.dut
@@ -276,12 +348,18 @@ class Bench:
         await FallingEdge(dut.clk)
         dut.rst_n.value = 1
         cocotb.start_soon(self.plant.run())
+        cocotb.start_soon(self.sites.run())
 
     def flags(self, die):
         return field(int(self.dut.flags.value), die, 16)
 
     def training(self):
         return int(self.dut.training.value) & pack(self.plant.running(), 1)
+
+    def enables(self, die):
+        dut = self.dut
+        return tuple(field(int(vector.value), die, 3)
+                     for vector in (dut.site_txen, dut.site_rxen, dut.site_sample))
 
     def codes(self, die):
         return [field(int(self.dut.line_code.value), die * BITS + bit, 6) for bit in range(BITS)]
@@ -535,6 +613,43 @@ async def sleep_case(bench):
     return not problems, "; ".join(problems) or f"dies 4 to 8 slept and woke, write lag {lag} words"
 
 
+async def enables_case(bench):
+    """Each die's site enables against the rule in writes, reads and Sleep, and the site monitor's
+    count over the whole run."""
+    dut = bench.dut
+    problems = []
+    paths = [("write to die 8", DIES, 0, ()), ("read from die 8", DIES, 1, ()),
+             ("read from die 4", 4, 1, ()), ("write to die 3", 3, 0, ()),
+             ("write to die 8, dies 4 to 8 asleep", DIES, 0, range(4, DIES + 1)),
+             ("write to die 8 after the wake", DIES, 0, ())]
+    asleep = ()
+    for name, selected, read, sleeping in paths:
+        await bench.command(OP_SELECT, selected, data=read)
+        for die in set(sleeping) - set(asleep):
+            await bench.command(OP_SLEEP, die)
+        for die in set(asleep) - set(sleeping):
+            await bench.command(OP_WAKE, die)
+        asleep = tuple(sleeping)
+        await ClockCycles(dut.clk, 2 * TURN_CYCLES)
+        await FallingEdge(dut.clk)
+        for die in range(DIES + 1):
+            wanted = expected_enables(die, selected, read, asleep)
+            got = bench.enables(die)
+            if got != wanted:
+                problems.append(f"{name}, die {die}: txen, rxen, sample {got} against {wanted}")
+    monitor = bench.sites
+    if monitor.faults:
+        problems.append(f"{monitor.faults} of {monitor.cycles} cycles with a site in no role, "
+                        f"first {monitor.first_faults}")
+    if not monitor.transmitting or not monitor.receiving:
+        problems.append(f"the monitor saw {monitor.transmitting} cycles transmitting and "
+                        f"{monitor.receiving} receiving")
+    return not problems, "; ".join(problems) or (
+        f"nine dies' enables as the rule gives in {len(paths)} paths; in {monitor.cycles} cycles "
+        f"from reset every site transmitted, received or did neither, some site transmitting in "
+        f"{monitor.transmitting} and receiving in {monitor.receiving}")
+
+
 def no_passing_case(bench, elapsed_us):
     """No code opens an eye at die 3: die 3 flags no pass, dies 4 to 8 no input."""
     problems = []
@@ -583,12 +698,12 @@ async def train(dut):
 
 @cocotb.test()
 async def trained_stack(dut):
-    """Cases 1, 6 and 4 in turn on one stack trained on the typical model."""
+    """Cases 1, 6, 4 and the site enables in turn on one stack trained on the typical model."""
     bench, done = await trained_bench(dut, seed=5)
     microseconds = await training_time_us(bench)
     results = []
     for name, case in (("write_read_training", write_read_case), ("spans_and_framing", spans_case),
-                       ("sleep_and_wake", sleep_case)):
+                       ("sleep_and_wake", sleep_case), ("site_enables", enables_case)):
         passed, detail = await case(bench) if done else (False, "training did not finish")
         results.append(record(name, passed, detail, training_us=microseconds))
     assert all(results)

@@ -39,6 +39,9 @@ module relay_stack (
   output wire [8:0]     link_up,
   output wire [8:0]     link_down,
   output wire [8:0]     sweeping,
+  output wire [26:0]    site_txen,
+  output wire [26:0]    site_rxen,
+  output wire [26:0]    site_sample,
   output wire           sideband_line
 );
 
@@ -57,13 +60,16 @@ module relay_stack (
     wire [3:0] id = g;
     wire [1:0] coil = g % 3;
     wire tx_local;
-    wire [2:0] txen, rxen;
+    wire [2:0] txen, rxen, sample;
     wire [127:0] tx_word, rx_word, from_below, from_above, up_stream, down_stream, received, mask;
     logic [127:0] last_received, older_received;
 
     // the strobe stops at a die's input
     assign die_clock = clk && strobe_on[g];
     assign sweeping[g] = die.deskew_busy;
+    assign site_txen[3 * g +: 3] = txen;
+    assign site_rxen[3 * g +: 3] = rxen;
+    assign site_sample[3 * g +: 3] = sample;
 
     relay_die die (
       .clk(die_clock), .rst_n, .chip_id(id), .coil_id(coil), .master(id == 4'd0),
@@ -76,7 +82,7 @@ module relay_stack (
       .line_sample(line_sample[g]), .line_code(line_code[48 * g +: 48]),
       .tau_tap(tau_tap[2 * g +: 2]), .rx_word, .tx_word, .tx_local,
       .core_in(core_in[128 * g +: 128]), .core_out(core_out[128 * g +: 128]),
-      .core_valid(core_valid[g]), .txen, .rxen,
+      .core_valid(core_valid[g]), .txen, .rxen, .sample,
       .state(state[2 * g +: 2]), .flags(flags[16 * g +: 16]), .training(training[g])
     );
 
@@ -100,10 +106,11 @@ module relay_stack (
       assign rx_word[16 * b +: 16] = 16'(recent >> (32 - word_shift[40 * g + 5 * b +: 5]));
     end
 
-    // links: die g-1's up site faces die g's Rx for writes, die g+1's down site for reads
+    // links: die g-1's up site faces die g's Rx for writes, die g+1's down site for reads. A link
+    // follows the receiver's sample enable, not its Rxen, which a transmitting site holds high too.
     if (g > 0) begin : below
       assign link_up[g] = link_enable[g] && strobe_on[g] && strobe_on[g - 1]
-                          && rxen[(g + 2) % 3] && dies[g - 1].txen[(g - 1) % 3];
+                          && sample[(g + 2) % 3] && dies[g - 1].txen[(g - 1) % 3];
       assign from_below = link_up[g] ? dies[g - 1].up_stream ^ mask : 128'd0;
     end else begin : bottom
       assign link_up[g] = 1'b0;
@@ -111,7 +118,7 @@ module relay_stack (
     end
     if (g < 8) begin : above
       assign link_down[g] = link_enable[g] && strobe_on[g] && strobe_on[g + 1]
-                            && rxen[g % 3] && dies[g + 1].txen[g % 3];
+                            && sample[g % 3] && dies[g + 1].txen[g % 3];
       assign from_above = link_down[g] ? dies[g + 1].down_stream ^ mask : 128'd0;
     end else begin : top
       assign link_down[g] = 1'b0;

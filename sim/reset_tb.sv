@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 // Reset test: the controller and a die with every input known; any X or Z on an output while reset
-// is held or in the cycles after it counts as a failure.
+// is held or in the cycles after it counts as a failure, and so does a coil site whose Rxen is not
+// high exactly while it transmits or samples.
 module reset_tb;
 
   logic clk = 1'b0;
@@ -25,6 +26,7 @@ module reset_tb;
     logic core_valid;
     logic [2:0] txen;
     logic [2:0] rxen;
+    logic [2:0] sample;
     logic [1:0] state;
     logic [15:0] flags;
     logic training;
@@ -54,7 +56,8 @@ module reset_tb;
     .line_code(controller_out.line_code), .tau_tap(controller_out.tau_tap),
     .rx_word('0), .tx_word(controller_out.tx_word), .tx_local(controller_out.tx_local),
     .core_in('0), .core_out(controller_out.core_out), .core_valid(controller_out.core_valid),
-    .txen(controller_out.txen), .rxen(controller_out.rxen), .state(controller_out.state),
+    .txen(controller_out.txen), .rxen(controller_out.rxen), .sample(controller_out.sample),
+    .state(controller_out.state),
     .flags(controller_out.flags), .training(controller_out.training)
   );
 
@@ -69,9 +72,14 @@ module reset_tb;
     .line_code(die_out.line_code), .tau_tap(die_out.tau_tap),
     .rx_word('0), .tx_word(die_out.tx_word), .tx_local(die_out.tx_local),
     .core_in('0), .core_out(die_out.core_out), .core_valid(die_out.core_valid),
-    .txen(die_out.txen), .rxen(die_out.rxen), .state(die_out.state),
+    .txen(die_out.txen), .rxen(die_out.rxen), .sample(die_out.sample), .state(die_out.state),
     .flags(die_out.flags), .training(die_out.training)
   );
+
+  // a site transmits (Rxen high, samplers off), samples (both high) or does neither (both low)
+  function automatic logic sites_broken(logic [2:0] txen, logic [2:0] rxen, logic [2:0] sample);
+    return rxen !== (txen | sample) || (txen & sample) !== 3'b000;
+  endfunction
 
   // every output, on every falling edge
   always @(negedge clk) begin
@@ -83,6 +91,14 @@ module reset_tb;
     if ($isunknown(die_out)) begin
       failures <= failures + 1;
       if (failures < 5) $display("unknown die output at %0t: %b", $time, die_out);
+    end
+    if (sites_broken(controller_out.txen, controller_out.rxen, controller_out.sample)
+        || sites_broken(die_out.txen, die_out.rxen, die_out.sample)) begin
+      failures <= failures + 1;
+      if (failures < 5)
+        $display("site enables at %0t: controller txen %b rxen %b sample %b, die %b %b %b", $time,
+                 controller_out.txen, controller_out.rxen, controller_out.sample, die_out.txen,
+                 die_out.rxen, die_out.sample);
     end
   end
 

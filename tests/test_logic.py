@@ -265,3 +265,160 @@ def test_deskew_rule_joins_an_eye_cut_by_both_ends():
     assert deskew_rule(pass_map((0, 31), (36, 64)), 40) == 53
     assert deskew_rule(pass_map((0, 64)), 40) == 31
     assert deskew_rule(pass_map(), 40) is None
+
+
+RELAY_CTRL_BENCH = """
+module relay_ctrl_tb;
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic [3:0] chip_id = 4'd0, selected = 4'd0;
+  logic [1:0] coil_id = 2'd0;
+  logic read = 1'b0, sleep = 1'b0, tx_allowed = 1'b1;
+  logic [1:0] state;
+  logic [2:0] txen, rxen, sample;
+  logic guard, id_mismatch;
+
+  relay_ctrl dut (
+    .clk, .rst_n, .chip_id, .coil_id, .selected, .read, .sleep, .tx_allowed, .state, .txen,
+    .rxen, .sample, .guard, .id_mismatch
+  );
+
+  always #5 clk = !clk;
+
+  task show;
+    #1 $display("enables %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", chip_id, coil_id, selected,
+                read, sleep, tx_allowed, guard, id_mismatch, txen, rxen, sample);
+  endtask
+
+  initial begin
+    #12 rst_n = 1'b1;
+    for (int path = 0; path < 4; path++) begin
+      {sleep, read} = 2'(path);
+      repeat (40) @(posedge clk);
+      #2;
+      for (int chip = 0; chip < 9; chip++)
+        for (int coil = 0; coil < 4; coil++)
+          for (int die = 0; die < 9; die++)
+            for (int allowed = 0; allowed < 2; allowed++) begin
+              chip_id = 4'(chip);
+              coil_id = 2'(coil);
+              selected = 4'(die);
+              tx_allowed = allowed[0];
+              show();
+            end
+    end
+    chip_id = 4'd4;
+    coil_id = 2'd1;
+    selected = 4'd8;
+    sleep = 1'b0;
+    read = 1'b0;
+    @(posedge clk);
+    show();
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def relay_ctrl_rows(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("relay_ctrl")
+    bench = folder / "relay_ctrl_tb.sv"
+    bench.write_text(RELAY_CTRL_BENCH)
+    binary = folder / "relay_ctrl.vvp"
+    sources = [logic.ROOT / "rtl" / "relay_pkg.sv", logic.ROOT / "rtl" / "relay_ctrl.sv", bench]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)], check=True,
+                   capture_output=True)
+    out = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
+    rows = [tuple(map(int, row.split())) for row in re.findall(r"^enables (.+)$", out, re.M)]
+    assert len(rows) == 4 * 9 * 4 * 9 * 2 + 1
+    return rows
+
+
+def test_relay_ctrl_sites_follow_the_rule_for_every_path(relay_ctrl_rows):
+    from sarcoilrelay.logicbench import expected_enables, site_roles
+
+    for chip, coil, selected, read, sleep, allowed, guard, mismatch, *enables in relay_ctrl_rows[:-1]:
+        assert guard == 0
+        assert mismatch == int(coil == 3 or chip % 3 != coil)
+        if mismatch:
+            wanted = (0, 0, 0)
+        else:
+            wanted = expected_enables(chip, selected, read, (chip,) if sleep else (), allowed)
+        assert tuple(enables) == wanted, (chip, coil, selected, read, sleep, allowed)
+        roles = site_roles(*enables)
+        assert None not in roles
+        assert roles.count("transmit") <= 1 and roles.count("receive") <= 1
+
+
+def test_relay_ctrl_known_sites(relay_ctrl_rows):
+    rows = {row[:6]: tuple(row[8:]) for row in relay_ctrl_rows[:-1]}
+    # die 4 on coil 1 repeating: writes go up on site 1 from site 0, reads the other way
+    assert rows[(4, 1, 8, 0, 0, 1)] == (0b010, 0b011, 0b001)
+    assert rows[(4, 1, 8, 1, 0, 1)] == (0b001, 0b011, 0b010)
+    # untrained, it keeps only its receiving site
+    assert rows[(4, 1, 8, 0, 0, 0)] == (0b000, 0b001, 0b001)
+    # die 8 on coil 2: selected for a write it receives on site 1, for a read it sends down on it
+    assert rows[(8, 2, 8, 0, 0, 1)] == (0b000, 0b010, 0b010)
+    assert rows[(8, 2, 8, 1, 0, 1)] == (0b010, 0b010, 0b000)
+    # the controller sends writes up on site 0 and takes reads there
+    assert rows[(0, 0, 8, 0, 0, 1)] == (0b001, 0b001, 0b000)
+    assert rows[(0, 0, 8, 1, 0, 1)] == (0b000, 0b001, 0b001)
+    # asleep, and a mismatched coil ID
+    assert rows[(4, 1, 8, 0, 1, 1)] == (0, 0, 0)
+    assert rows[(4, 2, 8, 0, 0, 1)] == (0, 0, 0)
+
+
+def test_relay_ctrl_guard_turns_every_site_off(relay_ctrl_rows):
+    *_, guard, mismatch, txen, rxen, sample = relay_ctrl_rows[-1]
+    assert (guard, mismatch) == (1, 0)
+    assert (txen, rxen, sample) == (0, 0, 0)
+
+
+def test_site_roles_reject_every_other_combination():
+    from sarcoilrelay.logicbench import site_roles
+
+    assert site_roles(0b001, 0b011, 0b010) == ["transmit", "receive", "idle"]
+    assert site_roles(0b100, 0b101, 0b001) == ["receive", "idle", "transmit"]
+    # a transmitting site with its coil cut, or with its samplers clocked
+    assert site_roles(0b001, 0b000, 0b000)[0] is None
+    assert site_roles(0b001, 0b001, 0b001)[0] is None
+    # samplers clocked on a cut coil, and a damped coil that neither sends nor samples
+    assert site_roles(0b000, 0b000, 0b010)[1] is None
+    assert site_roles(0b000, 0b100, 0b000)[2] is None
+
+
+class Vector:
+    def __init__(self, value):
+        self.value = value
+
+
+class Unknown:
+    def __int__(self):
+        raise ValueError("unresolved bits")
+
+    def __str__(self):
+        return "x" * 27
+
+
+def test_site_monitor_counts_roles_and_faults():
+    from types import SimpleNamespace
+
+    from sarcoilrelay.logicbench import SiteMonitor, pack
+
+    # die 0 transmits on site 0, die 1 receives on site 0 and transmits on site 1
+    txen = pack([0b001, 0b010] + [0] * 7, 3)
+    sample = pack([0b000, 0b001] + [0] * 7, 3)
+    dut = SimpleNamespace(site_txen=Vector(txen), site_rxen=Vector(txen | sample),
+                          site_sample=Vector(sample))
+    monitor = SiteMonitor(dut)
+    monitor.check()
+    assert (monitor.cycles, monitor.transmitting, monitor.receiving, monitor.faults) == (1, 1, 1, 0)
+
+    # die 8's site 2 samples with its coil cut
+    dut.site_sample = Vector(sample | 1 << 26)
+    monitor.check()
+    dut.site_rxen = Vector(Unknown())
+    monitor.check()
+    assert (monitor.cycles, monitor.transmitting, monitor.faults) == (3, 1, 2)
+    assert monitor.first_faults[0].startswith("cycle 2") and "x" * 27 in monitor.first_faults[1]
