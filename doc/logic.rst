@@ -16,7 +16,8 @@ Modules
      - function
    * - ``relay_ctrl``
      - path and state (Receive, Repeat, Select, Sleep) from the bonded chip and coil IDs, the
-       selected die and the direction; Txen and Rxen per site; a 32-cycle guard on a turnaround
+       selected die and the direction; Txen, Rxen and the samplers' clock enable per site; a
+       32-cycle guard on a turnaround
        and on a wake; a die that did not train keeps its transmitter off
    * - ``sideband``
      - the bonded open-drain line, eight cycles a bit; commands by die ID or broadcast, replies
@@ -44,6 +45,97 @@ Modules
    * - ``regs``, ``sequencer``
      - registers below; the training timeline, the master's status sweep and polling, and a
        retraining of both code sets on a broadcast command
+
+Relay path
+----------
+
+A site that transmits keeps its nested Rx coil in its own front end's receive damping, with Rxen
+high and its samplers unclocked, because the cut coil still rings with the driven Tx coil. A site
+that neither transmits nor receives has Rxen low, which cuts its Rx coil at the middle turn, and
+only a receiving site clocks its samplers. The guard and an ID mismatch turn every site off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - site
+     - ``txen``
+     - ``rxen``
+     - ``sample``
+   * - transmits
+     - 1
+     - 1
+     - 0
+   * - receives
+     - 0
+     - 1
+     - 1
+   * - neither, guard, ID mismatch, Sleep
+     - 0
+     - 0
+     - 0
+
+.. list-table:: ``relay_ctrl`` ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - width
+     - function
+   * - ``clk``, ``rst_n``
+     - in
+     - 1, 1
+     - 500 MHz logic clock, reset (low)
+   * - ``chip_id``
+     - in
+     - 4
+     - bonded chip ID, 0 for the controller
+   * - ``coil_id``
+     - in
+     - 2
+     - bonded coil ID, the site the die transmits writes up on
+   * - ``selected``
+     - in
+     - 4
+     - the selected die
+   * - ``read``
+     - in
+     - 1
+     - direction, 1 for reads
+   * - ``sleep``
+     - in
+     - 1
+     - the die's data transceivers off
+   * - ``tx_allowed``
+     - in
+     - 1
+     - codes for this direction trained (always on the controller for writes and on die 8 for
+       reads)
+   * - ``state``
+     - out
+     - 2
+     - Receive (0), Repeat (1), Select (2) or Sleep (3)
+   * - ``txen``
+     - out
+     - 3
+     - transmitter of each site on
+   * - ``rxen``
+     - out
+     - 3
+     - Rx front end of each site in receive damping; low cuts the coil at its middle turn
+   * - ``sample``
+     - out
+     - 3
+     - samplers' clock of each site on
+   * - ``guard``
+     - out
+     - 1
+     - turnaround or wake guard, every site off
+   * - ``id_mismatch``
+     - out
+     - 1
+     - the coil ID is not the chip ID modulo 3, every site off
+
+``relay_die`` passes ``txen``, ``rxen`` and ``sample`` out unchanged.
 
 Training timeline
 -----------------
@@ -255,7 +347,9 @@ Bench
 ``benches/logic.py`` runs the cocotb cases of ``sarcoilrelay/logicbench.py`` in Icarus around
 the bit-by-bit model (``sarcoilrelay/relay.py``) at the typical corner, and the reset test
 ``sim/reset_tb.sv``. The bench top ``sim/relay_stack.sv`` joins the controller and eight dies on
-one sideband line and passes the words from die to die. The plant in Python answers each
+one sideband line and passes the words from die to die. A link joins a die's transmitting site to
+the receiving die's site only while that site's samplers are clocked, since Rxen is high on a
+transmitting site too. The plant in Python answers each
 sampler's muted output every cycle of a calibration, the line flip-flop when a code changes, and
 the errors of each hop from the model's ``bit_errors`` when a code or a link changes; the words
 carry that many flipped even and odd bits in every eight words. A hop whose launcher is sweeping
@@ -292,8 +386,13 @@ die 1's, and the read hop into the controller is cut, so the controller flags re
        every hop is without error again
    * - ``strobe_stopped``
      - die 3 relays no strobe: dies 4 to 8 read as silent and the controller's silent map says so
+   * - ``site_enables``
+     - on the trained stack, every die's ``txen``, ``rxen`` and ``sample`` as the rule gives them in
+       writes to dies 8 and 3, reads from dies 8 and 4, with dies 4 to 8 asleep and after their
+       wake, and on every cycle from reset that each site transmits, receives or does neither
    * - ``reset``
-     - no unknown output on the controller or a die while reset is held and for 2000 cycles after
+     - no unknown output on the controller or a die, and every site transmitting, receiving or
+       doing neither, while reset is held and for 2000 cycles after
 
 ``sarcoilrelay.logic.train`` runs the ``train`` case alone on the model's parameters at any corner,
 which ``benches/model.py`` uses for ``training_us``. It returns the codes, trims, taps and flags of
