@@ -209,7 +209,7 @@ def worst_case(results):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("corner", nargs="?", default="ss_0p665v_95c")
+    deck.corner_argument(parser)
     parser.add_argument("--direct", type=int, metavar="PHASE",
                         help="also simulate this phase whole and print its peak beside the sum")
     parser.add_argument("--idle-neighbours", action="store_true",
