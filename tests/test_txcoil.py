@@ -259,6 +259,13 @@ def test_neighbour_lanes_switch_with_the_signal_alone():
     assert sum(line.startswith(("vnb", "rnb")) for line in driven) == 3 * 6
     assert any(line.startswith(".subckt tx_hbridge_x7") for line in driven)
 
+    # each die's neighbours clocked in step with its own transmitter
+    clocks = {line.split()[0]: line.split(None, 3)[3] for line in driven
+              if line.startswith(("vclk_", "vnbclk"))}
+    assert clocks["vnbclk0"] == clocks["vclk_dq0at"]
+    assert clocks["vnbclk1"] == clocks["vclk_dq1bt"]
+    assert clocks["vnbclk2"] != clocks["vnbclk1"]
+
     for parts in (dict(aggressor=False), dict(signal=False), dict(signal=False, neighbours=True)):
         lines = deck_lines(**parts)
         lanes = [line.split() for line in lines if line.startswith("xlanes")]
