@@ -558,6 +558,16 @@ best for the three-site channel (185 mV isolated, 0.368 aggressor, +-4 % spread)
    high, the coil whole and damped to Q 0.73, aggressors' included) gave 56.0 mV worst at phase 0
    and 88.6 mV quiet (503 CPU s): damping the idle coils costs the lone lobe about a fifth but
    removes their ring, in the signal's coil and in the aggressor's.
+4. Every transmitting DQ site's nested Rx coil held in its front end's receive damping, the
+   neighbour lanes' transmitters driven as in the lane, and the peak read at the lobe's own
+   instant (within 2 ps) instead of as the largest value over 0.4 UI: 50.8 mV worst at phase 0 on
+   the second hop's receiver, 84.7 mV quiet and a mean lobe of 95.1 mV (``benches/rxpeak.py
+   ss_0p665v_95c`` on commit 7ba6727, 619 CPU s with a whole-deck check at phase 0 that gave 50.4
+   mV; load average 4 to 6 on eight cores). With the neighbours idle the same code gives 55.5 mV,
+   so they take 4.7 mV. Typical gives 49.6 mV and fast 32.2 mV with the neighbours driven. The
+   records of the first three attempts (``doc/attempts/``) give the analysis: the received
+   voltage is capped at M/L_T x VDD and the aggressor two dies above takes a third of the lobe, so
+   the row stays open with 50.8 mV as its best figure.
 
 Logic
 -----
