@@ -3,7 +3,8 @@ Design review
 
 This table follows the design review of the plan. Its first findings (1 to 13) came before any
 design work, from the specification and the plan alone; a second pass added the cases R1 to R5,
-and the review of the first transistor lane and of the revised plan added findings 14 to 32.
+the review of the first transistor lane and of the revised plan added findings 14 to 32, and the
+review of the lane at three corners added findings 33 to 59.
 Each finding below has the case that fails, its severity, what the design does about it and the run
 that covers it. A finding whose run does not exist yet says so, and its part stands in
 ``signoff/pending``.
@@ -372,3 +373,186 @@ Review of the revised plan
      - Replies on the sideband line start low and carry the die's ID, and the controller times
        each reply on its own clock.
      - ``logic`` case ``strobe_stopped``: dies 4 to 8 read as silent
+
+Review of the lane at three corners
+-----------------------------------
+
+This review read the netlists, benches, logic and documents of the lane that passed PRBS7 at three
+corners on the logic's codes, with short runs of its own. Findings 54 to 59 came from a further
+reading of the plan revised after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 33
+     - The idle Rx coil cut at its middle turn still rings: at slow the worst peak was 31.3 mV cut
+       against 55.9 mV damped, and 11.4 against 7.0 % of the Tx current was left at the next bit.
+     - high
+     - A transmitting DQ site holds its nested Rx coil in its own front end's receive damping,
+       its samplers unclocked (``relay_ctrl`` gives each site a sample enable and Rxen is high
+       on a site that transmits or receives). The cut stays for a site that does neither. The
+       strobe's sites stay cut, because damped they missed 13 pulses at slow.
+     - ``txcoil`` at every corner (6.95 % left at slow, 4.06 % at typical, 4.44 % at fast,
+       standalone); ``rxpeak`` at slow; the strobe bench at slow with damped sites (scratch
+       copy, in ``doc/failures.rst``); the logic case ``site_enables`` and the reset test's rule
+       check
+   * - 34
+     - The peak row cannot be met with three DQ sites at 110 um: the received voltage is capped at
+       M/L_T x VDD = 239 mV at slow and the aggressor takes a third of the lobe.
+     - high
+     - Recorded as out of reach in three attempt records with the analysis
+       (``doc/attempts/rx_peak_slow_1.rst`` to ``_3.rst``); the damped design is the fourth
+       attempt in ``doc/failures.rst``. The row stays pending with its best figure.
+     - ``rxpeak`` at slow: 50.8 mV worst bit
+   * - 35
+     - The peak bench left the neighbour lanes' transmitters out.
+     - medium
+     - ``rxpeak`` drives the other seven lanes of dies 0 to 2 as one transmitter of seven times
+       the size, as the lane does.
+     - ``rxpeak`` at slow: 50.8 mV driven against 55.5 mV idle
+   * - 36
+     - Half the quiet pattern loss is the receiver's own post-cursor, and a longer pulse widens the
+       coil-side eye only from 0.312 to 0.336 UI.
+     - medium
+     - The window at slow is measured on the damped circuits and widened in up to three recorded
+       attempts (``doc/failures.rst``, "Window at slow: attempts").
+     - ``window`` at slow
+   * - 37
+     - The typical window figures were of an older design.
+     - high
+     - Every window figure names its run and commit; the window bench runs in CI at every corner.
+     - ``window`` in CI
+   * - 38
+     - The window deck's kit flip-flops collapsed the time step and reruns doubled a code's cost.
+     - high
+     - Die 1 launches PRBS7 from its SR latches' inputs through a source resistance; no kit
+       flip-flop is left in the deck, and every rerun is printed and counted.
+     - ``window`` CPU a bit at every corner in CI
+   * - 39
+     - The window verdict took codes that never ran as passing, and two eyes one UI apart could
+       merge into one window.
+     - high
+     - Each edge must be bracketed by a passing and a failing run, or the bench fails; codes run
+       and inferred are printed.
+     - window tests: an unbracketed edge, two eyes one UI apart, a rerun counted once
+   * - 40
+     - The agreement rows compared the transistors with the old timing model.
+     - medium
+     - The bit-by-bit relay model is placed on the window deck's probe, with its own sensitivity,
+       even-odd pairing and the probe's pulse spacing.
+     - ``window`` in CI (``error_pct``, ``center_error_ui``)
+   * - 41
+     - Deskew trains on the wrong copy of the eye at fast, as the strobe's spacing error grows
+       every hop.
+     - high
+     - Not built yet: the strobe's spacing trim on every die and deskew on the right copy.
+     - not covered yet
+   * - 42
+     - The model's read figures count a hop that does not exist.
+     - medium
+     - Not built yet.
+     - not covered yet
+   * - 43
+     - The controller never acts on its own temperature flag.
+     - medium
+     - Not built yet.
+     - not covered yet
+   * - 44
+     - A strobe that stops while a die replies holds the sideband line low.
+     - high
+     - Not built yet (``clk_loss``).
+     - not covered yet
+   * - 45
+     - The PRBS7 checker counts three errors per flipped bit and cannot tell even from odd.
+     - medium
+     - Not built yet.
+     - not covered yet
+   * - 46
+     - Smaller logic points: slot time-out, settle time, reset synchronisers, the read hop, the
+       retraining case.
+     - medium
+     - Not built yet.
+     - not covered yet
+   * - 47
+     - The logic bench trains on a parameter file of an older design.
+     - medium
+     - Not built yet.
+     - not covered yet
+   * - 48
+     - Figures that do not reproduce, fault rows that say "caught by" with no patch, a machine
+       path as the default kit root.
+     - medium
+     - README figures come from one named run with its commit and load; pending fault rows say
+       the patch is not written; an unset ``PDK_ROOT`` is an error, with no default.
+     - tests of the kit path and the corner names; README against the CI log
+   * - 49
+     - The strobe's worst-hop duty gain was a mean over seeds.
+     - medium
+     - Not built yet.
+     - not covered yet
+   * - 50
+     - ``make lane`` started the 10 Gb/s lane too and said nothing for half an hour; a wrong corner
+       ended in a KeyError; make and the benches defaulted to different corners.
+     - low
+     - ``make lane`` runs the 8 Gb/s lane, says what it runs and where its logs land, and the bench
+       prints a line per stage; a wrong corner lists the valid ones; every bench and ``make``
+       default to typical.
+     - test of the corner names; ``make lane`` at slow
+   * - 51
+     - The second-hop deck's receiving die was a copy of the lane's and had drifted.
+     - medium
+     - One receiving-die subcircuit (``spice/die_receive.sp``) serves the lane's repeater dies
+       and the window deck.
+     - ``lane`` and ``window`` in CI
+   * - 52
+     - The peak extractor read the largest value over 0.4 UI, so an inverted coil's second lobe
+       read as a right bit.
+     - medium
+     - The peak is read at the lobe's own instant, within 2 ps.
+     - extractor test: an inverted coil whose return lobe reaches into the old window reads
+       negative
+   * - 53
+     - The 10 Gb/s lane's pass stood without the strobe bench's missed toggles at 10 Gb/s, and the
+       training figure covered writes only.
+     - medium
+     - The 10 Gb/s row names the strobe bench's 17 missed toggles beside it. The training figure
+       for reads is not built yet.
+     - README
+   * - 54
+     - Damping the strobe's transmitting site cuts its lobe to about 95 mV against an untrimmable
+       offset.
+     - high
+     - Chosen by the strobe bench at slow over its seeds: damped, 13 missing toggles; the strobe's
+       sites stay cut.
+     - strobe bench at slow, both ways
+   * - 55
+     - One flip-flop on the rising edge cannot balance the strobe's duty.
+     - high
+     - Not built yet (``line_cal`` and ``dqs_trim``).
+     - not covered yet
+   * - 56
+     - All dies trimming at once make the trimmed error grow.
+     - high
+     - Not built yet.
+     - not covered yet
+   * - 57
+     - Nothing releases the sideband line when the strobe stops.
+     - high
+     - Not built yet (``clk_loss``).
+     - not covered yet
+   * - 58
+     - A checker that locks once loses the stream during the deskew sweep.
+     - high
+     - Not built yet.
+     - not covered yet
+   * - 59
+     - Adding one code a round to an unbracketed edge can take four rounds at slow.
+     - medium
+     - Two or three codes of an unbracketed edge run together, at most two rounds.
+     - ``window`` CPU and wall in the CI log
