@@ -11,8 +11,9 @@ from .spice import ROOT
 KIT_CELLS = ["BUFx4_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "DFFHQNx1_ASAP7_75t_L"]
 LEAF_CELLS = ["tx_pulse", "tx_hbridge", "rx_frontend", "rx_sampler", "rx_trim",
               "rx_srlatch", "dly_stage", "clk_split", "dqs_hyst"]
-LEVELS = ["spice/flop_pins.sp", "spice/dly_line.sp", "spice/die_ctrl.sp", "spice/die_relay.sp",
-          "spice/die_lanes.sp", "spice/die_aggressor.sp", "spice/channel/lane_ch.sp"]
+LEVELS = ["spice/flop_pins.sp", "spice/dly_line.sp", "spice/die_ctrl.sp", "spice/die_receive.sp",
+          "spice/die_relay.sp", "spice/die_lanes.sp", "spice/die_aggressor.sp",
+          "spice/channel/lane_ch.sp"]
 
 
 class Corner:

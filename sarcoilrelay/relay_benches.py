@@ -315,3 +315,53 @@ def placed_in_lane(parameters, probe, threshold, probe_code):
     placed = replace(p, **moved, sources=sources)
     placed.check()
     return placed
+
+
+def placed_on_window(parameters, probe, threshold, probe_code):
+    """The model's delays moved to agree with a quiet run of the second-hop deck at `probe_code`.
+
+    The deck's one data hop runs from die 1 to die 2, so the strobe's fire and hop delays, the
+    toggle delays and the line at the probe code are die 2's, and the relay hop's eye is placed
+    after die 1's own launching edges. Die 1 launches on its own clock and line, which differ
+    from die 2's by a few ps, so that difference goes into the launch delays. `probe` is what
+    sarcoilrelay.window.probe_figures returns.
+    """
+    p = parameters
+    ui, period = p.ui, 2 * p.ui
+    dies, line = probe["dies"], probe["line"]
+    moved = {"fire": p.fire + float(wrap(probe["fire"] - p.fire, period)),
+             "relay": p.relay + float(wrap(probe["relay"] - p.relay, period)),
+             "toggle_rise": p.toggle_rise + float(wrap(dies[2]["toggle"][0] - p.toggle_rise, ui)),
+             "toggle_fall": p.toggle_fall + float(wrap(dies[2]["toggle"][1] - p.toggle_fall, ui))}
+
+    # line: rising parts follow clk_e rising, falling ones clk_e falling
+    follows = {"even_rise": "even_rise", "line_rise": "even_rise", "even_fall": "even_fall",
+               "line_fall": "even_fall", "odd_rise": "odd_rise"}
+    nominal = LineDelays(p.even_rise[probe_code], p.even_fall[probe_code], p.odd_rise[probe_code])
+    shifts = line_shifts(nominal, line[2], period)
+    for name, part in follows.items():
+        moved[name] = [delay + shifts[part] for delay in getattr(p, name)]
+
+    # die 1's clk_e edges after its own pulses, less die 2's
+    own = {die: (dies[die]["toggle"][0] + line[die].even_rise,
+                 dies[die]["toggle"][1] + line[die].even_fall) for die in (1, 2)}
+    apart = [float(wrap(own[1][k] - own[2][k], period)) for k in (0, 1)]
+
+    # data: the relay hop's eye centre after die 1's launching edge
+    launch = (p.launch_rise + p.launch_fall) / 2
+    centre, _ = launched_eye(p.relay_hop, p.response_step, ui, launch, threshold)
+    skew = float(wrap(probe["eye"][0] - centre, ui))
+    moved["launch_rise"] = p.launch_rise + skew + apart[0]
+    moved["launch_fall"] = p.launch_fall + skew + apart[1]
+
+    sources = dict(p.sources)
+    sources["placed_on_window_ps"] = {
+        "fire": (moved["fire"] - p.fire) * 1e12, "relay": (moved["relay"] - p.relay) * 1e12,
+        "toggle_rise": (moved["toggle_rise"] - p.toggle_rise) * 1e12,
+        "toggle_fall": (moved["toggle_fall"] - p.toggle_fall) * 1e12,
+        **{f"line_{part}": shift * 1e12 for part, shift in shifts.items()},
+        "relay_hop_data": skew * 1e12, "die1_clock_rise": apart[0] * 1e12,
+        "die1_clock_fall": apart[1] * 1e12}
+    placed = replace(p, **moved, sources=sources)
+    placed.check()
+    return placed

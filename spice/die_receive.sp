@@ -1,14 +1,17 @@
-* sampling die of the second-hop deck: DQ3 receive and strobe receive, no relay transmitters
+* receiving die: DQ3 and strobe receive, line and sampler clocks, shared by the lane and the second-hop deck
 
-.subckt die_sample
+* The nets the benches read (inp, clk_e, d_e, strobe, spulse, sinp and their pairs) are ports, so
+* they keep their names one level up. vdd_tx feeds the DQ receive site's nested idle Tx bridge.
+.subckt die_receive
 + rx_p rx_n rx_mp rx_mn rxt_p rxt_n srx_p srx_n srx_mp srx_mn srxt_p srxt_n
 + code[5] code[4] code[3] code[2] code[1] code[0]
 + te[5] te[4] te[3] te[2] te[1] te[0] to[5] to[4] to[3] to[2] to[1] to[0]
-+ tau[1] tau[0] rst vdd_rx vdd_clk vdd_dqs vdd_nb vdd vss
++ tau[1] tau[0] rst inp inn clk_e clk_o d_e d_o sinp sinn spulse strobe
++ vdd_rx vdd_clk vdd_tx vdd_dqs vdd_nb vdd vss
 
 * DQ receive site: front end on, nested Tx coil idle
 xfront rx_p rx_n rx_mp rx_mn vdd_rx inp inn vdd_rx vss rx_frontend
-xidle_tx vss vss vss rxt_p rxt_n vdd_rx vss tx_hbridge
+xidle_tx vss vss vss rxt_p rxt_n vdd_tx vss tx_hbridge
 
 * even and odd samplers with their trims
 xsamp_e inp inn clk_e trim_ep trim_en q_e qb_e vdd_rx vss rx_sampler
@@ -18,7 +21,7 @@ xsamp_o inp inn clk_o trim_op trim_on q_o qb_o vdd_rx vss rx_sampler
 xtrim_o to[5] to[4] to[3] to[2] to[1] to[0] trim_op trim_on vdd_rx vss rx_trim
 xsr_o q_o qb_o d_o db_o vdd_rx vss rx_srlatch
 
-* deserialiser inputs: the first flip-flops' pin gates
+* deserialiser inputs: the first flip-flops' pin gates (spice/flop_pins.sp says why)
 xgear_e clk_e d_e vdd vss flop_pins
 xgear_o clk_o d_o vdd vss flop_pins
 
@@ -62,4 +65,17 @@ cw_strobe strobe vss {0.15f*wire_scale}
 cw_strobeb strobeb vss {0.15f*wire_scale}
 cw_dclk dclk vss {0.15f*wire_scale}
 cw_load load vss {0.15f*wire_scale} m=7
+.ends die_receive
+
+* sampling die of the second-hop deck: the receiving die alone, its nets named as in die_relay
+.subckt die_sample
++ rx_p rx_n rx_mp rx_mn rxt_p rxt_n srx_p srx_n srx_mp srx_mn srxt_p srxt_n
++ code[5] code[4] code[3] code[2] code[1] code[0]
++ te[5] te[4] te[3] te[2] te[1] te[0] to[5] to[4] to[3] to[2] to[1] to[0]
++ tau[1] tau[0] rst vdd_rx vdd_clk vdd_tx vdd_dqs vdd_nb vdd vss
+xreceive rx_p rx_n rx_mp rx_mn rxt_p rxt_n srx_p srx_n srx_mp srx_mn srxt_p srxt_n
++ code[5] code[4] code[3] code[2] code[1] code[0]
++ te[5] te[4] te[3] te[2] te[1] te[0] to[5] to[4] to[3] to[2] to[1] to[0]
++ tau[1] tau[0] rst inp inn clk_e clk_o d_e d_o sinp sinn spulse strobe
++ vdd_rx vdd_clk vdd_tx vdd_dqs vdd_nb vdd vss die_receive
 .ends die_sample
