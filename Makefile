@@ -49,10 +49,9 @@ check: channel-check test signoff
 lane: venv netlist
 	signoff sim signoff/relay.toml lane --corner $(CORNER)
 
-# the second hop's window at one corner, about 70 minutes on two workers at typical, so it is
-# not in signoff's configuration yet
+# the second hop's window at one corner through signoff's own netlists, on four workers
 window: venv netlist
-	$(PYTHON) benches/window.py $(CORNER)
+	signoff sim signoff/relay.toml window --corner $(CORNER)
 
 # block benches, outside signoff
 txcoil sampler delayline hyst sharedtx: venv netlist

@@ -86,12 +86,18 @@ def main():
     parser.add_argument("--lane-codes", type=int, nargs=2, metavar=("DIE1", "DIE2"),
                         help="instead of the sweep, one run at the lane's codes, aggressor at phase 0")
     parser.add_argument("--model-only", action="store_true", help="stop after the model's window")
+    parser.add_argument("--wire-scale", type=float, default=None,
+                        help="every estimated wire load scaled so, runs kept apart from the plain ones")
     args = parser.parse_args()
     if args.lane_codes:
         return lane_check(deck.Corner(args.corner), *args.lane_codes)
     started = clock.time()
-    corner = deck.Corner(args.corner)
-    folder = corner.folder / "window"
+    if args.wire_scale is None:
+        corner, folder_name = deck.Corner(args.corner), "window"
+    else:
+        corner = deck.Corner(args.corner, wire_scale=args.wire_scale)
+        folder_name = f"window_wires{args.wire_scale:g}"
+    folder = corner.folder / folder_name
     folder.mkdir(parents=True, exist_ok=True)
     cells, ports = lane.deck_cells(corner, folder, window.LEVELS)
     ui = corner.ui
@@ -99,6 +105,8 @@ def main():
     # the model's block benches at this corner, beside the deck's clock and probe runs
     tau, widths = blocks.tau_tap(corner, cells, folder)
     command = f"PYTHONPATH=. build/venv/bin/python benches/window.py {corner.name}"
+    if args.wire_scale is not None:
+        command += f" --wire-scale {args.wire_scale:g}"
     with ThreadPoolExecutor(2) as pool:
         measured = pool.submit(measure_parameters, corner, folder / "model",
                                f"{command} (block benches at the corner)", MODEL_WORKERS,
