@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor  # noqa: E402
 import numpy as np  # noqa: E402
 
 from sarcoilrelay import blocks, deck, lane, window  # noqa: E402
+from sarcoilrelay.relay import launched_eye  # noqa: E402
 from sarcoilrelay.relay_benches import measure_parameters  # noqa: E402
 from sarcoilrelay.spice import SimulationError, bench_main, cpu_seconds, require_end  # noqa: E402
 
@@ -127,9 +128,18 @@ def main():
 
     # the relay model placed on the probe, its window at the deck's eight aggressor phases
     model = window.placed_relay(parameters, found, blocks.THRESHOLD, blocks.PROBE_CODE)
+    model.parameters.save(folder / "relay_window.json")
     for name, shift in model.parameters.sources["placed_on_window_ps"].items():
         print(f"placed_{name}_ps = {shift:.1f}")
+    placed = model.parameters
+    _, modelled = launched_eye(placed.relay_hop, placed.response_step, ui,
+                               (placed.launch_rise + placed.launch_fall) / 2, blocks.THRESHOLD)
+    print(f"model_eye2_ui = {modelled / ui:.3f}")
+    print(f"model_sensitivity_mv = {model.parameters.sensitivity * 1e3:.2f}")
+    print(f"model_decision_ps = {model.parameters.decision * 1e12:.1f}")
     line = window.model_line(model)
+    quiet = window.predicted_span(window.quiet_passing(model, window.LAUNCH_CODE), line)
+    print(f"model_window_quiet_ui = {quiet.width / ui:.3f}")
     offset = window.model_phase(model, aggressor, window.LAUNCH_CODE)
     windows = window.model_windows(model, window.LAUNCH_CODE, offset, line)
     phase = window.worst_phase(windows)

@@ -488,6 +488,14 @@ def model_phase(model, deck_launch, code_below):
     return float(shift / model.ui * PHASES)
 
 
+def quiet_passing(model, code_below):
+    """The model's passing codes with the aggressor silent."""
+    parameters = replace(model.parameters, aggressor=[0.0] * len(model.parameters.aggressor))
+    silent = relay.Relay(parameters)
+    silent.deltas = model.deltas
+    return relay.passing_codes(silent, 2, 0, code_below)
+
+
 def model_windows(model, code_below, offset, line):
     """The model's passing codes and window at each of the deck's eight aggressor phases."""
     found = {}
