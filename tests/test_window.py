@@ -422,3 +422,42 @@ def test_code_run_too_few_decisions_fails(tmp_path):
     stop = synthetic_run(path, count=120)
     with pytest.raises(SimulationError):
         window.code_run(path, 30, CORNER, stop, 10 * UI)
+
+
+# the model's aggressor
+
+def typical_model():
+    from dataclasses import replace
+
+    from sarcoilrelay.relay import Relay
+
+    return Relay(replace(Parameters.load(CASE), offset_sigma=0.0, line_sigma=0.0))
+
+
+def test_model_phase_matches_the_deck():
+    model = typical_model()
+    launches = model.hop(2, 0, 32, 32)["aggressor"][0]
+    own = window.circular_mean(launches - np.arange(len(launches)) * model.ui, model.ui)
+    same = window.model_phase(model, own, 32)
+    assert min(same, 8 - same) == pytest.approx(0.0, abs=1e-6)
+    later = np.mod(own + 2 * UI / 8, UI)
+    assert window.model_phase(model, later, 32) == pytest.approx(2.0, abs=1e-6)
+    earlier = np.mod(own - 3 * UI / 8, UI)
+    assert window.model_phase(model, earlier, 32) == pytest.approx(5.0, abs=1e-6)
+
+
+def test_quiet_model_silences_only_the_aggressor():
+    from dataclasses import replace
+
+    from sarcoilrelay.relay import Relay, passing_codes
+
+    model = typical_model()
+    model.deltas[2] = 6 * PS
+    before = list(model.parameters.aggressor)
+    quiet = window.quiet_passing(model, 32)
+    assert list(model.parameters.aggressor) == before
+    silent = Relay(replace(model.parameters, aggressor=[0.0] * len(before)))
+    silent.deltas[2] = 6 * PS
+    assert np.array_equal(quiet, passing_codes(silent, 2, 0, 32))
+    silent.deltas[2] = 0.0
+    assert not np.array_equal(quiet, passing_codes(silent, 2, 0, 32))
