@@ -24,8 +24,8 @@ RZ_RELEASE = 10e-12
 EDGE = 15e-12
 
 # Coils outside the hop. Die 1's DQ receive coil ends in a front end that is on, as in the lane.
-# The Rx coil nested round a coil that transmits in a write is damped or cut as the lane decides;
-# transmit coils end in resistors of the idle bridge's path, since a bridge that never fires
+# The Rx coil nested round a coil that transmits in a write is damped or cut as the lane decides.
+# Transmit coils end in resistors of the idle bridge's path, since a bridge that never fires
 # costs as much to evaluate as one that does.
 RECEIVING = {"dq1ar": 1}
 WRITE_TRANSMITTERS = {"dq0at": 0, "dq2ct": 2, "dq3at": 3, "qs2t2": 2, "qs4t0": 4, "qs5t1": 5}
@@ -81,7 +81,7 @@ def launch_data(corner, setup):
     """PRBS7 into die 1's SR latches through a source R, as its samplers would hand it over.
 
     The even latch takes bit 2k on clk_e's rise k and the odd latch bit 2k + 1 on the clk_o rise
-    that follows; each bit then leaves on the opposite clk_e edge. A one pulls qb low, a zero q.
+    that follows, and each bit leaves on the opposite clk_e edge. A one pulls qb low, a zero q.
     Without a launch phase both inputs stay high and the latches hold.
     """
     vdd, period = corner.vdd, 2 * corner.ui
@@ -203,7 +203,8 @@ def build(corner, setup, cells_text, channel_ports):
 def run_counted(text, folder, name):
     """One deck run, rerun under the fallback solver settings while its time step collapses.
 
-    Returns the raw file and the reruns it took; reruns left by an earlier bench go first.
+    Returns the raw file and the reruns it took. Reruns left in the folder by an earlier bench are
+    removed first.
     """
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -333,7 +334,7 @@ def code_result(raw, code, corner, stop, after, count=WINDOW_BITS, decision=0.0,
     """Errors over count bits at die 2 from one code's run, with the eye at die 2.
 
     A run that stopped early, or fewer than count decisions, raises. An eye closed at die 2's
-    pins reads as zero width; the errors decide the code either way.
+    pins reads as zero width, and the errors decide the code either way.
     """
     require_end(raw, stop, f"code {code}")
     bits, _ = lane.decisions(raw, 2, corner, after)
@@ -350,7 +351,7 @@ def code_result(raw, code, corner, stop, after, count=WINDOW_BITS, decision=0.0,
 
 
 def tally(runs):
-    """Codes run and the reruns they took: a code that stalled and ran again counts once."""
+    """Codes run and the reruns they took. A code that stalled and ran again counts once."""
     codes = {}
     for found in runs:
         if found.code in codes:
@@ -394,8 +395,8 @@ def bracket(tried, outward):
     """One edge's search so far: ('bracketed', pass, fail), ('gap', pass, fail), ('out', pass) or
     ('in', fail).
 
-    tried maps each code this edge ran to whether it passed; outward is -1 for the low edge and
-    +1 for the high one. The search walks outward from the innermost passing code to the first
+    tried maps each code this edge ran to whether it passed, and outward is -1 for the low edge
+    and +1 for the high one. The search walks outward from the innermost passing code to the first
     failing code past it.
     """
     if not tried:

@@ -1,7 +1,7 @@
 * launching die of the second-hop deck: strobe receive, relay and clock rebuild, PRBS7 from its SR latches
 
 * The SR latches take the samplers' RZ outputs from the bench through a source resistance, timed on
-* this die's own clk_e and clk_o; srxen is the strobe relay's nested Rx enable.
+* this die's own clk_e and clk_o. srxen enables the front end on the strobe relay's nested Rx coil.
 .subckt die_launch
 + tx_p tx_n txr_p txr_n txr_mp txr_mn
 + srx_p srx_n srx_mp srx_mn srxt_p srxt_n stx_p stx_n stxr_p stxr_n stxr_mp stxr_mn
