@@ -57,10 +57,11 @@ lane: corner-name venv netlist
 	@echo "About 40 minutes on two cores; logs and decks land in build/lane/$(CORNER)."
 	signoff sim signoff/relay.toml lane --corner $(CORNER) --at rate_gbps=8 --out build/lane/$(CORNER)
 
-# the second hop's window at one corner, about 70 minutes on two workers at typical, so it is
-# not in signoff's configuration yet
-window: venv netlist
-	$(PYTHON) benches/window.py $(CORNER)
+# the second hop's window at one corner through signoff's own netlists, on four workers
+window: corner-name venv netlist
+	@echo "window at $(CORNER): the model's block benches and a probe run, then die 2's codes at each"
+	@echo "edge of the window on four workers; logs land in build/window/$(CORNER)."
+	signoff sim signoff/relay.toml window --corner $(CORNER) --at wire_scale=1 --out build/window/$(CORNER)
 
 # block benches, outside signoff
 txcoil sampler delayline hyst sharedtx: corner-name venv netlist
