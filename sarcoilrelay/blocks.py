@@ -1,6 +1,4 @@
-"""Benches that give the timing model its figures at one corner."""
-from concurrent.futures import ThreadPoolExecutor
-
+"""Probe runs of the lane and the block benches that place the relay model in it."""
 import numpy as np
 
 from . import lane, measure, model, prbs, txcoil
@@ -138,18 +136,6 @@ def line_delays(corner, cells, folder, codes=LINE_CODES):
     return {code: model.LineDelays(**parts) for code, parts in filled.items()}
 
 
-def placed_line(table, in_place, period):
-    """The table moved to agree with the line measured in place at the probe code.
-
-    The line bench runs on an ideal supply with stand-in loads, so its delays are taken as
-    differences from the probe code only; the probe's own delays are known modulo one period,
-    and the table picks the period.
-    """
-    shift = line_shifts(table[PROBE_CODE], in_place, period)
-    return {code: model.LineDelays(**{part: getattr(delays, part) + shift[part] for part in shift})
-            for code, delays in table.items()}
-
-
 def line_shifts(nominal, in_place, period):
     """Each part of the line in place less its nominal delay at the same code, within half a
     period: {part: shift}."""
@@ -165,24 +151,3 @@ def tau_tap(corner, cells, folder):
     """
     _, widths = txcoil.tap_widths(corner, cells, folder / "taps")
     return txcoil.nearest_tap(widths, TAU_SHARE * corner.ui), widths
-
-
-def timing(corner, cells, ports, folder, tau):
-    """Every figure of the model at this corner, with the repeater dies' mean supply.
-
-    The line and sampler benches run beside the probe at the corner's own supply: the line's
-    table only gives code-to-code differences, and the sampler's decision instant moves by a few
-    tenths of a picosecond over the dies' 10 mV of droop.
-    """
-    from .sampler import decision_instant
-
-    with ThreadPoolExecutor(3) as pool:
-        probed = pool.submit(probe, corner, cells, ports, folder, tau)
-        table = pool.submit(line_delays, corner, cells, folder)
-        decision = pool.submit(decision_instant, corner, cells, folder / "sampler")
-        eyes, fire, relay, toggle, in_place, supplies = probed.result()
-        period = 2 * corner.ui
-        # die 1's line for the model; die 2's in-place figures agree with it within a picosecond
-        line = placed_line(table.result(), in_place[1], period)
-        found = model.Timing(corner.ui, eyes, fire, relay, toggle, line, decision.result()[0])
-    return found, min(supplies.values()), in_place

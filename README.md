@@ -146,7 +146,7 @@ comparator or the bench's window is at fault was not found.
 |---|---|---|---|
 | `tx_pulse` | 2:1 serialiser and pulse timing: one inverter chain with four taps, a mirrored XNOR bounds each pulse | `d_even d_odd clk txen tau[1] tau[0] up dn vdd vss` | `cells/tx_pulse.sch` |
 | `tx_hbridge` | H-bridge coil driver with predrive, no return diagonal; idle through about 70 ohm a side | `up dn txen coil_p coil_n vdd vss` | `cells/tx_hbridge.sch` |
-| `rx_frontend` | Rx coil bias at 0.79 vdd and resistor damping, switched by Rxen; idle, a 384-fin PMOS opens the coil at its middle turn, with 1 kohm across the cut | `coil_p coil_n mid_p mid_n rxen inp inn vdd vss` | `cells/rx_frontend.sch` |
+| `rx_frontend` | Rx coil bias at 0.79 vdd and resistor damping, switched by Rxen; Rxen is high on a site that receives or transmits (a transmitting site's samplers stay unclocked), and low on a site that does neither, where a 384-fin PMOS opens the coil at its middle turn, with 1 kohm across the cut | `coil_p coil_n mid_p mid_n rxen inp inn vdd vss` | `cells/rx_frontend.sch` |
 | `rx_sampler` | StrongARM latch; trim_p and trim_n are its integrating nodes | `inp inn clk trim_p trim_n q qb vdd vss` | `cells/rx_sampler.sch` |
 | `rx_trim` | offset trim by current injection, sign and five magnitude bits | `trim[5:0] trim_p trim_n vdd vss` | `cells/rx_trim.sch` |
 | `rx_srlatch` | NAND SR latch, RZ to NRZ | `q qb d db vdd vss` | `cells/rx_srlatch.sch` |
@@ -156,8 +156,9 @@ comparator or the bench's window is at fault was not found.
 | `dqs_hyst` | strobe comparator priming on the first lobe and firing on the falling crossing between the lobes; a one-shot on the tx_pulse taps gives the relay its pulse; master-slave toggle rebuilding the clock | `inp inn rst tau[1] tau[0] pulse clk clkb vdd vss` | `cells/dqs_hyst.sch` |
 | `flop_pins` | the kit flip-flop's clock and D pin gates, standing in for the lane's flip-flops | `clk d vdd vss` | `spice/flop_pins.sp` |
 | `lane_ch` | coils, pads and couplings of the two-hop lane (generated), each Rx coil as two halves | coil ends `_p _n`, the Rx coils' middle-turn ends `_mp _mn`, `sub0` to `sub5` | `spice/channel/lane_ch.sp` |
-| `die_launch`, `die_sample` | the second-hop deck's die 1 (strobe relay, line, kit flip-flops launching PRBS7) and die 2 (receiver at the swept code) | see each file | `spice/` |
-| `die_ctrl`, `die_relay`, `die_lanes`, `die_aggressor` | controller die, repeater die, the other seven transmitters of a die as one of seven times the size, a transmitting die above the lane | see each file | `spice/` |
+| `die_receive` | a receiving die's DQ3 and strobe receive sites, samplers with trims and SR latches, line and sampler clocks; shared by the lane's repeater dies and the second-hop deck's die 2 | see the file | `spice/die_receive.sp` |
+| `die_launch` | the second-hop deck's die 1: strobe relay and clock rebuild, line, and SR latches driven through a source resistance launching PRBS7 | see the file | `spice/die_launch.sp` |
+| `die_ctrl`, `die_relay`, `die_lanes`, `die_aggressor` | controller die, repeater die (`die_receive` and the relay transmitters), the other seven transmitters of a die as one of seven times the size, a transmitting die above the lane with its nested Rx coil damped or cut by its `rxen` | see each file | `spice/` |
 
 Ports that differ from the plan, and why: `tx_pulse` has `tau[1:0]`, the pulse-width tap; `dly_stage`
 takes the code bits `en[5:0]` directly, since the line has binary-weighted loads instead of a
@@ -194,9 +195,9 @@ couple with k = 0.52.
 | `benches/lane.py` | the two-hop lane: controller die, repeater dies 1 and 2, the transmitters two and three dies up, the other seven transmitters of each lane die switching as one of seven times the size, seven delay-line loads on each strobe, package and decoupling. The model's block benches and a quiet probe run of the lane come first, in the same command; the logic trains on the model placed against the probe, and its codes, trims and tau tap go into two lane runs that compare 127 bits at die 2's SR latches | `signoff` (`lane`), `make lane` |
 | `benches/model.py` | the model's block benches at the corner (driver taps, the received pulse and the aggressor's fitted from PRBS7 runs, sampler with `.noise`, line table, two strobe runs), the eight-die model at eight aggressor phases, and the logic's training on it | `signoff` (`model`) |
 | `benches/logic.py` | the logic's nine cocotb cases in Icarus on the typical model, and the reset test | `signoff` (`logic`), `make logic` |
-| `benches/window.py` | the second hop's code swept on its own deck, each edge of the passing span searched from the model's, the aggressor at its worst phase | `make window` (about 70 minutes, not in CI) |
-| `benches/txcoil.py` | driver and coil: every tau tap, current left at each bit start, lobe spread, energy, the ring of the idle cut Rx coil | `signoff` (`txcoil`), `make txcoil` |
-| `benches/rxpeak.py` | first-lobe peak at both Rx coils over PRBS7, aggressor at eight phases and quiet | `signoff` (`rxpeak`) |
+| `benches/window.py` | the model's block benches and a probe run of the second-hop deck, the bit-by-bit model placed on the probe, then die 2's code swept: at each edge of the model's window its last passing and first failing codes run in parallel, and an edge not yet bracketed by a passing and a failing run gets up to three more codes, in at most two rounds, the aggressor at the model's worst phase | `signoff` (`window`), `make window` |
+| `benches/txcoil.py` | driver and coil: every tau tap, current left at each bit start, lobe spread, energy, the swing of the damped nested Rx coil | `signoff` (`txcoil`), `make txcoil` |
+| `benches/rxpeak.py` | first-lobe peak at both Rx coils over PRBS7, read at the lobe's own instant, aggressor at eight phases and quiet, the neighbour lanes' transmitters driven | `signoff` (`rxpeak`) |
 | `benches/strobe.py` | strobe transmitter, channel and comparator over one and two hops with their loads, 20 mismatch seeds (15 mV per device), incoming duty 45, 50 and 55 %, the aggressor's clock 1/64 off frequency | `signoff` (`strobe`) |
 | `benches/delayline.py` | all 64 codes, rising and falling edges; a 4 GHz clock at 40 and 60 % duty through codes 0, 16, 48, 63 and `clk_split` | `signoff` (`delayline`), `make delayline` |
 | `benches/sampler.py` | decision instant and aperture, sensitivity, decision time, trim table, front-end Q | `make sampler` |
@@ -216,10 +217,10 @@ list.
     make venv            # the Python venv with the pinned packages of requirements.txt, about 1 minute
     make test            # netlists and every pytest test, about 3 minutes once the venv exists
     make channel-check   # regenerates the channel and compares it with the committed one, about 20 s
-    make lane            # the two-hop lane at the typical corner through signoff, about 25 minutes
+    make lane            # the two-hop lane at 8 Gb/s through signoff, about 40 minutes
     make logic           # the logic's cocotb cases and reset test on the typical model, about 9 minutes
     make logic-synth     # generic yosys synthesis of the RTL, under a minute
-    make window          # the second hop's window at one corner, about 70 minutes on two workers
+    make window          # the second hop's window through signoff, about 30 minutes on four workers
     make crossed         # each block's shortest bench at the four crossed corners, about 40 minutes
     make check           # channel-check, test, then signoff run on each configuration in signoff/
 
@@ -236,7 +237,7 @@ minutes on 8 cores). `CORNER=ss_0p665v_95c make lane` picks another corner.
 | `spice/` | hand-written levels above the cells, and the generated channel |
 | `rtl/` | the relay logic, SystemVerilog, one module a file (`doc/logic.rst`) |
 | `sim/` | the logic's bench top and its Icarus tests |
-| `sarcoilrelay/` | channel model and fit, PRBS7, the window and peak extractors, deck helpers, the window bench's timing model, the bit-by-bit relay model and its block benches, the logic's cocotb bench and plant |
+| `sarcoilrelay/` | channel model and fit, PRBS7, the window and peak extractors, deck helpers, the bit-by-bit relay model and its block benches, its placement on a probe run, the logic's cocotb bench and plant |
 | `benches/` | the benches above |
 | `tests/` | pytest: extractors, PRBS7, channel fit against known RLC and against an FFT of S21, the model's equations, the logic's tests; `tests/cases/relay_typical.json` holds the model's parameters at typical, written by `benches/model.py tt_0p70v_25c --save`, and `tests/cases/relay_fast.json` those at fast, written by `benches/model.py ff_0p735v_0c` in CI |
 | `signoff/` | the locked limits (a copy), the configuration and the pending list |
