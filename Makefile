@@ -57,11 +57,12 @@ lane: corner-name venv netlist
 	@echo "About 40 minutes on two cores; logs and decks land in build/lane/$(CORNER)."
 	signoff sim signoff/relay.toml lane --corner $(CORNER) --at rate_gbps=8 --out build/lane/$(CORNER)
 
-# the second hop's window at one corner through signoff's own netlists, on four workers
+# the second hop's window at one corner, on four workers; 5,000 to 12,000 CPU s a corner, so it is
+# not in signoff's configuration yet
 window: corner-name venv netlist
 	@echo "window at $(CORNER): the model's block benches and a probe run, then die 2's codes at each"
-	@echo "edge of the window on four workers; logs land in build/window/$(CORNER)."
-	signoff sim signoff/relay.toml window --corner $(CORNER) --at wire_scale=1 --out build/window/$(CORNER)
+	@echo "edge of the window on four workers, 30 to 60 minutes; runs land in build/work/$(CORNER)/window."
+	$(PYTHON) benches/window.py $(CORNER)
 
 # block benches, outside signoff
 txcoil sampler delayline hyst sharedtx: corner-name venv netlist
