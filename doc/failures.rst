@@ -479,7 +479,11 @@ Lane run time (not met)
    replaced by their pin gates no half stalled: 2,659 CPU s, 20.9 s a bit, 691 s of it the timing
    model's block benches, 27 minutes of wall time (run ``lane_tt_4``). With the bond wires' own
    capacitance as well, the lane in CI took 1,855 CPU s at typical (14.6 s a bit) and 1,473 s at
-   slow (11.6 s a bit). Still against 8.
+   slow (11.6 s a bit). Still against 8. With the idle coils damped and the shared receiving die
+   the lane at slow made no error in 127 bits and took 2,501 CPU s, 1,202 s of it the two
+   transistor runs (9.47 s a bit), with the machine loaded near 20 on eight cores (``make lane
+   CORNER=ss_0p665v_95c`` on commit 5048c90). Its samplers' eyes were 0.312 UI at die 1 and 0.336
+   UI at die 2, against 0.192 and 0.160 UI with the coils cut.
 
 Codes placed off the eye
    The first lane made 64 errors in 127 bits at die 2 with 0.2 UI eyes open at both samplers: the
@@ -509,6 +513,48 @@ Window sweep at fixed codes
    missed code 46 (``benches/window.py`` at tt_0p70v_25c, first run and the run after it). The
    bench now searches each edge from the model's code, two codes then one, each edge on its own
    worker.
+
+Window bench out of CI
+   The second-hop deck now launches from die 1's SR latch inputs through a source resistance,
+   shares its receiving die with the lane, and brackets each edge of the window with a passing and
+   a failing code run in parallel. At slow and typical the placed relay model found both edges in
+   one round of four codes, and at fast the low edge took a second round. A code run simulates
+   about 191 UI, 40 of them settling, and every code compares 127 bits, the failing ones too,
+   because no clean way was found to stop a run at its first error. One window costs 4,790 CPU s at
+   slow and 5,033 CPU s at typical (``benches/window.py`` on commit 5048c90, with the machine loaded
+   near 20 on eight cores), of which about 1,350 s are the model's block benches. Four such runs (the
+   three corners and the doubled wire loads at slow) would add about 20,000 CPU s to CI's 16,000,
+   past an hour on eight cores, so the bench runs standalone (``make window``) and its rows stand in
+   ``signoff/pending``. Stopping a failing code at its first error and sharing the settling bits
+   between codes are the next steps; neither is built.
+
+Window at slow: attempts
+   The specification asks for 0.35 UI at slow. The plan budgets 0.40 UI, and the coil-side eye at
+   the worst aggressor phase is near 0.31 UI, so the lobe's edges must sharpen as well as the lobe
+   widen. A superposition of the lone received pulse over PRBS7 with the aggressor at 0.368 of it
+   (a scratch estimate on the driver-and-coil bench's lone-pulse run, not kept) gave a coil-side
+   eye at the worst of eight phases of 0.304, 0.340, 0.348 and 0.344 UI for pulses of 48.8, 63.7,
+   69.1 and 81.7 ps at slow, with the quiet eye 0.424 to 0.472 UI. The aggressor takes about
+   0.12 UI at every width. The same estimate found no gain from the Tx current's decay path (the
+   bridge's idle resistors at 1, 15, 30 and 60 ohm gave 0.304 to 0.340 UI), from the front end's
+   damping (120 to 220 ohm: 0.268 to 0.344 UI) or from its route resistors (2 ohm: 0.340 UI).
+
+   1. The idle coils damped, tau tap 0 (48.8 ps): 0.312 UI at slow, codes 16 to 26 error-free in
+      127 bits each, code 15 with 3 errors and code 27 with 110 (``benches/window.py
+      ss_0p665v_95c`` on commit 5048c90, 4,790 CPU s, 76 minutes wall at a load near 20). The
+      placed model predicted the same codes, so the agreement is 0.0 % and the centre error 0.000
+      UI. The energy at typical is the lane's in CI.
+   2. Tau tap 1 (63.7 ps at slow) by the bench's target width (a scratch copy of commit 5048c90
+      with the wanted pulse at 0.51 UI): 0.280 UI, codes 17 to 26, codes 16 and 27 failing with 4
+      and 3 errors (7,106 CPU s, two rounds, eight codes). The model predicted codes 18 to 28
+      (0.311 UI), 11.1 % off. The longer pulse leaves more of the Tx current at the next bit and
+      its second lobe reaches further into the next bit, so the wider coil-side eye did not reach
+      the samplers. The design keeps tap 0.
+   3. Tau tap 1 with the front end's damping resistors at 140 ohm was started beside the second
+      and stopped unfinished for time; the estimate above gave it 0.344 UI against 0.340 UI, no
+      real gain.
+
+   The row stays pending at 0.312 UI with two recorded attempts.
 
 Crossed corners
 ---------------
