@@ -536,8 +536,10 @@ Window at slow: attempts
    eye at the worst of eight phases of 0.304, 0.340, 0.348 and 0.344 UI for pulses of 48.8, 63.7,
    69.1 and 81.7 ps at slow, with the quiet eye 0.424 to 0.472 UI. The aggressor takes about
    0.12 UI at every width. The same estimate found no gain from the Tx current's decay path (the
-   bridge's idle resistors at 1, 15, 30 and 60 ohm gave 0.304 to 0.340 UI), from the front end's
-   damping (120 to 220 ohm: 0.268 to 0.344 UI) or from its route resistors (2 ohm: 0.340 UI).
+   bridge's 30 ohm idle resistors at 1 and 60 ohm gave 0.312 and 0.304 UI at tap 0, and 15 and
+   60 ohm gave 0.340 UI at tap 1, as 30 ohm does), from the front end's 165 ohm damping resistors
+   (120 and 220 ohm gave 0.300 and 0.268 UI at tap 0, 140 and 190 ohm gave 0.344 and 0.336 UI at
+   tap 1) or from its 10 ohm route resistors (2 ohm gave 0.340 UI at tap 1).
 
    1. The idle coils damped, tau tap 0 (48.8 ps): 0.312 UI at slow, codes 16 to 26 error-free in
       127 bits each, code 15 with 3 errors and code 27 with 110 (``benches/window.py
@@ -547,9 +549,9 @@ Window at slow: attempts
    2. Tau tap 1 (63.7 ps at slow) by the bench's target width (a scratch copy of commit 5048c90
       with the wanted pulse at 0.51 UI): 0.280 UI, codes 17 to 26, codes 16 and 27 failing with 4
       and 3 errors (7,106 CPU s, two rounds, eight codes). The model predicted codes 18 to 28
-      (0.311 UI), 11.1 % off. The longer pulse leaves more of the Tx current at the next bit and
-      its second lobe reaches further into the next bit, so the wider coil-side eye did not reach
-      the samplers. The design keeps tap 0.
+      (0.311 UI), 11.1 % off. The wider coil-side eye of the estimate did not reach the
+      samplers; the design review found 28 % of the Tx current left at the next bit at this tap,
+      and the cause of the narrower window was not separated further. The design keeps tap 0.
    3. Tau tap 1 with the front end's damping resistors at 140 ohm was started beside the second
       and stopped unfinished for time; the estimate above gave it 0.344 UI against 0.340 UI, no
       real gain.
