@@ -36,6 +36,11 @@ The lane is half rate: the delayed strobe clocks the even sampler on one edge an
 other, at the first lobe of each received pulse, and each decision leaves for the next die on the
 opposite edge, one UI after it was taken.
 
+While a DQ site transmits, the Rx coil nested round its Tx coil is held in its own front end's
+receive damping with its samplers unclocked, so it cannot ring; a site that neither transmits nor
+receives has its Rx coil cut at the middle turn. The strobe's transmitting sites stay cut, because
+damped they lost strobe pulses at slow.
+
 ## Results
 
 "Transistors" means the xschem cells and the hand-written SPICE above them, simulated in ngspice on
