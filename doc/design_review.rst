@@ -420,20 +420,23 @@ reading of the plan revised after it.
      - Half the quiet pattern loss is the receiver's own post-cursor, and a longer pulse widens the
        coil-side eye only from 0.312 to 0.336 UI.
      - medium
-     - The window at slow is measured on the damped circuits and widened in up to three recorded
-       attempts (``doc/failures.rst``, "Window at slow: attempts").
-     - ``window`` at slow
+     - The window at slow is measured on the damped circuits (0.312 UI) and a longer pulse was
+       tried (0.280 UI); a third attempt was stopped unfinished (``doc/failures.rst``, "Window at
+       slow: attempts").
+     - ``benches/window.py`` at slow
    * - 37
      - The typical window figures were of an older design.
      - high
-     - Every window figure names its run and commit; the window bench runs in CI at every corner.
-     - ``window`` in CI
+     - Every window figure names its run and commit. The window bench ran at every corner on the
+       damped design; it is not in CI for its cost (5,000 to 7,600 CPU s a corner).
+     - ``benches/window.py`` at every corner, commit 5048c90
    * - 38
      - The window deck's kit flip-flops collapsed the time step and reruns doubled a code's cost.
      - high
      - Die 1 launches PRBS7 from its SR latches' inputs through a source resistance; no kit
        flip-flop is left in the deck, and every rerun is printed and counted.
-     - ``window`` CPU a bit at every corner in CI
+     - ``benches/window.py`` at every corner: no rerun, 4.53 to 4.74 CPU s a simulated bit at a
+       load near 20
    * - 39
      - The window verdict took codes that never ran as passing, and two eyes one UI apart could
        merge into one window.
@@ -446,7 +449,7 @@ reading of the plan revised after it.
      - medium
      - The bit-by-bit relay model is placed on the window deck's probe, with its own sensitivity,
        even-odd pairing and the probe's pulse spacing.
-     - ``window`` in CI (``error_pct``, ``center_error_ui``)
+     - ``benches/window.py`` at every corner: 0.0, 0.0 and 9.1 %, centre 0.000, 0.000 and 0.012 UI
    * - 41
      - Deskew trains on the wrong copy of the eye at fast, as the strobe's spacing error grows
        every hop.
@@ -509,7 +512,8 @@ reading of the plan revised after it.
      - medium
      - One receiving-die subcircuit (``spice/die_receive.sp``) serves the lane's repeater dies
        and the window deck.
-     - ``lane`` and ``window`` in CI
+     - the lane deck built before and after the change gave the same waveforms within 1 uV over
+       700 ps; ``lane`` in CI and ``benches/window.py``
    * - 52
      - The peak extractor read the largest value over 0.4 UI, so an inverted coil's second lobe
        read as a right bit.
@@ -555,4 +559,4 @@ reading of the plan revised after it.
      - Adding one code a round to an unbracketed edge can take four rounds at slow.
      - medium
      - Two or three codes of an unbracketed edge run together, at most two rounds.
-     - ``window`` CPU and wall in the CI log
+     - ``benches/window.py``: one round at typical and slow, two at fast
