@@ -45,79 +45,79 @@ damped they lost strobe pulses at slow.
 
 "Transistors" means the xschem cells and the hand-written SPICE above them, simulated in ngspice on
 the kit's BSIM-CMG models with junction areas and 0.15 fF on every local net; nothing here is
-extracted from a layout. "Model" is the project's own Python: the coil field model, the timing
-model (`sarcoilrelay/model.py`), which places the window bench's codes, or the bit-by-bit relay
-model (`sarcoilrelay/relay.py`), whose parameters come from block benches run in the same command
-(`benches/model.py`, and the lane bench). Its error counts are estimates over the bits it runs,
-with 1 ps rms random jitter a hop and the sampler's input noise from `.noise`.
+extracted from a layout. "Model" is the project's own Python: the coil field model or the
+bit-by-bit relay model (`sarcoilrelay/relay.py`), whose parameters come from block benches run in
+the same command (`benches/model.py`, and the lane and window benches). Its error counts are
+estimates over the bits it runs, with 1 ps rms random jitter a hop and the sampler's input noise
+from `.noise`.
 
 The lane runs on the logic's codes. Its bench measures the model's block figures at the corner,
 places the model's absolute timing against a quiet run of the lane at code 32 (the strobe's fire,
 hop and toggle delays, the line at that code, and each hop's eye after its launching edge; the
 pulse responses and the line's code-to-code steps stay the model's), and trains the logic on the
 placed model in Icarus. Die 1's and die 2's write codes, trims and tau tap from that training go
-into the transistor lane.
+into the transistor lane. The window bench places the same model on its own deck's probe run in
+the same way and sweeps die 2's code at each edge of the model's window.
 
-"In CI" is `.ci/run` on a clean clone of this design on 2026-12-21 (8 cores, empty HOME), which
-ran every bench of `signoff/relay.toml` at every corner: SIGNOFF OPEN with 17 of 31 rows met,
-2,416 s of wall time while a window run held two of the eight cores, and 14,569 CPU s over the
-bench runs. Runs named by their bench alone were made the same day on this machine, standalone
-(`PYTHONPATH=. build/venv/bin/python benches/BENCH.py CORNER`), on the same circuits, while other
-runs shared the eight cores.
+"In CI" is `.ci/run` on a clean clone of commit 6d9c383 on 2026-12-21 (8 cores, empty HOME,
+the machine otherwise idle), which ran every bench of `signoff/relay.toml` at every corner:
+SIGNOFF OPEN with 19 of 31 rows met, 3,258 s of wall time and 21,600 CPU s over the bench runs. Runs named by their
+command were made standalone the same day on the same circuits (commit 5048c90, whose circuits and
+benches are those of the CI commit), while other runs shared the eight cores at a load near 20;
+their CPU figures are inflated by that load.
 
 | figure | typical | slow | fast | run | from |
 |---|---|---|---|---|---|
 | PRBS7 through two hops on the logic's codes, errors / bits compared at die 2 | 0 / 127 | 0 / 127 | 0 / 127 | `lane` in CI | transistors |
-| PRBS7 at 10 Gb/s through two hops (stretch row) | 0 / 127 on the logic's codes 33 / 19, tap 0 (34.9 ps); 2,289 CPU s, 1,207 in the transistor runs | | | `lane` in CI at rate_gbps=10 | transistors |
-| delay codes die 1 / die 2, trims, tau tap, from the logic's training | 37 / 22, trims 0, tap 2 (51.4 ps) | 23 / 13, trims 0, tap 0 (48.8 ps) | 34 / 19, trims 0, tap 3 (50.8 ps) | `lane` in CI | logic on the model placed in the lane |
-| placed model's passing codes at die 1 / die 2 | 29 to 45 / 14 to 31 | 19 to 28 / 42 to 49 | 27 to 41 / 12 to 26 | `lane` in CI | model |
-| model placed in the lane: comparator fire, line at code 32, eye after the controller's edge | 8.0, 9.8, 6.0 ps later | 12.3, 14.2, 9.5 ps | 5.5, 4.3, 4.7 ps | `lane` in CI | transistors against model |
-| eye at die 1 / die 2 sampler inputs against their own instants; samplers from its centre | 0.264 / 0.288 UI; -7.0 / -3.5 ps | 0.192 / 0.160 UI; -3.5 / +1.0 ps | 0.280 / 0.328 UI; -6.5 / -7.0 ps | `lane` in CI | transistors |
-| energy per hop (die 1, strobe path over 8) | 0.414 pJ/bit: Tx 0.330, samplers and trims 0.010, delay line 0.031, strobe 0.043 | 0.305 pJ/bit | 0.507 pJ/bit | `lane` in CI | transistors |
-| lane bench CPU time; the two transistor runs; per bit compared | 2,331 s; 1,322 s; 10.4 s | 1,921 s; 1,058 s; 8.3 s | 2,789 s; 1,600 s; 12.6 s | `lane` in CI | |
-| second hop's window, delay code swept, 127 bits a code | 0.332 UI (codes 33 to 46) | 0.125 UI (codes 21 to 25) | 0.308 UI (codes 12 to 25) | `benches/window.py` | transistors |
-| model's second-hop window; against the transistors' | 0.306 UI; 7.7 %, centre 0.038 UI | 0.062 UI (codes 21 to 23); 50.0 %, centre 0.031 UI | 0.261 UI (codes 13 to 24); 15.4 %, centre 0.000 UI | `benches/window.py` (the timing model on the deck's own probe) | model |
-| window, worst bit and phase | 0.305 UI | 0.217 UI | 0.306 UI | `model` in CI | model |
-| margin at 1e-12, worst of eight bits and hops | 0.192 UI | 0.106 UI | 0 (at die 6 no code keeps both samplers of bit 0 inside their own 1e-12 eyes; 0.019 UI at die 7) | `model` in CI | model |
+| PRBS7 at 10 Gb/s through two hops (stretch row) | 0 / 127 on the logic's codes 31 / 17, tap 0 (34.9 ps); 3,262 CPU s. The strobe bench at 10 Gb/s missed 17 toggles over its 20 seeds (an earlier run, in doc/failures.rst) | | | `lane` in CI at rate_gbps=10 | transistors |
+| delay codes die 1 / die 2, trims, tau tap, from the logic's training | 38 / 24, trims 0/0 and 0/0, tap 2 (51.4 ps) | 22 / 8, trims 0/0 and 0/0, tap 0 (48.8 ps) | 33 / 18, trims 0/0 and 0/0, tap 3 (50.8 ps) | `lane` in CI | logic on the model placed in the lane |
+| placed model's passing codes at die 1 / die 2 | 30 to 45 / 17 to 31 | 16 to 28 / 2 to 14 | 27 to 40 / 12 to 25 | `lane` in CI | model |
+| eye at die 1 / die 2 sampler inputs against their own instants; samplers from its centre | 0.264 / 0.312 UI; -4.5 / +0.5 ps | 0.312 / 0.336 UI; -3.5 / -2.0 ps | 0.256 / 0.248 UI; -10.0 / -9.5 ps | `lane` in CI | transistors |
+| energy per hop (die 1, strobe path over 8) | 0.437 pJ/bit: Tx 0.345, samplers and trims 0.018, delay line 0.031, strobe 0.043 | 0.318 pJ/bit: Tx 0.247, samplers and trims 0.013, delay line 0.023, strobe 0.034 | 0.538 pJ/bit: Tx 0.422, samplers and trims 0.024, delay line 0.037, strobe 0.055 | `lane` in CI | transistors |
+| lane bench CPU time; the two transistor runs; per bit compared | 3,428 s; 1,859 s; 14.6 s | 2,840 s; 1,453 s; 11.4 s | 4,106 s; 2,292 s; 18.1 s | `lane` in CI | |
+| second hop's window, delay code swept, 127 bits a code | 0.306 UI (codes 14 to 26) | 0.312 UI (codes 16 to 26) | 0.260 UI (codes 13 to 24) | `benches/window.py CORNER` | transistors |
+| codes run (errors) and inferred | 13 (4), 14, 26, 27 (19); 15 to 25 inferred | 15 (3), 16, 26, 27 (110); 17 to 25 inferred | 10 (14), 11 (9), 12 (3), 13, 14, 24, 25 (2); 15 to 23 inferred | as above | transistors |
+| placed model's window; against the transistors' | 0.306 UI; 0.0 %, centre 0.000 UI | 0.312 UI; 0.0 %, centre 0.000 UI | 0.236 UI (codes 14 to 24); 9.1 %, centre 0.012 UI | as above | model |
+| window bench CPU; a simulated bit; wall, at a load near 20 | 5,033 s; 4.74 s; 78 min | 4,790 s; 4.53 s; 76 min | 7,636 s (two rounds); 4.53 s; 93 min | as above | |
+| window, worst bit and phase | 0.308 UI | 0.313 UI | 0.237 UI | `model` in CI | model |
+| margin at 1e-12, worst of eight bits and hops | 0.200 UI (die 6) | 0.228 UI (die 5) | 0 (dies 6 and 7; 0.109 UI at die 5) | `model` in CI | model |
 | strobe duty at die 8 | 53.3 % | 48.5 % | 64.9 % | `model` in CI | model |
-| training from reset, all eight hops deskewed | 17.5 us | 17.5 us | 17.5 us | `model` in CI (the logic in Icarus on the model) | model and logic |
-| trained at 0 C, run at 95 C: write / read errors in 8,128 bits | 473 / 120 | 599 / 421 | 635 / 2,032 (2,032 read errors at 0 C already) | `model` in CI (the model's own deskew, not the logic) | model |
-| logic bench: failures / cases | 0 / 9 | | | `logic` in CI (446 CPU s) | logic on the typical model |
+| training from reset, all eight hops deskewed (writes) | 17.5 us | 17.5 us | 17.5 us | `model` in CI (the logic in Icarus on the model) | model and logic |
+| trained at 0 C, run at 95 C: write / read errors in 8,128 bits | 474 / 5 | 504 / 37 | 588 / 2,035 (2,032 read errors at 0 C already) | `model` in CI (the model's own deskew, not the logic) | model |
+| logic bench: failures / cases | 0 / 10 (nine cocotb cases and the reset test) | | | `logic` in CI (482 CPU s) | logic on the typical model |
 | Tx pulse width tau | 51.4 ps (tap 2) | 49.3 ps (tap 0) | 50.7 ps (tap 3) | `txcoil` in CI | transistors |
-| Tx current left at the next bit, worst over PRBS7 | 6.1 % | 11.4 % | 8.6 % | `txcoil` in CI | transistors |
-| lone first lobe; lobe spread over PRBS7 | 145 mV; 1.31 | 125 mV; 2.40 | 142 mV; 1.51 | `benches/txcoil.py` | transistors |
-| ring of the idle cut Rx coil | 12.0 GHz, Q 1.6 | 10.9 GHz, Q 1.8 | 12.9 GHz, Q 1.2 | `benches/txcoil.py` | transistors |
-| first-lobe peak, worst bit, worst of eight aggressor phases / quiet | | 31.3 / 85.8 mV | | `rxpeak` in CI (worst), `benches/rxpeak.py` (quiet) | transistors |
+| Tx current left at the next bit, worst over PRBS7 | 4.06 % | 6.95 % | 4.44 % | `txcoil` in CI | transistors |
+| lone first lobe; lobe spread over PRBS7 | 106.8 mV; 1.32 | 95.0 mV; 1.38 | 102.9 mV; 1.57 | `txcoil` in CI | transistors |
+| damped nested Rx coil: swing during the lone pulse; largest from one UI after the drive starts | 540 mV; 150 mV | 512 mV; 82 mV | 488 mV; 179 mV | `txcoil` in CI | transistors |
+| first-lobe peak, worst bit, worst of eight aggressor phases, neighbour lanes driven / quiet | 49.6 / 89.1 mV | 50.8 / 84.7 mV (phase 0, die 2) | 32.2 / 71.9 mV | `rxpeak` in CI at slow; `benches/rxpeak.py CORNER` at typical (commit 481fbbd) and fast (7ba6727) | transistors |
 | strobe over 20 seeds: extra / missing toggles | 0 / 0 | 0 / 0 | 0 / 0 | `strobe` in CI | transistors |
 | strobe re-arm margin | 104.5 mV | 127.1 mV | 73.5 mV | `strobe` in CI | transistors |
-| strobe duty gain, worst hop; duty added a hop | 1.121; 1.12 ps | 0.891; 1.15 ps | 1.195; 1.81 ps | `strobe` in CI | transistors |
-| strobe hop latency, before the Rx coils were cut | 173.5 ps | 198.6 ps | 156.9 ps | `benches/strobe.py` | transistors |
-| comparator prime / let-go level; offset at 4 sigma over 20 seeds | 39.9 / -22.5 mV; 33.3 mV | 43.6 / -22.5 mV; not measured | 38.7 / -22.5 mV; 32.7 mV | `benches/hyst.py` | transistors |
+| strobe duty gain, worst hop (mean over seeds; single seeds from min to max); duty added a hop | 1.121 (0.940 to 1.285); 1.12 ps | 0.891 (0.770 to 1.029); 1.15 ps | 1.195 (1.015 to 1.300); 1.81 ps | `strobe` in CI | transistors |
+| strobe hop latency | 167.5 ps | 190.6 ps | 152.5 ps | `strobe` in CI | transistors |
+| comparator prime / let-go level; offset at 4 sigma over 20 seeds | 39.9 / -22.5 mV; 33.3 mV | 43.6 / -22.5 mV; not measured | 38.7 / -22.5 mV; 32.7 mV | `benches/hyst.py`, on an earlier design (the comparator is unchanged) | transistors |
 | delay line: largest step; range (code 63 less 0) | 3.30 ps; 198 ps | 3.93 ps; 242 ps | 3.51 ps; 185 ps | `delayline` in CI | transistors |
 | delay line skew at code 63; duty error at 40 and 60 %; even-to-odd error | 0.77; 0.95; 1.12 ps | 0.40; 0.66; 0.56 ps | 0.81; 0.85; 1.35 ps | as above | transistors |
-| sampler decision instant; decision time at 10 mV | 6.9; 22.6 ps | 9.7; 31.1 ps | 5.1; 17.3 ps | `benches/sampler.py`, run before the Rx coils were cut (the sampler is unchanged) | transistors |
+| sampler decision instant; decision time at 10 mV | 6.9; 22.6 ps | 9.7; 31.1 ps | 5.1; 17.3 ps | `benches/sampler.py`, on an earlier commit (the sampler is unchanged) | transistors |
 | trim LSB and range | 4.0 mV, +-126 mV | 4.5 mV, +-141 mV | 4.2 mV, +-133 mV | `benches/sampler.py`, as above | transistors |
-| Rx front-end Q, receiving, with the cut coil's switch | 0.54 | 0.73 | 0.39 | `benches/sampler.py` | transistors |
 
-The lane deck has 1,771 transistor instances before the comparator grew to 89 devices; the shared
-transmitter of seven draws its supply current within 0.15 % (mean) and 0.46 % (rms) of seven
-separate ones (`benches/sharedtx.py` at typical). The logic synthesises (`make logic-synth`, yosys
-generic cells) to 18,262 cells with 3,067 flip-flops and no latch for `relay_die`. The channel's
-M/L_T at 110 um is 0.359, and crosstalk over signal is 0.368 for DQ at 220 um and 0.163 for the
-strobe at 330 um (`python -m sarcoilrelay.channel`, model).
+The lane deck has 1,861 transistor instances and the second-hop deck 1,347; the shared transmitter
+of seven draws its supply current within 0.15 % (mean) and 0.46 % (rms) of seven separate ones
+(`benches/sharedtx.py` at typical, on an earlier design). The logic synthesises (`make
+logic-synth`, yosys generic cells, commit 0dd4f6e) to 18,377 cells with 3,080 flip-flops and no
+latch for `relay_die`. The channel's M/L_T at 110 um is 0.359, and crosstalk over signal is 0.368
+for DQ at 220 um and 0.163 for the strobe at 330 um (`python -m sarcoilrelay.channel`, model).
 
 Where a budget of the plan is missed, and why:
 
 | budget of the plan | measured | why |
 |---|---|---|
 | crosstalk over signal 0.35 (DQ) and 0.15 (DQS) | 0.368 and 0.163 | the ratio is set by coil size at the 110 um hop; 0.9 times smaller coils give 0.340 and 0.144 in the field model but were not carried into the design |
-| isolated first lobe 185 mV at slow, 107 mV with the aggressor | 125 mV lone, 31.3 mV worst bit | the idle nested Rx coils, cut at the middle turn, still ring near 11 GHz through the turns facing across the cut (spread 2.40), and the aggressor's nested coil rings too; see `doc/failures.rst` |
-| Tx current left at the next bit at most 10 % | 11.4 % at slow | the same ring |
-| strobe duty gain 0.9 to 1.1, at most 1 ps added a hop | 1.121, 0.891 and 1.195; 1.12, 1.15 and 1.81 ps at typical, slow and fast | the falling crossing between the lobes, where the comparator fires, follows the incoming spacing change only in part (0.79 at slow, 1.09 at fast in the comparator's own bench); the cut Rx coils' ring moved it further |
-| margin 0.30 UI at slow (model) | 0.106 UI | the duty transfer above and the aggressor narrow each eye; the eye at die 2 is 0.184 UI at the worst phase |
-| second hop's window 0.45 UI at slow | 0.125 UI (window bench) | as above |
-| one lane run at 8 CPU s a bit | 10.4 s at typical, 8.3 s at slow, 12.6 s at fast, the two transistor runs of `lane` in CI | about 1,800 BSIM-CMG devices through OSDI at about 50 time points a UI, on a loaded machine; see `doc/failures.rst` |
-| window deck at 4 CPU s a bit | 5.7 s at typical, 3.97 s at slow, 8.97 s at fast (where code runs stalled and ran again) | 1,233 devices; the bench took 46 minutes at slow, 67 at typical and 119 at fast, so it is not in CI yet |
+| first-lobe peak 100 mV at slow, worst bit with the aggressor | 95 mV lone lobe, 50.8 mV worst bit | out of reach with three DQ sites at a 110 um hop: the received voltage is capped at M/L_T x VDD, and the aggressor two dies above takes a third of the lobe (`doc/attempts/`) |
+| strobe duty gain 0.9 to 1.1, at most 1 ps added a hop | 1.121, 0.891 and 1.195; 1.12, 1.15 and 1.81 ps at typical, slow and fast | the falling crossing between the lobes, where the comparator fires, follows the incoming spacing change only in part (0.79 at slow, 1.09 at fast in the comparator's own bench); the spacing trim on every die is not built yet |
+| strobe duty at die 8, 50 +-3 % (model) | 64.9 % at fast | the same duty transfer compounded over eight hops; at fast it leaves dies 6 and 7 with no margin |
+| second hop's window 0.40 UI at slow | 0.312 UI (window bench) | the aggressor takes about 0.12 UI of the coil-side eye at every pulse width; a longer pulse gave 0.280 UI (`doc/failures.rst`) |
+| one lane run at 8 CPU s a bit | 14.6 s at typical, 11.4 s at slow, 18.1 s at fast, the two transistor runs of `lane` in CI with eight benches sharing the eight cores | about 1,900 BSIM-CMG devices through OSDI at about 50 time points a UI, on a loaded machine; see `doc/failures.rst` |
+| window deck at 4 CPU s a bit, a window in at most two rounds | 4.53 to 4.74 s a simulated bit at a load near 20; one round at typical and slow, two at fast | 1,347 devices; every failing code still runs all 127 bits, and one window costs 4,800 to 7,600 CPU s, so the bench is not in CI yet |
 
 Every locked row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason.
@@ -128,7 +128,8 @@ Each block's shortest bench ran once at the crossings of the specification's ran
 crossed`, logs in `build/crossed/`, not kept): slow and cold (ss, 0.665 V, 0 C, R and C +20 %), fast
 and hot at low supply (ff, 0.665 V, 95 C, -20 %), and the passives against the transistors (ss at 95
 C with R and C -20 %, ff at 0 C with +20 %). These corners are not in the lock; the locked corners
-stay as they are.
+stay as they are. The runs were made on the design with the idle coils cut (commit 3bff9f9) and were
+not repeated on the damped design, so the `txcoil` line is of the older design.
 
 | bench | ss, 0 C | ff, 0.665 V, 95 C | ss, RC -20 % | ff, RC +20 % |
 |---|---|---|---|---|
