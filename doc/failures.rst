@@ -106,6 +106,13 @@ Idle coils damped
    drives it and 82 mV from one UI after the drive starts. The row ``tx_residual`` no longer rests
    on the ring.
 
+Damped coil's swing read inside the drive
+   The first version of the driver-and-coil bench's swing figure counted "left over" from one UI
+   after the ``up`` input rose, but the bridge starts driving about 45 ps later, so the window still
+   held the drive's own falling lobe and read 511 mV, the same as the peak. The window now opens one
+   UI after the bridge's first gate moves and reads 82 mV at slow (``benches/txcoil.py`` on the same
+   raw file).
+
 Damped strobe sites miss pulses
    The strobe shares the DQ coils and driver, so damping its transmitting sites' nested Rx coils
    costs its lobe a quarter as well, against a comparator whose offset cannot be trimmed. The

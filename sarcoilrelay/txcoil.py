@@ -102,6 +102,12 @@ def energy_per_bit(time, power, begin, end, bits):
     return float(np.trapezoid(power[window], time[window]) / bits)
 
 
+def bridge_gates(raw):
+    """The bridge's low- and high-side gate waveforms of the up (True) and dn (False) diagonals."""
+    return {up: tuple(raw[f"v(xbridge.{'up' if up else 'dn'}_{kind}_gate)"] for kind in ("low", "high"))
+            for up in (True, False)}
+
+
 def drive_starts(time, found, gates, vdd, ui):
     """When each pulse's bridge first acts: its low-side gate rising or high-side gate falling.
 
@@ -260,10 +266,7 @@ def coil_figures(raw, corner, sent):
     measured = slice(1 + SETTLE_BITS, len(found))
     tau, width_skew, launch_skew = width_figures(found[measured], edges[measured], rising[measured])
 
-    gates = {up: tuple(raw[f"v(xbridge.{'up' if up else 'dn'}_{kind}_gate)"]
-                       for kind in ("low", "high"))
-             for up in (True, False)}
-    starts = drive_starts(time, found, gates, vdd, ui)
+    starts = drive_starts(time, found, bridge_gates(raw), vdd, ui)
     lone = (time > starts[0]) & (time < starts[0] + ISOLATED_GAP)
     lone_peak = float(np.max(np.abs(current[lone])))
     span = (time >= starts[measured][0]) & (time <= starts[-1] + ui)
@@ -313,10 +316,7 @@ def ring_figures(raw, corner):
     time, vdd, ui = raw["time"], corner.vdd, corner.ui
     edges, _ = clock_edges(time, raw["v(clk_m)"], vdd)
     found = pulses(time, raw["v(up)"], raw["v(dn)"], edges[:2], vdd, ui)
-    gates = {up: tuple(raw[f"v(xbridge.{'up' if up else 'dn'}_{kind}_gate)"]
-                       for kind in ("low", "high"))
-             for up in (True, False)}
-    start, next_start = drive_starts(time, found, gates, vdd, ui)
+    start, next_start = drive_starts(time, found, bridge_gates(raw), vdd, ui)
     whole = raw["v(idle_rx_p)"] - raw["v(idle_rx_n)"]
     gap = raw["v(idle_rx_mp)"] - raw["v(idle_rx_mn)"]
     peak, left = idle_swing(time, whole, start, next_start, ui)
