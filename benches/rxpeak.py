@@ -95,15 +95,16 @@ def receiver(name, die, corner, stop, start, clocked):
 
 
 def build(corner, cells, ports, tap, signal=True, aggressor=True, phase=0, probes=False,
-          neighbours=False):
+          neighbours=False, bits=127):
     """A deck with the signal transmitters, the aggressors, or both at one phase.
 
     With neighbours, the neighbour lanes of dies 0 to 2 switch with the signal; otherwise their
     shared bridges idle. The relay model adds the neighbours from the channel's couplings, so its
     pulse-response runs keep them idle. With probes, the sampler pins and every driving
     transmitter's clock and bridge inputs are saved too, for the relay model's pulse responses.
+    `bits` follow the settling bits: the 127 of PRBS7 for the peak, fewer for a pulse response.
     """
-    setup = lane.LaneSetup(bits=SETTLE_BITS + 127 + 8)
+    setup = lane.LaneSetup(bits=SETTLE_BITS + bits + 8)
     start = setup.ramp + 300e-12
     stop = start + setup.bits * corner.ui + 300e-12
     setup.stop = stop

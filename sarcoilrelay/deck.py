@@ -93,6 +93,40 @@ def pwl(name, plus, minus, times, values):
     return f"{name} {plus} {minus} pwl({points})\n"
 
 
+NUMBER = re.compile(r"(?i)^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?$")
+SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+         "meg": 1e6, "g": 1e9, "t": 1e12}
+PWL_SOURCE = re.compile(r"(?im)^v(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+pwl[ \t]*\(([^)]*)\)[ \t]*$")
+
+
+def spice_number(word):
+    match = NUMBER.match(word.strip())
+    if not match:
+        raise ValueError(f"not a SPICE number: {word!r}")
+    return float(match.group(1)) * SCALE[match.group(2) and match.group(2).lower()]
+
+
+def without_breakpoints(text):
+    """Every PWL voltage source of a deck as a behavioural source through the same points.
+
+    ngspice sets a breakpoint at each corner of a PWL source and restarts its step small there.
+    The second-hop deck has about 12 corners a UI (die 1's latch inputs, the clocks, the
+    neighbours' and the aggressor's data), and half of its time points fell below 1 ps. pwl() in
+    a B source sets none, so the step follows the circuit. pwl() extrapolates past its last
+    point, so the last value is held to 1 s. A source whose current is read must stay a V source.
+    """
+    def behavioural(match):
+        name, plus, minus, body = match.groups()
+        values = [spice_number(word) for word in body.split()]
+        if len(values) < 2 or len(values) % 2:
+            raise ValueError(f"v{name}: a PWL needs time and value pairs")
+        values += [1.0, values[-1]]
+        points = ", ".join(f"{value:.6g}" for value in values)
+        return f"bv{name} {plus} {minus} v=pwl(time, {points})"
+
+    return PWL_SOURCE.sub(behavioural, text)
+
+
 def bit_pwl(name, plus, minus, bits, first_change, period, high, edge=15e-12):
     """A bit stream whose value k holds from first_change + (k-1) * period, with real edges."""
     times, values = [0.0], [high * bits[0]]

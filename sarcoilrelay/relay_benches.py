@@ -18,6 +18,11 @@ from .spice import run_stalled_again as run
 
 RESPONSE_STEP = 2e-12
 RESPONSE_SPAN = 1.0e-9          # a pulse's ring is below a millivolt after eight UI
+# PRBS7 bits a pulse-response run sends after settling. Refitting the 127-bit runs of the lane
+# bench at slow (make lane on commit 5048c90) over their first 64 bits moved each response by at
+# most 1.9 mV (peaks 96.1 and 32.4 mV), inside the fit's own rms residual of 0.8 to 2.7 mV; the
+# runs are 80 bits, not 143.
+RESPONSE_BITS = 64
 LINE_CODES = [0, 9, 18, 27, 36, 45, 54, 63]
 TRIM_CODES = [0, 31, 63]
 # the output noise is what is read, so any of the coil's induced sources serves as the input
@@ -94,7 +99,7 @@ def hop_run(corner, cells, ports, folder, tap, part):
     """The rxpeak deck with its signal or its aggressor transmitters alone, probes saved."""
     quiet = {"signal": "aggressor", "aggressor": "signal"}[part]
     return bench("rxpeak").simulate(corner, cells, ports, folder, tap, part, probes=True,
-                                    **{quiet: False})[0]
+                                    bits=RESPONSE_BITS, **{quiet: False})[0]
 
 
 def hop_responses(runs, corner):

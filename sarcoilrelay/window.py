@@ -22,6 +22,10 @@ WINDOW_BITS = 127
 RZ_DECIDE = 20e-12
 RZ_RELEASE = 10e-12
 EDGE = 15e-12
+# Sources without breakpoints let the step grow to its maximum between edges, so the maximum is
+# 3 ps, not the lane's 4 ps: over 4 ns at slow, die 2's clock edges then sat 3.2 ps after those
+# of a 0.5 ps reference run, as they did with breakpoints and 4 ps (3.1 ps), for 0.52 of the CPU.
+MAX_STEP = 3e-12
 
 # Coils outside the hop. Die 1's DQ receive coil ends in a front end that is on, as in the lane.
 # The Rx coil nested round a coil that transmits in a write is damped or cut as the lane decides.
@@ -196,8 +200,8 @@ def build(corner, setup, cells_text, channel_ports):
     text += lane.channel_instance(channel_ports)
     saves = SAVES if setup.aggressor_on else [name for name in SAVES if "xagg" not in name]
     text += ".save " + " ".join(saves) + "\n"
-    text += f".tran 1p {setup.stop * 1e12:.1f}p 0 4p\n.end\n"
-    return text
+    text += f".tran 1p {setup.stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:g}p\n.end\n"
+    return deck.without_breakpoints(text)
 
 
 def run_counted(text, folder, name):

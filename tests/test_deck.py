@@ -1,6 +1,10 @@
 import pytest
 
+import numpy as np
+
+from sarcoilrelay import deck
 from sarcoilrelay.deck import Corner, scaled_cell
+from sarcoilrelay.spice import run
 from sarcoilrelay.spice import SimulationError, kit_path
 
 CELL = """* two cells
@@ -102,3 +106,27 @@ def test_kit_root_must_be_set(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(SimulationError, match="must hold the ASAP7 kit"):
         kit_path("models/osdi/bsimcmg.osdi")
+
+
+def test_pwl_sources_become_behavioural():
+    text = ("title\n" + deck.pwl("vclk", "clk", "vss0", [0, 100e-12, 115e-12], [0, 0, 0.7])
+            + "vm_tx1 a b 0\nvdd1 vdd1 0 pwl(0 0 100p 0.7)\n")
+    out = deck.without_breakpoints(text).splitlines()
+    assert out[1] == "bvclk clk vss0 v=pwl(time, 0, 0, 1e-10, 0, 1.15e-10, 0.7, 1, 0.7)"
+    assert out[2] == "vm_tx1 a b 0"
+    assert out[3] == "bvdd1 vdd1 0 v=pwl(time, 0, 0, 1e-10, 0.7, 1, 0.7)"
+
+
+def test_pwl_source_with_odd_points_refused():
+    with pytest.raises(ValueError, match="pairs"):
+        deck.without_breakpoints("vx a 0 pwl(0 0 1n)\n")
+
+
+def test_behavioural_source_holds_its_last_value(tmp_path):
+    """ngspice's pwl() extrapolates past its last point; the added point holds the value."""
+    text = ("pwl hold\n" + deck.pwl("va", "a", "0", [0, 1e-9, 2e-9], [0, 0.5, 0.7])
+            + "ra a 0 1k\n.tran 10p 5n 0 50p\n.end\n")
+    raw = run(deck.without_breakpoints(text), tmp_path, "hold")
+    time, value = raw["time"], raw["v(a)"]
+    assert np.interp(1.5e-9, time, value) == pytest.approx(0.6, abs=1e-6)
+    assert np.all(np.abs(value[time > 2e-9] - 0.7) < 1e-9)
