@@ -57,11 +57,11 @@ lane: corner-name venv netlist
 	@echo "About 40 minutes on two cores; logs and decks land in build/lane/$(CORNER)."
 	signoff sim signoff/relay.toml lane --corner $(CORNER) --at rate_gbps=8 --out build/lane/$(CORNER)
 
-# the second hop's window at one corner, on four workers; 5,000 to 12,000 CPU s a corner, so it is
-# not in signoff's configuration yet
+# the second hop's window at one corner, on four workers; 2,800 to 5,500 CPU s a corner, so four of
+# them would take CI past an hour and it is not in signoff's configuration yet
 window: corner-name venv netlist
 	@echo "window at $(CORNER): the model's block benches and a probe run, then die 2's codes at each"
-	@echo "edge of the window on four workers, 30 to 60 minutes; runs land in build/work/$(CORNER)/window."
+	@echo "edge of the window on four workers, 15 to 35 minutes; runs land in build/work/$(CORNER)/window."
 	$(PYTHON) benches/window.py $(CORNER)
 
 # block benches, outside signoff

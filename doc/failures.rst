@@ -527,13 +527,45 @@ Window bench out of CI
    a failing code run in parallel. At slow and typical the placed relay model found both edges in
    one round of four codes, and at fast the low edge took a second round. A code run simulates
    about 191 UI, 40 of them settling, and every code compares 127 bits, the failing ones too,
-   because no clean way was found to stop a run at its first error. One window costs 4,790 CPU s at
+   because no clean way was found to stop a run at its first error. One window cost 4,790 CPU s at
    slow and 5,033 CPU s at typical (``benches/window.py`` on commit 5048c90, with the machine loaded
-   near 20 on eight cores), of which about 1,350 s are the model's block benches. Four such runs (the
-   three corners and the doubled wire loads at slow) would add about 20,000 CPU s to CI's 16,000,
-   past an hour on eight cores, so the bench runs standalone (``make window``) and its rows stand in
-   ``signoff/pending``. Stopping a failing code at its first error and sharing the settling bits
-   between codes are the next steps; neither is built.
+   near 20 on eight cores), of which about 1,350 s were the model's block benches.
+
+Window deck's time points at source corners (fixed)
+   Half of the window deck's time points were shorter than 1 ps: ngspice sets a breakpoint at every
+   corner of a PWL source and restarts its step small there, and die 1's return-to-zero latch
+   inputs, the clocks and the neighbours' and aggressor's data put about 12 corners in every UI
+   (81.5 points a UI against 44 to 48 in the lane's decks). The deck's PWL sources are now B
+   sources through the same points (``deck.without_breakpoints``), which set no breakpoints, at a
+   3 ps maximum step. Over the first 4 ns of a slow code run (scratch copies of the code 16 deck of
+   commit 5048c90), against a reference at a 0.5 ps step, die 2's clock edges came 3.1 ps late
+   with the PWL sources at 4 ps (120 CPU s), 3.2 ps with B sources at 3 ps (63 CPU s), 2.2 ps at
+   2.5 ps and 5.4 ps at 4 ps; the offset was the same on every edge. The same check on a lane deck
+   gave 3.4 to 4.2 ps with its PWL sources and 4.2 to 5.3 ps with B sources at 4 ps for 0.82 of the
+   CPU, so the lane keeps its sources. The model's pulse-response runs send 64 bits after settling,
+   not 127: refitting the lane bench's 127-bit runs at slow over their first 64 bits moved each
+   response by at most 1.9 mV, inside the fit's rms residual. With both, the window at slow took
+   2,778 CPU s (2.64 CPU s a simulated bit, 772 s of it the block benches, clock and probe runs)
+   and gave the same codes and errors as before: 16 to 26 error-free, code 15 with 3 errors and
+   code 27 with 111 (``benches/window.py ss_0p665v_95c`` on commit 106c3c5, the machine loaded
+   near 8). The same commit took 3,373 CPU s at typical (one round), 5,509 CPU s at fast (two
+   rounds, seven codes) and 4,449 CPU s at slow with the wire loads doubled (two rounds, eight
+   codes), with two or three such benches sharing the eight cores. The four windows that
+   ``signoff/relay.toml`` would run come to about 16,000 CPU s against about 18,500 CPU s for the
+   rest of CI (an estimate from the last CI less the shorter pulse-response runs), about 75
+   minutes on eight cores, so the bench stays out of the configuration. Stopping a failing code
+   early and sharing one settling period between codes would take about a third off a window;
+   the lane, at about 60 % of the rest, is the larger part, and both must fall for the window to
+   fit in an hour.
+
+Window split by one code with the wire loads doubled (not fixed)
+   At slow with every estimated wire load doubled (``benches/window.py ss_0p665v_95c --wire-scale
+   2`` on commit 106c3c5) codes 16, 17, 28 and 29 made no error in 127 bits, code 27 made 4 and
+   codes 14, 15 and 30 made 101, 13 and 26. The bench stops on a failing code between passing edges ("two
+   spans"), so it printed no window. The placed model also had a hole (its passing codes were 17
+   to 27 and 29). Whether the line's step from 27 to 28 goes backwards at doubled loads, or code
+   27 sits on a near-threshold bit, was not separated; the delay-line bench at doubled loads was
+   not run. The stretch row ``window_wires_doubled`` therefore has no figure yet.
 
 Window at slow: attempts
    The specification asks for 0.35 UI at slow. The plan budgets 0.40 UI, and the coil-side eye at
