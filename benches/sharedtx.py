@@ -29,8 +29,14 @@ def build(corner, cells, ports, shared):
         for index, neighbour in enumerate(lane.NEIGHBOUR_LANES):
             name = f"nb0_{neighbour}"
             text += lane.data_pair(name, 0, prbs.prbs7(BITS, 16 + 18 * index), first, period, vdd, 1e3)
-            text += (f"xlane_{name} {name}e {name}o clk0 {taps} {lane.coil(name)} vdd_nb0 vss0"
-                     f" die_aggressor\n")
+            # a neighbour site carries no nested Rx coil, so each is a bare transmitter, as
+            # die_lanes is inside
+            text += (f"xpulse_{name} {name}e {name}o clk0 vdd_nb0 {taps} up_{name} dn_{name}"
+                     f" vdd_nb0 vss0 tx_pulse\n"
+                     f"xbridge_{name} up_{name} dn_{name} vdd_nb0 {lane.coil(name)} vdd_nb0 vss0"
+                     f" tx_hbridge\n"
+                     f"cwu_{name} up_{name} vss0 {{0.15f*wire_scale}}\n"
+                     f"cwd_{name} dn_{name} vss0 {{0.15f*wire_scale}}\n")
     text += channel(ports, shared)
     text += ".save i(vm_nb0) v(vdd0)\n"
     text += f".tran 1p {setup.stop * 1e12:.1f}p 0 4p\n.end\n"

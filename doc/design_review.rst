@@ -358,10 +358,12 @@ Review of the revised plan
    * - 30
      - Lanes at three corners, the 10 Gb/s row and the sweeps put 60 minutes of CI at risk.
      - medium
-     - The strobe aggressor's clock runs 1/64 off frequency, one run a seed. The window bench
-       took 67 minutes and 7,234 CPU s at typical on two workers, so it stays out of CI (``make
-       window``) until its deck is cheaper.
-     - CI's CPU time of every bench and its wall time
+     - The strobe aggressor's clock runs 1/64 off frequency, one run a seed. The window deck's
+       sources set no breakpoints (half its time points had been under 1 ps) and the model's
+       pulse-response runs send 64 bits, yet a window still costs 2,778 to 5,509 CPU s a corner,
+       so it stays out of CI (``make window``) until the lane and the window are cheaper.
+     - CI's CPU time of every bench, their total and the load, and its wall time; ``benches/window.py``
+       at every corner on commit 106c3c5
    * - 31
      - With the coil idling through about 100 ohm a tau two stages short fails no residual row.
      - medium
@@ -428,15 +430,16 @@ reading of the plan revised after it.
      - The typical window figures were of an older design.
      - high
      - Every window figure names its run and commit. The window bench ran at every corner on the
-       damped design; it is not in CI for its cost (5,000 to 7,600 CPU s a corner).
-     - ``benches/window.py`` at every corner, commit 5048c90
+       damped design; it is not in CI for its cost (2,778 to 5,509 CPU s a corner).
+     - ``benches/window.py`` at every corner, commit 106c3c5 (and 5048c90 before the deck's
+       sources changed, with the same codes and window)
    * - 38
      - The window deck's kit flip-flops collapsed the time step and reruns doubled a code's cost.
      - high
      - Die 1 launches PRBS7 from its SR latches' inputs through a source resistance; no kit
        flip-flop is left in the deck, and every rerun is printed and counted.
-     - ``benches/window.py`` at every corner: no rerun, 4.53 to 4.74 CPU s a simulated bit at a
-       load near 20
+     - ``benches/window.py`` at every corner on commit 106c3c5: no rerun, 2.64 to 3.40 CPU s a
+       simulated bit with two or three benches sharing the eight cores
    * - 39
      - The window verdict took codes that never ran as passing, and two eyes one UI apart could
        merge into one window.
@@ -449,7 +452,8 @@ reading of the plan revised after it.
      - medium
      - The bit-by-bit relay model is placed on the window deck's probe, with its own sensitivity,
        even-odd pairing and the probe's pulse spacing.
-     - ``benches/window.py`` at every corner: 0.0, 0.0 and 9.1 %, centre 0.000, 0.000 and 0.012 UI
+     - ``benches/window.py`` at every corner on commit 106c3c5: 0.0, 0.0 and 9.1 %, centre 0.000,
+       0.000 and 0.012 UI
    * - 41
      - Deskew trains on the wrong copy of the eye at fast, as the strobe's spacing error grows
        every hop.
@@ -559,4 +563,5 @@ reading of the plan revised after it.
      - Adding one code a round to an unbracketed edge can take four rounds at slow.
      - medium
      - Two or three codes of an unbracketed edge run together, at most two rounds.
-     - ``benches/window.py``: one round at typical and slow, two at fast
+     - ``benches/window.py`` on commit 106c3c5: one round at typical and slow, two at fast and at
+       slow with doubled wire loads

@@ -540,9 +540,11 @@ Window deck's time points at source corners (fixed)
    3 ps maximum step. Over the first 4 ns of a slow code run (scratch copies of the code 16 deck of
    commit 5048c90), against a reference at a 0.5 ps step, die 2's clock edges came 3.1 ps late
    with the PWL sources at 4 ps (120 CPU s), 3.2 ps with B sources at 3 ps (63 CPU s), 2.2 ps at
-   2.5 ps and 5.4 ps at 4 ps; the offset was the same on every edge. The same check on a lane deck
-   gave 3.4 to 4.2 ps with its PWL sources and 4.2 to 5.3 ps with B sources at 4 ps for 0.82 of the
-   CPU, so the lane keeps its sources. The model's pulse-response runs send 64 bits after settling,
+   2.5 ps and 5.4 ps at 4 ps; the offset was the same on every edge. The same check over the first
+   3 ns of a slow lane deck (a copy of the lane's run at code 0 of commit 5048c90) gave 3.4 to
+   4.2 ps with its PWL sources at 4 ps (1,046 time points), 4.2 to 5.3 ps with B sources at 4 ps
+   (789), 3.5 to 4.4 ps at 3.5 ps (879) and 2.6 to 3.3 ps at 3 ps (1,012). The lane's deck has
+   fewer corners, so it gains less; it keeps its sources for now. The model's pulse-response runs send 64 bits after settling,
    not 127: refitting the lane bench's 127-bit runs at slow over their first 64 bits moved each
    response by at most 1.9 mV, inside the fit's rms residual. With both, the window at slow took
    2,778 CPU s (2.64 CPU s a simulated bit, 772 s of it the block benches, clock and probe runs)
@@ -551,12 +553,13 @@ Window deck's time points at source corners (fixed)
    near 8). The same commit took 3,373 CPU s at typical (one round), 5,509 CPU s at fast (two
    rounds, seven codes) and 4,449 CPU s at slow with the wire loads doubled (two rounds, eight
    codes), with two or three such benches sharing the eight cores. The four windows that
-   ``signoff/relay.toml`` would run come to about 16,000 CPU s against about 18,500 CPU s for the
-   rest of CI (an estimate from the last CI less the shorter pulse-response runs), about 75
-   minutes on eight cores, so the bench stays out of the configuration. Stopping a failing code
-   early and sharing one settling period between codes would take about a third off a window;
-   the lane, at about 60 % of the rest, is the larger part, and both must fall for the window to
-   fit in an hour.
+   ``signoff/relay.toml`` would run come to about 16,000 CPU s; CI without them took 12,845 CPU s
+   and 1,973 s on commit ae2434a, so with them it would take about 70 minutes on eight cores, and
+   the bench stays out of the configuration. Stopping a failing code early and sharing one
+   settling period between codes would take about a third off a window, and B sources at 3.5 ps
+   about a sixth off the lane's runs at its present accuracy (above); both are needed for the
+   window to fit in an hour, and the split window at doubled loads (next) would still stop the
+   bench.
 
 Window split by one code with the wire loads doubled (not fixed)
    At slow with every estimated wire load doubled (``benches/window.py ss_0p665v_95c --wire-scale
