@@ -27,6 +27,11 @@ SHARED = 7                      # transmitters of the neighbour lanes, as one
 # No KLU: it stalled the lane at the controller's bond wire on the first clock edge, where the
 # default solver runs through.
 OPTIONS = ".option reltol=1e-3 abstol=1e-9 vntol=1e-5\n"
+# The lane deck's sources set no breakpoints (deck.without_breakpoints), so the step grows to its
+# maximum between edges; at 3.5 ps the rebuilt clocks' edges sat 3.5 to 4.4 ps after a 0.5 ps
+# reference over the first 3 ns at slow, as with the PWL sources at 4 ps (3.4 to 4.2 ps), on
+# 0.84 of the time points.
+MAX_STEP = 3.5e-12
 
 
 @dataclass
@@ -263,8 +268,8 @@ def build(corner, setup, cells_text, channel_ports, extra_saves=""):
     text += supplies(corner, setup) + sources(corner, setup) + dies(setup)
     text += channel_instance(channel_ports)
     text += saves(setup) + extra_saves
-    text += f".tran 1p {setup.stop * 1e12:.1f}p 0 4p\n.end\n"
-    return text
+    text += f".tran 1p {setup.stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:g}p\n.end\n"
+    return deck.without_breakpoints(text)
 
 
 def channel_ports(path):
