@@ -544,7 +544,10 @@ Window deck's time points at source corners (fixed)
    3 ns of a slow lane deck (a copy of the lane's run at code 0 of commit 5048c90) gave 3.4 to
    4.2 ps with its PWL sources at 4 ps (1,046 time points), 4.2 to 5.3 ps with B sources at 4 ps
    (789), 3.5 to 4.4 ps at 3.5 ps (879) and 2.6 to 3.3 ps at 3 ps (1,012). The lane's deck has
-   fewer corners, so it gains less; it keeps its sources for now. The model's pulse-response runs send 64 bits after settling,
+   fewer corners, so it gains less; it now uses B sources at 3.5 ps. Standalone (``benches/lane.py
+   CORNER`` on commit 226f6aa, two lane benches sharing the cores) it made no error on the same
+   codes as before, 38 / 24 at typical and 33 / 18 at fast, and its two transistor runs took
+   8.07 and 9.42 CPU s a bit against 9.61 and 11.88 in the CI run on ae2434a. The model's pulse-response runs send 64 bits after settling,
    not 127: refitting the lane bench's 127-bit runs at slow over their first 64 bits moved each
    response by at most 1.9 mV, inside the fit's rms residual. With both, the window at slow took
    2,778 CPU s (2.64 CPU s a simulated bit, 772 s of it the block benches, clock and probe runs)
@@ -556,10 +559,10 @@ Window deck's time points at source corners (fixed)
    ``signoff/relay.toml`` would run come to about 16,000 CPU s; CI without them took 12,845 CPU s
    and 1,973 s on commit ae2434a, so with them it would take about 70 minutes on eight cores, and
    the bench stays out of the configuration. Stopping a failing code early and sharing one
-   settling period between codes would take about a third off a window, and B sources at 3.5 ps
-   about a sixth off the lane's runs at its present accuracy (above); both are needed for the
-   window to fit in an hour, and the split window at doubled loads (next) would still stop the
-   bench.
+   settling period between codes would take a part off a window (less than it seems, since a
+   failing code near an edge has few errors: 3 in 127 at slow), and the lane's runs are now about a
+   sixth cheaper (above); the window still does not fit in an hour, and the split window at
+   doubled loads (next) would stop the bench.
 
 Window split by one code with the wire loads doubled (not fixed)
    At slow with every estimated wire load doubled (``benches/window.py ss_0p665v_95c --wire-scale

@@ -202,7 +202,7 @@ couple with k = 0.52.
 
 | bench | what it runs | run by |
 |---|---|---|
-| `benches/lane.py` | the two-hop lane: controller die, repeater dies 1 and 2, the transmitters two and three dies up, the other seven transmitters of each lane die switching as one of seven times the size, seven delay-line loads on each strobe, package and decoupling. The model's block benches and a quiet probe run of the lane come first, in the same command; the logic trains on the model placed against the probe, and its codes, trims and tau tap go into two lane runs that compare 127 bits at die 2's SR latches | `signoff` (`lane`), `make lane` |
+| `benches/lane.py` | the two-hop lane: controller die, repeater dies 1 and 2, the transmitters two and three dies up, the other seven transmitters of each lane die switching as one of seven times the size, seven delay-line loads on each strobe, package and decoupling. The model's block benches and a quiet probe run of the lane come first, in the same command; the logic trains on the model placed against the probe, and its codes, trims and tau tap go into two lane runs that compare 127 bits at die 2's SR latches; the deck's sources set no breakpoints and its step is at most 3.5 ps | `signoff` (`lane`), `make lane` |
 | `benches/model.py` | the model's block benches at the corner (driver taps, the received pulse and the aggressor's fitted from PRBS7 runs of 64 bits, sampler with `.noise`, line table, two strobe runs), the eight-die model at eight aggressor phases, and the logic's training on it | `signoff` (`model`) |
 | `benches/logic.py` | the logic's nine cocotb cases in Icarus on the typical model, and the reset test | `signoff` (`logic`), `make logic` |
 | `benches/window.py` | the model's block benches and a probe run of the second-hop deck, the bit-by-bit model placed on the probe, then die 2's code swept: at each edge of the model's window its last passing and first failing codes run in parallel, and an edge not yet bracketed by a passing and a failing run gets up to three more codes, in at most two rounds, the aggressor at the model's worst phase; the deck's sources set no breakpoints and its step is at most 3 ps | `make window` (not in `signoff/relay.toml`, for its cost) |
