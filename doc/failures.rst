@@ -490,7 +490,11 @@ Lane run time (not met)
    the lane at slow made no error in 127 bits and took 2,501 CPU s, 1,202 s of it the two
    transistor runs (9.47 s a bit), with the machine loaded near 20 on eight cores (``make lane
    CORNER=ss_0p665v_95c`` on commit 5048c90). Its samplers' eyes were 0.312 UI at die 1 and 0.336
-   UI at die 2, against 0.192 and 0.160 UI with the coils cut.
+   UI at die 2, against 0.192 and 0.160 UI with the coils cut. With the lane deck's sources set as
+   B sources at a 3.5 ps step (see the window deck's time points, below), the two transistor runs
+   took 8.8, 7.1 and 10.2 CPU s a bit at typical, slow and fast in CI on commit 5fa46ad, against 9.6,
+   7.3 and 11.9 on ae2434a; unchanged benches took 10 to 25 % more CPU in the later run, so the
+   gain is larger than these figures show. Still against 8 at typical and fast.
 
 Codes placed off the eye
    The first lane made 64 errors in 127 bits at die 2 with 0.2 UI eyes open at both samplers: the
@@ -557,8 +561,8 @@ Window deck's time points at source corners (fixed)
    rounds, seven codes) and 4,449 CPU s at slow with the wire loads doubled (two rounds, eight
    codes), with two or three such benches sharing the eight cores. The four windows that
    ``signoff/relay.toml`` would run come to about 16,000 CPU s; CI without them took 12,845 CPU s
-   and 1,973 s on commit ae2434a, so with them it would take about 70 minutes on eight cores, and
-   the bench stays out of the configuration. Stopping a failing code early and sharing one
+   and 1,973 s on commit ae2434a (13,364 CPU s and 2,004 s on 5fa46ad), so with them it would take
+   60 to 70 minutes on eight cores, and the bench stays out of the configuration. Stopping a failing code early and sharing one
    settling period between codes would take a part off a window (less than it seems, since a
    failing code near an edge has few errors: 3 in 127 at slow), and the lane's runs are now about a
    sixth cheaper (above); the window still does not fit in an hour, and the split window at
