@@ -573,9 +573,11 @@ Window split by one code with the wire loads doubled (not fixed)
    2`` on commit 106c3c5) codes 16, 17, 28 and 29 made no error in 127 bits, code 27 made 4 and
    codes 14, 15 and 30 made 101, 13 and 26. The bench stops on a failing code between passing edges ("two
    spans"), so it printed no window. The placed model also had a hole (its passing codes were 17
-   to 27 and 29). Whether the line's step from 27 to 28 goes backwards at doubled loads, or code
-   27 sits on a near-threshold bit, was not separated; the delay-line bench at doubled loads was
-   not run. The stretch row ``window_wires_doubled`` therefore has no figure yet.
+   to 27 and 29). The delay-line bench at slow with doubled loads (``signoff sim
+   signoff/relay.toml delayline --corner ss_0p665v_95c --at wire_scale=2`` on commit 9c6b44b, 153
+   CPU s) found no reversal and steps of 3.8 to 3.9 ps, so the line alone does not step backwards
+   there; what makes code 27 fail while 28 and 29 pass in the deck was not found. The stretch row
+   ``window_wires_doubled`` therefore has no figure yet.
 
 Window at slow: attempts
    The specification asks for 0.35 UI at slow. The plan budgets 0.40 UI, and the coil-side eye at
