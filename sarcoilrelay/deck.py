@@ -111,8 +111,9 @@ def without_breakpoints(text):
 
     ngspice sets a breakpoint at each corner of a PWL source and restarts its step small there.
     The second-hop deck has about 12 corners a UI (die 1's latch inputs, the clocks, the
-    neighbours' and the aggressor's data), and half of its time points fell below 1 ps. pwl() in
-    a B source sets none, so the step follows the circuit. pwl() extrapolates past its last
+    neighbours' and the aggressor's data), and half of its time points fell below 1 ps; the lane
+    deck has fewer. pwl() in a B source sets none, so the step follows the circuit up to the
+    deck's maximum, which each deck sets for its own accuracy. pwl() extrapolates past its last
     point, so the last value is held to 1 s. A source whose current is read must stay a V source.
     """
     def behavioural(match):

@@ -23,8 +23,9 @@ RZ_DECIDE = 20e-12
 RZ_RELEASE = 10e-12
 EDGE = 15e-12
 # Sources without breakpoints let the step grow to its maximum between edges, so the maximum is
-# 3 ps, not the lane's 4 ps: over 4 ns at slow, die 2's clock edges then sat 3.2 ps after those
-# of a 0.5 ps reference run, as they did with breakpoints and 4 ps (3.1 ps), for 0.52 of the CPU.
+# 3 ps, not the 4 ps the deck had with PWL sources: over 4 ns at slow, die 2's clock edges then sat
+# 3.2 ps after those of a 0.5 ps reference run, as they did with PWL sources at 4 ps (3.1 ps), for
+# 0.52 of the CPU.
 MAX_STEP = 3e-12
 
 # Coils outside the hop. Die 1's DQ receive coil ends in a front end that is on, as in the lane.

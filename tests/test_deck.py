@@ -1,11 +1,9 @@
-import pytest
-
 import numpy as np
+import pytest
 
 from sarcoilrelay import deck
 from sarcoilrelay.deck import Corner, scaled_cell
-from sarcoilrelay.spice import run
-from sarcoilrelay.spice import SimulationError, kit_path
+from sarcoilrelay.spice import SimulationError, kit_path, run
 
 CELL = """* two cells
 .subckt inv a y vdd vss
