@@ -65,6 +65,9 @@ SIGNOFF OPEN with 19 of 31 rows met, 2,004 s of wall time and 13,364 CPU s over 
 (the benches themselves kept the load near 8 to 18). CPU time here moves with the load: the
 benches that did not change since the CI run on ae2434a an hour earlier (12,845 CPU s, 1,973 s)
 took 10 to 25 % more this time, and the CI run on 6d9c383 the day before measured 21,600 CPU s.
+A last clean-clone run on 3ecfb0b (comments and documents changed since 5fa46ad) gave the same
+figures in 2,227 s and 15,034 CPU s; its longest bench was the lane at fast, 2,716 CPU s, and the
+lane's transistor runs took 10.4, 8.4 and 12.0 CPU s a bit at typical, slow and fast.
 Runs named by their command were made standalone on commit 106c3c5 (window) or 226f6aa (lane),
 whose circuits and benches are those of the CI commit, with two or three benches sharing the eight
 cores.
