@@ -49,7 +49,7 @@ def code_run(corner, cells, ports, folder, tau, launch, phase, code, decision,
              launch_code=window.LAUNCH_CODE):
     settle = blocks.settle_bits(corner)
     setup = window.WindowSetup(codes={1: launch_code, 2: code}, tau=tau, launch=launch,
-                               phase=phase, bits=settle + window.WINDOW_BITS + 12)
+                               phase=phase, bits=settle + window.WINDOW_BITS + window.TRAILING_BITS)
     name = f"code{code}" if launch_code == window.LAUNCH_CODE else f"codes{launch_code}_{code}"
     raw, retries = window.run_counted(window.build(corner, setup, cells, ports), folder, name)
     after = setup.first_rise + settle * corner.ui
@@ -180,9 +180,7 @@ def main():
     open_edges = [outward for outward in edges
                   if window.bracket(edges[outward], outward)[0] != "bracketed"]
     if open_edges:
-        count = 3 if len(open_edges) == 1 else 2
-        run_round({outward: window.next_codes(edges[outward], outward, count)
-                   for outward in open_edges})
+        run_round({outward: window.next_codes(edges[outward], outward, 2) for outward in open_edges})
     rounds = 2 if open_edges else 1
 
     for code in sorted(runs):
@@ -206,6 +204,7 @@ def main():
 
     measured = window.measured_window(edges[-1], edges[1], line, ui)
     print(f"codes_inferred = {' '.join(str(code) for code in measured.inferred) or 'none'}")
+    print(f"codes_passing_outside = {' '.join(str(code) for code in measured.outside) or 'none'}")
     passing = [runs[code].bits for code in runs if runs[code].errors == 0]
     print(f"bits = {min(passing)}")
     print(f"low_code = {measured.low}")

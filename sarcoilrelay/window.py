@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, deck, lane, measure, prbs, relay
+from . import blocks, deck, lane, measure, parallel, prbs, relay
 from .model import LineDelays
 from .spice import SimulationError, read_raw, require_end
 from .spice import run_stalled_again as run
@@ -17,6 +17,9 @@ PHASES = 8
 SOURCE_OHM = 1e3
 IDLE_OHM = 70                       # the idle bridge's path, a side
 WINDOW_BITS = 127
+# bits run past the settling and the bits compared: with 12, every code run on commit 106c3c5 gave
+# 139 or 140 decisions at die 2 against the 127 compared, so 4 still leave a few to spare
+TRAILING_BITS = 4
 # die 1's SR latch inputs: a sampler output falls this long after its clock rises and is
 # precharged high again this long after the clock falls
 RZ_DECIDE = 20e-12
@@ -40,7 +43,7 @@ SAMPLE_SITES = ("dq2br", "dq2bt", "qs2r1", "qs2t1")
 
 Span = namedtuple("Span", "low high width centre")
 CodeRun = namedtuple("CodeRun", "code errors bits eye sampler_window retries")
-Window = namedtuple("Window", "low high width centre inferred")
+Window = namedtuple("Window", "low high width centre inferred outside")
 
 
 @dataclass
@@ -202,7 +205,9 @@ def build(corner, setup, cells_text, channel_ports):
     saves = SAVES if setup.aggressor_on else [name for name in SAVES if "xagg" not in name]
     text += ".save " + " ".join(saves) + "\n"
     text += f".tran 1p {setup.stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:g}p\n.end\n"
-    return deck.without_breakpoints(text)
+    # nominal devices, so parallel ones merge: 1,347 transistors become 1,031, and a code's run
+    # over 4 ns at typical took 56 CPU s instead of 63 with every saved node within 0.1 mV
+    return parallel.reduced(deck.without_breakpoints(text))
 
 
 def run_counted(text, folder, name):
@@ -401,17 +406,17 @@ def bracket(tried, outward):
     ('in', fail).
 
     tried maps each code this edge ran to whether it passed, and outward is -1 for the low edge
-    and +1 for the high one. The search walks outward from the innermost passing code to the first
-    failing code past it.
+    and +1 for the high one. The search walks outward from the innermost code it ran: when that
+    one failed the edge lies further in, whatever passed beyond it, and otherwise the edge is the
+    first failing code past it. A code that passes beyond a failing one is not in the window.
     """
     if not tried:
         raise ValueError("an edge with no code run")
     order = sorted(tried, key=lambda code: code * outward)
-    passes = [code for code in order if tried[code]]
-    if not passes:
+    if not tried[order[0]]:
         return ("in", order[0])
-    last = passes[0]
-    for code in order[order.index(passes[0]) + 1:]:
+    last = order[0]
+    for code in order[1:]:
         if not tried[code]:
             kind = "bracketed" if code == last + outward else "gap"
             return (kind, last, code)
@@ -439,7 +444,8 @@ def next_codes(tried, outward, count):
 
 
 def measured_window(low_tried, high_tried, line, ui):
-    """The error-free window between the two bracketed edges, with the codes inferred inside it.
+    """The error-free window between the two bracketed edges, with the codes inferred inside it
+    and the codes that passed outside it, beyond a failing code of an edge.
 
     Raises ValueError when an edge is not bracketed, when a failing code lies between the edges,
     or when the edges lie a UI or more apart (two copies of the eye, not one window).
@@ -464,7 +470,8 @@ def measured_window(low_tried, high_tried, line, ui):
         raise ValueError(f"codes {first} to {last} span {width / ui:.2f} UI: two copies of the eye")
     inferred = [code for code in range(first, last + 1) if code not in results]
     centre = 0.5 * (line_time(line, first) + line_time(line, last))
-    return Window(first, last, width, centre, inferred)
+    outside = [code for code in sorted(results) if results[code] and not first <= code <= last]
+    return Window(first, last, width, centre, inferred, outside)
 
 
 # the relay model on this deck

@@ -76,7 +76,9 @@ def test_two_eyes_a_ui_apart_are_two_spans():
     passing = set(range(10, 22)) | set(range(48, 60))
     with pytest.raises(ValueError, match="two copies"):
         window.measured_window(outcome(passing, [9, 10]), outcome(passing, [59, 60]), line(), UI)
-    with pytest.raises(ValueError, match="two spans"):
+    # a failing code between the copies, run by the low edge, is that edge's innermost code, so
+    # the low edge lies further in and neither copy is a window
+    with pytest.raises(ValueError, match="not bracketed"):
         window.measured_window(outcome(passing, [9, 10, 30]), outcome(passing, [59, 60]), line(), UI)
 
 
@@ -112,6 +114,21 @@ def test_gap_between_pass_and_fail():
 
 def test_a_copy_beyond_the_fail_keeps_the_bracket():
     assert window.bracket({21: True, 20: True, 19: False, 18: True}, -1) == ("bracketed", 20, 19)
+
+
+def test_pass_beyond_a_failing_innermost_code_looks_inward():
+    # the model's last passing code failed and the one past it passed: the edge is further in
+    assert window.bracket({27: False, 28: True}, 1) == ("in", 27)
+    assert window.next_codes({27: False, 28: True}, 1, 2) == [26, 25]
+    assert window.bracket({17: False, 16: True}, -1) == ("in", 17)
+
+
+def test_pass_beyond_the_edge_is_outside_the_window():
+    found = window.measured_window({16: True, 17: True, 15: False},
+                                   {27: False, 28: True, 26: True, 25: True}, line(), UI)
+    assert (found.low, found.high) == (16, 26)
+    assert found.outside == [28]
+    assert found.inferred == list(range(18, 25))
 
 
 def test_edge_search_stays_on_the_line():
