@@ -7,9 +7,11 @@ from .spice import run_stalled_again as run
 
 THRESHOLD = 0.010           # sampler sensitivity used for the eye
 EYE_BITS = 40
-# The die supplies sag and recover over about 5 ns once every transmitter starts (package
-# 1 nH into 2.5 nF of decoupling), so figures are read after that.
-SUPPLY_SETTLE = 5e-9
+# Figures are read this long after the controller's first clock edge. The lane and second-hop
+# decks hold their supplies on their running level until 1.6 ns after that edge
+# (lane.held_start); released at start-up alone they sagged and recovered over about 5 ns once
+# every transmitter started (package 1 nH into 2.5 nF of decoupling).
+SUPPLY_SETTLE = 2e-9
 PROBE_CODE = 32
 LINE_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
 TAU_SHARE = 0.4             # pulse width wanted, of a UI (50 ps at 8 Gb/s)

@@ -51,6 +51,7 @@ class LaneSetup:
     damping: float = 2e-9            # series 2 ohm, near the package's sqrt(L/C)
     neighbours: bool = True          # the seven other transmitters of dies 0 to 2
     aggressors: bool = True          # the transmitters of dies 3 to 5
+    held: float = None               # supplies held on their running level until then (held_start)
 
 
 # Rx coils are cut at the middle turn, so they have four ends: DQ dq1ar, strobe qs1r0
@@ -92,6 +93,8 @@ def deck_cells(corner, folder, levels=deck.LEVELS):
 
 
 def supplies(corner, setup):
+    if setup.held is not None:
+        return held_start(corner, setup)
     text = "* supplies: bond wire and package, on-die decoupling with a damping branch\n"
     for die in DIES:
         text += deck.supply_ramp(f"vpk{die}", f"pk{die}", "0", corner.vdd, setup.ramp)
@@ -115,6 +118,76 @@ def supplies(corner, setup):
         text += (f"bby{die} pk{die} vdd{die} i=v(pk{die},vdd{die})*{gate}\n"
                  f"bbg{die} vss{die} 0 i=v(vss{die})*{gate}\n"
                  f"bbd{die} dd{die} vss{die} i=v(dd{die},vss{die})*{gate}\n")
+        if die in (1, 2):
+            for group in GROUPS:
+                text += f"vm_{group}{die} vdd{die} vdd_{group}{die} 0\n"
+        if die == 0:
+            for group in ("tx", "dqs", "nb"):
+                text += f"vm_{group}{die} vdd{die} vdd_{group}{die} 0\n"
+    return text
+
+
+# Held start-up. Released at start-up alone, the package rings for about 5 ns: the bond wires
+# keep the current they took while the decoupling charged, and then take the die's running
+# current only through the LC of 2 nH and 2.5 nF. Here each die's supply is held at its running
+# level until setup.held instead: the die's load current less that of its decoupling, filtered
+# over 0.3 ns, is the estimate; a stiff clamp holds the die's pins at the supply less that
+# estimate's drop across the bond wires' resistance, and a voltage in series with each bond wire
+# drives its current to the estimate within about 0.25 ns (4 ohm on 1 nH). At the release the
+# wires carry the running current and the decoupling sits at the running voltage, so the clamp
+# and the drives let go with nothing left to ring. The estimate holds its value from the release
+# (a gain of 0.999999, not 1, so that the operating point has one estimate, zero).
+HELD_CLAMP = 5000               # S, the clamps' conductance, stiff against the 3.5 A that
+                                # charges the decoupling during the ramp
+HELD_DRIVE = 4.0                # ohm, the bond wires' drive per ampere of error
+HELD_FILTER = (1e3, 0.3e-12)    # the estimate's RC
+HELD_EDGE = 200e-12             # width of the release
+# The lane and second-hop decks release 1.6 ns after the controller's first clock edge. In a
+# second-hop code run at typical held to 1.8 ns after that edge, each repeater die's mean supply
+# over 0.5 ns stayed within 0.3 mV of its level at 6 to 8 ns from 1.3 ns after the edge on,
+# where released at start-up alone die 1's sagged 6.8 mV and was still 1.6 mV low at 5 ns.
+HELD_AFTER = 1.6e-9
+
+
+def held_start(corner, setup):
+    bond = "0.2*res_scale"
+    start, end = setup.ramp + 100e-12, setup.held + HELD_EDGE / 2
+    r, c = HELD_FILTER
+    # straight-line gates, exactly 0 or 1 away from their edges, as nodes: the estimate's
+    # expression with its three pwl() calls written out failed ngspice's parse-tree check
+    text = ("* supplies: bond wire and package, on-die decoupling with a damping branch, held on\n"
+            "* their running level until the release (held_start)\n"
+            f"bheld_on held_on 0 v=pwl(time,0,0,{start:.4g},0,{start + 40e-12:.4g},1,"
+            f"{end - HELD_EDGE:.4g},1,{end:.4g},0,1,0)\n"
+            f"bheld_clamp held_clamp 0 v=pwl(time,0,1,{end - HELD_EDGE:.4g},1,{end:.4g},0,1,0)\n")
+    active, clamp = "v(held_on)", f"{HELD_CLAMP}*v(held_clamp)"
+    for die in DIES:
+        supply, ground, est = f"v(pk{die},vdd{die})-{bond}*v(est{die})", \
+            f"v(vss{die})-{bond}*v(est{die})", f"v(est{die})"
+        text += deck.supply_ramp(f"vpk{die}", f"pk{die}", "0", corner.vdd, setup.ramp)
+        text += (f"bdrb{die} pkl{die} pk{die} v={HELD_DRIVE}*{active}*({est}-i(vmb{die}))\n"
+                 f"lbw{die} pkl{die} bw{die} 1n\n"
+                 f"vmb{die} bw{die} bwm{die} 0\n"
+                 f"rbw{die} bwm{die} vdd{die} {{{bond}}}\n"
+                 f"cbw{die} bw{die} 0 {{0.05p*cap_scale}}\n"
+                 f"lgw{die} vss{die} gwl{die} 1n\n"
+                 f"bdrg{die} gw{die} gwl{die} v={HELD_DRIVE}*{active}*({est}-i(vmg{die}))\n"
+                 f"vmg{die} gw{die} gwm{die} 0\n"
+                 f"rgw{die} gwm{die} 0 {{{bond}}}\n"
+                 f"cgw{die} gw{die} 0 {{0.05p*cap_scale}}\n"
+                 f"vmd{die} vdd{die} decn{die} 0\n"
+                 f"cdec{die} decn{die} dc{die} {{{setup.decoupling}*cap_scale}}\n"
+                 f"rdec{die} dc{die} vss{die} {{0.05*res_scale}}\n"
+                 f"vmp{die} vdd{die} dampn{die} 0\n"
+                 f"cdamp{die} dampn{die} dd{die} {{{setup.damping}*cap_scale}}\n"
+                 f"rdamp{die} dd{die} vss{die} {{2*res_scale}}\n"
+                 f"bby{die} pk{die} vdd{die} i={clamp}*({supply})\n"
+                 f"bbg{die} vss{die} 0 i={clamp}*({ground})\n"
+                 f"bbd{die} dd{die} vss{die} i={clamp}*v(dd{die},vss{die})\n"
+                 f"best{die} esti{die} 0 v={active}*(i(vmb{die})+{clamp}*({supply})"
+                 f"-i(vmd{die})-i(vmp{die}))+(1-{active})*0.999999*{est}\n"
+                 f"rest{die} esti{die} est{die} {r:g}\n"
+                 f"cest{die} est{die} 0 {c:g}\n")
         if die in (1, 2):
             for group in GROUPS:
                 text += f"vm_{group}{die} vdd{die} vdd_{group}{die} 0\n"
@@ -265,6 +338,8 @@ def build(corner, setup, cells_text, channel_ports, extra_saves=""):
     text = f"two-hop relay lane, {corner.name}, {corner.rate_gbps:g} Gb/s\n"
     text += corner.header + cells_text
     text += OPTIONS
+    if setup.held is None:
+        setup.held = setup.first_rise + HELD_AFTER
     text += supplies(corner, setup) + sources(corner, setup) + dies(setup)
     text += channel_instance(channel_ports)
     text += saves(setup) + extra_saves

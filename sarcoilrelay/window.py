@@ -200,6 +200,8 @@ def build(corner, setup, cells_text, channel_ports):
     text = (f"second-hop window deck, {corner.name}, {corner.rate_gbps:g} Gb/s, codes "
             f"{setup.codes[1]} and {setup.codes[2]}, aggressor phase {setup.phase}\n")
     text += corner.header + cells_text + lane.OPTIONS
+    if setup.held is None:
+        setup.held = setup.first_rise + lane.HELD_AFTER
     text += lane.supplies(corner, setup) + sources(corner, setup) + dies(setup)
     text += lane.channel_instance(channel_ports)
     saves = SAVES if setup.aggressor_on else [name for name in SAVES if "xagg" not in name]
