@@ -360,10 +360,13 @@ Review of the revised plan
      - medium
      - The strobe aggressor's clock runs 1/64 off frequency, one run a seed. The window deck's
        sources set no breakpoints (half its time points had been under 1 ps) and the model's
-       pulse-response runs send 64 bits, yet a window still costs 2,778 to 5,509 CPU s a corner,
-       so it stays out of CI (``make window``) until the lane and the window are cheaper.
-     - CI's CPU time of every bench, their total and the load, and its wall time; ``benches/window.py``
-       at every corner on commit 106c3c5
+       pulse-response runs send 64 bits; the lane and second-hop decks now merge their parallel
+       transistors and hold the supplies at start-up, so figures are read from 2 ns, not 5 ns.
+       A window still costs 2,451 CPU s at slow and about 11,000 CPU s over the four
+       configurations, so it stays out of CI (``make window``).
+     - CI's CPU time of every bench, their total and the load, and its wall time (12,052 CPU s,
+       1,852 s on commit b43fc9e); ``benches/window.py`` at slow on the sources of b43fc9e and at
+       every corner on commit 106c3c5
    * - 31
      - With the coil idling through about 100 ohm a tau two stages short fails no residual row.
      - medium
@@ -430,7 +433,7 @@ reading of the plan revised after it.
      - The typical window figures were of an older design.
      - high
      - Every window figure names its run and commit. The window bench ran at every corner on the
-       damped design; it is not in CI for its cost (2,778 to 5,509 CPU s a corner).
+       damped design; it is not in CI for its cost (2,451 CPU s at slow on the present decks).
      - ``benches/window.py`` at every corner, commit 106c3c5 (and 5048c90 before the deck's
        sources changed, with the same codes and window)
    * - 38
@@ -446,14 +449,15 @@ reading of the plan revised after it.
      - high
      - Each edge must be bracketed by a passing and a failing run, or the bench fails; codes run
        and inferred are printed.
-     - window tests: an unbracketed edge, two eyes one UI apart, a rerun counted once
+     - window tests: an unbracketed edge, two eyes one UI apart, a rerun counted once, a pass
+       beyond a failing innermost code looks inward and lies outside the window
    * - 40
      - The agreement rows compared the transistors with the old timing model.
      - medium
      - The bit-by-bit relay model is placed on the window deck's probe, with its own sensitivity,
        even-odd pairing and the probe's pulse spacing.
      - ``benches/window.py`` at every corner on commit 106c3c5: 0.0, 0.0 and 9.1 %, centre 0.000,
-       0.000 and 0.012 UI
+       0.000 and 0.012 UI; at slow on the sources of b43fc9e 0.0 %, centre 0.000 UI
    * - 41
      - Deskew trains on the wrong copy of the eye at fast, as the strobe's spacing error grows
        every hop.
@@ -562,6 +566,7 @@ reading of the plan revised after it.
    * - 59
      - Adding one code a round to an unbracketed edge can take four rounds at slow.
      - medium
-     - Two or three codes of an unbracketed edge run together, at most two rounds.
-     - ``benches/window.py`` on commit 106c3c5: one round at typical and slow, two at fast and at
-       slow with doubled wire loads
+     - Two codes of each unbracketed edge run together, at most two rounds; an edge whose
+       innermost code fails searches inward.
+     - ``benches/window.py`` on commit 106c3c5: one round at typical and slow, two at fast; at
+       slow with doubled wire loads two rounds of four codes on the sources of 4f66516

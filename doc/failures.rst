@@ -438,7 +438,44 @@ Package ringing at start-up
 Supply sag when the transmitters start
    When the nine transmitters of a die start, its supply sags about 14 mV and takes about 5 ns to
    recover through the package and the damping branch. The probe run and both halves of the PRBS
-   run now let 5 ns of data pass before any bit is read.
+   run let 5 ns of data pass before any bit was read (2 ns now, with the supplies held: below).
+
+Supply held on its running level at start-up (fixed)
+   Released at the end of the ramp, the bond wires kept the current they took while the
+   decoupling charged (about 15 mA: 2.5 nF charged in 0.5 ns draws 3.5 A through the bypass, and
+   the wires share a little of it), and then took the die's running current only through the LC of
+   2 nH and 2.5 nF. In a second-hop code run at typical (``benches/window.py`` deck of commit
+   106c3c5, 10 ns, saves added) die 1's mean supply sagged to 686.4 mV at 3 ns and was still 1.6 mV
+   under its running 693.2 mV at 5 ns; dies with no load rang with the trapped current alone. A
+   dummy load equal to the running current did not help while the bypass held the wires' current
+   fixed. The lane and second-hop decks now hold each die's supply on its running level until
+   1.6 ns after the first clock edge (``lane.held_start``): an estimate of the die's load current
+   (the supply current less the decoupling's, over 0.3 ns) sets a stiff clamp at the supply less
+   the bond wires' drop at that current, and a drive in series with each bond wire brings its
+   current to the estimate. On a one-die supply model the first version drove the wires to
+   hundreds of mA, because the estimate took in the 3.5 A that charges the decoupling; the
+   estimate now starts after the ramp and leaves out the decoupling's current, and holds its value
+   from the release. In the same code run held to 1.8 ns after the edge, each die's supply stayed
+   within 0.3 mV of its level at 6 to 8 ns from 1.3 ns after the edge on. Figures are now read
+   from 2 ns after the first edge, not 5 ns: a code run of the window simulates 147 UI, not 179.
+   The estimate's expression with its three ``pwl()`` gates written out failed ngspice's parse-tree
+   check, so the gates are two nodes. The rxpeak, strobe, driver-and-coil and block-bench decks keep
+   the release at start-up with their own short settling.
+
+Parallel transistors evaluated one by one (fixed)
+   The decks spend most of their time evaluating transistors (in a window code run, 53 of 63 CPU
+   s loading the matrix), and a quarter of them only stand side by side: the delay lines' load
+   fins, whose code bits the deck ties to the die's supply or ground, and the comparator's input
+   fingers. The lane and second-hop decks now merge them (``parallel.reduced``): every subcircuit
+   an instance reaches is copied with the ports that meet one net made one, and transistors with
+   the same nets, model and length become one of their summed fins; a transistor with any other
+   parameter (a mismatch shift, a multiplier) stays. The window deck fell from 1,347 transistors to
+   1,031 and the lane deck from 1,861 to 1,543. Over 4 ns of a window code run at typical the
+   merged deck took the same 5,688 Newton iterations and 1,417 time points, every saved node
+   within 0.1 mV, in 56 CPU s against 63; the delay line alone at codes 14 and 49 delays an edge
+   within 0.05 ps of the drawn one (``tests/test_parallel.py``). A 4 ps maximum step instead of
+   3 ps saved 3 % of the iterations, a 2e-3 reltol 9 %, gear integration cost more and KLU stalled;
+   none of those is used.
 
 Time step collapse
    At the default abstol and vntol the lane, the delay-line bench and the strobe bench stalled in
@@ -562,22 +599,35 @@ Window deck's time points at source corners (fixed)
    codes), with two or three such benches sharing the eight cores. The four windows that
    ``signoff/relay.toml`` would run come to about 16,000 CPU s; CI without them took 12,845 CPU s
    and 1,973 s on commit ae2434a (13,364 CPU s and 2,004 s on 5fa46ad), so with them it would take
-   60 to 70 minutes on eight cores, and the bench stays out of the configuration. Stopping a failing code early and sharing one
-   settling period between codes would take a part off a window (less than it seems, since a
-   failing code near an edge has few errors: 3 in 127 at slow), and the lane's runs are now about a
-   sixth cheaper (above); the window still does not fit in an hour, and the split window at
-   doubled loads (next) would stop the bench.
+   60 to 70 minutes on eight cores, and the bench stays out of the configuration.
 
-Window split by one code with the wire loads doubled (not fixed)
+   With the supplies held at start-up and the parallel transistors merged (both above), four
+   trailing bits instead of twelve and two codes an open edge in the second round, the window at
+   slow took 2,451 CPU s (753 s the block benches, clock and probe runs, 1,698 s four codes, 13
+   minutes wall with the machine otherwise idle) on the sources of commit b43fc9e, against 2,778
+   on 106c3c5: a code run costs about 425 CPU s, not 500. Scaled from those, the four windows come
+   to about 11,000 CPU s, and CI would take about 22,000 CPU s, 50 to 55 minutes on eight cores
+   with the load seen in CI; that is still too near the hour, so the bench stays out. Stopping a
+   failing code at its first error would save little: the failing codes next to an edge made 2 to
+   4 errors, at bits 66 to 115 of the 127 on commit 106c3c5 (83 and 96 at fast, 85, 97 and 103 at
+   typical), so a failing run finds its first error past the middle.
+
+Window split by one code with the wire loads doubled (fixed)
    At slow with every estimated wire load doubled (``benches/window.py ss_0p665v_95c --wire-scale
    2`` on commit 106c3c5) codes 16, 17, 28 and 29 made no error in 127 bits, code 27 made 4 and
-   codes 14, 15 and 30 made 101, 13 and 26. The bench stops on a failing code between passing edges ("two
-   spans"), so it printed no window. The placed model also had a hole (its passing codes were 17
-   to 27 and 29). The delay-line bench at slow with doubled loads (``signoff sim
+   codes 14, 15 and 30 made 101, 13 and 26. The edge search walked outward from the innermost
+   passing code, so the high edge went on from 28 past the failing 27, and the bench stopped on a
+   failing code between passing edges ("two spans"). The placed model also had a hole (its passing
+   codes were 17 to 27 and 29). The delay-line bench at slow with doubled loads (``signoff sim
    signoff/relay.toml delayline --corner ss_0p665v_95c --at wire_scale=2`` on commit 9c6b44b, 153
-   CPU s) found no reversal and steps of 3.8 to 3.9 ps, so the line alone does not step backwards
-   there; what makes code 27 fail while 28 and 29 pass in the deck was not found. The stretch row
-   ``window_wires_doubled`` therefore has no figure yet.
+   CPU s) found no reversal and steps of 3.8 to 3.9 ps; what makes code 27 fail while 28 passes
+   was not found. An edge whose innermost code fails now lies further in, whatever passed beyond
+   it, and a code that passes beyond a failing edge code is printed as outside the window. On the
+   sources of commit 4f66516 (the same command, the machine loaded near 4) the second round ran
+   codes 25 and 26 (both error-free) and 14 and 15, and the window is codes 16 to 26, 0.312 UI
+   against 0.25, with code 28 outside it; the model gave 17 to 27, 0.0 % off, centre 0.031 UI. It
+   took 3,270 CPU s (eight codes, 1.88 CPU s a simulated bit) and 15 minutes. The stretch row
+   has that figure from a standalone run; the bench is not in CI (above).
 
 Window at slow: attempts
    The specification asks for 0.35 UI at slow. The plan budgets 0.40 UI, and the coil-side eye at
@@ -607,7 +657,11 @@ Window at slow: attempts
       and stopped unfinished for time; the estimate above gave it 0.344 UI against 0.340 UI, no
       real gain.
 
-   The row stays pending at 0.312 UI with two recorded attempts.
+   The row stays pending with two recorded attempts. With the supplies held at start-up (above)
+   the same design reads 0.280 UI at slow, codes 17 to 26, code 16 failing with 3 errors and code
+   27 with 29 (``benches/window.py ss_0p665v_95c`` on the sources of commit b43fc9e, 2,451 CPU s);
+   the placed model predicted the same codes (0.0 %, centre 0.000 UI). The 0.312 UI above were read
+   from 5 ns after the first clock edge with die 1's supply still 1.6 mV under its running level.
 
 Crossed corners
 ---------------

@@ -59,39 +59,40 @@ placed model in Icarus. Die 1's and die 2's write codes, trims and tau tap from 
 into the transistor lane. The window bench places the same model on its own deck's probe run in
 the same way and sweeps die 2's code at each edge of the model's window.
 
-"In CI" is `.ci/run` on a clean clone of commit 5fa46ad on 2026-12-22 (8 cores, empty HOME,
+"In CI" is `.ci/run` on a clean clone of commit b43fc9e on 2026-12-22 (8 cores, empty HOME,
 the machine otherwise idle), which ran every bench of `signoff/relay.toml` at every corner:
-SIGNOFF OPEN with 19 of 31 rows met, 2,004 s of wall time and 13,364 CPU s over the bench runs
-(the benches themselves kept the load near 8 to 18). CPU time here moves with the load: the
-benches that did not change since the CI run on ae2434a an hour earlier (12,845 CPU s, 1,973 s)
-took 10 to 25 % more this time, and the CI run on 6d9c383 the day before measured 21,600 CPU s.
-A last clean-clone run on 3ecfb0b (comments and documents changed since 5fa46ad) gave the same
-figures in 2,227 s and 15,034 CPU s; its longest bench was the lane at fast, 2,716 CPU s, and the
-lane's transistor runs took 10.4, 8.4 and 12.0 CPU s a bit at typical, slow and fast.
-Runs named by their command were made standalone on commit 106c3c5 (window) or 226f6aa (lane),
-whose circuits and benches are those of the CI commit, with two or three benches sharing the eight
-cores.
+SIGNOFF OPEN with 19 of 31 rows met, 279 tests passed, 1,852 s of wall time and 12,052 CPU s over
+the bench runs (load average 9.0 over the last 15 minutes). Its longest bench was the lane at fast,
+1,978 CPU s. CPU time here moves with the load: two clean-clone runs of nearly the same commits an
+hour apart earlier the same day differed by 12 % (13,364 and 15,034 CPU s). Figures of benches
+that did not change since the CI run on 5fa46ad (txcoil, rxpeak, strobe, delayline, model, logic)
+came out the same.
+The window bench is not in CI for its cost; its runs were made standalone with the machine
+otherwise idle: at slow on the sources of commit b43fc9e, at slow with doubled wire loads on
+those of 4f66516 (before the supplies were held at start-up), and at typical and fast on commit
+106c3c5 (before both, reading from 5 ns after the first clock edge). The lane's standalone
+runs named by their command were on commit 226f6aa.
 
 | figure | typical | slow | fast | run | from |
 |---|---|---|---|---|---|
 | PRBS7 through two hops on the logic's codes, errors / bits compared at die 2 | 0 / 127 | 0 / 127 | 0 / 127 | `lane` in CI | transistors |
-| PRBS7 at 10 Gb/s through two hops (stretch row) | 0 / 127 on the logic's codes 31 / 17, tap 0 (34.9 ps); 1,827 CPU s. The strobe bench at 10 Gb/s missed 17 toggles over its 20 seeds (an earlier run, in doc/failures.rst) | | | `lane` in CI at rate_gbps=10 | transistors |
-| delay codes die 1 / die 2, trims, tau tap, from the logic's training | 38 / 24, trims 0/0 and 0/0, tap 2 (51.4 ps) | 22 / 8, trims 0/0 and 0/0, tap 0 (48.8 ps) | 33 / 18, trims 0/0 and 0/0, tap 3 (50.8 ps) | `lane` in CI | logic on the model placed in the lane |
-| placed model's passing codes at die 1 / die 2 | 30 to 46 / 17 to 31 | 16 to 28 / 2 to 14 | 27 to 40 / 12 to 25 | `lane` in CI | model |
-| eye at die 1 / die 2 sampler inputs against their own instants; samplers from its centre | 0.272 / 0.312 UI; -4.0 / +0.5 ps | 0.312 / 0.328 UI; -3.5 / -2.0 ps | 0.256 / 0.256 UI; -10.0 / -9.0 ps | `lane` in CI | transistors |
-| energy per hop (die 1, strobe path over 8) | 0.438 pJ/bit: Tx 0.346, samplers and trims 0.018, delay line 0.031, strobe 0.043 | 0.318 pJ/bit: Tx 0.247, samplers and trims 0.013, delay line 0.023, strobe 0.034 | 0.539 pJ/bit: Tx 0.423, samplers and trims 0.024, delay line 0.037, strobe 0.055 | `lane` in CI | transistors |
-| lane bench CPU time; the two transistor runs; per bit compared | 2,066 s; 1,113 s; 8.8 s | 1,740 s; 899 s; 7.1 s | 2,371 s; 1,289 s; 10.2 s | `lane` in CI | |
-| second hop's window, delay code swept, 127 bits a code | 0.306 UI (codes 14 to 26) | 0.312 UI (codes 16 to 26) | 0.260 UI (codes 13 to 24) | `benches/window.py CORNER` on commit 106c3c5 | transistors |
-| codes run (errors) and inferred | 13 (3), 14, 26, 27 (21); 15 to 25 inferred | 15 (3), 16, 26, 27 (111); 17 to 25 inferred | 10 (14), 11 (9), 12 (2), 13, 14, 24, 25 (2); 15 to 23 inferred | as above | transistors |
-| placed model's window; against the transistors' | 0.306 UI; 0.0 %, centre 0.000 UI | 0.312 UI; 0.0 %, centre 0.000 UI | 0.236 UI (codes 14 to 24); 9.1 %, centre 0.012 UI | as above | model |
-| window bench CPU; a simulated bit; wall, two or three benches sharing the eight cores | 3,373 s; 3.28 s; 19 min | 2,778 s; 2.64 s; 15 min | 5,509 s (two rounds); 3.40 s; 31 min | as above | |
-| window with every wire load doubled (stretch row) | | split: code 27 failed (4 errors) between passing codes 17 and 28, so no window was printed; 4,449 s, two rounds | | `benches/window.py ss_0p665v_95c --wire-scale 2` on commit 106c3c5 | transistors |
+| PRBS7 at 10 Gb/s through two hops (stretch row) | 0 / 127 on the logic's codes 31 / 17, tap 0 (34.9 ps); 1,443 CPU s. The strobe bench at 10 Gb/s missed 17 toggles over its 20 seeds (an earlier run, in doc/failures.rst) | | | `lane` in CI at rate_gbps=10 | transistors |
+| delay codes die 1 / die 2, trims, tau tap, from the logic's training | 37 / 23, trims 0/0 and 0/0, tap 2 (51.4 ps) | 22 / 8, trims 0/0 and 0/0, tap 0 (48.8 ps) | 33 / 19, trims 0/0 and 0/0, tap 3 (50.8 ps) | `lane` in CI | logic on the model placed in the lane |
+| placed model's passing codes at die 1 / die 2 | 30 to 45 / 16 to 31 | 16 to 28 / 2 to 14 | 27 to 39 / 12 to 25 | `lane` in CI | model |
+| eye at die 1 / die 2 sampler inputs against their own instants; samplers from its centre | 0.264 / 0.304 UI; -7.5 / +1.0 ps | 0.304 / 0.352 UI; -3.0 / -0.5 ps | 0.256 / 0.248 UI; -9.0 / -6.5 ps | `lane` in CI | transistors |
+| energy per hop (die 1, strobe path over 8) | 0.436 pJ/bit: Tx 0.344, samplers and trims 0.018, delay line 0.031, strobe 0.043 | 0.317 pJ/bit: Tx 0.246, samplers and trims 0.014, delay line 0.023, strobe 0.034 | 0.538 pJ/bit: Tx 0.422, samplers and trims 0.024, delay line 0.037, strobe 0.055 | `lane` in CI | transistors |
+| lane bench CPU time; the two transistor runs; per bit compared | 1,724 s; 882 s; 6.9 s | 1,438 s; 674 s; 5.3 s | 1,978 s; 1,032 s; 8.1 s | `lane` in CI | |
+| second hop's window, delay code swept, 127 bits a code | 0.306 UI (codes 14 to 26), commit 106c3c5 | 0.280 UI (codes 17 to 26), sources of b43fc9e; 0.312 UI (16 to 26) on 106c3c5 | 0.260 UI (codes 13 to 24), commit 106c3c5 | `benches/window.py CORNER` | transistors |
+| codes run (errors) and inferred | 13 (3), 14, 26, 27 (21); 15 to 25 inferred | 16 (3), 17, 26, 27 (29); 18 to 25 inferred (b43fc9e) | 10 (14), 11 (9), 12 (2), 13, 14, 24, 25 (2); 15 to 23 inferred | as above | transistors |
+| placed model's window; against the transistors' | 0.306 UI; 0.0 %, centre 0.000 UI | 0.280 UI; 0.0 %, centre 0.000 UI (b43fc9e) | 0.236 UI (codes 14 to 24); 9.1 %, centre 0.012 UI | as above | model |
+| window bench CPU; a simulated bit; wall | 3,373 s; 3.28 s; 19 min (106c3c5, two or three benches sharing the cores) | 2,451 s; 2.68 s; 13 min (b43fc9e, alone) | 5,509 s (two rounds); 3.40 s; 31 min (106c3c5, shared) | as above | |
+| window with every wire load doubled (stretch row) | | 0.312 UI (codes 16 to 26; 27 failed with 4 errors, 28 passed outside); model 17 to 27, 0.0 %; 3,270 CPU s, two rounds, eight codes | | `benches/window.py ss_0p665v_95c --wire-scale 2` on the sources of 4f66516 | transistors |
 | window, worst bit and phase | 0.306 UI | 0.312 UI | 0.237 UI | `model` in CI | model |
 | margin at 1e-12, worst of eight bits and hops | 0.200 UI (die 6) | 0.227 UI (die 5) | 0 (dies 6 and 7; 0.110 UI at die 5) | `model` in CI | model |
 | strobe duty at die 8 | 53.3 % | 48.5 % | 64.9 % | `model` in CI | model |
 | training from reset, all eight hops deskewed (writes) | 17.5 us | 17.5 us | 17.5 us | `model` in CI (the logic in Icarus on the model) | model and logic |
 | trained at 0 C, run at 95 C: write / read errors in 8,128 bits | 445 / 4 | 504 / 29 | 592 / 2,041 (2,032 read errors at 0 C already) | `model` in CI (the model's own deskew, not the logic) | model |
-| logic bench: failures / cases | 0 / 10 (nine cocotb cases and the reset test) | | | `logic` in CI (469 CPU s) | logic on the typical model |
+| logic bench: failures / cases | 0 / 10 (nine cocotb cases and the reset test) | | | `logic` in CI (488 CPU s) | logic on the typical model |
 | Tx pulse width tau | 51.4 ps (tap 2) | 49.3 ps (tap 0) | 50.7 ps (tap 3) | `txcoil` in CI | transistors |
 | Tx current left at the next bit, worst over PRBS7 | 4.06 % | 6.95 % | 4.44 % | `txcoil` in CI | transistors |
 | lone first lobe; lobe spread over PRBS7 | 106.8 mV; 1.32 | 95.0 mV; 1.38 | 102.9 mV; 1.57 | `txcoil` in CI | transistors |
@@ -107,7 +108,7 @@ cores.
 | sampler decision instant; decision time at 10 mV | 6.9; 22.6 ps | 9.7; 31.1 ps | 5.1; 17.3 ps | `benches/sampler.py`, on an earlier commit (the sampler is unchanged) | transistors |
 | trim LSB and range | 4.0 mV, +-126 mV | 4.5 mV, +-141 mV | 4.2 mV, +-133 mV | `benches/sampler.py`, as above | transistors |
 
-The lane deck has 1,861 transistor instances and the second-hop deck 1,347; the shared transmitter
+The lane deck has 1,861 transistor instances and the second-hop deck 1,347, which the benches merge to 1,543 and 1,031 (parallel transistors on the same nets); the shared transmitter
 of seven draws its supply current within 0.15 % (mean) and 0.46 % (rms) of seven separate ones
 (`benches/sharedtx.py` at typical, on an earlier design). The logic synthesises (`make
 logic-synth`, yosys generic cells, commit 0dd4f6e) to 18,377 cells with 3,080 flip-flops and no
@@ -122,9 +123,9 @@ Where a budget of the plan is missed, and why:
 | first-lobe peak 100 mV at slow, worst bit with the aggressor | 95 mV lone lobe, 50.8 mV worst bit | out of reach with three DQ sites at a 110 um hop: the received voltage is capped at M/L_T x VDD, and the aggressor two dies above takes a third of the lobe (`doc/attempts/`) |
 | strobe duty gain 0.9 to 1.1, at most 1 ps added a hop | 1.121, 0.891 and 1.195; 1.12, 1.15 and 1.81 ps at typical, slow and fast | the falling crossing between the lobes, where the comparator fires, follows the incoming spacing change only in part (0.79 at slow, 1.09 at fast in the comparator's own bench); the spacing trim on every die is not built yet |
 | strobe duty at die 8, 50 +-3 % (model) | 64.9 % at fast | the same duty transfer compounded over eight hops; at fast it leaves dies 6 and 7 with no margin |
-| second hop's window 0.40 UI at slow | 0.312 UI (window bench) | the aggressor takes about 0.12 UI of the coil-side eye at every pulse width; a longer pulse gave 0.280 UI (`doc/failures.rst`) |
-| one lane run at 8 CPU s a bit | 8.8 s at typical, 7.1 s at slow, 10.2 s at fast, the two transistor runs of `lane` in CI with eight benches sharing the eight cores | about 1,900 BSIM-CMG devices through OSDI at about 50 time points a UI, on a loaded machine; see `doc/failures.rst` |
-| window deck at 4 CPU s a bit, a window in at most two rounds | 2.64 to 3.40 s a simulated bit with two or three benches sharing the cores; one round at typical and slow, two at fast | met for the deck, but the four windows of the configuration (about 16,000 CPU s) and the rest of CI (about 18,500) do not fit in an hour on eight cores, so the bench is not in CI yet; every failing code still runs all 127 bits |
+| second hop's window 0.40 UI at slow | 0.280 UI (window bench, supplies held at start-up; 0.312 UI read from 5 ns) | the aggressor takes about 0.12 UI of the coil-side eye at every pulse width; a longer pulse gave 0.280 UI (`doc/failures.rst`) |
+| one lane run at 8 CPU s a bit | 6.9 s at typical, 5.3 s at slow, 8.1 s at fast, the two transistor runs of `lane` in CI with eight benches sharing the eight cores | about 1,500 BSIM-CMG devices after the parallel ones merge, through OSDI at about 50 time points a UI, on a loaded machine; see `doc/failures.rst` |
+| window deck at 4 CPU s a bit, a window in at most two rounds | 1.88 to 3.40 s a simulated bit; one round at typical and slow, two at fast and at slow with doubled loads | met for the deck, but the four windows of the configuration (about 11,000 CPU s) beside the rest of CI (12,052 CPU s) would take CI to 50 to 55 minutes on eight cores, too near the hour, so the bench is not in CI yet |
 
 Every locked row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason.
