@@ -92,6 +92,12 @@ def deck_cells(corner, folder, levels=deck.LEVELS):
     return cells, channel_ports(ROOT / "spice/channel/lane_ch.sp")
 
 
+def group_meters(die):
+    """Zero-volt meters from a die's supply to each group's supply net."""
+    groups = GROUPS if die in (1, 2) else ("tx", "dqs", "nb") if die == 0 else ()
+    return "".join(f"vm_{group}{die} vdd{die} vdd_{group}{die} 0\n" for group in groups)
+
+
 def supplies(corner, setup):
     if setup.held is not None:
         return held_start(corner, setup)
@@ -118,12 +124,7 @@ def supplies(corner, setup):
         text += (f"bby{die} pk{die} vdd{die} i=v(pk{die},vdd{die})*{gate}\n"
                  f"bbg{die} vss{die} 0 i=v(vss{die})*{gate}\n"
                  f"bbd{die} dd{die} vss{die} i=v(dd{die},vss{die})*{gate}\n")
-        if die in (1, 2):
-            for group in GROUPS:
-                text += f"vm_{group}{die} vdd{die} vdd_{group}{die} 0\n"
-        if die == 0:
-            for group in ("tx", "dqs", "nb"):
-                text += f"vm_{group}{die} vdd{die} vdd_{group}{die} 0\n"
+        text += group_meters(die)
     return text
 
 
@@ -188,12 +189,7 @@ def held_start(corner, setup):
                  f"-i(vmd{die})-i(vmp{die}))+(1-{active})*0.999999*{est}\n"
                  f"rest{die} esti{die} est{die} {r:g}\n"
                  f"cest{die} est{die} 0 {c:g}\n")
-        if die in (1, 2):
-            for group in GROUPS:
-                text += f"vm_{group}{die} vdd{die} vdd_{group}{die} 0\n"
-        if die == 0:
-            for group in ("tx", "dqs", "nb"):
-                text += f"vm_{group}{die} vdd{die} vdd_{group}{die} 0\n"
+        text += group_meters(die)
     return text
 
 
