@@ -57,12 +57,13 @@ lane: corner-name venv netlist
 	@echo "About 40 minutes on two cores; logs and decks land in build/lane/$(CORNER)."
 	signoff sim signoff/relay.toml lane --corner $(CORNER) --at rate_gbps=8 --out build/lane/$(CORNER)
 
-# the second hop's window at one corner, on four workers; 2,800 to 5,500 CPU s a corner, so four of
-# them would take CI past an hour and it is not in signoff's configuration yet
+# the second hop's window at one corner through signoff's own netlists, as CI runs it; at slow
+# signoff also runs the stretch point with every wire load doubled
 window: corner-name venv netlist
 	@echo "window at $(CORNER): the model's block benches and a probe run, then die 2's codes at each"
-	@echo "edge of the window on four workers, 15 to 35 minutes; runs land in build/work/$(CORNER)/window."
-	$(PYTHON) benches/window.py $(CORNER)
+	@echo "edge of the window on four workers, 5 to 10 minutes on an idle machine;"
+	@echo "runs land in build/window/$(CORNER)."
+	signoff sim signoff/relay.toml window --corner $(CORNER) --out build/window/$(CORNER)
 
 # block benches, outside signoff
 txcoil sampler delayline hyst sharedtx: corner-name venv netlist

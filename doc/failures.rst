@@ -562,7 +562,7 @@ Window sweep at fixed codes
    bench now searches each edge from the model's code, two codes then one, each edge on its own
    worker.
 
-Window bench out of CI
+Window bench out of CI (fixed)
    The second-hop deck now launches from die 1's SR latch inputs through a source resistance,
    shares its receiving die with the lane, and brackets each edge of the window with a passing and
    a failing code run in parallel. At slow and typical the placed relay model found both edges in
@@ -611,6 +611,14 @@ Window deck's time points at source corners (fixed)
    failing code at its first error would save little: the failing codes next to an edge made 2 to
    4 errors, at bits 66 to 115 of the 127 on commit 106c3c5 (83 and 96 at fast, 85, 97 and 103 at
    typical), so a failing run finds its first error past the middle.
+
+   Those CPU figures were read with other benches sharing the cores, and they overstated the cost
+   by more than two times. Alone on the idle machine, ``signoff sim signoff/relay.toml window
+   --corner ss_0p665v_95c`` on the sources of commit 277d539 ran the window at slow in 1,028 CPU s
+   (317 s the block benches, clock and probe runs, 711 s four codes, 1.12 CPU s a simulated bit)
+   and 319 s of wall time, and the point with every wire load doubled beside it in 1,750 CPU s
+   (two rounds, eight codes, 1.13 CPU s a bit) and 505 s. The bench is now in
+   ``signoff/relay.toml`` at every corner, and CI prints its rows.
 
 Window split by one code with the wire loads doubled (fixed)
    At slow with every estimated wire load doubled (``benches/window.py ss_0p665v_95c --wire-scale
