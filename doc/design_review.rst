@@ -90,9 +90,8 @@ First review
        fails on the logic's codes.
      - medium
      - Model delays from benches with the lane's supply model; the centre is held too.
-     - ``benches/window.py``: centre error 0.038, 0.031 and 0.000 UI, window 7.7 %, 50.0 % and
-       15.4 % apart at typical, slow and fast (the timing model on the deck's own probe); the
-       bench is not in CI yet
+     - ``window`` in CI on commit a27a3ff, the relay model placed on the deck's own probe: centre
+       error 0.000, 0.000 and 0.024 UI, windows 0.0 % apart at typical, slow and fast
    * - 10
      - A one-bit lane understates supply bounce (nine H-bridges a die) and own-die and neighbour
        coupling.
@@ -171,9 +170,10 @@ Second review
      - The model picks the worst of eight aggressor phases for the second hop, and the transistor
        sweep runs there; margin too.
      - The model runs every hop at eight aggressor phases and reports the worst (phase 7 for the
-       window at typical). The window bench sweeps its codes at the worst of eight phases, picked
-       by superposition on its own quiet probe run, not yet from the bit-by-bit model.
-     - ``model`` at every corner; ``benches/window.py`` at typical, slow and fast (not in CI)
+       window at typical). The window bench sweeps its codes at the worst of the eight phases of
+       the bit-by-bit model placed on its own probe run.
+     - ``model`` and ``window`` in CI at every corner (commit a27a3ff: the window at phases 6, 0
+       and 0 at typical, slow and fast, and 3 at slow with doubled wire loads)
 
 Found in the first lane
 -----------------------
@@ -362,11 +362,10 @@ Review of the revised plan
        sources set no breakpoints (half its time points had been under 1 ps) and the model's
        pulse-response runs send 64 bits; the lane and second-hop decks now merge their parallel
        transistors and hold the supplies at start-up, so figures are read from 2 ns, not 5 ns.
-       A window still costs 2,451 CPU s at slow and about 11,000 CPU s over the four
-       configurations, so it stays out of CI (``make window``).
-     - CI's CPU time of every bench, their total and the load, and its wall time (12,052 CPU s,
-       1,852 s on commit b43fc9e); ``benches/window.py`` at slow on the sources of b43fc9e and at
-       every corner on commit 106c3c5
+       The window bench is in CI at every corner and at doubled wire loads (finding 60).
+     - CI's CPU time of every bench, their total and the load, and its wall time (15,374 CPU s,
+       2,137 s on commit a27a3ff, the four windows 7,994 CPU s of it); over the 200 CPU minutes
+       aimed at, so ``ci_cpu`` stands in ``signoff/pending``
    * - 31
      - With the coil idling through about 100 ohm a tau two stages short fails no residual row.
      - medium
@@ -432,17 +431,16 @@ reading of the plan revised after it.
    * - 37
      - The typical window figures were of an older design.
      - high
-     - Every window figure names its run and commit. The window bench ran at every corner on the
-       damped design; it is not in CI for its cost (2,451 CPU s at slow on the present decks).
-     - ``benches/window.py`` at every corner, commit 106c3c5 (and 5048c90 before the deck's
-       sources changed, with the same codes and window)
+     - Every window figure names its run and commit. The window bench runs in CI at every corner
+       on the damped design.
+     - ``window`` in CI on commit a27a3ff: 0.306, 0.280 and 0.260 UI at typical, slow and fast
    * - 38
      - The window deck's kit flip-flops collapsed the time step and reruns doubled a code's cost.
      - high
      - Die 1 launches PRBS7 from its SR latches' inputs through a source resistance; no kit
        flip-flop is left in the deck, and every rerun is printed and counted.
-     - ``benches/window.py`` at every corner on commit 106c3c5: no rerun, 2.64 to 3.40 CPU s a
-       simulated bit with two or three benches sharing the eight cores
+     - ``window`` in CI on commit a27a3ff: no rerun at any corner, 1.36 to 1.96 CPU s a simulated
+       bit with the load near 21 to 25 on eight cores
    * - 39
      - The window verdict took codes that never ran as passing, and two eyes one UI apart could
        merge into one window.
@@ -456,8 +454,8 @@ reading of the plan revised after it.
      - medium
      - The bit-by-bit relay model is placed on the window deck's probe, with its own sensitivity,
        even-odd pairing and the probe's pulse spacing.
-     - ``benches/window.py`` at every corner on commit 106c3c5: 0.0, 0.0 and 9.1 %, centre 0.000,
-       0.000 and 0.012 UI; at slow on the sources of b43fc9e 0.0 %, centre 0.000 UI
+     - ``window`` in CI on commit a27a3ff: 0.0 % at every corner, centre 0.000, 0.000 and
+       0.024 UI at typical, slow and fast
    * - 41
      - Deskew trains on the wrong copy of the eye at fast, as the strobe's spacing error grows
        every hop.
@@ -568,5 +566,55 @@ reading of the plan revised after it.
      - medium
      - Two codes of each unbracketed edge run together, at most two rounds; an edge whose
        innermost code fails searches inward.
-     - ``benches/window.py`` on commit 106c3c5: one round at typical and slow, two at fast; at
-       slow with doubled wire loads two rounds of four codes on the sources of 4f66516
+     - ``window`` in CI on commit a27a3ff: one round at typical and slow, two at fast and at slow
+       with doubled wire loads (eight codes each); the window at fast took 30 minutes of wall
+       time
+
+Review of the damped lane and the window bench
+----------------------------------------------
+
+This review read a clean-clone CI of the damped lane, the window attempts and the pending list,
+and scanned the relay model over the aggressor's phase at slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 60
+     - The window bench stayed out of the configuration on a cost read from loaded runs; alone on
+       an idle machine the window at slow took about 1,000 CPU s.
+     - high
+     - The window bench is in ``signoff/relay.toml`` at every corner and at doubled wire loads,
+       and CI prints its rows.
+     - ``window`` in CI on commit a27a3ff: 2,137 s of CI wall time, 15,374 CPU s, the window
+       benches 7,994 CPU s of it; alone, the window at slow took 1,028 CPU s and 319 s
+   * - 61
+     - At the relay's own timing the aggressor two dies above lands at the model's worst phase,
+       so the window at slow is short.
+     - high
+     - A per-die launch delay or a smaller crosstalk ratio, model first, then transistors.
+     - not covered yet: the levers are not built; the placed model in CI prints the window at all
+       eight phases (0.280 UI at phase 0, 0.373 UI at phase 1 at slow)
+   * - 62
+     - The third window attempt was stopped unfinished and gives no figure.
+     - medium
+     - An attempt is a finished run with its window, energy at typical and run.
+     - not covered yet: the row has two finished attempts (``doc/failures.rst``)
+   * - 63
+     - Trained at 0 C and run at 95 C, the model makes hundreds of write errors in 8,128 bits, and
+       at fast dies 6 and 7 have no margin.
+     - high
+     - Spacing trim on every die and retraining on the controller's own temperature flag.
+     - not covered yet: neither is built; the model bench in CI prints the figures
+   * - 64
+     - At the crossed corners no tau tap falls in 45 to 55 ps at slow and cold, and the
+       comparator bench at slow with R and C 20 % low answered 12 of 31 edges.
+     - medium
+     - A tap between the first two; the comparator or its bench mended; the lane and strobe run at
+       each crossing.
+     - not covered yet: ``crossed_corners`` in ``signoff/pending``

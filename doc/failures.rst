@@ -634,8 +634,15 @@ Window split by one code with the wire loads doubled (fixed)
    sources of commit 4f66516 (the same command, the machine loaded near 4) the second round ran
    codes 25 and 26 (both error-free) and 14 and 15, and the window is codes 16 to 26, 0.312 UI
    against 0.25, with code 28 outside it; the model gave 17 to 27, 0.0 % off, centre 0.031 UI. It
-   took 3,270 CPU s (eight codes, 1.88 CPU s a simulated bit) and 15 minutes. The stretch row
-   has that figure from a standalone run; the bench is not in CI (above).
+   took 3,270 CPU s (eight codes, 1.88 CPU s a simulated bit) and 15 minutes.
+
+   With the supplies held at start-up, the stretch row reads 0.249 UI against its 0.25 in CI on
+   commit a27a3ff: codes 17 to 25 error-free, code 16 with 11 errors, code 26 with 2, codes 15 and
+   27 with 98 and 30, two rounds of eight codes and no code passing outside; the placed model put
+   its worst phase at 3 (at 0 without the doubled loads) and gave codes 18 to 26, 0.0 % off and
+   0.031 UI off centre. Die 1's launching edges sat 212 and 344 ps after the clock against 158 and
+   288 ps with the plain loads. The row is a stretch row and is printed as a miss; why the doubled
+   loads cost a code was not separated.
 
 Window at slow: attempts
    The specification asks for 0.35 UI at slow. The plan budgets 0.40 UI, and the coil-side eye at
@@ -665,7 +672,13 @@ Window at slow: attempts
       and stopped unfinished for time; the estimate above gave it 0.344 UI against 0.340 UI, no
       real gain.
 
-   The row stays pending with two recorded attempts. With the supplies held at start-up (above)
+   The row stays pending with two recorded attempts. In CI on commit a27a3ff, with the window
+   bench in the configuration, the window at slow is 0.280 UI, codes 17 to 26, code 16 failing
+   with 3 errors and code 27 with 29, the model the same (0.0 %, centre 0.000 UI); the placed
+   model gives 0.280 UI at its phases 0, 3 and 4, 0.373 UI at phase 1, and 0.405 UI with the
+   aggressor quiet. No third attempt was run: the estimate above gives the front end's damping
+   nothing on top of the longer pulse, and the aggressor's phase and the crosstalk ratio, which
+   the model favours, are new circuits of their own. With the supplies held at start-up (above)
    the same design reads 0.280 UI at slow, codes 17 to 26, code 16 failing with 3 errors and code
    27 with 29 (``benches/window.py ss_0p665v_95c`` on the sources of commit b43fc9e, 2,451 CPU s);
    the placed model predicted the same codes (0.0 %, centre 0.000 UI). The 0.312 UI above were read

@@ -59,34 +59,30 @@ placed model in Icarus. Die 1's and die 2's write codes, trims and tau tap from 
 into the transistor lane. The window bench places the same model on its own deck's probe run in
 the same way and sweeps die 2's code at each edge of the model's window.
 
-"In CI" is `.ci/run` on a clean clone of commit b43fc9e on 2026-12-22 (8 cores, empty HOME,
-the machine otherwise idle), which ran every bench of `signoff/relay.toml` at every corner:
-SIGNOFF OPEN with 19 of 31 rows met, 279 tests passed, 1,852 s of wall time and 12,052 CPU s over
-the bench runs (load average 9.0 over the last 15 minutes). Its longest bench was the lane at fast,
-1,978 CPU s. CPU time here moves with the load: two clean-clone runs of nearly the same commits an
-hour apart earlier the same day differed by 12 % (13,364 and 15,034 CPU s). Figures of benches
-that did not change since the CI run on 5fa46ad (txcoil, rxpeak, strobe, delayline, model, logic)
-came out the same.
-The window bench is not in CI for its cost; its runs were made standalone with the machine
-otherwise idle: at slow on the sources of commit b43fc9e, at slow with doubled wire loads on
-those of 4f66516 (before the supplies were held at start-up), and at typical and fast on commit
-106c3c5 (before both, reading from 5 ns after the first clock edge). The lane's standalone
-runs named by their command were on commit 226f6aa.
+"In CI" is `.ci/run` on a clean clone of commit a27a3ff on 2026-12-22 (8 cores, empty HOME,
+the machine otherwise idle), which ran every bench of `signoff/relay.toml` at every corner, the
+window bench among them: SIGNOFF OPEN with 22 of 31 rows met, 279 tests passed, 2,137 s of wall
+time and 15,374 CPU s over the bench runs. The load average stood near 21 to 25 while the lanes and
+windows ran together and was 12.3 over the last 15 minutes at the end. Its longest bench was the
+window at fast, 3,000 CPU s and 30 minutes of wall time (two rounds). CPU time moves with the load:
+alone on the idle machine the window at slow took 1,028 CPU s, and in CI 1,371 CPU s. Every figure
+of the benches that the window's entry did not touch (lane, model, txcoil, rxpeak, strobe,
+delayline, logic) came out the same as in the CI run on b43fc9e, whose decks are the same.
 
 | figure | typical | slow | fast | run | from |
 |---|---|---|---|---|---|
 | PRBS7 through two hops on the logic's codes, errors / bits compared at die 2 | 0 / 127 | 0 / 127 | 0 / 127 | `lane` in CI | transistors |
-| PRBS7 at 10 Gb/s through two hops (stretch row) | 0 / 127 on the logic's codes 31 / 17, tap 0 (34.9 ps); 1,443 CPU s. The strobe bench at 10 Gb/s missed 17 toggles over its 20 seeds (an earlier run, in doc/failures.rst) | | | `lane` in CI at rate_gbps=10 | transistors |
+| PRBS7 at 10 Gb/s through two hops (stretch row) | 0 / 127 on the logic's codes 31 / 17, tap 0 (34.9 ps); 956 CPU s. The strobe bench at 10 Gb/s missed 17 toggles over its 20 seeds (an earlier run, in doc/failures.rst) | | | `lane` in CI at rate_gbps=10 | transistors |
 | delay codes die 1 / die 2, trims, tau tap, from the logic's training | 37 / 23, trims 0/0 and 0/0, tap 2 (51.4 ps) | 22 / 8, trims 0/0 and 0/0, tap 0 (48.8 ps) | 33 / 19, trims 0/0 and 0/0, tap 3 (50.8 ps) | `lane` in CI | logic on the model placed in the lane |
 | placed model's passing codes at die 1 / die 2 | 30 to 45 / 16 to 31 | 16 to 28 / 2 to 14 | 27 to 39 / 12 to 25 | `lane` in CI | model |
 | eye at die 1 / die 2 sampler inputs against their own instants; samplers from its centre | 0.264 / 0.304 UI; -7.5 / +1.0 ps | 0.304 / 0.352 UI; -3.0 / -0.5 ps | 0.256 / 0.248 UI; -9.0 / -6.5 ps | `lane` in CI | transistors |
 | energy per hop (die 1, strobe path over 8) | 0.436 pJ/bit: Tx 0.344, samplers and trims 0.018, delay line 0.031, strobe 0.043 | 0.317 pJ/bit: Tx 0.246, samplers and trims 0.014, delay line 0.023, strobe 0.034 | 0.538 pJ/bit: Tx 0.422, samplers and trims 0.024, delay line 0.037, strobe 0.055 | `lane` in CI | transistors |
-| lane bench CPU time; the two transistor runs; per bit compared | 1,724 s; 882 s; 6.9 s | 1,438 s; 674 s; 5.3 s | 1,978 s; 1,032 s; 8.1 s | `lane` in CI | |
-| second hop's window, delay code swept, 127 bits a code | 0.306 UI (codes 14 to 26), commit 106c3c5 | 0.280 UI (codes 17 to 26), sources of b43fc9e; 0.312 UI (16 to 26) on 106c3c5 | 0.260 UI (codes 13 to 24), commit 106c3c5 | `benches/window.py CORNER` | transistors |
-| codes run (errors) and inferred | 13 (3), 14, 26, 27 (21); 15 to 25 inferred | 16 (3), 17, 26, 27 (29); 18 to 25 inferred (b43fc9e) | 10 (14), 11 (9), 12 (2), 13, 14, 24, 25 (2); 15 to 23 inferred | as above | transistors |
-| placed model's window; against the transistors' | 0.306 UI; 0.0 %, centre 0.000 UI | 0.280 UI; 0.0 %, centre 0.000 UI (b43fc9e) | 0.236 UI (codes 14 to 24); 9.1 %, centre 0.012 UI | as above | model |
-| window bench CPU; a simulated bit; wall | 3,373 s; 3.28 s; 19 min (106c3c5, two or three benches sharing the cores) | 2,451 s; 2.68 s; 13 min (b43fc9e, alone) | 5,509 s (two rounds); 3.40 s; 31 min (106c3c5, shared) | as above | |
-| window with every wire load doubled (stretch row) | | 0.312 UI (codes 16 to 26; 27 failed with 4 errors, 28 passed outside); model 17 to 27, 0.0 %; 3,270 CPU s, two rounds, eight codes | | `benches/window.py ss_0p665v_95c --wire-scale 2` on the sources of 4f66516 | transistors |
+| lane bench CPU time; the two transistor runs; per bit compared | 1,071 s; 549 s; 4.3 s | 879 s; 416 s; 3.3 s | 1,299 s; 726 s; 5.7 s | `lane` in CI | |
+| second hop's window, delay code swept, 127 bits a code | 0.306 UI (codes 14 to 26) | 0.280 UI (codes 17 to 26) | 0.260 UI (codes 13 to 24) | `window` in CI | transistors |
+| codes run (errors) and inferred; aggressor phase | 13 (9), 14, 26, 27 (19); 15 to 25 inferred; phase 6 | 16 (3), 17, 26, 27 (29); 18 to 25 inferred; phase 0 | 11 (8), 12 (3), 13, 14, 23, 24, 25 (1), 26 (6); 15 to 22 inferred; phase 0 | `window` in CI | transistors |
+| placed model's window; against the transistors' | 0.306 UI (14 to 26); 0.0 %, centre 0.000 UI | 0.280 UI (17 to 26); 0.0 %, centre 0.000 UI | 0.260 UI (14 to 25); 0.0 %, centre 0.024 UI | `window` in CI | model |
+| window bench CPU (the block benches, clock and probe runs); a simulated bit; wall; rounds | 1,497 s (470 s); 1.62 s; 18 min; one | 1,371 s (450 s); 1.46 s; 17 min; one | 3,000 s (522 s); 1.96 s; 30 min; two | `window` in CI, the load near 21 to 25 | |
+| window with every wire load doubled (stretch row, printed as a miss) | | 0.249 UI against 0.25 (codes 17 to 25; 15 (98), 16 (11), 26 (2), 27 (30) failing; 19 to 23 inferred; phase 3); model 18 to 26, 0.0 %, centre 0.031 UI; 2,125 CPU s, two rounds, eight codes | | `window` in CI at wire_scale=2 | transistors |
 | window, worst bit and phase | 0.306 UI | 0.312 UI | 0.237 UI | `model` in CI | model |
 | margin at 1e-12, worst of eight bits and hops | 0.200 UI (die 6) | 0.227 UI (die 5) | 0 (dies 6 and 7; 0.110 UI at die 5) | `model` in CI | model |
 | strobe duty at die 8 | 53.3 % | 48.5 % | 64.9 % | `model` in CI | model |
@@ -123,9 +119,10 @@ Where a budget of the plan is missed, and why:
 | first-lobe peak 100 mV at slow, worst bit with the aggressor | 95 mV lone lobe, 50.8 mV worst bit | out of reach with three DQ sites at a 110 um hop: the received voltage is capped at M/L_T x VDD, and the aggressor two dies above takes a third of the lobe (`doc/attempts/`) |
 | strobe duty gain 0.9 to 1.1, at most 1 ps added a hop | 1.121, 0.891 and 1.195; 1.12, 1.15 and 1.81 ps at typical, slow and fast | the falling crossing between the lobes, where the comparator fires, follows the incoming spacing change only in part (0.79 at slow, 1.09 at fast in the comparator's own bench); the spacing trim on every die is not built yet |
 | strobe duty at die 8, 50 +-3 % (model) | 64.9 % at fast | the same duty transfer compounded over eight hops; at fast it leaves dies 6 and 7 with no margin |
-| second hop's window 0.40 UI at slow | 0.280 UI (window bench, supplies held at start-up; 0.312 UI read from 5 ns) | the aggressor takes about 0.12 UI of the coil-side eye at every pulse width; a longer pulse gave 0.280 UI (`doc/failures.rst`) |
-| one lane run at 8 CPU s a bit | 6.9 s at typical, 5.3 s at slow, 8.1 s at fast, the two transistor runs of `lane` in CI with eight benches sharing the eight cores | about 1,500 BSIM-CMG devices after the parallel ones merge, through OSDI at about 50 time points a UI, on a loaded machine; see `doc/failures.rst` |
-| window deck at 4 CPU s a bit, a window in at most two rounds | 1.88 to 3.40 s a simulated bit; one round at typical and slow, two at fast and at slow with doubled loads | met for the deck, but the four windows of the configuration (about 11,000 CPU s) beside the rest of CI (12,052 CPU s) would take CI to 50 to 55 minutes on eight cores, too near the hour, so the bench is not in CI yet |
+| second hop's window 0.40 UI at slow | 0.280 UI (`window` in CI) | at the relay's own timing the aggressor two dies above lands at the model's worst phase (0.280 UI at phase 0, 0.373 UI at phase 1 in the placed model); it takes about 0.12 UI of the coil-side eye at every pulse width, and a longer pulse gave 0.280 UI (`doc/failures.rst`) |
+| one lane run at 8 CPU s a bit | 4.3 s at typical, 3.3 s at slow, 5.7 s at fast, the two transistor runs of `lane` in CI | met in this run; the same decks took 6.9, 5.3 and 8.1 s a bit in the CI run on b43fc9e, with another load |
+| window deck at 4 CPU s a bit, a window in at most two rounds | 1.46 to 1.96 s a simulated bit; one round at typical and slow, two at fast and at slow with doubled loads | met |
+| CI within 60 minutes on 8 cores (aim 30), 200 CPU minutes in all | 2,137 s (36 minutes), 15,374 CPU s (256 CPU minutes) | the four windows add 7,994 CPU s; the model's block benches run again in each of the eleven lane, window and model runs (340 to 570 CPU s each), since benches share no results; on two cores, estimated from these figures and the idle window run, CI would need 96 to 128 minutes of simulation against the hard limit of 120 |
 
 Every locked row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason.
@@ -209,7 +206,7 @@ couple with k = 0.52.
 | `benches/lane.py` | the two-hop lane: controller die, repeater dies 1 and 2, the transmitters two and three dies up, the other seven transmitters of each lane die switching as one of seven times the size, seven delay-line loads on each strobe, package and decoupling. The model's block benches and a quiet probe run of the lane come first, in the same command; the logic trains on the model placed against the probe, and its codes, trims and tau tap go into two lane runs that compare 127 bits at die 2's SR latches; the deck's sources set no breakpoints and its step is at most 3.5 ps | `signoff` (`lane`), `make lane` |
 | `benches/model.py` | the model's block benches at the corner (driver taps, the received pulse and the aggressor's fitted from PRBS7 runs of 64 bits, sampler with `.noise`, line table, two strobe runs), the eight-die model at eight aggressor phases, and the logic's training on it | `signoff` (`model`) |
 | `benches/logic.py` | the logic's nine cocotb cases in Icarus on the typical model, and the reset test | `signoff` (`logic`), `make logic` |
-| `benches/window.py` | the model's block benches and a probe run of the second-hop deck, the bit-by-bit model placed on the probe, then die 2's code swept: at each edge of the model's window its last passing and first failing codes run in parallel, and an edge not yet bracketed by a passing and a failing run gets up to three more codes, in at most two rounds, the aggressor at the model's worst phase; the deck's sources set no breakpoints and its step is at most 3 ps | `make window` (not in `signoff/relay.toml`, for its cost) |
+| `benches/window.py` | the model's block benches and a probe run of the second-hop deck, the bit-by-bit model placed on the probe, then die 2's code swept: at each edge of the model's window its last passing and first failing codes run in parallel, and an edge not yet bracketed by a passing and a failing run gets two more codes, in at most two rounds, the aggressor at the model's worst phase; the deck's sources set no breakpoints and its step is at most 3 ps | `signoff` (`window`, at every corner and at slow with doubled wire loads), `make window` |
 | `benches/txcoil.py` | driver and coil: every tau tap, current left at each bit start, lobe spread, energy, the swing of the damped nested Rx coil | `signoff` (`txcoil`), `make txcoil` |
 | `benches/rxpeak.py` | first-lobe peak at both Rx coils over PRBS7, read at the lobe's own instant, aggressor at eight phases and quiet, the neighbour lanes' transmitters driven | `signoff` (`rxpeak`) |
 | `benches/strobe.py` | strobe transmitter, channel and comparator over one and two hops with their loads, 20 mismatch seeds (15 mV per device), incoming duty 45, 50 and 55 %, the aggressor's clock 1/64 off frequency | `signoff` (`strobe`) |
@@ -234,7 +231,7 @@ list.
     make lane            # the two-hop lane at 8 Gb/s through signoff, about 40 minutes
     make logic           # the logic's cocotb cases and reset test on the typical model, about 9 minutes
     make logic-synth     # generic yosys synthesis of the RTL, under a minute
-    make window          # the second hop's window at one corner, 15 to 35 minutes on four workers
+    make window          # the second hop's window at one corner through signoff, 5 to 10 minutes alone
     make crossed         # each block's shortest bench at the four crossed corners, about 40 minutes
     make check           # channel-check, test, then signoff run on each configuration in signoff/
 
