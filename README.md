@@ -68,6 +68,9 @@ window at fast, 3,000 CPU s and 30 minutes of wall time (two rounds). CPU time m
 alone on the idle machine the window at slow took 1,028 CPU s, and in CI 1,371 CPU s. Every figure
 of the benches that the window's entry did not touch (lane, model, txcoil, rxpeak, strobe,
 delayline, logic) came out the same as in the CI run on b43fc9e, whose decks are the same.
+A second clean-clone CI on commit 220ebc5 (docs and the Makefile's `window` target changed since
+a27a3ff), the machine otherwise idle, gave every figure the same, in 1,823 s and 13,064 CPU s
+(the window at fast 2,524 CPU s; the lane's transistor runs 3.9, 3.0 and 4.9 CPU s a bit).
 
 | figure | typical | slow | fast | run | from |
 |---|---|---|---|---|---|
