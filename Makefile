@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv netlist channel channel-check test signoff check corner-name lane window benches \
-	txcoil sampler delayline hyst sharedtx logic logic-synth crossed clean
+	txcoil sampler delayline hyst sharedtx offset logic logic-synth crossed wires clean
 
 all: netlist
 
@@ -66,7 +66,7 @@ window: corner-name venv netlist
 	signoff sim signoff/relay.toml window --corner $(CORNER) --out build/window/$(CORNER)
 
 # block benches, outside signoff
-txcoil sampler delayline hyst sharedtx: corner-name venv netlist
+txcoil sampler delayline hyst sharedtx offset: corner-name venv netlist
 	$(PYTHON) benches/$@.py $(CORNER)
 
 # the logic's cocotb cases on the typical model and its reset test, then a generic synthesis
@@ -87,6 +87,11 @@ build/crossed/%.log: | venv netlist
 	@mkdir -p build/crossed
 	@$(PYTHON) benches/$(word 1,$(subst @, ,$*)).py $(word 2,$(subst @, ,$*)) > $@.part 2>&1; \
 	  echo "exit_status = $$?" >> $@.part; mv $@.part $@; tail -n 1 $@
+
+# every sampling margin at slow with each wire load doubled, beside it as drawn, on four cores at
+# most; writes doc/wire_load_table.rst and doc/plots/wire_margins.png, logs in build/wires
+wires: venv netlist
+	$(PYTHON) -m sarcoilrelay.wires
 
 clean:
 	rm -rf build

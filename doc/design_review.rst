@@ -618,3 +618,39 @@ and scanned the relay model over the aggressor's phase at slow.
      - A tap between the first two; the comparator or its bench mended; the lane and strobe run at
        each crossing.
      - not covered yet: ``crossed_corners`` in ``signoff/pending``
+
+Findings of the offset bench
+----------------------------
+
+These came out of building the offset bench and its two circuit faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 65
+     - The trim's 1:1 mirror sat in weak inversion at the low codes, so one seed's step between the
+       two zero codes was 19 mV and its offset after trim 16.8 mV at typical.
+     - high
+     - Each integrating node draws through its own binary legs of ideal resistors, switched to
+       ground (``doc/failures.rst``).
+     - ``offset`` in CI at every corner (``offset_trimmed``)
+   * - 66
+     - offset_cal never tried code 32 (+0), leaving two LSBs between values -1 and 0.
+     - high
+     - The search walks all 64 codes in order of trip point.
+     - ``tests/test_offset.py`` runs offset_cal in Icarus against the bench's search
+   * - 67
+     - offset_cal reads each sampler's trim polarity at both ends of the range, so a trim with its
+       sign swapped still trims every offset, and ``offset_trimmed`` cannot catch it.
+     - medium
+     - Kept, since a polarity read costs nothing and trims a sampler whatever its wiring. The
+       bench counts the samplers that offset_cal took inverted, and the project row
+       ``offset_sense`` holds that count at zero, because the registers and the model read a
+       larger signed code as a higher trip point.
+     - the ``trim_sign_swapped`` fault, caught by ``offset_sense``

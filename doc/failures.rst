@@ -204,6 +204,12 @@ Energy over budget (not fixed)
    The transmitter takes 0.348 pJ a bit at typical (coil 0.146, switches and predrive 0.202) against
    0.30 pJ; most of the switch share is gate and switch-node charge of the 600-fin switches.
 
+Driver bench on a driver that makes no pulse
+   With the pulse-width delay planted two stages short, no tap launched a pulse and the driver
+   bench stopped with an error, which the sign-off counts as a crash and not as a catch. The bench
+   now gives each tap its count of missing pulses and the mean width of the pulses it launched
+   (0 ps if none), and makes no coil run after a tap that misses pulses.
+
 Receiver
 --------
 
@@ -237,6 +243,58 @@ Trim mirror memory
 Shared trim node on the integrating node
    A DAC node shared by both integrating nodes added 1 fF and 19 mV of offset (about 30 mV per fF
    of imbalance). Each side has its own.
+
+Trim steps over mismatch
+   The current-injection trim mirrored its reference 1:1 into one of two 3-fin sinks. At the low
+   codes the mirror's gate sat near 0.18 V, in weak inversion, where a 15 mV threshold offset on a
+   sink changes its current by tens of percent. Over the offset bench's 50 seeds the steps varied
+   up to three times: seed 4 stepped 19 mV between the two zero codes and about 7 mV a code above
+   them, against a nominal LSB of 4.0 mV, and after offset_cal's search it kept 16.8 mV
+   (``benches/offset.py tt_0p70v_25c`` on the mirror trim of commit c4a74c4, with the search
+   mended as below). Each integrating node now has its own binary legs of ideal resistors
+   (500 kohm for the LSB, a 1 Mohm half leg) to ground through a bit switch and one sign switch a
+   side, 14 devices. The steps follow the resistors, and the same run gave 3.4 mV at most.
+
+Trim legs on one node
+   A first resistor trim hung every leg on one node and switched that node onto trim_p or trim_n
+   through a PMOS. The legs' switch capacitance then loaded only the selected integrating node, and
+   codes 0 and 32 tripped at +69.8 and -70.5 mV, so the trim ran the wrong way (scratch trip-point
+   runs at typical, no mismatch). With legs of their own, both nodes carry the same capacitance
+   whatever the sign.
+
+Trim step against range
+   The current a code draws also lowers its node's precharge, so the resistor trim's step grows
+   with the code. With 390 kohm legs the step went from 4.8 mV at zero to 8.6 mV at full scale,
+   and 700 kohm gave 3.0 to 3.4 mV but only +-85 mV of range at typical, under four sigma of the
+   raw offset. At 500 kohm the steps are 3.7 to 4.8 mV and the range +-130 mV at typical, 3.8 to
+   6.0 mV and +-149 mV at slow, 3.7 to 5.6 mV and +-134 mV at fast (scratch trip-point runs, no
+   mismatch).
+
+Trim memory and code changes
+   A leg whose side is not selected floats with its foot node, and its charge follows the
+   integrating node's swing, so a decision leans on the one before. With the previous decision
+   driven by +-150 mV at the pins, the trip point moved by 0.5 mV at the zero codes (the sampler's
+   own share) and by 1.6 to 2.0 mV at full scale (scratch runs of the offset deck at typical, no
+   mismatch). It was left as it is: it stays a quarter of the 8 mV budget. The same floating nodes
+   settle slowly after a code change. The receiver bench, which changes the code every two
+   sampler cycles, shows steps of 10.7, 16.6 and 8.3 mV next to its first code at typical, slow
+   and fast (``benches/sampler.py CORNER`` on the resistor trim), where the offset bench, whose
+   probes start settled, sees 4.8 mV. offset_cal holds each code 16 sampler cycles before it
+   reads; how long the trim takes to settle after a change was not measured.
+
+Search skipped a code
+   offset_cal searched values -31 to 31 in sign and magnitude, so code 32 (+0) was never tried and
+   values -1 and 0 lay two LSBs apart. On a seed whose offset fell in that gap the search could
+   leave up to two steps. It now searches -32 to 31 over all 64 codes in order of trip point (a
+   negative value takes -1 - v as its magnitude), and a test runs offset_cal in Icarus against the
+   offset bench's copy of the search.
+
+Offset deck operating point
+   A deck of 25 probes of the offset bench took 1,338 Newton iterations to its operating point, in
+   gmin stepping, against 681 for its transient (15.9 CPU s), and decks of five probes at times
+   failed source stepping as well. Each probe now runs alone, straight into source stepping, with
+   four other settings tried in turn where one fails. At fast about a fifth of the runs needed the
+   second.
 
 Damping switch sets Q
    The damping switch, not the resistor, set Q: 227 ohm at 48 fins in the linear region, then 14

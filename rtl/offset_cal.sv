@@ -27,18 +27,20 @@ module offset_cal #(
   logic [SAMPLERS-1:0][6:0] low, high, value;
   logic [SAMPLERS-1:0] at_low_end, inverted, reading;
 
-  function automatic logic [5:0] sign_magnitude(input logic [6:0] v);
-    sign_magnitude = v[6] ? {1'b1, 5'(-v)} : {1'b0, v[4:0]};
+  // Values -32 to 31 walk the 64 codes in order of trip point, both zeros included: a negative
+  // value sets the sign bit and takes its magnitude as -1 - v, so -1 is the code just above 0.
+  function automatic logic [5:0] trim_code(input logic [6:0] v);
+    trim_code = {v[6], v[4:0] ^ {5{v[6]}}};
   endfunction
 
   // value under test, and the majority of the samples with the last one included
   always_comb
     for (int s = 0; s < SAMPLERS; s++) begin
       if (!busy) value[s] = high[s];
-      else if (step == 0) value[s] = -7'sd31;
+      else if (step == 0) value[s] = -7'sd32;
       else if (step == 1) value[s] = 7'sd31;
       else value[s] = 7'(($signed(low[s]) + $signed(high[s])) >>> 1);
-      trim[s*6 +: 6] = sign_magnitude(value[s]);
+      trim[s*6 +: 6] = trim_code(value[s]);
       reading[s] = (4'(ones[s]) + 4'(sampler[s])) * 2 > 4'(SAMPLES);
     end
 
@@ -76,12 +78,12 @@ module offset_cal #(
           ones[s] <= '0;
           if (step == 0) at_low_end[s] <= reading[s];
           else if (step == 1) begin
-            low[s] <= -7'sd31;
+            low[s] <= -7'sd32;
             high[s] <= 7'sd31;
             inverted[s] <= at_low_end[s];
             if (at_low_end[s] == reading[s]) begin
               out_of_range[s] <= 1'b1;
-              high[s] <= reading[s] ? -7'sd31 : 7'sd31;
+              high[s] <= reading[s] ? -7'sd32 : 7'sd31;
             end
           end else if (!out_of_range[s]) begin
             if (reading[s] != inverted[s]) high[s] <= value[s];

@@ -33,7 +33,8 @@ def mismatched(block, name, seed, sigma):
         elif word.startswith(".ends"):
             line = f".ends {name}"
         elif word.startswith("n"):
-            line += f" delvtrand={rng.normal(0.0, sigma):.5f}"
+            # the kit's netlists end device lines with a $ comment, which would swallow the shift
+            line = line.split("$")[0].rstrip() + f" delvtrand={rng.normal(0.0, sigma):.5f}"
         lines.append(line)
     return "\n".join(lines) + "\n"
 

@@ -30,11 +30,12 @@ def clock_edges(time, clock, vdd):
     return times[order], kinds[order]
 
 
-def pulses(time, up, dn, edge_times, vdd, window):
+def pulses(time, up, dn, edge_times, vdd, window, missing=False):
     """The pulse that each clock edge launched: (on up, start, width).
 
     Every edge must launch exactly one pulse, on one output, starting within `window` of the
-    edge and ending before the next edge's pulse starts; anything else raises ValueError.
+    edge and ending before the next edge's pulse starts; anything else raises ValueError. With
+    `missing`, an edge that launched none gives None instead.
     """
     spans = {}
     for name, wave in (("up", up), ("dn", dn)):
@@ -49,12 +50,16 @@ def pulses(time, up, dn, edge_times, vdd, window):
                 if len(after) == 0:
                     raise ValueError(f"edge {index}: {name} pulse at {start:.4g} s never ends")
                 hits.append((name == "up", start, after[0] - start))
+        if not hits and missing:
+            found.append(None)
+            continue
         if len(hits) != 1:
             names = ", ".join("up" if hit[0] else "dn" for hit in hits) or "none"
             raise ValueError(f"edge {index} at {edge:.4g} s launched {len(hits)} pulses ({names})")
         found.append(hits[0])
-    for index in range(1, len(found)):
-        if found[index - 1][1] + found[index - 1][2] >= found[index][1]:
+    launched = [hit for hit in found if hit is not None]
+    for index in range(1, len(launched)):
+        if launched[index - 1][1] + launched[index - 1][2] >= launched[index][1]:
             raise ValueError(f"pulses of edges {index - 1} and {index} overlap")
     return found
 
@@ -240,16 +245,27 @@ def main_deck(corner, cells, tap, bits):
 
 # figures
 
-def tap_figures(raw, corner):
+def tap_figures(raw, corner, missing=False):
+    """Pulse width of every tap and the tap nearest TAU_TARGET.
+
+    With `missing`, a tap at which some clock edge launched no pulse gets the mean width of those
+    it launched (zero if none) and its count of missing pulses, so that a driver too short to
+    switch the bridge still reads as a width; without it, a missing pulse raises ValueError.
+    """
     time, figures, widths = raw["time"], {}, []
     for tap in range(TAPS):
         edges, rising = clock_edges(time, raw[f"v(clk_t{tap})"], corner.vdd)
         edges, rising = edges[4:-2], rising[4:-2]
         found = pulses(time, raw[f"v(up_t{tap})"], raw[f"v(dn_t{tap})"], edges, corner.vdd,
-                       2 * corner.ui)
-        width, _, _ = width_figures(found, edges, rising)
+                       2 * corner.ui, missing=missing)
+        launched = [hit for hit in found if hit is not None]
+        if len(launched) == len(found):
+            width, _, _ = width_figures(found, edges, rising)
+        else:
+            width = float(np.mean([hit[2] for hit in launched])) if launched else 0.0
         widths.append(width)
         figures[f"tau_tap{tap}_ps"] = width * 1e12
+        figures[f"tau_tap{tap}_missing"] = len(found) - len(launched)
     return figures, nearest_tap(widths)
 
 
