@@ -15,8 +15,11 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     cells = offset.library(corner.cell_text())
 
+    # progress goes to a file of its own, since every printed line must be a figure
     seeds = list(offset.SEEDS)[:args.seeds]
-    results, unresolved = offset.calibrate(corner, cells, seeds, folder, log=print)
+    with open(folder / "rounds.log", "w") as rounds:
+        results, unresolved = offset.calibrate(
+            corner, cells, seeds, folder, log=lambda text: print(text, file=rounds, flush=True))
     with open(folder / "seeds.csv", "w") as table:
         table.write("seed,code,out_of_range,inverted,raw_mv,trimmed_mv\n")
         for r in results:

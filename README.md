@@ -59,39 +59,38 @@ placed model in Icarus. Die 1's and die 2's write codes, trims and tau tap from 
 into the transistor lane. The window bench places the same model on its own deck's probe run in
 the same way and sweeps die 2's code at each edge of the model's window.
 
-"In CI" is `.ci/run` on a clean clone of commit a27a3ff on 2026-12-22 (8 cores, empty HOME,
-the machine otherwise idle), which ran every bench of `signoff/relay.toml` at every corner, the
-window bench among them: SIGNOFF OPEN with 22 of 31 rows met, 279 tests passed, 2,137 s of wall
-time and 15,374 CPU s over the bench runs. The load average stood near 21 to 25 while the lanes and
-windows ran together and was 12.3 over the last 15 minutes at the end. Its longest bench was the
-window at fast, 3,000 CPU s and 30 minutes of wall time (two rounds). CPU time moves with the load:
-alone on the idle machine the window at slow took 1,028 CPU s, and in CI 1,371 CPU s. Every figure
-of the benches that the window's entry did not touch (lane, model, txcoil, rxpeak, strobe,
-delayline, logic) came out the same as in the CI run on b43fc9e, whose decks are the same.
-A second clean-clone CI on commit 220ebc5 (docs and the Makefile's `window` target changed since
-a27a3ff), the machine otherwise idle, gave every figure the same, in 1,823 s and 13,064 CPU s
-(the window at fast 2,524 CPU s; the lane's transistor runs 3.9, 3.0 and 4.9 CPU s a bit).
+"In CI" is `.ci/run` on a clean clone of commit fd2b42a on 2026-12-22 (8 cores, empty HOME,
+the machine otherwise idle), which ran every bench of `signoff/relay.toml` at every corner:
+SIGNOFF OPEN with 25 of 32 rows met, both planted faults caught, 301 tests passed, 2,320 s of wall
+time and 15,110 CPU s over the bench runs, with 982 CPU s more in the faults' reruns (that run's
+`.ci/run` summed the bench runs only; it now adds the reruns). The load average stood near 16 to 22 while the lanes and
+windows ran together and was 12.4 over the last 15 minutes at the end. Its longest bench was the
+window at fast, 2,811 CPU s and 30 minutes of wall time (two rounds). The trim cell changed in that
+commit (`doc/failures.rst`, "Trim steps over mismatch"), so the figures of every bench that holds
+a sampler come from that run or name their own.
 
 | figure | typical | slow | fast | run | from |
 |---|---|---|---|---|---|
 | PRBS7 through two hops on the logic's codes, errors / bits compared at die 2 | 0 / 127 | 0 / 127 | 0 / 127 | `lane` in CI | transistors |
-| PRBS7 at 10 Gb/s through two hops (stretch row) | 0 / 127 on the logic's codes 31 / 17, tap 0 (34.9 ps); 956 CPU s. The strobe bench at 10 Gb/s missed 17 toggles over its 20 seeds (an earlier run, in doc/failures.rst) | | | `lane` in CI at rate_gbps=10 | transistors |
-| delay codes die 1 / die 2, trims, tau tap, from the logic's training | 37 / 23, trims 0/0 and 0/0, tap 2 (51.4 ps) | 22 / 8, trims 0/0 and 0/0, tap 0 (48.8 ps) | 33 / 19, trims 0/0 and 0/0, tap 3 (50.8 ps) | `lane` in CI | logic on the model placed in the lane |
-| placed model's passing codes at die 1 / die 2 | 30 to 45 / 16 to 31 | 16 to 28 / 2 to 14 | 27 to 39 / 12 to 25 | `lane` in CI | model |
-| eye at die 1 / die 2 sampler inputs against their own instants; samplers from its centre | 0.264 / 0.304 UI; -7.5 / +1.0 ps | 0.304 / 0.352 UI; -3.0 / -0.5 ps | 0.256 / 0.248 UI; -9.0 / -6.5 ps | `lane` in CI | transistors |
-| energy per hop (die 1, strobe path over 8) | 0.436 pJ/bit: Tx 0.344, samplers and trims 0.018, delay line 0.031, strobe 0.043 | 0.317 pJ/bit: Tx 0.246, samplers and trims 0.014, delay line 0.023, strobe 0.034 | 0.538 pJ/bit: Tx 0.422, samplers and trims 0.024, delay line 0.037, strobe 0.055 | `lane` in CI | transistors |
-| lane bench CPU time; the two transistor runs; per bit compared | 1,071 s; 549 s; 4.3 s | 879 s; 416 s; 3.3 s | 1,299 s; 726 s; 5.7 s | `lane` in CI | |
-| second hop's window, delay code swept, 127 bits a code | 0.306 UI (codes 14 to 26) | 0.280 UI (codes 17 to 26) | 0.260 UI (codes 13 to 24) | `window` in CI | transistors |
-| codes run (errors) and inferred; aggressor phase | 13 (9), 14, 26, 27 (19); 15 to 25 inferred; phase 6 | 16 (3), 17, 26, 27 (29); 18 to 25 inferred; phase 0 | 11 (8), 12 (3), 13, 14, 23, 24, 25 (1), 26 (6); 15 to 22 inferred; phase 0 | `window` in CI | transistors |
-| placed model's window; against the transistors' | 0.306 UI (14 to 26); 0.0 %, centre 0.000 UI | 0.280 UI (17 to 26); 0.0 %, centre 0.000 UI | 0.260 UI (14 to 25); 0.0 %, centre 0.024 UI | `window` in CI | model |
-| window bench CPU (the block benches, clock and probe runs); a simulated bit; wall; rounds | 1,497 s (470 s); 1.62 s; 18 min; one | 1,371 s (450 s); 1.46 s; 17 min; one | 3,000 s (522 s); 1.96 s; 30 min; two | `window` in CI, the load near 21 to 25 | |
-| window with every wire load doubled (stretch row, printed as a miss) | | 0.249 UI against 0.25 (codes 17 to 25; 15 (98), 16 (11), 26 (2), 27 (30) failing; 19 to 23 inferred; phase 3); model 18 to 26, 0.0 %, centre 0.031 UI; 2,125 CPU s, two rounds, eight codes | | `window` in CI at wire_scale=2 | transistors |
+| PRBS7 at 10 Gb/s through two hops (stretch row) | 0 / 127 on the logic's codes 31 / 17, tap 0 (34.9 ps); 889 CPU s. The strobe bench at 10 Gb/s missed 17 toggles over its 20 seeds (an earlier run, in doc/failures.rst) | | | `lane` in CI at rate_gbps=10 | transistors |
+| delay codes die 1 / die 2, trims, tau tap, from the logic's training | 37 / 23, trims 0/0 and 0/0, tap 2 (51.4 ps) | 21 / 39, trims 0/0 and 0/0, tap 0 (48.8 ps) | 33 / 18, trims 0/0 and 0/0, tap 3 (50.8 ps) | `lane` in CI | logic on the model placed in the lane |
+| placed model's passing codes at die 1 / die 2 | 30 to 45 / 16 to 31 | 16 to 28 / 33 to 45 | 26 to 39 / 12 to 25 | `lane` in CI | model |
+| eye at die 1 / die 2 sampler inputs against their own instants; samplers from its centre | 0.272 / 0.304 UI; -7.0 / +1.0 ps | 0.304 / 0.336 UI; -6.5 / +4.0 ps | 0.256 / 0.248 UI; -9.0 / -8.5 ps | `lane` in CI | transistors |
+| energy per hop (die 1, strobe path over 8) | 0.437 pJ/bit: Tx 0.344, samplers and trims 0.019, delay line 0.031, strobe 0.043 | 0.318 pJ/bit: Tx 0.246, samplers and trims 0.015, delay line 0.023, strobe 0.034 | 0.540 pJ/bit: Tx 0.422, samplers and trims 0.026, delay line 0.037, strobe 0.055 | `lane` in CI | transistors |
+| lane bench CPU time; the two transistor runs; per bit compared | 1,024 s; 530 s; 4.2 s | 840 s; 395 s; 3.1 s | 1,251 s; 687 s; 5.4 s | `lane` in CI | |
+| second hop's window, delay code swept, 127 bits a code | 0.306 UI (codes 14 to 26) | 0.312 UI (codes 16 to 26) | 0.283 UI (codes 12 to 24) | `window` in CI | transistors |
+| codes run (errors) and inferred; aggressor phase | 13 (6), 14, 26, 27 (22); 15 to 25 inferred; phase 6 | 14 (102), 15 (14), 16, 17, 26, 27 (30); 18 to 25 inferred; phase 0 | 11 (5), 12, 13, 14, 23, 24, 25 (1), 26 (9); 15 to 22 inferred; phase 0 | `window` in CI | transistors |
+| placed model's window; against the transistors' | 0.306 UI (14 to 26); 0.0 %, centre 0.000 UI | 0.280 UI (17 to 26); 10.0 %, centre 0.016 UI | 0.260 UI (14 to 25); 8.3 %, centre 0.035 UI | `window` in CI | model |
+| window bench CPU (the block benches, clock and probe runs); a simulated bit; wall; rounds | 1,424 s (432 s); 1.57 s; 19 min; one | 1,740 s (420 s); 1.39 s; 25 min; two | 2,811 s (483 s); 1.84 s; 30 min; two | `window` in CI, the load near 16 to 22 | |
+| window with every wire load doubled (stretch row, printed as a miss) | | 0.249 UI against 0.25 (codes 18 to 26; 17 (3) and 27 (24) failing; 19 to 25 inferred; phase 4); model 18 to 26, 0.0 %, centre 0.000 UI; 1,241 CPU s, one round, four codes | | `window` in CI at wire_scale=2 | transistors |
 | window, worst bit and phase | 0.306 UI | 0.312 UI | 0.237 UI | `model` in CI | model |
-| margin at 1e-12, worst of eight bits and hops | 0.200 UI (die 6) | 0.227 UI (die 5) | 0 (dies 6 and 7; 0.110 UI at die 5) | `model` in CI | model |
+| margin at 1e-12, worst of eight bits and hops | 0.200 UI (die 6) | 0.223 UI (die 5) | 0 (dies 6 and 7; 0.102 UI at die 5) | `model` in CI | model |
 | strobe duty at die 8 | 53.3 % | 48.5 % | 64.9 % | `model` in CI | model |
 | training from reset, all eight hops deskewed (writes) | 17.5 us | 17.5 us | 17.5 us | `model` in CI (the logic in Icarus on the model) | model and logic |
-| trained at 0 C, run at 95 C: write / read errors in 8,128 bits | 445 / 4 | 504 / 29 | 592 / 2,041 (2,032 read errors at 0 C already) | `model` in CI (the model's own deskew, not the logic) | model |
-| logic bench: failures / cases | 0 / 10 (nine cocotb cases and the reset test) | | | `logic` in CI (488 CPU s) | logic on the typical model |
+| trained at 0 C, run at 95 C: write / read errors in 8,128 bits | 451 / 8 | 504 / 91 | 583 / 2,032 | `model` in CI (the model's own deskew, not the logic) | model |
+| logic bench: failures / cases | 0 / 10 (nine cocotb cases and the reset test) | | | `logic` in CI (235 CPU s) | logic on the typical model |
+| sampler offset after offset_cal's trim, worst of 50 seeds (15 mV threshold offset on every device) | 3.43 mV | 4.98 mV | 3.41 mV | `offset` in CI | transistors |
+| offset at the trim's reset code: sigma; largest; samplers out of range / taken inverted | 22.8 mV; 43.4 mV; 0 / 0 | 23.1 mV; 43.9 mV; 0 / 0 | 22.9 mV; 43.2 mV; 0 / 0 | `offset` in CI (260, 227 and 389 CPU s) | transistors |
 | Tx pulse width tau | 51.4 ps (tap 2) | 49.3 ps (tap 0) | 50.7 ps (tap 3) | `txcoil` in CI | transistors |
 | Tx current left at the next bit, worst over PRBS7 | 4.06 % | 6.95 % | 4.44 % | `txcoil` in CI | transistors |
 | lone first lobe; lobe spread over PRBS7 | 106.8 mV; 1.32 | 95.0 mV; 1.38 | 102.9 mV; 1.57 | `txcoil` in CI | transistors |
@@ -104,8 +103,8 @@ a27a3ff), the machine otherwise idle, gave every figure the same, in 1,823 s and
 | comparator prime / let-go level; offset at 4 sigma over 20 seeds | 39.9 / -22.5 mV; 33.3 mV | 43.6 / -22.5 mV; not measured | 38.7 / -22.5 mV; 32.7 mV | `benches/hyst.py`, on an earlier design (the comparator is unchanged) | transistors |
 | delay line: largest step; range (code 63 less 0) | 3.30 ps; 198 ps | 3.93 ps; 242 ps | 3.51 ps; 185 ps | `delayline` in CI | transistors |
 | delay line skew at code 63; duty error at 40 and 60 %; even-to-odd error | 0.77; 0.95; 1.12 ps | 0.40; 0.66; 0.56 ps | 0.81; 0.85; 1.35 ps | as above | transistors |
-| sampler decision instant; decision time at 10 mV | 6.9; 22.6 ps | 9.7; 31.1 ps | 5.1; 17.3 ps | `benches/sampler.py`, on an earlier commit (the sampler is unchanged) | transistors |
-| trim LSB and range | 4.0 mV, +-126 mV | 4.5 mV, +-141 mV | 4.2 mV, +-133 mV | `benches/sampler.py`, as above | transistors |
+| sampler decision instant; decision time at 10 mV | 7.4; 24.8 ps | 9.9; 34.3 ps | 5.5; 19.2 ps | `benches/sampler.py CORNER` on the sources of fd2b42a | transistors |
+| trim LSB and range (nominal devices) | 4.0 mV, +-127 mV | 4.6 mV, +-143 mV | 4.2 mV, +-132 mV | as above | transistors |
 
 The lane deck has 1,861 transistor instances and the second-hop deck 1,347, which the benches merge to 1,543 and 1,031 (parallel transistors on the same nets); the shared transmitter
 of seven draws its supply current within 0.15 % (mean) and 0.46 % (rms) of seven separate ones
@@ -122,13 +121,39 @@ Where a budget of the plan is missed, and why:
 | first-lobe peak 100 mV at slow, worst bit with the aggressor | 95 mV lone lobe, 50.8 mV worst bit | out of reach with three DQ sites at a 110 um hop: the received voltage is capped at M/L_T x VDD, and the aggressor two dies above takes a third of the lobe (`doc/attempts/`) |
 | strobe duty gain 0.9 to 1.1, at most 1 ps added a hop | 1.121, 0.891 and 1.195; 1.12, 1.15 and 1.81 ps at typical, slow and fast | the falling crossing between the lobes, where the comparator fires, follows the incoming spacing change only in part (0.79 at slow, 1.09 at fast in the comparator's own bench); the spacing trim on every die is not built yet |
 | strobe duty at die 8, 50 +-3 % (model) | 64.9 % at fast | the same duty transfer compounded over eight hops; at fast it leaves dies 6 and 7 with no margin |
-| second hop's window 0.40 UI at slow | 0.280 UI (`window` in CI) | at the relay's own timing the aggressor two dies above lands at the model's worst phase (0.280 UI at phase 0, 0.373 UI at phase 1 in the placed model); it takes about 0.12 UI of the coil-side eye at every pulse width, and a longer pulse gave 0.280 UI (`doc/failures.rst`) |
-| one lane run at 8 CPU s a bit | 4.3 s at typical, 3.3 s at slow, 5.7 s at fast, the two transistor runs of `lane` in CI | met in this run; the same decks took 6.9, 5.3 and 8.1 s a bit in the CI run on b43fc9e, with another load |
-| window deck at 4 CPU s a bit, a window in at most two rounds | 1.46 to 1.96 s a simulated bit; one round at typical and slow, two at fast and at slow with doubled loads | met |
-| CI within 60 minutes on 8 cores (aim 30), 200 CPU minutes in all | 2,137 s (36 minutes), 15,374 CPU s (256 CPU minutes) | the four windows add 7,994 CPU s; the model's block benches run again in each of the eleven lane, window and model runs (340 to 570 CPU s each), since benches share no results; on two cores, estimated from these figures and the idle window run, CI would need 96 to 128 minutes of simulation against the hard limit of 120 |
+| second hop's window 0.40 UI at slow | 0.312 UI (`window` in CI) | at the relay's own timing the aggressor two dies above lands at the model's worst phase (0.280 UI at phase 0, 0.374 UI at phase 5 in the placed model); it takes about 0.12 UI of the coil-side eye at every pulse width, and a longer pulse gave 0.280 UI (`doc/failures.rst`). The resistor trim gained a code at slow (0.280 UI on the mirror trim, CI on a27a3ff) |
+| one lane run at 8 CPU s a bit | 4.2 s at typical, 3.1 s at slow, 5.4 s at fast, the two transistor runs of `lane` in CI | met in this run; similar decks took 6.9, 5.3 and 8.1 s a bit in the CI run on b43fc9e, with another load |
+| window deck at 4 CPU s a bit, a window in at most two rounds | 1.33 to 1.84 s a simulated bit; one round at typical and at slow with doubled loads, two at slow and fast | met |
+| CI within 60 minutes on 8 cores (aim 30), 200 CPU minutes in all | 2,320 s (39 minutes), 16,092 CPU s (268 CPU minutes) with the faults' reruns | the four windows take 7,216 CPU s; the model's block benches run again in each of the eleven lane, window and model runs (320 to 560 CPU s each), since benches share no results; the offset bench adds 875 CPU s and the trim-sign fault's reruns 866; on two cores CI would need near 134 minutes of simulation at this run's CPU time, over the hard limit of 120 |
 
 Every locked row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason.
+
+## Planted faults
+
+Each fault is a patch under `faults/` that `signoff run` applies to a copy of the project, rebuilds
+with `make netlist` and reruns the row that must catch it at every corner. Both were caught in CI
+on commit fd2b42a.
+
+| fault | caught by | figure under the fault | clean figure |
+|---|---|---|---|
+| the pulse-width delay of `tx_pulse` two stages short (`faults/tx_pulse_short.patch`) | `tx_tau` | no tap launches a pulse at any corner, so the width reads 0 ps | 51.4, 49.3 and 50.7 ps |
+| the sign of `rx_trim` swapped (`faults/rx_trim_sign.patch`) | `offset_sense` | all 50 samplers taken inverted at every corner | none inverted |
+
+The trim-sign fault cannot fail `offset_trimmed`. offset_cal reads each sampler at both ends of
+the trim range before it searches, and takes a sampler whose trim runs the other way as inverted,
+so a swapped sign still trims every offset: 3.72, 4.08 and 3.41 mV at most at typical, slow and
+fast with the fault planted (the fault's reruns in CI on fd2b42a). We kept that polarity
+read. The project row `offset_sense` holds the count of inverted samplers at zero instead, because
+the registers and the model read a larger signed code as a higher trip point. Whether the fault
+moves the model's `margin_slow` was not run.
+
+## Wire loads doubled
+
+On ASAP7 no analog block is drawn, so the layout step is a study of every sampling margin at slow
+with each estimated wire load doubled, beside the same margin as drawn (`make wires`,
+`doc/wire_load.rst` with its generated table `doc/wire_load_table.rst` and
+`doc/plots/wire_margins.png`).
 
 ## Crossed corners
 
@@ -162,7 +187,7 @@ comparator or the bench's window is at fault was not found.
 | `tx_hbridge` | H-bridge coil driver with predrive, no return diagonal; idle through about 70 ohm a side | `up dn txen coil_p coil_n vdd vss` | `cells/tx_hbridge.sch` |
 | `rx_frontend` | Rx coil bias at 0.79 vdd and resistor damping, switched by Rxen; Rxen is high on a site that receives or transmits (a transmitting site's samplers stay unclocked), and low on a site that does neither, where a 384-fin PMOS opens the coil at its middle turn, with 1 kohm across the cut | `coil_p coil_n mid_p mid_n rxen inp inn vdd vss` | `cells/rx_frontend.sch` |
 | `rx_sampler` | StrongARM latch; trim_p and trim_n are its integrating nodes | `inp inn clk trim_p trim_n q qb vdd vss` | `cells/rx_sampler.sch` |
-| `rx_trim` | offset trim by current injection, sign and five magnitude bits | `trim[5:0] trim_p trim_n vdd vss` | `cells/rx_trim.sch` |
+| `rx_trim` | offset trim: each integrating node has binary legs of ideal resistors (500 kohm for the LSB, a 1 Mohm half leg) to a foot switched to ground by the sign bit; sign and five magnitude bits | `trim[5:0] trim_p trim_n vdd vss` | `cells/rx_trim.sch` |
 | `rx_srlatch` | NAND SR latch, RZ to NRZ | `q qb d db vdd vss` | `cells/rx_srlatch.sch` |
 | `dly_stage` | two inverters, PMOS-gate loads of 2^k fins for code bit k on both nodes | `in out en[5:0] vdd vss` | `cells/dly_stage.sch` |
 | `clk_split` | even and odd sampler clocks with matched delays | `in clk_e clk_o vdd vss` | `cells/clk_split.sch` |
@@ -210,10 +235,11 @@ couple with k = 0.52.
 | `benches/model.py` | the model's block benches at the corner (driver taps, the received pulse and the aggressor's fitted from PRBS7 runs of 64 bits, sampler with `.noise`, line table, two strobe runs), the eight-die model at eight aggressor phases, and the logic's training on it | `signoff` (`model`) |
 | `benches/logic.py` | the logic's nine cocotb cases in Icarus on the typical model, and the reset test | `signoff` (`logic`), `make logic` |
 | `benches/window.py` | the model's block benches and a probe run of the second-hop deck, the bit-by-bit model placed on the probe, then die 2's code swept: at each edge of the model's window its last passing and first failing codes run in parallel, and an edge not yet bracketed by a passing and a failing run gets two more codes, in at most two rounds, the aggressor at the model's worst phase; the deck's sources set no breakpoints and its step is at most 3 ps | `signoff` (`window`, at every corner and at slow with doubled wire loads), `make window` |
-| `benches/txcoil.py` | driver and coil: every tau tap, current left at each bit start, lobe spread, energy, the swing of the damped nested Rx coil | `signoff` (`txcoil`), `make txcoil` |
+| `benches/txcoil.py` | driver and coil: every tau tap and its missing pulses, current left at each bit start, lobe spread, energy, the swing of the damped nested Rx coil | `signoff` (`txcoil`), `make txcoil` |
 | `benches/rxpeak.py` | first-lobe peak at both Rx coils over PRBS7, read at the lobe's own instant, aggressor at eight phases and quiet, the neighbour lanes' transmitters driven | `signoff` (`rxpeak`) |
 | `benches/strobe.py` | strobe transmitter, channel and comparator over one and two hops with their loads, 20 mismatch seeds (15 mV per device), incoming duty 45, 50 and 55 %, the aggressor's clock 1/64 off frequency | `signoff` (`strobe`) |
 | `benches/delayline.py` | all 64 codes, rising and falling edges; a 4 GHz clock at 40 and 60 % duty through codes 0, 16, 48, 63 and `clk_split` | `signoff` (`delayline`), `make delayline` |
+| `benches/offset.py` | front end, sampler, trim, SR latch and clock buffer over 50 mismatch seeds (15 mV per device, on every device): offset_cal's search step by step with the front end muted, then the trip point at the trim's reset code (raw) and at the code found (trimmed), by bisection of the source level, read at the sampler's pins; one probe a run, four workers | `signoff` (`offset`), `make offset` |
 | `benches/sampler.py` | decision instant and aperture, sensitivity, decision time, trim table, front-end Q | `make sampler` |
 | `benches/hyst.py` | comparator firing level, offset over 20 seeds, delay | `make hyst` |
 | `benches/sharedtx.py` | die supply current of seven separate transmitters against the shared one of seven times the size | `make sharedtx` |
@@ -236,6 +262,8 @@ list.
     make logic-synth     # generic yosys synthesis of the RTL, under a minute
     make window          # the second hop's window at one corner through signoff, 5 to 10 minutes alone
     make crossed         # each block's shortest bench at the four crossed corners, about 40 minutes
+    make wires           # every sampling margin at slow with the wire loads doubled, about 30 minutes
+    make offset          # the offset bench at one corner outside signoff, 4 to 7 minutes of CPU
     make check           # channel-check, test, then signoff run on each configuration in signoff/
 
 `make check` runs every bench at every corner, eight at a time; `.ci/run` installs what is missing,
@@ -255,4 +283,5 @@ its own wall time (aimed at 60 minutes on 8 cores). `CORNER=ss_0p665v_95c make l
 | `benches/` | the benches above |
 | `tests/` | pytest: extractors, PRBS7, channel fit against known RLC and against an FFT of S21, the model's equations, the logic's tests; `tests/cases/relay_typical.json` holds the model's parameters at typical, written by `benches/model.py tt_0p70v_25c --save`, and `tests/cases/relay_fast.json` those at fast, written by `benches/model.py ff_0p735v_0c` in CI |
 | `signoff/` | the locked limits (a copy), the configuration and the pending list |
-| `doc/` | design review table, design failures, the logic, plots |
+| `faults/` | planted faults, each a patch that `signoff run` applies to a copy of the project |
+| `doc/` | design review table, design failures, the logic, the wire-load study, plots |
