@@ -6,8 +6,8 @@ every leaf cell carries an estimated wire load of 0.15 fF times ``wire_scale``. 
 that holds a sampling margin at the slow corner (ss_0p665v_95c) twice, once as drawn
 (``wire_scale`` 1) and once with every wire load doubled (``wire_scale`` 2), and compared the two.
 
-All figures here come from one run of ``make wires`` on commit c4a74c4, whose work tree carried
-uncommitted changes (see the last section), started on 2026-12-22 at 21:29. The margin at 1e-12 is
+All figures here come from one run of ``make wires`` on commit da477ce, its work tree clean,
+started on 2026-12-22 at 23:18. The margin at 1e-12 is
 the relay model's estimate. Every other figure is schematic simulation in transistors, ngspice on
 the kit's BSIM-CMG models with junction areas and the estimated wire loads, nothing extracted. The
 generated table, "Wire loads doubled at slow: table", holds the same figures with their limits, the
@@ -25,8 +25,8 @@ Results
      - Limit at slow
      - From
    * - Second hop's window
-     - 0.280 UI (codes 17 to 26)
-     - 0.249 UI (codes 17 to 25)
+     - 0.312 UI (codes 16 to 26)
+     - 0.249 UI (codes 18 to 26)
      - at least 0.35 UI, and 0.25 UI with doubled loads (stretch row)
      - transistors
    * - Margin at 1e-12, worst of eight bits and hops
@@ -74,22 +74,24 @@ Results
      - 41.28 ps
      - none
      - transistors
-   * - Offset after trim
-     - not run
-     - not run
+   * - Offset after trim, worst of 50 seeds
+     - 4.98 mV
+     - 4.98 mV
      - at most 8 mV
-     - the bench was not in the configuration when the run started
+     - transistors
 
 .. image:: plots/wire_margins.png
 
 Every row that was met as drawn stays met with doubled loads, and no row that was missed as drawn is
 met with them. Two figures move far more than the rest. The strobe's duty added a hop more than
-doubles, and the second hop's window loses one delay code and falls below its stretch row's
-0.25 UI. The re-arm margin, the received peak, the model's margin and the Tx current at the next bit
-all improve. The doubled loads lengthen the transmit pulse from 48.82 to 52.07 ps at tap 0, and the
-larger first lobe it gives (95.3 to 101.2 mV in the model's block benches) accounts for the peak and
-the model's margin. We did not trace the re-arm margin and the Tx current further. The delay line's
-step, range and even-to-odd error hardly move.
+doubles, and the second hop's window loses two delay codes and falls below its stretch row's 0.25
+UI. The worst offset after trim lands in the same step of the bench's bisection at both loads (about
+0.3 mV at the pins), though the doubled loads leave 61 decisions unresolved at the read instant
+against 7, from the slower sampler. The re-arm margin, the received peak, the model's margin and the
+Tx current at the next bit all improve. The doubled loads lengthen the transmit pulse from 48.82 to
+52.07 ps at tap 0, and the larger first lobe it gives (95.3 to 101.2 mV in the model's block
+benches) accounts for the peak and the model's margin. We did not trace the re-arm margin and the Tx
+current further. The delay line's step, range and even-to-odd error hardly move.
 
 The strobe's duty added a hop
 -----------------------------
@@ -149,9 +151,9 @@ stack only die 1 receives the controller's pulses, and every die above it takes 
 The second hop's window
 -----------------------
 
-The window bench ran four codes in one round as drawn and eight in two rounds with doubled loads.
-As drawn, codes 17 to 26 made no error in 127 bits, and codes 16 and 27 made 3 and 29. With doubled
-loads code 26 made 2 errors and code 16 made 11, so the window is codes 17 to 25.
+The window bench ran six codes in two rounds as drawn and four in one round with doubled loads.
+As drawn, codes 16 to 26 made no error in 127 bits, and codes 14, 15 and 27 made 102, 14 and 30.
+With doubled loads code 17 made 3 errors and code 27 made 24, so the window is codes 18 to 26.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +168,7 @@ loads code 26 made 2 errors and code 16 made 11, so the window is codes 17 to 25
      - transistors
    * - Eye at die 2 in the code runs, aggressor switching
      - 0.328 UI
-     - 0.312 UI
+     - 0.304 UI
      - transistors
    * - Placed model's window, aggressor quiet
      - 0.405 UI
@@ -174,11 +176,11 @@ loads code 26 made 2 errors and code 16 made 11, so the window is codes 17 to 25
      - model
    * - Placed model's worst aggressor phase
      - 0 (0.280 UI)
-     - 3 (0.249 UI)
+     - 4 (0.249 UI)
      - model
    * - Sampler decision instant (window bench's block benches)
-     - 9.7 ps
-     - 11.3 ps
+     - 9.9 ps
+     - 11.1 ps
      - transistors
    * - Sampler aperture (sampler bench)
      - 15.37 ps
@@ -193,13 +195,13 @@ loads code 26 made 2 errors and code 16 made 11, so the window is codes 17 to 25
      - 487.4 ps
      - transistors
 
-The window loses one code, 3.9 ps, and this run's figures show no single cause. The longer pulse
-widens the quiet eye at die 2's sampler inputs, but three things about 2 ps each work against it,
-and any two of them are worth a code.
+The window loses two codes, 7.9 ps, and this run's figures show no single cause. The longer pulse
+widens the quiet eye at die 2's sampler inputs, but three things of 2 to 3 ps each work against
+it, which together are worth the two codes.
 
 * The aggressor two dies above now takes more of the eye. With it switching at the placed model's
-  worst phase, the eye at die 2's inputs narrows by 0.016 UI (2.0 ps), and the model's worst phase
-  moved from 0 to 3.
+  worst phase, the eye at die 2's inputs narrows by 0.024 UI (3.0 ps), and the model's worst phase
+  moved from 0 to 4.
 * The sampler is slower. Its integrating nodes ``trim_p`` and ``trim_n``, its outputs ``q`` and
   ``qb`` and its ``tail`` sit on devices of two to eight fins, so 0.15 fF more on each is a large
   share of the node. The nodes discharge and regenerate more slowly, the decision time at 10 mV
@@ -237,17 +239,12 @@ The run
 own count of parallel ngspice runs. The sampler bench, which is not in the sign-off configuration,
 ran unchanged with the corner's header at each load handed to it through ``SIGNOFF_HEADER``, as
 signoff hands a corner to a command bench. The window's stretch row at doubled loads is the same
-point as the sweep's second, and signoff ran it once. The run took 1,533 s of wall time and 4,993
-CPU s over all calls, of which the window took 2,799 CPU s (1,015.9 CPU s as drawn and 1,775.3 with
-doubled loads, as the bench printed). Other simulations shared the machine, and the one-minute load
-average ran from 1.0 to 17.7 (mean 7.2) on 8 cores, so CPU times are stretched against an idle
-machine.
+point as the sweep's second, and signoff ran it once. The run took 1,551 s of wall time and 4,950
+CPU s over all calls, of which the window took 2,428 CPU s (1,384.8 CPU s as drawn and 1,035.2 with
+doubled loads, as the bench printed). Nothing else ran on the machine, and the one-minute load
+average ran from 0.6 to 4.0 (mean 3.1) on 8 cores.
 
-The offset bench was not in the sign-off configuration when the run started, so its row is not run.
-The work tree differed from commit c4a74c4 while the run went on. A reworked ``rx_trim`` cell
-entered the netlists at 21:33, after the window bench had written its netlists and before the model,
-rxpeak and sampler benches started. The driver bench's helpers, which the strobe, rxpeak and model
-benches import for the pulse-width tap, and the strobe bench's mismatch helper carried uncommitted
-edits as those benches started. Each bench ran both loads on the same netlists and sources, so each
-change between the two loads holds, but the drawn figures of those benches are not those of the
-commit alone.
+This run replaces an earlier one on a work tree whose trim cell changed while it ran. That run's
+strobe, delay line, driver, peak, model and sampler figures were the same as these. Its window was
+0.280 UI as drawn (codes 17 to 26, on the mirror trim, which the window bench had already
+netlisted) and 0.249 UI with doubled loads (codes 17 to 25), and its offset bench did not run.

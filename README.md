@@ -153,7 +153,12 @@ moves the model's `margin_slow` was not run.
 On ASAP7 no analog block is drawn, so the layout step is a study of every sampling margin at slow
 with each estimated wire load doubled, beside the same margin as drawn (`make wires`,
 `doc/wire_load.rst` with its generated table `doc/wire_load_table.rst` and
-`doc/plots/wire_margins.png`).
+`doc/plots/wire_margins.png`). On commit da477ce (1,551 s, 4,950 CPU s, the machine otherwise
+idle) every row met as drawn stayed met. The strobe's duty added at the first hop moved most
+against its limit, 1.15 to 2.60 ps, because the pulse former in the controller's strobe
+transmitter gives rising- and falling-edge pulses 2.6 ps apart with doubled loads (0.3 ps as
+drawn). The second hop's window lost two codes, 0.312 to 0.249 UI. The offset after trim stayed at
+4.98 mV and the sampler's decision time at 10 mV rose from 34.3 to 41.3 ps (transistors).
 
 ## Crossed corners
 
