@@ -19,7 +19,6 @@ FIRST_RISE = 80e-12
 CLOCK_EDGE = 15e-12
 READ_BEFORE_FALL = 5e-12
 MAX_STEP = 2e-12
-BATCH = 1
 
 # Operating point settings, tried in turn. Newton from a flat guess failed at some codes and gmin
 # stepping met singular thermal nodes of idle devices at others. Source stepping in ten steps
@@ -254,27 +253,25 @@ def read_probes(raw, vdd, count):
 
 
 def decide(corner, cell_text, probes, folder, name, workers=WORKERS):
-    """Lean and pin level of every probe, in runs of BATCH probes on parallel workers.
+    """Lean and pin level of every probe, one probe a run on parallel workers.
 
-    One probe a run: the operating point of a run of five probes at times failed source stepping
-    as well, where each probe alone converged.
+    One probe a run, because the operating point of a run of five probes at times failed source
+    stepping as well, where each probe alone converged.
     """
-    chunks = [probes[i:i + BATCH] for i in range(0, len(probes), BATCH)]
-
     def one(index):
         for attempt, op in enumerate(OPERATING_POINT):
-            text, stop = deck(corner, cell_text, chunks[index], f"sampler offset {name}", op)
+            text, stop = deck(corner, cell_text, [probes[index]], f"sampler offset {name}", op)
             try:
-                raw = run_stalled_again(text, folder / f"batch{index}", f"{name}_op{attempt}")
+                raw = run_stalled_again(text, folder / f"probe{index}", f"{name}_op{attempt}")
                 require_end(raw, stop, f"offset {name}")
             except SimulationError as error:
                 failure = error
                 continue
-            return read_probes(raw, corner.vdd, len(chunks[index]))
+            return read_probes(raw, corner.vdd, 1)
         raise failure
 
     with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(one, range(len(chunks))))
+        results = list(pool.map(one, range(len(probes))))
     leans = np.concatenate([result[0] for result in results])
     pins = np.concatenate([result[1] for result in results])
     return leans, pins, sum(result[2] for result in results)
