@@ -224,9 +224,10 @@ Trim decoder too slow
 Trim range short of switched capacitance
    Switched capacitance on the integrating nodes levelled off near 76 mV (1, 2 and 4 fin units and
    a larger input pair tried), against 124 mV, and it slowed the decision to 55 ps at typical. The
-   trim is now current injection into the integrating nodes (14 devices): LSB 4.0 / 4.5 / 4.2 mV
-   and range +-126 / +-141 / +-133 mV at typical, slow and fast, code 0 trips at -2.7 / -3.7 /
-   -2.7 mV (``benches/sampler.py``).
+   trim became current injection into the integrating nodes through a mirror (14 devices): LSB
+   4.0 / 4.5 / 4.2 mV and range +-126 / +-141 / +-133 mV at typical, slow and fast, code 0 trips at
+   -2.7 / -3.7 / -2.7 mV (``benches/sampler.py`` on that design). The mirror gave way to resistor
+   legs later (below, "Trim steps over mismatch").
 
 Trim by pull-up resistors
    Resistor pull-ups on the integrating nodes left nodes floating between codes, with zeros 36 mV
@@ -234,11 +235,11 @@ Trim by pull-up resistors
 
 Trim by a PMOS mirror
    A PMOS pull-up mirror reversed codes 15 and 16 and made the first step three times the others.
-   The sinks are NMOS, 1:1 on a 3-fin reference.
+   The sinks became NMOS, 1:1 on a 3-fin reference.
 
 Trim mirror memory
-   A 1:4 sink mirror with decoupling carried 3 to 4 mV from one decision to the next. The mirror is
-   1:1 without decoupling.
+   A 1:4 sink mirror with decoupling carried 3 to 4 mV from one decision to the next. The mirror
+   became 1:1 without decoupling.
 
 Shared trim node on the integrating node
    A DAC node shared by both integrating nodes added 1 fF and 19 mV of offset (about 30 mV per fF
@@ -281,6 +282,11 @@ Trim memory and code changes
    and fast (``benches/sampler.py CORNER`` on the resistor trim), where the offset bench, whose
    probes start settled, sees 4.8 mV. offset_cal holds each code 16 sampler cycles before it
    reads; how long the trim takes to settle after a change was not measured.
+
+Offset bench output unreadable
+   The offset bench printed a progress line a round, and the wire-load generator, which reads every
+   line of a bench's log as a figure, stopped on it at its first run on a clean commit. The
+   progress goes to a file in the bench's folder now, and the study was run again.
 
 Search skipped a code
    offset_cal searched values -31 to 31 in sign and magnitude, so code 32 (+0) was never tried and

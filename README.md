@@ -95,7 +95,7 @@ a sampler come from that run or name their own.
 | Tx current left at the next bit, worst over PRBS7 | 4.06 % | 6.95 % | 4.44 % | `txcoil` in CI | transistors |
 | lone first lobe; lobe spread over PRBS7 | 106.8 mV; 1.32 | 95.0 mV; 1.38 | 102.9 mV; 1.57 | `txcoil` in CI | transistors |
 | damped nested Rx coil: swing during the lone pulse; largest from one UI after the drive starts | 540 mV; 150 mV | 512 mV; 82 mV | 488 mV; 179 mV | `txcoil` in CI | transistors |
-| first-lobe peak, worst bit, worst of eight aggressor phases, neighbour lanes driven / quiet | 49.6 / 89.1 mV | 50.8 / 84.7 mV (phase 0, die 2) | 32.2 / 71.9 mV | `rxpeak` in CI at slow; `benches/rxpeak.py CORNER` at typical (commit 481fbbd) and fast (7ba6727) | transistors |
+| first-lobe peak, worst bit, worst of eight aggressor phases, neighbour lanes driven / quiet | 49.6 / 89.1 mV | 50.8 / 84.7 mV (phase 0, die 2) | 32.4 / 72.0 mV | `rxpeak` in CI at slow; `benches/rxpeak.py CORNER` at typical and fast on the sources of 1a5c983 | transistors |
 | strobe over 20 seeds: extra / missing toggles | 0 / 0 | 0 / 0 | 0 / 0 | `strobe` in CI | transistors |
 | strobe re-arm margin | 104.5 mV | 127.1 mV | 73.5 mV | `strobe` in CI | transistors |
 | strobe duty gain, worst hop (mean over seeds; single seeds from min to max); duty added a hop | 1.121 (0.940 to 1.285); 1.12 ps | 0.891 (0.770 to 1.029); 1.15 ps | 1.195 (1.015 to 1.300); 1.81 ps | `strobe` in CI | transistors |
@@ -167,7 +167,8 @@ crossed`, logs in `build/crossed/`, not kept): slow and cold (ss, 0.665 V, 0 C, 
 and hot at low supply (ff, 0.665 V, 95 C, -20 %), and the passives against the transistors (ss at 95
 C with R and C -20 %, ff at 0 C with +20 %). These corners are not in the lock; the locked corners
 stay as they are. The runs were made on the design with the idle coils cut (commit 3bff9f9) and were
-not repeated on the damped design, so the `txcoil` line is of the older design.
+not repeated on the damped design, so the `txcoil` line is of the older design, and the `sampler`
+line is of the mirror trim that the resistor trim replaced (commit fd2b42a).
 
 | bench | ss, 0 C | ff, 0.665 V, 95 C | ss, RC -20 % | ff, RC +20 % |
 |---|---|---|---|---|
