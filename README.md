@@ -63,7 +63,11 @@ the same way and sweeps die 2's code at each edge of the model's window.
 the machine otherwise idle), which ran every bench of `signoff/relay.toml` at every corner:
 SIGNOFF OPEN with 25 of 32 rows met, both planted faults caught, 301 tests passed, 2,320 s of wall
 time and 15,110 CPU s over the bench runs, with 982 CPU s more in the faults' reruns (that run's
-`.ci/run` summed the bench runs only; it now adds the reruns). The load average stood near 16 to 22 while the lanes and
+`.ci/run` summed the bench runs only; it now adds the reruns). A second clean-clone CI on commit
+d7652f4 (the offset bench's progress output, its one-probe runs, `.ci/run`'s sum and docs changed
+since fd2b42a), the machine otherwise idle, gave every figure the same, in 2,162 s and 14,900 CPU s
+with the faults' reruns (the window at fast 2,577 CPU s and 28 minutes; the lane's transistor runs
+4.1, 3.1 and 5.1 CPU s a bit). The load average stood near 16 to 22 while the lanes and
 windows ran together and was 12.4 over the last 15 minutes at the end. Its longest bench was the
 window at fast, 2,811 CPU s and 30 minutes of wall time (two rounds). The trim cell changed in that
 commit (`doc/failures.rst`, "Trim steps over mismatch"), so the figures of every bench that holds
