@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv netlist channel channel-check test signoff check corner-name lane window benches \
-	txcoil sampler delayline hyst sharedtx offset logic logic-synth crossed wires clean
+	txcoil sampler delayline hyst sharedtx offset logic logic-synth flow plots crossed wires clean
 
 all: netlist
 
@@ -75,6 +75,17 @@ logic: venv
 
 logic-synth: venv
 	$(PYTHON) -m sarcoilrelay.logic build/logic/synth
+
+# the die's logic through the stock OpenROAD flow and its timing at slow and fast, as CI runs it,
+# then the flow's picture of the routed logic for the documents
+flow: venv
+	$(PYTHON) benches/flow.py
+	$(PYTHON) -m sarcoilrelay.flow build/work/tt_0p70v_25c/flow doc/plots/routed_logic.png
+
+# the datasheet's eyes (transistor lane), margin scan (model) and training trace (logic bench), all
+# at typical
+plots: venv netlist
+	$(PYTHON) -m sarcoilrelay.plots
 
 # each block's shortest bench at the crossed corners, once, outside signoff; every log ends with
 # the bench's exit status, failures included

@@ -244,6 +244,11 @@ class Plant:
                     even, odd = self.hop_errors(die, bit, code[die][bit], below, key[0])
                 self.errors_even[die][bit] = min(even, 64)
                 self.errors_odd[die][bit] = min(odd, 64)
+            if isinstance(key, tuple):
+                trace(kind="hop", ns=get_sim_time("ns"), die=die, direction=key[0],
+                      sweeping=bool(sweeping >> die & 1), codes=code[die],
+                      errors=[self.errors_even[die][bit] + self.errors_odd[die][bit]
+                              for bit in range(BITS)])
 
         # word boundary: a random start per bit, plus one bit for each UI later that the code
         # samples
@@ -492,6 +497,15 @@ def load_relay():
     return Relay.load(os.environ["RELAY_PARAMETERS"])
 
 
+def trace(**entry):
+    """One line of the training trace, when LOGIC_TRACE names a file."""
+    path = os.environ.get("LOGIC_TRACE")
+    if not path:
+        return
+    with open(path, "a") as handle:
+        handle.write(json.dumps(entry) + "\n")
+
+
 def record(name, passed, detail, **extra):
     """One line per case in the results file that benches/logic.py reads."""
     path = Path(os.environ["LOGIC_RESULTS"])
@@ -505,6 +519,7 @@ async def trained_bench(dut, seed=1):
     bench = Bench(dut, load_relay(), seed)
     await bench.start()
     done = await bench.wait_training()
+    trace(kind="trained", ns=get_sim_time("ns"), done=done)
     return bench, done
 
 
