@@ -94,6 +94,10 @@ Neighbour lanes at the 660 um site pitch add at most 0.0068 of M/L_T into either
 
 .. image:: plots/channel_loss.png
 
+Insertion loss of the coil pairs from the field model and its lumped fit (``python -m
+sarcoilrelay.channel``, which writes the channel netlist and this plot together, on commit c900c11;
+``make channel-check`` regenerates both in CI and compares the netlist with the committed one).
+
 Blocks
 ~~~~~~
 
@@ -611,7 +615,10 @@ and the host can rewrite the bounds and retrain.
 
 .. image:: plots/training_trace.png
 
-A training trace from the logic bench (the logic in Icarus on the typical model).
+A training trace from the logic bench's training case (the logic in Icarus on the typical model,
+``tests/cases/relay_typical.json``; model and logic): each die's deskew sweep, coloured by the bits
+without error at each code, and the code each bit took. Made by ``make plots`` on commit e6a4be2.
+Writes were trained at 17.51 us and the training flag fell at 34.21 us, after the read sweeps.
 
 Retraining
 ~~~~~~~~~~
@@ -716,7 +723,10 @@ trims and tau tap go into the lane. Bits are compared at die 2's SR latches.
 .. image:: plots/eyes.png
 
 The received eye at die 1's and die 2's sampler inputs, from the transistor lane at typical on the
-logic's codes (127 bits).
+logic's codes, both lane runs folded (153 bits a die, 127 of them compared; transistors). Made by
+``make plots`` (``sarcoilrelay/plots.py``) on commit e6a4be2, which runs the ``lane`` bench through
+``signoff sim`` and folds its raw files; it gave the same codes (37 / 23) and windows (0.272 / 0.304
+UI) as ``lane`` in CI on commit d7652f4.
 
 Second hop's window
 ~~~~~~~~~~~~~~~~~~~
@@ -812,7 +822,9 @@ row covers writes. By the fixed timeline, read training ends at 34.1 us.
 .. image:: plots/margin_scan.png
 
 Margin scan of the relay model at typical (1 ps rms random jitter a hop, the sampler's input noise
-from ``.noise``).
+of 0.459 mV rms from ``.noise``): each die's worst bit and aggressor phase at its trained code
+(model). Made by ``make plots`` on commit e6a4be2, which runs the model's block benches at typical
+in the same command; it gave 0.200 UI at die 6, as ``model`` in CI on commit d7652f4.
 
 Blocks in transistors
 ~~~~~~~~~~~~~~~~~~~~~
@@ -970,6 +982,14 @@ The planted circuit faults were both caught in CI on commit fd2b42a. With the pu
 ``tx_pulse`` two stages short no tap launches a pulse, and with the sign of ``rx_trim`` swapped all
 50 samplers are taken inverted at every corner.
 
+Two more faults are planted in the logic and the flow. With ``deskew`` keeping the first passing
+code of the widest span instead of its centre, the logic bench fails its training case and its
+spans-and-framing case (``faults/deskew_first_code.patch``). With the flow synthesising and
+repairing at the slow library only (``faults/flow_one_corner.patch``) the routed logic still holds
++3.9 ps of hold slack at fast (two trial runs of the flow on copies of commit e6a4be2), a correct
+design, so the hold row cannot catch it; it stays planted and listed as not caught (README,
+"Planted faults").
+
 Wire loads doubled
 ~~~~~~~~~~~~~~~~~~
 
@@ -1012,18 +1032,6 @@ Limits not met
      - at least 0.35 UI
      - At the relay's own timing the aggressor two dies above lands at the model's worst phase and
        takes about 0.12 UI of the coil-side eye (two recorded attempts, ``doc/failures.rst``).
-   * - violations after routing (``flow_violations``)
-     - none yet
-     - 0
-     - The logic's OpenROAD flow is not built yet.
-   * - setup slack (``flow_setup_slack``)
-     - none yet
-     - at least 0 ns at slow and fast
-     - The logic's OpenROAD flow is not built yet.
-   * - hold slack (``flow_hold_slack``)
-     - none yet
-     - at least 0 ns at slow and fast
-     - The logic's OpenROAD flow is not built yet.
    * - strobe duty gain a hop (project row)
      - 1.121, 0.891, 1.195 at typical, slow, fast
      - 0.9 to 1.1
@@ -1057,34 +1065,48 @@ violation after routing and no negative slack at either corner.
      - value
      - limit
      - run
-   * - violations
-     - (flow run)
+   * - violations after routing: router DRC, antenna nets, slew and capacitance violators at both corners
      - 0
-     - (flow run)
-   * - worst setup slack, slow
-     - (flow run)
-     - at least 0 ns
-     - (flow run)
-   * - worst setup slack, fast
-     - (flow run)
-     - at least 0 ns
-     - (flow run)
+     - 0
+     - ``make flow`` on commit e6a4be2 (with a comment added to the SDC since), routed logic
+   * - worst setup slack, slow (SS library, 0.63 V, 100 C)
+     - +0.2355 ns
+     - at least 0 ns: met
+     - ``make flow`` on commit e6a4be2 (with a comment added to the SDC since), routed logic
+   * - worst setup slack, fast (FF library, 0.77 V, 25 C)
+     - +0.8018 ns
+     - at least 0 ns: met
+     - ``make flow`` on commit e6a4be2 (with a comment added to the SDC since), routed logic
    * - worst hold slack, slow
-     - (flow run)
-     - at least 0 ns
-     - (flow run)
+     - +0.0303 ns
+     - at least 0 ns: met
+     - ``make flow`` on commit e6a4be2 (with a comment added to the SDC since), routed logic
    * - worst hold slack, fast
-     - (flow run)
-     - at least 0 ns
-     - (flow run)
-   * - cell area
-     - (flow run)
-     -
-     - (flow run)
+     - +0.0103 ns
+     - at least 0 ns: met
+     - ``make flow`` on commit e6a4be2 (with a comment added to the SDC since), routed logic
+   * - standard-cell area; utilisation of the core
+     - 3,265.6 um2; 43.3 %
+     - none
+     - ``make flow`` on commit e6a4be2 (with a comment added to the SDC since), routed logic
+   * - flow CPU time; wall time
+     - 3,866 s; 13 minutes on 8 threads
+     - none
+     - ``make flow`` on commit e6a4be2 (with a comment added to the SDC since), routed logic
 
 .. image:: plots/routed_logic.png
 
-``relay_die`` after routing.
+``relay_die`` after routing: the flow's own image, cut down to 500 pixels by ``python -m
+sarcoilrelay.flow``, the second step of ``make flow`` on commit e6a4be2.
+
+The flow is the stock OpenROAD-flow-scripts flow on its ASAP7 platform, driven by
+``flow/config.mk``: synthesis with read_slang at the slow library, 40 % core utilisation, repair at
+the slow and fast libraries with a 10 ps hold margin. ``flow/timing.tcl`` times the routed database
+with its SPEF in OpenSTA at one library corner at a time. The kit's Liberty corners lie outside the
+specification's 0.665 to 0.735 V on both sides. The netlist holds 3,068 flip-flops, each the kit's
+only one with an asynchronous reset, and a tie cell for each one's unused set pin. Hold repair
+inserted 24 buffers, all for the fast corner. The deserialiser, a top of its own on each bit's
+4 GHz clock, is not flowed, so its timing at 4 GHz is not checked.
 
 The same RTL also goes through a generic yosys synthesis (``make logic-synth`` on commit 0dd4f6e),
 which gives 18,377 cells with 3,080 flip-flops and no latch for ``relay_die``.
@@ -1227,7 +1249,9 @@ These parts are not built or not run yet, and each stands in ``signoff/pending``
 * ``clk_loss``, which releases the sideband when a die's rebuilt clock stops
 * holding the strobe comparator's fire gate during reset, since at slow it fires during the supply
   ramp
-* the logic's OpenROAD flow, and the planted faults in the deskew and the flow
+* a planted fault that the flow's rows can catch: the one-corner flow fault leaves +3.9 ps of hold
+  slack at fast, a correct design (README, "Planted faults")
+* the deserialiser's timing at 4 GHz, since only ``relay_die`` goes through the flow
 * the crossed corners' misses, and the lane, strobe and peak benches at those corners
 
 The logic bench has limits of its own. The model has no die 0, so the bench takes the controller's

@@ -1,5 +1,7 @@
 # 500 MHz logic clock: the strobe divided by eight (times in ps)
 create_clock -name clk -period 2000 [get_ports clk]
+# setup: the strobe's cycle-to-cycle jitter and the divider's; hold: one edge launches and captures,
+# so jitter cancels and 5 ps stands for the tree's variation beyond the derate below
 set_clock_uncertainty -setup 20 [get_clocks clk]
 set_clock_uncertainty -hold 5 [get_clocks clk]
 

@@ -45,11 +45,13 @@ def used_cpu():
 
 
 def head_commit():
-    """Short commit and whether any tracked file differs from it (untracked files are not counted)."""
+    """Short commit and whether any tracked file differs from it, the plots this command writes
+    and untracked files aside."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                           text=True, check=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True, check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                              ":(exclude)doc/plots"], cwd=ROOT, capture_output=True, text=True,
+                             check=True).stdout.strip()
     return head, bool(changed)
 
 

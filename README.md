@@ -17,6 +17,8 @@ while a toggle on the same die rebuilds the 4 GHz clock from the pulses. The clo
 rebuilt on every die, so a comparator's rise and fall delays never shape the duty cycle that the
 next die receives.
 
+The datasheet, `doc/datasheet.rst`, gives the ports, registers, modes and every figure with its run.
+
 ## Block diagram
 
 ```
@@ -114,7 +116,8 @@ The lane deck has 1,861 transistor instances and the second-hop deck 1,347, whic
 of seven draws its supply current within 0.15 % (mean) and 0.46 % (rms) of seven separate ones
 (`benches/sharedtx.py` at typical, on an earlier design). The logic synthesises (`make
 logic-synth`, yosys generic cells, commit 0dd4f6e) to 18,377 cells with 3,080 flip-flops and no
-latch for `relay_die`. The channel's M/L_T at 110 um is 0.359, and crosstalk over signal is 0.368
+latch for `relay_die` (the flow's own synthesis below gives more cells, as it maps to the kit's
+cells). The channel's M/L_T at 110 um is 0.359, and crosstalk over signal is 0.368
 for DQ at 220 um and 0.163 for the strobe at 330 um (`python -m sarcoilrelay.channel`, model).
 
 Where a budget of the plan is missed, and why:
@@ -133,16 +136,57 @@ Where a budget of the plan is missed, and why:
 Every locked row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason.
 
+## Logic through the OpenROAD flow
+
+`benches/flow.py` (the `flow` bench, `make flow`) takes `relay_die` from the same SystemVerilog as
+the logic bench through the stock OpenROAD-flow-scripts flow on its ASAP7 platform (`flow/config.mk`,
+read by `$FLOW_HOME`'s Makefile): synthesis with read_slang at the slow library, floorplan at 40 %
+utilisation, placement, clock tree and routing, with repair at the slow and fast libraries and a
+hold margin of 10 ps. The clock is 500 MHz (`flow/relay_die.sdc`: 20 ps setup and 5 ps hold
+uncertainty, 400 ps of input and output delay on every port but the clock, rst_n included).
+`flow/timing.tcl` then times the routed database with its SPEF in OpenSTA at each library corner
+alone, with the 5 % derate (late 1.05, early 0.95), and counts slew and capacitance violators; the
+flow's own metrics give the router's DRC count, the antenna nets and the cell area.
+The kit's Liberty corners lie outside the specification's 0.665 to 0.735 V on both sides, so each
+is the harder case for the check it serves. `rtl/deserialiser.sv`, a top of its own on each bit's
+4 GHz clock, is not flowed.
+
+| figure | slow (SS library, 0.63 V, 100 C) | fast (FF library, 0.77 V, 25 C) | run |
+|---|---|---|---|
+| worst setup slack | +235.5 ps | +801.8 ps | `make flow` on commit e6a4be2 (with a comment added to the SDC since) |
+| worst hold slack | +30.3 ps | +10.3 ps | as above |
+| violating endpoints, slew and capacitance violators | 0 | 0 | as above |
+| routing DRC violations; nets breaking the antenna rule | 0; 0 | | as above |
+| standard-cell area; utilisation of the core | 3,265.6 um2; 43.3 % | | as above |
+| CPU time; wall time | 3,866 s; 13 minutes (8 threads, the machine otherwise idle) | | as above |
+
+The router took 79 % of the CPU time (a trial run: 2,968 CPU s of 3,976), with 5,252 violations
+after its first pass and none after its seventh. Hold repair inserted 24 buffers, all for the fast
+corner. The synthesised netlist holds 3,068 flip-flops, each the kit's only flip-flop with an
+asynchronous reset (`DFFASRHQNx1`), whose unused set pin takes a tie cell of its own (3,068 tie
+cells). `doc/plots/routed_logic.png` is the flow's own image of the routed design, cut down by
+`python -m sarcoilrelay.flow` (the second step of `make flow`).
+
 ## Planted faults
 
 Each fault is a patch under `faults/` that `signoff run` applies to a copy of the project, rebuilds
-with `make netlist` and reruns the row that must catch it at every corner. Both were caught in CI
-on commit fd2b42a.
+with `make netlist` where it touches a cell, and reruns the row that must catch it at every corner.
+The two circuit faults were caught in CI on commit fd2b42a; the logic and flow faults were planted
+with the flow and are judged in CI from the commit that added them on.
 
-| fault | caught by | figure under the fault | clean figure |
+| fault | must fail | figure under the fault | clean figure |
 |---|---|---|---|
 | the pulse-width delay of `tx_pulse` two stages short (`faults/tx_pulse_short.patch`) | `tx_tau` | no tap launches a pulse at any corner, so the width reads 0 ps | 51.4, 49.3 and 50.7 ps |
 | the sign of `rx_trim` swapped (`faults/rx_trim_sign.patch`) | `offset_sense` | all 50 samplers taken inverted at every corner | none inverted |
+| deskew keeps the first passing code of the widest span, not its centre (`faults/deskew_first_code.patch`) | `logic_bench` | 2 of 10 cases fail: the training case finds codes off the widest span's centre, and the spans-and-framing case (a copy of commit ed79bb3's sources, `benches/logic.py`, 204.5 CPU s) | 0 of 10 |
+| the flow synthesises and repairs at the slow library only (`faults/flow_one_corner.patch`) | `flow_hold_slack` | **not caught**: +3.9 ps of hold slack at fast, +20.0 ps at slow (two trial runs of the flow on copies of commit e6a4be2's sources) | +10.3 ps at fast, +30.3 ps at slow |
+
+The one-corner flow fault leaves a correct design, so no check could catch it here. Without the
+fast library the flow finds no hold violation at slow, even with its 10 ps margin, and inserts no
+hold buffer, and the routed logic still holds +3.9 ps at fast. A second trial that also dropped the
+hold margin gave the same design and the same figures. The 24 hold buffers of the clean flow, all
+for the fast corner, only lift its hold slack from +3.9 to +10.3 ps. The fault stays planted and
+is listed in `signoff/pending` as not caught.
 
 The trim-sign fault cannot fail `offset_trimmed`. offset_cal reads each sampler at both ends of
 the trim range before it searches, and takes a sampler whose trim runs the other way as inverted,
@@ -250,6 +294,7 @@ couple with k = 0.52.
 | `benches/strobe.py` | strobe transmitter, channel and comparator over one and two hops with their loads, 20 mismatch seeds (15 mV per device), incoming duty 45, 50 and 55 %, the aggressor's clock 1/64 off frequency | `signoff` (`strobe`) |
 | `benches/delayline.py` | all 64 codes, rising and falling edges; a 4 GHz clock at 40 and 60 % duty through codes 0, 16, 48, 63 and `clk_split` | `signoff` (`delayline`), `make delayline` |
 | `benches/offset.py` | front end, sampler, trim, SR latch and clock buffer over 50 mismatch seeds (15 mV per device, on every device): offset_cal's search step by step with the front end muted, then the trip point at the trim's reset code (raw) and at the code found (trimmed), by bisection of the source level, read at the sampler's pins; one probe a run, four workers | `signoff` (`offset`), `make offset` |
+| `benches/flow.py` | `relay_die` through the stock OpenROAD flow on ASAP7 (`flow/config.mk`, `flow/relay_die.sdc`), then `flow/timing.tcl` on the routed database at the slow and fast library corners, one at a time: worst setup and hold slack with the 5 % derate, violating endpoints, slew and capacitance violators, routing DRC and antenna counts, cell area | `signoff` (`flow`, no corners), `make flow` |
 | `benches/sampler.py` | decision instant and aperture, sensitivity, decision time, trim table, front-end Q | `make sampler` |
 | `benches/hyst.py` | comparator firing level, offset over 20 seeds, delay | `make hyst` |
 | `benches/sharedtx.py` | die supply current of seven separate transmitters against the shared one of seven times the size | `make sharedtx` |
@@ -260,7 +305,8 @@ txcoil` picks the corner of a block bench.
 ## Commands
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem,
-Icarus Verilog, Yosys and Python 3.11, and the ASAP7 kit under `$PDK_ROOT` (`$PDK_ROOT/asap7`). Only a run whose last
+Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` (and KLayout, which that
+flow calls) and Python 3.11, and the ASAP7 kit under `$PDK_ROOT` (`$PDK_ROOT/asap7`). Only a run whose last
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on the pending
 list.
 
@@ -270,6 +316,8 @@ list.
     make lane            # the two-hop lane at 8 Gb/s through signoff, about 40 minutes
     make logic           # the logic's cocotb cases and reset test on the typical model, about 9 minutes
     make logic-synth     # generic yosys synthesis of the RTL, under a minute
+    make flow            # relay_die through the OpenROAD flow, timed at slow and fast, and its picture, about 15 minutes on 8 cores
+    make plots           # the datasheet's eyes (lane through signoff), margin scan and training trace at typical, about 10 minutes
     make window          # the second hop's window at one corner through signoff, 5 to 10 minutes alone
     make crossed         # each block's shortest bench at the four crossed corners, about 40 minutes
     make wires           # every sampling margin at slow with the wire loads doubled, about 30 minutes
@@ -289,9 +337,10 @@ its own wall time (aimed at 60 minutes on 8 cores). `CORNER=ss_0p665v_95c make l
 | `spice/` | hand-written levels above the cells, and the generated channel |
 | `rtl/` | the relay logic, SystemVerilog, one module a file (`doc/logic.rst`) |
 | `sim/` | the logic's bench top and its Icarus tests |
-| `sarcoilrelay/` | channel model and fit, PRBS7, the window and peak extractors, deck helpers, the bit-by-bit relay model and its block benches, its placement on a probe run, the logic's cocotb bench and plant |
+| `sarcoilrelay/` | channel model and fit, PRBS7, the window and peak extractors, deck helpers, the bit-by-bit relay model and its block benches, its placement on a probe run, the logic's cocotb bench and plant, the flow's runner and the datasheet's plots |
 | `benches/` | the benches above |
 | `tests/` | pytest: extractors, PRBS7, channel fit against known RLC and against an FFT of S21, the model's equations, the logic's tests; `tests/cases/relay_typical.json` holds the model's parameters at typical, written by `benches/model.py tt_0p70v_25c --save`, and `tests/cases/relay_fast.json` those at fast, written by `benches/model.py ff_0p735v_0c` in CI |
 | `signoff/` | the locked limits (a copy), the configuration and the pending list |
+| `flow/` | the flow's configuration for `relay_die`, its SDC and the timing script at each library corner |
 | `faults/` | planted faults, each a patch that `signoff run` applies to a copy of the project |
-| `doc/` | design review table, design failures, the logic, the wire-load study, plots |
+| `doc/` | the datasheet (`doc/datasheet.rst`), design review table, design failures, the logic, the wire-load study, plots (channel loss from `sarcoilrelay/channel.py`, wire margins from `make wires`, eyes, margin scan and training trace from `sarcoilrelay/plots.py`, the routed logic from `sarcoilrelay/flow.py`) |
