@@ -645,8 +645,10 @@ rate.
 "``BENCH`` in CI on commit d7652f4" is that bench in the clean-clone CI run (``.ci/run``, 8 cores,
 the machine otherwise idle), which ran every bench of ``signoff/relay.toml`` at every corner and
 ended SIGNOFF OPEN with 25 of 32 rows met. Its figures equal those of the clean-clone CI run on
-commit fd2b42a, which caught both planted circuit faults. A row that names another run comes from
-that run.
+commit fd2b42a, which caught both planted circuit faults, and of the clean-clone CI run on commit
+dc0d340 (2026-12-23), which added the logic's flow and ended SIGNOFF OPEN with 28 of 32 rows met.
+"``flow`` in CI on commit dc0d340" is the flow bench in that run. A row that names another run
+comes from that run.
 
 .. list-table::
    :header-rows: 1
@@ -986,9 +988,9 @@ Two more faults are planted in the logic and the flow. With ``deskew`` keeping t
 code of the widest span instead of its centre, the logic bench fails its training case and its
 spans-and-framing case (``faults/deskew_first_code.patch``). With the flow synthesising and
 repairing at the slow library only (``faults/flow_one_corner.patch``) the routed logic still holds
-+3.9 ps of hold slack at fast (two trial runs of the flow on copies of commit e6a4be2), a correct
-design, so the hold row cannot catch it; it stays planted and listed as not caught (README,
-"Planted faults").
++3.9 ps of hold slack at fast, against +10.3 ps with repair at both, a correct design, so the hold
+row cannot catch it; it stays planted and listed as not caught (README, "Planted faults"). Both
+faults ran in CI on commit dc0d340.
 
 Wire loads doubled
 ~~~~~~~~~~~~~~~~~~
@@ -1048,7 +1050,10 @@ Limits not met
        3 ps of the eye.
 
 Each of these stands in ``signoff/pending`` with its full reason, beside the parts that are not
-built yet.
+built yet. ``signoff run --release`` on a clean clone of commit dc0d340 ended SIGNOFF FAIL and
+listed the first four rows of this table and the one-corner flow fault, which is not caught; of the
+rows only the received peak carries its three recorded attempts. The release does not judge the
+stretch row.
 
 Logic implementation
 --------------------
@@ -1068,31 +1073,32 @@ violation after routing and no negative slack at either corner.
    * - violations after routing: router DRC, antenna nets, slew and capacitance violators at both corners
      - 0
      - 0
-     - ``make flow`` on commit e6a4be2 (with a comment added to the SDC since), routed logic
+     - ``flow`` in CI on commit dc0d340, routed logic
    * - worst setup slack, slow (SS library, 0.63 V, 100 C)
      - +0.2355 ns
      - at least 0 ns: met
-     - ``make flow`` on commit e6a4be2 (with a comment added to the SDC since), routed logic
+     - ``flow`` in CI on commit dc0d340, routed logic
    * - worst setup slack, fast (FF library, 0.77 V, 25 C)
      - +0.8018 ns
      - at least 0 ns: met
-     - ``make flow`` on commit e6a4be2 (with a comment added to the SDC since), routed logic
+     - ``flow`` in CI on commit dc0d340, routed logic
    * - worst hold slack, slow
      - +0.0303 ns
      - at least 0 ns: met
-     - ``make flow`` on commit e6a4be2 (with a comment added to the SDC since), routed logic
+     - ``flow`` in CI on commit dc0d340, routed logic
    * - worst hold slack, fast
      - +0.0103 ns
      - at least 0 ns: met
-     - ``make flow`` on commit e6a4be2 (with a comment added to the SDC since), routed logic
+     - ``flow`` in CI on commit dc0d340, routed logic
    * - standard-cell area; utilisation of the core
      - 3,265.6 um2; 43.3 %
      - none
-     - ``make flow`` on commit e6a4be2 (with a comment added to the SDC since), routed logic
+     - ``flow`` in CI on commit dc0d340, routed logic
    * - flow CPU time; wall time
-     - 3,866 s; 13 minutes on 8 threads
+     - 4,876 s; 22 minutes beside the other benches. Alone on 8 threads: 3,866 s and 13 minutes,
+       with the same figures
      - none
-     - ``make flow`` on commit e6a4be2 (with a comment added to the SDC since), routed logic
+     - ``flow`` in CI on commit dc0d340; alone, ``make flow`` on commit e6a4be2
 
 .. image:: plots/routed_logic.png
 
@@ -1103,7 +1109,8 @@ The flow is the stock OpenROAD-flow-scripts flow on its ASAP7 platform, driven b
 ``flow/config.mk``: synthesis with read_slang at the slow library, 40 % core utilisation, repair at
 the slow and fast libraries with a 10 ps hold margin. ``flow/timing.tcl`` times the routed database
 with its SPEF in OpenSTA at one library corner at a time. The kit's Liberty corners lie outside the
-specification's 0.665 to 0.735 V on both sides. The netlist holds 3,068 flip-flops, each the kit's
+specification's 0.665 to 0.735 V on both sides (0.63 and 0.77 V), and its fast library is at 25 C,
+not at the specification's 0 C. The netlist holds 3,068 flip-flops, each the kit's
 only one with an asynchronous reset, and a tie cell for each one's unused set pin. Hold repair
 inserted 24 buffers, all for the fast corner. The deserialiser, a top of its own on each bit's
 4 GHz clock, is not flowed, so its timing at 4 GHz is not checked.

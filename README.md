@@ -64,16 +64,20 @@ the same way and sweeps die 2's code at each edge of the model's window.
 "In CI" is `.ci/run` on a clean clone of commit fd2b42a on 2026-12-22 (8 cores, empty HOME,
 the machine otherwise idle), which ran every bench of `signoff/relay.toml` at every corner:
 SIGNOFF OPEN with 25 of 32 rows met, both planted faults caught, 301 tests passed, 2,320 s of wall
-time and 15,110 CPU s over the bench runs, with 982 CPU s more in the faults' reruns (that run's
-`.ci/run` summed the bench runs only; it now adds the reruns). A second clean-clone CI on commit
-d7652f4 (the offset bench's progress output, its one-probe runs, `.ci/run`'s sum and docs changed
-since fd2b42a), the machine otherwise idle, gave every figure the same, in 2,162 s and 14,900 CPU s
-with the faults' reruns (the window at fast 2,577 CPU s and 28 minutes; the lane's transistor runs
-4.1, 3.1 and 5.1 CPU s a bit). The load average stood near 16 to 22 while the lanes and
-windows ran together and was 12.4 over the last 15 minutes at the end. Its longest bench was the
-window at fast, 2,811 CPU s and 30 minutes of wall time (two rounds). The trim cell changed in that
-commit (`doc/failures.rst`, "Trim steps over mismatch"), so the figures of every bench that holds
-a sampler come from that run or name their own.
+time and 15,110 CPU s over the bench runs, with 982 CPU s more in the faults' reruns. Two later
+clean-clone CI runs gave every circuit and model figure the same: on commit d7652f4 (2,162 s and
+14,900 CPU s with the faults' reruns), and on commit dc0d340 on 2026-12-23, which added the flow
+bench and the logic and flow faults: SIGNOFF OPEN with 28 of 32 rows met (the three flow rows
+newly met), three of four planted faults caught, 319 tests passed, 3,393 s of wall time and 23,053
+CPU s with the faults' reruns (17,812 s over the bench runs, 5,241 s over the reruns; the flow
+4,876 CPU s and its fault's rerun 4,243 s). In that run the load average stood near 16 to 22
+while the lanes, windows and flow ran together and fell to 2.5 at the end; the flow started 19
+minutes in, as the last bench of the configuration, and ran 22 minutes; the faults' reruns took the
+last 15 minutes, the flow's the longest of them.
+The window at fast took 2,421 CPU s and the lane's transistor runs took the CPU of the earlier
+runs within the load's spread. The trim cell changed in fd2b42a (`doc/failures.rst`, "Trim steps
+over mismatch"), so the figures of every bench that holds a sampler come from these runs or name
+their own; "in CI" below means any of the three, whose figures agree.
 
 | figure | typical | slow | fast | run | from |
 |---|---|---|---|---|---|
@@ -131,7 +135,7 @@ Where a budget of the plan is missed, and why:
 | second hop's window 0.40 UI at slow | 0.312 UI (`window` in CI) | at the relay's own timing the aggressor two dies above lands at the model's worst phase (0.280 UI at phase 0, 0.374 UI at phase 5 in the placed model); it takes about 0.12 UI of the coil-side eye at every pulse width, and a longer pulse gave 0.280 UI (`doc/failures.rst`). The resistor trim gained a code at slow (0.280 UI on the mirror trim, CI on a27a3ff) |
 | one lane run at 8 CPU s a bit | 4.2 s at typical, 3.1 s at slow, 5.4 s at fast, the two transistor runs of `lane` in CI | met in this run; similar decks took 6.9, 5.3 and 8.1 s a bit in the CI run on b43fc9e, with another load |
 | window deck at 4 CPU s a bit, a window in at most two rounds | 1.33 to 1.84 s a simulated bit; one round at typical and at slow with doubled loads, two at slow and fast | met |
-| CI within 60 minutes on 8 cores (aim 30), 200 CPU minutes in all | 2,320 s (39 minutes), 16,092 CPU s (268 CPU minutes) with the faults' reruns | the four windows take 7,216 CPU s; the model's block benches run again in each of the eleven lane, window and model runs (320 to 560 CPU s each), since benches share no results; the offset bench adds 875 CPU s and the trim-sign fault's reruns 866; on two cores CI would need near 134 minutes of simulation at this run's CPU time, over the hard limit of 120 |
+| CI within 60 minutes on 8 cores (aim 30), 200 CPU minutes in all | 3,393 s (57 minutes), 23,053 CPU s (384 CPU minutes) with the faults' reruns, CI on dc0d340 | the flow and its fault's rerun take 9,119 CPU s, the router most of it; the four windows take 6,181 CPU s; the model's block benches run again in each of the eleven lane, window and model runs (300 to 560 CPU s each), since benches share no results; the offset bench and its fault's reruns take 1,519 CPU s; on two cores CI would need near 192 minutes at this run's CPU time, over the hard limit of 120 |
 
 Every locked row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason.
@@ -147,20 +151,20 @@ uncertainty, 400 ps of input and output delay on every port but the clock, rst_n
 `flow/timing.tcl` then times the routed database with its SPEF in OpenSTA at each library corner
 alone, with the 5 % derate (late 1.05, early 0.95), and counts slew and capacitance violators; the
 flow's own metrics give the router's DRC count, the antenna nets and the cell area.
-The kit's Liberty corners lie outside the specification's 0.665 to 0.735 V on both sides, so each
-is the harder case for the check it serves. `rtl/deserialiser.sv`, a top of its own on each bit's
+The kit's Liberty corners lie outside the specification's 0.665 to 0.735 V on both sides (0.63 and
+0.77 V); its fast library is at 25 C, not at the specification's 0 C. `rtl/deserialiser.sv`, a top of its own on each bit's
 4 GHz clock, is not flowed.
 
 | figure | slow (SS library, 0.63 V, 100 C) | fast (FF library, 0.77 V, 25 C) | run |
 |---|---|---|---|
-| worst setup slack | +235.5 ps | +801.8 ps | `make flow` on commit e6a4be2 (with a comment added to the SDC since) |
+| worst setup slack | +235.5 ps | +801.8 ps | `flow` in CI on commit dc0d340, and `make flow` on e6a4be2 alike |
 | worst hold slack | +30.3 ps | +10.3 ps | as above |
 | violating endpoints, slew and capacitance violators | 0 | 0 | as above |
 | routing DRC violations; nets breaking the antenna rule | 0; 0 | | as above |
 | standard-cell area; utilisation of the core | 3,265.6 um2; 43.3 % | | as above |
-| CPU time; wall time | 3,866 s; 13 minutes (8 threads, the machine otherwise idle) | | as above |
+| CPU time; wall time | 4,876 s; 22 minutes beside the other benches (load near 8 to 20) in CI; 3,866 s and 13 minutes with the machine otherwise idle (`make flow` on e6a4be2) | | as above |
 
-The router took 79 % of the CPU time (a trial run: 2,968 CPU s of 3,976), with 5,252 violations
+The router took 79 % of the CPU time (a trial run on e6a4be2's sources beside a second flow: 3,124 CPU s of 3,976), with 5,252 violations
 after its first pass and none after its seventh. Hold repair inserted 24 buffers, all for the fast
 corner. The synthesised netlist holds 3,068 flip-flops, each the kit's only flip-flop with an
 asynchronous reset (`DFFASRHQNx1`), whose unused set pin takes a tie cell of its own (3,068 tie
@@ -171,15 +175,15 @@ cells). `doc/plots/routed_logic.png` is the flow's own image of the routed desig
 
 Each fault is a patch under `faults/` that `signoff run` applies to a copy of the project, rebuilds
 with `make netlist` where it touches a cell, and reruns the row that must catch it at every corner.
-The two circuit faults were caught in CI on commit fd2b42a; the logic and flow faults were planted
-with the flow and are judged in CI from the commit that added them on.
+The two circuit faults were caught in CI on commit fd2b42a and again on dc0d340, with the deskew
+fault; the flow fault was not caught (CI on dc0d340).
 
 | fault | must fail | figure under the fault | clean figure |
 |---|---|---|---|
 | the pulse-width delay of `tx_pulse` two stages short (`faults/tx_pulse_short.patch`) | `tx_tau` | no tap launches a pulse at any corner, so the width reads 0 ps | 51.4, 49.3 and 50.7 ps |
 | the sign of `rx_trim` swapped (`faults/rx_trim_sign.patch`) | `offset_sense` | all 50 samplers taken inverted at every corner | none inverted |
-| deskew keeps the first passing code of the widest span, not its centre (`faults/deskew_first_code.patch`) | `logic_bench` | 2 of 10 cases fail: the training case finds codes off the widest span's centre, and the spans-and-framing case (a copy of commit ed79bb3's sources, `benches/logic.py`, 204.5 CPU s) | 0 of 10 |
-| the flow synthesises and repairs at the slow library only (`faults/flow_one_corner.patch`) | `flow_hold_slack` | **not caught**: +3.9 ps of hold slack at fast, +20.0 ps at slow (two trial runs of the flow on copies of commit e6a4be2's sources) | +10.3 ps at fast, +30.3 ps at slow |
+| deskew keeps the first passing code of the widest span, not its centre (`faults/deskew_first_code.patch`) | `logic_bench` | 2 of 10 cases fail: the training case finds every bit's code 5 to 8 codes below its widest span's centre, and the spans-and-framing case finds no die with bits on different spans (the fault's rerun in CI on dc0d340, 161 CPU s) | 0 of 10 |
+| the flow synthesises and repairs at the slow library only (`faults/flow_one_corner.patch`) | `flow_hold_slack` | **not caught**: +3.9 ps of hold slack at fast, +20.0 ps at slow, no violation (the fault's rerun in CI on dc0d340, 4,243 CPU s, and two trial runs on copies of e6a4be2's sources) | +10.3 ps at fast, +30.3 ps at slow |
 
 The one-corner flow fault leaves a correct design, so no check could catch it here. Without the
 fast library the flow finds no hold violation at slow, even with its 10 ps margin, and inserts no
@@ -195,6 +199,20 @@ fast with the fault planted (the fault's reruns in CI on fd2b42a). We kept that 
 read. The project row `offset_sense` holds the count of inverted samplers at zero instead, because
 the registers and the model read a larger signed code as a higher trip point. Whether the fault
 moves the model's `margin_slow` was not run.
+
+## Release check
+
+`signoff run signoff/relay.toml --release` on a clean clone of commit dc0d340 (2026-12-23, 8 cores,
+empty HOME, after `make venv netlist`; about 59 minutes) ended **SIGNOFF FAIL**: spec 28 of 32 rows
+passed and faults 3 of 4 caught. It lists the rows `window_slow` (0.312 UI against 0.35),
+`rx_peak_slow` (50.8 mV against 100; it notes the row as unmet and recorded as out of reach in
+`doc/attempts/rx_peak_slow_1` to `_3`), `strobe_duty_gain` (1.195 at fast against 0.9 to 1.1) and
+`strobe_duty_added` (1.81 ps at fast against 1 ps), and the fault `flow_one_corner` (not caught).
+Only `rx_peak_slow` carries three recorded attempts: `window_slow` has two (`doc/failures.rst`),
+the two strobe rows wait for the spacing trim, and the flow fault leaves a correct design. Every
+figure that run printed, CPU and wall times aside, equals the CI run's on the same commit. The
+project's own pending rows without a colon are not judged at a release and stand in
+`signoff/pending`.
 
 ## Wire loads doubled
 
