@@ -1,10 +1,9 @@
 """The die's logic through the stock OpenROAD flow, timed at the slow and fast library corners."""
 import argparse
-import resource
 from pathlib import Path
 
 from sarcoilrelay import flow
-from sarcoilrelay.spice import bench_main, cpu_seconds
+from sarcoilrelay.spice import bench_main, cpu_seconds, own_cpu_seconds
 
 
 def main():
@@ -23,7 +22,6 @@ def main():
             print(f"{corner}_{name} = {value:.4g}")
     electrical = sum(figures[name] for figures in timing.values()
                      for name in ("slew_violations", "capacitance_violations"))
-    own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"drc_violations = {routed['drc_violations']}")
     print(f"antenna_nets = {routed['antenna_nets']}")
     print(f"violations = {routed['drc_violations'] + routed['antenna_nets'] + int(electrical)}")
@@ -31,7 +29,7 @@ def main():
     print(f"hold_slack_ns = {min(figures['hold_slack_ps'] for figures in timing.values()) / 1e3:.4f}")
     print(f"cell_area_um2 = {routed['cell_area_um2']:.1f}")
     print(f"utilisation_pct = {100 * routed['cell_area_um2'] / routed['core_area_um2']:.1f}")
-    print(f"cpu_s = {cpu_seconds() + own.ru_utime + own.ru_stime:.4g}")
+    print(f"cpu_s = {cpu_seconds() + own_cpu_seconds():.4g}")
     return 0
 
 

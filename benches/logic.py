@@ -1,10 +1,9 @@
 """The relay logic: cocotb cases on the typical model, and the reset test, both in Icarus."""
 import argparse
-import resource
 from pathlib import Path
 
 from sarcoilrelay import logic
-from sarcoilrelay.spice import bench_main, cpu_seconds
+from sarcoilrelay.spice import bench_main, cpu_seconds, own_cpu_seconds
 
 PARAMETERS = Path("tests/cases/relay_typical.json")
 
@@ -28,11 +27,10 @@ def main():
                 if entry["case"] == "write_read_training" and entry.get("training_us")]
     if not training:
         raise ValueError("the trained stack gave no training time")
-    own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"failures = {sum(not entry['passed'] for entry in records)}")
     print(f"cases = {len(records)}")
     print(f"training_us = {training[0]:.4g}")
-    print(f"cpu_s = {cpu_seconds() + own.ru_utime + own.ru_stime:.4g}")
+    print(f"cpu_s = {cpu_seconds() + own_cpu_seconds():.4g}")
     return 0
 
 

@@ -6,21 +6,15 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import argparse  # noqa: E402
-import resource  # noqa: E402
 import sys  # noqa: E402
 import time as clock  # noqa: E402
 
 from sarcoilrelay import deck, relay  # noqa: E402
 from sarcoilrelay.logic import train  # noqa: E402
 from sarcoilrelay.relay_benches import measure_parameters  # noqa: E402
-from sarcoilrelay.spice import bench_main, cpu_seconds  # noqa: E402
+from sarcoilrelay.spice import bench_main, cpu_seconds, own_cpu_seconds  # noqa: E402
 
 COLD, HOT = 0.0, 95.0
-
-
-def own_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime
 
 
 def hot_errors(parameters, direction):

@@ -8,7 +8,6 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 import argparse  # noqa: E402
 import json  # noqa: E402
 import math  # noqa: E402
-import resource  # noqa: E402
 import shutil  # noqa: E402
 import subprocess  # noqa: E402
 import sys  # noqa: E402
@@ -19,7 +18,7 @@ import numpy as np  # noqa: E402
 
 from . import blocks, deck, lane, logic, prbs, relay, wires  # noqa: E402
 from .relay_benches import bench, measure_parameters  # noqa: E402
-from .spice import ROOT, SimulationError, read_raw  # noqa: E402
+from .spice import ROOT, SimulationError, cpu_seconds, own_cpu_seconds, read_raw  # noqa: E402
 
 CORNER = "tt_0p70v_25c"
 RATE_GBPS = 8
@@ -39,9 +38,7 @@ def stage(text):
 
 
 def used_cpu():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return own_cpu_seconds() + cpu_seconds()
 
 
 def head_commit():

@@ -42,6 +42,12 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def own_cpu_seconds():
+    """CPU time of the bench's own Python process, beside its children's."""
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
 def spiceinit(folder):
     # one thread a run; parallel runs go in separate folders
     text = f"set num_threads=1\nset filetype=binary\nosdi {kit_path('models/osdi/bsimcmg.osdi')}\n"
