@@ -852,6 +852,22 @@ Tau taps moved by the clock's duty (fixed)
    relay logic's description explains.
 
 
+Flow of the logic
+   A first trial of ``relay_die`` through the OpenROAD flow (an earlier configuration at 50 %
+   utilisation, 20 ps of hold uncertainty and a 20 ps hold margin) inserted 2,656 hold buffers for
+   1,543 endpoints and took 4,822 CPU s, the detailed router 990 s of wall time; it routed clean
+   with +16.5 ps of hold slack at fast (routed logic). One edge launches and captures a hold path,
+   so the strobe's jitter cancels there: the SDC now takes 5 ps of hold uncertainty beside the
+   5 % derate, the flow a 10 ps margin and 40 % utilisation. The flow then inserts 24 hold
+   buffers, all for the fast corner, and takes 3,866 CPU s alone (``make flow`` on e6a4be2).
+
+One-corner flow fault not caught (not fixed)
+   With the flow synthesising and repairing at the slow library only
+   (``faults/flow_one_corner.patch``), no hold violation is found at slow and the routed logic
+   holds +3.9 ps of hold slack at fast and +20.0 ps at slow (the fault's rerun in CI on dc0d340;
+   a trial that also dropped the hold margin gave the same design). The fault leaves a correct
+   design, so ``flow_hold_slack`` passes under it; it stays planted and in ``signoff/pending``.
+
 Relay model
 -----------
 
