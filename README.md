@@ -74,10 +74,12 @@ CPU s with the faults' reruns (17,812 s over the bench runs, 5,241 s over the re
 while the lanes, windows and flow ran together and fell to 2.5 at the end; the flow started 19
 minutes in, as the last bench of the configuration, and ran 22 minutes; the faults' reruns took the
 last 15 minutes, the flow's the longest of them.
-The window at fast took 2,421 CPU s and the lane's transistor runs took the CPU of the earlier
-runs within the load's spread. The trim cell changed in fd2b42a (`doc/failures.rst`, "Trim steps
+In it the window at fast took 2,421 CPU s and 1,587 s of wall time, the longest wall of any bench,
+and the lane's transistor runs 3.92, 2.80 and 4.94 CPU s a bit at typical, slow and fast. The trim cell changed in fd2b42a (`doc/failures.rst`, "Trim steps
 over mismatch"), so the figures of every bench that holds a sampler come from these runs or name
-their own; "in CI" below means any of the three, whose figures agree.
+their own; "in CI" below means any of the three, whose figures agree. CPU and wall times differ
+from run to run with the load: in the table they are those of the run on fd2b42a unless a row
+names another.
 
 | figure | typical | slow | fast | run | from |
 |---|---|---|---|---|---|
