@@ -137,7 +137,7 @@ Where a budget of the plan is missed, and why:
 | second hop's window 0.40 UI at slow | 0.312 UI (`window` in CI) | at the relay's own timing the aggressor two dies above lands at the model's worst phase (0.280 UI at phase 0, 0.374 UI at phase 5 in the placed model); it takes about 0.12 UI of the coil-side eye at every pulse width, and a longer pulse gave 0.280 UI (`doc/failures.rst`). The resistor trim gained a code at slow (0.280 UI on the mirror trim, CI on a27a3ff) |
 | one lane run at 8 CPU s a bit | 4.2 s at typical, 3.1 s at slow, 5.4 s at fast, the two transistor runs of `lane` in CI | met in this run; similar decks took 6.9, 5.3 and 8.1 s a bit in the CI run on b43fc9e, with another load |
 | window deck at 4 CPU s a bit, a window in at most two rounds | 1.33 to 1.84 s a simulated bit; one round at typical and at slow with doubled loads, two at slow and fast | met |
-| CI within 60 minutes on 8 cores (aim 30), 200 CPU minutes in all | 3,393 s (57 minutes), 23,053 CPU s (384 CPU minutes) with the faults' reruns, CI on dc0d340 | the flow and its fault's rerun take 9,119 CPU s, the router most of it; the four windows take 6,181 CPU s; the model's block benches run again in each of the eleven lane, window and model runs (300 to 560 CPU s each), since benches share no results; the offset bench and its fault's reruns take 1,519 CPU s; on two cores CI would need near 192 minutes at this run's CPU time, over the hard limit of 120 |
+| CI within 60 minutes on 8 cores (aim 30), 200 CPU minutes in all | 3,393 s (57 minutes), 23,053 CPU s (384 CPU minutes) with the faults' reruns, CI on dc0d340; 4,045 s (67 minutes, not met) and 27,519 CPU s in a second clean-clone CI on 5f28d74 with the same figures, under a load near 19 to 22 | the flow and its fault's rerun take 9,119 CPU s, the router most of it; the four windows take 6,181 CPU s; the model's block benches run again in each of the eleven lane, window and model runs (300 to 560 CPU s each), since benches share no results; the offset bench and its fault's reruns take 1,519 CPU s; on two cores CI would need near 192 minutes at this run's CPU time, over the hard limit of 120 |
 
 Every locked row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason.
