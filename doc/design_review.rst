@@ -622,7 +622,48 @@ and scanned the relay model over the aggressor's phase at slow.
 Findings of the offset bench
 ----------------------------
 
-These came out of building the offset bench and its two circuit faults.
+These came out of building the offset bench and its two circuit faults. They are numbered O1 to O3
+so that the numbers of the later review stay those of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - O1
+     - The trim's 1:1 mirror sat in weak inversion at the low codes, so one seed's step between the
+       two zero codes was 19 mV and its offset after trim 16.8 mV at typical.
+     - high
+     - Each integrating node draws through its own binary legs of ideal resistors, switched to
+       ground (``doc/failures.rst``).
+     - ``offset`` in CI at every corner (``offset_trimmed``)
+   * - O2
+     - offset_cal never tried code 32 (+0), leaving two LSBs between values -1 and 0.
+     - high
+     - The search walks all 64 codes in order of trip point.
+     - ``tests/test_offset.py`` runs offset_cal in Icarus against the bench's search
+   * - O3
+     - offset_cal reads each sampler's trim polarity at both ends of the range, so a trim with its
+       sign swapped still trims every offset, and ``offset_trimmed`` cannot catch it.
+     - medium
+     - Kept, since a polarity read costs nothing and trims a sampler whatever its wiring. The
+       bench counts the samplers that offset_cal took inverted, and the project row
+       ``offset_sense`` holds that count at zero, because the registers and the model read a
+       larger signed code as a higher trip point.
+     - the ``trim_sign_swapped`` fault, caught by ``offset_sense``
+
+Review of the specification as built
+------------------------------------
+
+This review read a clean-clone CI of the commit that added the flow, the faults and the datasheet,
+the flow's configuration and the platform's scripts, the logic's RTL against the datasheet's modes,
+and the sampler, front end, window bench, relay model and eye plot. Where a line says "not covered
+yet", its part stands in ``signoff/pending`` and the step of the plan's order of work that builds it
+is named.
 
 .. list-table::
    :header-rows: 1
@@ -634,23 +675,106 @@ These came out of building the offset bench and its two circuit faults.
      - Fix, or reason for none
      - Covered by
    * - 65
-     - The trim's 1:1 mirror sat in weak inversion at the low codes, so one seed's step between the
-       two zero codes was 19 mV and its offset after trim 16.8 mV at typical.
+     - The one-corner flow fault leaves a correct design (+3.9 ps of hold at fast with no hold
+       buffer), so no layout fault is caught, and neither circuit fault had been run against a
+       model row.
      - high
-     - Each integrating node draws through its own binary legs of ideal resistors, switched to
-       ground (``doc/failures.rst``).
-     - ``offset`` in CI at every corner (``offset_trimmed``)
+     - The one-corner fault stays as a listed miss. A layout slip that a flow row must catch, and
+       a circuit fault that fails a model row by a wide and lasting amount, are planted.
+     - @FAULTS@
    * - 66
-     - offset_cal never tried code 32 (+0), leaving two LSBs between values -1 and 0.
-     - high
-     - The search walks all 64 codes in order of trip point.
-     - ``tests/test_offset.py`` runs offset_cal in Icarus against the bench's search
-   * - 67
-     - offset_cal reads each sampler's trim polarity at both ends of the range, so a trim with its
-       sign swapped still trims every offset, and ``offset_trimmed`` cannot catch it.
+     - A clock on a misnamed port passes the flow bench, since read_sdc makes a virtual clock and
+       ``check_setup`` only writes its log.
      - medium
-     - Kept, since a polarity read costs nothing and trims a sampler whatever its wiring. The
-       bench counts the samplers that offset_cal took inverted, and the project row
-       ``offset_sense`` holds that count at zero, because the registers and the model read a
-       larger signed code as a higher trip point.
-     - the ``trim_sign_swapped`` fault, caught by ``offset_sense``
+     - The flow bench counts unconstrained endpoints and unclocked registers at each library
+       corner, and project rows hold both at zero. A missing report section fails the bench.
+     - @UNCONSTRAINED@
+   * - 67
+     - The flow and its fault's rerun took about 9,000 CPU s, the router most of it, while about
+       1,800 of the 3,068 flip-flops hold data path and every one carries a tie cell.
+     - medium
+     - Only control state has a reset. Placement pads each cell by one site for pin access, at a
+       placement density of 0.60.
+     - @COST@
+   * - 68
+     - The deserialiser, the only logic at 4 GHz, was never timed.
+     - high
+     - It goes through the flow as a design of its own, with its slack at slow and fast as project
+       rows.
+     - @DESER@
+   * - 69
+     - The model places the aggressor die at code 32, not at its trained code, and the window was
+       never run in transistors with the aggressor quiet or at its best phase.
+     - high
+     - Every die launched at its trained code; the window at slow run quiet and at the best phase.
+     - not covered yet: step 8 of the plan (the window against the aggressor)
+   * - 70
+     - The window is set before the sampler, by the second lobes, and the sampler was measured only
+       with a held input.
+     - high
+     - A replica pulse on the receiving site's idle Tx coil, evaluated on the model first; a
+       sampler case with its input reversing during regeneration.
+     - not covered yet: step 8 of the plan
+   * - 71
+     - The eye plot clips its shades at the 95th percentile, so steep crossings draw almost white.
+     - low
+     - Every crossed cell drawn dark, beside the lane's errors against the sampling offset.
+     - not covered yet: step 8 of the plan
+   * - 72
+     - Reads from dies 1 to 7 land on the wrong word boundary and are marked valid.
+     - high
+     - Reads framed from each die in turn, slip and delays kept per source die.
+     - not covered yet: step 9 of the plan (reads from every die)
+   * - 73
+     - Read samplers are never trimmed.
+     - high
+     - Samplers and trims at both receive sites, all 32 trimmed with each site clocked.
+     - not covered yet: step 9 of the plan
+   * - 74
+     - An untrained die stops read training for every die below it.
+     - medium
+     - Only Repeat waits on a direction's trained flag.
+     - not covered yet: step 9 of the plan
+   * - 75
+     - A train command to one die cuts off every die above it.
+     - high
+     - A train command is a broadcast only.
+     - not covered yet: step 10 of the plan (retraining and control)
+   * - 76
+     - core_valid follows whichever framing ran last.
+     - high
+     - One framed flag a direction; core_valid from the present direction, the selected die and
+       the guard.
+     - not covered yet: step 9 of the plan
+   * - 77
+     - The controller's offset_cal reads unclocked samplers at every calibration.
+     - high
+     - Sample enables held on at every site offset_cal reads, while it reads.
+     - not covered yet: step 9 of the plan
+   * - 78
+     - Training never sees the aggressor as it runs.
+     - high
+     - Deskew on the quiet eye, then a fine pass with the whole stack relaying.
+     - not covered yet: step 7 of the plan (deskew on the right copy)
+   * - 79
+     - A replica left on where no aggressor runs is itself an aggressor.
+     - high
+     - The replica's enable high only while die n+2 transmits in the present direction.
+     - not covered yet: step 8 of the plan
+   * - 80
+     - The replica's idle loop takes signal from the receiving coil.
+     - high
+     - Every deck with the receiving site carries the replica's idle loop.
+     - not covered yet: step 8 of the plan
+   * - 81
+     - The strobe trim cannot park its line at fast, since the first park code carries the
+       untrimmed duty error.
+     - high
+     - Each die finds its park code again at its own turn.
+     - not covered yet: step 7 of the plan (the strobe's spacing trim)
+   * - 82
+     - A model-moving fault planted now can be hidden by the margin work that follows.
+     - medium
+     - The fault's effect on its model row is at least twice the slack that the margin work can
+       leave, and every fault is rerun in every CI.
+     - @FAULT82@

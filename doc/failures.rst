@@ -868,6 +868,28 @@ One-corner flow fault not caught (not fixed)
    a trial that also dropped the hold margin gave the same design). The fault leaves a correct
    design, so ``flow_hold_slack`` passes under it; it stays planted and in ``signoff/pending``.
 
+Deserialiser short of the bit clock at slow (fixed)
+   Through the flow at a 250 ps bit clock, the deserialiser's pair-count decode fanned out to the
+   64 load muxes of its four word registers, and setup failed by 81.4 ps on 66 endpoints at the
+   slow library (+40.1 ps at fast; the flow on the uncommitted tree on top of 11ff160, 716
+   cells). The even and odd inputs now feed a 16-bit shift register only, a one-hot write enable
+   registers ``pair == 7`` with the pointer's index, and the held word is copied from the shift
+   register one bit-clock edge later. The flow then gives +14.6 ps at slow and +79.0 ps at fast
+   (``make flow`` on the same tree, 551 cells). The worst path is now the decode into that enable.
+
+Crossing bound ignored by the timer (fixed)
+   A first ``set_max_delay`` on the deserialiser's Gray pointer named flip-flop output pins as
+   its start. OpenSTA takes no pin of that kind as a startpoint and dropped the bound, which left
+   two synchroniser inputs unconstrained. The flow bench's new count of unconstrained endpoints
+   read 2, and the bound now starts from the pointer's cells.
+
+Router passes after cell padding
+   One site of cell padding in placement, at a placement density of 0.60, left the router with
+   5,069 violations after its first pass (5,252 before) and none after its seventh, as before;
+   the detailed router took 2,668 of the flow's CPU s (``make flow`` on the tree of the reset-less
+   data path). Padding did not cut the router's passes, so the cost saved comes from the 1,803
+   flip-flops that lost their reset and tie cell.
+
 Relay model
 -----------
 

@@ -20,4 +20,7 @@ export HOLD_SLACK_MARGIN = 10
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.50
+export PLACE_DENSITY = 0.60
+# a site each side eases pin access on M1 and M2, where the router's first-pass violations lie
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1

@@ -52,6 +52,33 @@ module deskew #(
     end
   end
 
+  // Spans carry no reset. Start clears every length, and a start is read only while its length is
+  // not zero, that is after the code that opened the span has written it.
+  always_ff @(posedge clk)
+    if (start) begin
+      run_length <= '0;
+      best_length <= '0;
+      low_length <= '0;
+      high_length <= '0;
+    end else if (busy && phase == 4'(DWELL - 1))
+      for (int b = 0; b < 8; b++) begin
+        // this code's word is in failed and seen, the last cycle's word is left out
+        run_start[b] <= span_start[b];
+        run_length[b] <= pass[b] ? span_length[b] : 7'd0;
+        if (span_closes[b]) begin
+          if (span_at_edge[b]) begin
+            if (span_start[b] == 6'd0) low_length[b] <= span_length[b];
+            else begin
+              high_length[b] <= span_length[b];
+              high_start[b] <= span_start[b];
+            end
+          end else if (span_length[b] > best_length[b]) begin
+            best_length[b] <= span_length[b];
+            best_start[b] <= span_start[b];
+          end
+        end
+      end
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       sweep_code <= '0;
@@ -62,13 +89,6 @@ module deskew #(
       failed <= '0;
       seen <= '0;
       any_active <= '0;
-      run_start <= '0;
-      run_length <= '0;
-      best_start <= '0;
-      best_length <= '0;
-      low_length <= '0;
-      high_start <= '0;
-      high_length <= '0;
       no_input <= '0;
       no_pass <= '0;
     end else if (start) begin
@@ -79,10 +99,6 @@ module deskew #(
       failed <= '0;
       seen <= '0;
       any_active <= '0;
-      run_length <= '0;
-      best_length <= '0;
-      low_length <= '0;
-      high_length <= '0;
       no_input <= '0;
       no_pass <= '0;
     end else if (busy) begin
@@ -100,23 +116,6 @@ module deskew #(
         phase <= '0;
         failed <= '0;
         seen <= '0;
-        for (int b = 0; b < 8; b++) begin
-          // this code's word is in failed and seen, the last cycle's word is left out
-          run_start[b] <= span_start[b];
-          run_length[b] <= pass[b] ? span_length[b] : 7'd0;
-          if (span_closes[b]) begin
-            if (span_at_edge[b]) begin
-              if (span_start[b] == 6'd0) low_length[b] <= span_length[b];
-              else begin
-                high_length[b] <= span_length[b];
-                high_start[b] <= span_start[b];
-              end
-            end else if (span_length[b] > best_length[b]) begin
-              best_length[b] <= span_length[b];
-              best_start[b] <= span_start[b];
-            end
-          end
-        end
         if (sweep_code == 6'd63) begin
           busy <= 1'b0;
           done <= 1'b1;

@@ -47,13 +47,15 @@ module gearbox (
     end
   end
 
+  // Words and their history carry no reset. They shift on every clock, reset or not, and a delay
+  // other than zero, which reads the history, is set only after a framing search.
+  always_ff @(posedge clk) previous <= raw;
+
   // word delays
   for (genvar b = 0; b < 8; b++) begin : delays
     logic [111:0] history;
 
-    always_ff @(posedge clk or negedge rst_n)
-      if (!rst_n) history <= '0;
-      else history <= {history[95:0], window[b]};
+    always_ff @(posedge clk) history <= {history[95:0], window[b]};
 
     assign aligned[b] = delay[b] == 0 ? window[b] : history[16 * (delay[b] - 3'd1) +: 16];
     assign aligned_frame[b] = aligned[b] == FRAME_WORD;
@@ -64,7 +66,6 @@ module gearbox (
       state <= IDLE;
       tick <= '0;
       wait_count <= '0;
-      previous <= '0;
       slip_write <= '0;
       slip_read <= '0;
       idle <= '0;
@@ -77,7 +78,6 @@ module gearbox (
       frame_fail <= 1'b0;
     end else begin
       tick <= tick + 3'd1;
-      previous <= raw;
 
       if (start) begin
         state <= SEARCH;

@@ -46,16 +46,29 @@ module offset_cal #(
 
   assign mute = busy;
 
+  // Readings carry no reset. Start clears the sample counts, and the reading at the low end is
+  // written in the first step and read in the second.
+  always_ff @(posedge clk)
+    if (start) ones <= '0;
+    else if (busy) begin
+      for (int s = 0; s < SAMPLERS; s++)
+        if (phase >= 4'(SETTLE)) ones[s] <= ones[s] + 3'(sampler[s]);
+
+      if (phase == 4'(DWELL - 1))
+        for (int s = 0; s < SAMPLERS; s++) begin
+          ones[s] <= '0;
+          if (step == 0) at_low_end[s] <= reading[s];
+        end
+    end
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       step <= '0;
       phase <= '0;
       busy <= 1'b0;
       done <= 1'b0;
-      ones <= '0;
       low <= '0;
       high <= '0;
-      at_low_end <= '0;
       inverted <= '0;
       out_of_range <= '0;
     end else if (start) begin
@@ -63,21 +76,15 @@ module offset_cal #(
       phase <= '0;
       busy <= 1'b1;
       done <= 1'b0;
-      ones <= '0;
       low <= '0;
       high <= '0;
       out_of_range <= '0;
     end else if (busy) begin
-      for (int s = 0; s < SAMPLERS; s++)
-        if (phase >= 4'(SETTLE)) ones[s] <= ones[s] + 3'(sampler[s]);
-
       if (phase == 4'(DWELL - 1)) begin
         phase <= '0;
         step <= step + 4'd1;
         for (int s = 0; s < SAMPLERS; s++) begin
-          ones[s] <= '0;
-          if (step == 0) at_low_end[s] <= reading[s];
-          else if (step == 1) begin
+          if (step == 1) begin
             low[s] <= -7'sd32;
             high[s] <= 7'sd31;
             inverted[s] <= at_low_end[s];
@@ -85,7 +92,7 @@ module offset_cal #(
               out_of_range[s] <= 1'b1;
               high[s] <= reading[s] ? -7'sd32 : 7'sd31;
             end
-          end else if (!out_of_range[s]) begin
+          end else if (step != 0 && !out_of_range[s]) begin
             if (reading[s] != inverted[s]) high[s] <= value[s];
             else low[s] <= value[s];
           end

@@ -16,7 +16,8 @@ module prbs7_chk (
   output logic [15:0] error_count
 );
 
-  logic [15:0] previous;
+  logic [15:0] previous, previous_word, count;
+  logic seeded, counted;
   logic [2:0] clean_count;
   logic [3:0] bad_count;
   logic [31:0] forward, reverse;
@@ -53,9 +54,23 @@ module prbs7_chk (
   assign use_reverse = locked ? msb_first : (total_reverse < total_forward);
   assign total = constant ? 6'd16 : use_reverse ? total_reverse : total_forward;
 
+  // The last word and the count carry no reset. Each reads as zero until its flag is set, so the
+  // checker starts as if both were reset, and a clear lowers the count's flag instead of writing it.
+  assign previous = seeded ? previous_word : '0;
+  assign error_count = counted ? count : '0;
+
+  always_ff @(posedge clk) begin
+    if (enable) previous_word <= word;
+
+    // saturating count of errored bits
+    if (enable && !clear && locked)
+      count <= (error_count > 16'hFFFF - 16'(total)) ? 16'hFFFF : error_count + 16'(total);
+  end
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      previous <= '0;
+      seeded <= 1'b0;
+      counted <= 1'b0;
       errors_even <= '0;
       errors_odd <= '0;
       active <= 1'b0;
@@ -63,14 +78,13 @@ module prbs7_chk (
       msb_first <= 1'b0;
       clean_count <= '0;
       bad_count <= '0;
-      error_count <= '0;
     end else if (!enable) begin
       errors_even <= '0;
       errors_odd <= '0;
       active <= 1'b0;
-      if (clear) error_count <= '0;
+      if (clear) counted <= 1'b0;
     end else begin
-      previous <= word;
+      seeded <= 1'b1;
       active <= !constant;
 
       // errors of this word in the order in use
@@ -102,10 +116,8 @@ module prbs7_chk (
         end
       end else bad_count <= '0;
 
-      // saturating count of errored bits
-      if (clear) error_count <= '0;
-      else if (locked)
-        error_count <= (error_count > 16'hFFFF - 16'(total)) ? 16'hFFFF : error_count + 16'(total);
+      if (clear) counted <= 1'b0;
+      else if (locked) counted <= 1'b1;
     end
 
 endmodule

@@ -53,14 +53,25 @@ module sideband (
   logic [SB_REPLY_BITS-1:0] reply;
   logic reply_pull;
 
+  // The shift registers carry no reset. A frame is read after all its bits have shifted in, a reply
+  // after it is loaded in the gap, a command after it is loaded, and an answer after all its bits.
+  always_ff @(posedge clk) begin
+    if (listen_state == RECEIVE && listen_cycle == 4'(BIT - 1) && listen_bits != 0
+        && listen_bits != 6'(SB_FRAME_BITS - 1))
+      frame <= {frame[SB_FRAME_BITS-4:0], level};
+
+    if (listen_state == GAP && quiet_cycles == 10'(2 * BIT - 1))
+      reply <= {1'b0, my_id, read_data, 1'b1};
+    else if (listen_state == REPLY && listen_cycle == 4'(BIT - 1))
+      reply <= {reply[SB_REPLY_BITS-2:0], 1'b1};
+  end
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       listen_state <= LISTEN;
       listen_cycle <= '0;
       listen_bits <= '0;
-      frame <= '0;
       quiet_cycles <= '0;
-      reply <= '1;
       reply_pull <= 1'b0;
       command_valid <= 1'b0;
       command_op <= '0;
@@ -82,8 +93,6 @@ module sideband (
             listen_cycle <= '0;
             if (listen_bits == 0 && level) listen_state <= LISTEN;
             else begin
-              if (listen_bits != 0 && listen_bits != 6'(SB_FRAME_BITS - 1))
-                frame <= {frame[SB_FRAME_BITS-4:0], level};
               listen_bits <= listen_bits + 6'd1;
               if (listen_bits == 6'(SB_FRAME_BITS - 1)) begin
                 if (level) begin
@@ -103,7 +112,6 @@ module sideband (
         GAP: begin
           quiet_cycles <= quiet_cycles + 10'd1;
           if (quiet_cycles == 10'(2 * BIT - 1)) begin
-            reply <= {1'b0, my_id, read_data, 1'b1};
             listen_state <= REPLY;
             listen_cycle <= '0;
             listen_bits <= '0;
@@ -114,7 +122,6 @@ module sideband (
           reply_pull <= !reply[SB_REPLY_BITS-1];
           if (listen_cycle == 4'(BIT - 1)) begin
             listen_cycle <= '0;
-            reply <= {reply[SB_REPLY_BITS-2:0], 1'b1};
             listen_bits <= listen_bits + 6'd1;
             if (listen_bits == 6'(SB_REPLY_BITS - 1)) listen_state <= QUIET;
           end else listen_cycle <= listen_cycle + 4'd1;
@@ -145,14 +152,22 @@ module sideband (
   assign request_ready = master && send_state == READY;
   assign pull = reply_pull || send_pull;
 
+  always_ff @(posedge clk) begin
+    if (send_state == READY && master && request_valid)
+      command <= {1'b0, request_op, request_die, request_address, request_data, 1'b1};
+    else if (send_state == SEND && send_cycle == 4'(BIT - 1))
+      command <= {command[SB_FRAME_BITS-2:0], 1'b1};
+
+    if (send_state == ANSWER && send_cycle == 4'(BIT - 1))
+      answer <= {answer[SB_REPLY_BITS-3:0], level};
+  end
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       send_state <= READY;
       send_cycle <= '0;
       send_bits <= '0;
-      command <= '1;
       window_cycles <= '0;
-      answer <= '0;
       asked_die <= '0;
       send_pull <= 1'b0;
       is_read <= 1'b0;
@@ -164,7 +179,6 @@ module sideband (
       case (send_state)
         READY:
           if (master && request_valid) begin
-            command <= {1'b0, request_op, request_die, request_address, request_data, 1'b1};
             asked_die <= request_die;
             is_read <= request_op == OP_READ;
             send_state <= SEND;
@@ -175,7 +189,6 @@ module sideband (
           send_pull <= !command[SB_FRAME_BITS-1];
           if (send_cycle == 4'(BIT - 1)) begin
             send_cycle <= '0;
-            command <= {command[SB_FRAME_BITS-2:0], 1'b1};
             send_bits <= send_bits + 6'd1;
             if (send_bits == 6'(SB_FRAME_BITS - 1)) begin
               send_state <= is_read ? WAIT : HOLD;
@@ -201,7 +214,6 @@ module sideband (
           window_cycles <= window_cycles + 10'd1;
           if (send_cycle == 4'(BIT - 1)) begin
             send_cycle <= '0;
-            answer <= {answer[SB_REPLY_BITS-3:0], level};
             send_bits <= send_bits + 6'd1;
             if (send_bits == 6'(SB_REPLY_BITS - 1)) begin
               // start bit still in answer's top, stop bit sampled now

@@ -1,4 +1,4 @@
-"""The die's logic through the stock OpenROAD flow, and its timing at each library corner."""
+"""Logic through the stock OpenROAD flow, and its timing at each library corner."""
 import json
 import os
 import re
@@ -7,13 +7,19 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "flow" / "config.mk"
 TIMING = ROOT / "flow" / "timing.tcl"
-DESIGN = "relay_die"
+CONFIGS = {"relay_die": ROOT / "flow" / "config.mk",
+           "deserialiser": ROOT / "flow" / "deserialiser.mk"}
+CONFIG = CONFIGS["relay_die"]
 # the kit's own lists, so that the check reads its corners whatever the flow repaired at
 CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
 FIGURES = ("setup_slack_ps", "hold_slack_ps", "setup_violating_endpoints",
            "hold_violating_endpoints", "slew_violations", "capacitance_violations")
+CHECKS = ("unconstrained_endpoints", "unclocked_registers", "combinational_loops")
+# check_setup's own first lines, as OpenSTA words them
+CHECK_LINES = {"unconstrained_endpoints": r"unconstrained endpoints?",
+               "unclocked_registers": r"unclocked register/latch pins?",
+               "combinational_loops": r"combinational loops? in the design"}
 THREADS = min(8, os.cpu_count() or 1)
 
 
@@ -24,18 +30,19 @@ def flow_home():
     return Path(home)
 
 
-def make_command(work, *targets):
-    return ["make", "-C", str(flow_home()), f"DESIGN_CONFIG={CONFIG}", f"RELAY_ROOT={ROOT}",
-            f"WORK_HOME={Path(work).resolve()}", f"NUM_CORES={THREADS}", *targets]
+def make_command(work, *targets, design="relay_die", cores=None):
+    return ["make", "-C", str(flow_home()), f"DESIGN_CONFIG={CONFIGS[design]}",
+            f"RELAY_ROOT={ROOT}", f"WORK_HOME={Path(work).resolve()}",
+            f"NUM_CORES={cores or THREADS}", *targets]
 
 
-def folders(work):
-    tail = Path("asap7") / DESIGN / "base"
+def folders(work, design="relay_die"):
+    tail = Path("asap7") / design / "base"
     work = Path(work).resolve()
     return {name: work / name / tail for name in ("results", "reports", "logs")}
 
 
-def run_flow(work):
+def run_flow(work, design="relay_die", cores=None):
     """Synthesis to the final routed database; the make log lands in work/make.log."""
     work = Path(work)
     if work.exists():
@@ -43,20 +50,21 @@ def run_flow(work):
     work.mkdir(parents=True)
     log = work / "make.log"
     with open(log, "w") as handle:
-        done = subprocess.run(make_command(work, "finish"), stdout=handle,
-                              stderr=subprocess.STDOUT)
+        done = subprocess.run(make_command(work, "finish", design=design, cores=cores),
+                              stdout=handle, stderr=subprocess.STDOUT)
     if done.returncode:
         tail = log.read_text(errors="replace")[-3000:]
         raise ValueError(f"the flow stopped with status {done.returncode} ({log}):\n{tail}")
-    results = folders(work)["results"]
+    results = folders(work, design)["results"]
     for name in ("6_final.odb", "6_final.sdc", "6_final.spef"):
         if not (results / name).is_file():
             raise ValueError(f"the flow left no {results / name}")
 
 
-def flow_variable(work, name):
+def flow_variable(work, name, design="relay_die"):
     """A variable as the flow's make sees it with this design's configuration."""
-    done = subprocess.run(make_command(work, f"print-{name}"), capture_output=True, text=True)
+    done = subprocess.run(make_command(work, f"print-{name}", design=design), capture_output=True,
+                          text=True)
     match = re.search(rf"^{name}: (.*)$", done.stdout, re.M)
     if done.returncode or not match or not match.group(1).split():
         raise ValueError(f"the flow gave no {name}:\n{done.stdout[-1000:]}{done.stderr[-1000:]}")
@@ -73,20 +81,44 @@ def parse_figures(text, names=FIGURES):
     return figures
 
 
-def time_corner(work, corner):
-    """Slack and electrical rule violators at one library corner, alone in its session."""
-    results = folders(work)["results"]
+def parse_checks(text):
+    """Counts of check_setup's checks, each matched against the report check_setup printed."""
+    figures = parse_figures(text, CHECKS)
+    section = re.search(r"^check_setup begin\n(.*?)^check_setup end$", text, re.M | re.S)
+    if not section:
+        raise ValueError("the timing run printed no check_setup report")
+    reported = dict.fromkeys(CHECKS, 0)
+    for line in section.group(1).splitlines():
+        if not line.strip() or line.startswith("  "):
+            continue
+        match = re.fullmatch(r"Warning: There (?:is|are) (\d+) (.*)\.", line.strip())
+        names = [name for name, words in CHECK_LINES.items()
+                 if match and re.fullmatch(words, match.group(2))]
+        if not names:
+            raise ValueError(f"unread check_setup line: {line!r}")
+        reported[names[0]] += int(match.group(1))
+    for name in CHECKS:
+        if reported[name] != figures[name]:
+            raise ValueError(f"{name} = {figures[name]:g}, but check_setup reports "
+                             f"{reported[name]}")
+    return figures
+
+
+def time_corner(work, corner, design="relay_die"):
+    """Slack, electrical rule violators and check_setup's counts at one library corner, alone in
+    its session."""
+    results = folders(work, design)["results"]
     environment = dict(os.environ, FLOW_ODB=str(results / "6_final.odb"),
                        FLOW_SDC=str(results / "6_final.sdc"),
                        FLOW_SPEF=str(results / "6_final.spef"),
-                       FLOW_LIBS=" ".join(flow_variable(work, CORNERS[corner])))
+                       FLOW_LIBS=" ".join(flow_variable(work, CORNERS[corner], design)))
     log = Path(work) / f"timing_{corner}.log"
     done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(TIMING)],
                           capture_output=True, text=True, env=environment)
     log.write_text(done.stdout + done.stderr)
     if done.returncode:
         raise ValueError(f"the timing run at {corner} stopped ({log}):\n{done.stderr[-2000:]}")
-    return parse_figures(done.stdout)
+    return parse_figures(done.stdout) | parse_checks(done.stdout)
 
 
 def metric(path, key):
@@ -100,12 +132,13 @@ def metric(path, key):
     return figures[key]
 
 
-def routed_figures(work):
-    """Routing DRC violations, nets breaking the antenna rule, and the standard-cell area."""
-    logs = folders(work)["logs"]
+def routed_figures(work, design="relay_die"):
+    """Routing DRC violations, nets breaking the antenna rule, the cell count and area."""
+    logs = folders(work, design)["logs"]
     return {"drc_violations": int(metric(logs / "5_2_route.json", "detailedroute__route__drc_errors")),
             "antenna_nets": int(metric(logs / "5_2_route.json",
                                        "detailedroute__antenna__violating__nets")),
+            "cells": int(metric(logs / "6_report.json", "finish__design__instance__count__stdcell")),
             "cell_area_um2": float(metric(logs / "6_report.json",
                                           "finish__design__instance__area__stdcell")),
             "core_area_um2": float(metric(logs / "6_report.json", "finish__design__core__area"))}
