@@ -144,34 +144,61 @@ reason.
 
 ## Logic through the OpenROAD flow
 
-`benches/flow.py` (the `flow` bench, `make flow`) takes `relay_die` from the same SystemVerilog as
-the logic bench through the stock OpenROAD-flow-scripts flow on its ASAP7 platform (`flow/config.mk`,
-read by `$FLOW_HOME`'s Makefile): synthesis with read_slang at the slow library, floorplan at 40 %
-utilisation, placement, clock tree and routing, with repair at the slow and fast libraries and a
-hold margin of 10 ps. The clock is 500 MHz (`flow/relay_die.sdc`: 20 ps setup and 5 ps hold
-uncertainty, 400 ps of input and output delay on every port but the clock, rst_n included).
-`flow/timing.tcl` then times the routed database with its SPEF in OpenSTA at each library corner
-alone, with the 5 % derate (late 1.05, early 0.95), and counts slew and capacitance violators; the
-flow's own metrics give the router's DRC count, the antenna nets and the cell area.
-The kit's Liberty corners lie outside the specification's 0.665 to 0.735 V on both sides (0.63 and
-0.77 V); its fast library is at 25 C, not at the specification's 0 C. `rtl/deserialiser.sv`, a top of its own on each bit's
-4 GHz clock, is not flowed.
+`benches/flow.py` (the `flow` bench, `make flow`) takes two designs from the same SystemVerilog as
+the logic bench through the stock OpenROAD-flow-scripts flow on its ASAP7 platform: `relay_die`
+(`flow/config.mk`) and one bit's `deserialiser` (`flow/deserialiser.mk`), the only logic on the
+4 GHz clock. Each is synthesised with read_slang at the slow library, placed with one site of cell
+padding at a placement density of 0.60, clock-tree synthesised and routed, with repair at the slow
+and fast libraries and a hold margin of 10 ps. `relay_die` runs at 500 MHz (`flow/relay_die.sdc`:
+20 ps setup and 5 ps hold uncertainty, 400 ps of input and output delay on every port but the
+clock, rst_n included). The deserialiser (`flow/deserialiser.sdc`) has its bit clock at 250 ps and
+the logic clock at 2,000 ps. Its odd input changes 170 ps after the rising edge (the odd SR latch at
+slow) and its even input 45 ps after it, since the even sampler decides on the falling edge half a
+period earlier. The crossing of the held words into the logic clock is bounded by a maximum delay
+of two logic cycles and the Gray pointer's by one, and nothing is cut. `flow/timing.tcl` then times
+each routed database with its SPEF in OpenSTA at each library corner alone, with the 5 % derate
+(late 1.05, early 0.95). It counts slew and capacitance violators, unconstrained endpoints,
+unclocked register pins and combinational loops, and the bench fails where that report is missing
+or disagrees with `check_setup`'s own. The flow's metrics give the router's DRC count, the antenna
+nets and the cell area. The kit's Liberty corners lie outside the specification's 0.665 to 0.735 V
+on both sides (0.63 and 0.77 V), and its fast library is at 25 C, not at the specification's 0 C.
 
 | figure | slow (SS library, 0.63 V, 100 C) | fast (FF library, 0.77 V, 25 C) | run |
 |---|---|---|---|
-| worst setup slack | +235.5 ps | +801.8 ps | `flow` in CI on commit dc0d340, and `make flow` on e6a4be2 alike |
-| worst hold slack | +30.3 ps | +10.3 ps | as above |
-| violating endpoints, slew and capacitance violators | 0 | 0 | as above |
-| routing DRC violations; nets breaking the antenna rule | 0; 0 | | as above |
-| standard-cell area; utilisation of the core | 3,265.6 um2; 43.3 % | | as above |
-| CPU time; wall time | 4,876 s; 22 minutes beside the other benches (load near 8 to 20) in CI; 3,866 s and 13 minutes with the machine otherwise idle (`make flow` on e6a4be2) | | as above |
+| `relay_die` worst setup slack | +230.3 ps | +802.0 ps | `make flow` on the sources of 9cd8824 |
+| `relay_die` worst hold slack | +30.4 ps | +13.1 ps | as above |
+| `relay_die` violating endpoints, slew and capacitance violators, unconstrained endpoints, unclocked registers, loops | 0 | 0 | as above |
+| `relay_die` routing DRC violations; antenna nets | 0; 0 | | as above |
+| `relay_die` cells; standard-cell area; utilisation | 24,536; 3,132.7 um2; 42.4 % | | as above |
+| deserialiser worst setup slack | +14.6 ps | +79.0 ps | as above |
+| deserialiser worst hold slack | +17.5 ps | +15.2 ps | as above |
+| deserialiser violations of every kind above | 0 | 0 | as above |
+| deserialiser cells; standard-cell area; utilisation | 551; 79.1 um2; 44.7 % | | as above |
 
-The router took 79 % of the CPU time (a trial run on e6a4be2's sources beside a second flow: 3,124 CPU s of 3,976), with 5,252 violations
-after its first pass and none after its seventh. Hold repair inserted 24 buffers, all for the fast
-corner. The synthesised netlist holds 3,068 flip-flops, each the kit's only flip-flop with an
-asynchronous reset (`DFFASRHQNx1`), whose unused set pin takes a tie cell of its own (3,068 tie
-cells). `doc/plots/routed_logic.png` is the flow's own image of the routed design, cut down by
-`python -m sarcoilrelay.flow` (the second step of `make flow`).
+The bench's CPU time, alone with the machine otherwise idle: 3,477 s and 14.9 minutes for both
+designs on 8 threads (`make flow` on the sources of 9cd8824), of which the deserialiser took about
+190 CPU s and 2.5 minutes. Before the data path lost its reset, `relay_die` alone took 3,866 CPU s
+and 13 minutes (`make flow` on e6a4be2, the machine otherwise idle), and 4,562 CPU s in CI on
+11ff160 beside the other benches.
+
+| `relay_die`, routed | reset on every register (e6a4be2) | control state only (9cd8824) |
+|---|---|---|
+| flip-flops with asynchronous reset (`DFFASRHQNx1`); without (`DFFHQx4`) | 3,068; 0 | 1,286; 1,803 |
+| tie cells | 3,068 | 1,287 |
+| hold buffers | 24 | 20 |
+| router violations after its first pass; passes to none | 5,252; 7 | 5,069; 7 |
+| standard-cell area | 3,265.6 um2 | 3,132.7 um2 |
+| detailed router's CPU time | 3,124 s of 3,976 (a trial run beside a second flow) | 2,668 s of about 3,290 |
+
+The router's violations after its passes on 9cd8824's sources are 5,069, 459, 195, 6, 1, 1 and 0.
+Cell padding did not shorten the route, so the time saved comes from the reset and tie nets that
+went. The registers left without reset (the gearbox's history and previous words, deskew's span
+starts and lengths, the checkers' previous words and counts, offset_cal's reads, the sideband's
+shift registers, and the deserialiser's shift register, held words and output word) are each
+written before they are read after a start, or read only under a valid, and the Icarus reset test
+still finds no unknown output (0 in 2,004 cycles, `make logic` on 9cd8824's RTL).
+`doc/plots/routed_logic.png` is the flow's own image of the routed `relay_die`, cut down by
+`python -m sarcoilrelay.flow` (the second step of `make flow` on the sources of 9cd8824).
 
 ## Planted faults
 
