@@ -980,17 +980,15 @@ Logic bench and stretch rows
      - at least 0.25 UI: **not met** (stretch, printed as a miss)
      - ``window`` in CI on commit d7652f4 at wire_scale=2, transistors
 
-The planted circuit faults were both caught in CI on commit fd2b42a. With the pulse-width delay of
-``tx_pulse`` two stages short no tap launches a pulse, and with the sign of ``rx_trim`` swapped all
-50 samplers are taken inverted at every corner.
-
-Two more faults are planted in the logic and the flow. With ``deskew`` keeping the first passing
-code of the widest span instead of its centre, the logic bench fails its training case and its
-spans-and-framing case (``faults/deskew_first_code.patch``). With the flow synthesising and
-repairing at the slow library only (``faults/flow_one_corner.patch``) the routed logic still holds
-+3.9 ps of hold slack at fast, against +10.3 ps with repair at both, a correct design, so the hold
-row cannot catch it; it stays planted and listed as not caught (README, "Planted faults"). Both
-faults ran in CI on commit dc0d340.
+The planted faults ran in the clean-clone CI run on commit 77d56ed. With the pulse-width delay of
+``tx_pulse`` two stages short no tap launches a pulse (0 ps at every corner), and with the sign of
+``rx_trim`` swapped all 50 samplers are taken inverted at every corner. With the damping resistors
+of ``rx_frontend`` a decade high the model's margin at slow falls from 0.223 to 0.000 UI. With
+``deskew`` keeping the first passing code of the widest span instead of its centre, the logic bench
+fails 2 of 10 cases. With the detailed router stopped after three passes the routed logic keeps
+195 violations. With the flow synthesising and repairing at the slow library only the routed
+logic still holds +7.9 ps of hold slack at fast, a correct design, so the hold row cannot catch
+it; it stays planted and listed as not caught (README, "Planted faults").
 
 Wire loads doubled
 ~~~~~~~~~~~~~~~~~~
@@ -1059,9 +1057,10 @@ Logic implementation
 --------------------
 
 The die's logic top ``relay_die`` goes at 500 MHz (a 2 ns period) through the kit's stock OpenROAD
-flow, from synthesis to routing. The routed design is timed at the slow and fast library corners
-with a 5 % derate, late paths by 1.05 and early paths by 0.95. The specification asks for no
-violation after routing and no negative slack at either corner.
+flow, from synthesis to routing, and so does one bit's deserialiser, whose bit clock runs at
+4 GHz (250 ps). Each routed design is timed at the slow and fast library corners with a 5 % derate,
+late paths by 1.05 and early paths by 0.95. The specification asks for no violation after routing
+and no negative slack at either corner, and the project holds the deserialiser to the same.
 
 .. list-table::
    :header-rows: 1
@@ -1070,53 +1069,65 @@ violation after routing and no negative slack at either corner.
      - value
      - limit
      - run
-   * - violations after routing: router DRC, antenna nets, slew and capacitance violators at both corners
+   * - ``relay_die`` violations after routing: router DRC, antenna nets, slew and capacitance violators, unconstrained endpoints, unclocked registers, loops at both corners
      - 0
+     - 0: met
+     - ``flow`` in CI on commit 77d56ed, routed logic
+   * - ``relay_die`` worst setup slack, slow (SS library, 0.63 V, 100 C); fast (FF library, 0.77 V, 25 C)
+     - +0.2303 ns; +0.8020 ns
+     - at least 0 ns: met
+     - ``flow`` in CI on commit 77d56ed, routed logic
+   * - ``relay_die`` worst hold slack, slow; fast
+     - +0.0304 ns; +0.0131 ns
+     - at least 0 ns: met
+     - ``flow`` in CI on commit 77d56ed, routed logic
+   * - ``relay_die`` cells; standard-cell area; utilisation of the core
+     - 24,536; 3,132.7 um2; 42.4 %
+     - none
+     - ``flow`` in CI on commit 77d56ed, routed logic
+   * - deserialiser violations of every kind above
      - 0
-     - ``flow`` in CI on commit dc0d340, routed logic
-   * - worst setup slack, slow (SS library, 0.63 V, 100 C)
-     - +0.2355 ns
+     - 0: met
+     - ``flow`` in CI on commit 77d56ed, routed logic
+   * - deserialiser worst setup slack, slow; fast (bit clock 250 ps)
+     - +0.0146 ns; +0.0790 ns
      - at least 0 ns: met
-     - ``flow`` in CI on commit dc0d340, routed logic
-   * - worst setup slack, fast (FF library, 0.77 V, 25 C)
-     - +0.8018 ns
+     - ``flow`` in CI on commit 77d56ed, routed logic
+   * - deserialiser worst hold slack, slow; fast
+     - +0.0175 ns; +0.0152 ns
      - at least 0 ns: met
-     - ``flow`` in CI on commit dc0d340, routed logic
-   * - worst hold slack, slow
-     - +0.0303 ns
-     - at least 0 ns: met
-     - ``flow`` in CI on commit dc0d340, routed logic
-   * - worst hold slack, fast
-     - +0.0103 ns
-     - at least 0 ns: met
-     - ``flow`` in CI on commit dc0d340, routed logic
-   * - standard-cell area; utilisation of the core
-     - 3,265.6 um2; 43.3 %
+     - ``flow`` in CI on commit 77d56ed, routed logic
+   * - deserialiser cells; standard-cell area
+     - 551; 79.1 um2
      - none
-     - ``flow`` in CI on commit dc0d340, routed logic
-   * - flow CPU time; wall time
-     - 4,876 s; 22 minutes beside the other benches. Alone on 8 threads: 3,866 s and 13 minutes,
-       with the same figures
+     - ``flow`` in CI on commit 77d56ed, routed logic
+   * - flow bench CPU time; wall time (both designs)
+     - 4,024 s in CI beside the other benches; alone on 8 threads 3,477 s and 14.9 minutes
      - none
-     - ``flow`` in CI on commit dc0d340; alone, ``make flow`` on commit e6a4be2
+     - ``flow`` in CI on commit 77d56ed; alone, ``make flow`` on the sources of 9cd8824
 
 .. image:: plots/routed_logic.png
 
 ``relay_die`` after routing: the flow's own image, cut down to 500 pixels by ``python -m
-sarcoilrelay.flow``, the second step of ``make flow`` on commit e6a4be2.
+sarcoilrelay.flow``, the second step of ``make flow`` on the sources of 9cd8824.
 
 The flow is the stock OpenROAD-flow-scripts flow on its ASAP7 platform, driven by
-``flow/config.mk``: synthesis with read_slang at the slow library, 40 % core utilisation, repair at
-the slow and fast libraries with a 10 ps hold margin. ``flow/timing.tcl`` times the routed database
-with its SPEF in OpenSTA at one library corner at a time. The kit's Liberty corners lie outside the
+``flow/config.mk`` and ``flow/deserialiser.mk``: synthesis with read_slang at the slow library, 40 %
+core utilisation, one site of cell padding at a placement density of 0.60, repair at the slow and
+fast libraries with a 10 ps hold margin. ``flow/timing.tcl`` times each routed database with its
+SPEF in OpenSTA at one library corner at a time. The kit's Liberty corners lie outside the
 specification's 0.665 to 0.735 V on both sides (0.63 and 0.77 V), and its fast library is at 25 C,
-not at the specification's 0 C. The netlist holds 3,068 flip-flops, each the kit's
-only one with an asynchronous reset, and a tie cell for each one's unused set pin. Hold repair
-inserted 24 buffers, all for the fast corner. The deserialiser, a top of its own on each bit's
-4 GHz clock, is not flowed, so its timing at 4 GHz is not checked.
+not at the specification's 0 C. Only control state has a reset. The routed ``relay_die`` holds
+1,286 flip-flops with an asynchronous reset, the kit's only such cell, each with a tie cell on its
+unused set pin, and 1,803 without. Hold repair inserted 20 buffers (``make flow`` on the sources of
+9cd8824). The deserialiser's inputs take the SR latches' timing at slow: the odd latch changes
+170 ps after the rising edge and the even latch, set on the falling edge, 45 ps after it. Its
+words cross into the logic clock under a maximum delay of two logic cycles and its Gray pointer
+under one.
 
-The same RTL also goes through a generic yosys synthesis (``make logic-synth`` on commit 0dd4f6e),
-which gives 18,377 cells with 3,080 flip-flops and no latch for ``relay_die``.
+The same RTL also goes through a generic yosys synthesis (``make logic-synth``), which gives 18,082
+cells with 3,089 flip-flops, 1,803 of them without reset, and no latch for ``relay_die`` (on the
+sources of 9cd8824).
 
 What changed from the published design
 --------------------------------------
@@ -1256,9 +1267,8 @@ These parts are not built or not run yet, and each stands in ``signoff/pending``
 * ``clk_loss``, which releases the sideband when a die's rebuilt clock stops
 * holding the strobe comparator's fire gate during reset, since at slow it fires during the supply
   ramp
-* a planted fault that the flow's rows can catch: the one-corner flow fault leaves +3.9 ps of hold
-  slack at fast, a correct design (README, "Planted faults")
-* the deserialiser's timing at 4 GHz, since only ``relay_die`` goes through the flow
+* a planted fault that the flow's hold row can catch: the one-corner flow fault leaves a correct
+  design (README, "Planted faults")
 * the crossed corners' misses, and the lane, strobe and peak benches at those corners
 
 The logic bench has limits of its own. The model has no die 0, so the bench takes the controller's

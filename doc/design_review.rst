@@ -681,27 +681,27 @@ is named.
      - high
      - The one-corner fault stays as a listed miss. A layout slip that a flow row must catch, and
        a circuit fault that fails a model row by a wide and lasting amount, are planted.
-     - @FAULTS@
+     - the faults' reruns in CI on 77d56ed: the router cut fails ``flow_violations`` (195), the damping fault ``margin_slow`` (0.000 UI), the one-corner fault listed as not caught
    * - 66
      - A clock on a misnamed port passes the flow bench, since read_sdc makes a virtual clock and
        ``check_setup`` only writes its log.
      - medium
      - The flow bench counts unconstrained endpoints and unclocked registers at each library
        corner, and project rows hold both at zero. A missing report section fails the bench.
-     - @UNCONSTRAINED@
+     - ``flow`` in CI on 77d56ed (0 and 0 for both designs); ``tests/test_flow.py`` on a report with an unclocked register and one with the section missing
    * - 67
      - The flow and its fault's rerun took about 9,000 CPU s, the router most of it, while about
        1,800 of the 3,068 flip-flops hold data path and every one carries a tie cell.
      - medium
      - Only control state has a reset. Placement pads each cell by one site for pin access, at a
        placement density of 0.60.
-     - @COST@
+     - ``make flow`` on the sources of 9cd8824: 1,286 flip-flops with reset and 1,803 without, 1,287 tie cells, 3,477 CPU s for both designs against 3,866 s for ``relay_die`` alone before; the router still needs seven passes
    * - 68
      - The deserialiser, the only logic at 4 GHz, was never timed.
      - high
      - It goes through the flow as a design of its own, with its slack at slow and fast as project
        rows.
-     - @DESER@
+     - ``flow`` in CI on 77d56ed: +14.6 and +79.0 ps of setup, +17.5 and +15.2 ps of hold at slow and fast, no violation, after the repair in ``doc/failures.rst``
    * - 69
      - The model places the aggressor die at code 32, not at its trained code, and the window was
        never run in transistors with the aggressor quiet or at its best phase.
@@ -777,4 +777,4 @@ is named.
      - medium
      - The fault's effect on its model row is at least twice the slack that the margin work can
        leave, and every fault is rerun in every CI.
-     - @FAULT82@
+     - the ``damping_decade_high`` fault in CI on 77d56ed takes ``margin_slow`` from 0.223 to 0.000 UI, all it can fall

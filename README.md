@@ -137,7 +137,7 @@ Where a budget of the plan is missed, and why:
 | second hop's window 0.40 UI at slow | 0.312 UI (`window` in CI) | at the relay's own timing the aggressor two dies above lands at the model's worst phase (0.280 UI at phase 0, 0.374 UI at phase 5 in the placed model); it takes about 0.12 UI of the coil-side eye at every pulse width, and a longer pulse gave 0.280 UI (`doc/failures.rst`). The resistor trim gained a code at slow (0.280 UI on the mirror trim, CI on a27a3ff) |
 | one lane run at 8 CPU s a bit | 4.2 s at typical, 3.1 s at slow, 5.4 s at fast, the two transistor runs of `lane` in CI | met in this run; similar decks took 6.9, 5.3 and 8.1 s a bit in the CI run on b43fc9e, with another load |
 | window deck at 4 CPU s a bit, a window in at most two rounds | 1.33 to 1.84 s a simulated bit; one round at typical and at slow with doubled loads, two at slow and fast | met |
-| CI within 60 minutes on 8 cores (aim 30), 200 CPU minutes in all | 3,393 s (57 minutes), 23,053 CPU s (384 CPU minutes) with the faults' reruns, CI on dc0d340; 4,045 s (67 minutes, not met) and 27,519 CPU s in a second clean-clone CI on 5f28d74 with the same figures, under a load near 19 to 22 | the flow and its fault's rerun take 9,119 CPU s, the router most of it; the four windows take 6,181 CPU s; the model's block benches run again in each of the eleven lane, window and model runs (300 to 560 CPU s each), since benches share no results; the offset bench and its fault's reruns take 1,519 CPU s; on two cores CI would need near 192 minutes at this run's CPU time, over the hard limit of 120 |
+| CI within 60 minutes on 8 cores (aim 30), 200 CPU minutes in all | 3,807 s (63 minutes, not met) and 25,693 CPU s (428 CPU minutes) with the faults' reruns, clean-clone CI on 77d56ed, the machine otherwise idle (load near 16 to 22 while the benches ran, 2.1 at the end) | the flow (4,024 CPU s) and the reruns of its two faults (3,911 and 3,787 s) take 11,722 CPU s, the router most of each, and signoff starts the flow only after every bench with corners has started, 18 minutes in; the four windows take 6,105 CPU s; the model's block benches run again in each lane, window and model run; on two cores CI would need near 215 minutes, over the hard limit of 120 |
 
 Every locked row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason.
@@ -203,31 +203,54 @@ still finds no unknown output (0 in 2,004 cycles, `make logic` on 9cd8824's RTL)
 ## Planted faults
 
 Each fault is a patch under `faults/` that `signoff run` applies to a copy of the project, rebuilds
-with `make netlist` where it touches a cell, and reruns the row that must catch it at every corner.
-The two circuit faults were caught in CI on commit fd2b42a and again on dc0d340, with the deskew
-fault; the flow fault was not caught (CI on dc0d340).
+with `make netlist` where it touches a cell, and reruns the row that must catch it at every corner
+that row holds. In the clean-clone CI run on commit 77d56ed five of the six were caught, and the one-corner flow
+fault is listed in `signoff/pending` as not caught.
 
 | fault | must fail | figure under the fault | clean figure |
 |---|---|---|---|
 | the pulse-width delay of `tx_pulse` two stages short (`faults/tx_pulse_short.patch`) | `tx_tau` | no tap launches a pulse at any corner, so the width reads 0 ps | 51.4, 49.3 and 50.7 ps |
 | the sign of `rx_trim` swapped (`faults/rx_trim_sign.patch`) | `offset_sense` | all 50 samplers taken inverted at every corner | none inverted |
-| deskew keeps the first passing code of the widest span, not its centre (`faults/deskew_first_code.patch`) | `logic_bench` | 2 of 10 cases fail: the training case finds every bit's code 5 to 8 codes below its widest span's centre, and the spans-and-framing case finds no die with bits on different spans (the fault's rerun in CI on dc0d340, 161 CPU s) | 0 of 10 |
-| the flow synthesises and repairs at the slow library only (`faults/flow_one_corner.patch`) | `flow_hold_slack` | **not caught**: +3.9 ps of hold slack at fast, +20.0 ps at slow, no violation (the fault's rerun in CI on dc0d340, 4,243 CPU s, and two trial runs on copies of e6a4be2's sources) | +10.3 ps at fast, +30.3 ps at slow |
+| `rx_frontend`'s two damping resistors typed as 1.65 kohm, not 165 ohm (`faults/rx_damp_decade.patch`) | `margin_slow` (model) | 0.000 UI at slow (the fault's rerun in CI on 77d56ed, 244 CPU s) | 0.223 UI |
+| deskew keeps the first passing code of the widest span, not its centre (`faults/deskew_first_code.patch`) | `logic_bench` | 2 of 10 cases fail (the fault's rerun in CI on 77d56ed, 173 CPU s) | 0 of 10 |
+| the detailed router stopped after three passes (`faults/flow_router_cut.patch`) | `flow_violations` | 195 router DRC violations, so `violations = 195` (the fault's rerun in CI on 77d56ed, 3,787 CPU s) | 0 |
+| the flow synthesises and repairs at the slow library only (`faults/flow_one_corner.patch`) | `flow_hold_slack` | **not caught**: +7.9 ps of hold slack at fast, +23.4 ps at slow, no violation (the fault's rerun in CI on 77d56ed, 3,911 CPU s) | +13.1 ps at fast, +30.4 ps at slow |
+
+The damping fault is the circuit fault that moves a row of the model. With the damping a decade
+high, the receiving coil rings and the pulse of the transmitter two dies above reaches the samplers
+about five times larger in the model's block bench (160.5 mV against 32.4 mV at slow). The model's
+margin at 1e-12 then falls to 0 UI at dies 1 to 6, its window to 0.031 UI and its eight-die chain
+makes 11 errors, while training still ends at 17.5 us (`benches/model.py` at slow through `signoff
+sim` on a copy of 11ff160 with the patch, 232 CPU s; the same patch file on a fresh copy gave the
+same figures). The margin cannot fall further than to nothing, so no later margin work can hide
+it, and the fault costs CI one model run at slow. We also ran the two older circuit faults through
+the model bench at slow on copies of 11ff160. Neither moves a model figure, because each stops the
+bench before it prints one: under the short pulse-width delay the first block bench launches no
+pulse, and under the swapped trim sign the trim table reads a negative step. A sampler clock
+driver of `clk_split` one size small (1 fin for 4) was tried as well and only moved the margin at
+slow from 0.223 to 0.178 UI, so it was not kept.
+
+The router fault rests on the clean route's own figures: its passes leave 5,069, 459, 195, 6, 1, 1
+and 0 violations, and with the same inputs the router repeats them exactly. A trial that stopped
+the router after four passes gave 6 violations and `violations = 6` on a copy of 9cd8824's sources
+(3,486 CPU s, 14.8 minutes, the machine otherwise idle), the clean route's fourth-pass figure, so
+the planted three passes leave the third-pass figure of 195. The output delay written as the
+time the outputs are due (1,600 ps for 400) was the other candidate. It was not planted. Both
+cost nearly a whole flow, and the router cut saves the route's last four passes (about 200 CPU s
+of the clean route), while the output delay leaves every step to run and sets repair on the
+outputs' paths, whose cost was not measured.
 
 The one-corner flow fault leaves a correct design, so no check could catch it here. Without the
 fast library the flow finds no hold violation at slow, even with its 10 ps margin, and inserts no
-hold buffer, and the routed logic still holds +3.9 ps at fast. A second trial that also dropped the
-hold margin gave the same design and the same figures. The 24 hold buffers of the clean flow, all
-for the fast corner, only lift its hold slack from +3.9 to +10.3 ps. The fault stays planted and
-is listed in `signoff/pending` as not caught.
+hold buffer for the fast corner, and the routed logic still holds positive hold slack there. The
+fault stays planted and is listed in `signoff/pending` as not caught.
 
 The trim-sign fault cannot fail `offset_trimmed`. offset_cal reads each sampler at both ends of
 the trim range before it searches, and takes a sampler whose trim runs the other way as inverted,
 so a swapped sign still trims every offset: 3.72, 4.08 and 3.41 mV at most at typical, slow and
 fast with the fault planted (the fault's reruns in CI on fd2b42a). We kept that polarity
 read. The project row `offset_sense` holds the count of inverted samplers at zero instead, because
-the registers and the model read a larger signed code as a higher trip point. Whether the fault
-moves the model's `margin_slow` was not run.
+the registers and the model read a larger signed code as a higher trip point.
 
 ## Release check
 
