@@ -5,12 +5,12 @@ PYTHON := build/venv/bin/python
 export PYTHONPATH := $(CURDIR)
 CORNER ?= tt_0p70v_25c
 
-CELLS := tx_pulse tx_hbridge rx_frontend rx_sampler rx_trim rx_srlatch dly_stage clk_split dqs_hyst
+CELLS := tx_pulse tx_hbridge rx_frontend rx_sampler rx_trim rx_srlatch dly_stage clk_split dqs_hyst dqs_trim
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv netlist channel channel-check test signoff check corner-name lane window benches \
-	txcoil sampler delayline hyst sharedtx offset logic logic-synth flow plots crossed wires clean
+	txcoil sampler delayline hyst sharedtx offset dqstrim logic logic-synth flow plots crossed wires clean
 
 all: netlist
 
@@ -66,7 +66,7 @@ window: corner-name venv netlist
 	signoff sim signoff/relay.toml window --corner $(CORNER) --out build/window/$(CORNER)
 
 # block benches, outside signoff
-txcoil sampler delayline hyst sharedtx offset: corner-name venv netlist
+txcoil sampler delayline hyst sharedtx offset dqstrim: corner-name venv netlist
 	$(PYTHON) benches/$@.py $(CORNER)
 
 # the logic's cocotb cases on the typical model and its reset test, then a generic synthesis

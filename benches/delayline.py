@@ -1,7 +1,6 @@
 """Delay line at one corner: all 64 codes, and 4 GHz clocks of uneven duty through it and clk_split."""
 import argparse
 import queue
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from sarcoilrelay import delayline, spice
-from sarcoilrelay.deck import Corner, corner_argument
+from sarcoilrelay.deck import Corner, corner_argument, leaf_includes
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAF_CELLS = ["dly_stage", "clk_split", "rx_sampler"]
@@ -21,17 +20,10 @@ WORKERS = 2
 
 def cells(corner):
     """Include lines for the cells the decks use; signoff's netlist must hold all of them."""
-    if corner.netlist is not None:
-        text = corner.netlist.read_text()
-        lines = [f".include {corner.netlist.resolve()}"]
-    else:
-        paths = [ROOT / "build/xschem" / f"{cell}.spice" for cell in LEAF_CELLS]
-        text = "".join(path.read_text() for path in paths)
-        lines = [f".include {path}" for path in paths]
-    missing = [cell for cell in LEAF_CELLS
-               if not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I)]
-    if missing:
-        raise spice.SimulationError(f"the netlist lacks {', '.join(missing)}")
+    try:
+        lines = leaf_includes(corner, LEAF_CELLS)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(str(error)) from None
     lines.append(f".include {ROOT / 'spice/dly_line.sp'}")
     return "\n".join(lines) + "\n"
 

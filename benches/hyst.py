@@ -1,10 +1,12 @@
-"""Strobe comparator on its own: fire and re-arm levels, offset over mismatch seeds, delays."""
+"""Strobe comparator and its trims: fire and re-arm levels, offset over mismatch seeds, delays,
+start-up."""
 import argparse
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from sarcoilrelay import blocks, deck, lane, measure, spice, strobe
+from sarcoilrelay.strobe import TRIM_MID
 from sarcoilrelay.spice import SimulationError, bench_main, cpu_seconds, require_end
 from sarcoilrelay.spice import run_stalled_again as run
 
@@ -19,6 +21,11 @@ RAMP = (-0.040, 0.160, 4.0e-9)  # from, to, over: 0.05 mV/ps, then back down
 LOBE = (0.150, 60e-12)
 SECOND = (-0.130, 35e-12)
 PULSES = 12
+# start-up: a slow supply ramp with reset held, then a short train
+POWER_UP = 1.0e-9
+STARTUP_RELEASE = 1.3e-9
+STARTUP_PULSES = 4
+OWNED = (50e-12, 350e-12)    # a strobe pulse's first lobe to its relay pulse and clock edge
 # re-arm staircase: a first lobe, then a plateau at each level for PLATEAU
 STEP_LEVELS = np.arange(0.060, -0.1201, -0.015)
 FIRST_LOBE = (0.185, 50e-12)
@@ -27,11 +34,9 @@ PLATEAU = 70e-12
 
 
 def comparator(corner, seed):
-    """dqs_hyst as is, or a copy named hyst_seedN with threshold offsets."""
-    if seed is None:
-        return "", "dqs_hyst"
-    name = f"hyst_seed{seed}"
-    return strobe.mismatched(strobe.subcircuit(corner.cell_text(), "dqs_hyst"), name, seed, SIGMA), name
+    """dqs_hyst and its two trims, nominal or drawn from a seed."""
+    name = "hyst_nominal" if seed is None else f"hyst_seed{seed}"
+    return strobe.path_cells(corner.cell_text(), name, seed, SIGMA), name
 
 
 def front_end_common(corner, cells, folder):
@@ -43,25 +48,29 @@ def front_end_common(corner, cells, folder):
     return float(0.5 * (raw["v(inp)"][0] + raw["v(inn)"][0]))
 
 
-def bench(corner, cells, common, times, values, tap, seed=None, saves=()):
-    """The comparator, driven differentially through SOURCE_OHMS, with the relay bridge and
-    the rebuilt clock's loads; the supply rises from 0 V and reset ends at START."""
+def bench(corner, cells, common, times, values, tap, seed=None, saves=(), power_up=100e-12,
+          release=START):
+    """The comparator and its trims, driven differentially through SOURCE_OHMS, with the relay
+    bridge and the rebuilt clock's loads; the supply rises from 0 V over `power_up` with reset
+    held, and reset ends at `release`."""
     vdd = corner.vdd
     block, name = comparator(corner, seed)
     stop = times[-1] + 100e-12
     junctions = "asej='2 * 0.92e-15' adej='2 * 0.92e-15' psej='2 * 0.122e-6' pdej='2 * 0.122e-6'"
-    ramp = np.minimum(times / 100e-12, 1.0) * common
+    ramp = np.minimum(times / power_up, 1.0) * common
     ties = " ".join("vdd" if (tap >> bit) & 1 else "0" for bit in (1, 0))
     text = f"strobe comparator, {corner.name}, seed {seed}\n{corner.header}{cells}{block}"
     text += lane.OPTIONS
-    text += f"vdd vdd 0 pwl(0 0 100p {vdd})\n"
-    text += deck.pwl("vrst", "rst_s", "0", [0, 100e-12, START - 50e-12, START - 35e-12],
+    text += f"vdd vdd 0 pwl(0 0 {power_up * 1e12:.1f}p {vdd})\n"
+    # reset follows the supply up, as the die's reset does
+    text += deck.pwl("vrst", "rst_s", "0", [0, power_up, release - 50e-12, release - 35e-12],
                      [0, vdd, vdd, 0])
     text += deck.pwl("vsp", "src_p", "0", times, ramp + values / 2)
     text += deck.pwl("vsn", "src_n", "0", times, ramp - values / 2)
     text += (f"rrst rst_s rst 1k\nrsp src_p inp {SOURCE_OHMS}\nrsn src_n inn {SOURCE_OHMS}\n"
-             f"xdut inp inn rst {ties} pulse clk clkb vdd 0 {name}\n"
-             "xbridge pulse 0 vdd cp cn vdd 0 tx_hbridge\n"
+             + strobe.path("", name, ["inp", "inn", "rst", *ties.split(), "pulse", "clk", "clkb"],
+                           TRIM_MID, "vdd", "0")
+             + "xbridge pulse 0 vdd cp cn vdd 0 tx_hbridge\n"
              "rcp cp cl {2.13*res_scale}\nlc cl cm 2.2n\nrcn cm cn {2.13*res_scale}\n"
              f"Nload_p load clk vdd vdd pmos_lvt l=20n nfin=2 {junctions} m={LOADS}\n"
              f"Nload_n load clk 0 0 nmos_lvt l=20n nfin=2 {junctions} m={LOADS}\n"
@@ -87,8 +96,8 @@ def levels(corner, raw):
     lets go, and so fires, on the way down."""
     time, vdd = raw["time"], corner.vdd
     vdiff = raw["v(inp)"] - raw["v(inn)"]
-    rising = measure.edges(time, raw["v(xdut.second_out)"], vdd / 2, True)
-    falling = measure.edges(time, raw["v(xdut.second_out)"], vdd / 2, False)
+    rising = measure.edges(time, raw["v(xhyst.second_out)"], vdd / 2, True)
+    falling = measure.edges(time, raw["v(xhyst.second_out)"], vdd / 2, False)
     rising, falling = rising[rising > START], falling[falling > START]
     if len(rising) != 1 or len(falling) != 1:
         raise SimulationError(f"the slow ramp gave {len(rising)} rises and {len(falling)} falls "
@@ -96,33 +105,66 @@ def levels(corner, raw):
     return float(np.interp(rising[0], time, vdiff)), float(np.interp(falling[0], time, vdiff))
 
 
-def pulse_points():
-    """PULSES strobe-like pulses 125 ps apart, raised-cosine lobes."""
-    times, values = [0.0, START], [0.0, 0.0]
+def pulse_points(count=PULSES, start=START):
+    """`count` strobe-like pulses 125 ps apart, raised-cosine lobes, and each pulse's start."""
+    times, values = [0.0, start], [0.0, 0.0]
     grid = np.linspace(0.0, 1.0, 9)
-    for index in range(PULSES):
-        begin = START + 100e-12 + index * 125e-12
+    begins = start + 100e-12 + 125e-12 * np.arange(count)
+    for begin in begins:
         for (height, width), offset in ((LOBE, 0.0), (SECOND, LOBE[1])):
             times += list(begin + offset + grid * width)
             values += list(height * 0.5 * (1 - np.cos(2 * np.pi * grid)))
     times.append(times[-1] + 100e-12)
     values.append(0.0)
-    return np.array(times), np.array(values)
+    return np.array(times), np.array(values), begins
 
 
-def timing(corner, raw):
-    """Fire delay from the input falling through zero after each first lobe, pulse width, and the
-    clock's skew."""
+def unowned(corner, raw, begins):
+    """Relay pulses and clock edges that no strobe pulse accounts for."""
+    time, vdd = raw["time"], corner.vdd
+    pulses = measure.edges(time, raw["v(pulse)"], vdd / 2, True)
+    clock = np.concatenate([measure.edges(time, raw["v(clk)"], vdd / 2, rising)
+                            for rising in (True, False)])
+    return (strobe.unowned_edges(begins, pulses, OWNED),
+            strobe.unowned_edges(begins, clock, OWNED))
+
+
+def startup(corner, cells, common, tap):
+    """A slow supply ramp with reset held, then STARTUP_PULSES strobe pulses: the relay pulses
+    and clock edges that came without a strobe pulse."""
+    times, values, begins = pulse_points(STARTUP_PULSES, STARTUP_RELEASE)
+    text, stop = bench(corner, cells, common, times, values, tap, power_up=POWER_UP,
+                       release=STARTUP_RELEASE)
+    raw = run(text, corner.folder / "hyst" / "startup", "startup")
+    require_end(raw, stop, "start-up")
+    return unowned(corner, raw, begins)
+
+
+def timing(corner, raw, begins):
+    """Delay from the input falling through zero after each first lobe to the relay pulse, the
+    spread over the pulses of the fire edge and of the relay pulse, pulse width, and the clock's
+    skew."""
     time, vdd = raw["time"], corner.vdd
     vdiff = raw["v(inp)"] - raw["v(inn)"]
     crossings = measure.edges(time, vdiff, 0.0, False)
     crossings = crossings[crossings > START + 150e-12]
     rising = measure.edges(time, raw["v(pulse)"], vdd / 2, True)
     falling = measure.edges(time, raw["v(pulse)"], vdd / 2, False)
-    rising = rising[rising > START]
+    rising = rising[rising > START + 150e-12]
     if len(rising) != PULSES:
         raise SimulationError(f"{len(rising)} comparator pulses for {PULSES} strobe pulses")
-    delay = strobe.latency(crossings, rising, 125e-12)
+    # each pulse's own crossing between its lobes: near the end of the first lobe
+    crossings = strobe.pair(crossings, begins, -LOBE[1], 20e-12)
+    if np.any(~np.isfinite(crossings)):
+        raise SimulationError(f"{int(np.sum(~np.isfinite(crossings)))} strobe pulses without an"
+                              f" input zero crossing between their lobes")
+    # the trims make the delay longer than the spacing, so each pulse pairs with its own crossing
+    each = rising - crossings
+    delay = float(np.median(each))
+    fired = measure.edges(time, raw["v(xhyst.fire)"], vdd / 2, True)
+    fired = fired[fired > START + 150e-12]
+    if len(fired) != PULSES:
+        raise SimulationError(f"{len(fired)} fire edges for {PULSES} strobe pulses")
     widths = strobe.follow(rising, falling, 125e-12)
     clock_up = measure.edges(time, raw["v(clk)"], vdd / 2, True)
     clock_down = measure.edges(time, raw["v(clk)"], vdd / 2, False)
@@ -131,23 +173,24 @@ def timing(corner, raw):
         raise SimulationError(f"{len(toggles)} clock edges for {PULSES} pulses")
     to_up = np.nanmean(strobe.follow(rising, clock_up, 62e-12))
     to_down = np.nanmean(strobe.follow(rising, clock_down, 62e-12))
-    return delay, float(np.nanmean(widths)), to_down - to_up
+    return (delay, float(np.ptp(fired - crossings)), float(np.ptp(each)),
+            float(np.nanmean(widths)), to_down - to_up)
 
 
 def rearm_level(corner, cells, common, tap):
     times, values, steps = strobe.staircase(STEP_LEVELS, START + 100e-12, STEP_SPACING,
                                             FIRST_LOBE, PLATEAU)
-    text, stop = bench(corner, cells, common, times, values, tap, saves=["v(xdut.second_out)"])
+    text, stop = bench(corner, cells, common, times, values, tap, saves=["v(xhyst.second_out)"])
     raw = run(text, corner.folder / "hyst" / "rearm", "rearm")
     require_end(raw, stop, "re-arm staircase")
-    released = measure.edges(raw["time"], raw["v(xdut.second_out)"], corner.vdd / 2, False)
+    released = measure.edges(raw["time"], raw["v(xhyst.second_out)"], corner.vdd / 2, False)
     return strobe.rearm_level(steps, released)
 
 
 def seed_levels(corner, cells, common, tap, seed):
     times, values = ramp_points()
     text, stop = bench(corner, cells, common, times, values, tap, seed,
-                       saves=["v(xdut.second_out)"])
+                       saves=["v(xhyst.second_out)"])
     raw = run(text, corner.folder / "hyst" / f"seed{seed}", "ramp")
     require_end(raw, stop, f"seed {seed} ramp")
     return levels(corner, raw)
@@ -157,6 +200,8 @@ def main():
     parser = argparse.ArgumentParser()
     deck.corner_argument(parser)
     parser.add_argument("--seeds", type=int, default=len(SEEDS))
+    parser.add_argument("--startup", action="store_true",
+                        help="the start-up runs alone, without the levels and the seeds")
     args = parser.parse_args()
     corner = deck.Corner(args.corner)
     folder = corner.folder / "hyst"
@@ -167,8 +212,28 @@ def main():
     print(f"tau_tap = {tap}")
     print(f"tau_ps = {widths[tap] * 1e12:.1f}")
 
+    # start-up, slow ramp here and fast ramp in the pulse train
+    slow = startup(corner, cells, common, tap)
+    times, values, begins = pulse_points()
+    text, stop = bench(corner, cells, common, times, values, tap, saves=["v(xhyst.fire)"])
+    raw = run(text, folder / "pulses", "pulses")
+    require_end(raw, stop, "pulse train")
+    fast = unowned(corner, raw, begins)
+    print(f"startup_relay_pulses = {slow[0] + fast[0]}")
+    print(f"startup_clock_edges = {slow[1] + fast[1]}")
+    print(f"startup_pulses = {sum(slow) + sum(fast)}")
+    if args.startup:
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        return
+    delay, fire_spread, spread, width, skew = timing(corner, raw, begins)
+    print(f"delay_ps = {delay * 1e12:.1f}")
+    print(f"fire_spread_ps = {fire_spread * 1e12:.2f}")
+    print(f"delay_spread_ps = {spread * 1e12:.2f}")
+    print(f"width_ps = {width * 1e12:.1f}")
+    print(f"clock_skew_ps = {skew * 1e12:.2f}")
+
     times, values = ramp_points()
-    text, stop = bench(corner, cells, common, times, values, tap, saves=["v(xdut.second_out)"])
+    text, stop = bench(corner, cells, common, times, values, tap, saves=["v(xhyst.second_out)"])
     raw = run(text, folder / "ramp", "ramp")
     require_end(raw, stop, "ramp")
     prime, release = levels(corner, raw)
@@ -177,15 +242,6 @@ def main():
     print(f"release_mv = {release * 1e3:.1f}")
     print(f"reset_ok = {int(np.max(clock) < 0.1 * corner.vdd)}")
     print(f"rearm_mv = {rearm_level(corner, cells, common, tap) * 1e3:.1f}")
-
-    times, values = pulse_points()
-    text, stop = bench(corner, cells, common, times, values, tap)
-    raw = run(text, folder / "pulses", "pulses")
-    require_end(raw, stop, "pulse train")
-    delay, width, skew = timing(corner, raw)
-    print(f"delay_ps = {delay * 1e12:.1f}")
-    print(f"width_ps = {width * 1e12:.1f}")
-    print(f"clock_skew_ps = {skew * 1e12:.2f}")
 
     seeds = list(SEEDS)[:args.seeds]
     with ThreadPoolExecutor(WORKERS) as pool:

@@ -135,6 +135,7 @@ def main():
                               f"{trained['faults']}")
     codes = {die: trained["codes"][die][0] for die in (1, 2)}
     trims = {die: tuple(trained["trims"][die][0]) for die in (1, 2)}
+    strobe_trims = lane.strobe_trims(trained)
     tau = trained["tau_tap"][1]
     if trained["tau_tap"][2] != tau:
         raise SimulationError(f"the logic set tau taps {trained['tau_tap'][1]} and "
@@ -155,19 +156,23 @@ def main():
         print(f"model_eye{hop + 1}_ui = {modelled / corner.ui:.3f}")
     model = relay.Relay(placed)
     for die in (1, 2):
+        model.set_strobe_trim(die, strobe_trims[die])
         for side in (0, 1):
             model.set_trim(die, 0, side, trims[die][side])
     for die, below in ((1, 0), (2, codes[1])):
-        span = relay.widest_span(relay.passing_codes(model, die, 0, below))
+        # the deck's aggressors run on the controller's clock, so the model's is placed at mid-code
+        span = relay.widest_span(relay.passing_codes(model, die, 0, below,
+                                                     aggressor_code=relay.CODES // 2))
         print(f"code{die} = {codes[die]}")
         print(f"trim{die}_even = {trims[die][0]}")
         print(f"trim{die}_odd = {trims[die][1]}")
+        print(f"strobe_trim{die} = {strobe_trims[die]}")
         print(f"model_span{die}_first = {span[0] if span else -1}")
         print(f"model_span{die}_last = {span[1] if span else -1}")
     model_cpu = cpu_seconds()
 
     # the 127 bits of the period in two runs side by side, from PRBS7 index 0 and 64
-    setup_args = {"codes": codes, "trims": trims, "tau": tau}
+    setup_args = {"codes": codes, "trims": trims, "tau": tau, "strobe_trims": strobe_trims}
     stage(f"two transistor runs of the lane at codes {codes[1]} and {codes[2]}, tap {tau}")
     with ThreadPoolExecutor(len(HALVES)) as pool:
         jobs = [pool.submit(compare_half, corner, cells, ports, folder, setup_args, shift, count,

@@ -18,11 +18,13 @@ COLD, HOT = 0.0, 95.0
 
 
 def hot_errors(parameters, direction):
-    """Errors over every die and bit with codes trained at COLD, run at COLD and at HOT."""
+    """Errors over every die and bit with the stack trained at COLD, strobe trims included, run
+    at COLD and at HOT."""
     model = relay.Relay(parameters)
     relay.trim_samplers(model)
     model.set_temperature(COLD)
-    codes = relay.deskew(model, direction)
+    relay.trim_strobe(model)
+    codes = relay.fine_pass(model, relay.deskew(model, direction), direction)
     found = []
     for celsius in (COLD, HOT):
         model.set_temperature(celsius)
@@ -81,6 +83,15 @@ def main():
     for die, margin in found["margin_by_die_ui"].items():
         print(f"margin_die{die}_ui = {margin:.3f}")
     print(f"strobe_duty_die8_pct = {found['strobe_duty_die8_pct']:.2f}")
+    for die, duty in found["strobe_duty_by_die_pct"].items():
+        print(f"strobe_trim_die{die} = {model.strobe_trim(die)}")
+        print(f"strobe_duty_die{die}_pct = {duty:.2f}")
+    steps = parameters.trim_delays
+    print(f"trim_step_ps = {(steps[-1] - steps[0]) / (len(steps) - 1) * 1e12:.3f}")
+    moved = [abs(found["codes"][die][bit] - found["quiet_codes"][die][bit])
+             for die in found["codes"] for bit in range(relay.BITS)]
+    print(f"fine_pass_moved = {sum(1 for shift in moved if shift)}")
+    print(f"fine_pass_largest_move = {max(moved)}")
     print(f"noise_mv = {found['noise_mv']:.3f}")
     print(f"jitter_ps = {found['jitter_ps']:.2f}")
     print(f"sensitivity_mv = {parameters.sensitivity * 1e3:.2f}")

@@ -1,15 +1,17 @@
-"""Strobe relay through two hops over mismatch seeds: toggles, duty transfer, re-arm margin."""
+"""Strobe relay through two hops over mismatch seeds: toggles, duty transfer, re-arm margin, and
+the duty at die 2 after line_cal's trims."""
 import argparse
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from sarcoilrelay import blocks, deck, lane, measure, strobe
+from sarcoilrelay import blocks, deck, dqstrim, lane, measure, strobe
 from sarcoilrelay.spice import ROOT, SimulationError, bench_main, cpu_seconds, require_end
 from sarcoilrelay.spice import run_stalled_again as run
+from sarcoilrelay.strobe import TRIM_MID as MID
 
-# Ten runs share the CPU budget. Run k carries two comparators, die 1's on seed 2k+1 and die 2's
-# on seed 2k+2, the whole duty schedule, and the aggressors from phase k/10 of a period, each
+# Ten runs share the CPU budget. Run k carries two comparators with their trims, die 1's on seed
+# 2k+1 and die 2's on seed 2k+2, the whole duty schedule, and the aggressors from phase k/10 of a period, each
 # slipping a ninth of a period over the run, so that the runs together cover every phase.
 SEEDS = range(1, 21)
 SIGMA = 0.015                # threshold offset per comparator device
@@ -20,11 +22,14 @@ LEVELS = ["spice/flop_pins.sp", "spice/channel/lane_ch.sp"]
 SETTLE = 0.45e-9             # front end within 4 mV of its common mode, after the bypass
 # controller strobe as (duty, periods); the first segment settles the comparators
 SCHEDULE = [(0.50, 1), (0.45, 2), (0.55, 2), (0.50, 2)]
+# the trim runs: 50 % after the same settling, high times read from each die's second period on
+TRIM_SCHEDULE = [(0.50, 5)]
+TRIM_SEEDS = (1, 2)
 AGGRESSOR_SLIP = 1 / 64      # aggressor period is this much longer than the strobe's
 EDGE = 15e-12
 LOADS = 8                    # delay-line first stages on each rebuilt clock
 DIES = (1, 2)
-HOP_DELAY = (100e-12, 240e-12)  # what a hop may take, from input to output pulse
+HOP_DELAY = (100e-12, 450e-12)  # what a hop may take, from input to output pulse
 # re-arm staircase: a first lobe, then a plateau at each level for PLATEAU
 STEP_LEVELS = np.arange(0.045, -0.1051, -0.015)
 STEP_SPACING = 200e-12
@@ -33,8 +38,8 @@ PLATEAU = 70e-12
 
 
 def comparators(corner, seeds):
-    block = strobe.subcircuit(corner.cell_text(), "dqs_hyst")
-    return "".join(strobe.mismatched(block, f"hyst_die{die}", seed, SIGMA)
+    text = corner.cell_text()
+    return "".join(strobe.path_cells(text, f"hyst_die{die}", seed, SIGMA)
                    for die, seed in zip(DIES, seeds))
 
 
@@ -65,11 +70,11 @@ def clock_loads(die):
             f"xdiv{die} clk{die} vss{die} vdd{die} vss{die} flop_pins\n")
 
 
-def schedule_edges(first_rise, period):
-    """Controller clock edges for SCHEDULE, and each segment's (start, stop) of rising edges."""
+def schedule_edges(first_rise, period, schedule=SCHEDULE):
+    """Controller clock edges for a schedule, and each segment's (start, stop) of rising edges."""
     rises, falls, segments = [], [], []
     t = first_rise
-    for duty, periods in SCHEDULE:
+    for duty, periods in schedule:
         segments.append((t, t + periods * period))
         for _ in range(periods):
             rises.append(t)
@@ -88,12 +93,13 @@ def clock_source(name, plus, minus, rises, falls, vdd):
     return deck.pwl(name, plus, minus, times, values)
 
 
-def build(corner, cells, ports, run_index, seeds, tap):
+def build(corner, cells, ports, run_index, seeds, tap, codes=(MID, MID), schedule=SCHEDULE):
     setup = lane.LaneSetup()
     period, vdd = 2 * corner.ui, corner.vdd
     first = setup.ramp + 0.4e-9 + SETTLE
-    rises, falls, segments, end = schedule_edges(first, period)
-    stop = end + 2 * corner.ui
+    rises, falls, segments, end = schedule_edges(first, period, schedule)
+    # die 2's last pulses come two hops, up to 5 UI with the trims, after the controller's
+    stop = end + 6 * corner.ui
     text = f"strobe relay through two hops, {corner.name}, seeds {seeds[0]} and {seeds[1]}\n"
     text += corner.header + cells + lane.OPTIONS
     text += comparators(corner, seeds)
@@ -112,9 +118,11 @@ def build(corner, cells, ports, run_index, seeds, tap):
                  f" rx_frontend\n"
                  f"xidle_{rx_tx} vss{die} vss{die} vss{die} {lane.coil(rx_tx)} vdd{die} vss{die}"
                  f" tx_hbridge\n"
-                 f"xhyst{die} sinp{die} sinn{die} rst{die} {lane.code_nets(tap, die, 2)} pulse{die}"
-                 f" clk{die} clkb{die} vdd{die} vss{die} hyst_die{die}\n"
-                 f"xbridge{die} pulse{die} vss{die} vdd{die} {lane.coil(tx)} vdd{die} vss{die}"
+                 + strobe.path(f"d{die}_", f"hyst_die{die}",
+                               [f"sinp{die}", f"sinn{die}", f"rst{die}",
+                                *lane.code_nets(tap, die, 2).split(), f"pulse{die}", f"clk{die}",
+                                f"clkb{die}"], codes[die - 1], f"vdd{die}", f"vss{die}")
+                 + f"xbridge{die} pulse{die} vss{die} vdd{die} {lane.coil(tx)} vdd{die} vss{die}"
                  f" tx_hbridge\n"
                  f"xidle_{tx_rx} {lane.coil(tx_rx)} {lane.nested_enable(tx, die)} idle_{tx_rx}_p"
                  f" idle_{tx_rx}_n vdd{die} vss{die} rx_frontend\n")
@@ -143,19 +151,25 @@ def build(corner, cells, ports, run_index, seeds, tap):
     text += lane.channel_instance(ports)
     saves = ["v(up_qs0t0)", "v(clk_qs0t0)"]
     for die in DIES:
-        saves += [f"v(sinp{die})", f"v(sinn{die})", f"v(pulse{die})", f"v(clk{die})"]
+        saves += [f"v(sinp{die})", f"v(sinn{die})", f"v(pulse{die})", f"v(clk{die})",
+                  f"v(xd{die}_hyst.shot)"]
     text += ".save " + " ".join(saves) + "\n"
     text += f".tran 1p {stop * 1e12:.1f}p 0 4p\n.end\n"
     return text, stop, segments, first
 
 
 def staircase(corner, cells, seeds, common, tap):
-    """Both comparators of a run on one source: first lobes, each followed by a plateau."""
+    """Both comparators of a run on one source: first lobes, each followed by a plateau.
+
+    The re-arm level is the comparator's own, so the trims are left out: their input gates load
+    fire_hi and fire_lo, and the merge's inputs are held low, which leaves the relay pulse quiet.
+    """
     vdd = corner.vdd
     times, values, steps = strobe.staircase(STEP_LEVELS, 400e-12, STEP_SPACING, FIRST_LOBE, PLATEAU)
     stop = times[-1] + 100e-12
     text = f"strobe comparator re-arm staircase, {corner.name}, seeds {seeds[0]} and {seeds[1]}\n"
     text += corner.header + cells + lane.OPTIONS + comparators(corner, seeds)
+    trim = strobe.subcircuit(corner.cell_text(), "dqs_trim")
     text += (f"vdd1 vdd1 0 pwl(0 0 100p {vdd})\nvss1 vss1 0 0\n"
              f"vrst rst vss1 pwl(0 0 100p {vdd} 200p {vdd} 215p 0)\n")
     ramp = np.minimum(times / 100e-12, 1.0) * common
@@ -163,12 +177,15 @@ def staircase(corner, cells, seeds, common, tap):
     text += deck.pwl("vsn", "srcn", "vss1", times, ramp - values / 2)
     for die in DIES:
         text += (f"rsp{die} srcp inp{die} 100\nrsn{die} srcn inn{die} 100\n"
-                 f"xhyst{die} inp{die} inn{die} rst {lane.code_nets(tap, 1, 2)} pulse{die} clk{die}"
-                 f" clkb{die} vdd1 vss1 hyst_die{die}\n"
-                 f"xbridge{die} pulse{die} vss1 vdd1 cp{die} cn{die} vdd1 vss1 tx_hbridge\n"
+                 f"xd{die}_hyst inp{die} inn{die} rst {lane.code_nets(tap, 1, 2)} vss1 vss1"
+                 f" fire_hi{die} fire_lo{die} pulse{die} clk{die} clkb{die} vdd1 vss1 hyst_die{die}\n"
+                 + "".join(strobe.input_gates(trim, "in", f"fire_{side}{die}",
+                                              {"vdd": "vdd1", "vss": "vss1"}, f"{side}{die}_")
+                           for side in ("hi", "lo"))
+                 + f"xbridge{die} pulse{die} vss1 vdd1 cp{die} cn{die} vdd1 vss1 tx_hbridge\n"
                  f"rcoil{die} cp{die} cn{die} {{20*res_scale}}\n")
         text += wires(1, [f"inp{die}", f"inn{die}", f"pulse{die}", f"clk{die}", f"clkb{die}"])
-    saves = [f"v(xhyst{die}.second_out)" for die in DIES]
+    saves = [f"v(xd{die}_hyst.second_out)" for die in DIES]
     text += ".save " + " ".join(saves) + "\n"
     text += f".tran 1p {stop * 1e12:.1f}p 0 4p uic\n.end\n"
     return text, stop, steps
@@ -196,10 +213,12 @@ def analyse(raw, corner, segments, first):
         window = (counted[0] + origin, counted[1] + origin)
         expected = np.sum((inputs >= window[0]) & (inputs < window[1]))
         try:
-            # A hop takes 1.2 to 1.6 UI, so an output also lies near a UI after the input
-            # before its own: the window keeps those pairs out. A comparator that misses most
-            # pulses still shows its delay on the few it takes.
-            delay = strobe.latency(inputs, pulses, HOP_DELAY, least=0.0)
+            # A hop with its trims takes about 2 UI, so an output also lies near a UI after the
+            # input before its own: the window, a UI wide about the first pulse's delay, keeps
+            # those pairs out. A comparator that misses most pulses still shows its delay on the
+            # few it takes.
+            delay = strobe.latency(inputs, pulses, strobe.hop_window(inputs, pulses, HOP_DELAY, ui),
+                                   least=0.0)
             to_clock = strobe.latency(pulses, toggles, ui, least=0.0)
         except SimulationError:
             found["missing"] += int(expected)
@@ -226,7 +245,12 @@ def analyse(raw, corner, segments, first):
             found["skew"].append(float(np.mean(high.after[keep] - high.before[keep])))
 
         vdiff = raw[f"v(sinp{die})"] - raw[f"v(sinn{die})"]
-        fires = pulses[(pulses > window[0] + delay) & (pulses < window[1] + delay)]
+        # the lobes are found from the comparator's own shot, ahead of the trims
+        shots = measure.edges(time, raw[f"v(xd{die}_hyst.shot)"], vdd / 2, True)
+        to_pulse = strobe.latency(shots, pulses, strobe.hop_window(shots, pulses, (0, 2 * ui), ui),
+                                  least=0.0)
+        fires = shots[(shots > window[0] + delay - to_pulse)
+                      & (shots < window[1] + delay - to_pulse)]
         found["second"].append(float(strobe.second_lobe_minima(time, vdiff, fires).max()))
         inputs, origin = pulses, origin + delay
     return found
@@ -248,9 +272,52 @@ def one(corner, cells, ports, folder, run_index, tap):
     raw = run(text, where, "rearm")
     require_end(raw, stop, f"seeds {seeds} staircase")
     found["rearm"] = [strobe.rearm_level(steps, measure.edges(raw["time"],
-                                         raw[f"v(xhyst{die}.second_out)"], corner.vdd / 2, False))
+                                         raw[f"v(xd{die}_hyst.second_out)"], corner.vdd / 2,
+                                         False))
                       for die in DIES]
     return found
+
+
+def trim_table(corner, cells, folder):
+    """dqs_trim's delay at each code against mid-code, from its own deck at this corner."""
+    table = dqstrim.measure(corner, cells, folder / "trim_steps")
+    return np.array(table["delays"])
+
+
+def trim_run(corner, cells, ports, folder, tap, codes):
+    """High time of each die's rebuilt clock at 50 % strobe duty, the trims at `codes`."""
+    name = "trim_" + "_".join(str(code) for code in codes)
+    text, stop, _, _ = build(corner, cells, ports, 0, TRIM_SEEDS, tap, codes, TRIM_SCHEDULE)
+    raw = run(text, folder / name, "strobe")
+    require_end(raw, stop, f"trim codes {codes}")
+    time, vdd, period = raw["time"], corner.vdd, 2 * corner.ui
+    highs = {}
+    for die in DIES:
+        clock = raw[f"v(clk{die})"]
+        rising = measure.edges(time, clock, vdd / 2, True)
+        falling = measure.edges(time, clock, vdd / 2, False)
+        if len(rising) < 2:
+            raise SimulationError(f"die {die}: {len(rising)} clock rises in the trim run")
+        # the first high phase follows the first pulse, which has no tail before it
+        highs[die] = strobe.high_time(rising, falling, rising[1], period)
+    return highs
+
+
+def trim_dies(corner, cells, ports, folder, tap, steps):
+    """line_cal's trims from the bottom up, each die on the transistor run with the dies below at
+    their codes, then a run at the codes found. The line is taken as parked at half a period."""
+    period = 2 * corner.ui
+    codes, faults = [MID, MID], 0
+    for die in DIES:
+        highs = trim_run(corner, cells, ports, folder, tap, codes)
+        code = strobe.line_cal_trim(highs[die], steps, period, period / 2)
+        if code is None:
+            faults += 1
+            code = MID
+        codes[die - 1] = code
+        if die == DIES[0]:
+            untrimmed = highs
+    return codes, faults, untrimmed, trim_run(corner, cells, ports, folder, tap, codes)
 
 
 def main():
@@ -265,9 +332,12 @@ def main():
     ports = lane.channel_ports(CHANNEL)
 
     tap, widths = blocks.tau_tap(corner, cells, folder)
+    steps = trim_table(corner, cells, folder)
     runs = range(min(RUNS, args.runs))
     with ThreadPoolExecutor(WORKERS) as pool:
+        trimming = pool.submit(trim_dies, corner, cells, ports, folder, tap, steps)
         results = list(pool.map(lambda index: one(corner, cells, ports, folder, index, tap), runs))
+        codes, faults, untrimmed, trimmed = trimming.result()
 
     margins = [rearm - second for found in results
                for rearm, second in zip(found["rearm"], found["second"])]
@@ -277,6 +347,7 @@ def main():
     added = [np.mean([found["added"][die] for found in results if die in found["added"]])
              for die in DIES]
     single = np.array([gain for found in results for gain in found["gain"].values()])
+    single_added = np.array([value for found in results for value in found["added"].values()])
     skews = np.array([value for found in results for value in found["skew"]])
     latencies = np.array([found["latency"] for found in results if len(found["latency"]) == 2])
     print(f"tau_tap = {tap}")
@@ -287,12 +358,23 @@ def main():
     print(f"rearm_margin_mv = {1e3 * min(margins):.1f}")
     print(f"rearm_level_mv = {1e3 * max(r for found in results for r in found['rearm']):.1f}")
     for hop in range(len(DIES)):
-        print(f"duty_gain_hop{hop + 1} = {gains[hop]:.3f}")
-        print(f"duty_added_hop{hop + 1}_ps = {1e12 * added[hop]:.2f}")
-    print(f"duty_gain = {gains[int(np.argmax(np.abs(np.array(gains) - 1)))]:.3f}")
-    print(f"duty_added_ps = {1e12 * np.max(np.abs(added)):.2f}")
+        print(f"duty_gain_hop{hop + 1}_mean = {gains[hop]:.3f}")
+        print(f"duty_added_hop{hop + 1}_mean_ps = {1e12 * added[hop]:.2f}")
+    # the worst seed is the figure; the means over seeds and phases sit beside it
+    print(f"duty_gain = {strobe.worst_gain(single):.3f}")
+    print(f"duty_added_ps = {1e12 * abs(strobe.worst_added(single_added)):.2f}")
+    print(f"duty_gain_mean = {single.mean():.3f}")
+    print(f"duty_added_mean_ps = {1e12 * single_added.mean():.2f}")
     print(f"duty_gain_run_min = {single.min():.3f}")
     print(f"duty_gain_run_max = {single.max():.3f}")
+    period = 2 * corner.ui
+    for die in DIES:
+        print(f"trim_code_die{die} = {codes[die - 1]}")
+    print(f"trim_faults = {faults}")
+    for die in DIES:
+        print(f"untrimmed_duty_die{die}_pct = {100 * untrimmed[die] / period:.2f}")
+    for die in DIES:
+        print(f"trimmed_duty_die{die}_pct = {100 * trimmed[die] / period:.2f}")
     print(f"clock_skew_ps = {1e12 * skews[np.argmax(np.abs(skews))]:.2f}")
     print(f"latency_ps = {1e12 * latencies[:, 0].mean():.1f}")
     print(f"latency2_ps = {1e12 * latencies[:, 1].mean():.1f}")

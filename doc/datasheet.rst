@@ -22,15 +22,22 @@ opposite edge, one UI after it was sampled.
 The strobe is relayed pulse by pulse. The controller sends one pulse of the same polarity on every
 edge of its 4 GHz clock. On each die the comparator ``dqs_hyst`` primes on the first lobe and fires
 on the falling crossing that follows it. Its firing starts a one-shot of the transmitters' pulse
-width, which drives the strobe transmitter to the die above, and a toggle rebuilds the 4 GHz clock
-from the pulses. Because the clock is rebuilt on every die, a comparator's rise and fall delays
-never shape the duty cycle that the next die receives. The rebuilt clock passes one 64-code delay
-line per DQ bit to that bit's samplers, and divided by eight it clocks the die's 500 MHz logic.
+width. The shots take turns between two outputs, one for the pulses that will end the high phase
+of the rebuilt clock and one for those that will end the low phase. Each passes a spacing trim
+(``dqs_trim``) and comes back to ``dqs_hyst``, which merges the two into the pulse that drives the
+strobe transmitter to the die above and into the clock of the toggle that rebuilds the 4 GHz
+clock. Because the clock is rebuilt on every die, a comparator's rise and fall delays never shape
+the duty cycle that the next die receives. The comparator still passes part of the incoming
+spacing error on, so every die trims its own spacing. The high-phase trim takes the die's code and
+the low-phase trim stays at mid-code, and the logic sets the codes one die at a time from die 1
+up. The rebuilt clock passes one 64-code delay line per DQ bit to that bit's samplers, and divided
+by eight it clocks the die's 500 MHz logic.
 
-Every die holds the same logic, ``relay_die``. After reset it trims the samplers' offsets,
-measures its delay lines, and deskews every bit of every hop on PRBS7, first for writes and then
-for reads. The controller runs the same logic with chip ID 0 and its master enabled. Commands,
-register access and status travel on one bonded open-drain sideband line shared by all dies.
+Every die holds the same logic, ``relay_die``. After reset it trims the samplers' offsets and
+measures its delay lines. It then trims its strobe spacing in its own turn and deskews every bit of
+every hop on PRBS7, first for writes and then for reads. The controller runs the same logic with
+chip ID 0 and its master enabled. Commands, register access and status travel on one bonded
+open-drain sideband line shared by all dies.
 
 Block diagram
 -------------
@@ -40,12 +47,12 @@ Block diagram
    die n-1, site s                 die n                                          die n+1
    tx_pulse - tx_hbridge ))((  rx_frontend - rx_sampler x2 - rx_srlatch x2 - tx_pulse - tx_hbridge ))((
                                               even/odd, rx_trim              clock from dly_line
-   DQS: tx_pulse - tx_hbridge ))((  rx_frontend - dqs_hyst -+- pulse of tau: tx_hbridge ))((  (relayed pulse by pulse)
-                                                            +- toggle: 4 GHz clock - dly_line - clk_split
-                                                            |          one per DQ bit, even/odd sampler clocks
-                                                            +- toggle: divide by 8 - 500 MHz logic clock
+   DQS: tx_pulse - tx_hbridge ))((  rx_frontend - dqs_hyst - dqs_trim x2 -+- pulse of tau: tx_hbridge ))((  (relayed pulse by pulse)
+                                                                         +- toggle: 4 GHz clock - dly_line - clk_split
+                                                                         |          one per DQ bit, even/odd sampler clocks
+                                                                         +- toggle: divide by 8 - 500 MHz logic clock
 
-   relay_die (500 MHz): rx_trim codes, dly_line codes, tau tap, txen/rxen/sample per site,
+   relay_die (500 MHz): rx_trim codes, dly_line codes, tau tap, strobe trim, txen/rxen/sample per site,
                         deserialised words in, words to launch out, sideband line to every die
 
 Coil sites
@@ -105,6 +112,11 @@ Leaf cells are xschem schematics, and the levels above them are hand-written SPI
 capacitors are ideal, scaled by ``res_scale`` and ``cap_scale`` over the corners, since the kit has
 no such devices.
 
+Each die places ``dqs_hyst`` with two ``dqs_trim`` cells (``spice/dqs_path.sp``). The high-phase
+pulse passes one at the die's code, and the low-phase pulse passes the other at mid-code, so both
+pulses see the same cell and the spacing moves only by the difference of the codes. The code is a
+subcircuit parameter there.
+
 .. list-table::
    :header-rows: 1
 
@@ -141,9 +153,17 @@ no such devices.
      - even and odd sampler clocks with matched delays
      - ``in clk_e clk_o vdd vss``
    * - ``dqs_hyst``
-     - strobe comparator, one-shot on the ``tx_pulse`` taps for the relayed pulse, master-slave
-       toggle rebuilding the clock
-     - ``inp inn rst tau[1] tau[0] pulse clk clkb vdd vss``
+     - strobe comparator with a one-shot on the ``tx_pulse`` taps (126 devices). A small toggle of
+       its own flips as each shot ends and steers the next shot to ``fire_hi`` (the pulse that ends
+       the clock's high phase) or ``fire_lo``. A NOR pair merges the trimmed returns into the
+       relayed pulse and the clock of the master-slave toggle that rebuilds the clock. ``rst``
+       holds the fire gate's armed node, clears the primed and one-shot latches and blocks the
+       merge.
+     - ``inp inn rst tau[1] tau[0] trimmed_hi trimmed_lo fire_hi fire_lo pulse clk clkb vdd vss``
+   * - ``dqs_trim``
+     - strobe spacing trim: six inverters with NMOS and PMOS gate-pair loads on four nodes,
+       switched by the code. 16 codes of about 1.1 ps, mid-code 8, a larger code a longer delay
+     - ``in trim[3:0] out vdd vss``
 
 Pins and ports
 --------------
@@ -182,7 +202,11 @@ each of its eight bits.
    * - ``tau[1:0]``
      - pulse-width tap of the die's transmitters and strobe one-shot (``tau_tap``)
    * - ``rst``
-     - sets the state of ``dqs_hyst``'s toggle
+     - reset of ``dqs_hyst``: sets its toggle's state, and no relay pulse or clock edge leaves
+       while it is held, the supply ramp included
+   * - ``strobe_trim``
+     - a subcircuit parameter, not a pin: the code of the die's high-phase ``dqs_trim``
+       (``strobe_trim`` of ``relay_die``), 8 unless set
    * - ``vdd_rx``, ``vdd_clk``, ``vdd_tx``, ``vdd_dqs``, ``vdd_nb``
      - branches of the die supply for the front ends, samplers and trims, the delay line and
        sampler clocks, the DQ transmitter, the strobe, and the other seven bits' line inputs; the
@@ -286,16 +310,26 @@ six bits for each DQ bit.
    * - ``line_sample``
      - in
      - 1
-     - a flip-flop on the undelayed clock sampling the line's output, for ``line_cal``
+     - the line's output sampled by a flip-flop on the rising edge of the undelayed clock, for
+       ``line_cal``
+   * - ``line_sample_fall``
+     - in
+     - 1
+     - the line's output sampled by a matched flip-flop on the falling edge of the undelayed clock,
+       for ``line_cal``'s strobe trim
    * - ``line_code``
      - out
      - 8 x 6
-     - delay-line code of each bit: ``line_cal``'s sweep, then deskew's sweep, then the trained
-       write or read code
+     - delay-line code of each bit, set by ``line_cal`` while it sweeps or parks the line, by
+       deskew during its sweeps and fine pass, and otherwise the trained write or read code
    * - ``tau_tap``
      - out
      - 2
      - pulse-width tap for ``tx_pulse`` and ``dqs_hyst``
+   * - ``strobe_trim``
+     - out
+     - 4
+     - code of the die's high-phase ``dqs_trim``, 8 (mid-code) after reset
    * - ``rx_word``
      - in
      - 8 x 16
@@ -378,8 +412,8 @@ bits before the reply starts. Addresses not listed read 0.
    * - 0x03
      - LINE
      - read
-     - tau tap (9:8), codes per UI (6:0)
-     - tap 3, 44 codes until the first calibration
+     - strobe trim (15:12), tau tap (9:8), codes per UI (6:0)
+     - trim 8, tap 3, 44 codes until the first calibration
    * - 0x04
      - TAP_BOUNDS
      - read, write
@@ -448,8 +482,9 @@ bits before the reply starts. Addresses not listed read 0.
      - bit n set when die n did not answer the master's last read (8:0)
      - 0
 
-Write training loads the trained codes into both WRITE_CODE and READ_CODE, and read training then
-replaces READ_CODE. Die 8 is never read-trained, so it sends reads on its write codes.
+Write training loads the trained codes into both WRITE_CODE and READ_CODE. The fine pass then
+replaces WRITE_CODE, and read training replaces READ_CODE. Die 8 is never read-trained, so it sends
+reads on its write codes.
 
 .. list-table::
    :header-rows: 1
@@ -476,6 +511,8 @@ replaces READ_CODE. Die 8 is never read-trained, so it sends reads on its write 
      - the bonded coil ID does not match the chip ID
    * - 14
      - the slot ended before deskew finished
+   * - 15
+     - the strobe trim found no balance and stays at mid-code
 
 The sideband line runs at eight logic cycles a bit. A command is a low start bit, op (4 bits), die
 (4 bits, 15 for all), address (8 bits), data (16 bits) and a high stop bit. A read is answered by
@@ -577,48 +614,97 @@ ends, and the dies above it flag no input in theirs.
    * - calibration
      - 500
      - 1.0 us
-     - all dies at once: ``offset_cal`` mutes the front ends and trims all sixteen samplers;
-       ``line_cal`` sweeps the line's 64 codes against the undelayed clock, counts the codes per UI
-       and sets the tau tap from them
+     - All dies at once. ``offset_cal`` mutes the front ends and trims all sixteen samplers.
+       ``line_cal`` sweeps the line's 64 codes with both line flip-flops, counts the codes per UI,
+       sets the tau tap and estimates the code of half a period.
+   * - trim turn n, n = 1 to 8
+     - 256 each
+     - 1.0 + 0.512n us
+     - Die n parks its line near half a period and sets its strobe trim. The other dies hold
+       their trims.
+   * - line
+     - 336
+     - 5.77 us
+     - all dies measure the codes per UI again on the trimmed strobe
    * - write slot n, n = 1 to 8
-     - 1000 each
-     - 1.0 + 2n us
-     - die n-1 (the controller for die 1) sends PRBS7; die n sweeps all 64 codes on its eight
-       bits, 12 cycles a code, and keeps the centre of each bit's widest passing span; dies above
-       n listen
+     - 1040 each
+     - 5.77 + 2.08n us
+     - Die n-1 (the controller for die 1) sends PRBS7. Die n sweeps all 64 codes on its eight
+       bits, 16 cycles a code, and keeps the centre of each bit's widest passing span. Dies above
+       n listen.
+   * - fine pass n, n = 1 to 8
+     - 160 each
+     - 22.41 + 0.32n us
+     - The controller sends PRBS7 to die 8 through every die. Die n re-centres its write codes
+       within 4 codes of their own.
    * - write framing
      - 256
-     - 17.5 us
-     - the controller sends the framing word; dies 1 to 8 align their gearboxes
+     - 25.48 us
+     - the controller sends the framing word, and dies 1 to 8 align their gearboxes
    * - turnaround
      - 32
-     - 17.6 us
+     - 25.54 us
      - every transceiver off, then the read direction
    * - read slot k, k = 1 to 8
-     - 1000 each
-     - 17.6 + 2k us
+     - 1040 each
+     - 25.54 + 2.08k us
      - die 8-k deskews its read codes on PRBS7 from the die above it, the controller last
    * - read framing
      - 256
-     - 34.1 us
-     - die 8 sends the framing word; dies 7 to 0 align
+     - 42.70 us
+     - die 8 sends the framing word, and dies 7 to 0 align
    * - status sweep
      - about 4500
-     - about 43 us
-     - the master reads every die's STATUS; a die that does not answer is marked silent
+     - about 52 us
+     - the master reads every die's STATUS and marks a die that does not answer as silent
+
+Writes are trained at 25.48 us, within the specification's 50 us, and reads at 42.70 us. Against
+the timeline before the strobe trims (17.5 and 34.1 us), the trim turns and the second line sweep
+add 4.77 us, the longer slots 0.64 us on each side and the fine pass 2.56 us.
+
+The strobe is trimmed before any deskew, because each die samples on its rebuilt strobe. Two
+flip-flops on the undelayed clock sample the line's output, one on each edge. With a line delay D
+within one period, the rising-edge flop reads 1 where D exceeds the clock's low time, and the
+falling-edge flop reads 1 where D is less than its high time. In calibration the two codes where
+the readings change lie either side of half a period, and their midpoint is the die's first
+estimate. The trims below a die move its duty, so at its own turn the die looks for both changes
+again within 6 codes of the estimate and parks the line between them. The trim then steps from 0
+to 15, 8 cycles a code for the strobe to settle. A longer high phase turns both readings to 1, so
+the midpoint of the two trim codes where they turn leaves the high phase within one trim step of
+half a period, whatever the park delay. If a change is missing, in the line or in the trim, the
+trim goes back to 8 and the die raises STATUS bit 15. The dies take their turns from die 1 up,
+because a die that trims while the dies below it still move would correct an error that is about
+to change. The controller sends the strobe and has no turn. The duty also moves the spacing of the
+rising-edge reading's changes, so every die measures its codes per UI again after die 8 has
+trimmed. Relay logic, section "Strobe trim", works an example through.
+
+In a deskew sweep the checkers relock after every code change and count only the bits they
+compare while locked. A code whose stream cannot lock fails. The self-synchronising checker
+follows the one-bit slip that crossing a UI brings, so an eye across a UI step passes as one span.
+The line covers more than one UI, so a bit's eye can show twice in the sweep. Deskew takes the
+copy whose even and odd bits pass together over the widest span, and a span cut by code 0 or 63
+counts by its passing part.
 
 Note that the dies above the one in training only listen, so the aggressor two dies above a
-receiver is quiet while that receiver trains. The tau tap follows the line's codes per UI through
-the bounds in TAP_BOUNDS and TAP3_DEFAULT, because the pulse cell's inverters track the line's. The
-reset bounds put every die of the three corner models on its corner's tap, but the margin is thin,
-and the host can rewrite the bounds and retrain.
+receiver is quiet while that receiver trains, and each write slot finds the quiet eye. The fine
+pass follows once every die has its write codes. With the whole stack relaying to die 8, each die
+from die 1 up sees its aggressor live on that die's own trained codes. It tries the four codes
+either side of each bit's code and takes the centre of the widest passing span among the nine,
+keeping its code where none passes. A die without trained write codes has no fine pass.
+
+The tau tap follows the line's codes per UI through the bounds in TAP_BOUNDS and TAP3_DEFAULT,
+because the pulse cell's inverters track the line's. The reset bounds put every die of the three
+corner models on its corner's tap, but the margin is thin, and the host can rewrite the bounds and
+retrain.
 
 .. image:: plots/training_trace.png
 
-A training trace from the logic bench's training case (the logic in Icarus on the typical model,
-``tests/cases/relay_typical.json``; model and logic): each die's deskew sweep, coloured by the bits
-without error at each code, and the code each bit took. Made by ``make plots`` on commit e6a4be2.
-Writes were trained at 17.51 us and the training flag fell at 34.21 us, after the read sweeps.
+A training trace from the logic bench's training case on the earlier logic, before the strobe
+trims, the longer slots and the fine pass (the logic in Icarus on the typical model,
+``tests/cases/relay_typical.json``; model and logic). It shows each die's deskew sweep, coloured
+by the bits without error at each code, and the code each bit took. It was made by ``make plots``
+on commit e6a4be2, where writes were trained at 17.51 us and the training flag fell at 34.21 us.
+The trace has not been made again on the present logic.
 
 Retraining
 ~~~~~~~~~~
@@ -626,9 +712,10 @@ Retraining
 After training the master reads one die's STATUS every 1000 cycles (2 us), dies 1 to 8 in turn.
 When a die reports that its temperature code has moved by TEMPERATURE_STEP since its calibration,
 the master broadcasts a train command and every die runs the whole timeline again, calibration
-included. The host can send the same command. The data path carries no core data until the new
-timeline ends. The controller flags its own temperature code too, but it does not poll itself, so
-a change at the controller alone starts no retraining.
+and strobe trims included. The host can send the same command. The data path carries no core data
+until the new timeline ends. The controller flags its own temperature code too, but it does not
+poll itself, so a change at the controller alone starts no retraining. Retraining on the
+controller's own flag is not built yet.
 
 Results
 -------
@@ -649,6 +736,12 @@ commit fd2b42a, which caught both planted circuit faults, and of the clean-clone
 dc0d340 (2026-12-23), which added the logic's flow and ended SIGNOFF OPEN with 28 of 32 rows met.
 "``flow`` in CI on commit dc0d340" is the flow bench in that run. A row that names another run
 comes from that run.
+
+These CI runs, and every run named by a commit, predate the strobe's spacing trim and the
+comparator's reset hold. Their figures from benches that pass the strobe through ``dqs_hyst``
+(``lane``, ``window``, ``strobe`` and ``model``) are from the earlier design. The strobe, trim,
+comparator and model figures of the present design come from standalone runs, each named in its
+row, and no clean-clone CI run of the present design is recorded yet.
 
 .. list-table::
    :header-rows: 1
@@ -680,7 +773,9 @@ Two hops in transistors
 The lane simulates the controller die, repeater dies 1 and 2, the transmitters two and three dies
 up, and the other seven transmitters of each lane die as one of seven times the size, with package
 and decoupling. The logic trains on the model placed against a quiet run of the lane, and its codes,
-trims and tau tap go into the lane. Bits are compared at die 2's SR latches.
+trims and tau tap go into the lane. Bits are compared at die 2's SR latches. Every figure in this
+section is from the earlier design, without the strobe's spacing trims. The lane has not been run
+on the present design.
 
 .. list-table::
    :header-rows: 1
@@ -736,6 +831,8 @@ Second hop's window
 The window bench sweeps die 2's delay code on its own second-hop deck, with the aggressor two dies
 above at the placed model's worst phase. A passing code compares 127 bits, and codes between two
 passing runs are inferred. The model is placed on the same deck's probe run and compared with it.
+Every figure in this section is from the earlier design, without the strobe's spacing trims. The
+window bench has not been run on the present design.
 
 .. list-table::
    :header-rows: 1
@@ -768,10 +865,14 @@ passing runs are inferred. The model is placed on the same deck's probe run and 
 Eight dies on the model
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The model runs the eight-die relay bit by bit with the aggressor at the worst of eight phases. It
-draws the raw sampler offset at 22 mV sigma, and it assumes the line's mismatch (0.75 % of its
-delay) and the temperature coefficient (6.5e-4 per kelvin) rather than simulating them. Every row
-is an estimate with 1 ps rms random jitter a hop and the sampler's input noise from ``.noise``.
+The model runs the eight-die relay bit by bit with the aggressor at the worst of eight phases and
+every aggressor at its own trained code. Every die trims its strobe spacing from die 1 up by
+``line_cal``'s method before the codes are trained. The model draws the raw sampler offset at 22 mV
+sigma, and it assumes the line's mismatch (0.75 % of its delay) and the temperature coefficient
+(6.5e-4 per kelvin) rather than simulating them. Every row is an estimate with 1 ps rms random
+jitter a hop and the sampler's input noise from ``.noise``. ``benches/model.py`` was run standalone
+on the present design at typical and fast. The slow column is left to the CI run, which has not
+been made on this design.
 
 .. list-table::
    :header-rows: 1
@@ -783,58 +884,79 @@ is an estimate with 1 ps rms random jitter a hop and the sampler's input noise f
      - limit
      - run, from
    * - window, worst bit and phase
-     - 0.306 UI
-     - 0.312 UI
-     - 0.237 UI
+     - 0.305 UI
+     - the CI run
+     - 0.258 UI
      -
-     - ``model`` in CI on commit d7652f4, model
-   * - margin at 1e-12, worst of eight bits and hops
-     - 0.200 UI (die 6)
-     - 0.223 UI (die 5)
-     - 0 (dies 6 and 7; 0.102 UI at die 5)
-     - at least 0.15 UI at slow: met
-     - ``model`` in CI on commit d7652f4, model
+     - ``benches/model.py`` standalone, model
+   * - margin at 1e-12, worst of eight bits, dies and aggressor phases
+     - 0.235 UI (die 5)
+     - the CI run
+     - 0.185 UI (die 2)
+     - at least 0.15 UI at slow (``margin_slow``): not run on this design. At least 0.05 UI at
+       every corner (``margin_every_corner``): met at typical and fast
+     - ``benches/model.py`` standalone, model
+   * - margin at 1e-12 at dies 1 to 8
+     - 0.242, 0.237, 0.239, 0.238, 0.235, 0.235, 0.353, 0.356 UI
+     - the CI run
+     - 0.200, 0.185, 0.193, 0.190, 0.191, 0.195, 0.332, 0.329 UI
+     -
+     - ``benches/model.py`` standalone, model
+   * - strobe trim codes at dies 1 to 8
+     - 7, 7, 8, 7, 8, 7, 8, 8
+     - the CI run
+     - 4, 5, 6, 4, 6, 5, 5, 5
+     -
+     - ``benches/model.py`` standalone, model
    * - strobe duty at die 8
-     - 53.3 %
-     - 48.5 %
-     - 64.9 %
-     -
-     - ``model`` in CI on commit d7652f4, model
+     - 50.40 %
+     - the CI run
+     - 50.13 %
+     - 47 to 53 % (``strobe_duty_die8``): met at typical and fast
+     - ``benches/model.py`` standalone, model
    * - training from reset, all eight hops deskewed (writes)
-     - 17.5 us
-     - 17.5 us
-     - 17.5 us
-     - within 50 us: met
-     - ``model`` in CI on commit d7652f4, the logic in Icarus on the model
+     - 25.48 us
+     - the CI run
+     - 25.48 us
+     - within 50 us: met at typical and fast
+     - ``benches/model.py`` standalone, the logic in Icarus on the model
    * - trained at 0 C, run at 95 C: write / read errors in 8,128 bits
-     - 451 / 8
-     - 504 / 91
-     - 583 / 2,032
+     - 504 / 0
+     - the CI run
+     - 432 / 0
      -
-     - ``model`` in CI on commit d7652f4, the model's own deskew (not the logic), model
+     - ``benches/model.py`` standalone, the model's own deskew and fine pass (not the logic), model
 
-The locked margin is held at slow, where it is met. At fast the stack has no margin at dies 6 and 7,
-because the strobe's duty error compounds over the hops to 64.9 % at die 8. After one training at
-0 C the stack does not carry data error-free at 95 C, which is what retraining on the temperature
-flag is for. The model's read figures also count a hop that does not exist. It trains die 8 for
-reads from above and then charges die 7, whose launcher has no code, so the read counts are not
-those of the logic's stack (``doc/design_review.rst``, finding 42, not mended yet). The training
-row covers writes. By the fixed timeline, read training ends at 34.1 us.
+With the spacing trims the strobe's duty at die 8 stays within 0.4 % of 50 % at typical and fast,
+where the earlier design reached 53.3 and 64.9 % (``model`` in CI on commit d7652f4). The margin at
+fast was 0 at dies 6 and 7 in that run and is now at least 0.185 UI at every die. After one
+training at 0 C the stack does not carry writes error-free at 95 C. All the hot write errors fall
+at die 1, the hop that the controller launches. Retraining on the controller's own temperature
+flag, which would cover that hop, is not built yet. The model's read figures count a hop that
+does not exist. It trains die 8 for reads from above and then charges die 7, whose launcher has no
+code, so the read counts are not those of the logic's stack (Design review, finding 42, not mended
+yet).
 
 .. image:: plots/margin_scan.png
 
-Margin scan of the relay model at typical (1 ps rms random jitter a hop, the sampler's input noise
-of 0.459 mV rms from ``.noise``): each die's worst bit and aggressor phase at its trained code
-(model). Made by ``make plots`` on commit e6a4be2, which runs the model's block benches at typical
-in the same command; it gave 0.200 UI at die 6, as ``model`` in CI on commit d7652f4.
+Margin scan of the relay model at typical on the earlier design, without the spacing trims (1 ps
+rms random jitter a hop, the sampler's input noise of 0.459 mV rms from ``.noise``). It shows each
+die's worst bit and aggressor phase at its trained code (model). It was made by ``make plots`` on
+commit e6a4be2, which runs the model's block benches at typical in the same command, and gave
+0.200 UI at die 6, as ``model`` in CI on commit d7652f4. The scan has not been made again on the
+present design.
 
 Blocks in transistors
 ~~~~~~~~~~~~~~~~~~~~~
 
 The driver-and-coil and peak benches run 127 bits of PRBS7 after their settling bits. The strobe
-bench runs 20 mismatch seeds (15 mV threshold offset per device) with incoming duty of 45, 50 and
-55 % and the aggressor's clock 1/64 off frequency. The offset bench runs 50 mismatch seeds with a
-15 mV threshold offset on every device.
+bench runs two hops over 20 mismatch seeds (15 mV threshold offset per device) with incoming duty
+of 45, 50 and 55 % and the aggressor's clock 1/64 off frequency, each comparator with its two
+trims. It then trims dies 1 and 2 by ``line_cal``'s method on the transistors and reads the duty
+at die 2. The trim bench runs all 16 codes side by side on the comparator's own shot and loads. The
+offset bench runs 50 mismatch seeds with a 15 mV threshold offset on every device. The strobe,
+comparator and trim rows below are from the present design, one run at each corner. The other
+rows come from benches that do not pass the strobe comparator.
 
 .. list-table::
    :header-rows: 1
@@ -882,37 +1004,92 @@ bench runs 20 mismatch seeds (15 mV threshold offset per device) with incoming d
      - 0 / 0
      - 0 / 0
      - none: met
-     - ``strobe`` in CI on commit d7652f4
+     - ``benches/strobe.py`` standalone at each corner on the present design
    * - strobe re-arm margin
-     - 104.5 mV
-     - 127.1 mV
-     - 73.5 mV
+     - 110.1 mV
+     - 104.6 mV
+     - 60.4 mV
      - at least 30 mV: met
-     - ``strobe`` in CI on commit d7652f4
-   * - strobe duty gain, worst hop (mean over seeds; single seeds from min to max)
-     - 1.121 (0.940 to 1.285)
-     - 0.891 (0.770 to 1.029)
-     - 1.195 (1.015 to 1.300)
+     - ``benches/strobe.py`` standalone at each corner on the present design
+   * - strobe duty gain a hop, worst seed (mean over seeds)
+     - 1.241 (1.103)
+     - 0.755 (0.892)
+     - 1.376 (1.169)
      - 0.9 to 1.1: **not met**
-     - ``strobe`` in CI on commit d7652f4
-   * - strobe duty added a hop
-     - 1.12 ps
-     - 1.15 ps
-     - 1.81 ps
+     - ``benches/strobe.py`` standalone at each corner on the present design
+   * - strobe duty added a hop, worst seed (mean over seeds)
+     - 7.30 ps (1.48 ps)
+     - 10.91 ps (-0.25 ps)
+     - 6.99 ps (2.09 ps)
      - at most 1 ps: **not met**
-     - ``strobe`` in CI on commit d7652f4
+     - ``benches/strobe.py`` standalone at each corner on the present design
+   * - strobe duty at die 2, untrimmed; trimmed on the codes the logic's method finds (die 1, die 2)
+     - 51.91 %; 50.07 % (4, 8)
+     - 52.69 %; 50.38 % (3, 8)
+     - 51.33 %; 50.38 % (5, 9)
+     -
+     - ``benches/strobe.py`` standalone at each corner on the present design
    * - strobe hop latency
-     - 167.5 ps
-     - 190.6 ps
-     - 152.5 ps
+     - 242 ps
+     - 288 ps
+     - 213 ps
      -
-     - ``strobe`` in CI on commit d7652f4
-   * - comparator prime / let-go level; offset at 4 sigma over 20 seeds
-     - 39.9 / -22.5 mV; 33.3 mV
-     - 43.6 / -22.5 mV; not measured
-     - 38.7 / -22.5 mV; 32.7 mV
+     - ``benches/strobe.py`` standalone at each corner on the present design
+   * - strobe start-up: relay pulses and clock edges with no strobe pulse behind them, supply ramp
+       and reset
+     - 0
+     - 0
+     - 0
+     - none (``strobe_startup_pulses``): met
+     - ``benches/hyst.py --startup`` at each corner on the present design
+   * - comparator prime / let-go / re-arm level
+     - 39.8 / 25.6 / -22.5 mV
+     - 43.7 / 28.7 / -22.5 mV
+     - 38.8 / 25.4 / -22.5 mV
      -
-     - ``benches/hyst.py`` on an earlier design (the comparator is unchanged)
+     - ``benches/hyst.py`` at each corner on the present design
+   * - comparator offset at 4 sigma over 20 seeds
+     - 33.3 mV
+     - 35.3 mV
+     - 32.8 mV
+     -
+     - ``benches/hyst.py`` at each corner on the present design
+   * - comparator crossing to relay pulse; relay pulse width
+     - 128.2 ps; 54.8 ps
+     - 166.2 ps; 56.5 ps
+     - 104.8 ps; 52.0 ps
+     -
+     - ``benches/hyst.py`` at each corner on the present design
+   * - spacing trim: typical step (least to largest)
+     - 1.079 ps (1.060 to 1.094)
+     - 1.259 ps (1.235 to 1.283)
+     - 1.031 ps (1.005 to 1.051)
+     - largest step at most 1.5 ps (``dqs_trim_step``): met
+     - ``benches/dqstrim.py`` at each corner on the present design
+   * - spacing trim: range, code 15 against code 0 (code 0 / code 15 against mid-code)
+     - 16.19 ps (-8.68 / +7.51 ps)
+     - 18.89 ps (-10.07 / +8.82 ps)
+     - 15.47 ps (-8.31 / +7.16 ps)
+     - at least 14 ps (``dqs_trim_range``): met
+     - ``benches/dqstrim.py`` at each corner on the present design
+   * - spacing trim: codes whose delay does not exceed the code below's
+     - 0
+     - 0
+     - 0
+     - none (``dqs_trim_monotonic``): met
+     - ``benches/dqstrim.py`` at each corner on the present design
+   * - spacing trim: delay at mid-code; largest change of the pulse width over the codes
+     - 55.3 ps; 0.08 ps
+     - 72.9 ps; 0.61 ps
+     - 44.6 ps; 0.10 ps
+     -
+     - ``benches/dqstrim.py`` at each corner on the present design
+   * - spacing trim: energy a shot
+     - 7.05 fJ
+     - 5.88 fJ
+     - 8.72 fJ
+     -
+     - ``benches/dqstrim.py`` at each corner on the present design
    * - delay line: largest step; range (code 63 less code 0)
      - 3.30 ps; 198 ps
      - 3.93 ps; 242 ps
@@ -952,8 +1129,16 @@ bench runs 20 mismatch seeds (15 mV threshold offset per device) with incoming d
 
 Every row of this table comes from transistors. The limits on the pulse width, the current left at
 the next bit, missing strobe toggles, the strobe's re-arm margin, duty gain and duty added, the
-line's duty and even-to-odd error, and the count of inverted samplers are the project's own rows.
-The others are the specification's.
+start-up pulses, the spacing trim's steps, range and order, the line's duty and even-to-odd error,
+and the count of inverted samplers are the project's own rows. The others are the specification's.
+
+The duty gain and duty added are the worst of the 20 seeds. The worst seed's added duty comes from
+its static mismatch, which the die's own spacing trim removes. Trimmed on the codes that the
+logic's method finds, die 2's duty lies within 0.4 % of 50 % at every corner, against 1.3 to 2.7 %
+off untrimmed. The trim adds 60 to 90 ps to a hop's latency over the earlier design (167.5,
+190.6 and 152.5 ps at typical, slow and fast in CI on commit d7652f4). At the earlier design the
+comparator fired during the supply ramp at slow (13 clock edges for 12 pulses), which the reset
+hold now prevents.
 
 Logic bench and stretch rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -966,40 +1151,53 @@ Logic bench and stretch rows
      - limit
      - run, from
    * - logic bench: failures / cases
-     - 0 / 10 (nine cocotb cases and the reset test)
+     - 0 / 14 (thirteen cocotb cases and the reset test)
      - no failure, at least four cases: met
-     - ``logic`` in CI on commit d7652f4, the logic on the typical model
-   * - PRBS7 at 10 Gb/s through two hops at typical (stretch row)
+     - ``make logic`` on the present sources, the logic on the typical model
+   * - strobe trim order (``strobe_trim_order``), dies 1 to 8 on the fast model
+     - trim codes 6, 6, 7, 6, 6, 7, 6, 6, each die's high time within one trim step of half a
+       period, duty at die 8 50.13 %
+     - die 8 within 50 +-3 %: met
+     - ``make logic`` on the present sources, the logic on the fast model
+   * - PRBS7 at 10 Gb/s through two hops at typical (stretch row), earlier design
      - 0 / 127 on the logic's codes 31 / 17, tap 0 (34.9 ps). The strobe bench at 10 Gb/s missed
-       17 toggles over its 20 seeds (an earlier run, ``doc/failures.rst``)
+       17 toggles over its 20 seeds (an earlier run, Design failures, "Strobe at 10 Gb/s")
      - no error: met (stretch)
      - ``lane`` in CI on commit d7652f4 at rate_gbps=10, transistors
-   * - window at slow with every wire load doubled (stretch row)
+   * - window at slow with every wire load doubled (stretch row), earlier design
      - 0.249 UI (codes 18 to 26; 17 (3) and 27 (24) failing; 19 to 25 inferred; phase 4); model
        18 to 26, 0.0 %, centre 0.000 UI
      - at least 0.25 UI: **not met** (stretch, printed as a miss)
      - ``window`` in CI on commit d7652f4 at wire_scale=2, transistors
+
+The logic bench's four new cases cover the present training. In ``wrong_copy`` deskew takes the
+copy of an eye cut by code 0 over a copy inside the range whose samplers pass together over fewer
+codes. In ``ui_crossing`` a bit whose word boundary steps by one UI at the centre of its eye keeps
+that centre. In ``fine_pass`` two dies whose live aggressor closes part of their quiet eye move by
+3 and 4 codes, and every write hop is then without error with its aggressor live.
+``strobe_trim_order`` is the row above. The stretch rows have not been run on the present design.
 
 The planted faults ran in the clean-clone CI run on commit 77d56ed. With the pulse-width delay of
 ``tx_pulse`` two stages short no tap launches a pulse (0 ps at every corner), and with the sign of
 ``rx_trim`` swapped all 50 samplers are taken inverted at every corner. With the damping resistors
 of ``rx_frontend`` a decade high the model's margin at slow falls from 0.223 to 0.000 UI. With
 ``deskew`` keeping the first passing code of the widest span instead of its centre, the logic bench
-fails 2 of 10 cases. With the detailed router stopped after three passes the routed logic keeps
-195 violations. With the flow synthesising and repairing at the slow library only the routed
-logic still holds +7.9 ps of hold slack at fast, a correct design, so the hold row cannot catch
-it; it stays planted and listed as not caught (README, "Planted faults").
+of the earlier logic fails 2 of its 10 cases. The faults have not been run on the present design.
+With the detailed router stopped after three passes the routed logic keeps 195 violations. With the
+flow synthesising and repairing at the slow library only the routed logic still holds +7.9 ps of
+hold slack at fast, a correct design, so the hold row cannot catch it; it stays planted and listed
+as not caught (README, "Planted faults").
 
 Wire loads doubled
 ~~~~~~~~~~~~~~~~~~
 
 Since no analog block is drawn, we ran every sampling margin at slow with each estimated wire load
-doubled beside the same margin as drawn (``make wires`` on commit da477ce, ``doc/wire_load.rst``).
-Every row met as drawn stayed met. The strobe's duty added at the first hop moved most against its
-limit, from 1.15 to 2.60 ps, because the controller's strobe pulse former gives rising- and
-falling-edge pulses 2.6 ps apart with doubled loads. The second hop's window lost two codes, from
-0.312 to 0.249 UI, and the sampler's decision time at 10 mV rose from 34.3 to 41.3 ps
-(transistors).
+doubled beside the same margin as drawn (``make wires`` on commit da477ce, the earlier design,
+reported in Wire loads doubled at slow). Every row met as drawn stayed met. The strobe's duty added
+at the first hop moved most against its limit, from 1.15 to 2.60 ps, because the controller's strobe
+pulse former gives rising- and falling-edge pulses 2.6 ps apart with doubled loads. The second hop's
+window lost two codes, from 0.312 to 0.249 UI, and the sampler's decision time at 10 mV rose from
+34.3 to 41.3 ps (transistors).
 
 Outside the three corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1028,21 +1226,27 @@ Limits not met
        M/L_T x VDD (239 mV at slow) and the aggressor two dies above takes at least a third of the
        lobe (three recorded attempts, ``doc/attempts/``).
    * - second hop's window at slow (``window_slow``)
-     - 0.312 UI
+     - 0.312 UI (``window`` in CI on commit d7652f4, earlier design)
      - at least 0.35 UI
      - At the relay's own timing the aggressor two dies above lands at the model's worst phase and
-       takes about 0.12 UI of the coil-side eye (two recorded attempts, ``doc/failures.rst``).
+       takes about 0.12 UI of the coil-side eye (two recorded attempts, Design failures, "Window
+       at slow: attempts").
    * - strobe duty gain a hop (project row)
-     - 1.121, 0.891, 1.195 at typical, slow, fast
+     - worst seed 1.241, 0.755, 1.376 at typical, slow, fast (means 1.103, 0.892, 1.169;
+       ``benches/strobe.py`` standalone at each corner on the present design)
      - 0.9 to 1.1
      - The comparator fires on the falling crossing between the lobes, which follows the incoming
-       spacing change only in part, and the per-die spacing trim is not built.
+       spacing change only in part. No attempt at the comparator itself is recorded yet. The
+       spacing trim on every die now holds the stack's duty (``strobe_duty_die8``), so this row
+       no longer sets it.
    * - strobe duty added a hop (project row)
-     - 1.12, 1.15, 1.81 ps at typical, slow, fast
+     - worst seed 7.30, 10.91, 6.99 ps at typical, slow, fast (means 1.48, -0.25, 2.09 ps; the
+       same run)
      - at most 1 ps
-     - The same duty transfer, with the per-die spacing trim not built.
+     - A seed's static mismatch sets the worst seed, and the die's own spacing trim removes it. No
+       attempt at the comparator is recorded yet.
    * - window with doubled wire loads (stretch)
-     - 0.249 UI
+     - 0.249 UI (``window`` in CI on commit d7652f4, earlier design)
      - at least 0.25 UI
      - The aggressor, the sampler's wider aperture and the pulse former's launch skew each take 2 to
        3 ps of the eye.
@@ -1051,7 +1255,8 @@ Each of these stands in ``signoff/pending`` with its full reason, beside the par
 built yet. ``signoff run --release`` on a clean clone of commit dc0d340 ended SIGNOFF FAIL and
 listed the first four rows of this table and the one-corner flow fault, which is not caught; of the
 rows only the received peak carries its three recorded attempts. The release does not judge the
-stretch row.
+stretch row. That release run predates the spacing trim, and no release run of the present design
+is recorded.
 
 Logic implementation
 --------------------
@@ -1072,35 +1277,35 @@ and no negative slack at either corner, and the project holds the deserialiser t
    * - ``relay_die`` violations after routing: router DRC, antenna nets, slew and capacitance violators, unconstrained endpoints, unclocked registers, loops at both corners
      - 0
      - 0: met
-     - ``flow`` in CI on commit 77d56ed, routed logic
+     - ``make flow`` on the present sources, routed logic
    * - ``relay_die`` worst setup slack, slow (SS library, 0.63 V, 100 C); fast (FF library, 0.77 V, 25 C)
-     - +0.2303 ns; +0.8020 ns
+     - +0.2490 ns; +0.8387 ns
      - at least 0 ns: met
-     - ``flow`` in CI on commit 77d56ed, routed logic
+     - ``make flow`` on the present sources, routed logic
    * - ``relay_die`` worst hold slack, slow; fast
-     - +0.0304 ns; +0.0131 ns
+     - +0.0279 ns; +0.0108 ns
      - at least 0 ns: met
-     - ``flow`` in CI on commit 77d56ed, routed logic
+     - ``make flow`` on the present sources, routed logic
    * - ``relay_die`` cells; standard-cell area; utilisation of the core
-     - 24,536; 3,132.7 um2; 42.4 %
+     - 23,945; 3,081.6 um2; 42.5 %
      - none
-     - ``flow`` in CI on commit 77d56ed, routed logic
+     - ``make flow`` on the present sources, routed logic
    * - deserialiser violations of every kind above
      - 0
      - 0: met
-     - ``flow`` in CI on commit 77d56ed, routed logic
+     - ``make flow`` on the present sources, routed logic
    * - deserialiser worst setup slack, slow; fast (bit clock 250 ps)
      - +0.0146 ns; +0.0790 ns
      - at least 0 ns: met
-     - ``flow`` in CI on commit 77d56ed, routed logic
+     - ``make flow`` on the present sources, routed logic
    * - deserialiser worst hold slack, slow; fast
      - +0.0175 ns; +0.0152 ns
      - at least 0 ns: met
-     - ``flow`` in CI on commit 77d56ed, routed logic
+     - ``make flow`` on the present sources, routed logic
    * - deserialiser cells; standard-cell area
      - 551; 79.1 um2
      - none
-     - ``flow`` in CI on commit 77d56ed, routed logic
+     - ``make flow`` on the present sources, routed logic
    * - flow bench CPU time; wall time (both designs)
      - 4,024 s in CI beside the other benches; alone on 8 threads 3,477 s and 14.9 minutes
      - none
@@ -1109,25 +1314,25 @@ and no negative slack at either corner, and the project holds the deserialiser t
 .. image:: plots/routed_logic.png
 
 ``relay_die`` after routing: the flow's own image, cut down to 500 pixels by ``python -m
-sarcoilrelay.flow``, the second step of ``make flow`` on the sources of 9cd8824.
+sarcoilrelay.flow``, the second step of ``make flow`` on the present sources.
 
-The flow is the stock OpenROAD-flow-scripts flow on its ASAP7 platform, driven by
-``flow/config.mk`` and ``flow/deserialiser.mk``: synthesis with read_slang at the slow library, 40 %
-core utilisation, one site of cell padding at a placement density of 0.60, repair at the slow and
-fast libraries with a 10 ps hold margin. ``flow/timing.tcl`` times each routed database with its
-SPEF in OpenSTA at one library corner at a time. The kit's Liberty corners lie outside the
-specification's 0.665 to 0.735 V on both sides (0.63 and 0.77 V), and its fast library is at 25 C,
-not at the specification's 0 C. Only control state has a reset. The routed ``relay_die`` holds
-1,286 flip-flops with an asynchronous reset, the kit's only such cell, each with a tie cell on its
-unused set pin, and 1,803 without. Hold repair inserted 20 buffers (``make flow`` on the sources of
-9cd8824). The deserialiser's inputs take the SR latches' timing at slow: the odd latch changes
-170 ps after the rising edge and the even latch, set on the falling edge, 45 ps after it. Its
-words cross into the logic clock under a maximum delay of two logic cycles and its Gray pointer
-under one.
+The flow is the stock OpenROAD-flow-scripts flow on its ASAP7 platform, driven by ``flow/config.mk``
+and ``flow/deserialiser.mk``: synthesis with read_slang at the slow library, 40 % core utilisation,
+one site of cell padding at a placement density of 0.60, repair at the slow and fast libraries with
+a 10 ps hold margin. ``flow/timing.tcl`` times each routed database with its SPEF in OpenSTA at one
+library corner at a time. The kit's Liberty corners lie outside the specification's 0.665 to 0.735 V
+on both sides (0.63 and 0.77 V), and its fast library is at 25 C, not at the specification's 0 C.
+Only control state has a reset. The routed ``relay_die`` holds 1,286 flip-flops with an asynchronous
+reset, the kit's only such cell, each with a tie cell on its unused set pin, and 1,803 without. Hold
+repair inserted 20 buffers (``make flow`` on the sources of 9cd8824, the earlier logic, before the
+strobe trim and the fine pass). The deserialiser's inputs take the SR latches' timing at slow: the
+odd latch changes 170 ps after the rising edge and the even latch, set on the falling edge, 45 ps
+after it. Its words cross into the logic clock under a maximum delay of two logic cycles and its
+Gray pointer under one.
 
 The same RTL also goes through a generic yosys synthesis (``make logic-synth``), which gives 18,082
 cells with 3,089 flip-flops, 1,803 of them without reset, and no latch for ``relay_die`` (on the
-sources of 9cd8824).
+sources of 9cd8824, the earlier logic; not counted on the present sources).
 
 What changed from the published design
 --------------------------------------
@@ -1149,7 +1354,7 @@ the pulse width and the way a die passes the data on.
    * - rate
      - 2 Gb/s; 1.6 Gb/s on the three-coil relay (Saito, sections 2.5 and 2.6.3)
      - 8 Gb/s a bit, 0 errors in 127 bits through two hops at every corner (``lane`` in CI on
-       commit d7652f4, transistors)
+       commit d7652f4, earlier design, transistors)
    * - hop
      - 120 um (Saito, section 2.6)
      - 110 um
@@ -1171,7 +1376,7 @@ the pulse width and the way a die passes the data on.
    * - energy
      - 11 pJ/b a repeater at 2 Gb/s: Tx 4.4, Rx 4.6, control 2.0 (Saito, section 5.2 and Table 5.1)
      - 0.437 pJ/bit a hop at typical, Tx 0.344, logic not counted (``lane`` in CI on commit
-       d7652f4, transistors)
+       d7652f4, earlier design, transistors)
 
 Coil turns
 ~~~~~~~~~~
@@ -1224,8 +1429,8 @@ The pulse measured 51.4, 49.3 and 50.7 ps at typical, slow and fast, with 4.06, 
 the current left at the next bit (``txcoil`` in CI on commit d7652f4, transistors).
 
 A longer pulse did not help. At tap 1 (63.7 ps at slow) the second hop's window fell from 0.312 to
-0.280 UI (``benches/window.py`` at slow on a copy of commit 5048c90, ``doc/failures.rst``), so the
-design keeps tap 0 at slow.
+0.280 UI (``benches/window.py`` at slow on a copy of commit 5048c90, Design failures, "Window at
+slow: attempts"), so the design keeps tap 0 at slow.
 
 Retiming at 0.7 V
 ~~~~~~~~~~~~~~~~~
@@ -1238,8 +1443,9 @@ jitter on to the next, so they add up over the stack.
 
 Here every die samples the data on its own rebuilt strobe and launches it one UI later on the
 opposite edge. The data-to-strobe jitter at a die is then that of one hop only, which is what the
-model assumes (1 ps rms a hop). This matters at 8 Gb/s because one strobe hop takes 152.5 to
-190.6 ps over the corners (``strobe`` in CI on commit d7652f4, transistors), more than a UI, so
+model assumes (1 ps rms a hop). This matters at 8 Gb/s because one strobe hop takes 213 to 288 ps
+over the corners (``benches/strobe.py`` standalone at each corner on the present design,
+transistors), about two UI, so
 even a small difference between the data's and the strobe's hop delays would grow to a large part
 of a UI over eight unretimed hops.
 
@@ -1248,25 +1454,27 @@ input in 24.8, 34.3 and 19.2 ps at typical, slow and fast (``benches/sampler.py`
 commit fd2b42a, transistors). Its offset can be trimmed while the stack calibrates, from 22.8 to
 23.1 mV sigma at the trim's reset code to at most 3.43, 4.98 and 3.41 mV after trim over 50 seeds
 (``offset`` in CI on commit d7652f4, transistors). The strobe comparator cannot be trimmed that
-way, since its output makes the clock that calibration runs on. It primes near 40 mV with 33 mV of
-offset at 4 sigma (``benches/hyst.py`` on an earlier design with the same comparator,
-transistors), against a lone first lobe of 95.0 mV at slow.
+way, since its output makes the clock that calibration runs on. It primes at 38.8 to 43.7 mV with
+32.8 to 35.3 mV of offset at 4 sigma over the corners (``benches/hyst.py`` at each corner on the
+present design, transistors), against a lone first lobe of 95.0 mV at slow.
 
 The strobe is the one path still relayed without retiming, pulse by pulse, and it shows the cost.
-Its duty gain a hop is 0.891 to 1.195 and it adds 1.12 to 1.81 ps a hop (``strobe`` in CI on
-commit d7652f4, transistors). In the model a duty gain of 1.26 a hop at fast compounds to a duty of
-64.9 % at die 8, and dies 6 and 7 have no margin there (``model`` in CI on commit d7652f4). The
-per-die spacing trim that would hold each hop to its own error is not built yet.
+A hop passes on part of the incoming duty change and adds a duty error of its own. Without trims,
+the earlier design compounded this at fast to a duty of 64.9 % at die 8, and dies 6 and 7 had no
+margin there (``model`` in CI on commit d7652f4). Each die now trims its own pulse spacing from the
+bottom up, which holds each hop to its own error and keeps die 8 near 50 % on the model (Results,
+"Eight dies on the model").
 
 Open items
 ----------
 
-These parts are not built or not run yet, and each stands in ``signoff/pending``:
+These parts are not built or not run yet:
 
-* the strobe's per-die spacing trim (``dqs_trim``) and ``line_cal``'s bottom-up trim
 * ``clk_loss``, which releases the sideband when a die's rebuilt clock stops
-* holding the strobe comparator's fire gate during reset, since at slow it fires during the supply
-  ramp
+* retraining on the controller's own temperature flag, since the model's hot write errors all fall
+  at die 1
+* a clean-clone CI run of the present design, which will give the lane, window and model figures
+  with the spacing trims, the model at slow and the planted faults
 * a planted fault that the flow's hold row can catch: the one-corner flow fault leaves a correct
   design (README, "Planted faults")
 * the crossed corners' misses, and the lane, strobe and peak benches at those corners
@@ -1275,9 +1483,9 @@ The logic bench has limits of its own. The model has no die 0, so the bench take
 samplers as offset-free and its line as die 1's, and cuts the read hop into the controller.
 ``line_cal`` measures one line per die, not one per bit. ``offset_cal`` starts from reset while
 every site's sample enable is still low from the reset guard, so with the samplers' clock gated by
-that enable it would read unclocked samplers. The plant answers muted samplers whatever the
-enables, so no case sees it. In the lane, the transmitters of dies 3 to 5 and the other seven transmitters of each die run
-at the controller clock's phase, not at the relay's own timing.
+that enable it would read unclocked samplers. The plant answers muted samplers whatever the enables,
+so no case sees it. In the lane, the transmitters of dies 3 to 5 and the other seven transmitters of
+each die run at the controller clock's phase, not at the relay's own timing.
 
 References
 ----------

@@ -460,8 +460,12 @@ reading of the plan revised after it.
      - Deskew trains on the wrong copy of the eye at fast, as the strobe's spacing error grows
        every hop.
      - high
-     - Not built yet: the strobe's spacing trim on every die and deskew on the right copy.
-     - not covered yet
+     - Every die trims its own pulse spacing (``dqs_trim`` from ``line_cal``, bottom up); deskew
+       takes the copy whose even and odd bits pass together over the widest span, a span cut by
+       code 0 or 63 counted by its passing part; the model checks every hop at eight aggressor
+       phases with every aggressor at its own trained code.
+     - ``model`` at fast: margin at every die above 0 (``model`` in CI on 6ff2664: dies 6 and 7
+       at 0.193 and 0.331 UI, worst 0.187 UI at die 2); logic case ``wrong_copy``
    * - 42
      - The model's read figures count a hop that does not exist.
      - medium
@@ -503,8 +507,9 @@ reading of the plan revised after it.
    * - 49
      - The strobe's worst-hop duty gain was a mean over seeds.
      - medium
-     - Not built yet.
-     - not covered yet
+     - The strobe bench prints the worst seed's gain and added duty as its figures, and the means
+       beside them under names of their own.
+     - ``strobe`` at every corner
    * - 50
      - ``make lane`` started the 10 Gb/s lane too and said nothing for half an hour; a wrong corner
        ended in a KeyError; make and the benches defaulted to different corners.
@@ -544,13 +549,19 @@ reading of the plan revised after it.
    * - 55
      - One flip-flop on the rising edge cannot balance the strobe's duty.
      - high
-     - Not built yet (``line_cal`` and ``dqs_trim``).
-     - not covered yet
+     - A matched flip-flop on the falling edge; the line parked near half a period while the trim
+       steps, and the midpoint of the two flipping trim codes kept.
+     - ``sim/strobe_trim_tb.sv`` through ``tests/test_logic.py``: the high phase long and the low
+       phase long, at line steps of 2.8 and 3.5 ps, each high time within 0.5 ps of half a period;
+       ``dqstrim`` bench at every corner; ``strobe`` (the trimmed duty at die 2)
    * - 56
      - All dies trimming at once make the trimmed error grow.
      - high
-     - Not built yet.
-     - not covered yet
+     - Both pulses through identical ``dqs_trim`` cells, the other held at mid-code, reset at
+       mid-code; one trim turn a die from die 1 up, codes per UI measured again afterwards, trims
+       redone on every retraining (about 4.8 us more training).
+     - logic case ``strobe_trim_order`` on the fast model (die 8 at 50.13 %); ``model`` at every
+       corner (``strobe_duty_die8``)
    * - 57
      - Nothing releases the sideband line when the strobe stops.
      - high
@@ -559,8 +570,10 @@ reading of the plan revised after it.
    * - 58
      - A checker that locks once loses the stream during the deskew sweep.
      - high
-     - Not built yet.
-     - not covered yet
+     - The checker relocks after every code change and counts only locked bits; a code that
+       cannot lock fails.
+     - logic case ``ui_crossing``; ``sim/deskew_tb.sv`` and ``sim/prbs_tb.sv`` through
+       ``tests/test_logic.py``
    * - 59
      - Adding one code a round to an unbracketed edge can take four rounds at slow.
      - medium
@@ -610,7 +623,10 @@ and scanned the relay model over the aggressor's phase at slow.
        at fast dies 6 and 7 have no margin.
      - high
      - Spacing trim on every die and retraining on the controller's own temperature flag.
-     - not covered yet: neither is built; the model bench in CI prints the figures
+     - the spacing trim is built (finding 41); retraining on the controller's own flag is not
+       built yet (step 10 of the plan). The model bench prints the hot errors: 504, 504 and 451 at
+       typical, slow and fast in 8,128 write bits, all at die 1, whose launch the controller's
+       clock does not follow (``model`` in CI on 6ff2664)
    * - 64
      - At the crossed corners no tau tap falls in 45 to 55 ps at slow and cold, and the
        comparator bench at slow with R and C 20 % low answered 12 of 31 edges.
@@ -754,8 +770,10 @@ is named.
    * - 78
      - Training never sees the aggressor as it runs.
      - high
-     - Deskew on the quiet eye, then a fine pass with the whole stack relaying.
-     - not covered yet: step 7 of the plan (deskew on the right copy)
+     - Deskew on the quiet eye, then a fine pass of four codes either side with the whole stack
+       relaying and every aggressor at its own trained code (about 2.6 us).
+     - logic case ``fine_pass`` (dies 3 and 4 moved by +3 and -4 codes); the training figure of
+       ``model`` and ``logic`` includes it
    * - 79
      - A replica left on where no aggressor runs is itself an aggressor.
      - high
@@ -770,8 +788,10 @@ is named.
      - The strobe trim cannot park its line at fast, since the first park code carries the
        untrimmed duty error.
      - high
-     - Each die finds its park code again at its own turn.
-     - not covered yet: step 7 of the plan (the strobe's spacing trim)
+     - Each die finds its park code again at its own turn, six codes either side of its first
+       measure.
+     - ``sim/strobe_trim_tb.sv``: 9.6 ps long at calibration and 2.5 ps at the die's turn, both
+       orders
    * - 82
      - A model-moving fault planted now can be hidden by the margin work that follows.
      - medium

@@ -485,6 +485,62 @@ Strobe at 10 Gb/s (strobe bench not fixed)
    rate_gbps=10, codes 33 and 51): its strobe sites see the lane's own tap and supplies, not the
    strobe bench's 20 mismatch seeds. The strobe bench at 10 Gb/s was not rerun.
 
+Strobe comparator firing during the supply ramp (fixed)
+   With reset held, the comparator and the trim cells could still pulse while the supply ramped:
+   at slow the hysteresis bench counted 13 rebuilt clock edges for 12 strobe pulses. ``rst`` now
+   holds the fire gate's ``armed`` node high, clears the primed and one-shot latches and blocks
+   the merge of the trimmed pulses, so ``startup_pulses`` is 0 at the three corners
+   (``benches/hyst.py --startup`` at each corner, transistors).
+
+Steering raced the next pulse
+   The first steering of the comparator's shot into the two trim cells took the clock toggle's
+   state. The trims add about 59 ps before the toggle flips, so the state changed while the next
+   shot could already be on its way. A small steering toggle of its own now flips as each shot
+   ends and resets to the clock toggle's state.
+
+Merge order skewed the two pulses
+   A single series PMOS pair merging the two trimmed pulses made the low-phase path about 5 ps
+   slower than the high-phase one (22 against 17 ps), a 2 % duty error at mid-code. Two stacks
+   in swapped order balance them (125 and 124 ps spacing at typical).
+
+Steering settling at slow
+   With 2-fin steering devices, a shot 112 ps after the previous one (45 % duty) left the relay
+   pulse 4.5 ps late at slow, which pulled the slow hop gain down to 0.81. A 4-fin slave and a
+   6/4-fin inverter in the steering toggle give the same delay at 45, 50 and 55 % duty
+   (97.7 +-0.2 ps), and the slow mean gain came back to 0.892.
+
+Strobe bench read the wrong lobe, and its runs ended early
+   The strobe bench looked for the first lobe 110 ps before the relay pulse. The trims moved the
+   pulse about 75 ps later, so it read the second lobe and a re-arm margin of -15.2 mV at
+   typical. It now searches from the comparator's own shot. With the trims, die 2's last pulses
+   also fell past the end of the run at slow (the model bench's strobe runs raised there), so
+   the runs now stop 6 UI after the schedule instead of 2.
+
+Window fell with the strobe trims (not fixed)
+   With the spacing trims in the strobe path, the second hop's window fell from 0.312 to 0.187 UI
+   at slow and from 0.306 to 0.255 UI at typical (``window`` in CI on 6ff2664 against fd2b42a),
+   and the placed model's quiet window at slow from 0.405 to 0.343 UI, while the lane on the
+   logic's strobe trims carried PRBS7 with no error at the three corners and kept eyes of 0.264
+   and 0.304 UI at slow. The window deck runs both dies' strobe trims at mid-code, and each hop
+   of the strobe now takes 60 to 90 ps longer, which moves the deck's aggressor (on the
+   controller's clock) against die 2's sampling. Neither cause was separated from the other in
+   this run. Nothing is changed yet, and the window row stands open with this figure.
+
+Spacing trim's shot eroded in a short chain
+   The first ``dqs_trim`` had two inverters, with switched gate loads on the middle node and the
+   output. Its 50 ps shot could not finish its swing at the higher codes: with PMOS gate loads the
+   output width fell 4.2 ps at code 15 at typical, and with four inverters and loads on three
+   nodes the falling edge's range at slow was 8.9 ps against 21.1 ps for the rising edge. A
+   150 ps shot through the same loads gave equal edges, so the swing, not unequal loads, was the
+   cause. The cell now spreads its code over four nodes of a six-inverter chain, with NMOS and
+   PMOS gate pairs as loads, and the width changes by at most 0.61 ps over the codes at the three
+   corners (``benches/dqstrim.py`` at each corner; the first cuts in scratch decks, single runs).
+
+Kick on the trim's code lines
+   With the trim's code lines driven through 2 kohm, bit 3 stepped 0.09 ps instead of about
+   0.6 ps: the load gates' channels kick the line at every edge and the line follows. Each code
+   line is now driven by two inverters inside the cell, and the steps came out even.
+
 Lane deck and simulation
 ------------------------
 

@@ -1,22 +1,25 @@
-// Per-bit deskew in the die's slot. All eight lines step through the 64 codes together; at each code
-// the bit passes when its even and odd checkers see no error over the measured words. Each bit takes
-// the centre of its widest passing span. A span cut off by code 0 or 63 may be a repeat of the eye
-// one UI away and its centre is not the eye's, so it is used only when no span lies wholly inside.
-// Where the eye shows only as its two cut ends, at code 0 and at code 63, the codes per UI from the
-// line calibration join them into one eye and we take its centre. A bit that saw no PRBS activity
-// at any code flags no input; one that saw activity but no passing code flags no pass.
+// Per-bit deskew. In the die's slot all eight lines sweep the 64 codes together on the quiet eye,
+// and in the fine pass each bit tries the codes within FINE_REACH of its own code with the aggressor
+// live. At each code the checkers relock, and a bit passes only after MEASURE_WORDS locked words
+// without an error. Each bit takes the centre of its widest passing span, a span cut by code 0 or 63
+// counting only its passing codes, because the copies one UI apart differ by the strobe's error.
 module deskew #(
-  parameter int SETTLE = 3,
-  parameter int MEASURE = 9
+  parameter int SETTLE = 2,
+  parameter int MEASURE = 14,
+  parameter int MEASURE_WORDS = 8,
+  parameter int FINE_REACH = 4
 ) (
   input  logic             clk,
   input  logic             rst_n,
   input  logic             start,
+  input  logic             fine_start,
+  input  logic [7:0][5:0]  base_codes,
   input  logic [7:0][4:0]  errors_even,
   input  logic [7:0][4:0]  errors_odd,
+  input  logic [7:0]       checked,
   input  logic [7:0]       active,
-  input  logic [6:0]       codes_per_ui,
-  output logic [5:0]       sweep_code,
+  output logic             relock,
+  output logic [7:0][5:0]  sweep_codes,
   output logic [7:0][5:0]  code,
   output logic             busy,
   output logic             done,
@@ -25,119 +28,122 @@ module deskew #(
 );
 
   localparam int DWELL = SETTLE + MEASURE;
+  localparam logic [5:0] FINE_LAST = 6'(2 * FINE_REACH);
 
-  logic [3:0] phase;
-  logic [7:0] failed, seen;
+  logic [4:0] phase;
+  logic fine;
+  logic [5:0] step, last_step;
+  logic [7:0] failed, in_range;
+  logic [7:0][3:0] words;
   logic [7:0] any_active;
-  logic [7:0][5:0] run_start, best_start, high_start;
-  logic [7:0][6:0] run_length, best_length, low_length, high_length;
+  logic [7:0][5:0] run_start, best_start;
+  logic [7:0][6:0] run_length, best_length;
   logic [7:0] pass;
   logic [7:0][5:0] span_start;
   logic [7:0][6:0] span_length;
-  logic [7:0] span_closes, span_at_edge;
-  logic [7:0][7:0] joined;
+  logic [7:0] span_closes;
+  logic [7:0][6:0] fine_code;
 
-  // span that closes at this code
-  always_comb begin
+  assign last_step = fine ? FINE_LAST : 6'd63;
+  assign relock = busy && phase < 5'(SETTLE);
+
+  // codes on the lines; a fine step beyond either end of the line fails
+  always_comb
     for (int b = 0; b < 8; b++) begin
-      pass[b] = !failed[b] && seen[b];
-      span_start[b] = (pass[b] && run_length[b] == 0) ? sweep_code : run_start[b];
-      span_length[b] = run_length[b] + 7'(pass[b]);
-      span_closes[b] = span_length[b] != 0 && (!pass[b] || sweep_code == 6'd63);
-      span_at_edge[b] = span_start[b] == 6'd0 || (pass[b] && sweep_code == 6'd63);
-
-      // centre of an eye cut in two: low end 0 .. low_length-1, high end high_start .. 63
-      joined[b] = (8'(low_length[b]) - 8'd1 + 8'(codes_per_ui) + 8'(high_start[b])) >> 1;
-      if (joined[b] > 8'd63) joined[b] = joined[b] - 8'(codes_per_ui);
+      fine_code[b] = 7'(base_codes[b]) + 7'(step) - 7'(FINE_REACH);
+      in_range[b] = !fine || (fine_code[b] < 7'd64);
+      sweep_codes[b] = fine ? (in_range[b] ? 6'(fine_code[b]) : base_codes[b]) : step;
     end
-  end
 
-  // Spans carry no reset. Start clears every length, and a start is read only while its length is
-  // not zero, that is after the code that opened the span has written it.
+  // span that closes at this step
+  always_comb
+    for (int b = 0; b < 8; b++) begin
+      pass[b] = !failed[b] && words[b] >= 4'(MEASURE_WORDS) && in_range[b];
+      span_start[b] = (pass[b] && run_length[b] == 0) ? step : run_start[b];
+      span_length[b] = run_length[b] + 7'(pass[b]);
+      span_closes[b] = span_length[b] != 0 && (!pass[b] || step == last_step);
+    end
+
+  // Spans carry no reset. Either start clears every length, and a start is read only while its
+  // length is not zero, that is after the step that opened the span has written it.
   always_ff @(posedge clk)
-    if (start) begin
+    if (start || fine_start) begin
       run_length <= '0;
       best_length <= '0;
-      low_length <= '0;
-      high_length <= '0;
-    end else if (busy && phase == 4'(DWELL - 1))
+    end else if (busy && phase == 5'(DWELL - 1))
       for (int b = 0; b < 8; b++) begin
-        // this code's word is in failed and seen, the last cycle's word is left out
         run_start[b] <= span_start[b];
         run_length[b] <= pass[b] ? span_length[b] : 7'd0;
-        if (span_closes[b]) begin
-          if (span_at_edge[b]) begin
-            if (span_start[b] == 6'd0) low_length[b] <= span_length[b];
-            else begin
-              high_length[b] <= span_length[b];
-              high_start[b] <= span_start[b];
-            end
-          end else if (span_length[b] > best_length[b]) begin
-            best_length[b] <= span_length[b];
-            best_start[b] <= span_start[b];
-          end
+        if (span_closes[b] && span_length[b] > best_length[b]) begin
+          best_length[b] <= span_length[b];
+          best_start[b] <= span_start[b];
         end
       end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      sweep_code <= '0;
+      step <= '0;
+      fine <= 1'b0;
       code <= '0;
       phase <= '0;
       busy <= 1'b0;
       done <= 1'b0;
       failed <= '0;
-      seen <= '0;
+      words <= '0;
       any_active <= '0;
       no_input <= '0;
       no_pass <= '0;
-    end else if (start) begin
-      sweep_code <= '0;
+    end else if (start || fine_start) begin
+      step <= '0;
+      fine <= fine_start;
       phase <= '0;
       busy <= 1'b1;
       done <= 1'b0;
       failed <= '0;
-      seen <= '0;
+      words <= '0;
       any_active <= '0;
       no_input <= '0;
       no_pass <= '0;
     end else if (busy) begin
-      // measure
-      if (phase >= 4'(SETTLE))
+      // The first phase shows the last word of the step before. Only words checked while locked
+      // count, and a relock clears the lock at every step.
+      if (phase != 0)
         for (int b = 0; b < 8; b++) begin
-          if (errors_even[b] != 0 || errors_odd[b] != 0) failed[b] <= 1'b1;
-          if (active[b]) begin
-            seen[b] <= 1'b1;
-            any_active[b] <= 1'b1;
+          if (checked[b]) begin
+            if (errors_even[b] != 0 || errors_odd[b] != 0) failed[b] <= 1'b1;
+            if (words[b] != 4'hF) words[b] <= words[b] + 4'd1;
           end
+          if (active[b]) any_active[b] <= 1'b1;
         end
 
-      if (phase == 4'(DWELL - 1)) begin
+      if (phase == 5'(DWELL - 1)) begin
         phase <= '0;
         failed <= '0;
-        seen <= '0;
-        if (sweep_code == 6'd63) begin
+        words <= '0;
+        if (step == last_step) begin
           busy <= 1'b0;
           done <= 1'b1;
-        end else sweep_code <= sweep_code + 6'd1;
-      end else phase <= phase + 4'd1;
+        end else step <= step + 6'd1;
+      end else phase <= phase + 5'd1;
     end else if (done && phase == 0) begin
-      // choose, one cycle after the sweep
-      phase <= 4'd1;
+      // Choose, one cycle after the sweep. The fine pass raises no flag and keeps the code of a
+      // bit without a passing code.
+      phase <= 5'd1;
       for (int b = 0; b < 8; b++) begin
-        if (!any_active[b]) no_input[b] <= 1'b1;
+        if (fine) begin
+          if (best_length[b] != 0)
+            code[b] <= 6'(fine_code_at(base_codes[b], best_start[b], best_length[b]));
+          else code[b] <= base_codes[b];
+        end else if (!any_active[b]) no_input[b] <= 1'b1;
         else if (best_length[b] != 0)
           code[b] <= best_start[b] + 6'((best_length[b] - 7'd1) >> 1);
-        else if (low_length[b] == 7'd64)
-          code[b] <= 6'd31;
-        else if (low_length[b] != 0 && high_length[b] != 0 && codes_per_ui != 0)
-          code[b] <= 6'(joined[b]);
-        else if (low_length[b] != 0)
-          code[b] <= 6'((low_length[b] - 7'd1) >> 1);
-        else if (high_length[b] != 0)
-          code[b] <= high_start[b] + 6'((high_length[b] - 7'd1) >> 1);
         else no_pass[b] <= 1'b1;
       end
     end
+
+  function automatic logic [6:0] fine_code_at(input logic [5:0] base, input logic [5:0] first,
+                                              input logic [6:0] length);
+    return 7'(base) + 7'(first) + 7'((length - 7'd1) >> 1) - 7'(FINE_REACH);
+  endfunction
 
 endmodule

@@ -1,16 +1,19 @@
 // PRBS7 checker on 16-bit words. It predicts each bit from the six- and seven-back bits of the
 // received stream itself, so it needs no seed and recovers one word after a slip. The stream is
 // checked in both bit orders; four clean words in one order lock it, eight errored words unlock it.
-// A constant word is no PRBS7 and counts as errors in both halves, so silence never passes.
+// A constant word is no PRBS7 and counts as errors in both halves, so silence never passes. Relock
+// drops the lock, as deskew does at every code, and checked marks a word compared while locked.
 module prbs7_chk (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        enable,
   input  logic        clear,
+  input  logic        relock,
   input  logic [15:0] word,
   output logic [4:0]  errors_even,
   output logic [4:0]  errors_odd,
   output logic        active,
+  output logic        checked,
   output logic        locked,
   output logic        msb_first,
   output logic [15:0] error_count
@@ -63,7 +66,7 @@ module prbs7_chk (
     if (enable) previous_word <= word;
 
     // saturating count of errored bits
-    if (enable && !clear && locked)
+    if (enable && !clear && locked && !relock)
       count <= (error_count > 16'hFFFF - 16'(total)) ? 16'hFFFF : error_count + 16'(total);
   end
 
@@ -74,6 +77,7 @@ module prbs7_chk (
       errors_even <= '0;
       errors_odd <= '0;
       active <= 1'b0;
+      checked <= 1'b0;
       locked <= 1'b0;
       msb_first <= 1'b0;
       clean_count <= '0;
@@ -82,10 +86,12 @@ module prbs7_chk (
       errors_even <= '0;
       errors_odd <= '0;
       active <= 1'b0;
+      checked <= 1'b0;
       if (clear) counted <= 1'b0;
     end else begin
       seeded <= 1'b1;
       active <= !constant;
+      checked <= locked && !relock;
 
       // errors of this word in the order in use
       if (constant) begin
@@ -100,7 +106,11 @@ module prbs7_chk (
       end
 
       // lock to an order
-      if (!locked) begin
+      if (relock) begin
+        locked <= 1'b0;
+        clean_count <= '0;
+        bad_count <= '0;
+      end else if (!locked) begin
         if (!constant && (total_forward == 0) != (total_reverse == 0)) begin
           if (clean_count != 0 && msb_first != (total_reverse == 0)) clean_count <= 3'd1;
           else clean_count <= clean_count + 3'd1;

@@ -15,6 +15,7 @@ module regs (
   // loads from training
   input  logic             load_write_codes,
   input  logic             load_read_codes,
+  input  logic             load_fine_codes,
   input  logic [7:0][5:0]  found_codes,
   // read-only fields
   input  logic [15:0]      flags,
@@ -22,6 +23,7 @@ module regs (
   input  logic [3:0]       recorded_temperature,
   input  logic [6:0]       codes_per_ui,
   input  logic [1:0]       tau_tap,
+  input  logic [3:0]       strobe_trim,
   input  logic [7:0][15:0] trims_even_odd,
   input  logic [7:0][15:0] error_count,
   input  logic [7:0]       locked,
@@ -57,7 +59,7 @@ module regs (
       8'h00: selected_data = {6'd0, coil_id, 4'd0, chip_id};
       8'h01: selected_data = flags;
       8'h02: selected_data = {4'd0, temperature_step, recorded_temperature, temperature};
-      8'h03: selected_data = {6'd0, tau_tap, 1'b0, codes_per_ui};
+      8'h03: selected_data = {strobe_trim, 2'd0, tau_tap, 1'b0, codes_per_ui};
       8'h04: selected_data = {1'b0, tap2_bound, 1'b0, tap1_bound};
       8'h05: selected_data = {1'b0, default_codes, 1'b0, tap3_bound};
       8'h06: selected_data = {12'd0, temperature_step};
@@ -95,6 +97,7 @@ module regs (
         read_codes <= found_codes;
       end
       if (load_read_codes) read_codes <= found_codes;
+      if (load_fine_codes) write_codes <= found_codes;
       if (write_valid)
         casez (write_address)
           8'h04: begin

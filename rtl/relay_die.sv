@@ -26,8 +26,10 @@ module relay_die (
   output logic [7:0][5:0]  trim_odd,
   output logic             mute,
   input  logic             line_sample,
+  input  logic             line_sample_fall,
   output logic [7:0][5:0]  line_code,
   output logic [1:0]       tau_tap,
+  output logic [3:0]       strobe_trim,
   // words on the 500 MHz side
   input  logic [7:0][15:0] rx_word,
   output logic [7:0][15:0] tx_word,
@@ -106,11 +108,11 @@ module relay_die (
   // calibration
   logic [15:0] sampler_pair;
   logic [95:0] trims;
-  logic offset_done, line_busy, line_done, few_edges;
+  logic offset_done, line_busy, line_done, few_edges, trim_fault;
   logic [15:0] out_of_range;
   logic [5:0] line_cal_code;
   logic [6:0] codes_per_ui, tap1_bound, tap2_bound, tap3_bound, default_codes;
-  logic calibrate;
+  logic calibrate, remeasure, trim_start;
 
   for (genvar b = 0; b < 8; b++) begin : pairs
     assign sampler_pair[2 * b] = sampler_even[b];
@@ -125,33 +127,36 @@ module relay_die (
   );
 
   line_cal line_cal (
-    .clk, .rst_n, .start(calibrate), .line_sample, .default_codes, .tap1_bound, .tap2_bound,
-    .tap3_bound, .code(line_cal_code), .busy(line_busy), .done(line_done), .codes_per_ui,
-    .tau_tap, .few_edges
+    .clk, .rst_n, .start(calibrate || remeasure), .trim_start, .line_sample, .line_sample_fall,
+    .default_codes, .tap1_bound, .tap2_bound, .tap3_bound, .code(line_cal_code),
+    .busy(line_busy), .done(line_done), .codes_per_ui, .tau_tap, .few_edges, .strobe_trim,
+    .trim_fault
   );
 
   // checkers and deskew
   logic [7:0][4:0] errors_even, errors_odd;
-  logic [7:0] active, locked, msb_first;
+  logic [7:0] active, checked, locked, msb_first;
   logic [7:0][15:0] error_count;
-  logic check, clear_errors, deskew_start, deskew_latch, deskew_read;
+  logic check, clear_errors, deskew_start, deskew_latch, deskew_read, relock;
+  logic fine_start, fine_latch, write_ok;
   logic deskew_busy, deskew_done;
-  logic [5:0] sweep_code;
-  logic [7:0][5:0] found_codes, write_codes, read_codes;
+  logic [7:0][5:0] sweep_codes, found_codes, write_codes, read_codes;
   logic [7:0] no_input, no_pass;
 
   for (genvar b = 0; b < 8; b++) begin : checkers
     prbs7_chk bit_checker (
       .clk, .rst_n, .enable(check || !training), .clear(clear_errors || deskew_start),
-      .word(rx_word[b]), .errors_even(errors_even[b]), .errors_odd(errors_odd[b]),
-      .active(active[b]), .locked(locked[b]), .msb_first(msb_first[b]),
+      .relock, .word(rx_word[b]), .errors_even(errors_even[b]), .errors_odd(errors_odd[b]),
+      .active(active[b]), .checked(checked[b]), .locked(locked[b]), .msb_first(msb_first[b]),
       .error_count(error_count[b])
     );
   end
 
+  // a die whose write codes did not train has nothing to re-centre
   deskew deskew (
-    .clk, .rst_n, .start(deskew_start), .errors_even, .errors_odd, .active, .codes_per_ui,
-    .sweep_code, .code(found_codes), .busy(deskew_busy), .done(deskew_done), .no_input, .no_pass
+    .clk, .rst_n, .start(deskew_start), .fine_start(fine_start && write_ok),
+    .base_codes(write_codes), .errors_even, .errors_odd, .checked, .active, .relock,
+    .sweep_codes, .code(found_codes), .busy(deskew_busy), .done(deskew_done), .no_input, .no_pass
   );
 
   // sequencer
@@ -160,7 +165,7 @@ module relay_die (
   logic read;
   logic [1:0] source;
   logic [15:0] sequence_flags, write_cycles, read_cycles;
-  logic write_ok, read_ok;
+  logic read_ok;
   logic guard, id_mismatch, tx_allowed;
   logic [8:0][15:0] die_status;
   logic [8:0] silent;
@@ -168,7 +173,8 @@ module relay_die (
   sequencer sequencer (
     .clk, .rst_n, .master, .chip_id, .train, .temperature, .temperature_step,
     .deskew_done, .deskew_no_input(|no_input), .deskew_no_pass(|no_pass), .framed,
-    .host_selected, .host_read, .calibrate, .deskew_start, .deskew_latch, .deskew_read,
+    .host_selected, .host_read, .calibrate, .remeasure, .trim_start, .deskew_start,
+    .deskew_latch, .deskew_read, .fine_start, .fine_latch,
     .frame_start, .frame_stop, .selected, .read, .source, .check, .training,
     .recorded_temperature, .write_cycles, .read_cycles, .write_ok, .read_ok,
     .flags(sequence_flags), .request_ready, .host_request(host_valid), .answer_valid,
@@ -196,7 +202,8 @@ module relay_die (
     .write_address(command_address), .write_data(command_data), .capture(command_valid),
     .read_address(command_address), .read_data,
     .load_write_codes(load_codes && !deskew_read), .load_read_codes(load_codes && deskew_read),
-    .found_codes, .flags, .temperature, .recorded_temperature, .codes_per_ui, .tau_tap,
+    .load_fine_codes(fine_latch && deskew_done && write_ok), .found_codes, .flags, .temperature,
+    .recorded_temperature, .codes_per_ui, .tau_tap, .strobe_trim,
     .trims_even_odd(trim_pairs), .error_count, .locked, .msb_first, .write_cycles, .read_cycles,
     .selected, .read, .guard, .sleep, .die_status, .silent, .write_codes, .read_codes, .tap1_bound, .tap2_bound,
     .tap3_bound, .default_codes, .temperature_step, .clear_errors
@@ -205,7 +212,7 @@ module relay_die (
   // lines
   for (genvar b = 0; b < 8; b++) begin : lines
     assign line_code[b] = line_busy ? line_cal_code
-                        : deskew_busy ? sweep_code
+                        : deskew_busy ? sweep_codes[b]
                         : read ? read_codes[b] : write_codes[b];
   end
 
@@ -258,6 +265,7 @@ module relay_die (
     flags[FLAG_CAL_DONE] = offset_done && line_done;
     flags[FLAG_OFFSET_RANGE] = |out_of_range;
     flags[FLAG_LINE_EDGES] = few_edges;
+    flags[FLAG_STROBE_TRIM] = trim_fault;
     flags[FLAG_SLEEP] = sleep;
     flags[FLAG_ID_MISMATCH] = id_mismatch;
   end

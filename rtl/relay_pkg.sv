@@ -3,7 +3,10 @@ package relay_pkg;
 
   // timeline in 500 MHz cycles
   localparam int CAL_CYCLES = 500;
-  localparam int SLOT_CYCLES = 1000;
+  localparam int TRIM_CYCLES = 256;
+  localparam int LINE_CYCLES = 336;
+  localparam int SLOT_CYCLES = 1040;
+  localparam int FINE_CYCLES = 160;
   localparam int FRAME_CYCLES = 256;
   localparam int TURN_CYCLES = 32;
   localparam int POLL_CYCLES = 1000;
@@ -42,6 +45,7 @@ package relay_pkg;
   localparam int FLAG_SLEEP = 12;
   localparam int FLAG_ID_MISMATCH = 13;
   localparam int FLAG_SLOT_TIMEOUT = 14;
+  localparam int FLAG_STROBE_TRIM = 15;
 
   // relay states
   localparam logic [1:0] STATE_RECEIVE = 2'd0;

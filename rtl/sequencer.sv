@@ -1,11 +1,13 @@
 // Training timeline of a die, and on the controller the master's flag sweep and polling. Every die
-// counts the same cycles from reset or from a broadcast train command: calibration, eight write slots
-// of 2 us (slot n trains die n on PRBS7 from die n-1, the controller for die 1), write framing from
-// the controller, a turnaround, eight read slots from the top down (slot k trains die 8-k on PRBS7
-// from the die above it, the controller last), and read framing from die 8. Each slot ends by time
-// whatever its die did, so a die that cannot train flags itself and the dies above still finish their
-// slots. After training the master reads every die's status, then polls one die at a time and starts
-// a retraining of the stack when a die reports that its temperature code has moved.
+// counts the same cycles from reset or from a broadcast train command: calibration, one strobe-trim
+// turn a die from die 1 up, the codes per UI measured again, eight write slots (slot n trains die n
+// on PRBS7 from die n-1, the controller for die 1), a fine pass a die from die 1 up with the whole
+// stack relaying, write framing from the controller, a turnaround, eight read slots from the top down
+// (slot k trains die 8-k on PRBS7 from the die above it, the controller last), and read framing from
+// die 8. Each slot ends by time whatever its die did, so a die that cannot train flags itself and the
+// dies above still finish their slots. After training the master reads every die's status, then
+// polls one die at a time and starts a retraining of the stack when a die reports that its
+// temperature code has moved.
 module sequencer (
   input  logic        clk,
   input  logic        rst_n,
@@ -22,9 +24,13 @@ module sequencer (
   input  logic        host_read,
   // timeline
   output logic        calibrate,
+  output logic        remeasure,
+  output logic        trim_start,
   output logic        deskew_start,
   output logic        deskew_latch,
   output logic        deskew_read,
+  output logic        fine_start,
+  output logic        fine_latch,
   output logic        frame_start,
   output logic        frame_stop,
   output logic [3:0]  selected,
@@ -54,12 +60,13 @@ module sequencer (
 );
   import relay_pkg::*;
 
-  localparam logic [2:0] CAL = 3'd0, WRITE_SLOT = 3'd1, WRITE_FRAME = 3'd2, TURN = 3'd3,
-                         READ_SLOT = 3'd4, READ_FRAME = 3'd5, DONE = 3'd6;
+  localparam logic [3:0] CAL = 4'd0, TRIM = 4'd1, LINE = 4'd2, WRITE_SLOT = 4'd3, FINE = 4'd4,
+                         WRITE_FRAME = 4'd5, TURN = 4'd6, READ_SLOT = 4'd7, READ_FRAME = 4'd8,
+                         DONE = 4'd9;
 
-  logic [2:0] phase;
+  logic [3:0] phase;
   logic [3:0] slot;
-  logic [9:0] count;
+  logic [10:0] count;
   logic [15:0] elapsed;
   logic [3:0] receiver, launcher;
   logic phase_end;
@@ -70,10 +77,13 @@ module sequencer (
     receiver = phase == READ_SLOT ? 4'd8 - slot : slot;
     launcher = phase == READ_SLOT ? receiver + 4'd1 : slot - 4'd1;
     case (phase)
-      CAL: phase_end = count == 10'(CAL_CYCLES - 1);
-      WRITE_SLOT, READ_SLOT: phase_end = count == 10'(SLOT_CYCLES - 1);
-      WRITE_FRAME, READ_FRAME: phase_end = count == 10'(FRAME_CYCLES - 1);
-      TURN: phase_end = count == 10'(TURN_CYCLES - 1);
+      CAL: phase_end = count == 11'(CAL_CYCLES - 1);
+      TRIM: phase_end = count == 11'(TRIM_CYCLES - 1);
+      LINE: phase_end = count == 11'(LINE_CYCLES - 1);
+      WRITE_SLOT, READ_SLOT: phase_end = count == 11'(SLOT_CYCLES - 1);
+      FINE: phase_end = count == 11'(FINE_CYCLES - 1);
+      WRITE_FRAME, READ_FRAME: phase_end = count == 11'(FRAME_CYCLES - 1);
+      TURN: phase_end = count == 11'(TURN_CYCLES - 1);
       default: phase_end = 1'b0;
     endcase
   end
@@ -86,10 +96,16 @@ module sequencer (
     check = 1'b0;
     deskew_read = phase == READ_SLOT;
     case (phase)
-      CAL: begin
+      CAL, TRIM, LINE: begin
         selected = 4'd0;
         read = 1'b0;
         source = SOURCE_RELAY;
+      end
+      FINE: begin
+        selected = 4'd8;
+        read = 1'b0;
+        source = chip_id == 4'd0 ? SOURCE_PRBS : SOURCE_RELAY;
+        check = chip_id == slot;
       end
       WRITE_SLOT, READ_SLOT: begin
         selected = phase == READ_SLOT ? launcher : receiver;
@@ -113,6 +129,11 @@ module sequencer (
 
   assign training = phase != DONE;
   assign calibrate = phase == CAL && count == 0 && slot == 0;
+  assign remeasure = phase == LINE && count == 0;
+  // the controller sends the strobe and needs no trim
+  assign trim_start = phase == TRIM && count == 0 && chip_id == slot;
+  assign fine_start = phase == FINE && count == 0 && chip_id == slot;
+  assign fine_latch = phase == FINE && phase_end && chip_id == slot;
   assign deskew_start = (phase == WRITE_SLOT || phase == READ_SLOT) && count == 0
                         && chip_id == receiver;
   assign deskew_latch = (phase == WRITE_SLOT || phase == READ_SLOT) && phase_end
@@ -184,10 +205,22 @@ module sequencer (
         count <= '0;
         case (phase)
           CAL: begin
+            phase <= TRIM;
+            slot <= 4'd1;
+          end
+          TRIM:
+            if (slot == 4'd8) phase <= LINE;
+            else slot <= slot + 4'd1;
+          LINE: begin
             phase <= WRITE_SLOT;
             slot <= 4'd1;
           end
           WRITE_SLOT:
+            if (slot == 4'd8) begin
+              phase <= FINE;
+              slot <= 4'd1;
+            end else slot <= slot + 4'd1;
+          FINE:
             if (slot == 4'd8) phase <= WRITE_FRAME;
             else slot <= slot + 4'd1;
           WRITE_FRAME: phase <= TURN;
@@ -200,7 +233,7 @@ module sequencer (
             else slot <= slot + 4'd1;
           default: phase <= DONE;
         endcase
-      end else if (phase != DONE) count <= count + 10'd1;
+      end else if (phase != DONE) count <= count + 11'd1;
     end
 
   // master: status sweep, then polling

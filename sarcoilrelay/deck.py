@@ -10,7 +10,7 @@ from .spice import ROOT
 
 KIT_CELLS = ["BUFx4_ASAP7_75t_L", "INVx4_ASAP7_75t_L", "DFFHQNx1_ASAP7_75t_L"]
 LEAF_CELLS = ["tx_pulse", "tx_hbridge", "rx_frontend", "rx_sampler", "rx_trim",
-              "rx_srlatch", "dly_stage", "clk_split", "dqs_hyst"]
+              "rx_srlatch", "dly_stage", "clk_split", "dqs_hyst", "dqs_trim"]
 DEFAULT_CORNER = "tt_0p70v_25c"
 LEVELS = ["spice/flop_pins.sp", "spice/dly_line.sp", "spice/die_ctrl.sp", "spice/die_receive.sp",
           "spice/die_relay.sp", "spice/die_lanes.sp", "spice/die_aggressor.sp",
@@ -79,6 +79,26 @@ class Corner:
             lines.append(f".include {kit}")
         lines += [f".include {level}" for level in levels]
         return "\n".join(lines) + "\n"
+
+
+def leaf_includes(corner, names):
+    """.include lines for the named leaf cells, from signoff's netlist when a bench runs under it,
+    else from the xschem netlists; a cell missing from either is an error."""
+    if corner.netlist is not None:
+        text = corner.netlist.read_text()
+        lines = [f".include {corner.netlist.resolve()}"]
+    else:
+        paths = [ROOT / "build/xschem" / f"{cell}.spice" for cell in names]
+        missing = [str(path) for path in paths if not path.exists()]
+        if missing:
+            raise FileNotFoundError(f"no netlist {', '.join(missing)}: run make netlist")
+        text = "".join(path.read_text() for path in paths)
+        lines = [f".include {path}" for path in paths]
+    missing = [cell for cell in names
+               if not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I)]
+    if missing:
+        raise ValueError(f"the netlist lacks {', '.join(missing)}")
+    return lines
 
 
 def corner_argument(parser):

@@ -32,12 +32,14 @@ OPTIONS = ".option reltol=1e-3 abstol=1e-9 vntol=1e-5\n"
 # reference over the first 3 ns at slow, as with the PWL sources at 4 ps (3.4 to 4.2 ps), on
 # 0.84 of the time points.
 MAX_STEP = 3.5e-12
+STROBE_MID = 8                   # dqs_trim's mid-code, where reset leaves it
 
 
 @dataclass
 class LaneSetup:
     codes: dict = field(default_factory=lambda: {1: 32, 2: 32})
     trims: dict = field(default_factory=lambda: {1: (0, 0), 2: (0, 0)})
+    strobe_trims: dict = field(default_factory=lambda: {1: STROBE_MID, 2: STROBE_MID})
     tau: int = 1                     # pulse-width tap of every transmitter
     bits: int = 170                  # bits sent, settling included
     ramp: float = 0.5e-9             # supply start-up, package bypassed
@@ -88,7 +90,8 @@ def deck_cells(corner, folder, levels=deck.LEVELS):
     channel's ports."""
     shared = Path(folder) / "shared_transmitter.sp"
     shared.write_text(scaled_cells(corner.cell_text()))
-    cells = corner.cells(folder, levels=levels) + f".include {shared}\n"
+    cells = (corner.cells(folder, levels=levels) + f".include {shared}\n"
+             + f".include {ROOT / 'spice/dqs_path.sp'}\n")
     return cells, channel_ports(ROOT / "spice/channel/lane_ch.sp")
 
 
@@ -253,6 +256,35 @@ def tie(bit, die):
     return f"vdd{die}" if bit else f"vss{die}"
 
 
+def strobe_trims(trained):
+    """Dies 1 and 2's strobe trim codes from the logic's result (`strobe_trim`, a mapping or a
+    list by die), or mid-code where it carries none."""
+    found = (trained or {}).get("strobe_trim")
+    if found is None:
+        return {1: STROBE_MID, 2: STROBE_MID}
+    codes = {}
+    for die in (1, 2):
+        code = found[die]
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) \
+                or not 0 <= code <= 15:
+            raise ValueError(f"die {die}: strobe trim {code!r} is not a code 0 to 15")
+        codes[die] = int(code)
+    return codes
+
+
+def strobe_trim_parameter(setup, die, cell):
+    """The strobe trim as an instance parameter of `cell`; die_relay passes none on at mid-code
+    until it takes the parameter."""
+    code = setup.strobe_trims[die]
+    if not 0 <= code <= 15:
+        raise ValueError(f"die {die}: strobe trim {code} is not a code 0 to 15")
+    if cell == "die_relay" and code == STROBE_MID:
+        return ""
+    if cell == "die_relay" and "strobe_trim" not in (ROOT / "spice/die_relay.sp").read_text():
+        raise ValueError(f"die {die}: strobe trim {code}, but die_relay takes no strobe_trim")
+    return f" strobe_trim={code}"
+
+
 def code_nets(code, die, width=6):
     return " ".join(tie((code >> k) & 1, die) for k in range(width - 1, -1, -1))
 
@@ -271,7 +303,8 @@ def dies(setup):
                  f"+ {' '.join(coil(name) for name in dqs)}\n"
                  f"+ {code_nets(setup.codes[die], die)}\n"
                  f"+ {code_nets(trim_even, die)} {code_nets(trim_odd, die)}\n"
-                 f"+ {tau[die]} rst{die} {supplies_} vdd{die} vss{die} die_relay\n")
+                 f"+ {tau[die]} rst{die} {supplies_} vdd{die} vss{die} die_relay"
+                 f"{strobe_trim_parameter(setup, die, 'die_relay')}\n")
     if setup.neighbours:
         text += "* the other seven DQ transmitters of each lane die\n"
         for die in (0, 1, 2):

@@ -15,20 +15,23 @@ RESET_BENCH = ROOT / "sim" / "reset_tb.sv"
 # cocotb tests, and the cases each records
 TESTS = {
     "trained_stack": ["write_read_training", "spans_and_framing", "sleep_and_wake",
-                      "site_enables"],
+                      "site_enables", "wrong_copy", "ui_crossing", "fine_pass"],
     "faulty_stack": ["no_passing_code", "flags_over_sideband"],
     "offset_out_of_range": ["offset_out_of_range"],
     "temperature_retraining": ["temperature_retraining"],
     "strobe_stopped": ["strobe_stopped"],
+    "trim_order": ["strobe_trim_order"],
 }
 DIES = 8
 FLAGS = {
     "cal_done": 0, "offset_range": 1, "line_edges": 2, "write_no_input": 3, "write_no_pass": 4,
     "write_frame": 5, "read_no_input": 6, "read_no_pass": 7, "read_frame": 8, "temperature": 9,
     "write_trained": 10, "read_trained": 11, "sleep": 12, "id_mismatch": 13, "slot_timeout": 14,
+    "strobe_trim": 15,
 }
 WRITE_FAULTS = ("offset_range", "write_no_input", "write_no_pass", "write_frame", "slot_timeout")
-FAULTS = WRITE_FAULTS + ("line_edges", "read_no_input", "read_no_pass", "read_frame")
+FAULTS = WRITE_FAULTS + ("line_edges", "strobe_trim", "read_no_input", "read_no_pass",
+                         "read_frame")
 
 
 def run_cases(parameters_path, folder, tests):
@@ -101,7 +104,8 @@ def train(parameters_path, folder):
         raise ValueError(f"logic training on {parameters_path}: {record['detail']}")
     try:
         result = {name: {int(die): value for die, value in summary[name].items()}
-                  for name in ("codes", "read_codes", "trims", "tau_tap", "codes_per_ui", "flags")}
+                  for name in ("codes", "read_codes", "trims", "tau_tap", "codes_per_ui",
+                               "strobe_trim", "flags")}
     except (KeyError, AttributeError, ValueError) as error:
         raise ValueError(f"logic training on {parameters_path}: garbled summary ({error})") from None
     flags = result["flags"]
@@ -111,7 +115,8 @@ def train(parameters_path, folder):
                                and not flagged(flags[die], WRITE_FAULTS)
                                for die in range(1, DIES + 1)}
     # the controller has no read receiver on the bench, and the top die no read slot
-    faults = {die: flagged(flags[die], FAULTS if die < DIES else WRITE_FAULTS + ("line_edges",))
+    faults = {die: flagged(flags[die], FAULTS if die < DIES
+                           else WRITE_FAULTS + ("line_edges", "strobe_trim"))
               if die in flags else ["no_strobe"] for die in range(1, DIES + 1)}
     result["faults"] = {die: names for die, names in faults.items() if names}
     finished = record["passed"] and record.get("training_us") is not None

@@ -13,11 +13,20 @@ from sarcoilrelay.logic import FLAGS
 
 DIES = 8
 BITS = 8
+CODES = 64
 CLOCK_NS = 2
 CAL_CYCLES = 500
-SLOT_CYCLES = 1000
+TRIM_CYCLES = 256
+LINE_CYCLES = 336
+SLOT_CYCLES = 1040
+FINE_CYCLES = 160
 FRAME_CYCLES = 256
 TURN_CYCLES = 32
+# ends of the strobe trims (the codes per UI measured again) and of the write slots, from reset
+TRIMMED_CYCLES = CAL_CYCLES + DIES * TRIM_CYCLES + LINE_CYCLES
+WRITE_SLOTS_CYCLES = TRIMMED_CYCLES + DIES * SLOT_CYCLES
+FINE_REACH = 4
+MID_TRIM = 8
 
 OP_WRITE, OP_READ, OP_SELECT, OP_SLEEP, OP_WAKE, OP_TRAIN = 1, 2, 3, 4, 5, 6
 REGISTER_FLAGS = 0x01
@@ -46,32 +55,39 @@ def signed_trim(code):
     return -(code & 31) if code & 32 else code & 31
 
 
-def deskew_rule(passing, codes_per_ui):
-    """The deskew's choice on a pass map: centre of the widest span inside the range, else of the
-    eye that the range ends cut in two, else of the cut span; None with no passing code."""
+def spans_of(passing):
+    """Passing runs as [first, end) pairs, in code order."""
     spans = []
     for code, ok in enumerate(passing):
         if ok and (not spans or spans[-1][1] != code):
             spans.append([code, code + 1])
         elif ok:
             spans[-1][1] = code + 1
-    last = len(passing)
-    inside = [(start, end) for start, end in spans if start > 0 and end < last]
-    if inside:
-        start, end = max(inside, key=lambda span: (span[1] - span[0], -span[0]))
-        return start + (end - start - 1) // 2
-    low = next(((start, end) for start, end in spans if start == 0), None)
-    high = next(((start, end) for start, end in spans if end == last and start > 0), None)
-    if low and low[1] == last:
-        return 31
-    if low and high and codes_per_ui:
-        joined = (low[1] - 1 + codes_per_ui + high[0]) >> 1
-        return joined - codes_per_ui if joined > 63 else joined
-    if low:
-        return (low[1] - 1) // 2
-    if high:
-        return high[0] + (last - high[0] - 1) // 2
-    return None
+    return spans
+
+
+def deskew_rule(passing):
+    """The deskew's choice on a pass map: centre of the widest passing span, a span cut by either
+    end of the range counting only its passing codes, ties to the lower codes; None with no pass.
+
+    Spans one codes-per-UI apart are copies of one eye, so no copy is preferred for lying inside
+    the range."""
+    best = None
+    for first, end in spans_of(passing):
+        if best is None or end - first > best[1] - best[0]:
+            best = (first, end)
+    if best is None:
+        return None
+    return best[0] + (best[1] - best[0] - 1) // 2
+
+
+def fine_rule(passing, code, reach=FINE_REACH):
+    """The fine pass's choice: `passing` holds the codes code - reach to code + reach (False for
+    one beyond the line's ends); the centre of the widest span, else the code kept."""
+    if len(passing) != 2 * reach + 1:
+        raise ValueError(f"fine pass map of {len(passing)} codes, not {2 * reach + 1}")
+    offset = deskew_rule(passing)
+    return code if offset is None else code - reach + offset
 
 
 def flag_names(value):
@@ -109,6 +125,19 @@ def expected_enables(die, selected, read, asleep=(), tx_allowed=True):
     return txen, txen | sample, sample
 
 
+def live_aggressor(die, direction, codes, txen):
+    """Codes of the die two past the receiver by bit, where it transmits in this direction (its
+    up site for writes, its down site for reads); None where it only listens or lies beyond the
+    model's dies."""
+    other = die + 2 if direction == "write" else die - 2
+    if not 1 <= other <= DIES:
+        return None
+    site = other % 3 if direction == "write" else (other + 2) % 3
+    if not field(txen, other, 3) >> site & 1:
+        return None
+    return tuple(codes[other])
+
+
 class Plant:
     """The model as the logic sees it: samplers, line flip-flops, hops and word boundaries.
 
@@ -133,6 +162,11 @@ class Plant:
         self.shifts = [[0] * BITS for _ in range(DIES + 1)]
         self.line_codes = [None] * (DIES + 1)
         self.line_samples = [0] * (DIES + 1)
+        self.fall_samples = [0] * (DIES + 1)
+        self.strobe_trims = None
+        self.trim_history = []
+        # pass maps that a case sets for the hops into a die, in place of the model's
+        self.imposed = {}
         self.calls = 0
 
     def span(self, die, bit, code):
@@ -168,14 +202,32 @@ class Plant:
 
     def state_key(self, die, bit):
         trims = tuple(self.trims.get((die, bit, side), 0) for side in (0, 1))
-        return (self.conditions, trims)
+        # every die's strobe trim moves the clocks of the dies above it
+        strobe = tuple(self.relay.strobe_trim(other) for other in range(1, DIES + 1))
+        return (self.conditions, trims, strobe)
 
-    def hop_errors(self, die, bit, code, code_below, direction):
-        key = (die, bit, code, code_below, direction, self.state_key(die, bit))
+    def hop_errors(self, die, bit, code, code_below, direction, aggressor_code=None):
+        if (die, direction) in self.imposed:
+            return self.imposed[(die, direction)](bit, code, code_below, aggressor_code)
+        key = (die, bit, code, code_below, direction, aggressor_code, self.state_key(die, bit))
         if key not in HOP_CACHE:
             self.calls += 1
-            HOP_CACHE[key] = self.relay.bit_errors(die, bit, code, code_below, direction=direction)
+            HOP_CACHE[key] = self.relay.bit_errors(die, bit, code, code_below, direction=direction,
+                                                   aggressor_code=aggressor_code)
         return HOP_CACHE[key]
+
+    def apply_strobe_trims(self, trims):
+        """Each die's strobe_trim output into the model; True when one changed."""
+        trims = [field(trims, die, 4) for die in range(DIES + 1)]
+        if trims == self.strobe_trims:
+            return False
+        for die in range(1, DIES + 1):
+            if self.strobe_trims is None or trims[die] != self.strobe_trims[die]:
+                self.relay.set_strobe_trim(die, trims[die])
+                if self.strobe_trims is not None:
+                    self.trim_history.append((get_sim_time("ns"), die, trims[die]))
+        self.strobe_trims = trims
+        return True
 
     # muted samplers, every cycle of a calibration, so that their noise reaches the logic
     def samplers(self, mute):
@@ -200,21 +252,23 @@ class Plant:
         dut.sampler_even.value = outputs[0]
         dut.sampler_odd.value = outputs[1]
 
-    def update(self, codes, links):
+    def update(self, codes, links, trims_changed=False):
         code = [[field(codes, die * BITS + bit, 6) for bit in range(BITS)] for die in range(DIES + 1)]
-        up, down, _ = links
+        up, down, _, txen = links
 
-        # line flip-flops
+        # line flip-flops on both clock edges
         changed_line = False
         for die in range(DIES + 1):
-            if code[die][0] != self.line_codes[die]:
+            if code[die][0] != self.line_codes[die] or trims_changed:
                 self.line_codes[die] = code[die][0]
                 model_die = max(die, 1)
                 if self.relay.strobe_running(model_die) or die == 0:
-                    self.line_samples[die] = self.relay.line_sample(model_die, code[die][0])
+                    self.line_samples[die] = self.relay.line_sample(model_die, code[die][0], "rise")
+                    self.fall_samples[die] = self.relay.line_sample(model_die, code[die][0], "fall")
                 changed_line = True
         if changed_line:
             self.dut.line_sample.value = pack(self.line_samples, 1)
+            self.dut.line_sample_fall.value = pack(self.fall_samples, 1)
 
         # hops into each receiving die; a hop whose launcher sweeps its own codes is seen by no
         # checker, and it is sent as all errors rather than asked of the model
@@ -222,9 +276,11 @@ class Plant:
         sweeping = int(self.dut.sweeping.value)
         for die in range(1, DIES + 1):
             if up >> die & 1 and not sweeping >> (die - 1) & 1:
-                key = ("write", tuple(code[die]), tuple(code[die - 1]))
+                aggressor = live_aggressor(die, "write", code, txen)
+                key = ("write", tuple(code[die]), tuple(code[die - 1]), aggressor)
             elif down >> die & 1 and die < DIES and not sweeping >> (die + 1) & 1:
-                key = ("read", tuple(code[die]), tuple(code[die + 1]))
+                aggressor = live_aggressor(die, "read", code, txen)
+                key = ("read", tuple(code[die]), tuple(code[die + 1]), aggressor)
             elif up >> die & 1 or down >> die & 1:
                 key = "unseen"
             else:
@@ -241,12 +297,13 @@ class Plant:
                 else:
                     launcher = die - 1 if key[0] == "write" else die + 1
                     below = code[launcher][bit] if launcher != 0 else 0
-                    even, odd = self.hop_errors(die, bit, code[die][bit], below, key[0])
+                    aggressor = None if key[3] is None else key[3][bit]
+                    even, odd = self.hop_errors(die, bit, code[die][bit], below, key[0], aggressor)
                 self.errors_even[die][bit] = min(even, 64)
                 self.errors_odd[die][bit] = min(odd, 64)
             if isinstance(key, tuple):
                 trace(kind="hop", ns=get_sim_time("ns"), die=die, direction=key[0],
-                      sweeping=bool(sweeping >> die & 1), codes=code[die],
+                      sweeping=bool(sweeping >> die & 1), codes=code[die], aggressor=key[3],
                       errors=[self.errors_even[die][bit] + self.errors_odd[die][bit]
                               for bit in range(BITS)])
 
@@ -265,17 +322,20 @@ class Plant:
         """Follow the logic: every cycle while a die calibrates its samplers, else on changes."""
         dut = self.dut
         watched = (dut.line_code.value_change, dut.link_up.value_change,
-                   dut.link_down.value_change, dut.mute.value_change, dut.sweeping.value_change)
+                   dut.link_down.value_change, dut.mute.value_change, dut.sweeping.value_change,
+                   dut.strobe_trim.value_change, dut.site_txen.value_change)
         while True:
             mute = int(dut.mute.value)
             if mute:
                 self.samplers(mute)
+            trims_changed = self.apply_strobe_trims(int(dut.strobe_trim.value))
             codes = int(dut.line_code.value)
-            links = (int(dut.link_up.value), int(dut.link_down.value), int(dut.sweeping.value))
-            if codes != self.codes or links != self.links:
+            links = (int(dut.link_up.value), int(dut.link_down.value), int(dut.sweeping.value),
+                     int(dut.site_txen.value))
+            if codes != self.codes or links != self.links or trims_changed:
                 self.codes = codes
                 self.links = links
-                self.update(codes, links)
+                self.update(codes, links, trims_changed)
             if mute:
                 await FallingEdge(dut.clk)
             else:
@@ -342,6 +402,7 @@ class Bench:
         dut.sampler_even.value = 0
         dut.sampler_odd.value = 0
         dut.line_sample.value = 0
+        dut.line_sample_fall.value = 0
         dut.hop_errors_even.value = 0
         dut.hop_errors_odd.value = 0
         dut.word_shift.value = 0
@@ -438,26 +499,71 @@ class Bench:
         launcher = die - 1 if direction == "write" else die + 1
         return register(die), register(launcher) if 1 <= launcher <= DIES else [0] * BITS
 
+    def running_aggressor(self, die, direction):
+        """Trained codes of the die two past the receiver where it transmits once trained, with
+        the stack relaying to or from die 8; None where it does not."""
+        if direction == "write":
+            other = die + 2
+            return self.write_codes(other) if other < DIES else None
+        other = die - 2
+        return self.read_codes(other) if other >= 1 else None
+
     def hop_check(self, dies, direction):
-        """Dies whose trained codes leave errors on the model (each hop at its launcher's codes)."""
+        """Dies whose trained codes leave errors on the model, each hop at its launcher's codes
+        and the aggressor live as the trained stack runs."""
         failing = []
         for die in dies:
             own, below = self.hop_codes(die, direction)
+            aggressor = self.running_aggressor(die, direction)
             for bit in range(BITS):
-                if self.plant.hop_errors(die, bit, own[bit], below[bit], direction) != (0, 0):
+                live = None if aggressor is None else aggressor[bit]
+                if self.plant.hop_errors(die, bit, own[bit], below[bit], direction, live) != (0, 0):
                     failing.append((die, bit))
         return failing
 
+    def pass_map(self, die, bit, codes, below, direction, aggressor=None):
+        return [0 <= code < CODES
+                and self.plant.hop_errors(die, bit, code, below, direction, aggressor) == (0, 0)
+                for code in codes]
+
+    def expected_write_codes(self):
+        """Quiet-eye and fine-pass codes that the rules give on the plant, die by die as the
+        timeline trains them: each slot with the launcher on its quiet-eye code and a silent
+        aggressor, each fine pass with the launcher re-centred and the die two above live on its
+        quiet-eye code (die 8 only listens)."""
+        quiet = {0: [0] * BITS}
+        for die in range(1, DIES + 1):
+            quiet[die] = [deskew_rule(self.pass_map(die, bit, range(CODES), quiet[die - 1][bit],
+                                                    "write"))
+                          for bit in range(BITS)]
+            if None in quiet[die]:
+                break
+        fine = {0: [0] * BITS}
+        for die in range(1, DIES + 1):
+            if die not in quiet or None in quiet[die]:
+                break
+            fine[die] = []
+            for bit in range(BITS):
+                code = quiet[die][bit]
+                live = quiet[die + 2][bit] if die + 2 < DIES and die + 2 in quiet else None
+                tried = range(code - FINE_REACH, code + FINE_REACH + 1)
+                passing = self.pass_map(die, bit, tried, fine[die - 1][bit], "write", live)
+                fine[die].append(fine_rule(passing, code))
+        return quiet, fine
+
     def off_centre(self, dies, direction):
-        """Bits whose trained code is not the deskew rule's choice on the model's pass map."""
+        """Bits whose trained code is not the rules' choice on the plant's pass maps: for writes
+        the fine pass's, for reads the quiet eye's."""
         wrong = []
+        if direction == "write":
+            _, fine = self.expected_write_codes()
         for die in dies:
             own, below = self.hop_codes(die, direction)
-            codes_per_ui = int(self.dut.dies[die].die.codes_per_ui.value)
             for bit in range(BITS):
-                passing = [self.plant.hop_errors(die, bit, code, below[bit], direction) == (0, 0)
-                           for code in range(64)]
-                wanted = deskew_rule(passing, codes_per_ui)
+                if direction == "write":
+                    wanted = fine[die][bit] if die in fine else None
+                else:
+                    wanted = deskew_rule(self.pass_map(die, bit, range(CODES), below[bit], "read"))
                 if wanted != own[bit]:
                     wrong.append((die, bit, own[bit], wanted))
         return wrong
@@ -476,8 +582,9 @@ class Bench:
         trims_odd = int(dut.trim_odd.value)
         taps = int(dut.tau_tap.value)
         running = self.plant.running()
+        strobe = int(dut.strobe_trim.value)
         result = {"codes": {}, "read_codes": {}, "trims": {}, "tau_tap": {}, "codes_per_ui": {},
-                  "flags": {}}
+                  "strobe_trim": {}, "flags": {}}
         for die in range(DIES + 1):
             if not running[die]:
                 continue
@@ -487,14 +594,15 @@ class Bench:
                                      field(trims_odd, die * BITS + bit, 6)] for bit in range(BITS)]
             result["tau_tap"][die] = field(taps, die, 2)
             result["codes_per_ui"][die] = int(dut.dies[die].die.codes_per_ui.value)
+            result["strobe_trim"][die] = field(strobe, die, 4)
             result["flags"][die] = self.flags(die)
         return result
 
 
-def load_relay():
+def load_relay(path=None):
     from sarcoilrelay.relay import Relay
 
-    return Relay.load(os.environ["RELAY_PARAMETERS"])
+    return Relay.load(path or os.environ["RELAY_PARAMETERS"])
 
 
 def trace(**entry):
@@ -574,7 +682,8 @@ async def write_read_case(bench):
     if lag_write is None:
         problems.append(f"write words not found at die 8 after the turnaround on bits {bad}")
     return not problems, "; ".join(problems) or (
-        f"every code at its widest span's centre and every hop without error there, read at "
+        f"every read code at its widest span's centre and every write code at the fine pass's "
+        f"choice around its own, every hop without error there with its aggressor live, read at "
         f"die 1 {lag_read} words after "
         f"die 8, write at die 8 {lag_write} words after the controller")
 
@@ -700,6 +809,148 @@ async def flags_case(bench, expected):
     return not problems, "; ".join(problems) or f"nine dies' flags agree: {shown}"
 
 
+# pass maps that the directed cases set on chosen hops: copies and live eyes by code
+def imposed_map(even_spans, odd_spans=None, live_spans=None, errors=4):
+    """A hop whose even and odd samplers pass over the given [first, end) spans of codes, with
+    other spans while the aggressor is live when live_spans is given."""
+    odd_spans = even_spans if odd_spans is None else odd_spans
+
+    def inside(code, spans):
+        return any(first <= code < end for first, end in spans)
+
+    def errors_at(bit, code, code_below, aggressor_code):
+        if aggressor_code is not None and live_spans is not None:
+            return (0, 0) if inside(code, live_spans(bit)) else (errors, errors)
+        return (0 if inside(code, even_spans(bit)) else errors,
+                0 if inside(code, odd_spans(bit)) else errors)
+
+    return errors_at
+
+
+WRONG_COPY_DIE = 6
+# the copy inside the range passes 16 codes on each sampler but only 12 on both together, the
+# copy cut by code 0 passes 14 on both
+WRONG_COPY = imposed_map(lambda bit: [(0, 14), (36, 52)], lambda bit: [(0, 14), (40, 56)])
+WRONG_COPY_CODE = 6
+CROSSING_DIE = 2
+# dies 3 and 4: the quiet eye is 13 codes wide, the live aggressor leaves 6 codes off centre
+FINE_DIES = {3: 3, 4: -4}
+
+
+def fine_centre(bit):
+    return 30 + bit
+
+
+def fine_map(shift):
+    def live(bit):
+        centre = fine_centre(bit)
+        return [(centre + 3, centre + 9)] if shift > 0 else [(centre - 8, centre - 2)]
+
+    return imposed_map(lambda bit: [(fine_centre(bit) - 6, fine_centre(bit) + 7)], live_spans=live)
+
+
+def crossing_phase(plant, die, bit, code):
+    """Span phase that puts the word boundary's UI step between code - 1 and code."""
+    relay = plant.relay
+    zero = relay.line("even_rise", die, bit, 0)
+    before = (relay.line("even_rise", die, bit, code - 1) - zero) / relay.ui
+    after = (relay.line("even_rise", die, bit, code) - zero) / relay.ui
+    return (1.0 - (before + after) / 2) % 1.0
+
+
+async def wrong_copy_case(bench):
+    """Die 6's copies: the inside one wider on each sampler alone, the cut one wider on both."""
+    codes = bench.write_codes(WRONG_COPY_DIE)
+    problems = []
+    if codes != [WRONG_COPY_CODE] * BITS:
+        problems.append(f"die {WRONG_COPY_DIE} codes {codes}, not the cut copy's centre "
+                        f"{WRONG_COPY_CODE}")
+    failing = bench.hop_check([WRONG_COPY_DIE + 1], "write")
+    if failing:
+        problems.append(f"die {WRONG_COPY_DIE + 1} launched from the cut copy errs on {failing}")
+    return not problems, "; ".join(problems) or (
+        f"die {WRONG_COPY_DIE} took code {WRONG_COPY_CODE} on every bit, the centre of the copy "
+        f"passing codes 0 to 13 on both samplers, over the copy inside the range (codes 36 to 55 "
+        f"on either sampler, 40 to 51 on both), and die {WRONG_COPY_DIE + 1} trained on it")
+
+
+async def crossing_case(bench, crossing):
+    """Die 2's bit 0 eye, with the word boundary stepping by one UI at its centre."""
+    code, centre, eye = crossing
+    problems = []
+    got = bench.write_codes(CROSSING_DIE)[0]
+    if got != centre:
+        problems.append(f"die {CROSSING_DIE} bit 0 at code {got}, not the eye's centre {centre}")
+    spans = sorted({bench.plant.span(CROSSING_DIE, 0, near) for near in eye})
+    if len(spans) < 2:
+        problems.append(f"the eye {eye[0]} to {eye[-1]} lies in one UI {spans}")
+    failing = bench.hop_check([CROSSING_DIE], "write")
+    if failing:
+        problems.append(f"hops with errors at die {CROSSING_DIE}: {failing}")
+    return not problems, "; ".join(problems) or (
+        f"die {CROSSING_DIE} bit 0 took code {got}, the centre of its eye at codes {eye[0]} to "
+        f"{eye[-1]}, across the word boundary's step from UI {spans[0]} to {spans[-1]} at code "
+        f"{code}")
+
+
+async def fine_case(bench, quiet):
+    """Dies 3 and 4 re-centred by the fine pass against their live aggressors."""
+    problems = []
+    moved = {}
+    for die, shift in FINE_DIES.items():
+        wanted_quiet = [fine_centre(bit) for bit in range(BITS)]
+        # the live eye meets the reach of four codes on its near side
+        wanted = [centre + (3 if shift > 0 else -4) for centre in wanted_quiet]
+        if quiet[die] != wanted_quiet:
+            problems.append(f"die {die} quiet-eye codes {quiet[die]}, not {wanted_quiet}")
+        final = bench.write_codes(die)
+        if final != wanted:
+            problems.append(f"die {die} codes {final} after the fine pass, not {wanted}")
+        moved[die] = sorted({a - b for a, b in zip(final, quiet[die])})
+    failing = bench.hop_check(range(1, DIES + 1), "write")
+    if failing:
+        problems.append(f"write hops with errors, aggressors live: {failing}")
+    return not problems, "; ".join(problems) or (
+        f"the fine pass moved dies 3 and 4 by {moved[3]} and {moved[4]} codes from their quiet-eye "
+        f"codes, and every write hop is without error with its aggressor live")
+
+
+async def trim_order_case(bench):
+    """The strobe trims at the fast corner: turns from die 1 up, each balanced, die 8's duty."""
+    plant = bench.plant
+    relay = plant.relay
+    period = 2 * relay.ui
+    step = (relay.parameters.trim_delays[-1] - relay.parameters.trim_delays[0]) / 15
+    problems = []
+    turns = {}
+    for ns, die, code in plant.trim_history:
+        turns.setdefault(die, []).append(ns)
+    order = sorted(turns, key=lambda die: turns[die][0])
+    if order != list(range(1, DIES + 1)):
+        problems.append(f"trim turns in the order {order}")
+    for die in range(2, DIES + 1):
+        if die in turns and die - 1 in turns and turns[die][0] <= turns[die - 1][-1]:
+            problems.append(f"die {die} trimmed while die {die - 1} still did")
+    errors = {}
+    for die in range(1, DIES + 1):
+        high = relay.strobe_duty(die) * period
+        errors[die] = round(float(high - period / 2) * 1e12, 2)
+        if abs(high - period / 2) > step:
+            problems.append(f"die {die} high time {errors[die]} ps from half a period")
+        if bench.flags(die) >> FLAGS["strobe_trim"] & 1:
+            problems.append(f"die {die} flags its strobe trim")
+    if field(int(bench.dut.strobe_trim.value), 0, 4) != MID_TRIM:
+        problems.append("the controller's trim left mid-code")
+    duty = relay.strobe_duty(DIES) * 100
+    if abs(duty - 50) > 3:
+        problems.append(f"die 8 duty {duty:.2f} %")
+    trims = [relay.strobe_trim(die) for die in range(1, DIES + 1)]
+    return not problems, "; ".join(problems) or (
+        f"dies 1 to 8 trimmed in turn to codes {trims}; high time less half a period "
+        f"{list(errors.values())} ps (trim step {step * 1e12:.2f} ps), die 8 duty {duty:.2f} % "
+        f"(model, {relay.parameters.corner})")
+
+
 @cocotb.test()
 async def train(dut):
     """Training only: codes, trims, taps and flags for sarcoilrelay.logic.train."""
@@ -711,15 +962,57 @@ async def train(dut):
     assert passed
 
 
+async def directed_training(bench):
+    """Train with the directed hops set: the wrong copy at die 6, dies 3 and 4 moved by their live
+    aggressors, and die 2's bit 0 word boundary stepping at its eye's centre, which is placed once
+    die 1 has found its codes. Returns (done, crossing, quiet-eye codes of dies 3 and 4)."""
+    dut = bench.dut
+    plant = bench.plant
+    plant.imposed[(WRONG_COPY_DIE, "write")] = WRONG_COPY
+    for die, shift in FINE_DIES.items():
+        plant.imposed[(die, "write")] = fine_map(shift)
+    await bench.start()
+
+    await ClockCycles(dut.clk, TRIMMED_CYCLES + SLOT_CYCLES - 4)
+    below = field(int(dut.dies[CROSSING_DIE - 1].die.found_codes.value), 0, 6)
+    passing = bench.pass_map(CROSSING_DIE, 0, range(CODES), below, "write")
+    centre = deskew_rule(passing)
+    crossing = None
+    if centre is not None:
+        eye = next(range(first, end) for first, end in spans_of(passing) if first <= centre < end)
+        step_code = max(centre, 1)
+        plant.span_phase[CROSSING_DIE] = crossing_phase(plant, CROSSING_DIE, 0, step_code)
+        crossing = (step_code, centre, eye)
+
+    # the quiet-eye codes, before the fine pass of die 3
+    await ClockCycles(dut.clk, WRITE_SLOTS_CYCLES - TRIMMED_CYCLES - SLOT_CYCLES + 8)
+    quiet = {die: bench.write_codes(die) for die in FINE_DIES}
+    done = await bench.wait_training()
+    trace(kind="trained", ns=get_sim_time("ns"), done=done)
+    return done, crossing, quiet
+
+
 @cocotb.test()
 async def trained_stack(dut):
-    """Cases 1, 6, 4 and the site enables in turn on one stack trained on the typical model."""
-    bench, done = await trained_bench(dut, seed=5)
+    """Cases 1, 6, 4, the site enables and the directed hops in turn on one stack trained on the
+    typical model."""
+    bench = Bench(dut, load_relay(), seed=5)
+    done, crossing, quiet = await directed_training(bench)
     microseconds = await training_time_us(bench)
     results = []
     for name, case in (("write_read_training", write_read_case), ("spans_and_framing", spans_case),
-                       ("sleep_and_wake", sleep_case), ("site_enables", enables_case)):
-        passed, detail = await case(bench) if done else (False, "training did not finish")
+                       ("sleep_and_wake", sleep_case), ("site_enables", enables_case),
+                       ("wrong_copy", wrong_copy_case), ("ui_crossing", crossing_case),
+                       ("fine_pass", fine_case)):
+        if not done:
+            passed, detail = False, "training did not finish"
+        elif case is crossing_case:
+            passed, detail = (await case(bench, crossing) if crossing
+                              else (False, f"die {CROSSING_DIE} bit 0 shows no eye"))
+        elif case is fine_case:
+            passed, detail = await case(bench, quiet)
+        else:
+            passed, detail = await case(bench)
         results.append(record(name, passed, detail, training_us=microseconds))
     assert all(results)
 
@@ -731,7 +1024,7 @@ async def faulty_stack(dut):
     bench.plant.close_eye(3)
     bench.plant.stuck[(5, 2, 1)] = 1
     await bench.start()
-    cycles = CAL_CYCLES + 8 * SLOT_CYCLES + 2
+    cycles = WRITE_SLOTS_CYCLES + 2
     await ClockCycles(dut.clk, cycles)
     passed, detail = no_passing_case(bench, cycles * CLOCK_NS / 1000)
     results = [record("no_passing_code", passed, detail)]
@@ -786,6 +1079,7 @@ async def temperature_retraining(dut):
     else:
         problems.append("no retraining started")
     started_us = get_sim_time("us") - begun
+    started_ns = get_sim_time("ns")
     done = await bench.wait_training()
     if not done:
         problems.append("hot training did not finish")
@@ -794,9 +1088,13 @@ async def temperature_retraining(dut):
     if failing:
         problems.append(f"hops with errors after retraining: {failing}")
     moved = sum(a != b for die in cold for a, b in zip(cold[die], hot[die]))
+    retrimmed = sorted({die for ns, die, _ in bench.plant.trim_history if ns >= started_ns - 100})
+    if retrimmed != list(range(1, DIES + 1)):
+        problems.append(f"strobe trims redone on dies {retrimmed} only")
     passed = record("temperature_retraining", not problems, "; ".join(problems) or
                     f"{len(stale)} of 64 write hops erred at the cold codes once hot; retraining "
-                    f"started {started_us:.1f} us after reset and moved {moved} write codes")
+                    f"started {started_us:.1f} us after reset, redid every die's strobe trim "
+                    f"and moved {moved} write codes")
     assert passed
 
 
@@ -821,3 +1119,13 @@ async def strobe_stopped(dut):
                     "dies 4 to 8 silent to the host and in the controller's silent map")
     assert passed
 
+
+@cocotb.test()
+async def trim_order(dut):
+    """The strobe trims on the fast model, up to the codes per UI measured again."""
+    bench = Bench(dut, load_relay(Path(__file__).resolve().parent.parent / "tests" / "cases"
+                                  / "relay_fast.json"))
+    await bench.start()
+    await ClockCycles(dut.clk, TRIMMED_CYCLES + 4)
+    passed, detail = await trim_order_case(bench)
+    assert record("strobe_trim_order", passed, detail)

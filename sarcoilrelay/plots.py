@@ -247,12 +247,15 @@ def die_bathtubs(model, codes):
         worst = None
         for bit in range(relay.BITS):
             below = codes[die - 1][bit] if die > 1 else 0
-            widths = relay.hop_margins(model, die, bit, codes[die][bit], below)
+            aggressor = relay.aggressor_code(codes, die, bit)
+            widths = relay.hop_margins(model, die, bit, codes[die][bit], below,
+                                       aggressor_code=aggressor)
             for phase, (both, _, _) in widths.items():
                 if worst is None or both < worst[0]:
-                    worst = (both, bit, phase, below)
-        both, bit, phase, below = worst
-        offsets, margins = relay.eye(model, die, bit, codes[die][bit], below, phases=(phase,))
+                    worst = (both, bit, phase, below, aggressor)
+        both, bit, phase, below, aggressor = worst
+        offsets, margins = relay.eye(model, die, bit, codes[die][bit], below, phases=(phase,),
+                                     aggressor_code=aggressor)
         found[die] = {"margin": both, "bit": bit, "phase": phase, "offsets": offsets,
                       "rate": worst_rate(offsets, margins[phase], parameters.noise,
                                          parameters.jitter)}

@@ -12,6 +12,8 @@ from . import prbs
 DIES = 8
 BITS = 8
 CODES = 64
+STROBE_TRIMS = 16
+MID_TRIM = 8                # reset code of every strobe trim, adding nothing
 PHASES = 8
 BER = 1e-12
 SETTLE_BITS = 12            # bits sent ahead of the counted ones, so that every ISI tail is there
@@ -73,6 +75,9 @@ class Parameters:
     jitter: float = 1e-12               # rms random data-to-strobe jitter per hop
     tempco: float = 6.5e-4              # delay change per kelvin, share of the delay
     seed: int = 1
+    # strobe trim delay at each code less its delay at mid-code; 1 ps a step until measured
+    trim_delays: list = field(default_factory=lambda: [(code - MID_TRIM) * 1e-12
+                                                       for code in range(STROBE_TRIMS)])
     # the controller's launches past launch_rise and launch_fall; nonzero once placed in a lane
     source_skew: float = 0.0
     sources: dict = field(default_factory=dict)
@@ -111,6 +116,14 @@ class Parameters:
         for name in positive:
             if not getattr(self, name) > 0:
                 raise ValueError(f"{name} must be positive")
+        for name in ("duty_gain", "duty_added", "fire", "toggle_rise", "toggle_fall"):
+            if not math.isfinite(getattr(self, name)):
+                raise ValueError(f"{name} is not a number")
+        trims = np.asarray(self.trim_delays, dtype=float)
+        if trims.shape != (STROBE_TRIMS,) or not np.all(np.isfinite(trims)):
+            raise ValueError(f"trim_delays: needs one delay for each of {STROBE_TRIMS} codes")
+        if trims[MID_TRIM] != 0 or not trims[-1] > trims[0]:
+            raise ValueError("trim_delays: must be zero at mid-code and grow with the code")
         if self.noise < 0 or self.offset_sigma < 0 or self.line_sigma < 0:
             raise ValueError("noise and mismatch must not be negative")
 
@@ -181,15 +194,18 @@ def trip_point(offset, lsb, code):
 
 # timing
 
-def duty_offsets(gain, added, hops):
+def duty_offsets(gain, added, hops, trims=None):
     """Extra spacing of the pulse after each rising-edge pulse, at the controller and dies 1..hops.
 
-    The controller sends 50 %, and each hop passes gain times the incoming error on and adds its
-    own: delta_n = gain delta_(n-1) + added.
+    The controller sends 50 %, and each hop passes gain times the incoming error on, adds its own
+    and its trim's delay: delta_n = gain delta_(n-1) + added + trims[n-1] (zero without trims).
     """
+    trims = [0.0] * hops if trims is None else list(trims)
+    if len(trims) != hops:
+        raise ValueError(f"{len(trims)} trim delays for {hops} hops")
     deltas = [0.0]
-    for _ in range(hops):
-        deltas.append(gain * deltas[-1] + added)
+    for trim in trims:
+        deltas.append(gain * deltas[-1] + added + trim)
     return np.array(deltas)
 
 
@@ -311,7 +327,8 @@ class Relay:
         self.stopped = None
         self.closed = set()
         self.trims = {}
-        self.deltas = duty_offsets(parameters.duty_gain, parameters.duty_added, DIES + 1)
+        self.strobe_trims = [MID_TRIM] * (DIES + 1)
+        self.deltas = self._spacings()
         rng = np.random.default_rng(parameters.seed)
         # own offset of each sampler, and each bit's line gain, for dies 1..8 (index 0 unused)
         self.offsets = rng.normal(0.0, parameters.offset_sigma, (DIES + 1, BITS, 2))
@@ -363,6 +380,26 @@ class Relay:
         if not 1 <= die <= DIES:
             raise ValueError(f"die {die} outside 1 to {DIES}")
 
+    # strobe spacing trims
+
+    def set_strobe_trim(self, die, code):
+        """Trim code of die's spacing cell; the spacing of that die and every die above follows."""
+        self._check_die(die)
+        if not 0 <= code < STROBE_TRIMS:
+            raise ValueError(f"strobe trim {code} outside 0 to {STROBE_TRIMS - 1}")
+        self.strobe_trims[die] = int(code)
+        self.deltas = self._spacings()
+
+    def strobe_trim(self, die):
+        self._check_die(die)
+        return self.strobe_trims[die]
+
+    def _spacings(self):
+        p = self.parameters
+        # the read source above die 8 relays die 8's spacing untrimmed
+        trims = [p.trim_delays[code] for code in self.strobe_trims[1:]] + [0.0]
+        return duty_offsets(p.duty_gain, p.duty_added, DIES + 1, trims)
+
     # timing of one die and bit
 
     def line(self, name, die, bit, code):
@@ -402,14 +439,17 @@ class Relay:
 
     # one hop
 
-    def hop(self, die, bit, code, code_below, direction="write", count=prbs.PERIOD, shift=0):
+    def hop(self, die, bit, code, code_below, direction="write", count=prbs.PERIOD, shift=0,
+            aggressor_code=None):
         """The hop into die's sampler of one bit: launches, bits, and the sampling instants.
 
         Returns a dict with the launcher's instants and bits, the aggressor's launches and the
         neighbours' summed stream, and die's sampling instants, with SETTLE_BITS and a few more
         beyond `count`. The launcher is die - 1 for a write, the controller below die 1, and
         die + 1 for a read, a source on the strobe one hop above die 8 for die 8. Reads take the
-        write hop's response, the coils being the same pair.
+        write hop's response, the coils being the same pair. The aggressor two dies past the
+        receiver launches at `aggressor_code`, its own code for this bit; with None it only
+        listens and the hop has no aggressor.
         """
         p = self.parameters
         total = count + SETTLE_BITS + 8
@@ -429,8 +469,8 @@ class Relay:
 
         # aggressor two dies past the receiver, sending the same stream later, at its own clock
         aggressor = None
-        if 1 <= aggressor_die <= DIES:
-            aggressor = (self.launch_instants(aggressor_die, bit, CODES // 2, total),
+        if 1 <= aggressor_die <= DIES and aggressor_code is not None:
+            aggressor = (self.launch_instants(aggressor_die, bit, aggressor_code, total),
                          prbs.prbs7(total, shift - AGGRESSOR_SHIFT), p.aggressor)
         # the other lanes launch with this one, each on its own stream
         neighbours = sum(share * (2.0 * prbs.prbs7(total, shift + NEIGHBOUR_SPACING * lane) - 1)
@@ -471,11 +511,12 @@ class Relay:
         return keep, target[keep]
 
     def decisions(self, die, bit, code, code_below, direction="write", phase=0.0, noisy=True,
-                  count=prbs.PERIOD):
+                  count=prbs.PERIOD, aggressor_code=None):
         """Die's decisions of one bit in time order (+1, -1, or 0 inside the dead band), their
         sides (0 even, 1 odd) and the stream sent."""
         p = self.parameters
-        hop = self.hop(die, bit, code, code_below, direction, count=count)
+        hop = self.hop(die, bit, code, code_below, direction, count=count,
+                       aggressor_code=aggressor_code)
         keep, _ = self.sampled_bits(hop, count)
         times = hop["instants"][keep]
         rng = self.noise_draws
@@ -491,7 +532,8 @@ class Relay:
         trips = np.array([self.trip(die, bit, side) for side in sides])
         return decide(voltage, trips, p.sensitivity), sides, hop["sent"]
 
-    def bit_errors(self, die, bit, code, code_below, count=prbs.PERIOD, direction="write"):
+    def bit_errors(self, die, bit, code, code_below, count=prbs.PERIOD, direction="write",
+                   aggressor_code=None):
         """Errors of die's even and odd samplers over count PRBS7 bits, with noise and jitter,
         as the logic's checker counts them: the decisions in time order, at the lag of fewest
         errors."""
@@ -500,7 +542,8 @@ class Relay:
             raise ValueError(f"bit {bit} outside 0 to {BITS - 1}")
         if not self.strobe_running(die):
             return (count + 1) // 2, count // 2
-        return checker_errors(*self.decisions(die, bit, code, code_below, direction, count=count))
+        return checker_errors(*self.decisions(die, bit, code, code_below, direction, count=count,
+                                              aggressor_code=aggressor_code))
 
     def _upstream_closed(self, die, direction):
         if direction == "write":
@@ -532,15 +575,22 @@ class Relay:
         voltage = self.noise_draws.normal(0.0, self.parameters.noise)
         return int(voltage > self.trip(die, bit, side))
 
-    def line_sample(self, die, code):
-        """A flip-flop on the die's undelayed clock sampling its line output at this code."""
+    def line_sample(self, die, code, edge="rise"):
+        """A flip-flop on the die's undelayed clock, at its rising or falling edge, sampling the
+        line output at this code.
+
+        With a line delay D, the rising-edge flop reads 1 where D exceeds the clock's low time
+        and the falling-edge flop where D is less than its high time (D within one period).
+        """
         self._check_die(die)
+        if edge not in ("rise", "fall"):
+            raise ValueError(f"edge {edge!r} is neither rise nor fall")
         if not self.strobe_running(die):
             return 0
         edges = self.clock(die, 40)
         rising = edges[0::2] + self.line("line_rise", die, 0, code)
         falling = edges[1::2] + self.line("line_fall", die, 0, code)
-        moment = edges[-2]
+        moment = edges[-2] if edge == "rise" else edges[-1]
         last_rise = rising[rising <= moment].max(initial=-np.inf)
         last_fall = falling[falling <= moment].max(initial=-np.inf)
         return int(last_rise > last_fall)
@@ -579,14 +629,26 @@ def checker_errors(decided, sides, sent):
 
 # the model's own training and figures
 
-def quiet_errors(relay, die, bit, code, code_below, direction="write", phase=0.0):
+PARK_REACH = 4              # codes either side of the first measure where a die parks its line again
+FINE_REACH = 4              # codes either side of the quiet-eye code tried with the stack relaying
+
+
+def aggressor_code(codes, die, bit, direction="write"):
+    """Trained code of the die two past the receiver for this bit, None past the stack's end."""
+    other = die + 2 if direction == "write" else die - 2
+    return codes[other][bit] if other in codes else None
+
+
+def quiet_errors(relay, die, bit, code, code_below, direction="write", phase=0.0,
+                 aggressor_code=None):
     """Errors of one code with no noise or jitter: any bit inside the dead band is an error."""
     return checker_errors(*relay.decisions(die, bit, code, code_below, direction, phase,
-                                           noisy=False))
+                                           noisy=False, aggressor_code=aggressor_code))
 
 
-def passing_codes(relay, die, bit, code_below, direction="write", phase=0.0):
-    return np.array([sum(quiet_errors(relay, die, bit, code, code_below, direction, phase)) == 0
+def passing_codes(relay, die, bit, code_below, direction="write", phase=0.0, aggressor_code=None):
+    return np.array([sum(quiet_errors(relay, die, bit, code, code_below, direction, phase,
+                                      aggressor_code)) == 0
                      for code in range(CODES)])
 
 
@@ -600,10 +662,81 @@ def trim_samplers(relay):
                 relay.set_trim(die, bit, side, int(np.argmin(trips)))
 
 
-def deskew(relay, direction="write", bits=range(BITS)):
-    """Each die in turn, from the launcher up: every bit's code at the centre of its widest span.
+def park_code(relay, die, codes):
+    """Line code nearest half a period among `codes` (ascending), None where it is not inside.
 
-    Returns {die: [code per bit]}, with None for a bit that no code passes.
+    The rising-edge flop turns to 1 where the line delay passes the clock's low time and the
+    falling-edge flop turns to 0 where it passes the high time, so the midpoint of the two
+    nearest such changes sits at half a period whatever the duty.
+    """
+    codes = list(codes)
+    rise = [relay.line_sample(die, code, "rise") for code in codes]
+    fall = [relay.line_sample(die, code, "fall") for code in codes]
+    ups = [codes[i] for i in range(1, len(codes)) if rise[i - 1] == 0 and rise[i] == 1]
+    downs = [codes[i] for i in range(1, len(codes)) if fall[i - 1] == 1 and fall[i] == 0]
+    if not ups or not downs:
+        return None
+    up, down = min(((up, down) for up in ups for down in downs),
+                   key=lambda pair: (abs(pair[0] - pair[1]), pair[0] + pair[1]))
+    # each change lies half a code below the first code that reads it
+    return (up + down) // 2
+
+
+def first_one(readings):
+    """First code reading 1 after a 0: 0 when all read 1, len(readings) when none does."""
+    readings = list(readings)
+    if readings[0] == 1:
+        return 0
+    for code in range(1, len(readings)):
+        if readings[code - 1] == 0 and readings[code] == 1:
+            return code
+    return len(readings)
+
+
+def trim_strobe(relay, reach=PARK_REACH):
+    """Every die's spacing trim as line_cal sets it, from the bottom up.
+
+    All dies first park their lines with every trim at mid-code. At its own turn, once the dies
+    below have their trims, a die parks its line again within `reach` codes of that first park,
+    then steps its trim over every code until the rising-edge flop reads the line delay longer
+    than the low time and the falling-edge flop reads it no longer than the high time; the
+    midpoint of those two codes balances the high and low times. A flop that never turns
+    counts as turning past the end of the trim. Returns {die: dict of first, park, rise, fall,
+    trim}.
+    """
+    first = {}
+    for die in range(1, DIES + 1):
+        first[die] = park_code(relay, die, range(CODES))
+        if first[die] is None:
+            raise ValueError(f"die {die}: no line code near half a period")
+    found = {}
+    for die in range(1, DIES + 1):
+        near = range(max(0, first[die] - reach), min(CODES, first[die] + reach + 1))
+        park = park_code(relay, die, near)
+        if park is None:
+            raise ValueError(f"die {die}: no line code near half a period within {reach} codes "
+                             f"of code {first[die]}")
+        rise, fall = [], []
+        for code in range(STROBE_TRIMS):
+            relay.set_strobe_trim(die, code)
+            rise.append(relay.line_sample(die, park, "rise"))
+            fall.append(relay.line_sample(die, park, "fall"))
+        rise_code, fall_code = first_one(rise), first_one(fall)
+        trim = int(np.clip((rise_code + fall_code) // 2, 0, STROBE_TRIMS - 1))
+        relay.set_strobe_trim(die, trim)
+        found[die] = {"first": first[die], "park": park, "rise": rise_code, "fall": fall_code,
+                      "trim": trim}
+    return found
+
+
+def deskew(relay, direction="write", bits=range(BITS)):
+    """Each die in turn, from the launcher up, on the quiet eye: every bit's code at the centre of
+    its widest span of codes where the even and the odd sampler both pass.
+
+    The dies past the receiver only listen, so its aggressor is silent. Spans one codes-per-UI
+    apart are copies of one eye on the other clock edges, and they differ by the strobe's
+    spacing error; the widest is taken, a span cut by code 0 or 63 counting only its passing
+    codes. Returns {die: [code per bit]}, with None for a bit that no code passes.
     """
     codes = {}
     order = range(1, DIES + 1) if direction == "write" else range(DIES, 0, -1)
@@ -615,6 +748,31 @@ def deskew(relay, direction="write", bits=range(BITS)):
             span = widest_span(passing_codes(relay, die, bit, CODES // 2 if code_below is None
                                              else code_below, direction))
             codes[die][bit] = None if span is None else (span[0] + span[1]) // 2
+    return codes
+
+
+def fine_pass(relay, quiet, direction="write", reach=FINE_REACH, bits=range(BITS)):
+    """Each die from the launcher up re-centred within `reach` codes of its quiet-eye code, the
+    whole stack relaying: every die launches at its trained code, the aggressor's included.
+
+    The new code is the centre of the widest passing span among the codes tried; a bit with no
+    code, or none passing within reach, keeps its quiet-eye code. Returns a new {die: codes}.
+    """
+    codes = {die: list(row) for die, row in quiet.items()}
+    order = range(1, DIES + 1) if direction == "write" else range(DIES, 0, -1)
+    for die in order:
+        below = die - 1 if direction == "write" else die + 1
+        for bit in bits:
+            code = codes[die][bit]
+            code_below = codes[below][bit] if below in codes else CODES // 2
+            if code is None or code_below is None:
+                continue
+            tried = range(max(0, code - reach), min(CODES, code + reach + 1))
+            live = aggressor_code(codes, die, bit, direction)
+            span = widest_span([sum(quiet_errors(relay, die, bit, near, code_below, direction,
+                                                 aggressor_code=live)) == 0 for near in tried])
+            if span is not None:
+                codes[die][bit] = tried[0] + (span[0] + span[1]) // 2
     return codes
 
 
@@ -662,7 +820,8 @@ def chain_errors(relay, codes, bit, count=prbs.PERIOD, noisy=False, phase=0.0):
 
 
 def code_errors(relay, codes, direction="write"):
-    """Errors of every die and bit at the given codes, {(die, bit): even plus odd errors}."""
+    """Errors of every die and bit at the given codes, {(die, bit): even plus odd errors}, each
+    die's aggressor launching at its own code."""
     found = {}
     for die in range(1, DIES + 1):
         below = die - 1 if direction == "write" else die + 1
@@ -671,11 +830,14 @@ def code_errors(relay, codes, direction="write"):
             code = codes[die][bit]
             # a bit with no code, or whose launcher has none, is counted as wrong throughout
             found[(die, bit)] = (prbs.PERIOD if code is None or code_below is None else
-                                 sum(quiet_errors(relay, die, bit, code, code_below, direction)))
+                                 sum(quiet_errors(relay, die, bit, code, code_below, direction,
+                                                  aggressor_code=aggressor_code(
+                                                      codes, die, bit, direction))))
     return found
 
 
-def eye(relay, die, bit, code, code_below, direction="write", phases=(0,), step=0.5e-12):
+def eye(relay, die, bit, code, code_below, direction="write", phases=(0,), step=0.5e-12,
+        aggressor_code=None):
     """Each bit's margin past the dead band over sampling offsets about die's own instants.
 
     Each sampler's instants are matched to the bits they decide: of the launches next to the one
@@ -684,7 +846,7 @@ def eye(relay, die, bit, code, code_below, direction="write", phases=(0,), step=
     row a bit.
     """
     p = relay.parameters
-    hop = relay.hop(die, bit, code, code_below, direction)
+    hop = relay.hop(die, bit, code, code_below, direction, aggressor_code=aggressor_code)
     keep, target = relay.sampled_bits(hop, prbs.PERIOD)
     offsets = np.arange(-0.75 * p.ui, 0.75 * p.ui + step / 2, step)
     times = hop["instants"][keep][:, None] + offsets[None, :]
@@ -706,14 +868,16 @@ def eye(relay, die, bit, code, code_below, direction="write", phases=(0,), step=
     return offsets, found
 
 
-def hop_margins(relay, die, bit, code, code_below, direction="write", phases=range(PHASES)):
+def hop_margins(relay, die, bit, code, code_below, direction="write", phases=range(PHASES),
+                aggressor_code=None):
     """Eye widths at BER 1e-12 of one hop at each aggressor phase: (both, even, odd).
 
     One line clocks both samplers, so a code moves their instants together; `both` is the span
     of that move over which the even and the odd sampler each stay within their own 1e-12 eye.
     """
     p = relay.parameters
-    offsets, found = eye(relay, die, bit, code, code_below, direction, phases)
+    offsets, found = eye(relay, die, bit, code, code_below, direction, phases,
+                         aggressor_code=aggressor_code)
     widths = {}
     for phase, margins in found.items():
         (even, even_left, even_right), (odd, odd_left, odd_right) = (
@@ -724,10 +888,12 @@ def hop_margins(relay, die, bit, code, code_below, direction="write", phases=ran
 
 
 def second_hop_window(relay, codes, phase):
-    """Die 2's error-free span of codes as time, the line's delay from first to last, per bit."""
+    """Die 2's error-free span of codes as time, the line's delay from first to last, per bit,
+    with die 4 launching at its own code."""
     spans = {}
     for bit in range(BITS):
-        span = widest_span(passing_codes(relay, 2, bit, codes[1][bit], phase=phase))
+        span = widest_span(passing_codes(relay, 2, bit, codes[1][bit], phase=phase,
+                                         aggressor_code=aggressor_code(codes, 2, bit)))
         if span is None:
             spans[bit] = 0.0
             continue
@@ -738,14 +904,21 @@ def second_hop_window(relay, codes, phase):
 
 
 def figures(relay):
-    """window_ui, margin_ui, strobe duty at die 8, each at the worst of eight aggressor phases."""
+    """The model trained as the logic trains it, and its figures.
+
+    Sampler trims, strobe trims from the bottom up, deskew on the quiet eye and the fine pass
+    with the stack relaying; then window_ui and every die's margin at the worst of eight
+    aggressor phases, each aggressor at its own trained code.
+    """
     p = relay.parameters
     trim_samplers(relay)
-    codes = deskew(relay)
-    missing = [(die, bit) for die, row in codes.items() for bit, code in enumerate(row)
+    strobe = trim_strobe(relay)
+    quiet = deskew(relay)
+    missing = [(die, bit) for die, row in quiet.items() for bit, code in enumerate(row)
                if code is None]
     if missing:
         raise ValueError(f"no code passes at die and bit {missing}")
+    codes = fine_pass(relay, quiet)
 
     windows = {phase: worst(second_hop_window(relay, codes, phase)) for phase in range(PHASES)}
     window_phase, (window_bit, window) = min(windows.items(), key=lambda item: item[1][1])
@@ -754,7 +927,8 @@ def figures(relay):
     for die in range(1, DIES + 1):
         for bit in range(BITS):
             below = codes[die - 1][bit] if die > 1 else 0
-            widths = hop_margins(relay, die, bit, codes[die][bit], below)
+            widths = hop_margins(relay, die, bit, codes[die][bit], below,
+                                 aggressor_code=aggressor_code(codes, die, bit))
             for phase, (both, even, odd) in widths.items():
                 margins[(die, bit, phase)] = both
                 samplers[(die, bit, phase)] = min(even, odd)
@@ -765,4 +939,7 @@ def figures(relay):
             "margin_ui": margin / p.ui, "margin_die": where[0], "margin_bit": where[1],
             "margin_phase": where[2], "sampler_margin_ui": worst(samplers)[1] / p.ui,
             "margin_by_die_ui": by_die, "strobe_duty_die8_pct": 100 * relay.strobe_duty(DIES),
-            "noise_mv": 1e3 * p.noise, "jitter_ps": 1e12 * p.jitter, "codes": codes}
+            "strobe_duty_by_die_pct": {die: 100 * relay.strobe_duty(die)
+                                       for die in range(1, DIES + 1)},
+            "strobe": strobe, "noise_mv": 1e3 * p.noise, "jitter_ps": 1e12 * p.jitter,
+            "quiet_codes": quiet, "codes": codes}

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import delayline, kitcells, lane, sampler, spice, txcoil
+from . import delayline, dqstrim, kitcells, lane, sampler, spice, txcoil
 from .blocks import line_shifts
 from .model import LineDelays, wrap
 from .relay import CODES, Parameters, launched_eye
@@ -205,7 +205,9 @@ def strobe_run(corner, cells, ports, folder, tap, run_index):
 def strobe_hop(runs):
     """Fire, hop latency, toggle delays and duty transfer, averaged over strobe runs.
 
-    The duty transfer is the second hop's, which has a repeater die on either side.
+    The duty transfer is the second hop's, which has a repeater die on either side. Its gain and
+    added spacing are the means over the runs' comparator seeds, so the model's hop is a typical
+    one; single seeds spread either side of it, and the strobe bench reports the worst.
     """
     complete = [found for found in runs if len(found["latency"]) == 2 and 2 in found["gain"]]
     if not complete:
@@ -247,9 +249,11 @@ def measure_parameters(corner, folder, generated_by, workers=2, tap=None):
         lines = pool.submit(line_tables, corner, cells, folder / "line")
         strobes = [pool.submit(strobe_run, corner, cells, ports, folder / "strobe", tap, index)
                    for index in STROBE_RUNS]
+        trim = pool.submit(dqstrim.measure, corner, cells, folder / "trim")
         responses = hop_responses({part: job.result() for part, job in runs.items()}, corner)
         samplers, lines = samplers.result(), lines.result()
         strobe = strobe_hop([job.result() for job in strobes])
+        trim = trim.result()
 
     hops = bench("rxpeak").HOPS
     first_rx, (relay_tx, relay_rx) = hops[0][2], (hops[1][0], hops[1][2])
@@ -264,7 +268,9 @@ def measure_parameters(corner, folder, generated_by, workers=2, tap=None):
         launch_rise=float(np.mean([item["launch"][0] for item in signal])),
         launch_fall=float(np.mean([item["launch"][1] for item in signal])),
         line_codes=LINE_CODES, **samplers, **lines, **strobe,
-        sources={"tau_tap": tap, "tau": widths[tap],
+        trim_delays=[float(delay) for delay in trim["delays"]],
+        sources={"tau_tap": tap, "tau": widths[tap], "trim_delays": "dqs_trim bench, rising edge",
+                 "trim_step": trim["step"],
                  "fit_residual": {f"{part} {rx}": item["residual"]
                                   for (part, rx), item in responses.items()}})
     parameters.check()

@@ -10,6 +10,8 @@ Spacings = namedtuple("Spacings", "start before after")
 
 LOBE_SEARCH = 110e-12        # first-lobe peak, before the comparator's pulse edge
 SECOND_LOBE = 60e-12         # second lobe, after the first-lobe peak
+TRIM_MID = 8                 # dqs_trim code that reset sets, and the code of the untrimmed cell
+TRIM_CODES = 16
 
 
 def subcircuit(text, name):
@@ -37,6 +39,83 @@ def mismatched(block, name, seed, sigma):
             line = line.split("$")[0].rstrip() + f" delvtrand={rng.normal(0.0, sigma):.5f}"
         lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def trim_ties(code, high, low):
+    """The four code nets of a dqs_trim, most significant first, tied to `high` or `low`."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) \
+            or not 0 <= code < TRIM_CODES:
+        raise ValueError(f"trim code {code!r} is not 0 to {TRIM_CODES - 1}")
+    return " ".join(high if (code >> bit) & 1 else low for bit in (3, 2, 1, 0))
+
+
+def path_cells(text, name, seed=None, sigma=0.0):
+    """The comparator and its two trims as subcircuits `name`, `name`_hi and `name`_lo.
+
+    Without a seed the copies are nominal; with one, every device of all three draws its own
+    threshold offset, the trims from streams of their own so that the comparator's draw stays
+    that of the seed.
+    """
+    hyst = subcircuit(text, "dqs_hyst")
+    trim = subcircuit(text, "dqs_trim")
+    if seed is None:
+        return (mismatched(hyst, name, 0, 0.0) + mismatched(trim, f"{name}_hi", 0, 0.0)
+                + mismatched(trim, f"{name}_lo", 0, 0.0))
+    return (mismatched(hyst, name, seed, sigma) + mismatched(trim, f"{name}_hi", [seed, 1], sigma)
+            + mismatched(trim, f"{name}_lo", [seed, 2], sigma))
+
+
+def path(prefix, cell, nets, code, vdd, vss):
+    """Instances of a comparator and its trims: the pulse that ends the high phase through the
+    trim at `code`, the other through the one at mid-code.
+
+    `nets` are the comparator's inp, inn, rst, tau[1], tau[0], pulse, clk and clkb.
+    """
+    inp, inn, rst, tau1, tau0, pulse, clk, clkb = nets
+    hi, lo = f"{prefix}fire_hi", f"{prefix}fire_lo"
+    return (f"x{prefix}hyst {inp} {inn} {rst} {tau1} {tau0} {prefix}trimmed_hi {prefix}trimmed_lo"
+            f" {hi} {lo} {pulse} {clk} {clkb} {vdd} {vss} {cell}\n"
+            f"x{prefix}trim_hi {hi} {trim_ties(code, vdd, vss)} {prefix}trimmed_hi {vdd} {vss}"
+            f" {cell}_hi\n"
+            f"x{prefix}trim_lo {lo} {trim_ties(TRIM_MID, vdd, vss)} {prefix}trimmed_lo {vdd} {vss}"
+            f" {cell}_lo\n")
+
+
+def input_gates(block, pin, net, rails, prefix):
+    """The gates that `pin` of a subcircuit drives, as loads on `net`: each device whose gate is
+    the pin, its drain and source tied to its body. `rails` maps the cell's supply pins to nets."""
+    lines = []
+    for line in block.splitlines():
+        words = line.split("$")[0].split()
+        if len(words) < 6 or not words[0].lower().startswith("n") or words[2] != pin:
+            continue
+        body = rails.get(words[4])
+        if body is None:
+            raise ValueError(f"{words[0]}: body {words[4]} is not one of {sorted(rails)}")
+        lines.append(" ".join([f"N{prefix}{words[0][1:]}", body, net, body, body, *words[5:]]))
+    if not lines:
+        raise SimulationError(f"no gate on pin {pin} in the subcircuit")
+    return "\n".join(lines) + "\n"
+
+
+def unowned_edges(strobes, edges, window):
+    """Output edges that no strobe pulse accounts for, such as those of a start-up.
+
+    Each strobe pulse owns the first edge not yet owned from window[0] to window[1] after it.
+    Fails if a strobe pulse owns none, since a dead output would otherwise count as clean.
+    """
+    strobes, edges = _times(strobes, "strobes"), _times(edges, "edges")
+    low, high = window
+    if len(strobes) == 0:
+        raise SimulationError("no strobe pulses to own the output edges")
+    owned = np.zeros(len(edges), dtype=bool)
+    for time in strobes:
+        near = np.nonzero(~owned & (edges - time >= low) & (edges - time <= high))[0]
+        if len(near) == 0:
+            raise SimulationError(f"no output edge {low * 1e12:.0f} to {high * 1e12:.0f} ps after"
+                                  f" the strobe pulse at {time * 1e12:.0f} ps")
+        owned[near[0]] = True
+    return int(np.sum(~owned))
 
 
 def staircase(levels, start, spacing, lobe, plateau):
@@ -98,6 +177,25 @@ def latency(inputs, outputs, window, cluster=3e-12, least=0.5):
         raise SimulationError(f"only {len(members)} of {len(inputs)} edges answered "
                               f"{best * 1e12:.0f} ps later")
     return float(np.median(members))
+
+
+def hop_window(inputs, outputs, bounds, ui):
+    """The span of delays, one UI wide, about the delay from the first input to the first output
+    after it.
+
+    A hop with its trims takes longer than a UI, so every output also lies a UI after the input
+    before its own, as densely. The first pulse of a run has no input before it, so its delay
+    picks the right one. `bounds` is what a hop may take at all.
+    """
+    inputs, outputs = _times(inputs, "inputs"), _times(outputs, "outputs")
+    if len(inputs) == 0:
+        raise SimulationError("no input pulses")
+    after = outputs[outputs > inputs[0]]
+    if len(after) == 0 or not bounds[0] <= after[0] - inputs[0] <= bounds[1]:
+        raise SimulationError(f"no output pulse {bounds[0] * 1e12:.0f} to "
+                              f"{bounds[1] * 1e12:.0f} ps after the first input")
+    first = after[0] - inputs[0]
+    return first - ui / 2, first + ui / 2
 
 
 def pair(inputs, outputs, delay, tolerance):
@@ -237,3 +335,57 @@ def rearm_level(steps, released, slack=2.0):
     if top >= bottom:
         raise SimulationError("a plateau re-armed the comparator above one that did not")
     return 0.5 * (top + bottom)
+
+
+def worst_gain(gains):
+    """The gain farthest from one."""
+    gains = np.asarray(gains, dtype=float)
+    if gains.ndim != 1 or len(gains) == 0 or np.any(~np.isfinite(gains)):
+        raise ValueError("gains: not a list of finite values")
+    return float(gains[np.argmax(np.abs(gains - 1.0))])
+
+
+def worst_added(added):
+    """The added time of largest size, with its sign."""
+    added = np.asarray(added, dtype=float)
+    if added.ndim != 1 or len(added) == 0 or np.any(~np.isfinite(added)):
+        raise ValueError("added: not a list of finite values")
+    return float(added[np.argmax(np.abs(added))])
+
+
+def high_time(rising, falling, start, period):
+    """Mean high time of a clock over its rising edges from `start` on, each to the next fall."""
+    rising = _times(rising, "rising")
+    highs = follow(rising[rising >= start], falling, period)
+    highs = highs[np.isfinite(highs)]
+    if len(highs) == 0:
+        raise SimulationError(f"no complete high phase after {start * 1e9:.3f} ns")
+    return float(highs.mean())
+
+
+def line_cal_trim(high, steps, period, line_delay):
+    """The trim code that the logic's line_cal finds, on a die whose high time at mid-code is
+    `high`, with the delay line parked at `line_delay`.
+
+    `steps` is dqs_trim's delay at each of the 16 codes. The trim lengthens the high phase by its
+    delay over mid-code's. As the code steps from 0, a flop on the clock's rising edge reads the
+    line's output high once the low time is shorter than the line delay, and a flop on its falling
+    edge once the high time is longer. The first turn of each to high past code 0 is kept, and the
+    code is their midpoint, rounded down. Returns None when either turn is missing, where the
+    logic flags a fault and keeps mid-code.
+    """
+    steps = np.asarray(steps, dtype=float)
+    if steps.shape != (TRIM_CODES,) or np.any(~np.isfinite(steps)):
+        raise ValueError(f"steps: needs one finite delay for each of {TRIM_CODES} codes")
+    if not (np.isfinite(high) and 0 < high < period and 0 < line_delay < period):
+        raise ValueError("high time and line delay must lie inside the period")
+    highs = high + steps - steps[TRIM_MID]
+    rise = (period - highs) < line_delay
+    fall = highs > line_delay
+    turns = []
+    for reading in (rise, fall):
+        found = np.nonzero(~reading[:-1] & reading[1:])[0]
+        if len(found) == 0:
+            return None
+        turns.append(int(found[0]) + 1)
+    return (turns[0] + turns[1]) >> 1

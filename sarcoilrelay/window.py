@@ -14,6 +14,9 @@ LEVELS = deck.LEVELS + ["spice/die_launch.sp"]
 LAUNCH_CODE = blocks.PROBE_CODE     # die 1's code, held through the sweep
 AGGRESSOR = ("dq4bt", 4)            # the transmitter two dies above die 2's receiver
 PHASES = 8
+# the deck's aggressor runs on the controller's clock, not at a code; the model places it
+# against its launch at mid-code
+DECK_AGGRESSOR_CODE = relay.CODES // 2
 SOURCE_OHM = 1e3
 IDLE_OHM = 70                       # the idle bridge's path, a side
 WINDOW_BITS = 127
@@ -173,13 +176,15 @@ def dies(setup):
              f"xdie1 {' '.join(lane.coil(name) for name in LAUNCH_SITES)}\n"
              f"+ {lane.code_nets(setup.codes[1], 1)} {tau[1]} rst1 lq_e lqb_e lq_o lqb_o"
              f" {lane.nested_enable('qs1t1', 1)}\n"
-             f"+ vdd_rx1 vdd_clk1 vdd_tx1 vdd_dqs1 vdd_nb1 vdd1 vss1 die_launch\n")
+             f"+ vdd_rx1 vdd_clk1 vdd_tx1 vdd_dqs1 vdd_nb1 vdd1 vss1 die_launch"
+             f"{lane.strobe_trim_parameter(setup, 1, 'die_launch')}\n")
     trim_even, trim_odd = setup.trims[2]
     text += ("* die 2: DQ3 and strobe receive at the swept code\n"
              f"xdie2 {' '.join(lane.coil(name) for name in SAMPLE_SITES)}\n"
              f"+ {lane.code_nets(setup.codes[2], 2)}\n"
              f"+ {lane.code_nets(trim_even, 2)} {lane.code_nets(trim_odd, 2)}\n"
-             f"+ {tau[2]} rst2 vdd_rx2 vdd_clk2 vdd_tx2 vdd_dqs2 vdd_nb2 vdd2 vss2 die_sample\n")
+             f"+ {tau[2]} rst2 vdd_rx2 vdd_clk2 vdd_tx2 vdd_dqs2 vdd_nb2 vdd2 vss2 die_sample"
+             f"{lane.strobe_trim_parameter(setup, 2, 'die_sample')}\n")
     if setup.neighbours:
         text += "* the other seven DQ transmitters of dies 1 and 2\n"
         for die in (1, 2):
@@ -496,7 +501,7 @@ def model_phase(model, deck_launch, code_below):
 
     deck_launch is the aggressor's bridge start modulo a UI from the controller's clock edges.
     """
-    hop = model.hop(2, 0, code_below, code_below)
+    hop = model.hop(2, 0, code_below, code_below, aggressor_code=DECK_AGGRESSOR_CODE)
     launches = hop["aggressor"][0]
     model_launch = circular_mean(launches - np.arange(len(launches)) * model.ui, model.ui)
     shift = np.mod(deck_launch - model_launch, model.ui)
@@ -515,7 +520,8 @@ def model_windows(model, code_below, offset, line):
     """The model's passing codes and window at each of the deck's eight aggressor phases."""
     found = {}
     for phase in range(PHASES):
-        passed = relay.passing_codes(model, 2, 0, code_below, phase=phase + offset)
+        passed = relay.passing_codes(model, 2, 0, code_below, phase=phase + offset,
+                                     aggressor_code=DECK_AGGRESSOR_CODE)
         found[phase] = (passed, predicted_span(passed, line))
     return found
 

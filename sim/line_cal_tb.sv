@@ -7,9 +7,10 @@ module line_cal_tb;
   logic start = 1'b0;
   logic line_sample;
   logic [5:0] code;
-  logic busy, done, few_edges;
+  logic busy, done, few_edges, trim_fault;
   logic [6:0] codes_per_ui;
   logic [1:0] tau_tap;
+  logic [3:0] strobe_trim;
   int first = 64, second = 64, invert = 0, default_codes = 44;
 
   always #1 clk = !clk;
@@ -17,9 +18,9 @@ module line_cal_tb;
   assign line_sample = ((7'(code) >= 7'(first)) && (7'(code) < 7'(second))) ^ invert[0];
 
   line_cal line_cal (
-    .clk, .rst_n, .start, .line_sample, .default_codes(7'(default_codes)), .tap1_bound(7'd35),
-    .tap2_bound(7'd37), .tap3_bound(7'd44), .code, .busy, .done, .codes_per_ui, .tau_tap,
-    .few_edges
+    .clk, .rst_n, .start, .trim_start(1'b0), .line_sample, .line_sample_fall(1'b0),
+    .default_codes(7'(default_codes)), .tap1_bound(7'd35), .tap2_bound(7'd37), .tap3_bound(7'd44),
+    .code, .busy, .done, .codes_per_ui, .tau_tap, .few_edges, .strobe_trim, .trim_fault
   );
 
   initial begin

@@ -24,15 +24,15 @@ module prbs_tb;
   assign reverse_word = reversed(forward_word);
 
   prbs7_chk forward (
-    .clk, .rst_n, .enable(1'b1), .clear(1'b0), .word(forward_word), .errors_even(forward_even),
-    .errors_odd(forward_odd), .active(forward_active), .locked(forward_locked),
-    .msb_first(forward_msb), .error_count(forward_count)
+    .clk, .rst_n, .enable(1'b1), .clear(1'b0), .relock(1'b0), .word(forward_word),
+    .errors_even(forward_even), .errors_odd(forward_odd), .active(forward_active), .checked(),
+    .locked(forward_locked), .msb_first(forward_msb), .error_count(forward_count)
   );
 
   prbs7_chk reverse (
-    .clk, .rst_n, .enable(1'b1), .clear(1'b0), .word(reverse_word), .errors_even(reverse_even),
-    .errors_odd(reverse_odd), .active(reverse_active), .locked(reverse_locked),
-    .msb_first(reverse_msb), .error_count(reverse_count)
+    .clk, .rst_n, .enable(1'b1), .clear(1'b0), .relock(1'b0), .word(reverse_word),
+    .errors_even(reverse_even), .errors_odd(reverse_odd), .active(reverse_active), .checked(),
+    .locked(reverse_locked), .msb_first(reverse_msb), .error_count(reverse_count)
   );
 
   always @(negedge clk)

@@ -20,6 +20,7 @@ module reset_tb;
     logic mute;
     logic [7:0][5:0] line_code;
     logic [1:0] tau_tap;
+    logic [3:0] strobe_trim;
     logic [7:0][15:0] tx_word;
     logic tx_local;
     logic [7:0][15:0] core_out;
@@ -53,7 +54,8 @@ module reset_tb;
     .host_answer_data(controller_out.host_answer_data),
     .sampler_even(8'h0F), .sampler_odd(8'hF0), .trim_even(controller_out.trim_even),
     .trim_odd(controller_out.trim_odd), .mute(controller_out.mute), .line_sample(1'b0),
-    .line_code(controller_out.line_code), .tau_tap(controller_out.tau_tap),
+    .line_sample_fall(1'b1), .line_code(controller_out.line_code),
+    .tau_tap(controller_out.tau_tap), .strobe_trim(controller_out.strobe_trim),
     .rx_word('0), .tx_word(controller_out.tx_word), .tx_local(controller_out.tx_local),
     .core_in('0), .core_out(controller_out.core_out), .core_valid(controller_out.core_valid),
     .txen(controller_out.txen), .rxen(controller_out.rxen), .sample(controller_out.sample),
@@ -69,7 +71,8 @@ module reset_tb;
     .host_answer_silent(die_out.host_answer_silent), .host_answer_data(die_out.host_answer_data),
     .sampler_even(8'h3C), .sampler_odd(8'hC3), .trim_even(die_out.trim_even),
     .trim_odd(die_out.trim_odd), .mute(die_out.mute), .line_sample(1'b1),
-    .line_code(die_out.line_code), .tau_tap(die_out.tau_tap),
+    .line_sample_fall(1'b0), .line_code(die_out.line_code), .tau_tap(die_out.tau_tap),
+    .strobe_trim(die_out.strobe_trim),
     .rx_word('0), .tx_word(die_out.tx_word), .tx_local(die_out.tx_local),
     .core_in('0), .core_out(die_out.core_out), .core_valid(die_out.core_valid),
     .txen(die_out.txen), .rxen(die_out.rxen), .sample(die_out.sample), .state(die_out.state),

@@ -7,11 +7,12 @@
 + srx_p srx_n srx_mp srx_mn srxt_p srxt_n stx_p stx_n stxr_p stxr_n stxr_mp stxr_mn
 + code[5] code[4] code[3] code[2] code[1] code[0]
 + tau[1] tau[0] rst q_e qb_e q_o qb_o srxen vdd_rx vdd_clk vdd_tx vdd_dqs vdd_nb vdd vss
++ strobe_trim=8
 
-* strobe receive site, comparator and clock rebuild
+* strobe receive site, comparator with its spacing trims, and clock rebuild
 xsfront srx_p srx_n srx_mp srx_mn vdd_dqs sinp sinn vdd_dqs vss rx_frontend
 xsidle_tx vss vss vss srxt_p srxt_n vdd_dqs vss tx_hbridge
-xhyst sinp sinn rst tau[1] tau[0] spulse strobe strobeb vdd_dqs vss dqs_hyst
+xdqs sinp sinn rst tau[1] tau[0] spulse strobe strobeb vdd_dqs vss dqs_path code={strobe_trim}
 
 * strobe relay, pulse by pulse from the comparator
 xsbridge spulse vss vdd_dqs stx_p stx_n vdd_dqs vss tx_hbridge

@@ -7,7 +7,7 @@
 + code[5] code[4] code[3] code[2] code[1] code[0]
 + te[5] te[4] te[3] te[2] te[1] te[0] to[5] to[4] to[3] to[2] to[1] to[0]
 + tau[1] tau[0] rst inp inn clk_e clk_o d_e d_o sinp sinn spulse strobe
-+ vdd_rx vdd_clk vdd_tx vdd_dqs vdd_nb vdd vss
++ vdd_rx vdd_clk vdd_tx vdd_dqs vdd_nb vdd vss strobe_trim=8
 
 * DQ receive site: front end on, nested Tx coil idle
 xfront rx_p rx_n rx_mp rx_mn vdd_rx inp inn vdd_rx vss rx_frontend
@@ -25,10 +25,10 @@ xsr_o q_o qb_o d_o db_o vdd_rx vss rx_srlatch
 xgear_e clk_e d_e vdd vss flop_pins
 xgear_o clk_o d_o vdd vss flop_pins
 
-* strobe receive site, comparator and clock rebuild
+* strobe receive site, comparator with its spacing trims, and clock rebuild
 xsfront srx_p srx_n srx_mp srx_mn vdd_dqs sinp sinn vdd_dqs vss rx_frontend
 xsidle_tx vss vss vss srxt_p srxt_n vdd_dqs vss tx_hbridge
-xhyst sinp sinn rst tau[1] tau[0] spulse strobe strobeb vdd_dqs vss dqs_hyst
+xdqs sinp sinn rst tau[1] tau[0] spulse strobe strobeb vdd_dqs vss dqs_path code={strobe_trim}
 
 * DQ3 delay line and sampler clocks
 xline strobe dclk code[5] code[4] code[3] code[2] code[1] code[0] vdd_clk vss dly_line
@@ -72,10 +72,10 @@ cw_load load vss {0.15f*wire_scale} m=7
 + rx_p rx_n rx_mp rx_mn rxt_p rxt_n srx_p srx_n srx_mp srx_mn srxt_p srxt_n
 + code[5] code[4] code[3] code[2] code[1] code[0]
 + te[5] te[4] te[3] te[2] te[1] te[0] to[5] to[4] to[3] to[2] to[1] to[0]
-+ tau[1] tau[0] rst vdd_rx vdd_clk vdd_tx vdd_dqs vdd_nb vdd vss
++ tau[1] tau[0] rst vdd_rx vdd_clk vdd_tx vdd_dqs vdd_nb vdd vss strobe_trim=8
 xreceive rx_p rx_n rx_mp rx_mn rxt_p rxt_n srx_p srx_n srx_mp srx_mn srxt_p srxt_n
 + code[5] code[4] code[3] code[2] code[1] code[0]
 + te[5] te[4] te[3] te[2] te[1] te[0] to[5] to[4] to[3] to[2] to[1] to[0]
 + tau[1] tau[0] rst inp inn clk_e clk_o d_e d_o sinp sinn spulse strobe
-+ vdd_rx vdd_clk vdd_tx vdd_dqs vdd_nb vdd vss die_receive
++ vdd_rx vdd_clk vdd_tx vdd_dqs vdd_nb vdd vss die_receive strobe_trim={strobe_trim}
 .ends die_sample

@@ -73,7 +73,7 @@ TRAINED = flag_value("cal_done", "write_trained", "read_trained")
 
 
 def train_record(flags, passed=True, training_us=17.5):
-    names = ("codes", "read_codes", "trims", "tau_tap", "codes_per_ui")
+    names = ("codes", "read_codes", "trims", "tau_tap", "codes_per_ui", "strobe_trim")
     summary = {name: {str(die): [die] for die in range(9)} for name in names}
     summary["flags"] = {str(die): value for die, value in flags.items()}
     return {"case": "train", "passed": passed, "detail": "", "training_us": training_us,
@@ -97,6 +97,10 @@ def test_train_raises_on_a_garbled_summary(tmp_path, monkeypatch):
     with pytest.raises(ValueError):
         train_on(monkeypatch, tmp_path, record)
     record = train_record({die: TRAINED for die in range(9)})
+    del record["summary"]["strobe_trim"]
+    with pytest.raises(ValueError):
+        train_on(monkeypatch, tmp_path, record)
+    record = train_record({die: TRAINED for die in range(9)})
     record["summary"]["codes"] = [1, 2]
     with pytest.raises(ValueError):
         train_on(monkeypatch, tmp_path, record)
@@ -106,6 +110,7 @@ def test_train_maps_dies_to_integers(tmp_path, monkeypatch):
     result = train_on(monkeypatch, tmp_path, train_record({die: TRAINED for die in range(9)}))
     assert result["training_us"] == 17.5
     assert result["codes"][8] == [8] and result["codes"][0] == [0]
+    assert result["strobe_trim"][3] == [3]
     assert result["write_trained"] == {die: True for die in range(1, 9)}
     assert result["faults"] == {}
 
@@ -183,6 +188,144 @@ def test_line_cal_flags_a_line_without_change(tmp_path):
     assert line_cal(tmp_path, first=0, default=44) == ((44, 3), (44, 3, 1))
 
 
+def strobe_trim(tmp_path, **timing):
+    binary = tmp_path / "strobe_trim.vvp"
+    if not binary.exists():
+        sources = [logic.ROOT / "rtl" / "line_cal.sv", logic.ROOT / "sim" / "strobe_trim_tb.sv"]
+        subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)], check=True,
+                       capture_output=True)
+    arguments = [f"+{name}={value}" for name, value in timing.items()]
+    out = subprocess.run(["vvp", "-n", str(binary), *arguments], check=True, capture_output=True,
+                         text=True).stdout
+    found = {}
+    for name in ("reset_trim", "measured", "park", "trim", "steps"):
+        match = re.search(rf"^{name} ([-\d ]+)$", out, re.M)
+        if not match:
+            raise ValueError(f"strobe trim bench printed no {name} line:\n{out}")
+        found[name] = [int(value) for value in match.group(1).split()]
+    return found
+
+
+PERIOD_FS = 250000
+# line steps of the model at fast and at typical, each from its own first code
+FAST_LINE = {"start": 267000, "step": 3500}
+TYPICAL_LINE = {"start": 342000, "step": 2800}
+
+
+@pytest.mark.parametrize("line", [FAST_LINE, TYPICAL_LINE], ids=["fast", "typical"])
+@pytest.mark.parametrize("error", [9600, -9600], ids=["high_long", "low_long"])
+def test_strobe_trim_balances_high_and_low_times(tmp_path, line, error):
+    # 9.6 ps off at calibration, 2.5 ps left by the die's turn; 1 ps a trim code
+    found = strobe_trim(tmp_path, error_cal=error, error_turn=error * 2500 // 9600, **line)
+    assert found["reset_trim"] == [8]
+    busy, trim, fault, high, low = found["trim"]
+    assert (busy, fault) == (0, 0)
+    assert abs(high - PERIOD_FS // 2) <= 1000
+    assert high + low == PERIOD_FS
+    # a long high phase takes a trim below mid-code, a long low phase one above
+    assert (trim < 8) == (error > 0) and abs(trim - 8) in (2, 3)
+    # parked within one line step of half a period
+    assert abs(found["park"][1] % PERIOD_FS - PERIOD_FS // 2) <= line["step"]
+    # every trim code stepped through, then the kept one
+    assert found["steps"] == [17]
+
+
+def test_strobe_trim_parks_near_the_first_estimate(tmp_path):
+    found = strobe_trim(tmp_path, error_cal=9600, error_turn=2500, **FAST_LINE)
+    done, codes_per_ui, estimate = found["measured"]
+    assert done == 1
+    assert abs(found["park"][0] - estimate) <= 6
+    # 125 ps over 3.5 ps a code, read over one high and one low time
+    assert 34 <= codes_per_ui <= 38 or codes_per_ui == 44
+
+
+@pytest.mark.parametrize("error", [12000, -12000])
+def test_strobe_trim_flags_a_flop_that_never_flips(tmp_path, error):
+    # 12 ps is beyond the 8 ps the trim reaches either way
+    found = strobe_trim(tmp_path, error_cal=error, error_turn=error, **FAST_LINE)
+    busy, trim, fault, high, low = found["trim"]
+    assert (busy, trim, fault) == (0, 8, 1)
+    assert high - low == 2 * error
+
+
+def test_strobe_trim_flags_a_line_without_half_period(tmp_path):
+    # a short line that ends before the clock's low time: no change of either reading
+    found = strobe_trim(tmp_path, start=20000, step=1000, error_cal=0, error_turn=0)
+    busy, trim, fault, _, _ = found["trim"]
+    assert (busy, trim, fault) == (0, 8, 1)
+
+
+def test_strobe_trim_bench_fails_on_a_garbled_input(tmp_path):
+    # an unknown line step leaves an unknown park delay, which the reader refuses
+    with pytest.raises(ValueError):
+        strobe_trim(tmp_path, step="garbled")
+
+
+def deskew_bench(tmp_path, *arguments):
+    binary = tmp_path / "deskew.vvp"
+    sources = [logic.ROOT / "rtl" / name for name in ("prbs7_gen.sv", "prbs7_chk.sv", "deskew.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources),
+                    str(logic.ROOT / "sim" / "deskew_tb.sv")], check=True, capture_output=True)
+    out = subprocess.run(["vvp", "-n", str(binary), *arguments], check=True, capture_output=True,
+                         text=True).stdout
+    return read_deskew(out)
+
+
+def read_deskew(out):
+    result = {}
+    for name, row in (("sweep", "bit"), ("fine", "fine_bit")):
+        rows = re.findall(rf"^{row} (\d+) (\d+) (\d+) (\d+)$", out, re.M)
+        ended = re.search(rf"^{name} (\d+) (\d+)$", out, re.M)
+        if len(rows) != 8 or not ended:
+            raise ValueError(f"deskew bench printed no {name} result:\n{out}")
+        result[name] = {int(bit): tuple(map(int, row)) for bit, *row in rows}
+        result[name + "_cycles"] = tuple(map(int, ended.groups()))
+    return result
+
+
+def test_deskew_takes_the_widest_copy_and_relocks_at_every_code(tmp_path):
+    found = deskew_bench(tmp_path)
+    # 64 codes of 16 cycles each
+    assert found["sweep_cycles"] == (1, 1024)
+    # (code, no input, no pass) by bit
+    assert found["sweep"] == {
+        0: (17, 0, 0),  # 10 to 25, the stream slipping a bit at code 18
+        1: (6, 0, 0),   # 0 to 13 cut by code 0, wider than 40 to 51 inside
+        2: (27, 0, 0),  # 20 to 30 split by one errored word in eight at code 24
+        3: (32, 0, 0),  # 30 to 40 split by noise that never locks at 35; ties go low
+        4: (0, 1, 0),   # silent
+        5: (0, 0, 1),   # errors at every code
+        6: (56, 0, 0),  # 50 to 63 cut by code 63, wider than 5 to 17
+        7: (31, 0, 0),  # every code passes
+    }
+
+
+def test_deskew_slip_at_the_eye_edge_moves_nothing(tmp_path):
+    assert deskew_bench(tmp_path, "+slip=10")["sweep"][0] == (17, 0, 0)
+    assert deskew_bench(tmp_path, "+slip=70")["sweep"][0] == (17, 0, 0)
+
+
+def test_deskew_fine_pass_recentres_within_four_codes(tmp_path):
+    found = deskew_bench(tmp_path)
+    assert found["fine_cycles"] == (1, 144)
+    # bit 0 from 17 on a live eye of 19 to 30: codes 19 to 21 of the nine tried
+    assert found["fine"][0] == (20, 0, 0)
+    # every code tried passes at bit 1; none at bits 2 to 7, which keep their codes, flag-free
+    assert found["fine"][1] == (6, 0, 0)
+    assert [found["fine"][bit] for bit in (2, 4, 5, 6)] == [(27, 0, 0), (0, 0, 0), (0, 0, 0),
+                                                           (56, 0, 0)]
+
+
+def test_deskew_reader_fails_on_a_cut_or_garbled_output():
+    whole = "sweep 1 1024\n" + "".join(f"bit {b} 3 0 0\n" for b in range(8))
+    whole += "fine 1 144\n" + "".join(f"fine_bit {b} 3 0 0\n" for b in range(8))
+    assert read_deskew(whole)["fine"][7] == (3, 0, 0)
+    with pytest.raises(ValueError):
+        read_deskew(whole.replace("fine_bit 7 3 0 0", "fine_bit 7 x 0 0"))
+    with pytest.raises(ValueError):
+        read_deskew(whole.split("fine 1")[0])
+
+
 def test_plant_places_words_by_the_line_delay():
     from sarcoilrelay.logicbench import Plant
 
@@ -212,9 +355,65 @@ def test_plant_trains_the_fast_stack_whose_line_changes_once(tmp_path):
     assert sum(a != b for a, b in zip(samples, samples[1:])) == 1
 
     result = logic.train(path, tmp_path)
-    assert result["training_us"] == pytest.approx(17.5, abs=0.1)
+    # calibration, eight trim turns, the codes per UI again, eight slots, eight fine passes and
+    # write framing
+    assert result["training_us"] == pytest.approx(25.48, abs=0.01)
     assert all(result["write_trained"][die] for die in range(1, 9))
     assert set(result["tau_tap"].values()) == {3}
+    # the fast clock's high phase is long on every die, so every trim lies below mid-code
+    assert result["strobe_trim"][0] == 8
+    assert all(4 <= result["strobe_trim"][die] < 8 for die in range(1, 9))
+    assert result["faults"] == {}
+
+
+class Trimmed:
+    """A model that counts its hop questions and keeps its strobe trims."""
+
+    def __init__(self):
+        self.trims = {die: 8 for die in range(1, 9)}
+        self.asked = []
+
+    def strobe_trim(self, die):
+        return self.trims[die]
+
+    def set_strobe_trim(self, die, code):
+        self.trims[die] = code
+
+    def bit_errors(self, die, bit, code, code_below, direction="write", aggressor_code=None):
+        self.asked.append((die, code, aggressor_code, self.trims[die]))
+        return (0, 1) if aggressor_code is None else (2, 3)
+
+
+def test_plant_asks_again_for_a_new_aggressor_or_trim():
+    from sarcoilrelay import logicbench
+    from sarcoilrelay.logicbench import Plant, pack
+
+    logicbench.HOP_CACHE.clear()
+    model = Trimmed()
+    plant = Plant(None, model)
+    assert plant.hop_errors(3, 0, 20, 30, "write") == (0, 1)
+    assert plant.hop_errors(3, 0, 20, 30, "write", 31) == (2, 3)
+    assert plant.hop_errors(3, 0, 20, 30, "write", 31) == (2, 3)
+    assert len(model.asked) == 2
+
+    # the first trims only set the model; die 2's new trim moves die 3's clock
+    assert plant.apply_strobe_trims(pack([8] * 9, 4)) is True
+    assert plant.apply_strobe_trims(pack([8] * 9, 4)) is False
+    model.set_strobe_trim(2, 5)
+    plant.hop_errors(3, 0, 20, 30, "write", 31)
+    assert len(model.asked) == 3 and plant.trim_history == []
+
+
+def test_plant_imposes_a_pass_map_on_a_hop():
+    from sarcoilrelay.logicbench import Plant, deskew_rule, imposed_map
+
+    plant = Plant(None, Trimmed())
+    plant.imposed[(6, "write")] = imposed_map(lambda bit: [(0, 14), (36, 52)],
+                                              lambda bit: [(0, 14), (40, 56)])
+    passing = [plant.hop_errors(6, 0, code, 10, "write") == (0, 0) for code in range(64)]
+    assert deskew_rule(passing) == 6
+    assert plant.hop_errors(6, 0, 38, 10, "write") == (0, 4)
+    assert plant.hop_errors(5, 0, 38, 10, "write") == (0, 1)
 
 
 @pytest.mark.parametrize("offset", [0, 300, 900, 1700])
@@ -240,31 +439,54 @@ def pass_map(*spans):
     return passing
 
 
-def test_deskew_rule_takes_the_widest_inside_span_in_either_order():
+def test_deskew_rule_takes_the_widest_span_in_either_order():
     from sarcoilrelay.logicbench import deskew_rule
 
-    assert deskew_rule(pass_map((5, 9), (30, 40)), 40) == 34
-    assert deskew_rule(pass_map((5, 15), (30, 34)), 40) == 9
-    # equal widths: the first span, as the logic keeps it
-    assert deskew_rule(pass_map((10, 14), (50, 54)), 40) == 11
+    assert deskew_rule(pass_map((5, 9), (30, 40))) == 34
+    assert deskew_rule(pass_map((5, 15), (30, 34))) == 9
+    # equal widths: the lower copy
+    assert deskew_rule(pass_map((10, 14), (50, 54))) == 11
+    assert deskew_rule(pass_map((50, 54), (10, 14))) == 11
 
 
-def test_deskew_rule_prefers_an_inside_span_to_a_wider_cut_one():
+def test_deskew_rule_counts_a_cut_copy_by_its_passing_codes():
     from sarcoilrelay.logicbench import deskew_rule
 
-    assert deskew_rule(pass_map((0, 12), (40, 46)), 40) == 42
-    assert deskew_rule(pass_map((52, 64), (20, 26)), 40) == 22
+    # a copy cut by code 0 or 63 that passes over more codes wins over one inside the range
+    assert deskew_rule(pass_map((0, 12), (40, 46))) == 5
+    assert deskew_rule(pass_map((52, 64), (20, 26))) == 57
+    # and loses to a wider one inside
+    assert deskew_rule(pass_map((0, 5), (20, 30), (55, 64))) == 24
+    assert deskew_rule(pass_map((0, 64))) == 31
+    assert deskew_rule(pass_map()) is None
 
 
-def test_deskew_rule_joins_an_eye_cut_by_both_ends():
-    from sarcoilrelay.logicbench import deskew_rule
+def test_fine_rule_recentres_within_its_reach():
+    from sarcoilrelay.logicbench import fine_rule
 
-    # low part 0..4, high part 55..63, 41 codes a UI: the upper copy's centre is (4 + 41 + 55) / 2
-    assert deskew_rule(pass_map((0, 5), (55, 64)), 41) == 50
-    # a wide eye: lower copy up to 30, upper copy from 36, centre of the upper copy 36 to 70
-    assert deskew_rule(pass_map((0, 31), (36, 64)), 40) == 53
-    assert deskew_rule(pass_map((0, 64)), 40) == 31
-    assert deskew_rule(pass_map(), 40) is None
+    # codes 26 to 34 tried around 30; the live eye passes 31 to 34
+    assert fine_rule([code >= 31 for code in range(26, 35)], 30) == 32
+    assert fine_rule([code <= 27 for code in range(26, 35)], 30) == 26
+    # nothing passes: the quiet-eye code stays
+    assert fine_rule([False] * 9, 30) == 30
+    with pytest.raises(ValueError):
+        fine_rule([True] * 8, 30)
+
+
+def test_live_aggressor_follows_the_transmitting_site():
+    from sarcoilrelay.logicbench import live_aggressor, pack
+
+    codes = [[die * 10 + bit for bit in range(8)] for die in range(9)]
+    # die 5 sends writes up on site 2, die 1 reads down on site 0
+    txen = pack([0, 0b001, 0, 0, 0, 0b100, 0, 0, 0], 3)
+    assert live_aggressor(3, "write", codes, txen) == tuple(codes[5])
+    assert live_aggressor(3, "read", codes, txen) == tuple(codes[1])
+    # die 6 only listens, and no die lies two above die 7
+    assert live_aggressor(4, "write", codes, txen) is None
+    assert live_aggressor(7, "write", codes, txen) is None
+    # die 5 sending on its read site is no write aggressor
+    txen = pack([0, 0, 0, 0, 0, 0b010, 0, 0, 0], 3)
+    assert live_aggressor(3, "write", codes, txen) is None
 
 
 RELAY_CTRL_BENCH = """

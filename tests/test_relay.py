@@ -60,6 +60,41 @@ def test_trim_steps_put_the_zeros_half_a_step_off():
 
 def test_duty_offsets_follow_gain_and_added():
     assert np.allclose(relay.duty_offsets(0.5, 1e-12, 3), [0, 1e-12, 1.5e-12, 1.75e-12])
+    with_trims = relay.duty_offsets(0.5, 1e-12, 3, [0.0, 4e-12, -2e-12])
+    assert np.allclose(with_trims, [0, 1e-12, 5.5e-12, 1.75e-12])
+    with pytest.raises(ValueError):
+        relay.duty_offsets(0.5, 1e-12, 3, [0.0])
+
+
+def test_strobe_trim_chain_at_die_8():
+    # gain 0.5, 1 ps added a hop, die 3 at code 12 (+4 ps): 1, 1.5, 5.75, 3.875 ... 2.1171875 ps
+    model = Relay(known(duty_gain=0.5, duty_added=1e-12))
+    assert [model.strobe_trim(die) for die in range(1, 9)] == [relay.MID_TRIM] * 8
+    assert model.deltas[8] == pytest.approx(1.9921875e-12)
+    model.set_strobe_trim(3, 12)
+    assert model.strobe_trim(3) == 12
+    assert model.deltas[3] == pytest.approx(5.75e-12)
+    assert model.deltas[8] == pytest.approx(2.1171875e-12)
+    assert model.strobe_duty(8) == pytest.approx((UI + 2.1171875e-12) / (2 * UI))
+    # the die's own clock follows its trim
+    rising, falling = model.clock(3, 2)
+    assert falling - rising == pytest.approx(UI + 5.75e-12)
+    model.set_strobe_trim(3, relay.MID_TRIM)
+    assert model.deltas[8] == pytest.approx(1.9921875e-12)
+    for code in (-1, 16):
+        with pytest.raises(ValueError):
+            model.set_strobe_trim(3, code)
+
+
+def test_trim_uses_the_measured_table():
+    table = [0.0] * 16
+    table[0], table[15] = -9e-12, 6e-12
+    model = Relay(known(trim_delays=table))
+    model.set_strobe_trim(1, 15)
+    assert model.deltas[1] == pytest.approx(6e-12)
+    model.set_strobe_trim(1, 0)
+    assert model.deltas[1] == pytest.approx(-9e-12)
+    assert model.deltas[2] == pytest.approx(-9e-12)
 
 
 def test_triangle_gives_its_eye():
@@ -143,8 +178,8 @@ def test_widest_span_in_both_orders():
 def test_model_picks_the_worst_aggressor_phase():
     parameters = known(aggressor=[0.05 * v for v in triangle(half=20e-12)])
     model = trimmed(parameters)
-    widths = relay.hop_margins(model, 2, 0, 32, 32)
-    quiet = relay.hop_margins(trimmed(known()), 2, 0, 32, 32, phases=(0,))[0]
+    widths = relay.hop_margins(model, 2, 0, 32, 32, aggressor_code=32)
+    quiet = relay.hop_margins(model, 2, 0, 32, 32, phases=(0,))[0]
     assert min(min(pair) for pair in widths.values()) < min(quiet)
     assert len({round(min(pair) * 1e15) for pair in widths.values()}) > 1
 
@@ -177,12 +212,43 @@ def test_sampler_output_follows_offset_and_trim():
     assert model.trip(1, 0, 0) == pytest.approx(0.020 - 0.030)
 
 
+def line_clock(high=141e-12, **changes):
+    """known() with the die-1 clock high for `high` and a line of 300 ps plus 3 ps a code."""
+    line = list(300e-12 + 3e-12 * np.arange(relay.CODES))
+    return known(duty_added=high - UI, line_rise=line, line_fall=line, **changes)
+
+
+def test_line_sample_rise_and_fall_flip_at_low_and_high_time():
+    # the delay modulo 250 ps is 50 + 3 code ps: past the 109 ps low time from code 20, under
+    # the 141 ps high time up to code 30
+    model = Relay(line_clock())
+    rise = [model.line_sample(1, code, "rise") for code in range(40)]
+    fall = [model.line_sample(1, code, "fall") for code in range(40)]
+    assert rise == [0] * 20 + [1] * 20
+    assert fall == [1] * 31 + [0] * 9
+    assert model.line_sample(1, 25) == model.line_sample(1, 25, "rise")
+    with pytest.raises(ValueError):
+        model.line_sample(1, 25, "both")
+
+
 def test_line_sample_toggles_once_a_ui():
     model = Relay(known())
     samples = [model.line_sample(1, code) for code in range(relay.CODES)]
     changes = np.nonzero(np.diff(samples))[0]
     assert len(changes) >= 1
     assert np.all(np.diff(changes) == pytest.approx(UI / 3e-12, abs=1))
+
+
+def test_aggressor_launches_at_its_own_code():
+    model = Relay(known())
+    assert model.hop(2, 0, 32, 32)["aggressor"] is None
+    at_32 = model.hop(2, 0, 32, 32, aggressor_code=32)["aggressor"][0]
+    at_40 = model.hop(2, 0, 32, 32, aggressor_code=40)["aggressor"][0]
+    assert np.allclose(at_40 - at_32, 8 * 3e-12)
+    assert np.allclose(at_32, model.launch_instants(4, 0, 32, len(at_32)))
+    # no die above 8
+    assert model.hop(7, 0, 32, 32, aggressor_code=32)["aggressor"] is None
+    assert model.hop(3, 0, 32, 32, "read", aggressor_code=32)["aggressor"] is not None
 
 
 def test_heat_makes_delays_longer():
@@ -242,6 +308,20 @@ def test_typical_case_loads():
     model = Relay.load("tests/cases/relay_typical.json")
     assert model.ui == pytest.approx(125e-12)
     assert (model.dies, model.bits, model.codes) == (8, 8, 64)
+    # a file from before the strobe trim takes 1 ps a step
+    assert model.parameters.trim_delays[0] == pytest.approx(-8e-12)
+    assert model.parameters.trim_delays[15] == pytest.approx(7e-12)
+
+
+@pytest.mark.parametrize("table", [[0.0] * 15, [1e-12] * 16, [(8 - code) * 1e-12 for code in range(16)],
+                                   [0.0] * 15 + [float("nan")], "garbled"])
+def test_garbled_trim_table_raises(tmp_path, table):
+    path = tmp_path / "relay.json"
+    data = json.loads(json.dumps(known().__dict__))
+    data["trim_delays"] = table
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        Parameters.load(path)
 
 
 # block-bench readers
@@ -369,3 +449,96 @@ def test_placing_moves_the_model_to_the_probe(first, second):
     assert q.launch_rise - p.launch_rise == pytest.approx(second, abs=0.6e-12)
     relayed, _ = relay.launched_eye(q.relay_hop, STEP, UI, q.launch_rise, 0.010)
     assert relayed == pytest.approx(80e-12 + second, abs=0.6e-12)
+
+
+# strobe trims
+
+@pytest.mark.parametrize("added, trim", [(3.3e-12, 5), (-3.3e-12, 12)])
+def test_trim_strobe_balances_every_die(added, trim):
+    # die 1 arrives 3.3 ps long (or short); the line parks at code 25, 125 ps past a period, and
+    # both flops turn at the first code that takes back more than 3.3 ps (3 ps, or 4 ps the other
+    # way, since it is the first code reading 1 either way)
+    model = Relay(line_clock(high=UI + added))
+    assert model.deltas[8] == pytest.approx(8 * added)
+    found = relay.trim_strobe(model)
+    assert found[1] == {"first": 25, "park": 25, "rise": trim, "fall": trim, "trim": trim}
+    assert model.deltas[1] == pytest.approx(added + 1e-12 * (trim - relay.MID_TRIM))
+    assert [model.strobe_trim(die) for die in range(1, 9)] == [found[die]["trim"]
+                                                               for die in range(1, 9)]
+    assert all(abs(model.deltas[die]) < 1e-12 for die in range(1, 9))
+    assert abs(model.strobe_duty(8) - 0.5) < 1e-12 / (2 * UI)
+
+
+def test_trim_strobe_stops_at_the_end_of_its_range():
+    # every hop 12 ps long whatever comes in: both flops read 1 from code 0, which takes 8 ps;
+    # the flops turn 4 codes either side of the park, so the park search reaches 5
+    model = Relay(line_clock(high=UI + 12e-12, duty_gain=0.0))
+    with pytest.raises(ValueError):
+        relay.trim_strobe(Relay(line_clock(high=UI + 12e-12, duty_gain=0.0)), reach=3)
+    found = relay.trim_strobe(model, reach=5)
+    assert all(found[die]["rise"] == 0 and found[die]["fall"] == 0 and found[die]["trim"] == 0
+               for die in range(1, 9))
+    assert np.allclose(model.deltas[1:9], 4e-12)
+
+
+def test_trim_strobe_needs_a_half_period_code():
+    line = list(300e-12 + 0.1e-12 * np.arange(relay.CODES))
+    model = Relay(known(line_rise=line, line_fall=line))
+    with pytest.raises(ValueError):
+        relay.trim_strobe(model)
+
+
+# deskew and fine pass on given passing codes
+
+def fake_passing(monkeypatch, passing):
+    monkeypatch.setattr(relay, "passing_codes", lambda *args, **kwargs: np.array(passing, bool))
+
+
+@pytest.mark.parametrize("passing, code", [
+    ([0] * 10 + [1] * 12 + [0] * 20 + [1] * 8 + [0] * 14, 15),       # wider copy low
+    ([0] * 10 + [1] * 8 + [0] * 20 + [1] * 12 + [0] * 14, 43),       # wider copy high
+    ([1] * 7 + [0] * 35 + [1] * 6 + [0] * 16, 3),                    # cut at 0, 7 codes pass
+    ([1] * 5 + [0] * 35 + [1] * 6 + [0] * 18, 42),                   # cut at 0, 5 codes pass
+    ([0] * 20 + [1] * 6 + [0] * 31 + [1] * 7, 60),                   # cut at 63, 7 codes pass
+])
+def test_deskew_takes_the_widest_copy(monkeypatch, passing, code):
+    assert len(passing) == relay.CODES
+    fake_passing(monkeypatch, passing)
+    codes = relay.deskew(Relay(known()), bits=[0])
+    assert all(row[0] == code for row in codes.values())
+
+
+def test_fine_pass_recentres_against_the_live_aggressor(monkeypatch):
+    calls = []
+
+    def errors(model, die, bit, code, code_below, direction="write", phase=0.0,
+               aggressor_code=None):
+        calls.append((die, code_below, aggressor_code))
+        # die 3's live eye is codes 22 to 30, every other die passes everywhere
+        return (0, 0) if die != 3 or 22 <= code <= 30 else (1, 0)
+
+    monkeypatch.setattr(relay, "quiet_errors", errors)
+    quiet = {die: [20 + die] + [None] * 7 for die in range(1, 9)}
+    codes = relay.fine_pass(Relay(known()), quiet, bits=[0])
+    # codes 19 to 27 tried at die 3, 22 to 27 pass
+    assert codes[3][0] == 24
+    assert [codes[die][0] for die in (1, 2, 4, 5)] == [21, 22, 24, 25]
+    assert quiet[3][0] == 23
+    assert {call[2] for call in calls if call[0] == 3} == {25}
+    assert {call[2] for call in calls if call[0] in (7, 8)} == {None}
+    assert {call[1] for call in calls if call[0] == 4} == {24}
+    # none passes within reach: the quiet code stays
+    monkeypatch.setattr(relay, "quiet_errors", lambda *args, **kwargs: (1, 1))
+    assert relay.fine_pass(Relay(known()), quiet, bits=[0])[3][0] == 23
+
+
+@pytest.mark.parametrize("name", ["duty_gain", "duty_added"])
+def test_parameters_without_a_duty_figure_raise(tmp_path, name):
+    path = tmp_path / "relay.json"
+    data = json.loads(json.dumps(known().__dict__))
+    del data[name]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        Parameters.load(path)
+    with pytest.raises(ValueError):
+        Relay(known(**{name: float("nan")}))

@@ -204,3 +204,175 @@ def test_rearm_level_that_is_not_bracketed_fails():
         strobe.rearm_level(steps[::-1], starts + 15 * PS)
     with pytest.raises(SimulationError):
         strobe.rearm_level(steps, starts[:3] + 15 * PS)
+
+
+# comparator path with its trims
+
+TRIM = """.subckt dqs_trim in trim[3] trim[2] trim[1] trim[0] out vdd vss
+NMa mid in vss vss nmos_lvt l=20n nfin=2
+NMb out mid vdd vdd pmos_lvt l=20n nfin=2
+.ends
+"""
+HYST = """.subckt dqs_hyst inp inn rst tau[1] tau[0] trimmed_hi trimmed_lo fire_hi fire_lo pulse clk clkb vdd vss
+NMc fire_hi inp vss vss nmos_lvt l=20n nfin=1
+.ends
+"""
+
+
+def test_trim_ties_put_the_most_significant_bit_first():
+    assert strobe.trim_ties(8, "hi", "lo") == "hi lo lo lo"
+    assert strobe.trim_ties(1, "hi", "lo") == "lo lo lo hi"
+    assert strobe.trim_ties(11, "hi", "lo") == "hi lo hi hi"
+
+
+@pytest.mark.parametrize("code", [-1, 16, 8.0, True, None])
+def test_trim_ties_outside_the_codes_fail(code):
+    with pytest.raises(ValueError):
+        strobe.trim_ties(code, "hi", "lo")
+
+
+def test_path_steers_the_trimmed_code_to_the_pulse_that_ends_the_high_phase():
+    nets = ["sp", "sn", "rst", "t1", "t0", "pulse", "clk", "clkb"]
+    lines = strobe.path("d1_", "hyst_die1", nets, 3, "vdd1", "vss1").splitlines()
+    assert lines[0].split() == ["xd1_hyst", "sp", "sn", "rst", "t1", "t0", "d1_trimmed_hi",
+                                "d1_trimmed_lo", "d1_fire_hi", "d1_fire_lo", "pulse", "clk",
+                                "clkb", "vdd1", "vss1", "hyst_die1"]
+    assert lines[1].split() == ["xd1_trim_hi", "d1_fire_hi", "vss1", "vss1", "vdd1", "vdd1",
+                                "d1_trimmed_hi", "vdd1", "vss1", "hyst_die1_hi"]
+    assert lines[2].split() == ["xd1_trim_lo", "d1_fire_lo", "vdd1", "vss1", "vss1", "vss1",
+                                "d1_trimmed_lo", "vdd1", "vss1", "hyst_die1_lo"]
+
+
+def test_path_cells_draw_the_trims_apart_and_keep_the_comparator_draw():
+    text = strobe.path_cells(HYST + TRIM, "hyst_die1", 5, 0.015)
+    for name in ("hyst_die1", "hyst_die1_hi", "hyst_die1_lo"):
+        assert f".subckt {name} " in text and f".ends {name}" in text
+    offsets = [float(line.split("delvtrand=")[1]) for line in text.splitlines()
+               if "delvtrand" in line]
+    assert len(offsets) == 5
+    assert offsets[0] == pytest.approx(np.random.default_rng(5).normal(0.0, 0.015), abs=1e-5)
+    assert offsets[1:3] != offsets[3:5]
+
+
+def test_path_cells_without_a_trim_fail():
+    with pytest.raises(SimulationError):
+        strobe.path_cells(HYST, "hyst_die1", 5, 0.015)
+
+
+# start-up count
+
+def test_unowned_edges_counts_an_edge_of_the_supply_ramp():
+    strobes = 1e-9 + UI * np.arange(6)
+    clean = strobes + 190 * PS
+    assert strobe.unowned_edges(strobes, clean, (50 * PS, 350 * PS)) == 0
+    ramp = np.concatenate([[80 * PS], clean])
+    assert strobe.unowned_edges(strobes, ramp, (50 * PS, 350 * PS)) == 1
+    doubled = np.sort(np.concatenate([clean, [clean[2] + 40 * PS]]))
+    assert strobe.unowned_edges(strobes, doubled, (50 * PS, 350 * PS)) == 1
+
+
+def test_unowned_edges_with_a_dead_output_fails():
+    strobes = 1e-9 + UI * np.arange(6)
+    with pytest.raises(SimulationError):
+        strobe.unowned_edges(strobes, [], (50 * PS, 350 * PS))
+    with pytest.raises(SimulationError):
+        strobe.unowned_edges(strobes, strobes[:-1] + 190 * PS, (50 * PS, 350 * PS))
+
+
+def test_unowned_edges_with_garbled_times_fails():
+    with pytest.raises(ValueError):
+        strobe.unowned_edges([1e-9, np.nan], [1.2e-9], (0.0, 300 * PS))
+
+
+# worst seed and trims
+
+def test_worst_gain_is_farthest_from_one_in_either_order():
+    assert strobe.worst_gain([0.95, 1.20, 0.85]) == pytest.approx(1.20)
+    assert strobe.worst_gain([1.20, 0.75, 0.95]) == pytest.approx(0.75)
+    assert strobe.worst_gain([0.75, 1.20]) == pytest.approx(0.75)
+
+
+def test_worst_added_keeps_its_sign_in_either_order():
+    assert strobe.worst_added([0.3 * PS, -1.5 * PS, 1.2 * PS]) == pytest.approx(-1.5 * PS)
+    assert strobe.worst_added([1.6 * PS, -1.5 * PS]) == pytest.approx(1.6 * PS)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, np.nan], [[1.0, 1.1]]])
+def test_worst_picks_of_garbled_lists_fail(values):
+    with pytest.raises(ValueError):
+        strobe.worst_gain(values)
+    with pytest.raises(ValueError):
+        strobe.worst_added(values)
+
+
+def test_high_time_follows_each_rise_to_its_fall():
+    rising = 1e-9 + 2 * UI * np.arange(4)
+    falling = rising + 130 * PS
+    assert strobe.high_time(rising, falling, 0.0, 2 * UI) == pytest.approx(130 * PS)
+    assert strobe.high_time(rising, falling[:-1], 0.0, 2 * UI) == pytest.approx(130 * PS)
+    with pytest.raises(SimulationError):
+        strobe.high_time(rising, falling, 3e-9, 2 * UI)
+
+
+STEPS = (np.arange(16) - 8) * 1.0 * PS      # 1 ps a code, mid-code at 0
+
+
+@pytest.mark.parametrize("error, code", [(0.4, 8), (-3.4, 12), (2.6, 6), (-6.6, 15),
+                                         (5.6, 3)])
+def test_line_cal_trim_balances_high_and_low(error, code):
+    # a line parked at exactly half a period flips both flops at the first code past balance
+    period = 2 * UI
+    found = strobe.line_cal_trim(period / 2 + error * PS, STEPS, period, period / 2)
+    assert found == code
+
+
+def test_line_cal_trim_is_indifferent_to_a_park_error():
+    period = 2 * UI
+    for park in (-1.7, 1.7):
+        found = strobe.line_cal_trim(period / 2 - 3.4 * PS, STEPS, period,
+                                     period / 2 + park * PS)
+        assert found == 12
+
+
+def test_line_cal_trim_out_of_reach_gives_none():
+    period = 2 * UI
+    assert strobe.line_cal_trim(period / 2 - 12 * PS, STEPS, period, period / 2) is None
+    assert strobe.line_cal_trim(period / 2 + 12 * PS, STEPS, period, period / 2) is None
+
+
+@pytest.mark.parametrize("steps", [STEPS[:15], np.append(STEPS[:15], np.nan)])
+def test_line_cal_trim_of_a_garbled_table_fails(steps):
+    with pytest.raises(ValueError):
+        strobe.line_cal_trim(UI, steps, 2 * UI, UI)
+
+
+def test_hop_window_follows_the_first_pulse_past_a_ui():
+    inputs = 1e-9 + UI * np.arange(8)
+    outputs = inputs + 230 * PS
+    low, high = strobe.hop_window(inputs, outputs, (100 * PS, 450 * PS), UI)
+    assert low < 230 * PS < high
+    assert not low < 105 * PS < high and not low < 355 * PS < high
+    assert strobe.latency(inputs, outputs, (low, high)) == pytest.approx(230 * PS)
+
+
+def test_hop_window_without_an_answer_in_bounds_fails():
+    inputs = 1e-9 + UI * np.arange(8)
+    with pytest.raises(SimulationError):
+        strobe.hop_window(inputs, inputs + 500 * PS, (100 * PS, 450 * PS), UI)
+    with pytest.raises(SimulationError):
+        strobe.hop_window(inputs, inputs - 50 * PS, (100 * PS, 450 * PS), UI)
+
+
+def test_input_gates_load_the_net_with_the_pin_gates_only():
+    block = strobe.subcircuit(TRIM, "dqs_trim")
+    text = strobe.input_gates(block, "in", "fire1", {"vdd": "vdd1", "vss": "vss1"}, "hi1_")
+    assert text.split() == ["Nhi1_Ma", "vss1", "fire1", "vss1", "vss1", "nmos_lvt", "l=20n",
+                            "nfin=2"]
+
+
+def test_input_gates_of_a_missing_pin_or_rail_fail():
+    block = strobe.subcircuit(TRIM, "dqs_trim")
+    with pytest.raises(SimulationError):
+        strobe.input_gates(block, "nopin", "fire1", {"vdd": "vdd1", "vss": "vss1"}, "x_")
+    with pytest.raises(ValueError):
+        strobe.input_gates(block, "in", "fire1", {"vdd": "vdd1"}, "x_")

@@ -453,7 +453,7 @@ def typical_model():
 
 def test_model_phase_matches_the_deck():
     model = typical_model()
-    launches = model.hop(2, 0, 32, 32)["aggressor"][0]
+    launches = model.hop(2, 0, 32, 32, aggressor_code=window.DECK_AGGRESSOR_CODE)["aggressor"][0]
     own = window.circular_mean(launches - np.arange(len(launches)) * model.ui, model.ui)
     same = window.model_phase(model, own, 32)
     assert min(same, 8 - same) == pytest.approx(0.0, abs=1e-6)

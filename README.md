@@ -15,7 +15,9 @@ comparator primes on the first lobe and fires on the falling crossing that follo
 one-shot of the data transmitters' pulse width on that firing drives the die's strobe transmitter,
 while a toggle on the same die rebuilds the 4 GHz clock from the pulses. The clock is
 rebuilt on every die, so a comparator's rise and fall delays never shape the duty cycle that the
-next die receives.
+next die receives. The pulse spacing still drifts a little every hop, so every die trims its own:
+the pulse that ends the high phase passes a trim cell at the die's code and the other an identical
+cell at mid-code, and the logic sets the codes from the bottom die up.
 
 The datasheet, `doc/datasheet.rst`, gives the ports, registers, modes and every figure with its run.
 
@@ -25,7 +27,7 @@ The datasheet, `doc/datasheet.rst`, gives the ports, registers, modes and every 
  die n-1, site s                 die n                                          die n+1
  tx_pulse - tx_hbridge ))((  rx_frontend - rx_sampler x2 - rx_srlatch x2 - tx_pulse - tx_hbridge ))((
                                             even/odd, rx_trim              clock from dly_line
- DQS: tx_pulse - tx_hbridge ))((  rx_frontend - dqs_hyst -+- pulse of tau: tx_hbridge ))((  (relayed pulse by pulse)
+ DQS: tx_pulse - tx_hbridge ))((  rx_frontend - dqs_hyst - dqs_trim x2 -+- pulse of tau: tx_hbridge ))((  (relayed pulse by pulse)
                                                           +- toggle: 4 GHz clock - dly_line - clk_split
                                                           |          one per DQ bit, even/odd sampler clocks
                                                           +- toggle: divide by 8 - 500 MHz logic clock
@@ -61,6 +63,8 @@ placed model in Icarus. Die 1's and die 2's write codes, trims and tau tap from 
 into the transistor lane. The window bench places the same model on its own deck's probe run in
 the same way and sweeps die 2's code at each edge of the model's window.
 
+Rows that name 6ff2664 come from `.ci/run` on a clean clone of that commit on 2026-12-23 (8 cores, empty HOME, the machine otherwise idle but for one run of the logic bench beside it for its first half hour), the first run with the strobe's spacing trims: the spec phase ended SIGNOFF OPEN with 41 of 45 rows met (window_slow, rx_peak_slow, strobe_duty_gain and strobe_duty_added open, each in `signoff/pending`) after 5,532 s; the deskew fault was caught (7 failures), the pulse-width and trim-sign faults' reruns ran; 431 tests passed. Every row that rests on the strobe path (lane, window, strobe, model) and names an older commit comes from the earlier strobe path and is kept for comparison only.
+
 "In CI" is `.ci/run` on a clean clone of commit fd2b42a on 2026-12-22 (8 cores, empty HOME,
 the machine otherwise idle), which ran every bench of `signoff/relay.toml` at every corner:
 SIGNOFF OPEN with 25 of 32 rows met, both planted faults caught, 301 tests passed, 2,320 s of wall
@@ -83,23 +87,23 @@ names another.
 
 | figure | typical | slow | fast | run | from |
 |---|---|---|---|---|---|
-| PRBS7 through two hops on the logic's codes, errors / bits compared at die 2 | 0 / 127 | 0 / 127 | 0 / 127 | `lane` in CI | transistors |
+| PRBS7 through two hops on the logic's codes, errors / bits compared at die 2 | 0 / 127 | 0 / 127 | 0 / 127 | `lane` in CI on 6ff2664 | transistors |
 | PRBS7 at 10 Gb/s through two hops (stretch row) | 0 / 127 on the logic's codes 31 / 17, tap 0 (34.9 ps); 889 CPU s. The strobe bench at 10 Gb/s missed 17 toggles over its 20 seeds (an earlier run, in doc/failures.rst) | | | `lane` in CI at rate_gbps=10 | transistors |
-| delay codes die 1 / die 2, trims, tau tap, from the logic's training | 37 / 23, trims 0/0 and 0/0, tap 2 (51.4 ps) | 21 / 39, trims 0/0 and 0/0, tap 0 (48.8 ps) | 33 / 18, trims 0/0 and 0/0, tap 3 (50.8 ps) | `lane` in CI | logic on the model placed in the lane |
-| placed model's passing codes at die 1 / die 2 | 30 to 45 / 16 to 31 | 16 to 28 / 33 to 45 | 26 to 39 / 12 to 25 | `lane` in CI | model |
-| eye at die 1 / die 2 sampler inputs against their own instants; samplers from its centre | 0.272 / 0.304 UI; -7.0 / +1.0 ps | 0.304 / 0.336 UI; -6.5 / +4.0 ps | 0.256 / 0.248 UI; -9.0 / -8.5 ps | `lane` in CI | transistors |
-| energy per hop (die 1, strobe path over 8) | 0.437 pJ/bit: Tx 0.344, samplers and trims 0.019, delay line 0.031, strobe 0.043 | 0.318 pJ/bit: Tx 0.246, samplers and trims 0.015, delay line 0.023, strobe 0.034 | 0.540 pJ/bit: Tx 0.422, samplers and trims 0.026, delay line 0.037, strobe 0.055 | `lane` in CI | transistors |
-| lane bench CPU time; the two transistor runs; per bit compared | 1,024 s; 530 s; 4.2 s | 840 s; 395 s; 3.1 s | 1,251 s; 687 s; 5.4 s | `lane` in CI | |
-| second hop's window, delay code swept, 127 bits a code | 0.306 UI (codes 14 to 26) | 0.312 UI (codes 16 to 26) | 0.283 UI (codes 12 to 24) | `window` in CI | transistors |
-| codes run (errors) and inferred; aggressor phase | 13 (6), 14, 26, 27 (22); 15 to 25 inferred; phase 6 | 14 (102), 15 (14), 16, 17, 26, 27 (30); 18 to 25 inferred; phase 0 | 11 (5), 12, 13, 14, 23, 24, 25 (1), 26 (9); 15 to 22 inferred; phase 0 | `window` in CI | transistors |
-| placed model's window; against the transistors' | 0.306 UI (14 to 26); 0.0 %, centre 0.000 UI | 0.280 UI (17 to 26); 10.0 %, centre 0.016 UI | 0.260 UI (14 to 25); 8.3 %, centre 0.035 UI | `window` in CI | model |
-| window bench CPU (the block benches, clock and probe runs); a simulated bit; wall; rounds | 1,424 s (432 s); 1.57 s; 19 min; one | 1,740 s (420 s); 1.39 s; 25 min; two | 2,811 s (483 s); 1.84 s; 30 min; two | `window` in CI, the load near 16 to 22 | |
-| window with every wire load doubled (stretch row, printed as a miss) | | 0.249 UI against 0.25 (codes 18 to 26; 17 (3) and 27 (24) failing; 19 to 25 inferred; phase 4); model 18 to 26, 0.0 %, centre 0.000 UI; 1,241 CPU s, one round, four codes | | `window` in CI at wire_scale=2 | transistors |
-| window, worst bit and phase | 0.306 UI | 0.312 UI | 0.237 UI | `model` in CI | model |
-| margin at 1e-12, worst of eight bits and hops | 0.200 UI (die 6) | 0.223 UI (die 5) | 0 (dies 6 and 7; 0.102 UI at die 5) | `model` in CI | model |
-| strobe duty at die 8 | 53.3 % | 48.5 % | 64.9 % | `model` in CI | model |
-| training from reset, all eight hops deskewed (writes) | 17.5 us | 17.5 us | 17.5 us | `model` in CI (the logic in Icarus on the model) | model and logic |
-| trained at 0 C, run at 95 C: write / read errors in 8,128 bits | 451 / 8 | 504 / 91 | 583 / 2,032 | `model` in CI (the model's own deskew, not the logic) | model |
+| delay codes die 1 / die 2, sampler trims, strobe trims, tau tap, from the logic's training | 14 / 15, trims 0/0 and 0/0, strobe 6 / 8, tap 2 (51.4 ps) | 28 / 52, trims 0/0 and 0/0, strobe 7 / 9, tap 0 (48.8 ps) | 13 / 19, trims 0/0 and 0/0, strobe 5 / 8, tap 3 (50.8 ps) | `lane` in CI on 6ff2664 | logic on the model placed in the lane |
+| placed model's passing codes at die 1 / die 2 | 30 to 45 / 16 to 31 | 16 to 28 / 33 to 45 | 26 to 39 / 12 to 25 | `lane` in CI on 77d56ed, the earlier strobe path (not rerun) | model |
+| eye at die 1 / die 2 sampler inputs against their own instants; samplers from its centre | 0.280 / 0.288 UI; -6.5 / -2.0 ps | 0.264 / 0.304 UI; -4.0 / +2.5 ps | 0.232 / 0.224 UI; -9.5 / -5.0 ps | `lane` in CI on 6ff2664 | transistors |
+| energy per hop (die 1, strobe path over 8) | 0.438 pJ/bit: Tx 0.345, samplers and trims 0.019, delay line 0.026, strobe 0.047 | 0.322 pJ/bit: Tx 0.245, samplers and trims 0.015, delay line 0.024, strobe 0.038 | 0.540 pJ/bit: Tx 0.423, samplers and trims 0.026, delay line 0.032, strobe 0.060 | `lane` in CI on 6ff2664 | transistors |
+| lane bench CPU time; the two transistor runs; per bit compared; wall | 2,024 s; 1,062 s; 8.36 s; 44 min | 1,728 s; 846 s; 6.66 s; 36 min | 2,512 s; 1,360 s; 10.71 s; 52 min | `lane` in CI on 6ff2664, the load near 11 to 25 | |
+| second hop's window, delay code swept, 127 bits a code | 0.255 UI (codes 30 to 40) | 0.187 UI (codes 24 to 30) | 0.236 UI (codes 36 to 46) | `window` in CI on 6ff2664 | transistors |
+| codes run (errors) and inferred; aggressor phase | on fd2b42a, before the strobe trims: 13 (6), 14, 26, 27 (22); 15 to 25 inferred; phase 6 | on fd2b42a: 14 (102), 15 (14), 16, 17, 26, 27 (30); 18 to 25 inferred; phase 0 | on fd2b42a: 11 (5), 12, 13, 14, 23, 24, 25 (1), 26 (9); 15 to 22 inferred; phase 0 | `window` in CI on fd2b42a | transistors |
+| placed model's window; against the transistors' | 0.255 UI (30 to 40); 0.0 % | 0.218 UI (24 to 31); 16.7 %, centre 0.016 UI | 10.0 % | `window` in CI on 6ff2664 | model |
+| window bench CPU; a simulated bit; wall; rounds | 3,154 s; 3.60 s; 42 min; one | 3,698 s; 3.04 s; 53 min; two | 5,366 s; 69 min | `window` in CI on 6ff2664, the load near 11 to 25 | |
+| window with every wire load doubled (stretch row) | | 0.280 UI against 0.25 (codes 52 to 61, the copy one codes-per-UI above the drawn run's); model 11.1 %; 3,842 CPU s | | `window` in CI on 6ff2664 at wire_scale=2 | transistors |
+| window, worst bit and phase | 0.305 UI | 0.310 UI | 0.258 UI | `model` in CI on 6ff2664 | model |
+| margin at 1e-12, worst of eight bits, dies and aggressor phases, every aggressor at its own trained code | 0.235 UI (die 6; dies 1 to 8 from 0.235 to 0.353) | 0.250 UI (die 2; dies 1 to 8 from 0.250 to 0.358) | 0.187 UI (die 2; dies 1 to 8 from 0.187 to 0.331) | `model` in CI on 6ff2664 | model |
+| strobe duty at die 8, every die trimmed from the bottom up; trim codes of dies 1 to 8 | 50.13 %; 7, then 8 | 50.12 %; 8, then 9 | 50.18 %; 6, then 7 | `model` in CI on 6ff2664 | model |
+| training from reset, all eight hops deskewed (writes, with the strobe trims and the fine pass) | 25.48 us | 25.48 us | 25.48 us | `model` in CI on 6ff2664 (the logic in Icarus on the model) | model and logic |
+| trained at 0 C, run at 95 C: write / read errors in 8,128 bits | 504 / 0 | 504 / 306 | 451 / 0 | `model` in CI on 6ff2664 (the model's own training; the write errors are die 1's, whose launch the controller's clock does not follow) | model |
 | logic bench: failures / cases | 0 / 10 (nine cocotb cases and the reset test) | | | `logic` in CI (235 CPU s) | logic on the typical model |
 | sampler offset after offset_cal's trim, worst of 50 seeds (15 mV threshold offset on every device) | 3.43 mV | 4.98 mV | 3.41 mV | `offset` in CI | transistors |
 | offset at the trim's reset code: sigma; largest; samplers out of range / taken inverted | 22.8 mV; 43.4 mV; 0 / 0 | 23.1 mV; 43.9 mV; 0 / 0 | 22.9 mV; 43.2 mV; 0 / 0 | `offset` in CI (260, 227 and 389 CPU s) | transistors |
@@ -108,11 +112,13 @@ names another.
 | lone first lobe; lobe spread over PRBS7 | 106.8 mV; 1.32 | 95.0 mV; 1.38 | 102.9 mV; 1.57 | `txcoil` in CI | transistors |
 | damped nested Rx coil: swing during the lone pulse; largest from one UI after the drive starts | 540 mV; 150 mV | 512 mV; 82 mV | 488 mV; 179 mV | `txcoil` in CI | transistors |
 | first-lobe peak, worst bit, worst of eight aggressor phases, neighbour lanes driven / quiet | 49.6 / 89.1 mV | 50.8 / 84.7 mV (phase 0, die 2) | 32.4 / 72.0 mV | `rxpeak` in CI at slow; `benches/rxpeak.py CORNER` at typical and fast on the sources of 1a5c983 | transistors |
-| strobe over 20 seeds: extra / missing toggles | 0 / 0 | 0 / 0 | 0 / 0 | `strobe` in CI | transistors |
-| strobe re-arm margin | 104.5 mV | 127.1 mV | 73.5 mV | `strobe` in CI | transistors |
-| strobe duty gain, worst hop (mean over seeds; single seeds from min to max); duty added a hop | 1.121 (0.940 to 1.285); 1.12 ps | 0.891 (0.770 to 1.029); 1.15 ps | 1.195 (1.015 to 1.300); 1.81 ps | `strobe` in CI | transistors |
-| strobe hop latency | 167.5 ps | 190.6 ps | 152.5 ps | `strobe` in CI | transistors |
-| comparator prime / let-go level; offset at 4 sigma over 20 seeds | 39.9 / -22.5 mV; 33.3 mV | 43.6 / -22.5 mV; not measured | 38.7 / -22.5 mV; 32.7 mV | `benches/hyst.py`, on an earlier design (the comparator is unchanged) | transistors |
+| strobe over 20 seeds: extra / missing toggles | 0 / 0 | 0 / 0 | 0 / 0 | `strobe` in CI on 6ff2664 | transistors |
+| strobe re-arm margin | 110.1 mV | 104.6 mV | 60.4 mV | `strobe` in CI on 6ff2664 | transistors |
+| strobe duty gain, worst seed (mean over seeds); duty added a hop, worst seed (mean) | 1.241 (1.103); 7.30 ps (1.48 ps) | 0.755 (0.892); 10.91 ps (-0.25 ps) | 1.376 (1.169); 6.99 ps (2.09 ps) | `strobe` in CI on 6ff2664 | transistors |
+| strobe duty at die 1 / die 2 untrimmed; trimmed by line_cal's method (codes die 1 / die 2) | 51.87 / 51.91 %; 50.12 / 50.07 % (4 / 8) | 52.74 / 52.69 %; 50.18 / 50.38 % (3 / 8) | 51.27 / 51.33 %; 49.92 / 50.38 % (5 / 9) | `strobe` in CI on 6ff2664 | transistors |
+| strobe hop latency | 242.2 ps | 288.1 ps | 213.2 ps | `strobe` in CI on 6ff2664 | transistors |
+| comparator prime / let-go level; offset at 4 sigma over 20 seeds | 39.8 / 25.6 mV; 33.3 mV | 43.7 / 28.7 mV; 35.3 mV | 38.8 / 25.4 mV; 32.8 mV | `benches/hyst.py CORNER` on the present comparator | transistors |
+| strobe comparator from the supply ramp through reset: pulses with no strobe pulse behind them | 0 | 0 | 0 | `startup` in CI on 6ff2664 | transistors |
 | delay line: largest step; range (code 63 less 0) | 3.30 ps; 198 ps | 3.93 ps; 242 ps | 3.51 ps; 185 ps | `delayline` in CI | transistors |
 | delay line skew at code 63; duty error at 40 and 60 %; even-to-odd error | 0.77; 0.95; 1.12 ps | 0.40; 0.66; 0.56 ps | 0.81; 0.85; 1.35 ps | as above | transistors |
 | sampler decision instant; decision time at 10 mV | 7.4; 24.8 ps | 9.9; 34.3 ps | 5.5; 19.2 ps | `benches/sampler.py CORNER` on the sources of fd2b42a | transistors |
@@ -132,12 +138,12 @@ Where a budget of the plan is missed, and why:
 |---|---|---|
 | crosstalk over signal 0.35 (DQ) and 0.15 (DQS) | 0.368 and 0.163 | the ratio is set by coil size at the 110 um hop; 0.9 times smaller coils give 0.340 and 0.144 in the field model but were not carried into the design |
 | first-lobe peak 100 mV at slow, worst bit with the aggressor | 95 mV lone lobe, 50.8 mV worst bit | out of reach with three DQ sites at a 110 um hop: the received voltage is capped at M/L_T x VDD, and the aggressor two dies above takes a third of the lobe (`doc/attempts/`) |
-| strobe duty gain 0.9 to 1.1, at most 1 ps added a hop | 1.121, 0.891 and 1.195; 1.12, 1.15 and 1.81 ps at typical, slow and fast | the falling crossing between the lobes, where the comparator fires, follows the incoming spacing change only in part (0.79 at slow, 1.09 at fast in the comparator's own bench); the spacing trim on every die is not built yet |
-| strobe duty at die 8, 50 +-3 % (model) | 64.9 % at fast | the same duty transfer compounded over eight hops; at fast it leaves dies 6 and 7 with no margin |
-| second hop's window 0.40 UI at slow | 0.312 UI (`window` in CI) | at the relay's own timing the aggressor two dies above lands at the model's worst phase (0.280 UI at phase 0, 0.374 UI at phase 5 in the placed model); it takes about 0.12 UI of the coil-side eye at every pulse width, and a longer pulse gave 0.280 UI (`doc/failures.rst`). The resistor trim gained a code at slow (0.280 UI on the mirror trim, CI on a27a3ff) |
-| one lane run at 8 CPU s a bit | 4.2 s at typical, 3.1 s at slow, 5.4 s at fast, the two transistor runs of `lane` in CI | met in this run; similar decks took 6.9, 5.3 and 8.1 s a bit in the CI run on b43fc9e, with another load |
+| strobe duty gain 0.9 to 1.1, at most 1 ps added a hop (worst seed) | 1.241, 0.755 and 1.376; 7.30, 10.91 and 6.99 ps at typical, slow and fast (`strobe` in CI on 6ff2664) | the falling crossing between the lobes, where the comparator fires, follows the incoming spacing change only in part, and a seed's static mismatch sets its added duty; no attempt at the comparator is recorded yet. The spacing trim on every die removes both from the stack's duty: 50.07 to 50.38 % at die 2 on the transistors |
+| strobe duty at die 8, 50 +-3 % (model) | met: 50.13, 50.12 and 50.18 % (`model` in CI on 6ff2664) | every die trims its own spacing from the bottom up |
+| second hop's window 0.40 UI at slow | 0.187 UI (`window` in CI on 6ff2664; 0.312 UI before the strobe trims, on fd2b42a) | not separated yet: the window deck runs its strobe trims at mid-code, and the strobe hop's 60 to 90 ps of added latency moves the deck's aggressor, which runs on the controller's clock, against die 2's sampling; before, the aggressor two dies above took about 0.12 UI of the coil-side eye at every pulse width (`doc/failures.rst`) |
+| one lane run at 8 CPU s a bit | 8.36 s at typical, 6.66 s at slow, 10.71 s at fast, the two transistor runs of `lane` in CI on 6ff2664 (the load near 11 to 25) | not met at typical and fast: the strobe path's two trim cells and steering (about 150 devices a die) nearly doubled the lane's cost, from 4.2, 3.1 and 5.4 s a bit on 77d56ed; their fast internal edges add time points at every strobe edge, which was not measured apart |
 | window deck at 4 CPU s a bit, a window in at most two rounds | 1.33 to 1.84 s a simulated bit; one round at typical and at slow with doubled loads, two at slow and fast | met |
-| CI within 60 minutes on 8 cores (aim 30), 200 CPU minutes in all | 3,807 s (63 minutes, not met) and 25,693 CPU s (428 CPU minutes) with the faults' reruns, clean-clone CI on 77d56ed, the machine otherwise idle (load near 16 to 22 while the benches ran, 2.1 at the end) | the flow (4,024 CPU s) and the reruns of its two faults (3,911 and 3,787 s) take 11,722 CPU s, the router most of each, and signoff starts the flow only after every bench with corners has started, 18 minutes in; the four windows take 6,105 CPU s; the model's block benches run again in each lane, window and model run; on two cores CI would need near 215 minutes, over the hard limit of 120 |
+| CI within 60 minutes on 8 cores (aim 30), 200 CPU minutes in all | not met: on 6ff2664 the benches alone took 5,532 s (92 minutes) before the faults' reruns, with the lanes at 6,263 CPU s, the four windows at 16,060 CPU s and the flow at 7,794 CPU s; on 77d56ed, before the strobe trims, the whole run took 3,807 s and 25,693 CPU s | the strobe path's trim cells and steering nearly doubled every deck that carries the strobe (lane, window, strobe, model); the flow's router took about twice its CPU of an idle run; on two cores CI would take several hours, and on a machine slower than this one it may pass the hard limit of 120 minutes |
 
 Every locked row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason.
@@ -261,7 +267,7 @@ passed and faults 3 of 4 caught. It lists the rows `window_slow` (0.312 UI again
 `doc/attempts/rx_peak_slow_1` to `_3`), `strobe_duty_gain` (1.195 at fast against 0.9 to 1.1) and
 `strobe_duty_added` (1.81 ps at fast against 1 ps), and the fault `flow_one_corner` (not caught).
 Only `rx_peak_slow` carries three recorded attempts: `window_slow` has two (`doc/failures.rst`),
-the two strobe rows wait for the spacing trim, and the flow fault leaves a correct design. Every
+the two strobe rows waited for the spacing trim (built since, on 6ff2664, which leaves them unmet on the worst seed), and the flow fault leaves a correct design. Every
 figure that run printed, CPU and wall times aside, equals the CI run's on the same commit. The
 project's own pending rows without a colon are not judged at a release and stand in
 `signoff/pending`.
@@ -316,7 +322,9 @@ comparator or the bench's window is at fault was not found.
 | `dly_stage` | two inverters, PMOS-gate loads of 2^k fins for code bit k on both nodes | `in out en[5:0] vdd vss` | `cells/dly_stage.sch` |
 | `clk_split` | even and odd sampler clocks with matched delays | `in clk_e clk_o vdd vss` | `cells/clk_split.sch` |
 | `dly_line` | sixteen stages and an inverter halfway, code bits drive the loads directly (no decode) | `in out code[5:0] vdd vss` | `spice/dly_line.sp` |
-| `dqs_hyst` | strobe comparator priming on the first lobe and firing on the falling crossing between the lobes; a one-shot on the tx_pulse taps gives the relay its pulse; master-slave toggle rebuilding the clock | `inp inn rst tau[1] tau[0] pulse clk clkb vdd vss` | `cells/dqs_hyst.sch` |
+| `dqs_hyst` | strobe comparator priming on the first lobe and firing on the falling crossing between the lobes; a one-shot on the tx_pulse taps, steered by a toggle of its own into `fire_hi` (the pulse that ends the high phase) or `fire_lo`; the two trimmed pulses merged into the relay pulse and the master-slave toggle rebuilding the clock; reset holds the fire gate and both latches, so no pulse leaves during reset or the supply ramp | `inp inn rst tau[1] tau[0] trimmed_hi trimmed_lo fire_hi fire_lo pulse clk clkb vdd vss` | `cells/dqs_hyst.sch` |
+| `dqs_trim` | strobe spacing trim: six inverters, NMOS and PMOS gate-pair loads on four nodes switched by the code, about 1.1 ps a step; the pulse keeps its width within 0.6 ps over the codes | `in trim[3:0] out vdd vss` | `cells/dqs_trim.sch` |
+| `dqs_path` | `dqs_hyst` with its two `dqs_trim` cells, `fire_hi` at the die's code and `fire_lo` at mid-code | `inp inn rst tau[1] tau[0] pulse clk clkb vdd vss`, code as a parameter | `spice/dqs_path.sp` |
 | `flop_pins` | the kit flip-flop's clock and D pin gates, standing in for the lane's flip-flops | `clk d vdd vss` | `spice/flop_pins.sp` |
 | `lane_ch` | coils, pads and couplings of the two-hop lane (generated), each Rx coil as two halves | coil ends `_p _n`, the Rx coils' middle-turn ends `_mp _mn`, `sub0` to `sub5` | `spice/channel/lane_ch.sp` |
 | `die_receive` | a receiving die's DQ3 and strobe receive sites, samplers with trims and SR latches, line and sampler clocks; shared by the lane's repeater dies and the second-hop deck's die 2 | see the file | `spice/die_receive.sp` |
@@ -329,7 +337,9 @@ thermometer decode (the decode alone took more than 250 devices); `dqs_hyst` has
 pulse, which drives the strobe relay's bridge pulse by pulse, and `rst`, which sets the toggle's
 state; `clk_split` is a cell of its own; `rx_frontend` has `mid_p` and `mid_n`, the ends of the coil's cut,
 because its split switch sits inside the coil; `dqs_hyst` has `tau[1:0]`, so that the tap the logic
-sets for the die's transmitters also sets the relayed strobe pulse. R and C are ideal, scaled by `res_scale` and `cap_scale`,
+sets for the die's transmitters also sets the relayed strobe pulse; `dqs_hyst` sends its steered
+pulses out on `fire_hi` and `fire_lo` and takes them back trimmed on `trimmed_hi` and `trimmed_lo`,
+because the trims are leaf cells of their own. R and C are ideal, scaled by `res_scale` and `cap_scale`,
 since the kit has no such devices.
 
 ## Channel
