@@ -21,6 +21,9 @@ CHECK_LINES = {"unconstrained_endpoints": r"unconstrained endpoints?",
                "unclocked_registers": r"unclocked register/latch pins?",
                "combinational_loops": r"combinational loops? in the design"}
 THREADS = min(8, os.cpu_count() or 1)
+# The router's and the placer's threads sleep at a barrier instead of spinning: beside the
+# simulations of a whole sign-off run a spinning thread burns a core that a simulation could use.
+ENVIRONMENT = {"OMP_WAIT_POLICY": "PASSIVE"}
 
 
 def flow_home():
@@ -51,7 +54,8 @@ def run_flow(work, design="relay_die", cores=None):
     log = work / "make.log"
     with open(log, "w") as handle:
         done = subprocess.run(make_command(work, "finish", design=design, cores=cores),
-                              stdout=handle, stderr=subprocess.STDOUT)
+                              stdout=handle, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, **ENVIRONMENT))
     if done.returncode:
         tail = log.read_text(errors="replace")[-3000:]
         raise ValueError(f"the flow stopped with status {done.returncode} ({log}):\n{tail}")
