@@ -9,7 +9,7 @@ CELLS := tx_pulse tx_hbridge rx_frontend rx_sampler rx_trim rx_srlatch dly_stage
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlist channel channel-check test signoff check corner-name lane window benches \
+.PHONY: window-aggressor all venv netlist channel channel-check test signoff check corner-name lane window benches \
 	txcoil sampler delayline hyst sharedtx offset dqstrim logic logic-synth flow plots crossed wires clean
 
 all: netlist
@@ -64,6 +64,17 @@ window: corner-name venv netlist
 	@echo "edge of the window on four workers, 5 to 10 minutes on an idle machine;"
 	@echo "runs land in build/window/$(CORNER)."
 	signoff sim signoff/relay.toml window --corner $(CORNER) --out build/window/$(CORNER)
+
+# the second hop's window at slow with the aggressor quiet and at the model's best phase, outside
+# signoff, each on four workers (with make -j2 side by side, about 8 cores for 20 minutes); beside the
+# sign-off run at the worst phase they give the aggressor's share. Every log ends with the bench's
+# exit status, failures included.
+AGGRESSOR_CORNER := ss_0p665v_95c
+window-aggressor: build/window_aggressor/quiet.log build/window_aggressor/best.log
+build/window_aggressor/%.log: | venv netlist
+	@mkdir -p build/window_aggressor
+	@$(PYTHON) benches/window.py $(AGGRESSOR_CORNER) --aggressor $* > $@.part 2>&1; \
+	  echo "exit_status = $$?" >> $@.part; mv $@.part $@; tail -n 1 $@
 
 # block benches, outside signoff
 txcoil sampler delayline hyst sharedtx offset dqstrim: corner-name venv netlist

@@ -228,6 +228,22 @@ def main():
     figures["decision_instant_ps"] = instant.center * 1e12
     figures["aperture_ps"] = instant.width * 1e12
     figures["instant_cpu_s"] = spice.cpu_seconds() - start
+    start = spice.cpu_seconds()
+    flips, held, cycles = sampler.reversal_flips(corner, cells, folder)
+    figures["reversal_held_right"] = held
+    figures["reversal_held_cycles"] = cycles
+    for ratio, flip in flips.items():
+        figures[f"reversal_flip_ps[{ratio:g}]"] = flip * 1e12
+    table = sampler.reversal_table(flips, instant.center)
+    for (ratio, delay), (kept, modelled) in table.items():
+        figures[f"reversal_kept[{ratio:g},{delay * 1e12:.0f}ps]"] = int(kept)
+        figures[f"reversal_model_kept[{ratio:g},{delay * 1e12:.0f}ps]"] = int(modelled)
+    # the cases where the model keeps the level and the sampler does not
+    figures["reversal_model_optimistic"] = sum(modelled and not kept
+                                               for kept, modelled in table.values())
+    figures["reversal_model_pessimistic"] = sum(kept and not modelled
+                                                for kept, modelled in table.values())
+    figures["reversal_cpu_s"] = spice.cpu_seconds() - start
     figures.update(measure_frontend(corner, cells, folder))
     if not args.no_trim:
         figures.update(trim_figures(trips))

@@ -19,6 +19,7 @@ from sarcoilrelay.spice import SimulationError, bench_main, cpu_seconds, require
 WORKERS = 4
 MODEL_WORKERS = WORKERS - 1     # the block benches, beside the deck's clock and probe runs
 CLOCK_BITS = 24
+AGGRESSOR_CASES = ("worst", "best", "quiet")
 
 
 def clock_run(corner, cells, ports, folder, tau, launch_code=window.LAUNCH_CODE):
@@ -46,10 +47,11 @@ def probe(corner, cells, ports, folder, tau):
 
 
 def code_run(corner, cells, ports, folder, tau, launch, phase, code, decision,
-             launch_code=window.LAUNCH_CODE):
+             launch_code=window.LAUNCH_CODE, aggressor_on=True):
     settle = blocks.settle_bits(corner)
     setup = window.WindowSetup(codes={1: launch_code, 2: code}, tau=tau, launch=launch,
-                               phase=phase, bits=settle + window.WINDOW_BITS + window.TRAILING_BITS)
+                               phase=phase, aggressor_on=aggressor_on,
+                               bits=settle + window.WINDOW_BITS + window.TRAILING_BITS)
     name = f"code{code}" if launch_code == window.LAUNCH_CODE else f"codes{launch_code}_{code}"
     raw, retries = window.run_counted(window.build(corner, setup, cells, ports), folder, name)
     after = setup.first_rise + settle * corner.ui
@@ -89,6 +91,9 @@ def main():
     parser.add_argument("--model-only", action="store_true", help="stop after the model's window")
     parser.add_argument("--wire-scale", type=float, default=None,
                         help="every estimated wire load scaled so, runs kept apart from the plain ones")
+    parser.add_argument("--aggressor", choices=AGGRESSOR_CASES, default="worst",
+                        help="the aggressor at the model's worst phase (the sign-off case), at its "
+                             "best phase, or quiet; runs other than the worst kept apart")
     args = parser.parse_args()
     if args.lane_codes:
         return lane_check(deck.Corner(args.corner), *args.lane_codes)
@@ -98,6 +103,8 @@ def main():
     else:
         corner = deck.Corner(args.corner, wire_scale=args.wire_scale)
         folder_name = f"window_wires{args.wire_scale:g}"
+    if args.aggressor != "worst":
+        folder_name += f"_{args.aggressor}"
     folder = corner.folder / folder_name
     folder.mkdir(parents=True, exist_ok=True)
     cells, ports = lane.deck_cells(corner, folder, window.LEVELS)
@@ -108,6 +115,8 @@ def main():
     command = f"PYTHONPATH=. build/venv/bin/python benches/window.py {corner.name}"
     if args.wire_scale is not None:
         command += f" --wire-scale {args.wire_scale:g}"
+    if args.aggressor != "worst":
+        command += f" --aggressor {args.aggressor}"
     with ThreadPoolExecutor(2) as pool:
         measured = pool.submit(measure_parameters, corner, folder / "model",
                                f"{command} (block benches at the corner)", MODEL_WORKERS,
@@ -142,12 +151,18 @@ def main():
     print(f"model_window_quiet_ui = {quiet.width / ui:.3f}")
     offset = window.model_phase(model, aggressor, window.LAUNCH_CODE)
     windows = window.model_windows(model, window.LAUNCH_CODE, offset, line)
-    phase = window.worst_phase(windows)
+    phase = window.worst_phase(windows) if args.aggressor == "worst" else window.best_phase(windows)
     print(f"model_phase_offset = {offset:.2f}")
     for index, (_, span) in windows.items():
         print(f"model_window_phase{index}_ui = {span.width / ui:.3f}")
-    print(f"aggressor_phase = {phase}")
-    passed, predicted = windows[phase]
+    if args.aggressor == "quiet":
+        # the deck's aggressor bridge stays idle; the model's prediction is its quiet window
+        phase = 0
+        passed = window.quiet_passing(model, window.LAUNCH_CODE)
+        predicted = window.predicted_span(passed, line)
+    else:
+        print(f"aggressor_phase = {phase}")
+        passed, predicted = windows[phase]
     print(f"model_passing_codes = {' '.join(str(code) for code in np.nonzero(passed)[0]) or 'none'}")
     if predicted.low is None:
         raise SimulationError("the model predicts no passing code")
@@ -168,7 +183,8 @@ def main():
         codes = sorted({code for listed in wanted.values() for code in listed} - set(runs))
         with ThreadPoolExecutor(WORKERS) as pool:
             jobs = {code: pool.submit(code_run, corner, cells, ports, folder, tau, launch, phase, code,
-                                      parameters.decision) for code in codes}
+                                      parameters.decision,
+                                      aggressor_on=args.aggressor != "quiet") for code in codes}
             for code, job in jobs.items():
                 runs[code], bits = job.result()
                 simulated += bits

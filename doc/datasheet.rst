@@ -737,11 +737,13 @@ dc0d340 (2026-12-23), which added the logic's flow and ended SIGNOFF OPEN with 2
 "``flow`` in CI on commit dc0d340" is the flow bench in that run. A row that names another run
 comes from that run.
 
-These CI runs, and every run named by a commit, predate the strobe's spacing trim and the
+These CI runs, and every run named by an earlier commit, predate the strobe's spacing trim and the
 comparator's reset hold. Their figures from benches that pass the strobe through ``dqs_hyst``
-(``lane``, ``window``, ``strobe`` and ``model``) are from the earlier design. The strobe, trim,
-comparator and model figures of the present design come from standalone runs, each named in its
-row, and no clean-clone CI run of the present design is recorded yet.
+(``lane``, ``window``, ``strobe`` and ``model``) are from the earlier design. "In CI on commit
+3290b80" is the clean-clone CI run of the present design (2026-12-23, 8 cores, the machine otherwise
+idle but for three sampler bench runs of about 50 CPU s): its spec phase ended with 41 of 45 rows
+met, and its faults with 4 of 6 caught (the damping fault is listed as not caught; see the README).
+The README's tables give the lane, window and strobe figures of that run; the model's are below.
 
 .. list-table::
    :header-rows: 1
@@ -831,8 +833,10 @@ Second hop's window
 The window bench sweeps die 2's delay code on its own second-hop deck, with the aggressor two dies
 above at the placed model's worst phase. A passing code compares 127 bits, and codes between two
 passing runs are inferred. The model is placed on the same deck's probe run and compared with it.
-Every figure in this section is from the earlier design, without the strobe's spacing trims. The
-window bench has not been run on the present design.
+Every figure in this section is ``window`` in CI on commit 3290b80, the present design with the
+strobe's spacing trims (the deck runs both dies' strobe trims at mid-code). On the earlier design,
+without the trims, the window was 0.306, 0.312 and 0.283 UI at typical, slow and fast (``window`` in
+CI on commit d7652f4).
 
 .. list-table::
    :header-rows: 1
@@ -844,23 +848,23 @@ window bench has not been run on the present design.
      - limit
      - run, from
    * - window, delay code swept, 127 bits a code
-     - 0.306 UI (codes 14 to 26)
-     - 0.312 UI (codes 16 to 26)
-     - 0.283 UI (codes 12 to 24)
+     - 0.255 UI (codes 30 to 40)
+     - 0.187 UI (codes 24 to 30)
+     - 0.236 UI (codes 36 to 46)
      - at least 0.35 UI at slow: **not met**
-     - ``window`` in CI on commit d7652f4, transistors
+     - transistors
    * - codes run (errors) and inferred; aggressor phase
-     - 13 (6), 14, 26, 27 (22); 15 to 25 inferred; phase 6
-     - 14 (102), 15 (14), 16, 17, 26, 27 (30); 18 to 25 inferred; phase 0
-     - 11 (5), 12, 13, 14, 23, 24, 25 (1), 26 (9); 15 to 22 inferred; phase 0
+     - 29 (7), 30, 40, 41 (23); 31 to 39 inferred; phase 3
+     - 23 (1), 24, 29, 30, 31 (17), 32 (97); 25 to 28 inferred; phase 2
+     - 35 (2), 36, 45, 46, 47 (1), 48 (14); 37 to 44 inferred; phase 2
      -
-     - ``window`` in CI on commit d7652f4, transistors
+     - transistors
    * - placed model's window; against the transistors'
-     - 0.306 UI (14 to 26); 0.0 %, centre 0.000 UI
-     - 0.280 UI (17 to 26); 10.0 %, centre 0.016 UI
-     - 0.260 UI (14 to 25); 8.3 %, centre 0.035 UI
+     - 0.255 UI (30 to 40); 0.0 %, centre 0.000 UI
+     - 0.218 UI (24 to 31); 16.7 %, centre 0.016 UI
+     - 0.260 UI (36 to 47); 10.0 %, centre 0.012 UI
      - within 20 % and 0.1 UI at every corner: met
-     - ``window`` in CI on commit d7652f4, model
+     - model
 
 Eight dies on the model
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -870,9 +874,8 @@ every aggressor at its own trained code. Every die trims its strobe spacing from
 ``line_cal``'s method before the codes are trained. The model draws the raw sampler offset at 22 mV
 sigma, and it assumes the line's mismatch (0.75 % of its delay) and the temperature coefficient
 (6.5e-4 per kelvin) rather than simulating them. Every row is an estimate with 1 ps rms random
-jitter a hop and the sampler's input noise from ``.noise``. ``benches/model.py`` was run standalone
-on the present design at typical and fast. The slow column is left to the CI run, which has not
-been made on this design.
+jitter a hop and the sampler's input noise from ``.noise``. Every figure below is ``model`` in CI on
+commit 3290b80.
 
 .. list-table::
    :header-rows: 1
@@ -885,51 +888,51 @@ been made on this design.
      - run, from
    * - window, worst bit and phase
      - 0.305 UI
-     - the CI run
+     - 0.310 UI
      - 0.258 UI
      -
-     - ``benches/model.py`` standalone, model
+     - model
    * - margin at 1e-12, worst of eight bits, dies and aggressor phases
-     - 0.235 UI (die 5)
-     - the CI run
-     - 0.185 UI (die 2)
-     - at least 0.15 UI at slow (``margin_slow``): not run on this design. At least 0.05 UI at
-       every corner (``margin_every_corner``): met at typical and fast
-     - ``benches/model.py`` standalone, model
+     - 0.235 UI (die 6)
+     - 0.250 UI (die 2)
+     - 0.187 UI (die 2)
+     - at least 0.15 UI at slow (``margin_slow``) and 0.05 UI at every corner
+       (``margin_every_corner``): met
+     - model
    * - margin at 1e-12 at dies 1 to 8
-     - 0.242, 0.237, 0.239, 0.238, 0.235, 0.235, 0.353, 0.356 UI
-     - the CI run
-     - 0.200, 0.185, 0.193, 0.190, 0.191, 0.195, 0.332, 0.329 UI
+     - 0.238, 0.237, 0.236, 0.237, 0.236, 0.235, 0.353, 0.350 UI
+     - 0.250, 0.250, 0.251, 0.252, 0.251, 0.250, 0.358, 0.355 UI
+     - 0.201, 0.187, 0.190, 0.191, 0.191, 0.193, 0.331, 0.331 UI
      -
-     - ``benches/model.py`` standalone, model
+     - model
    * - strobe trim codes at dies 1 to 8
-     - 7, 7, 8, 7, 8, 7, 8, 8
-     - the CI run
-     - 4, 5, 6, 4, 6, 5, 5, 5
+     - 7, 8, 8, 8, 8, 8, 8, 8
+     - 8, 9, 9, 9, 9, 9, 9, 9
+     - 6, 7, 7, 7, 7, 7, 7, 7
      -
-     - ``benches/model.py`` standalone, model
+     - model
    * - strobe duty at die 8
-     - 50.40 %
-     - the CI run
      - 50.13 %
-     - 47 to 53 % (``strobe_duty_die8``): met at typical and fast
-     - ``benches/model.py`` standalone, model
+     - 50.12 %
+     - 50.18 %
+     - 47 to 53 % (``strobe_duty_die8``): met
+     - model
    * - training from reset, all eight hops deskewed (writes)
      - 25.48 us
-     - the CI run
      - 25.48 us
-     - within 50 us: met at typical and fast
-     - ``benches/model.py`` standalone, the logic in Icarus on the model
+     - 25.48 us
+     - within 50 us: met
+     - the logic in Icarus on the model
    * - trained at 0 C, run at 95 C: write / read errors in 8,128 bits
      - 504 / 0
-     - the CI run
-     - 432 / 0
+     - 504 / 306
+     - 451 / 0
      -
-     - ``benches/model.py`` standalone, the model's own deskew and fine pass (not the logic), model
+     - the model's own deskew and fine pass (not the logic), model
 
-With the spacing trims the strobe's duty at die 8 stays within 0.4 % of 50 % at typical and fast,
+With the spacing trims the strobe's duty at die 8 stays within 0.2 % of 50 % at every corner,
 where the earlier design reached 53.3 and 64.9 % (``model`` in CI on commit d7652f4). The margin at
-fast was 0 at dies 6 and 7 in that run and is now at least 0.185 UI at every die. After one
+fast was 0 at dies 6 and 7 in that run and is now at least 0.187 UI at every die. After one
 training at 0 C the stack does not carry writes error-free at 95 C. All the hot write errors fall
 at die 1, the hop that the controller launches. Retraining on the controller's own temperature
 flag, which would cover that hop, is not built yet. The model's read figures count a hop that
@@ -1004,44 +1007,44 @@ rows come from benches that do not pass the strobe comparator.
      - 0 / 0
      - 0 / 0
      - none: met
-     - ``benches/strobe.py`` standalone at each corner on the present design
+     - ``strobe`` in CI on commit 3290b80
    * - strobe re-arm margin
      - 110.1 mV
      - 104.6 mV
      - 60.4 mV
      - at least 30 mV: met
-     - ``benches/strobe.py`` standalone at each corner on the present design
+     - ``strobe`` in CI on commit 3290b80
    * - strobe duty gain a hop, worst seed (mean over seeds)
      - 1.241 (1.103)
      - 0.755 (0.892)
      - 1.376 (1.169)
      - 0.9 to 1.1: **not met**
-     - ``benches/strobe.py`` standalone at each corner on the present design
+     - ``strobe`` in CI on commit 3290b80
    * - strobe duty added a hop, worst seed (mean over seeds)
      - 7.30 ps (1.48 ps)
      - 10.91 ps (-0.25 ps)
      - 6.99 ps (2.09 ps)
      - at most 1 ps: **not met**
-     - ``benches/strobe.py`` standalone at each corner on the present design
+     - ``strobe`` in CI on commit 3290b80
    * - strobe duty at die 2, untrimmed; trimmed on the codes the logic's method finds (die 1, die 2)
      - 51.91 %; 50.07 % (4, 8)
      - 52.69 %; 50.38 % (3, 8)
      - 51.33 %; 50.38 % (5, 9)
      -
-     - ``benches/strobe.py`` standalone at each corner on the present design
+     - ``strobe`` in CI on commit 3290b80
    * - strobe hop latency
      - 242 ps
      - 288 ps
      - 213 ps
      -
-     - ``benches/strobe.py`` standalone at each corner on the present design
+     - ``strobe`` in CI on commit 3290b80
    * - strobe start-up: relay pulses and clock edges with no strobe pulse behind them, supply ramp
        and reset
      - 0
      - 0
      - 0
      - none (``strobe_startup_pulses``): met
-     - ``benches/hyst.py --startup`` at each corner on the present design
+     - ``startup`` in CI on commit 3290b80
    * - comparator prime / let-go / re-arm level
      - 39.8 / 25.6 / -22.5 mV
      - 43.7 / 28.7 / -22.5 mV
@@ -1226,14 +1229,15 @@ Limits not met
        M/L_T x VDD (239 mV at slow) and the aggressor two dies above takes at least a third of the
        lobe (three recorded attempts, ``doc/attempts/``).
    * - second hop's window at slow (``window_slow``)
-     - 0.312 UI (``window`` in CI on commit d7652f4, earlier design)
+     - 0.187 UI (``window`` in CI on commit 3290b80; 0.312 UI on the earlier design)
      - at least 0.35 UI
      - At the relay's own timing the aggressor two dies above lands at the model's worst phase and
        takes about 0.12 UI of the coil-side eye (two recorded attempts, Design failures, "Window
-       at slow: attempts").
+       at slow: attempts"). The window fell from 0.312 UI when the strobe path gained its spacing
+       trims, for a cause not yet separated (Design failures, "Window fell with the strobe trims").
    * - strobe duty gain a hop (project row)
      - worst seed 1.241, 0.755, 1.376 at typical, slow, fast (means 1.103, 0.892, 1.169;
-       ``benches/strobe.py`` standalone at each corner on the present design)
+       ``strobe`` in CI on commit 3290b80)
      - 0.9 to 1.1
      - The comparator fires on the falling crossing between the lobes, which follows the incoming
        spacing change only in part. No attempt at the comparator itself is recorded yet. The
@@ -1245,11 +1249,6 @@ Limits not met
      - at most 1 ps
      - A seed's static mismatch sets the worst seed, and the die's own spacing trim removes it. No
        attempt at the comparator is recorded yet.
-   * - window with doubled wire loads (stretch)
-     - 0.249 UI (``window`` in CI on commit d7652f4, earlier design)
-     - at least 0.25 UI
-     - The aggressor, the sampler's wider aperture and the pulse former's launch skew each take 2 to
-       3 ps of the eye.
 
 Each of these stands in ``signoff/pending`` with its full reason, beside the parts that are not
 built yet. ``signoff run --release`` on a clean clone of commit dc0d340 ended SIGNOFF FAIL and
@@ -1444,7 +1443,7 @@ jitter on to the next, so they add up over the stack.
 Here every die samples the data on its own rebuilt strobe and launches it one UI later on the
 opposite edge. The data-to-strobe jitter at a die is then that of one hop only, which is what the
 model assumes (1 ps rms a hop). This matters at 8 Gb/s because one strobe hop takes 213 to 288 ps
-over the corners (``benches/strobe.py`` standalone at each corner on the present design,
+over the corners (``strobe`` in CI on commit 3290b80,
 transistors), about two UI, so
 even a small difference between the data's and the strobe's hop delays would grow to a large part
 of a UI over eight unretimed hops.

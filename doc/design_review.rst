@@ -464,7 +464,7 @@ reading of the plan revised after it.
        takes the copy whose even and odd bits pass together over the widest span, a span cut by
        code 0 or 63 counted by its passing part; the model checks every hop at eight aggressor
        phases with every aggressor at its own trained code.
-     - ``model`` at fast: margin at every die above 0 (``model`` in CI on 6ff2664: dies 6 and 7
+     - ``model`` at fast: margin at every die above 0 (``model`` in CI on 3290b80: dies 6 and 7
        at 0.193 and 0.331 UI, worst 0.187 UI at die 2); logic case ``wrong_copy``
    * - 42
      - The model's read figures count a hop that does not exist.
@@ -626,7 +626,7 @@ and scanned the relay model over the aggressor's phase at slow.
      - the spacing trim is built (finding 41); retraining on the controller's own flag is not
        built yet (step 10 of the plan). The model bench prints the hot errors: 504, 504 and 451 at
        typical, slow and fast in 8,128 write bits, all at die 1, whose launch the controller's
-       clock does not follow (``model`` in CI on 6ff2664)
+       clock does not follow (``model`` in CI on 3290b80)
    * - 64
      - At the crossed corners no tau tap falls in 45 to 55 ps at slow and cold, and the
        comparator bench at slow with R and C 20 % low answered 12 of 31 edges.
@@ -797,4 +797,7 @@ is named.
      - medium
      - The fault's effect on its model row is at least twice the slack that the margin work can
        leave, and every fault is rerun in every CI.
-     - the ``damping_decade_high`` fault in CI on 77d56ed takes ``margin_slow`` from 0.223 to 0.000 UI, all it can fall
+     - the ``damping_decade_high`` fault in CI on 77d56ed took ``margin_slow`` from 0.223 to 0.000 UI, all it can fall;
+       on the trimmed strobe path (CI on 3290b80) it stops the model bench instead and is listed as
+       not caught, while the same patch fails ``strobe_missing`` with 84 untoggled pulses at slow
+       (``damping_decade_high_strobe``, a strobe bench run on the patched sources of 3290b80)

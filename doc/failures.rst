@@ -518,7 +518,7 @@ Strobe bench read the wrong lobe, and its runs ended early
 
 Window fell with the strobe trims (not fixed)
    With the spacing trims in the strobe path, the second hop's window fell from 0.312 to 0.187 UI
-   at slow and from 0.306 to 0.255 UI at typical (``window`` in CI on 6ff2664 against fd2b42a),
+   at slow and from 0.306 to 0.255 UI at typical (``window`` in CI on 3290b80 against fd2b42a),
    and the placed model's quiet window at slow from 0.405 to 0.343 UI, while the lane on the
    logic's strobe trims carried PRBS7 with no error at the three corners and kept eyes of 0.264
    and 0.304 UI at slow. The window deck runs both dies' strobe trims at mid-code, and each hop
@@ -804,6 +804,30 @@ Window at slow: attempts
    the placed model predicted the same codes (0.0 %, centre 0.000 UI). The 0.312 UI above were read
    from 5 ns after the first clock edge with die 1's supply still 1.6 mV under its running level.
 
+Sampler while its input reverses (the model kept as it is)
+   The window is closed from the right by the bit's own second lobe, which reaches the samplers
+   shortly after their clock. The sampler bench's reversal case holds a level of 20 mV at the pins
+   through the clock and then reverses it to a lobe of the opposite sign, 0.5, 1, 2 and 4 times
+   the level, and finds by a bracketed search where the decision flips (both signs averaged, so the
+   offset cancels); ten held cycles beside it decide their level every time. The flip times after
+   the clk pin's crossing, against the aperture centre on which the model decides:
+
+   ===========  ========  =======  =======  =======  =======  ===========================
+   corner       centre    0.5      1        2        4        model keeps, sampler does not
+   ===========  ========  =======  =======  =======  =======  ===========================
+   typical      7.4 ps    5.2 ps   7.2 ps   9.3 ps   11.5 ps  4x at 10 ps
+   slow         9.9 ps    7.1 ps   9.7 ps   12.3 ps  14.9 ps  2x and 4x at 10 ps
+   fast         5.5 ps    3.8 ps   5.5 ps   7.2 ps   9.0 ps   none
+   ===========  ========  =======  =======  =======  =======  ===========================
+
+   So a lobe arriving 20 or 30 ps after the clock never moves a decision at any corner, and one at
+   10 ps moves it only when it is twice the level or more at slow (four times at typical); the
+   model, deciding on the level at the centre, is wrong by at most 5 ps of arrival, in those cases
+   only, and never pessimistic (``benches/sampler.py CORNER --no-trim`` at each corner on the
+   sources of commit 3290b80 with the reversal case added, 12.5 CPU s a corner for the case, the
+   machine loaded by a CI run). The model's point sample is kept; whether the lane's own second
+   lobes reach twice the level within 10 ps of the clock at slow was not read from the decks.
+
 Crossed corners
 ---------------
 
@@ -923,6 +947,16 @@ One-corner flow fault not caught (not fixed)
    holds +3.9 ps of hold slack at fast and +20.0 ps at slow (the fault's rerun in CI on dc0d340;
    a trial that also dropped the hold margin gave the same design). The fault leaves a correct
    design, so ``flow_hold_slack`` passes under it; it stays planted and in ``signoff/pending``.
+
+Damping fault lost on the model's row (listed; planted again on the strobe's row)
+   With the front end's damping a decade high (``faults/rx_damp_decade.patch``), the model bench
+   at slow took ``margin_slow`` to 0.000 UI before the strobe trims (CI on 77d56ed). On the
+   trimmed strobe path its rerun stops with an error, no strobe run of the model's block benches
+   reaching die 2 on every pulse, and signoff counts a row with no value as not caught, so the CI
+   run on 3290b80 ended SIGNOFF FAIL on the faults. The entry stays and is listed in
+   ``signoff/pending``. The ringing strobe front end is what the patch breaks first, so the same
+   patch is planted again on ``strobe_missing``: a run of the strobe bench at slow on the patched
+   sources of 3290b80 left 84 pulses untoggled (none on the clean sources).
 
 Deserialiser short of the bit clock at slow (fixed)
    Through the flow at a 250 ps bit clock, the deserialiser's pair-count decode fanned out to the

@@ -290,21 +290,70 @@ def decision_instant(corner, cells_text, folder, tag="aperture"):
     step splits the sampling weight in the ratio of its levels (1:1 for the centre, 1:9 and
     9:1 for the width). Each of the five rounds is one transient of 14 cycles, 26 in the first.
     """
+    probe = step_probe(corner, cells_text, folder, tag, 0.04, "sampler decision instant")
+    return Aperture(*aperture_from_flips(find_flips(probe)))
+
+
+def step_probe(corner, cells_text, folder, tag, level, title, held=None):
+    """A probe for find_flips: one transient a plan, its steps after two cycles that hold +level
+    and -level; each held decision, right or not, is appended to `held` when it is given."""
     runs = []
 
     def probe(plan):
-        cycles = [Cycle(0.04), Cycle(-0.04)]
+        cycles = [Cycle(level), Cycle(-level)]
         cycles += [Cycle(step.before, step.after, offset) for step, offset in plan]
-        text, stop = deck(corner, cells_text, cycles, title="sampler decision instant")
+        text, stop = deck(corner, cells_text, cycles, title=title)
         name = f"{tag}{len(runs)}"
         raw = run(text, folder, name)
         require_end(raw, stop, name)
         runs.append(name)
         readout = read_cycles(raw, corner.vdd, cycles)
+        if held is not None:
+            held.extend([readout.lean[0] == 1, readout.lean[1] == -1])
         offsets = readout.step - readout.clock
         return list(zip(offsets[2:], readout.lean[2:]))
 
-    return Aperture(*aperture_from_flips(find_flips(probe)))
+    return probe
+
+
+# The input reversing inside the decision: the level at the clock, then a second lobe of the
+# opposite sign, as the bit's own coil rings back after the first lobe. The level is 20 mV at the
+# pins; the second lobe is a half to four times it. The model decides on the level at the aperture
+# centre whatever the ratio, so each flip time against the centre says where the model is wrong.
+REVERSAL_LEVEL = 0.04
+REVERSAL_RATIOS = (0.5, 1.0, 2.0, 4.0)
+REVERSAL_DELAYS = (10e-12, 20e-12, 30e-12)   # second lobe's arrival after the clk pin's crossing
+
+
+def reversal_steps(level=REVERSAL_LEVEL, ratios=REVERSAL_RATIOS):
+    """Both signs of each reversal as steps: before is the level at the clock, after the lobe."""
+    steps = []
+    for ratio in ratios:
+        steps += [Step(f"reversal{ratio:g}_fall", level, -ratio * level),
+                  Step(f"reversal{ratio:g}_rise", -level, ratio * level)]
+    return steps
+
+
+def reversal_flips(corner, cells_text, folder, tag="reversal", level=REVERSAL_LEVEL,
+                   ratios=REVERSAL_RATIOS):
+    """Held decisions and each ratio's flip time after the clk pin's crossing, in s.
+
+    A reversal later than its ratio's flip time leaves the decision with the level at the clock.
+    The first two cycles hold the level through the decision, one of each sign, and must decide it.
+    Returns ({ratio: flip time, the mean of both signs}, held decisions right, held cycles).
+    """
+    held = []
+    probe = step_probe(corner, cells_text, folder, tag, level, "sampler input reversal", held)
+    flips = find_flips(probe, reversal_steps(level, ratios))
+    found = {ratio: (flips[f"reversal{ratio:g}_fall"] + flips[f"reversal{ratio:g}_rise"]) / 2
+             for ratio in ratios}
+    return found, int(sum(held)), len(held)
+
+
+def reversal_table(flips, center, delays=REVERSAL_DELAYS):
+    """For each ratio and arrival: (the sampler keeps the level, the model keeps it)."""
+    return {(ratio, delay): (delay > flip, delay > center)
+            for ratio, flip in flips.items() for delay in delays}
 
 
 def signed_code(code):

@@ -532,6 +532,12 @@ def worst_phase(windows):
                                            else -1.0, phase))
 
 
+def best_phase(windows):
+    """The deck phase whose model window is widest."""
+    return max(windows, key=lambda phase: (windows[phase][1].width if windows[phase][1].low is not None
+                                           else -1.0, -phase))
+
+
 def model_line(model, die=2, bit=0):
     """The placed model's line as LineDelays per code, for the window's widths and centres."""
     return {code: LineDelays(model.line("even_rise", die, bit, code),

@@ -303,3 +303,23 @@ def test_settle_time_garbled_fails():
         settle_time(time, np.full(len(time), np.nan), 0.1e-9, 5e-3)
     with pytest.raises(SimulationError):
         settle_time(time, np.zeros(len(time)), 2e-9, 5e-3)
+
+
+# the input reversing inside the decision
+
+def test_reversal_flips_follow_the_lobe_ratio():
+    """On a flat weight from 3 to 23 ps, the lobe's flip is where the level's weight balances it."""
+    steps = sampler.reversal_steps(0.04, (0.5, 1.0, 4.0))
+    flips = find_flips(flat_weight_probe(3 * PS, 23 * PS), steps)
+    for ratio in (0.5, 1.0, 4.0):
+        # the level keeps the decision once its weight w meets the lobe's: w = ratio / (1 + ratio)
+        expected = 3 * PS + 20 * PS * ratio / (1 + ratio)
+        for side in ("fall", "rise"):
+            assert flips[f"reversal{ratio:g}_{side}"] == pytest.approx(expected, abs=0.3 * PS)
+
+
+def test_reversal_table_counts_against_the_centre():
+    table = sampler.reversal_table({1.0: 8 * PS, 4.0: 15 * PS}, 9 * PS, (10 * PS, 20 * PS))
+    assert table[(1.0, 10 * PS)] == (True, True)
+    assert table[(4.0, 10 * PS)] == (False, True)
+    assert table[(4.0, 20 * PS)] == (True, True)

@@ -203,6 +203,15 @@ def test_worst_phase_is_the_narrowest():
     assert window.worst_phase(windows) == 2
 
 
+def test_best_phase_is_the_widest():
+    spans = {0: window.Span(10, 20, 30 * PS, 0.0), 1: window.Span(12, 18, 18 * PS, 0.0),
+             2: window.Span(None, None, 0.0, float("nan"))}
+    windows = {phase: (None, span) for phase, span in spans.items()}
+    assert window.best_phase(windows) == 0
+    windows[1] = (None, window.Span(9, 21, 33 * PS, 0.0))
+    assert window.best_phase(windows) == 1
+
+
 # coils
 
 def test_nested_coils_of_write_transmitters_damped(monkeypatch):

@@ -63,7 +63,7 @@ placed model in Icarus. Die 1's and die 2's write codes, trims and tau tap from 
 into the transistor lane. The window bench places the same model on its own deck's probe run in
 the same way and sweeps die 2's code at each edge of the model's window.
 
-Rows that name 6ff2664 come from `.ci/run` on a clean clone of that commit on 2026-12-23 (8 cores, empty HOME, the machine otherwise idle but for one run of the logic bench beside it for its first half hour), the first run with the strobe's spacing trims: the spec phase ended SIGNOFF OPEN with 41 of 45 rows met (window_slow, rx_peak_slow, strobe_duty_gain and strobe_duty_added open, each in `signoff/pending`) after 5,532 s; the deskew fault was caught (7 failures), the pulse-width and trim-sign faults' reruns ran; 431 tests passed. Every row that rests on the strobe path (lane, window, strobe, model) and names an older commit comes from the earlier strobe path and is kept for comparison only.
+Rows that name 3290b80 come from `.ci/run` on a clean clone of that commit on 2026-12-23 (8 cores, empty HOME, the machine otherwise idle but for three sampler bench runs of about 50 CPU s each): the spec phase ended SIGNOFF OPEN with 41 of 45 rows met (window_slow, rx_peak_slow, strobe_duty_gain and strobe_duty_added open, each in `signoff/pending`) after 3,227 s; the faults ended 4 of 6 caught, with flow_one_corner listed and damping_decade_high not counted as caught, since its rerun of the model bench stopped with an error instead of giving margin_slow a failing value, so that run's verdict was SIGNOFF FAIL (the fault is listed since, below); 431 tests passed; 4,719 s of wall and 32,604 CPU s with the faults' reruns, the load near 13 to 26 while the benches ran. Commit 3290b80 carries the same circuits, benches and logic as an earlier run with the strobe's spacing trims on a commit that did not land; the rows' values, codes, trims, windows and the strobe and model figures quoted below are the same in both runs, and CPU and wall times are 3290b80's. Every row that rests on the strobe path (lane, window, strobe, model) and names an older commit comes from the earlier strobe path and is kept for comparison only.
 
 "In CI" is `.ci/run` on a clean clone of commit fd2b42a on 2026-12-22 (8 cores, empty HOME,
 the machine otherwise idle), which ran every bench of `signoff/relay.toml` at every corner:
@@ -87,24 +87,24 @@ names another.
 
 | figure | typical | slow | fast | run | from |
 |---|---|---|---|---|---|
-| PRBS7 through two hops on the logic's codes, errors / bits compared at die 2 | 0 / 127 | 0 / 127 | 0 / 127 | `lane` in CI on 6ff2664 | transistors |
+| PRBS7 through two hops on the logic's codes, errors / bits compared at die 2 | 0 / 127 | 0 / 127 | 0 / 127 | `lane` in CI on 3290b80 | transistors |
 | PRBS7 at 10 Gb/s through two hops (stretch row) | 0 / 127 on the logic's codes 31 / 17, tap 0 (34.9 ps); 889 CPU s. The strobe bench at 10 Gb/s missed 17 toggles over its 20 seeds (an earlier run, in doc/failures.rst) | | | `lane` in CI at rate_gbps=10 | transistors |
-| delay codes die 1 / die 2, sampler trims, strobe trims, tau tap, from the logic's training | 14 / 15, trims 0/0 and 0/0, strobe 6 / 8, tap 2 (51.4 ps) | 28 / 52, trims 0/0 and 0/0, strobe 7 / 9, tap 0 (48.8 ps) | 13 / 19, trims 0/0 and 0/0, strobe 5 / 8, tap 3 (50.8 ps) | `lane` in CI on 6ff2664 | logic on the model placed in the lane |
+| delay codes die 1 / die 2, sampler trims, strobe trims, tau tap, from the logic's training | 14 / 15, trims 0/0 and 0/0, strobe 6 / 8, tap 2 (51.4 ps) | 28 / 52, trims 0/0 and 0/0, strobe 7 / 9, tap 0 (48.8 ps) | 13 / 19, trims 0/0 and 0/0, strobe 5 / 8, tap 3 (50.8 ps) | `lane` in CI on 3290b80 | logic on the model placed in the lane |
 | placed model's passing codes at die 1 / die 2 | 30 to 45 / 16 to 31 | 16 to 28 / 33 to 45 | 26 to 39 / 12 to 25 | `lane` in CI on 77d56ed, the earlier strobe path (not rerun) | model |
-| eye at die 1 / die 2 sampler inputs against their own instants; samplers from its centre | 0.280 / 0.288 UI; -6.5 / -2.0 ps | 0.264 / 0.304 UI; -4.0 / +2.5 ps | 0.232 / 0.224 UI; -9.5 / -5.0 ps | `lane` in CI on 6ff2664 | transistors |
-| energy per hop (die 1, strobe path over 8) | 0.438 pJ/bit: Tx 0.345, samplers and trims 0.019, delay line 0.026, strobe 0.047 | 0.322 pJ/bit: Tx 0.245, samplers and trims 0.015, delay line 0.024, strobe 0.038 | 0.540 pJ/bit: Tx 0.423, samplers and trims 0.026, delay line 0.032, strobe 0.060 | `lane` in CI on 6ff2664 | transistors |
-| lane bench CPU time; the two transistor runs; per bit compared; wall | 2,024 s; 1,062 s; 8.36 s; 44 min | 1,728 s; 846 s; 6.66 s; 36 min | 2,512 s; 1,360 s; 10.71 s; 52 min | `lane` in CI on 6ff2664, the load near 11 to 25 | |
-| second hop's window, delay code swept, 127 bits a code | 0.255 UI (codes 30 to 40) | 0.187 UI (codes 24 to 30) | 0.236 UI (codes 36 to 46) | `window` in CI on 6ff2664 | transistors |
+| eye at die 1 / die 2 sampler inputs against their own instants; samplers from its centre | 0.280 / 0.288 UI; -6.5 / -2.0 ps | 0.264 / 0.304 UI; -4.0 / +2.5 ps | 0.232 / 0.224 UI; -9.5 / -5.0 ps | `lane` in CI on 3290b80 | transistors |
+| energy per hop (die 1, strobe path over 8) | 0.438 pJ/bit: Tx 0.345, samplers and trims 0.019, delay line 0.026, strobe 0.047 | 0.322 pJ/bit: Tx 0.245, samplers and trims 0.015, delay line 0.024, strobe 0.038 | 0.540 pJ/bit: Tx 0.423, samplers and trims 0.026, delay line 0.032, strobe 0.060 | `lane` in CI on 3290b80 | transistors |
+| lane bench CPU time; the two transistor runs; per bit compared; wall | 1,261 s; 662 s; 5.21 s; 26 min | 1,067 s; 527 s; 4.15 s; 21 min | 1,540 s; 820 s; 6.46 s; 32 min | `lane` in CI on 3290b80, the load near 13 to 26 | |
+| second hop's window, delay code swept, 127 bits a code | 0.255 UI (codes 30 to 40) | 0.187 UI (codes 24 to 30) | 0.236 UI (codes 36 to 46) | `window` in CI on 3290b80 | transistors |
 | codes run (errors) and inferred; aggressor phase | on fd2b42a, before the strobe trims: 13 (6), 14, 26, 27 (22); 15 to 25 inferred; phase 6 | on fd2b42a: 14 (102), 15 (14), 16, 17, 26, 27 (30); 18 to 25 inferred; phase 0 | on fd2b42a: 11 (5), 12, 13, 14, 23, 24, 25 (1), 26 (9); 15 to 22 inferred; phase 0 | `window` in CI on fd2b42a | transistors |
-| placed model's window; against the transistors' | 0.255 UI (30 to 40); 0.0 % | 0.218 UI (24 to 31); 16.7 %, centre 0.016 UI | 10.0 % | `window` in CI on 6ff2664 | model |
-| window bench CPU; a simulated bit; wall; rounds | 3,154 s; 3.60 s; 42 min; one | 3,698 s; 3.04 s; 53 min; two | 5,366 s; 69 min | `window` in CI on 6ff2664, the load near 11 to 25 | |
-| window with every wire load doubled (stretch row) | | 0.280 UI against 0.25 (codes 52 to 61, the copy one codes-per-UI above the drawn run's); model 11.1 %; 3,842 CPU s | | `window` in CI on 6ff2664 at wire_scale=2 | transistors |
-| window, worst bit and phase | 0.305 UI | 0.310 UI | 0.258 UI | `model` in CI on 6ff2664 | model |
-| margin at 1e-12, worst of eight bits, dies and aggressor phases, every aggressor at its own trained code | 0.235 UI (die 6; dies 1 to 8 from 0.235 to 0.353) | 0.250 UI (die 2; dies 1 to 8 from 0.250 to 0.358) | 0.187 UI (die 2; dies 1 to 8 from 0.187 to 0.331) | `model` in CI on 6ff2664 | model |
-| strobe duty at die 8, every die trimmed from the bottom up; trim codes of dies 1 to 8 | 50.13 %; 7, then 8 | 50.12 %; 8, then 9 | 50.18 %; 6, then 7 | `model` in CI on 6ff2664 | model |
-| training from reset, all eight hops deskewed (writes, with the strobe trims and the fine pass) | 25.48 us | 25.48 us | 25.48 us | `model` in CI on 6ff2664 (the logic in Icarus on the model) | model and logic |
-| trained at 0 C, run at 95 C: write / read errors in 8,128 bits | 504 / 0 | 504 / 306 | 451 / 0 | `model` in CI on 6ff2664 (the model's own training; the write errors are die 1's, whose launch the controller's clock does not follow) | model |
-| logic bench: failures / cases | 0 / 10 (nine cocotb cases and the reset test) | | | `logic` in CI (235 CPU s) | logic on the typical model |
+| placed model's window; against the transistors' | 0.255 UI (30 to 40); 0.0 % | 0.218 UI (24 to 31); 16.7 %, centre 0.016 UI | 10.0 % | `window` in CI on 3290b80 | model |
+| window bench CPU; a simulated bit; wall; rounds | 1,976 s; 2.24 s; 25 min; one | 2,340 s; 1.91 s; 32 min; two | 3,288 s; 2.78 s; 41 min; two | `window` in CI on 3290b80, the load near 13 to 26 | |
+| window with every wire load doubled (stretch row) | | 0.280 UI against 0.25 (codes 52 to 61, the copy one codes-per-UI above the drawn run's); model 11.1 %; 2,384 CPU s | | `window` in CI on 3290b80 at wire_scale=2 | transistors |
+| window, worst bit and phase | 0.305 UI | 0.310 UI | 0.258 UI | `model` in CI on 3290b80 | model |
+| margin at 1e-12, worst of eight bits, dies and aggressor phases, every aggressor at its own trained code | 0.235 UI (die 6; dies 1 to 8 from 0.235 to 0.353) | 0.250 UI (die 2; dies 1 to 8 from 0.250 to 0.358) | 0.187 UI (die 2; dies 1 to 8 from 0.187 to 0.331) | `model` in CI on 3290b80 | model |
+| strobe duty at die 8, every die trimmed from the bottom up; trim codes of dies 1 to 8 | 50.13 %; 7, then 8 | 50.12 %; 8, then 9 | 50.18 %; 6, then 7 | `model` in CI on 3290b80 | model |
+| training from reset, all eight hops deskewed (writes, with the strobe trims and the fine pass) | 25.48 us | 25.48 us | 25.48 us | `model` in CI on 3290b80 (the logic in Icarus on the model) | model and logic |
+| trained at 0 C, run at 95 C: write / read errors in 8,128 bits | 504 / 0 | 504 / 306 | 451 / 0 | `model` in CI on 3290b80 (the model's own training; the write errors are die 1's, whose launch the controller's clock does not follow) | model |
+| logic bench: failures / cases | 0 / 14 (thirteen cocotb cases and the reset test) | | | `logic` in CI on 3290b80 (266 CPU s) | logic on the typical model |
 | sampler offset after offset_cal's trim, worst of 50 seeds (15 mV threshold offset on every device) | 3.43 mV | 4.98 mV | 3.41 mV | `offset` in CI | transistors |
 | offset at the trim's reset code: sigma; largest; samplers out of range / taken inverted | 22.8 mV; 43.4 mV; 0 / 0 | 23.1 mV; 43.9 mV; 0 / 0 | 22.9 mV; 43.2 mV; 0 / 0 | `offset` in CI (260, 227 and 389 CPU s) | transistors |
 | Tx pulse width tau | 51.4 ps (tap 2) | 49.3 ps (tap 0) | 50.7 ps (tap 3) | `txcoil` in CI | transistors |
@@ -112,17 +112,18 @@ names another.
 | lone first lobe; lobe spread over PRBS7 | 106.8 mV; 1.32 | 95.0 mV; 1.38 | 102.9 mV; 1.57 | `txcoil` in CI | transistors |
 | damped nested Rx coil: swing during the lone pulse; largest from one UI after the drive starts | 540 mV; 150 mV | 512 mV; 82 mV | 488 mV; 179 mV | `txcoil` in CI | transistors |
 | first-lobe peak, worst bit, worst of eight aggressor phases, neighbour lanes driven / quiet | 49.6 / 89.1 mV | 50.8 / 84.7 mV (phase 0, die 2) | 32.4 / 72.0 mV | `rxpeak` in CI at slow; `benches/rxpeak.py CORNER` at typical and fast on the sources of 1a5c983 | transistors |
-| strobe over 20 seeds: extra / missing toggles | 0 / 0 | 0 / 0 | 0 / 0 | `strobe` in CI on 6ff2664 | transistors |
-| strobe re-arm margin | 110.1 mV | 104.6 mV | 60.4 mV | `strobe` in CI on 6ff2664 | transistors |
-| strobe duty gain, worst seed (mean over seeds); duty added a hop, worst seed (mean) | 1.241 (1.103); 7.30 ps (1.48 ps) | 0.755 (0.892); 10.91 ps (-0.25 ps) | 1.376 (1.169); 6.99 ps (2.09 ps) | `strobe` in CI on 6ff2664 | transistors |
-| strobe duty at die 1 / die 2 untrimmed; trimmed by line_cal's method (codes die 1 / die 2) | 51.87 / 51.91 %; 50.12 / 50.07 % (4 / 8) | 52.74 / 52.69 %; 50.18 / 50.38 % (3 / 8) | 51.27 / 51.33 %; 49.92 / 50.38 % (5 / 9) | `strobe` in CI on 6ff2664 | transistors |
-| strobe hop latency | 242.2 ps | 288.1 ps | 213.2 ps | `strobe` in CI on 6ff2664 | transistors |
+| strobe over 20 seeds: extra / missing toggles | 0 / 0 | 0 / 0 | 0 / 0 | `strobe` in CI on 3290b80 | transistors |
+| strobe re-arm margin | 110.1 mV | 104.6 mV | 60.4 mV | `strobe` in CI on 3290b80 | transistors |
+| strobe duty gain, worst seed (mean over seeds); duty added a hop, worst seed (mean) | 1.241 (1.103); 7.30 ps (1.48 ps) | 0.755 (0.892); 10.91 ps (-0.25 ps) | 1.376 (1.169); 6.99 ps (2.09 ps) | `strobe` in CI on 3290b80 | transistors |
+| strobe duty at die 1 / die 2 untrimmed; trimmed by line_cal's method (codes die 1 / die 2) | 51.87 / 51.91 %; 50.12 / 50.07 % (4 / 8) | 52.74 / 52.69 %; 50.18 / 50.38 % (3 / 8) | 51.27 / 51.33 %; 49.92 / 50.38 % (5 / 9) | `strobe` in CI on 3290b80 | transistors |
+| strobe hop latency | 242.2 ps | 288.1 ps | 213.2 ps | `strobe` in CI on 3290b80 | transistors |
 | comparator prime / let-go level; offset at 4 sigma over 20 seeds | 39.8 / 25.6 mV; 33.3 mV | 43.7 / 28.7 mV; 35.3 mV | 38.8 / 25.4 mV; 32.8 mV | `benches/hyst.py CORNER` on the present comparator | transistors |
-| strobe comparator from the supply ramp through reset: pulses with no strobe pulse behind them | 0 | 0 | 0 | `startup` in CI on 6ff2664 | transistors |
+| strobe comparator from the supply ramp through reset: pulses with no strobe pulse behind them | 0 | 0 | 0 | `startup` in CI on 3290b80 | transistors |
 | delay line: largest step; range (code 63 less 0) | 3.30 ps; 198 ps | 3.93 ps; 242 ps | 3.51 ps; 185 ps | `delayline` in CI | transistors |
 | delay line skew at code 63; duty error at 40 and 60 %; even-to-odd error | 0.77; 0.95; 1.12 ps | 0.40; 0.66; 0.56 ps | 0.81; 0.85; 1.35 ps | as above | transistors |
 | sampler decision instant; decision time at 10 mV | 7.4; 24.8 ps | 9.9; 34.3 ps | 5.5; 19.2 ps | `benches/sampler.py CORNER` on the sources of fd2b42a | transistors |
-| trim LSB and range (nominal devices) | 4.0 mV, +-127 mV | 4.6 mV, +-143 mV | 4.2 mV, +-132 mV | as above | transistors |
+| sampler under a reversing input: flip time of a second lobe 0.5 / 1 / 2 / 4 times the level, after the clk pin; cases where the model keeps the level and the sampler does not, of 12 (lobes at 10, 20 and 30 ps) | 5.2 / 7.2 / 9.3 / 11.5 ps; 1 (4x at 10 ps) | 7.1 / 9.7 / 12.3 / 14.9 ps; 2 (2x and 4x at 10 ps) | 3.8 / 5.5 / 7.2 / 9.0 ps; 0 | `benches/sampler.py CORNER --no-trim` on the sources of 3290b80 with the reversal case (the machine loaded by a CI run) | transistors |
+| trim LSB and range (nominal devices) | 4.0 mV, +-127 mV | 4.6 mV, +-143 mV | 4.2 mV, +-132 mV | `benches/sampler.py CORNER` on the sources of fd2b42a | transistors |
 
 The lane deck has 1,861 transistor instances and the second-hop deck 1,347, which the benches merge to 1,543 and 1,031 (parallel transistors on the same nets); the shared transmitter
 of seven draws its supply current within 0.15 % (mean) and 0.46 % (rms) of seven separate ones
@@ -138,12 +139,12 @@ Where a budget of the plan is missed, and why:
 |---|---|---|
 | crosstalk over signal 0.35 (DQ) and 0.15 (DQS) | 0.368 and 0.163 | the ratio is set by coil size at the 110 um hop; 0.9 times smaller coils give 0.340 and 0.144 in the field model but were not carried into the design |
 | first-lobe peak 100 mV at slow, worst bit with the aggressor | 95 mV lone lobe, 50.8 mV worst bit | out of reach with three DQ sites at a 110 um hop: the received voltage is capped at M/L_T x VDD, and the aggressor two dies above takes a third of the lobe (`doc/attempts/`) |
-| strobe duty gain 0.9 to 1.1, at most 1 ps added a hop (worst seed) | 1.241, 0.755 and 1.376; 7.30, 10.91 and 6.99 ps at typical, slow and fast (`strobe` in CI on 6ff2664) | the falling crossing between the lobes, where the comparator fires, follows the incoming spacing change only in part, and a seed's static mismatch sets its added duty; no attempt at the comparator is recorded yet. The spacing trim on every die removes both from the stack's duty: 50.07 to 50.38 % at die 2 on the transistors |
-| strobe duty at die 8, 50 +-3 % (model) | met: 50.13, 50.12 and 50.18 % (`model` in CI on 6ff2664) | every die trims its own spacing from the bottom up |
-| second hop's window 0.40 UI at slow | 0.187 UI (`window` in CI on 6ff2664; 0.312 UI before the strobe trims, on fd2b42a) | not separated yet: the window deck runs its strobe trims at mid-code, and the strobe hop's 60 to 90 ps of added latency moves the deck's aggressor, which runs on the controller's clock, against die 2's sampling; before, the aggressor two dies above took about 0.12 UI of the coil-side eye at every pulse width (`doc/failures.rst`) |
-| one lane run at 8 CPU s a bit | 8.36 s at typical, 6.66 s at slow, 10.71 s at fast, the two transistor runs of `lane` in CI on 6ff2664 (the load near 11 to 25) | not met at typical and fast: the strobe path's two trim cells and steering (about 150 devices a die) nearly doubled the lane's cost, from 4.2, 3.1 and 5.4 s a bit on 77d56ed; their fast internal edges add time points at every strobe edge, which was not measured apart |
-| window deck at 4 CPU s a bit, a window in at most two rounds | 1.33 to 1.84 s a simulated bit; one round at typical and at slow with doubled loads, two at slow and fast | met |
-| CI within 60 minutes on 8 cores (aim 30), 200 CPU minutes in all | not met: on 6ff2664 the benches alone took 5,532 s (92 minutes) before the faults' reruns, with the lanes at 6,263 CPU s, the four windows at 16,060 CPU s and the flow at 7,794 CPU s; on 77d56ed, before the strobe trims, the whole run took 3,807 s and 25,693 CPU s | the strobe path's trim cells and steering nearly doubled every deck that carries the strobe (lane, window, strobe, model); the flow's router took about twice its CPU of an idle run; on two cores CI would take several hours, and on a machine slower than this one it may pass the hard limit of 120 minutes |
+| strobe duty gain 0.9 to 1.1, at most 1 ps added a hop (worst seed) | 1.241, 0.755 and 1.376; 7.30, 10.91 and 6.99 ps at typical, slow and fast (`strobe` in CI on 3290b80) | the falling crossing between the lobes, where the comparator fires, follows the incoming spacing change only in part, and a seed's static mismatch sets its added duty; no attempt at the comparator is recorded yet. The spacing trim on every die removes both from the stack's duty: 50.07 to 50.38 % at die 2 on the transistors |
+| strobe duty at die 8, 50 +-3 % (model) | met: 50.13, 50.12 and 50.18 % (`model` in CI on 3290b80) | every die trims its own spacing from the bottom up |
+| second hop's window 0.40 UI at slow | 0.187 UI (`window` in CI on 3290b80; 0.312 UI before the strobe trims, on fd2b42a) | not separated yet: the window deck runs its strobe trims at mid-code, and the strobe hop's 60 to 90 ps of added latency moves the deck's aggressor, which runs on the controller's clock, against die 2's sampling; before, the aggressor two dies above took about 0.12 UI of the coil-side eye at every pulse width (`doc/failures.rst`) |
+| one lane run at 8 CPU s a bit | 5.21 s at typical, 4.15 s at slow, 6.46 s at fast, the two transistor runs of `lane` in CI on 3290b80 (the load near 13 to 26) | met; the strobe path's trim cells and steering add about 17 % to a lane deck: a 30-bit lane deck at typical took 109 CPU s against 93 CPU s on the sources of ef21607, and 96 CPU s with the two trim cells cut to two inverters (scratch decks, the machine otherwise idle); an earlier run of the same design read 8.36, 6.66 and 10.71 s a bit beside a heavier load, so a CPU figure here moves with the load as much as with the deck |
+| window deck at 4 CPU s a bit, a window in at most two rounds | 2.24, 1.91 and 2.78 s a simulated bit at typical, slow and fast, 1.78 s at slow with doubled loads; one round at typical, two at slow, fast and slow with doubled loads (`window` in CI on 3290b80) | met |
+| CI within 60 minutes on 8 cores (aim 30), 200 CPU minutes in all | not met: 4,719 s (79 minutes) and 32,604 CPU s (543 CPU minutes) with the faults' reruns on 3290b80: the spec phase 3,227 s, the faults 1,368 s; the lanes 4,881 CPU s, the four windows 9,987 CPU s, the flow 3,940 CPU s and its two faults' reruns 7,454 CPU s | the flow and its two faults' reruns take 11,394 CPU s, and the faults' phase, which waits for the spec phase, is as long as one flow; the four windows take a third of the rest; the model's block benches run again in each lane, window and model run; on two cores CI would take over four hours, past the hard limit of 120 minutes |
 
 Every locked row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason.
@@ -210,17 +211,22 @@ still finds no unknown output (0 in 2,004 cycles, `make logic` on 9cd8824's RTL)
 
 Each fault is a patch under `faults/` that `signoff run` applies to a copy of the project, rebuilds
 with `make netlist` where it touches a cell, and reruns the row that must catch it at every corner
-that row holds. In the clean-clone CI run on commit 77d56ed five of the six were caught, and the one-corner flow
-fault is listed in `signoff/pending` as not caught.
+that row holds. In the clean-clone CI run on commit 3290b80 four of the six were caught: the one-corner flow
+fault left a correct design, and the damping fault stopped the model bench instead of failing
+`margin_slow`, which signoff does not count as caught; both are listed in `signoff/pending`. The same
+damping patch is now also planted on the strobe's own row (`damping_decade_high_strobe`), which a run
+of the strobe bench at slow on the patched sources of 3290b80 failed with 84 untoggled pulses; that
+entry has not yet run inside CI.
 
 | fault | must fail | figure under the fault | clean figure |
 |---|---|---|---|
 | the pulse-width delay of `tx_pulse` two stages short (`faults/tx_pulse_short.patch`) | `tx_tau` | no tap launches a pulse at any corner, so the width reads 0 ps | 51.4, 49.3 and 50.7 ps |
 | the sign of `rx_trim` swapped (`faults/rx_trim_sign.patch`) | `offset_sense` | all 50 samplers taken inverted at every corner | none inverted |
-| `rx_frontend`'s two damping resistors typed as 1.65 kohm, not 165 ohm (`faults/rx_damp_decade.patch`) | `margin_slow` (model) | 0.000 UI at slow (the fault's rerun in CI on 77d56ed, 244 CPU s) | 0.223 UI |
-| deskew keeps the first passing code of the widest span, not its centre (`faults/deskew_first_code.patch`) | `logic_bench` | 2 of 10 cases fail (the fault's rerun in CI on 77d56ed, 173 CPU s) | 0 of 10 |
-| the detailed router stopped after three passes (`faults/flow_router_cut.patch`) | `flow_violations` | 195 router DRC violations, so `violations = 195` (the fault's rerun in CI on 77d56ed, 3,787 CPU s) | 0 |
-| the flow synthesises and repairs at the slow library only (`faults/flow_one_corner.patch`) | `flow_hold_slack` | **not caught**: +7.9 ps of hold slack at fast, +23.4 ps at slow, no violation (the fault's rerun in CI on 77d56ed, 3,911 CPU s) | +13.1 ps at fast, +30.4 ps at slow |
+| `rx_frontend`'s two damping resistors typed as 1.65 kohm, not 165 ohm (`faults/rx_damp_decade.patch`) | `margin_slow` (model) | **not caught**: the model bench at slow stops, no strobe run reaching die 2 on every pulse, so the row has no value (the fault's rerun in CI on 3290b80); 0.000 UI on 77d56ed, before the strobe trims | 0.250 UI |
+| the same patch (`damping_decade_high_strobe`) | `strobe_missing` | 84 untoggled pulses at slow (`signoff sim ... strobe --corner ss_0p665v_95c` on the patched sources of 3290b80) | 0 |
+| deskew keeps the first passing code of the widest span, not its centre (`faults/deskew_first_code.patch`) | `logic_bench` | 7 failures in 14 cases (the fault's rerun in CI on 3290b80, 413 CPU s) | 0 of 14 |
+| the detailed router stopped after three passes (`faults/flow_router_cut.patch`) | `flow_violations` | 241 router DRC violations, so `violations = 241` (the fault's rerun in CI on 3290b80, 3,728 CPU s) | 0 |
+| the flow synthesises and repairs at the slow library only (`faults/flow_one_corner.patch`) | `flow_hold_slack` | **not caught**: +3.1 ps of hold slack, no violation (the fault's rerun in CI on 3290b80, 3,726 CPU s; +7.9 ps at fast on 77d56ed) | +10.7 ps (CI on 3290b80) |
 
 The damping fault is the circuit fault that moves a row of the model. With the damping a decade
 high, the receiving coil rings and the pulse of the transmitter two dies above reaches the samplers
@@ -267,7 +273,7 @@ passed and faults 3 of 4 caught. It lists the rows `window_slow` (0.312 UI again
 `doc/attempts/rx_peak_slow_1` to `_3`), `strobe_duty_gain` (1.195 at fast against 0.9 to 1.1) and
 `strobe_duty_added` (1.81 ps at fast against 1 ps), and the fault `flow_one_corner` (not caught).
 Only `rx_peak_slow` carries three recorded attempts: `window_slow` has two (`doc/failures.rst`),
-the two strobe rows waited for the spacing trim (built since, on 6ff2664, which leaves them unmet on the worst seed), and the flow fault leaves a correct design. Every
+the two strobe rows waited for the spacing trim (built since, on 3290b80, which leaves them unmet on the worst seed), and the flow fault leaves a correct design. Every
 figure that run printed, CPU and wall times aside, equals the CI run's on the same commit. The
 project's own pending rows without a colon are not judged at a release and stand in
 `signoff/pending`.
@@ -367,7 +373,7 @@ couple with k = 0.52.
 |---|---|---|
 | `benches/lane.py` | the two-hop lane: controller die, repeater dies 1 and 2, the transmitters two and three dies up, the other seven transmitters of each lane die switching as one of seven times the size, seven delay-line loads on each strobe, package and decoupling. The model's block benches and a quiet probe run of the lane come first, in the same command; the logic trains on the model placed against the probe, and its codes, trims and tau tap go into two lane runs that compare 127 bits at die 2's SR latches; the deck's sources set no breakpoints and its step is at most 3.5 ps | `signoff` (`lane`), `make lane` |
 | `benches/model.py` | the model's block benches at the corner (driver taps, the received pulse and the aggressor's fitted from PRBS7 runs of 64 bits, sampler with `.noise`, line table, two strobe runs), the eight-die model at eight aggressor phases, and the logic's training on it | `signoff` (`model`) |
-| `benches/logic.py` | the logic's nine cocotb cases in Icarus on the typical model, and the reset test | `signoff` (`logic`), `make logic` |
+| `benches/logic.py` | the logic's thirteen cocotb cases in Icarus on the typical model, and the reset test | `signoff` (`logic`), `make logic` |
 | `benches/window.py` | the model's block benches and a probe run of the second-hop deck, the bit-by-bit model placed on the probe, then die 2's code swept: at each edge of the model's window its last passing and first failing codes run in parallel, and an edge not yet bracketed by a passing and a failing run gets two more codes, in at most two rounds, the aggressor at the model's worst phase; the deck's sources set no breakpoints and its step is at most 3 ps | `signoff` (`window`, at every corner and at slow with doubled wire loads), `make window` |
 | `benches/txcoil.py` | driver and coil: every tau tap and its missing pulses, current left at each bit start, lobe spread, energy, the swing of the damped nested Rx coil | `signoff` (`txcoil`), `make txcoil` |
 | `benches/rxpeak.py` | first-lobe peak at both Rx coils over PRBS7, read at the lobe's own instant, aggressor at eight phases and quiet, the neighbour lanes' transmitters driven | `signoff` (`rxpeak`) |
@@ -375,7 +381,7 @@ couple with k = 0.52.
 | `benches/delayline.py` | all 64 codes, rising and falling edges; a 4 GHz clock at 40 and 60 % duty through codes 0, 16, 48, 63 and `clk_split` | `signoff` (`delayline`), `make delayline` |
 | `benches/offset.py` | front end, sampler, trim, SR latch and clock buffer over 50 mismatch seeds (15 mV per device, on every device): offset_cal's search step by step with the front end muted, then the trip point at the trim's reset code (raw) and at the code found (trimmed), by bisection of the source level, read at the sampler's pins; one probe a run, four workers | `signoff` (`offset`), `make offset` |
 | `benches/flow.py` | `relay_die` through the stock OpenROAD flow on ASAP7 (`flow/config.mk`, `flow/relay_die.sdc`), then `flow/timing.tcl` on the routed database at the slow and fast library corners, one at a time: worst setup and hold slack with the 5 % derate, violating endpoints, slew and capacitance violators, routing DRC and antenna counts, cell area | `signoff` (`flow`, no corners), `make flow` |
-| `benches/sampler.py` | decision instant and aperture, sensitivity, decision time, trim table, front-end Q | `make sampler` |
+| `benches/sampler.py` | decision instant and aperture, sensitivity, decision time, trim table, front-end Q, and the input reversing inside the decision: the flip time of a second lobe 0.5 to 4 times the level at the clock, against the model's decision at the aperture centre | `make sampler` |
 | `benches/hyst.py` | comparator firing level, offset over 20 seeds, delay | `make hyst` |
 | `benches/sharedtx.py` | die supply current of seven separate transmitters against the shared one of seven times the size | `make sharedtx` |
 
@@ -399,6 +405,7 @@ list.
     make flow            # relay_die through the OpenROAD flow, timed at slow and fast, and its picture, about 15 minutes on 8 cores
     make plots           # the datasheet's eyes (lane through signoff), margin scan and training trace at typical, about 10 minutes
     make window          # the second hop's window at one corner through signoff, 5 to 10 minutes alone
+    make -j2 window-aggressor  # the window at slow with the aggressor quiet and at its best phase, outside signoff
     make crossed         # each block's shortest bench at the four crossed corners, about 40 minutes
     make wires           # every sampling margin at slow with the wire loads doubled, about 30 minutes
     make offset          # the offset bench at one corner outside signoff, 4 to 7 minutes of CPU
