@@ -743,6 +743,8 @@ comparator's reset hold. Their figures from benches that pass the strobe through
 3290b80" is the clean-clone CI run of the present design (2026-12-23, 8 cores, the machine otherwise
 idle but for three sampler bench runs of about 50 CPU s): its spec phase ended with 41 of 45 rows
 met, and its faults with 4 of 6 caught (the damping fault is listed as not caught; see the README).
+The clean-clone CI run on commit 7cba459, which plants the damping patch on ``strobe_missing`` as
+well, printed the same figures and ended SIGNOFF OPEN with 5 of 7 faults caught.
 The README's tables give the lane, window and strobe figures of that run; the model's are below.
 
 .. list-table::

@@ -800,4 +800,5 @@ is named.
      - the ``damping_decade_high`` fault in CI on 77d56ed took ``margin_slow`` from 0.223 to 0.000 UI, all it can fall;
        on the trimmed strobe path (CI on 3290b80) it stops the model bench instead and is listed as
        not caught, while the same patch fails ``strobe_missing`` with 84 untoggled pulses at slow
-       (``damping_decade_high_strobe``, a strobe bench run on the patched sources of 3290b80)
+       (``damping_decade_high_strobe``, caught in CI on 7cba459 with 84, 84 and 49 untoggled
+       pulses at typical, slow and fast)

@@ -523,8 +523,13 @@ Window fell with the strobe trims (not fixed)
    logic's strobe trims carried PRBS7 with no error at the three corners and kept eyes of 0.264
    and 0.304 UI at slow. The window deck runs both dies' strobe trims at mid-code, and each hop
    of the strobe now takes 60 to 90 ps longer, which moves the deck's aggressor (on the
-   controller's clock) against die 2's sampling. Neither cause was separated from the other in
-   this run. Nothing is changed yet, and the window row stands open with this figure.
+   controller's clock) against die 2's sampling. With the aggressor quiet the deck's window at
+   slow is 0.343 UI (``make window-aggressor`` on the sources of 3290b80), against 0.405 UI quiet
+   before the trims, so the trims narrowed the quiet eye too, not only the aggressor's phase. One
+   cause that fits and is not yet tested: at mid-code the trims leave the strobe's untrimmed duty
+   error (52.7 % at die 2 at slow in the strobe bench), which parts the even and odd samplers'
+   eyes by about 7 ps (0.05 UI); the lane runs the logic's strobe trims and the window deck does
+   not. Nothing is changed yet, and the window row stands open with this figure.
 
 Spacing trim's shot eroded in a short chain
    The first ``dqs_trim`` had two inverters, with switched gate loads on the middle node and the
@@ -633,7 +638,7 @@ Seven transmitters as one
    separate transmitters on one data stream with the shared one: mean 23.021 against 23.057 mA
    (0.15 %), rms 29.397 against 29.532 mA (0.46 %), 80 CPU s.
 
-Lane run time (not met)
+Lane run time (met in CI on 3290b80)
    The first full lane deck (about 7,000 devices) took 45 CPU seconds a bit. With the shared
    transmitters, the strobe loads as first inverters and leaner cells it had about 1,890
    transistor instances, 1,771 once the kit flip-flops became their pin gates. The
@@ -652,6 +657,17 @@ Lane run time (not met)
    took 8.8, 7.1 and 10.2 CPU s a bit at typical, slow and fast in CI on commit 5fa46ad, against 9.6,
    7.3 and 11.9 on ae2434a; unchanged benches took 10 to 25 % more CPU in the later run, so the
    gain is larger than these figures show. Still against 8 at typical and fast.
+
+   The strobe's spacing trims (two ``dqs_trim`` cells a die) and the comparator's steering add
+   about 17 % to a lane deck: a 30-bit lane deck at typical took 109 CPU s on the trimmed design,
+   96 CPU s with both trim cells cut to two inverters and 93 CPU s on the sources of ef21607
+   (scratch decks, the machine otherwise idle). A first clean-clone CI run of the trimmed design,
+   on a commit that did not land, read 8.36, 6.66 and 10.71 CPU s a bit with another bench
+   beside it and had not finished after 140 minutes, its flow alone at 7,794 CPU s. With the
+   flow's threads sleeping at barriers (``OMP_WAIT_POLICY=PASSIVE``) the run on 3290b80 read
+   5.21, 4.15 and 6.46 CPU s a bit, the flow 3,940 CPU s, and ended in 79 minutes; the other
+   benches fell by 20 to 40 % too, so the earlier run's load, not measured apart, is part of the
+   difference. The lane row is met in that run; CI's own time is not (``ci_cpu``).
 
 Codes placed off the eye
    The first lane made 64 errors in 127 bits at die 2 with 0.2 UI eyes open at both samplers: the
@@ -803,6 +819,25 @@ Window at slow: attempts
    27 with 29 (``benches/window.py ss_0p665v_95c`` on the sources of commit b43fc9e, 2,451 CPU s);
    the placed model predicted the same codes (0.0 %, centre 0.000 UI). The 0.312 UI above were read
    from 5 ns after the first clock edge with die 1's supply still 1.6 mV under its running level.
+
+   The aggressor's share, on the present design with the strobe's spacing trims (``make -j2
+   window-aggressor`` on the sources of 3290b80 with the bench's ``--aggressor`` choice, which
+   only picks the deck's aggressor case; the sign-off run at the worst phase is ``window`` in CI on
+   3290b80; all three at slow, tau tap 0, 127 bits a code):
+
+   ==========================  ===========  ============  ==================  ===================
+   aggressor                   window       codes         placed model        run
+   ==========================  ===========  ============  ==================  ===================
+   quiet                       0.343 UI     20 to 31      0.343 UI, 21 to 32  2,503 CPU s, 2 rounds
+   model's best phase (0)      0.280 UI     21 to 30      0.311 UI, 21 to 31  2,047 CPU s, 2 rounds
+   model's worst phase (2)     0.187 UI     24 to 30      0.218 UI, 24 to 31  CI, 2,340 CPU s
+   ==========================  ===========  ============  ==================  ===================
+
+   So the aggressor takes 0.156 UI at its worst phase and 0.063 UI at its best, and the quiet
+   window itself is 0.343 UI, under the 0.35 UI row: no aggressor lever alone can meet the row on
+   this design (0.405 UI quiet in one run on 11ff160's sources, before the trims). The two runs
+   ran side by side, each on four workers, the machine otherwise idle but for one strobe bench
+   run; 12.5 minutes of wall each.
 
 Sampler while its input reverses (the model kept as it is)
    The window is closed from the right by the bit's own second lobe, which reaches the samplers
@@ -956,7 +991,8 @@ Damping fault lost on the model's row (listed; planted again on the strobe's row
    run on 3290b80 ended SIGNOFF FAIL on the faults. The entry stays and is listed in
    ``signoff/pending``. The ringing strobe front end is what the patch breaks first, so the same
    patch is planted again on ``strobe_missing``: a run of the strobe bench at slow on the patched
-   sources of 3290b80 left 84 pulses untoggled (none on the clean sources).
+   sources of 3290b80 left 84 pulses untoggled (none on the clean sources), and the fault's rerun
+   in CI on 7cba459 left 84, 84 and 49 at typical, slow and fast, caught.
 
 Deserialiser short of the bit clock at slow (fixed)
    Through the flow at a 250 ps bit clock, the deserialiser's pair-count decode fanned out to the

@@ -63,7 +63,7 @@ placed model in Icarus. Die 1's and die 2's write codes, trims and tau tap from 
 into the transistor lane. The window bench places the same model on its own deck's probe run in
 the same way and sweeps die 2's code at each edge of the model's window.
 
-Rows that name 3290b80 come from `.ci/run` on a clean clone of that commit on 2026-12-23 (8 cores, empty HOME, the machine otherwise idle but for three sampler bench runs of about 50 CPU s each): the spec phase ended SIGNOFF OPEN with 41 of 45 rows met (window_slow, rx_peak_slow, strobe_duty_gain and strobe_duty_added open, each in `signoff/pending`) after 3,227 s; the faults ended 4 of 6 caught, with flow_one_corner listed and damping_decade_high not counted as caught, since its rerun of the model bench stopped with an error instead of giving margin_slow a failing value, so that run's verdict was SIGNOFF FAIL (the fault is listed since, below); 431 tests passed; 4,719 s of wall and 32,604 CPU s with the faults' reruns, the load near 13 to 26 while the benches ran. Commit 3290b80 carries the same circuits, benches and logic as an earlier run with the strobe's spacing trims on a commit that did not land; the rows' values, codes, trims, windows and the strobe and model figures quoted below are the same in both runs, and CPU and wall times are 3290b80's. Every row that rests on the strobe path (lane, window, strobe, model) and names an older commit comes from the earlier strobe path and is kept for comparison only.
+Rows that name 3290b80 come from `.ci/run` on a clean clone of that commit on 2026-12-23 (8 cores, empty HOME, the machine otherwise idle but for three sampler bench runs of about 50 CPU s each): the spec phase ended SIGNOFF OPEN with 41 of 45 rows met (window_slow, rx_peak_slow, strobe_duty_gain and strobe_duty_added open, each in `signoff/pending`) after 3,227 s; the faults ended 4 of 6 caught, with flow_one_corner listed and damping_decade_high not counted as caught, since its rerun of the model bench stopped with an error instead of giving margin_slow a failing value, so that run's verdict was SIGNOFF FAIL (the fault is listed since, below); 431 tests passed; 4,719 s of wall and 32,604 CPU s with the faults' reruns, the load near 13 to 26 while the benches ran. Commit 3290b80 carries the same circuits, benches and logic as an earlier run with the strobe's spacing trims on a commit that did not land; the rows' values, codes, trims, windows and the strobe and model figures quoted below are the same in both runs, and CPU and wall times are 3290b80's. The clean-clone CI run on 7cba459 (2026-12-24, the machine otherwise idle), which added the damping patch's entry on `strobe_missing` and the window and sampler benches' outside-CI cases, ended SIGNOFF OPEN with exit 0: spec 41 of 45 (the same four open), faults 5 of 7 caught (flow_one_corner and damping_decade_high listed), 434 tests passed, 4,341 s of wall and 30,031 CPU s with the faults' reruns (spec phase 2,875 s, faults 1,327 s), the load near 20 to 24 while the benches ran; every figure printed in both runs agrees, CPU and wall aside. Every row that rests on the strobe path (lane, window, strobe, model) and names an older commit comes from the earlier strobe path and is kept for comparison only.
 
 "In CI" is `.ci/run` on a clean clone of commit fd2b42a on 2026-12-22 (8 cores, empty HOME,
 the machine otherwise idle), which ran every bench of `signoff/relay.toml` at every corner:
@@ -98,6 +98,7 @@ names another.
 | codes run (errors) and inferred; aggressor phase | on fd2b42a, before the strobe trims: 13 (6), 14, 26, 27 (22); 15 to 25 inferred; phase 6 | on fd2b42a: 14 (102), 15 (14), 16, 17, 26, 27 (30); 18 to 25 inferred; phase 0 | on fd2b42a: 11 (5), 12, 13, 14, 23, 24, 25 (1), 26 (9); 15 to 22 inferred; phase 0 | `window` in CI on fd2b42a | transistors |
 | placed model's window; against the transistors' | 0.255 UI (30 to 40); 0.0 % | 0.218 UI (24 to 31); 16.7 %, centre 0.016 UI | 10.0 % | `window` in CI on 3290b80 | model |
 | window bench CPU; a simulated bit; wall; rounds | 1,976 s; 2.24 s; 25 min; one | 2,340 s; 1.91 s; 32 min; two | 3,288 s; 2.78 s; 41 min; two | `window` in CI on 3290b80, the load near 13 to 26 | |
+| window at slow with the aggressor quiet / at the model's best phase (outside CI) | | 0.343 UI (codes 20 to 31; model 0.343 UI) / 0.280 UI (codes 21 to 30, phase 0; model 0.311 UI); 2,503 and 2,047 CPU s | | `make -j2 window-aggressor` on the sources of 3290b80 | transistors |
 | window with every wire load doubled (stretch row) | | 0.280 UI against 0.25 (codes 52 to 61, the copy one codes-per-UI above the drawn run's); model 11.1 %; 2,384 CPU s | | `window` in CI on 3290b80 at wire_scale=2 | transistors |
 | window, worst bit and phase | 0.305 UI | 0.310 UI | 0.258 UI | `model` in CI on 3290b80 | model |
 | margin at 1e-12, worst of eight bits, dies and aggressor phases, every aggressor at its own trained code | 0.235 UI (die 6; dies 1 to 8 from 0.235 to 0.353) | 0.250 UI (die 2; dies 1 to 8 from 0.250 to 0.358) | 0.187 UI (die 2; dies 1 to 8 from 0.187 to 0.331) | `model` in CI on 3290b80 | model |
@@ -141,10 +142,10 @@ Where a budget of the plan is missed, and why:
 | first-lobe peak 100 mV at slow, worst bit with the aggressor | 95 mV lone lobe, 50.8 mV worst bit | out of reach with three DQ sites at a 110 um hop: the received voltage is capped at M/L_T x VDD, and the aggressor two dies above takes a third of the lobe (`doc/attempts/`) |
 | strobe duty gain 0.9 to 1.1, at most 1 ps added a hop (worst seed) | 1.241, 0.755 and 1.376; 7.30, 10.91 and 6.99 ps at typical, slow and fast (`strobe` in CI on 3290b80) | the falling crossing between the lobes, where the comparator fires, follows the incoming spacing change only in part, and a seed's static mismatch sets its added duty; no attempt at the comparator is recorded yet. The spacing trim on every die removes both from the stack's duty: 50.07 to 50.38 % at die 2 on the transistors |
 | strobe duty at die 8, 50 +-3 % (model) | met: 50.13, 50.12 and 50.18 % (`model` in CI on 3290b80) | every die trims its own spacing from the bottom up |
-| second hop's window 0.40 UI at slow | 0.187 UI (`window` in CI on 3290b80; 0.312 UI before the strobe trims, on fd2b42a) | not separated yet: the window deck runs its strobe trims at mid-code, and the strobe hop's 60 to 90 ps of added latency moves the deck's aggressor, which runs on the controller's clock, against die 2's sampling; before, the aggressor two dies above took about 0.12 UI of the coil-side eye at every pulse width (`doc/failures.rst`) |
+| second hop's window 0.40 UI at slow | 0.187 UI (`window` in CI on 3290b80; 0.312 UI before the strobe trims, on fd2b42a) | not separated yet: the window deck runs its strobe trims at mid-code, and the strobe hop's 60 to 90 ps of added latency moves the deck's aggressor, which runs on the controller's clock, against die 2's sampling; with the aggressor quiet the deck's window is 0.343 UI and at the model's best phase 0.280 UI (`make window-aggressor` on the sources of 3290b80), so the aggressor takes 0.156 UI at its worst phase and the quiet eye also narrowed (0.405 UI before the trims); before, the aggressor two dies above took about 0.12 UI of the coil-side eye at every pulse width (`doc/failures.rst`) |
 | one lane run at 8 CPU s a bit | 5.21 s at typical, 4.15 s at slow, 6.46 s at fast, the two transistor runs of `lane` in CI on 3290b80 (the load near 13 to 26) | met; the strobe path's trim cells and steering add about 17 % to a lane deck: a 30-bit lane deck at typical took 109 CPU s against 93 CPU s on the sources of ef21607, and 96 CPU s with the two trim cells cut to two inverters (scratch decks, the machine otherwise idle); an earlier run of the same design read 8.36, 6.66 and 10.71 s a bit beside a heavier load, so a CPU figure here moves with the load as much as with the deck |
 | window deck at 4 CPU s a bit, a window in at most two rounds | 2.24, 1.91 and 2.78 s a simulated bit at typical, slow and fast, 1.78 s at slow with doubled loads; one round at typical, two at slow, fast and slow with doubled loads (`window` in CI on 3290b80) | met |
-| CI within 60 minutes on 8 cores (aim 30), 200 CPU minutes in all | not met: 4,719 s (79 minutes) and 32,604 CPU s (543 CPU minutes) with the faults' reruns on 3290b80: the spec phase 3,227 s, the faults 1,368 s; the lanes 4,881 CPU s, the four windows 9,987 CPU s, the flow 3,940 CPU s and its two faults' reruns 7,454 CPU s | the flow and its two faults' reruns take 11,394 CPU s, and the faults' phase, which waits for the spec phase, is as long as one flow; the four windows take a third of the rest; the model's block benches run again in each lane, window and model run; on two cores CI would take over four hours, past the hard limit of 120 minutes |
+| CI within 60 minutes on 8 cores (aim 30), 200 CPU minutes in all | not met: 4,341 s (72 minutes) and 30,031 CPU s (501 CPU minutes) with the faults' reruns on 7cba459 (spec phase 2,875 s, faults 1,327 s, the flow 3,487 CPU s and its two faults' reruns 6,507 CPU s); 4,719 s (79 minutes) and 32,604 CPU s (543 CPU minutes) on 3290b80: the spec phase 3,227 s, the faults 1,368 s; the lanes 4,881 CPU s, the four windows 9,987 CPU s, the flow 3,940 CPU s and its two faults' reruns 7,454 CPU s | the flow and its two faults' reruns take 11,394 CPU s, and the faults' phase, which waits for the spec phase, is as long as one flow; the four windows take a third of the rest; the model's block benches run again in each lane, window and model run; on two cores CI would take over four hours, past the hard limit of 120 minutes |
 
 Every locked row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason.
@@ -214,16 +215,15 @@ with `make netlist` where it touches a cell, and reruns the row that must catch 
 that row holds. In the clean-clone CI run on commit 3290b80 four of the six were caught: the one-corner flow
 fault left a correct design, and the damping fault stopped the model bench instead of failing
 `margin_slow`, which signoff does not count as caught; both are listed in `signoff/pending`. The same
-damping patch is now also planted on the strobe's own row (`damping_decade_high_strobe`), which a run
-of the strobe bench at slow on the patched sources of 3290b80 failed with 84 untoggled pulses; that
-entry has not yet run inside CI.
+damping patch is now also planted on the strobe's own row (`damping_decade_high_strobe`), caught in the
+CI run on 7cba459, whose verdict was SIGNOFF OPEN with five of the seven caught.
 
 | fault | must fail | figure under the fault | clean figure |
 |---|---|---|---|
 | the pulse-width delay of `tx_pulse` two stages short (`faults/tx_pulse_short.patch`) | `tx_tau` | no tap launches a pulse at any corner, so the width reads 0 ps | 51.4, 49.3 and 50.7 ps |
 | the sign of `rx_trim` swapped (`faults/rx_trim_sign.patch`) | `offset_sense` | all 50 samplers taken inverted at every corner | none inverted |
 | `rx_frontend`'s two damping resistors typed as 1.65 kohm, not 165 ohm (`faults/rx_damp_decade.patch`) | `margin_slow` (model) | **not caught**: the model bench at slow stops, no strobe run reaching die 2 on every pulse, so the row has no value (the fault's rerun in CI on 3290b80); 0.000 UI on 77d56ed, before the strobe trims | 0.250 UI |
-| the same patch (`damping_decade_high_strobe`) | `strobe_missing` | 84 untoggled pulses at slow (`signoff sim ... strobe --corner ss_0p665v_95c` on the patched sources of 3290b80) | 0 |
+| the same patch (`damping_decade_high_strobe`) | `strobe_missing` | 84, 84 and 49 untoggled pulses at typical, slow and fast (the fault's rerun in CI on 7cba459, 1,175 CPU s) | 0 |
 | deskew keeps the first passing code of the widest span, not its centre (`faults/deskew_first_code.patch`) | `logic_bench` | 7 failures in 14 cases (the fault's rerun in CI on 3290b80, 413 CPU s) | 0 of 14 |
 | the detailed router stopped after three passes (`faults/flow_router_cut.patch`) | `flow_violations` | 241 router DRC violations, so `violations = 241` (the fault's rerun in CI on 3290b80, 3,728 CPU s) | 0 |
 | the flow synthesises and repairs at the slow library only (`faults/flow_one_corner.patch`) | `flow_hold_slack` | **not caught**: +3.1 ps of hold slack, no violation (the fault's rerun in CI on 3290b80, 3,726 CPU s; +7.9 ps at fast on 77d56ed) | +10.7 ps (CI on 3290b80) |
@@ -374,7 +374,7 @@ couple with k = 0.52.
 | `benches/lane.py` | the two-hop lane: controller die, repeater dies 1 and 2, the transmitters two and three dies up, the other seven transmitters of each lane die switching as one of seven times the size, seven delay-line loads on each strobe, package and decoupling. The model's block benches and a quiet probe run of the lane come first, in the same command; the logic trains on the model placed against the probe, and its codes, trims and tau tap go into two lane runs that compare 127 bits at die 2's SR latches; the deck's sources set no breakpoints and its step is at most 3.5 ps | `signoff` (`lane`), `make lane` |
 | `benches/model.py` | the model's block benches at the corner (driver taps, the received pulse and the aggressor's fitted from PRBS7 runs of 64 bits, sampler with `.noise`, line table, two strobe runs), the eight-die model at eight aggressor phases, and the logic's training on it | `signoff` (`model`) |
 | `benches/logic.py` | the logic's thirteen cocotb cases in Icarus on the typical model, and the reset test | `signoff` (`logic`), `make logic` |
-| `benches/window.py` | the model's block benches and a probe run of the second-hop deck, the bit-by-bit model placed on the probe, then die 2's code swept: at each edge of the model's window its last passing and first failing codes run in parallel, and an edge not yet bracketed by a passing and a failing run gets two more codes, in at most two rounds, the aggressor at the model's worst phase; the deck's sources set no breakpoints and its step is at most 3 ps | `signoff` (`window`, at every corner and at slow with doubled wire loads), `make window` |
+| `benches/window.py` | the model's block benches and a probe run of the second-hop deck, the bit-by-bit model placed on the probe, then die 2's code swept: at each edge of the model's window its last passing and first failing codes run in parallel, and an edge not yet bracketed by a passing and a failing run gets two more codes, in at most two rounds, the aggressor at the model's worst phase (`--aggressor best` or `quiet` outside signoff); the deck's sources set no breakpoints and its step is at most 3 ps | `signoff` (`window`, at every corner and at slow with doubled wire loads), `make window`, `make window-aggressor` |
 | `benches/txcoil.py` | driver and coil: every tau tap and its missing pulses, current left at each bit start, lobe spread, energy, the swing of the damped nested Rx coil | `signoff` (`txcoil`), `make txcoil` |
 | `benches/rxpeak.py` | first-lobe peak at both Rx coils over PRBS7, read at the lobe's own instant, aggressor at eight phases and quiet, the neighbour lanes' transmitters driven | `signoff` (`rxpeak`) |
 | `benches/strobe.py` | strobe transmitter, channel and comparator over one and two hops with their loads, 20 mismatch seeds (15 mV per device), incoming duty 45, 50 and 55 %, the aggressor's clock 1/64 off frequency | `signoff` (`strobe`) |
