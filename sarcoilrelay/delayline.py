@@ -143,13 +143,7 @@ def deck(corner, cells, codes, period, high_time, stop, title):
                       f"tno{i}": 0.0, f"xsample_o{i}.tail": 0.0})
         saves += [f"v(d{i})", f"v(e{i})", f"v(o{i})"]
 
-    # Without a guess at every node the operating point falls back on gmin stepping, which
-    # reports the load gates' internal nodes singular on the way, so each node gets its level.
-    lines += [".nodeset " + " ".join(f"v({node})={value:.4g}" for node, value in state.items()),
-              ".options abstol=1e-9 vntol=1e-5 klu",
-              ".save " + " ".join(saves),
-              f".tran {MAX_STEP} {stop * 1e12:.0f}p 0 {MAX_STEP}",
-              ".end"]
+    lines += spice.settled_transient(state, saves, MAX_STEP, stop)
     return "\n".join(lines) + "\n"
 
 

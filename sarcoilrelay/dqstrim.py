@@ -112,13 +112,7 @@ def deck(corner, cells, width=PULSE_WIDTH, stop=STOP, title="dqs_trim codes"):
         state.update({f"xtrim{code}.m{node}": vdd if node % 2 else 0.0 for node in range(1, 6)})
         saves += [f"v(in{code})", f"v(out{code})"]
 
-    # Each node gets its level; without them the operating point falls back on gmin stepping
-    # and reports the load gates' internal nodes singular on the way.
-    lines += [".nodeset " + " ".join(f"v({node})={value:.4g}" for node, value in state.items()),
-              ".options abstol=1e-9 vntol=1e-5 klu",
-              ".save " + " ".join(saves),
-              f".tran {MAX_STEP} {stop * 1e12:.0f}p 0 {MAX_STEP}",
-              ".end"]
+    lines += spice.settled_transient(state, saves, MAX_STEP, stop)
     return "\n".join(lines) + "\n"
 
 

@@ -155,6 +155,20 @@ def run_stalled_again(deck, folder, name="run"):
     raise failure
 
 
+def settled_transient(state, saves, max_step, stop):
+    """A leaf bench's closing lines: every node's level as a .nodeset, the solver options, the
+    saved vectors and a transient at a fixed maximum step.
+
+    Without a guess at every node the operating point falls back on gmin stepping, which reports
+    the load gates' internal nodes singular on the way.
+    """
+    return [".nodeset " + " ".join(f"v({node})={value:.4g}" for node, value in state.items()),
+            ".options abstol=1e-9 vntol=1e-5 klu",
+            ".save " + " ".join(saves),
+            f".tran {max_step} {stop * 1e12:.0f}p 0 {max_step}",
+            ".end"]
+
+
 def require_end(raw, tstop, where="ngspice"):
     # an aborted transient can still exit 0, so check that time reached the end
     time = raw.get("time")
