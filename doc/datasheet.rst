@@ -306,7 +306,8 @@ six bits for each DQ bit.
    * - ``mute``
      - out
      - 1
-     - asks for the front ends to be muted while ``offset_cal`` runs
+     - high while ``offset_cal`` runs; it drives no circuit. The DQ coils are quiet then because no
+       die transmits
    * - ``line_sample``
      - in
      - 1
@@ -614,7 +615,9 @@ ends, and the dies above it flag no input in theirs.
    * - calibration
      - 500
      - 1.0 us
-     - All dies at once. ``offset_cal`` mutes the front ends and trims all sixteen samplers.
+     - All dies at once. ``offset_cal`` trims all sixteen samplers. Die 0 is selected for a write,
+       so the controller's transmitter is off and every die above only receives: no die transmits
+       and the DQ coils are quiet (``mute`` drives no circuit).
        ``line_cal`` sweeps the line's 64 codes with both line flip-flops, counts the codes per UI,
        sets the tau tap and estimates the code of half a period.
    * - trim turn n, n = 1 to 8
@@ -1113,7 +1116,9 @@ rows come from benches that do not pass the strobe comparator.
      - 5.5; 19.2 ps
      -
      - ``benches/sampler.py CORNER`` on the sources of commit fd2b42a
-   * - trim LSB and range (nominal devices)
+   * - trim LSB and range (nominal devices). The steps grow with the code and are largest at the
+       carries into the upper bits, so ``offset_cal``, which stops at the lowest code that reads
+       high, can leave a whole such step
      - 4.0 mV, +-127 mV
      - 4.6 mV, +-143 mV
      - 4.2 mV, +-132 mV

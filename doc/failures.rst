@@ -267,9 +267,8 @@ Trim step against range
    The current a code draws also lowers its node's precharge, so the resistor trim's step grows
    with the code. With 390 kohm legs the step went from 4.8 mV at zero to 8.6 mV at full scale,
    and 700 kohm gave 3.0 to 3.4 mV but only +-85 mV of range at typical, under four sigma of the
-   raw offset. At 500 kohm the steps are 3.7 to 4.8 mV and the range +-130 mV at typical, 3.8 to
-   6.0 mV and +-149 mV at slow, 3.7 to 5.6 mV and +-134 mV at fast (scratch trip-point runs, no
-   mismatch).
+   raw offset. At 500 kohm the range is +-130 mV at typical, +-149 mV at slow and +-134 mV at fast
+   (scratch trip-point runs, no mismatch).
 
 Trim memory and code changes
    A leg whose side is not selected floats with its foot node, and its charge follows the

@@ -27,8 +27,9 @@ Modules
        four clean words and counts even and odd errors; a relock drops the lock, and only words
        compared while locked are marked as checked
    * - ``offset_cal``
-     - sixteen samplers at once with the front end muted; both ends of the trim range first,
-       then six halvings; flags a sampler whose output does not change over the range
+     - sixteen samplers at once while no die transmits (``mute`` drives no circuit); both ends of
+       the trim range first, then six halvings; flags a sampler whose output does not change over
+       the range
    * - ``line_cal``
      - sweeps the code while flip-flops on both edges of the undelayed clock sample the line; two
        changes of the rising-edge reading give the codes per UI, a single change gives a lower
