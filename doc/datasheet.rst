@@ -616,8 +616,8 @@ ends, and the dies above it flag no input in theirs.
      - 500
      - 1.0 us
      - All dies at once. ``offset_cal`` trims all sixteen samplers. Die 0 is selected for a write,
-       so the controller's transmitter is off and every die above only receives: no die transmits
-       and the DQ coils are quiet (``mute`` drives no circuit).
+       so the controller's transmitter is off, every die above only receives and the DQ coils are
+       quiet; ``mute`` drives no circuit.
        ``line_cal`` sweeps the line's 64 codes with both line flip-flops, counts the codes per UI,
        sets the tau tap and estimates the code of half a period.
    * - trim turn n, n = 1 to 8

@@ -803,8 +803,7 @@ is named.
        (``damping_decade_high_strobe``, caught in CI on 7cba459 with 84, 84 and 49 untoggled
        pulses at typical, slow and fast)
    * - 83
-     - ``offset_cal`` can leave a whole trim step, and the steps are largest at the carries into the
-       upper bits.
+     - ``offset_cal`` can leave a whole trim step, and the steps are not uniform.
      - medium
-     - None; the datasheet's trim row says so.
-     - ``offset`` in CI on commit d7652f4: worst of 50 seeds at most 8 mV
+     - None; the datasheet's trim row says where the steps are largest.
+     - ``offset`` in CI on commit d7652f4: worst of 50 seeds 4.98 mV at slow, against 8 mV
